@@ -32,9 +32,10 @@ SPICE = ROOT / "spice"
 # Run lengths by count (cycles and steps), not by seconds.
 STEPS_PER_CYCLE = 200          # the specification's least for jitter and sub-picosecond timing
 LOCK_CYCLES = 128              # the specification's lock window
-SETTLE_CYCLES = 150            # acquisition budget before the window (g ~ 0.06: about 40 cycles from a band end)
-BAND_CYCLES = 6                # cycles of the tuning run
-T_FORCE_CYCLES = 4             # vctrl held at V_fast this long (the loop cap is also started there)
+SETTLE_CYCLES = 100            # acquisition before the window (g ~ 0.07: about 55 cycles from a band end to 1 ps)
+BAND_CYCLES = 6                # cycles of the tuning run (it starts from its operating point)
+T_FORCE_CYCLES = 20            # vctrl held at V_fast while the bias settles from zero (8 ns at 2.5 GHz; it
+                               # takes about 6 ns at tt); the loop capacitor also starts there
 POSITION = 16                  # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
 
@@ -66,78 +67,114 @@ def _bits(prefix: str, value: int, n: int, vdd: float) -> str:
     return "".join(f"V{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0}\n" for k in range(n))
 
 
-def forced_points(c: Corner) -> tuple[float, float]:
-    """V_fast and V_slow from the pump cell's own force switches (DC operating point)."""
-    body = f"""* forced points of the pump
+def forced_points(c: Corner) -> dict[str, float]:
+    """V_fast and V_slow from the pump cell's own force switches, and the bias cell's vbn and vbp there
+    (DC operating point). The biases start the later decks: with the supply ramped from zero, the
+    bias's decoupling would take several ns to charge."""
+    body = f"""* forced points of the pump, and the bias at each
 Vdd vdd 0 {{vdd}}
-xb1 0 ibn1 vbn1 vbp1 vdd 0 bias
+xb1 vf ibn1 vbnf vbpf vdd 0 bias
 xf 0 vdd 0 vdd 0 vdd 0 ibn1 vf vdd 0 cp
-xb2 0 ibn2 vbn2 vbp2 vdd 0 bias
+xb2 vs ibn2 vbns vbps vdd 0 bias
 xs 0 vdd 0 vdd 0 0 vdd ibn2 vs vdd 0 cp
 .tran {c.step:.4g} 20p
 """
     deck = runner.build_deck(body)
-    v = runner.run(deck, c.folder / "forced", vectors=["v(vf)", "v(vs)"], tstop=20e-12)
-    return float(v["v(vf)"][0]), float(v["v(vs)"][0])
+    names = ["vf", "vs", "vbnf", "vbpf", "vbns", "vbps"]
+    v = runner.run(deck, c.folder / "forced", vectors=[f"v({n})" for n in names], tstop=20e-12)
+    return {n: float(v[f"v({n})"][0]) for n in names}
 
 
-def band_table(c: Corner, vfast: float, vslow: float) -> dict[tuple[int, str], float]:
-    """D = t(P8) - t(P0) of the line in each band at both forced points (one run, sixteen lines)."""
-    lines = []
-    vecs = []
-    for b in range(8):
-        bits = " ".join("vdd" if (b >> k) & 1 else "0" for k in range(3))
-        for end, vb in (("fast", "f"), ("slow", "s")):
-            name = f"b{b}{end[0]}"
-            taps = " ".join(f"{name}_p{k}" for k in range(9))
-            lines.append(f"x{name} ck vbn{vb} vbp{vb} {bits} {taps} vdd 0 vcdl")
-            vecs += [f"v({name}_p0)", f"v({name}_p8)"]
+def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | None, float | None]:
+    """D = t(P8) - t(P0) of the line in one band at V_fast and at V_slow (one run, two lines, each
+    with its own receiver as in the loop). None where no edge is followed through the line: it loses
+    pulses where D nears 2T, and such an end is no candidate."""
+    bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in range(3))
     tstop = BAND_CYCLES * c.T
-    body = f"""* tuning of the line: every band at both forced points
+    lines, vecs = [], []
+    for end in ("f", "s"):
+        taps = " ".join(f"{end}_p{k}" for k in range(9))
+        lines.append(f"xrx{end} ckp ckn ck{end} vdd 0 rx")
+        lines.append(f"xl{end} ck{end} vbn{end} vbp{end} {bits} {taps} vdd 0 vcdl")
+        vecs += [f"v({end}_p{k})" for k in range(9)]
+    body = f"""* tuning of the line: band {band} at both forced points
 .include {SPICE / 'vcdl.spice'}
 Vdd vdd 0 {{vdd}}
-{_input_sources(c)}xrx ckp ckn ck vdd 0 rx
-Vf vctrlf 0 {vfast:.6g}
-Vs vctrls 0 {vslow:.6g}
+{_input_sources(c)}Vf vctrlf 0 {fp["vf"]:.6g}
+Vs vctrls 0 {fp["vs"]:.6g}
 xbf vctrlf ibnf vbnf vbpf vdd 0 bias
 xbs vctrls ibns vbns vbps vdd 0 bias
 {chr(10).join(lines)}
 .option method=trap
-.tran {2 * c.step:.4g} {tstop:.6g} 0 {2 * c.step:.4g}
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
 """
     deck = runner.build_deck(body)
-    v = runner.run(deck, c.folder / "bands", vectors=vecs, tstop=tstop)
+    v = runner.run(deck, c.folder / f"band{band}", vectors=vecs, tstop=tstop)
     t = v["time"]
-    table = {}
-    for b in range(8):
-        for end in ("fast", "slow"):
-            name = f"b{b}{end[0]}"
-            p0 = edges.crossings(t, v[f"v({name}_p0)"], c.vdd / 2)
-            p8 = edges.crossings(t, v[f"v({name}_p8)"], c.vdd / 2)
-            # the line starts at rest: the k-th P8 edge is launched by the k-th P0 edge
-            n = min(len(p0), len(p8))
-            if n < 2:
-                raise runner.RunError(f"band {b} at the {end} end: too few edges to read its delay")
-            table[(b, end)] = float(p8[n - 1] - p0[n - 1])
-    return table
+    out = []
+    for end in ("f", "s"):
+        taps = [edges.crossings(t, v[f"v({end}_p{k})"], c.vdd / 2) for k in range(9)]
+        out.append(_walk_delay(taps, c.T))
+    return out[0], out[1]
 
 
-def choose_band(table, c: Corner, vfast: float, vslow: float) -> tuple[int, float]:
-    """The architecture's rule; returns the band and its interpolated lock point."""
-    mid = 0.5 * (vfast + vslow)
+def _walk_delay(taps: list[np.ndarray], T: float) -> float | None:
+    """D of the latest P0 edge whose edge reached P8, followed tap by tap: a stage is far shorter
+    than T/2, so each tap's edge is the first edge of the next tap after it. None if no edge made it
+    through, or if a hop is not shorter than T/2 (a pulse lost or a runt in the line)."""
+    for t0 in taps[0][::-1]:
+        t_k, ok = t0, True
+        for nxt in taps[1:]:
+            later = nxt[nxt > t_k]
+            if len(later) == 0 or later[0] - t_k >= T / 2:
+                ok = False
+                break
+            t_k = later[0]
+        if ok:
+            return float(t_k - t0)
+    return None
+
+
+def band_search(c: Corner, fp: dict[str, float]) -> tuple[int, float, dict]:
+    """The architecture's band search, loop open, on the transistor line: binary over the eight bands
+    with vctrl forced to each inset end; a band qualifies when its fast end is below T and its slow end
+    above it; of two qualifying neighbours, the one whose lock point (interpolated) is nearer mid-range."""
+    table: dict[int, tuple] = {}
+
+    def get(b):
+        if b not in table:
+            table[b] = band_delays(c, fp, b)
+        return table[b]
+
+    def qualifies(b):
+        dfast, dslow = get(b)
+        return dfast is not None and dslow is not None and dfast < c.T < dslow
+
+    lo, hi, found = 0, 7, None
+    while lo <= hi:
+        b = (lo + hi) // 2
+        dfast, dslow = get(b)
+        if qualifies(b):
+            found = b
+            break
+        if dfast is None or dfast >= c.T:
+            hi = b - 1          # even its fast end is too slow (or unreadable): a faster band
+        else:
+            lo = b + 1          # even its slow end is too fast: a slower band
+    if found is None:
+        raise runner.RunError("no band brackets T between its forced points: the line does not cover fin here")
+    mid = 0.5 * (fp["vf"] + fp["vs"])
     best = None
-    for b in range(8):
-        dfast, dslow = table[(b, "fast")], table[(b, "slow")]
-        if dfast < c.T < dslow:
-            vlock = vfast + (c.T - dfast) / (dslow - dfast) * (vslow - vfast)
+    for b in (found - 1, found, found + 1):
+        if 0 <= b <= 7 and qualifies(b):
+            dfast, dslow = get(b)
+            vlock = fp["vf"] + (c.T - dfast) / (dslow - dfast) * (fp["vs"] - fp["vf"])
             if best is None or abs(vlock - mid) < abs(best[1] - mid):
                 best = (b, vlock)
-    if best is None:
-        raise runner.RunError("no band brackets T between its forced points: the line does not cover fin here")
-    return best
+    return best[0], best[1], table
 
 
-def loop_deck(c: Corner, band: int, vfast: float) -> tuple[str, float]:
+def loop_deck(c: Corner, band: int, fp: dict[str, float]) -> tuple[str, float]:
     T = c.T
     t_release = T_FORCE_CYCLES * T
     t_arm = t_release + 0.5 * T
@@ -160,23 +197,26 @@ Vcalen cal_en 0 0
 Vchop chop 0 0
 xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
 + t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl vdd vddr 0 pohtap
-.ic v(vctrl)={vfast:.6g}
+.ic v(vdd)={c.vdd:.6g} v(vddr)={c.vdd:.6g} v(vctrl)={fp["vf"]:.6g}
+.ic v(xtop.xrot.xdl.vbl)={fp["vbnf"]:.6g} v(xtop.xrot.xdr.vbl)={fp["vbnf"]:.6g}
 .option method=trap
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g} uic
 """
     return body, tstop
 
 
 def run_loop(c: Corner):
-    vfast, vslow = forced_points(c)
+    fp = forced_points(c)
+    vfast, vslow = fp["vf"], fp["vs"]
     print(f"loop: {c.name}: forced points V_fast = {vfast:.4f} V, V_slow = {vslow:.4f} V")
-    table = band_table(c, vfast, vslow)
-    for b in range(8):
-        print(f"loop: band {b}: D = {table[(b, 'fast')] * 1e12:.1f} ps at V_fast, "
-              f"{table[(b, 'slow')] * 1e12:.1f} ps at V_slow")
-    band, vlock = choose_band(table, c, vfast, vslow)
+    band, vlock, table = band_search(c, fp)
+
+    def ps(d):
+        return "unreadable (pulses lost in the line)" if d is None else f"{d * 1e12:.1f} ps"
+    for b in sorted(table):
+        print(f"loop: band {b}: D = {ps(table[b][0])} at V_fast, {ps(table[b][1])} at V_slow")
     print(f"loop: band {band} kept (lock point about {vlock:.3f} V)")
-    body, tstop = loop_deck(c, band, vfast)
+    body, tstop = loop_deck(c, band, fp)
     deck = runner.build_deck(body)
     vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)"]
     v = runner.run(deck, c.folder / "loop", vectors=vecs, tstop=tstop)

@@ -1,0 +1,193 @@
+* cp bench: pump currents over vctrl, compliance, up/down mismatch, Icp, forced points and their settling,
+* net charge of simultaneous 25 ps up and dn pulses at vctrl = 0.35 V (the detector's reset overlap in lock),
+* and the pump's power.
+* X1: vctrl held by the ideal source vc (DC sweeps; then the pulse train at 0.35 V, charge read from vc).
+* X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow.
+* The 20 uA reference: an ideal source into the diode the bias cell uses (nmos_lvt nfin=4 l=42n).
+.option method=trap
+.csparam vddv='vdd'
+.csparam tper='1/fin'
+.csparam cl='0.4p*cscale'
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+iref vddr ibn 20u
+Nref ibn ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
+Cw_ibn ibn 0 {cwire}
+* X1 commands: each is a DC part (set by the DC sweeps) in series with the pulse train of the transient.
+* 25 ps wide at vdd/2 (10 ps edges, 15 ps top), up and dn together, once a cycle from 2 ns.
+vupd upd 0 dc 0
+vupp up upd pulse(0 {vdd} 2n 10p 10p 15p {1/fin})
+vupbd upbd 0 dc {vdd}
+vupbp upb upbd pulse(0 {-vdd} 2n 10p 10p 15p {1/fin})
+vdnd dnd 0 dc 0
+vdnp dn dnd pulse(0 {vdd} 2n 10p 10p 15p {1/fin})
+vdnbd dnbd 0 dc {vdd}
+vdnbp dnb dnbd pulse(0 {-vdd} 2n 10p 10p 15p {1/fin})
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+ven en 0 dc {vdd}
+Cw_en en 0 {cwire}
+vc vc 0 dc 0.35
+X1 up upb dn dnb en 0 0 ibn vc vdd 0 cp
+* X2: pump off, fslow 0..14 ns, ffast 14.1..28 ns, fslow 28.1 ns on (non-overlapping, 20 ps edges)
+vfs2 fs2 0 pwl(0 {vdd} 14n {vdd} 14.02n 0 28.1n 0 28.12n {vdd})
+vff2 ff2 0 pwl(0 0 14.1n 0 14.12n {vdd} 28n {vdd} 28.02n 0)
+Cw_fs2 fs2 0 {cwire}
+Cw_ff2 ff2 0 {cwire}
+X2 0 vddr 0 vddr 0 ff2 fs2 ibn vc2 vddr 0 cp
+Cw_vc2 vc2 0 {cwire}
+.tran 1p 44n 0 1p
+.control
+let v0 = $&vddv
+let tp = $&tper
+* ---- DC: up alone, then dn alone, vctrl swept over 0..vdd in 5 mV steps
+alter vupd = v0
+alter vupbd = 0
+dc vc 0 $&vddv 0.005
+let iup = i(vc)
+alter vupd = 0
+alter vupbd = v0
+alter vdnd = v0
+alter vdnbd = 0
+dc vc 0 $&vddv 0.005
+let idn = -i(vc)
+alter vdnd = 0
+alter vdnbd = v0
+let vs = dc2.v(vc)
+let iu = dc1.iup
+let id = dc2.idn
+* mid-range: vctrl = 0.35 V (index 70), the centre of the line's 0.25..0.45 V tuning range
+let km = 70
+let iu0 = iu[km]
+let id0 = id[km]
+let icp = (iu0 + id0)/2*1e6
+echo "cp_icp_ua = $&icp"
+let iu0u = iu0*1e6
+let id0u = id0*1e6
+echo "cp_iup_mid_ua = $&iu0u"
+echo "cp_idn_mid_ua = $&id0u"
+* compliance: the widest range around 0.35 V where both currents stay within 10% of their mid values
+let k = km
+let klo = 0
+while k > 0
+  let a = abs(iu[k]/iu0 - 1)
+  let b = abs(id[k]/id0 - 1)
+  if (a > 0.1) | (b > 0.1)
+    let klo = k + 1
+    break
+  end
+  let k = k - 1
+end
+let n = length(vs)
+let k = km
+let khi = n - 1
+while k < n
+  let a = abs(iu[k]/iu0 - 1)
+  let b = abs(id[k]/id0 - 1)
+  if (a > 0.1) | (b > 0.1)
+    let khi = k - 1
+    break
+  end
+  let k = k + 1
+end
+let vlo = vs[klo]
+let vhi = vs[khi]
+echo "cp_compliance_lo_v = $&vlo"
+echo "cp_compliance_hi_v = $&vhi"
+* up/down mismatch over the compliance range, and over the line's tuning range 0.25..0.45 V
+let mm = 200*abs(iu - id)/(iu + id)
+let mmc = mm[klo,khi]
+let mmax = vecmax(mmc)
+echo "cp_mismatch_max_pct = $&mmax"
+* matched range: around 0.35 V, both currents within 10% of mid and mismatch within 3% (where F10 holds)
+let k = km
+let kml = 0
+while k > 0
+  if (abs(iu[k]/iu0 - 1) > 0.1) | (abs(id[k]/id0 - 1) > 0.1) | (mm[k] > 3)
+    let kml = k + 1
+    break
+  end
+  let k = k - 1
+end
+let k = km
+let kmh = n - 1
+while k < n
+  if (abs(iu[k]/iu0 - 1) > 0.1) | (abs(id[k]/id0 - 1) > 0.1) | (mm[k] > 3)
+    let kmh = k - 1
+    break
+  end
+  let k = k + 1
+end
+let vml = vs[kml]
+let vmh = vs[kmh]
+echo "cp_matched_lo_v = $&vml"
+echo "cp_matched_hi_v = $&vmh"
+let mml = mm[50,90]
+let mmaxl = vecmax(mml)
+echo "cp_mismatch_025_045_pct = $&mmaxl"
+* the currents over vctrl, every 50 mV from 0.20 to 0.50 V
+foreach kv 40 50 60 70 80 90 100
+  let vv = vs[$kv]*1000
+  let a = iu[$kv]*1e6
+  let b = id[$kv]*1e6
+  echo "cp_iup_at_{$&vv}mv_ua = $&a"
+  echo "cp_idn_at_{$&vv}mv_ua = $&b"
+end
+* ---- transient
+run
+let vhh = v0/2
+let t0 = 2n
+let t1 = t0 + 100*tp
+let q = 1
+let pw = -1
+meas tran q integ i(vc) from=$&t0 to=$&t1
+meas tran pw avg i(vdd) from=$&t0 to=$&t1
+if q < 0.99
+  let qc = q/100*1e15
+  echo "cp_net_charge_per_cycle_fc = $&qc"
+  let ipc = qc*1e-15/(dc2.icp*1e-6)*1e12
+  echo "cp_overlap_equiv_phase_error_ps = $&ipc"
+end
+if pw < 0
+  let p = -pw*v0*1e6
+  echo "cp_power_uw = $&p"
+end
+* pump ripple: the charge excursion within the last cycle on the loop capacitor (vctrl moves microvolts,
+* so the held node's current is what a free Cloop would integrate)
+let qv = integ(i(vc))
+let ta = t1 - tp
+let qmx = 1
+let qmn = 1
+meas tran qmx max qv from=$&ta to=$&t1
+meas tran qmn min qv from=$&ta to=$&t1
+if (qmx < 0.99) & (qmn < 0.99)
+  let r = (qmx - qmn)/$&cl*1e6
+  echo "cp_ripple_pp_uv = $&r"
+end
+* forced points and settling (within 2 mV of the final value)
+let vf = -1
+let vsl = -1
+meas tran vf find v(vc2) at=27.9n
+meas tran vsl find v(vc2) at=43.9n
+if (vf > 0) & (vsl > 0)
+  echo "cp_vfast_v = $&vf"
+  echo "cp_vslow_v = $&vsl"
+  let ts1 = -1
+  let ts2 = -1
+  let lv1 = vf - 2m
+  let lv2 = vsl + 2m
+  meas tran ts1 when v(vc2)=$&lv1 rise=1 td=14.1n
+  meas tran ts2 when v(vc2)=$&lv2 fall=1 td=28.1n
+  if ts1 > 14.1n
+    let s = (ts1 - 14.1n)*1e9
+    echo "cp_vfast_settle_ns = $&s"
+  end
+  if ts2 > 28.1n
+    let s = (ts2 - 28.1n)*1e9
+    echo "cp_vslow_settle_ns = $&s"
+  end
+end
+.endc
+.end

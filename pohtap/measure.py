@@ -1,0 +1,196 @@
+"""The loop's figures from edge times (specification, "How each row is measured").
+
+Times in seconds in; figures in ps or mW out.  T = 1/fin.
+
+    e(n)   = t(P8, n) - t(P0, n+1)        static phase error: |mean e| over the lock window
+    dj(n)  = t(P8, n) - t_in(n)           deterministic jitter: max dj - min dj over the window
+    P      = vdd * sum_s -mean(i_s)       power over the window's span, every supply source s
+
+Lock window: the last 128 paired cycles, shown when |e| <= 4 ps on every one of them.
+A figure that cannot be measured raises (NotLocked, ValueError); nothing returns 0 for it.
+"""
+
+from __future__ import annotations
+
+from collections.abc import Mapping
+
+import numpy as np
+
+from .edges import as_series
+
+__all__ = ["NotLocked", "loop_errors", "lock_window", "lock_span", "static_phase_error_ps",
+           "dj_pp_ps", "power_mw", "LOCK_CYCLES", "LOCK_LIMIT"]
+
+LOCK_CYCLES = 128     # cycles in the lock window (specification)
+LOCK_LIMIT = 4e-12    # |e| bound that shows lock, s (specification)
+
+
+class NotLocked(Exception):
+    """The run never shows lock: no figure may be printed."""
+
+
+def _edges(x, what: str) -> np.ndarray:
+    """Edge times: 1-D, not empty, finite, strictly increasing."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1:
+        raise ValueError(f"{what}: edge times must be a 1-D array (got shape {x.shape})")
+    if x.size == 0:
+        raise ValueError(f"{what}: no edges (empty array; did the signal never cross?)")
+    bad = np.nonzero(~np.isfinite(x))[0]
+    if bad.size:
+        raise ValueError(f"{what}: edge {int(bad[0])} is not finite ({x[bad[0]]})")
+    back = np.nonzero(np.diff(x) <= 0)[0]
+    if back.size:
+        i = int(back[0])
+        raise ValueError(f"{what}: edge times not strictly increasing at edge {i + 1} "
+                         f"({x[i]!r} then {x[i + 1]!r})")
+    return x
+
+
+def _period(fin) -> float:
+    fin = float(fin)
+    if not np.isfinite(fin) or fin <= 0:
+        raise ValueError(f"input frequency fin must be finite and positive (got {fin})")
+    return 1.0 / fin
+
+
+def loop_errors(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
+    """Pair each P8 edge with its P0 edge; return (t_p8_paired, e), e = t(P8, n) - t(P0, n+1).
+
+    In lock the line's delay D is near T, so the P0 edge that follows the one that
+    launched P8(n) is the P0 edge nearest to P8(n).  A P8 edge whose nearest P0 edge is
+    not strictly within T/2 of it has no pair and is dropped (a P8 edge exactly midway
+    between two P0 edges has no defined pair).  Two P8 edges paired with one P0 edge
+    mean an extra edge on P8 (a glitch): ValueError.
+    """
+    T = _period(fin)
+    t8 = _edges(t_p8, "P8")
+    t0 = _edges(t_p0, "P0")
+    k = np.searchsorted(t0, t8)                      # t0[k-1] < t8 <= t0[k]
+    lo = np.clip(k - 1, 0, t0.size - 1)
+    hi = np.clip(k, 0, t0.size - 1)
+    near = np.where(np.abs(t8 - t0[lo]) <= np.abs(t0[hi] - t8), lo, hi)
+    e = t8 - t0[near]
+    keep = np.abs(e) < T / 2
+    used = near[keep]
+    twice = np.nonzero(np.diff(used) == 0)[0]
+    if twice.size:
+        j = int(used[twice[0]])
+        raise ValueError(f"P8 has two edges within T/2 of the P0 edge at {t0[j]:.6e} s: "
+                         "an extra edge (glitch) on P8")
+    return t8[keep], e[keep]
+
+
+def lock_window(e, n: int = LOCK_CYCLES, limit: float = LOCK_LIMIT) -> slice | None:
+    """The last n paired cycles, if |e| <= limit on every one of them; else None.
+
+    Fewer than n paired cycles is a run too short for the window: ValueError.
+    """
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1:
+        raise ValueError(f"loop errors must be a 1-D array (got shape {e.shape})")
+    if int(n) != n or n < 1:
+        raise ValueError(f"lock window length must be a positive integer (got {n})")
+    n = int(n)
+    limit = float(limit)
+    if not np.isfinite(limit) or limit <= 0:
+        raise ValueError(f"lock limit must be finite and positive (got {limit})")
+    if e.size < n:
+        raise ValueError(f"only {e.size} paired P8/P0 cycles; the lock window needs {n}")
+    bad = np.nonzero(~np.isfinite(e))[0]
+    if bad.size:
+        raise ValueError(f"loop error {int(bad[0])} is not finite ({e[bad[0]]})")
+    w = slice(e.size - n, e.size)
+    if np.all(np.abs(e[w]) <= limit):
+        return w
+    return None
+
+
+def _locked(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
+    """(t_p8, e) over the lock window; NotLocked if lock is not shown."""
+    T = _period(fin)
+    t8, e = loop_errors(t_p8, t_p0, fin)
+    w = lock_window(e)
+    if w is None:
+        tail = e[-LOCK_CYCLES:]
+        raise NotLocked(f"no lock: over the last {LOCK_CYCLES} paired cycles |e| reaches "
+                        f"{np.max(np.abs(tail)) * 1e12:.2f} ps (limit {LOCK_LIMIT * 1e12:g} ps)")
+    t8, e = t8[w], e[w]
+    gaps = np.diff(t8)
+    bad = np.nonzero((gaps < 0.5 * T) | (gaps > 1.5 * T))[0]
+    if bad.size:
+        i = int(bad[0])
+        raise ValueError(f"lock window is not {LOCK_CYCLES} consecutive cycles: P8 edges at "
+                         f"{t8[i]:.6e} s and {t8[i + 1]:.6e} s are {gaps[i] / T:.2f} T apart "
+                         "(a missing or unpaired edge)")
+    return t8, e
+
+
+def lock_span(t_p8, t_p0, fin) -> tuple[float, float]:
+    """[first, last] paired P8 edge of the lock window: the span power is averaged over."""
+    t8, _ = _locked(t_p8, t_p0, fin)
+    return float(t8[0]), float(t8[-1])
+
+
+def static_phase_error_ps(t_p8, t_p0, fin) -> float:
+    """|mean e| over the lock window, in ps.  NotLocked if lock is not shown."""
+    _, e = _locked(t_p8, t_p0, fin)
+    return abs(float(np.mean(e))) * 1e12
+
+
+def dj_pp_ps(t_p8, t_in, t_p0, fin) -> float:
+    """Peak to peak of t(P8, n) - t_in(n) over the lock window's P8 edges, in ps.
+
+    t_in are the ideal input source's rising edges; each P8 edge is paired with the
+    latest input edge at or before it.  With an ideal periodic input the index offset
+    of that pairing is a constant and drops out of the peak to peak.  A spread over T/2
+    means the pairing slipped by a cycle within the window (P8 sits on an input edge):
+    ValueError.  NotLocked if lock is not shown.
+    """
+    T = _period(fin)
+    t8, _ = _locked(t_p8, t_p0, fin)
+    tin = _edges(t_in, "input")
+    k = np.searchsorted(tin, t8, side="right") - 1
+    if k[0] < 0:
+        raise ValueError(f"no input edge at or before the lock window's first P8 edge "
+                         f"({t8[0]:.6e} s; first input edge {tin[0]:.6e} s)")
+    d = t8 - tin[k]
+    pp = float(np.max(d) - np.min(d))
+    if pp > T / 2:
+        raise ValueError(f"P8 to input delay spans {pp * 1e12:.1f} ps (> T/2) in the lock "
+                         "window: the pairing with input edges slipped a cycle")
+    return pp * 1e12
+
+
+def power_mw(t, currents: Mapping[str, np.ndarray], vdd, t0, t1) -> float:
+    """vdd times the mean current drawn from every supply source over [t0, t1], in mW.
+
+    ngspice reports a voltage source's current as flowing into its + terminal, so a
+    supply that delivers power reads negative: the current drawn from it is minus the
+    reported one.  The mean is the trapezoidal integral over [t0, t1] (ends interpolated)
+    divided by t1 - t0; the window is the lock window's span (lock_span).  A total that
+    is not positive means the sign or the sources are wrong: ValueError.
+    """
+    if not isinstance(currents, Mapping) or not currents:
+        raise ValueError("no supply currents given (need e.g. {'i(vdd)': array})")
+    vdd = float(vdd)
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ValueError(f"vdd must be finite and positive (got {vdd})")
+    t0, t1 = float(t0), float(t1)
+    if not (np.isfinite(t0) and np.isfinite(t1)) or t1 <= t0:
+        raise ValueError(f"power window [{t0}, {t1}] is empty or not finite")
+    total = 0.0
+    for name, i in currents.items():
+        tt, ii = as_series(t, i, f"supply current {name}")
+        if t0 < tt[0] or t1 > tt[-1]:
+            raise ValueError(f"power window [{t0:.6e}, {t1:.6e}] s lies outside the "
+                             f"simulated time [{tt[0]:.6e}, {tt[-1]:.6e}] s")
+        inside = (tt > t0) & (tt < t1)
+        ts = np.concatenate(([t0], tt[inside], [t1]))
+        js = np.concatenate(([np.interp(t0, tt, ii)], ii[inside], [np.interp(t1, tt, ii)]))
+        total += -float(np.sum(0.5 * (js[1:] + js[:-1]) * np.diff(ts))) / (t1 - t0)
+    p = vdd * total * 1e3
+    if p <= 0:
+        raise ValueError(f"supplies deliver {p:.4g} mW over the window: not a power "
+                         "(check the sign convention and the source list)")
+    return p

@@ -1,0 +1,17 @@
+* pohtap: the DLL (spice/dll.spice) and one lane's rotator (spice/rotator.spice) with its lane load.
+* Hand-written level above; every net of this level carries {cwire} to ground.
+* Supplies: vdd feeds the DLL, vddr the rotator, so that a deck can split the power (tie both to one
+* source where the split is not wanted).
+* pos<7:0>: pos<4:0> the DTC code, pos<7:5> the phase in Gray code (see spice/rotator.spice).
+.include dll.spice
+.include rotator.spice
+
+.subckt pohtap ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
++ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl vdd vddr vss
+xdll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd vss dll
+xrot p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
++ cal_en chop vbn b0 b1 b2 lane calq vddr vss rotator
+* the observables tq<7:0> and pq go to the logic (held by ideal sources in the loop deck): their
+* nets carry their wire load in spice/dll.spice
+.ends pohtap

@@ -1,0 +1,103 @@
+* rotator: one lane's phase rotator, the level above the leaf cells (hand-written SPICE)
+* Position p = 32*sel + code. pos<4:0> is the DTC code (binary); pos<7:5> is the phase index sel in Gray code,
+* gray(sel) = sel ^ (sel >> 1), which the logic sends, so a one-phase step changes a single select bit (issue 4,
+* case 3). Every selector gets the taps in the same cyclic Gray order: selector input p<g> carries tap P(ginv(g) + m),
+* where m is the selector's phase offset and ginv is the inverse Gray map
+*     g       : 0  1  2  3  4  5  6  7
+*     ginv(g) : 0  1  3  2  7  6  4  5
+* so select code g = gray(k) passes tap P(k + m). Six sel8 (equal depth from every input):
+*     xsl   m = 0  lane phase P(s)              -> lane dtc in
+*     xslp  m = 5  lane preset edge P(s+5)      -> lane dtc tpre
+*     xsls  m = 6  lane share edge P(s+6)       -> lane dtc tsh
+*     xsr   m = 1  replica phase P(s+1)         -> replica dtc in
+*     xsrp  m = 6  replica preset edge P(s+6)   -> replica dtc tpre   (issue 4, case 5: the replica has its
+*     xsrs  m = 7  replica share edge P(s+7)    -> replica dtc tsh     own timing, the same as the lane's)
+* Lane: dtc -> obuf -> lane, with the lane load 20 fF x cscale on it here (a deck adds no more).
+* Replica: an identical path (same trim, band, vbn), dtc -> obuf -> 20 fF x cscale dummy; its code is 0 and its
+* dcal low. arb (a = lane, b = replica) gives calq = 1 when the lane's edge comes first.
+* Position registers: eight tapff clocked by the fixed tap P4 load pos<7:0> every cycle (positions are held
+* constant by ideal sources in this issue).
+* Not yet built: the ld handshake of F2 (ld is a port and unused: select loaded only while the old and new
+* inputs are at the same level, position as bundled data synchronised in the tap domain); the chop swap (chop is
+* a port and unused: roles and arbiter inputs swapped, dcal on the replica); cal_en (unused: the replica's
+* selectors and DTC run every cycle, not idle outside calibration).
+* Every net of this level carries {cwire} to ground.
+.subckt rotator p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
++ cal_en chop vbn b0 b1 b2 lane calq vdd vss
+* position registers (tapff: d clk q vdd vss), clocked by the fixed tap P4
+xr0 pos0 p4 d0 vdd vss tapff
+xr1 pos1 p4 d1 vdd vss tapff
+xr2 pos2 p4 d2 vdd vss tapff
+xr3 pos3 p4 d3 vdd vss tapff
+xr4 pos4 p4 d4 vdd vss tapff
+xr5 pos5 p4 s0 vdd vss tapff
+xr6 pos6 p4 s1 vdd vss tapff
+xr7 pos7 p4 s2 vdd vss tapff
+* selectors (sel8: p0..p7 s0 s1 s2 out vdd vss), taps in the Gray order above
+xsl  p0 p1 p3 p2 p7 p6 p4 p5 s0 s1 s2 lin   vdd vss sel8
+xslp p5 p6 p0 p7 p4 p3 p1 p2 s0 s1 s2 lpre  vdd vss sel8
+xsls p6 p7 p1 p0 p5 p4 p2 p3 s0 s1 s2 lsh   vdd vss sel8
+xsr  p1 p2 p4 p3 p0 p7 p5 p6 s0 s1 s2 rin   vdd vss sel8
+xsrp p6 p7 p1 p0 p5 p4 p2 p3 s0 s1 s2 rpre  vdd vss sel8
+xsrs p7 p0 p2 p1 p6 p5 p3 p4 s0 s1 s2 rsh   vdd vss sel8
+* DTCs (dtc: in tpre tsh d0 d1 d2 d3 d4 dcal t0..t5 vbn b0 b1 b2 out vdd vss)
+xdl lin lpre lsh d0 d1 d2 d3 d4 dcal t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 lout vdd vss dtc
+xdr rin rpre rsh vss vss vss vss vss vss t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 rout vdd vss dtc
+* lane buffers (obuf: in out vdd vss) and their 20 fF loads
+xbl lout lane vdd vss obuf
+xbr rout rdum vdd vss obuf
+cll lane vss {20f*cscale}
+clr rdum vss {20f*cscale}
+* calibration decision (arb: a b q vdd vss)
+xarb lane rdum calq vdd vss arb
+* wire load on every net of this level
+cw_p0 p0 0 {cwire}
+cw_p1 p1 0 {cwire}
+cw_p2 p2 0 {cwire}
+cw_p3 p3 0 {cwire}
+cw_p4 p4 0 {cwire}
+cw_p5 p5 0 {cwire}
+cw_p6 p6 0 {cwire}
+cw_p7 p7 0 {cwire}
+cw_pos0 pos0 0 {cwire}
+cw_pos1 pos1 0 {cwire}
+cw_pos2 pos2 0 {cwire}
+cw_pos3 pos3 0 {cwire}
+cw_pos4 pos4 0 {cwire}
+cw_pos5 pos5 0 {cwire}
+cw_pos6 pos6 0 {cwire}
+cw_pos7 pos7 0 {cwire}
+cw_ld ld 0 {cwire}
+cw_t0 t0 0 {cwire}
+cw_t1 t1 0 {cwire}
+cw_t2 t2 0 {cwire}
+cw_t3 t3 0 {cwire}
+cw_t4 t4 0 {cwire}
+cw_t5 t5 0 {cwire}
+cw_dcal dcal 0 {cwire}
+cw_cal_en cal_en 0 {cwire}
+cw_chop chop 0 {cwire}
+cw_vbn vbn 0 {cwire}
+cw_b0 b0 0 {cwire}
+cw_b1 b1 0 {cwire}
+cw_b2 b2 0 {cwire}
+cw_lane lane 0 {cwire}
+cw_calq calq 0 {cwire}
+cw_d0 d0 0 {cwire}
+cw_d1 d1 0 {cwire}
+cw_d2 d2 0 {cwire}
+cw_d3 d3 0 {cwire}
+cw_d4 d4 0 {cwire}
+cw_s0 s0 0 {cwire}
+cw_s1 s1 0 {cwire}
+cw_s2 s2 0 {cwire}
+cw_lin lin 0 {cwire}
+cw_lpre lpre 0 {cwire}
+cw_lsh lsh 0 {cwire}
+cw_rin rin 0 {cwire}
+cw_rpre rpre 0 {cwire}
+cw_rsh rsh 0 {cwire}
+cw_lout lout 0 {cwire}
+cw_rout rout 0 {cwire}
+cw_rdum rdum 0 {cwire}
+.ends rotator
