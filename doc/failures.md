@@ -11,3 +11,79 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Fix: the stand-in's node capacitance halved (1.3 fF), so its fast end lies below T; the loop then locked at
   D = 400.000 ps from 352 ps. The same condition binds the transistor line: the loop bench keeps a band whose
   forced fast end is below T (pohtap/loop.py, choose_band).
+
+## Delay line and bias (vcdl_stage, tapbuf, bias)
+- Band switch on the node side stopped the DC solution: a capacitor hung on its node through an off switch
+  left its top floating and the operating point went to NaN. Fix: capacitor from the node to c, switch from c
+  to vss (also gives the switch full Vgs).
+- No control range at ss: the vctrl device pulled directly on the pmos replica diode, where vbp was only
+  0.18 to 0.25 V; the current range collapsed to 1.08:1. Fix: sum the fixed and the vctrl currents into a
+  low-density pmos diode (about 0.4 V) and copy it into both replicas.
+- Delay gain too high and range too small: heavy starve devices made the current-independent part of the
+  delay large. Fix: more fins in the starve devices, a lower current ratio.
+- Bias too slow: replicas at 3 uA with 50 fF gave a 2.7 ns time constant, a pole near 60 MHz against a 25 MHz
+  loop, and 16 ps of drift after start-up. Fix: replicas at about 10 uA (line at 3.3 times).
+- Deterministic tap error 0.84 ps from vbn/vbp ripple of the line's own switching (a pattern of T/2). Fix so
+  far: 100 fF decoupling, 0.47 ps at tt; still over the 0.3 ps target (signoff/pending).
+- Band 7's slow end at 2.5 GHz loses pulses in the line (D near 1.9 T): inherent, never a lock point there;
+  the benches and the loop's band search read such an end as unreadable.
+
+## Charge pump (cp)
+- Dummy node collapsed in one-sided DC sweeps: the follower (5 uA tails) cannot absorb the steered current.
+  Fix in the bench: each current read with only its own branch on. The follower is still weak during long
+  one-sided acquisition pulses (class-AB output open).
+- V_fast was 0.404 V, not 0.44 V: a 16-fin divider header (480 ohm) broke the ratio. Fix: 64-fin header.
+- Mismatch 5.2% at 0.45 V, ss: the up switch dropped 0.14 V. Fix: switches and source resized.
+- Mismatch 11 to 12.5% over the whole compliance range at every corner: the servo only strengthened the
+  source, which ran out of headroom at the top. Fix: a source-drive clamp lowers the sink with the source;
+  0.95 / 1.59 / 1.55%.
+- First clamp cut Icp by 13% at ss (mirror chain lost current); fixed by feeding the sink gate from ibn
+  through 20 kohm. A single clamp device leaked 3% at 125 C: two stacked. Switching kicked the sink gate by
+  40 mV through the resistor: 100 fF on it.
+- Loop gain twice the plan: with the measured KD (547 ps/V at tt in band 2) and the detector's gain near lock
+  (1.2), Icp = 80 uA gave g = 0.13 (about 50 MHz). Fix: Icp = 40 uA (g = 0.066, about 26 MHz).
+
+## Detector, divider, flop, arbiter (pfd, div8, tapff, arb)
+- tapff output drooped while clk was low (qb at 0.57 V at ff): charge sharing with the clocked foot. Fix:
+  clock device on top, next to qb.
+- pfd had no DC operating point (dynamic nodes, latches): every deck holding it starts from zero (uic), with
+  arm low so the detector powers up reset.
+- pfd dead zone at ss: pulses reached only 0.46 to 0.53 V. Cause: the reset loop was faster than the output
+  chain. Fix: reset taken from the node that drives the output inverters (33 ps at ss, full swing).
+- pfd outputs slow (30 ps edges at ss) from a cross-coupled alignment pair fighting the drivers: removed, the
+  transmission gate matched to the inverter instead (skew 2.5 ps).
+- div8 toggled at reset release while ck was high (short first period). Fix: reset holds the stage's inner
+  node low and opens its precharge.
+- arb decision overwritten at ff when b fell before a. Fix: the hold latch records a grant only while the
+  other input is high.
+
+## Receiver, selector, lane buffer (rx, sel8, obuf)
+- sel8 first draft: 47 / 64 ps and 0.97 ps of even/odd skew, from three-high tristate stacks and unequal
+  drivers on the enable lines. Fix: a full one-hot decode (same driver on every enable) and two-high
+  tristates: 20.8 ps and 0.001 ps skew.
+- sel8 bench failed its operating point at ff (-40 C): floating inner nodes of off stacks. Fix: rshunt 1e10 in
+  its deck.
+- rx supply sensitivity -0.077 ps/mV with 3-fin pairs (a slow, supply-dependent stage). Fix: 16-fin pairs,
+  20-fin tails: -0.034 ps/mV at 13 uW.
+- obuf's first cut had 32 ps edges into 20 fF. Fix: 3/4 then 16/20 fins: 17 ps at tt.
+
+## DTC (dtc)
+- Preset incomplete (ramp at 0.21 V of 0.7 V in 50 ps): a 2-fin gate against 15 fF. Fix: 24/6-fin gate.
+- Ramp current 42% low: the 8-fin ramp switch degenerated the mirror. Fix: 16 fins, Cu sized to the current.
+- DNL 2.7 LSB at 15 to 16: plates held by 1-fin devices had not settled at gate-off. Fix: hold and pull-up
+  fins in proportion to each plate, so all lag equally (a gain error the trim removes): DNL 0.03.
+- Band tracking wrong (1.25:1 against the line's 2.25:1): a band capacitor on the ramp node alone cannot move
+  the LSB, which is vdd*Cu/I. Fix: band sub-capacitors on every DAC bit and on C0.
+- Floating band-off sub-capacitors were pumped through junctions: their bottoms tied to the ramp, C0
+  rebalanced.
+- Trim range only +-11 to 13% with l=84n units: t3..t5 at l=42n, now -13 / +16%.
+
+## Loop bench (pohtap/loop.py)
+- Tuning run of all sixteen band ends in one deck took 11 minutes (3200 devices) and failed with a 4 ps step
+  ("timestep too small"). Fix: the architecture's binary band search, one band (two lines) a run, 2 ps step:
+  four runs, under two minutes.
+- Started from zero (uic, needed by the detector), the bias's vbp decoupling (to vdd) was kicked to 0.85 V when
+  vdd was not also given its initial value, and the line did not run. Fix: .ic on vdd; vctrl held at V_fast
+  for 20 cycles while the bias settles from zero (about 6 ns at tt).
+- Reading D as the k-th P8 edge against the k-th P0 edge gave D + T at slow ends: a runt from the band
+  capacitors' start-up shifted the count. Fix: follow the edge tap by tap from P0 to P8.
