@@ -32,10 +32,13 @@ SPICE = ROOT / "spice"
 # Run lengths by count (cycles and steps), not by seconds.
 STEPS_PER_CYCLE = 200          # the specification's least for jitter and sub-picosecond timing
 LOCK_CYCLES = 128              # the specification's lock window
-SETTLE_CYCLES = 100            # acquisition before the window (g ~ 0.07: about 55 cycles from a band end to 1 ps)
+SETTLE_CYCLES = 55             # acquisition before the window: g = 0.048 (ss) to 0.067 (ff) takes a 23 ps (ss)
+                               # or 65 ps (ff) start to about 1.5 ps in 55 cycles; the window then asks 128
+                               # cycles inside 4 ps
 BAND_CYCLES = 6                # cycles of the tuning run (it starts from its operating point)
-T_FORCE_CYCLES = 20            # vctrl held at V_fast while the bias settles from zero (8 ns at 2.5 GHz; it
-                               # takes about 6 ns at tt); the loop capacitor also starts there
+T_FORCE_CYCLES = 20            # vctrl held at V_fast after start: the bias and the pump start at their operating
+                               # point, but the line, starting from zero, kicks vbp by some 70 mV through its
+                               # starve gates, which takes some 6 ns to recover
 POSITION = 16                  # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
 
@@ -67,10 +70,42 @@ def _bits(prefix: str, value: int, n: int, vdd: float) -> str:
     return "".join(f"V{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0}\n" for k in range(n))
 
 
-def forced_points(c: Corner) -> dict[str, float]:
-    """V_fast and V_slow from the pump cell's own force switches, and the bias cell's vbn and vbp there
-    (DC operating point). The biases start the later decks: with the supply ramped from zero, the
-    bias's decoupling would take several ns to charge."""
+def subckt_nets(name: str) -> tuple[list[str], list[str]]:
+    """The ports and the inner nets of a leaf cell, read from the netlist signoff gives this run."""
+    try:
+        top = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError:
+        raise runner.RunError("SIGNOFF_NETLIST is not set") from None
+    files, text = [top], []
+    for f in files:
+        for line in f.read_text().splitlines():
+            if line.lower().startswith(".include"):
+                files.append(Path(line.split(None, 1)[1].strip().strip('"').strip("'")))
+            else:
+                text.append(line)
+    ports, nets, inside = None, [], False
+    for line in text:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0].upper() in "NCR":
+            nets += words[1:5] if words[0][0].upper() == "N" else words[1:3]
+    if ports is None:
+        raise runner.RunError(f"cell {name} is not in the netlist of this run")
+    inner = sorted({n for n in nets if n not in ports and n not in ("0", "vss", "vdd")})
+    return ports, inner
+
+
+def forced_points(c: Corner) -> dict:
+    """V_fast and V_slow from the pump cell's own force switches, with the bias cell's and the pump's
+    operating point at V_fast (pump disabled, ffast high: the state in which the loop deck starts). The
+    loop deck starts from zero (the detector has no DC operating point) and takes the bias's and the
+    pump's nodes from here, so that their decoupling and amplifiers need not settle from zero."""
     body = f"""* forced points of the pump, and the bias at each
 Vdd vdd 0 {{vdd}}
 xb1 vf ibn1 vbnf vbpf vdd 0 bias
@@ -80,9 +115,18 @@ xs 0 vdd 0 vdd 0 0 vdd ibn2 vs vdd 0 cp
 .tran {c.step:.4g} 20p
 """
     deck = runner.build_deck(body)
-    names = ["vf", "vs", "vbnf", "vbpf", "vbns", "vbps"]
-    v = runner.run(deck, c.folder / "forced", vectors=[f"v({n})" for n in names], tstop=20e-12)
-    return {n: float(v[f"v({n})"][0]) for n in names}
+    names = ["vf", "vs", "vbnf", "vbpf", "vbns", "vbps", "ibn1"]
+    inner = {"xb1": subckt_nets("bias")[1], "xf": subckt_nets("cp")[1]}
+    vecs = [f"v({n})" for n in names] + [f"v({x}.{n})" for x, nets in inner.items() for n in nets]
+    v = runner.run(deck, c.folder / "forced", vectors=vecs, tstop=20e-12)
+    fp = {n: float(v[f"v({n})"][0]) for n in names}
+    # initial conditions of the loop deck: the same nodes under the loop deck's names
+    where = {"xb1": "xtop.xdll.xbias", "xf": "xtop.xdll.xcp"}
+    ic = {f"xtop.xdll.xbias.{n}": float(v[f"v(xb1.{n})"][0]) for n in inner["xb1"]}
+    ic.update({f"{where['xf']}.{n}": float(v[f"v(xf.{n})"][0]) for n in inner["xf"]})
+    ic.update({"vctrl": fp["vf"], "xtop.vbn": fp["vbnf"], "xtop.vbp": fp["vbpf"], "xtop.xdll.ibn": fp["ibn1"]})
+    fp["ic"] = ic
+    return fp
 
 
 def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | None, float | None]:
@@ -181,6 +225,7 @@ def loop_deck(c: Corner, band: int, fp: dict[str, float]) -> tuple[str, float]:
     ncyc = T_FORCE_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + 2
     tstop = ncyc * T
     vdd = c.vdd
+    ic = "".join(f".ic v({n})={x:.6g}\n" for n, x in fp["ic"].items())
     body = f"""* pohtap: the whole transistor deck in lock (loop bench)
 .include {SPICE / 'pohtap.spice'}
 Vdd_dll vdd 0 {{vdd}}
@@ -197,9 +242,9 @@ Vcalen cal_en 0 0
 Vchop chop 0 0
 xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
 + t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl vdd vddr 0 pohtap
-.ic v(vdd)={c.vdd:.6g} v(vddr)={c.vdd:.6g} v(vctrl)={fp["vf"]:.6g}
-.ic v(xtop.xrot.xdl.vbl)={fp["vbnf"]:.6g} v(xtop.xrot.xdr.vbl)={fp["vbnf"]:.6g}
-.option method=trap
+.ic v(vdd)={c.vdd:.6g} v(vddr)={c.vdd:.6g}
+{ic}.ic v(xtop.xrot.xdl.vbl)={fp["vbnf"]:.6g} v(xtop.xrot.xdr.vbl)={fp["vbnf"]:.6g}
+.option method=trap klu
 .tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g} uic
 """
     return body, tstop

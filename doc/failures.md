@@ -87,3 +87,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   for 20 cycles while the bias settles from zero (about 6 ns at tt).
 - Reading D as the k-th P8 edge against the k-th P0 edge gave D + T at slow ends: a runt from the band
   capacitors' start-up shifted the count. Fix: follow the edge tap by tap from P0 to P8.
+- The whole deck (about 1,480 devices: the rotator's six selectors and two DTCs are two thirds of it) ran
+  250 cycles at 2 ps steps and had not finished after signoff's 60 minutes. Cause: about 0.6 CPU-minutes a
+  nanosecond. Fix: the bias and the pump start at their operating point (taken from the forced-point run),
+  acquisition budget cut to 55 cycles (the slowest corner's g and largest start error), KLU as the solver
+  (16% less time), the bench's limit raised to 100 minutes. The cost stays high: a lighter selector decode
+  is the next step.
