@@ -8,8 +8,9 @@ The requirement and its check: `../shared/specification.md` and `signoff/pohtap.
 the plan: `../shared/architecture.md`; the faults of its review and their tests: `doc/review.md`,
 `doc/design_review.rst`.
 
-This is a first cut: every block is a transistor circuit that works in the loop, and the loop is closed at the
-typical corner. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+This is a first cut: every block is a transistor circuit, and the whole transistor deck acquires from the band
+search's choice at every corner; lock inside the specification's 4 ps window is not shown yet (see Results).
+What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -35,18 +36,48 @@ raw-file reader, edge extraction, the specification's measurements, the loop ben
 
 ## Results
 
-<!-- results: copied from spec/table.md of the run named below; see "Where the figures come from" -->
-The table is signoff's own (`build/signoff/pohtap/spec/table.md`), from the run named under it.
+Run: `bash .ci/run` (which calls `make test`, hence `signoff run signoff/pohtap.toml`) in a clean clone of
+commit eef53b8, 2026-12-20; signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it
+was written. That run ended SIGNOFF FAIL on one item: the power row, printed only in lock, was not on
+`signoff/pending`; it is now, with the loop rows' reason, and every other failing row was already there.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 |  | ps |  |  |  | not measured |
+| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 |  | ps |  |  |  | not measured |
+| Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
+| Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
+| Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
+| Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
+| Static phase error in lock, untrimmed (transistors) | at most 4 |  | ps |  |  |  | not measured |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 |  | ps |  |  |  | not measured |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 |  | mW |  |  |  | not measured |
+| Model against transistors: response to a 20 ps input phase step | at most 20 |  | % |  |  |  | not measured |
+| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 |  | ns |  |  |  | not measured |
+| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
+| Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
+| Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
+
+The loop bench of that run (its log: `build/signoff/pohtap/spec/loop/<corner>/command.log`) chose bands 2
+(tt), 1 (ss) and 3 (ff) by the band search on the transistor line, armed the detector from V_fast and
+acquired, but showed no lock in the last 128 of its 205 cycles: the largest |e(n)| there was 6.61 ps (tt),
+11.52 ps (ss) and 7.76 ps (ff), against 4 ps. `doc/lock_transient.png` is that run's tt trace: e(n) overshoots
+to +5 ps and returns with a 20 to 30 ns time constant, which the DTCs' vbn filters put on the line's bias
+(`doc/failures.md`). Hence no static phase error, jitter or power figure is printed yet.
 
 ## Where the figures come from
 
 - Rows: `signoff run signoff/pohtap.toml` as `make test` runs it (every bench at tt, ss and ff).
 - Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the first-cut
   figures quoted in `doc/failures.md` and `signoff/pending` come from those runs of this issue.
-- Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py` from the loop bench's run at tt
-  (`make`).
+- Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from the `vcdl` bench's logs of
+  `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss and ff on commit eef53b8's cells.
+- Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py` from the tt trace
+  (`loop_trace.npz`) of the run named under Results; `make` draws it anew from its own loop run.
 
 ## Commands
 

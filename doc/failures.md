@@ -93,3 +93,13 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   acquisition budget cut to 55 cycles (the slowest corner's g and largest start error), KLU as the solver
   (16% less time), the bench's limit raised to 100 minutes. The cost stays high: a lighter selector decode
   is the next step.
+- No lock shown in the whole deck at any corner (run: `signoff run` of commit eef53b8, clean clone,
+  2026-12-20): the loop acquired from V_fast in the band the search chose, but e(n) overshot to +5 ps (tt) and
+  returned with a 20 to 30 ns time constant, so the last 128 cycles held |e| up to 6.61 ps tt, 11.52 ps ss,
+  7.76 ps ff. Cause: each DTC copies vbn through a 5 kohm, 1 pF filter; the two 1 pF capacitors hang on the
+  line's vbn (100 fF of its own, driven from a replica of some 10 kohm) and form a slow pole-zero doublet
+  inside the 25 MHz loop. `benches/bias_load.sp` (`signoff sim signoff/pohtap.toml bias_load --corner tt`)
+  steps vctrl by 10 mV: with the two filters vbn reaches 31% of its step after 1 ns, 53% after 8 ns and 96%
+  after 53 ns; without them 79% after 1 ns and 100% after 8 ns. Fix found: the same 5 ns filter as
+  100 kohm and 50 fF (74% after 1 ns, 97% after 8 ns); not yet run in the loop (the whole deck takes some
+  50 minutes a corner), so the three rows stay pending.

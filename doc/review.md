@@ -13,7 +13,7 @@ run that shows it holds, and its status. A fault whose part or test is not built
 | F5 | Not built: lock by the word's dwell is logic. | Logic bench case with pq held through acquire; model cold start shows `locked`. | Open. |
 | F6 | Not built: the step comparison. | pytest on synthetic edges with known g; a model run with g doubled scores above 20%. | Open. |
 | F7 | Not built: run-time window watching (logic, model). | Model run with a runt and missing pulses: relock within 400 ns; logic bench cases. | Open. |
-| F8 | `spice/vcdl.spice`: a dummy stage drives n0, a dummy stage loads n8, every tap buffer hangs on its node as a side branch. | `benches/vcdl.sp` prints the deterministic tap error (no mismatch) at lock: target at most 0.3 ps. | Open: 0.474 ps tt, 0.322 ps ss, 0.666 ps ff (`signoff sim vcdl`, this issue); the error follows the ripple of vbn/vbp from the line's own switching (a T/2 pattern), and 100 fF of decoupling brought it from 0.84 ps. |
+| F8 | `spice/vcdl.spice`: a dummy stage drives n0, a dummy stage loads n8, every tap buffer hangs on its node as a side branch. | `benches/vcdl.sp` prints the deterministic tap error (no mismatch) at lock: target at most 0.3 ps. | Open: 0.474 ps tt, 0.322 ps ss, 0.666 ps ff (`signoff sim signoff/pohtap.toml vcdl --corner C`, this issue's cells); the error follows the ripple of vbn/vbp from the line's own switching (a T/2 pattern), and 100 fF of decoupling brought it from 0.84 ps. |
 | F9 | `cells/vcdl_stage.sch`: starve devices are stacks of two l=42n devices (2×20 fins n, 2×30 fins p); inverters of 8 fins. | `benches/vcdl.sp` prints the line's power at tt: at most 400 µW with the tap error met. | Power met: 140.3 µW at tt (`signoff sim vcdl`); the tap error under mismatch (taps bench) is not built yet, so F9 stays open. |
-| F10 | `cells/cp.sch`: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range. | `benches/cp.sp` prints the up/down mismatch over the compliance range at every corner: at most 3%. | Met: 0.94% tt at Icp = 39 µA (`signoff sim cp --corner tt`); 1.59% ss and 1.55% ff at the first cut's 80 µA (same current density). |
+| F10 | `cells/cp.sch`: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range. | `benches/cp.sp` prints the up/down mismatch over the compliance range at every corner: at most 3%. | Met at Icp = 40 µA: 0.94% tt, 1.50% ss, 1.54% ff over compliance ranges of 0.185–0.555 V, 0.205–0.475 V and 0.165–0.62 V (`signoff sim signoff/pohtap.toml cp --corner C`, commit eef53b8). |
 | F11 | Not built: the supply bench. Receiver share measured in its deck: −0.034 ps/mV tt (`signoff sim rx`). | Supply bench prints each block's share. | Open. |
