@@ -5,9 +5,10 @@
 Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing nothing with another bench:
 1. forced points: the pump cell with ffast (then fslow) held high gives V_fast and V_slow, the inset ends
    of the control range that the start-up forces;
-2. band choice: the receiver and the delay line in every band, at V_fast and at V_slow, give the tuning
-   table D(band, end); the band kept is the architecture's: its fast end below T and its slow end above
-   it, and of two such bands the one whose lock point (interpolated) lies nearer mid-range;
+2. band search (the architecture's, loop open, on the transistor receiver, bias and line): binary over
+   the bands, each run at V_fast and at V_slow; a band qualifies when its fast end is below T and its slow
+   end above it, and of two qualifying neighbours the one whose lock point (interpolated) lies nearer
+   mid-range is kept (second review, case 6, asks the logic for more: doc/design_review.rst);
 3. the whole deck (spice/pohtap.spice: receiver, line, bias, detector, pump, divider, samplers, rotator
    with its lane load), logic settings held by ideal sources: vctrl forced to V_fast, released, the
    detector armed between ref edges, the pump enabled; the rotator held at a fixed position;
