@@ -285,8 +285,7 @@ def run_loop(c: Corner):
         return
     print(f"static_phase_error_ps = {spe:.4f}")
     print(f"dj_pp_ps = {measure.dj_pp_ps(t_p8, t_in, t_p0, c.fin):.4f}")
-    window = measure.lock_window(e, LOCK_CYCLES)
-    t0, t1 = float(tp8[window][0]), float(tp8[window][-1])
+    t0, t1 = measure.lock_span(t_p8, t_p0, c.fin)
     pw = measure.power_mw(t, {"vdd_dll": v["i(vdd_dll)"], "vdd_rot": v["i(vdd_rot)"]}, c.vdd, t0, t1)
     if c.name == "tt":
         print(f"power_mw = {pw:.4f}")
