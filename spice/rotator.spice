@@ -1,22 +1,24 @@
 * rotator: one lane's phase rotator, the level above the leaf cells (hand-written SPICE)
 * Position p = 32*sel + code. pos<4:0> is the DTC code (binary); pos<7:5> is the phase index sel in Gray code,
-* gray(sel) = sel ^ (sel >> 1), which the logic sends, so a one-phase step changes a single select bit (issue 4,
-* case 3). Every selector gets the taps in the same cyclic Gray order: selector input p<g> carries tap P(ginv(g) + m),
-* where m is the selector's phase offset and ginv is the inverse Gray map
+* gray(sel) = sel ^ (sel >> 1), which the logic sends, so a one-phase step changes a single select bit (second
+* review of the plan, case 3: doc/design_review.rst). Every selector gets the taps in the same cyclic Gray order:
+* selector input p<g> carries tap P(ginv(g) + m), where m is the selector's phase offset and ginv is the inverse Gray map
 *     g       : 0  1  2  3  4  5  6  7
 *     ginv(g) : 0  1  3  2  7  6  4  5
-* so select code g = gray(k) passes tap P(k + m). Six sel8 (equal depth from every input):
+* so select code g = gray(k) passes tap P(k + m). Six sel8 (the mux alone, equal depth from every input), all
+* enabled by one seldec: every selector gets the same select word and the taps in the same cyclic Gray order, so
+* the one-hot enables e<g>/eb<g> of one decode serve all six (one decode, six selectors: 70 devices, not 6 x 70):
 *     xsl   m = 0  lane phase P(s)              -> lane dtc in
 *     xslp  m = 5  lane preset edge P(s+5)      -> lane dtc tpre
 *     xsls  m = 6  lane share edge P(s+6)       -> lane dtc tsh
 *     xsr   m = 1  replica phase P(s+1)         -> replica dtc in
-*     xsrp  m = 6  replica preset edge P(s+6)   -> replica dtc tpre   (issue 4, case 5: the replica has its
+*     xsrp  m = 6  replica preset edge P(s+6)   -> replica dtc tpre   (second review, case 5: the replica has its
 *     xsrs  m = 7  replica share edge P(s+7)    -> replica dtc tsh     own timing, the same as the lane's)
 * Lane: dtc -> obuf -> lane, with the lane load 20 fF x cscale on it here (a deck adds no more).
 * Replica: an identical path (same trim, band, vbn), dtc -> obuf -> 20 fF x cscale dummy; its code is 0 and its
 * dcal low. arb (a = lane, b = replica) gives calq = 1 when the lane's edge comes first.
-* Position registers: eight tapff clocked by the fixed tap P4 load pos<7:0> every cycle (positions are held
-* constant by ideal sources in this issue).
+* Position registers: eight tapff clocked by the fixed tap P4 load pos<7:0> every cycle (the loop bench holds
+* the position constant by ideal sources).
 * Not yet built: the ld handshake of F2 (ld is a port and unused: select loaded only while the old and new
 * inputs are at the same level, position as bundled data synchronised in the tap domain); the chop swap (chop is
 * a port and unused: roles and arbiter inputs swapped, dcal on the replica); cal_en (unused: the replica's
@@ -33,13 +35,16 @@ xr4 pos4 p4 d4 vdd vss tapff
 xr5 pos5 p4 s0 vdd vss tapff
 xr6 pos6 p4 s1 vdd vss tapff
 xr7 pos7 p4 s2 vdd vss tapff
-* selectors (sel8: p0..p7 s0 s1 s2 out vdd vss), taps in the Gray order above
-xsl  p0 p1 p3 p2 p7 p6 p4 p5 s0 s1 s2 lin   vdd vss sel8
-xslp p5 p6 p0 p7 p4 p3 p1 p2 s0 s1 s2 lpre  vdd vss sel8
-xsls p6 p7 p1 p0 p5 p4 p2 p3 s0 s1 s2 lsh   vdd vss sel8
-xsr  p1 p2 p4 p3 p0 p7 p5 p6 s0 s1 s2 rin   vdd vss sel8
-xsrp p6 p7 p1 p0 p5 p4 p2 p3 s0 s1 s2 rpre  vdd vss sel8
-xsrs p7 p0 p2 p1 p6 p5 p3 p4 s0 s1 s2 rsh   vdd vss sel8
+* select decode (seldec: s0 s1 s2 e0..e7 eb0..eb7 vdd vss), shared: one decode, six selectors, the taps in the
+* Gray order above, so the same enable line serves the same select code in every selector
+xsd s0 s1 s2 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 vdd vss seldec
+* selectors (sel8: p0..p7 e0..e7 eb0..eb7 out vdd vss), taps in the Gray order above
+xsl  p0 p1 p3 p2 p7 p6 p4 p5 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 lin   vdd vss sel8
+xslp p5 p6 p0 p7 p4 p3 p1 p2 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 lpre  vdd vss sel8
+xsls p6 p7 p1 p0 p5 p4 p2 p3 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 lsh   vdd vss sel8
+xsr  p1 p2 p4 p3 p0 p7 p5 p6 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rin   vdd vss sel8
+xsrp p6 p7 p1 p0 p5 p4 p2 p3 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rpre  vdd vss sel8
+xsrs p7 p0 p2 p1 p6 p5 p3 p4 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rsh   vdd vss sel8
 * DTCs (dtc: in tpre tsh d0 d1 d2 d3 d4 dcal t0..t5 vbn b0 b1 b2 out vdd vss)
 xdl lin lpre lsh d0 d1 d2 d3 d4 dcal t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 lout vdd vss dtc
 xdr rin rpre rsh vss vss vss vss vss vss t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 rout vdd vss dtc
@@ -91,6 +96,22 @@ cw_d4 d4 0 {cwire}
 cw_s0 s0 0 {cwire}
 cw_s1 s1 0 {cwire}
 cw_s2 s2 0 {cwire}
+cw_e0 e0 0 {cwire}
+cw_e1 e1 0 {cwire}
+cw_e2 e2 0 {cwire}
+cw_e3 e3 0 {cwire}
+cw_e4 e4 0 {cwire}
+cw_e5 e5 0 {cwire}
+cw_e6 e6 0 {cwire}
+cw_e7 e7 0 {cwire}
+cw_eb0 eb0 0 {cwire}
+cw_eb1 eb1 0 {cwire}
+cw_eb2 eb2 0 {cwire}
+cw_eb3 eb3 0 {cwire}
+cw_eb4 eb4 0 {cwire}
+cw_eb5 eb5 0 {cwire}
+cw_eb6 eb6 0 {cwire}
+cw_eb7 eb7 0 {cwire}
 cw_lin lin 0 {cwire}
 cw_lpre lpre 0 {cwire}
 cw_lsh lsh 0 {cwire}
