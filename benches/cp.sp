@@ -5,6 +5,10 @@
 * X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow.
 * The 20 uA reference: an ideal source into the diode the bias cell uses (nmos_lvt nfin=4 l=42n).
 .option method=trap
+* at ss, -40 C the replica's output vrep (where the replica source and sink meet, no leakage to speak of) leaves
+* the DC sweeps singular (gmin does not reach the OSDI devices): 10 Gohm to ground on every node. It adds
+* 35 pA to the held vctrl at 0.35 V (1e-6 of Icp; 0.014 aC a cycle in the net charge)
+.option rshunt=1e10
 .csparam vddv='vdd'
 .csparam tper='1/fin'
 .csparam cl='0.4p*cscale'
@@ -141,7 +145,7 @@ let vhh = v0/2
 let t0 = 2n
 let t1 = t0 + 100*tp
 let q = 1
-let pw = -1
+let pw = 1
 meas tran q integ i(vc) from=$&t0 to=$&t1
 meas tran pw avg i(vdd) from=$&t0 to=$&t1
 if q < 0.99

@@ -13,6 +13,10 @@ vck ck 0 pulse(0 {vdd} 100p 20p 20p '0.5/fck-20p' '1/fck')
 vrst rstb 0 pwl(0 0 '100p+4.25/fck' 0 '120p+4.25/fck' {vdd})
 X1 ck rstb ck8 vdd 0 div8
 Cl ck8 0 {5f*cscale}
+* in reset with ck low, each stage's stack nodes b (under y's pull-down, x low) and c (under o's, ck and y low)
+* sit between two off devices; at ss, -40 C leakage no longer defines them and the operating point fails:
+* they start at 0 V, where leakage holds them at tt (b near 1 uV, c near 26 mV)
+.ic v(x1.b1)=0 v(x1.c1)=0 v(x1.b2)=0 v(x1.c2)=0 v(x1.b3)=0 v(x1.c3)=0
 .tran 1p '110p+4.25/fck+36/fck' 0 1p
 .control
 let vhh = $&vh

@@ -25,6 +25,12 @@ vclkh clkh 0 pulse(0 {vdd} 281p 20p 20p 230p 500p)
 vdh dh 0 pulse(0 {vdd} 0 20p 20p 230p 500p)
 X3 dh clkh qh vdd 0 tapff
 Cqh qh 0 {1f*cscale}
+* power-up state: with clk low, qb (y high, clk low) and s3 (y high, clk low) are held by nothing but leakage,
+* which at ss, -40 C no longer defines them (the operating point fails); each flop starts as after capturing
+* d = 0 (q low), so the first clk edge (cin_clk_ff) meets a real state, not a leakage balance near mid-rail
+.ic v(x1.qb)={vdd} v(x1.s3)=0
+.ic v(x2.qb)={vdd} v(x2.s3)=0
+.ic v(x3.qb)={vdd} v(x3.s3)=0
 .tran 0.5p '110p+6/fin+0.4n' 0 0.5p
 .control
 let vhh = $&vh

@@ -1,7 +1,9 @@
 * vcdl bench: the whole delay line (bias + vcdl) at fin
 * Prints the tuning table (D = t(P8) - t(P0) per band at the fast and slow ends of the working range,
-* vctrl = 0.45 V and 0.25 V), KD per band at mid range, the least band overlap, the deterministic tap error at
-* lock (band and vctrl searched so that D = T within 0.1 ps) and the line's power at lock.
+* vctrl = 0.45 V and 0.25 V; an end near 2T, whose fin pulses die in the line, is read on a single rising edge
+* and printed as delay_b<k>_fast_single_ps or delay_b<k>_slow_single_ps), KD per band at mid range, the least
+* band overlap, the deterministic tap error at lock (band and vctrl searched so that D = T within 0.1 ps) and
+* the line's power at lock.
 * `in` is fed through two bench inverters (receiver-like edges); each tap drives 4 fF x cscale + cwire.
 .include spice/vcdl.spice
 .option method=trap
@@ -80,23 +82,42 @@ foreach band 0 1 2 3 4 5 6 7
         end
       end
     end
-    if sg[0] = 1
-      alter @vck[pulse] = [ $&vdv 0 20p 15p 15p 800p 3n ]
-      let tstop = 0.85e-9 + 150e-12 + 1.7*dprev[0]
+    * an end that the prediction leaves on fin pulses but whose pulses die in the line all the same (P8 never
+    * rises in the run: band 7 at ss, -40 C, beyond 2T at its fast end) is run again on the single edge;
+    * the test reads P8's vector, so no measure fails
+    let sg[1] = 1
+    while sg[1] > 0
+      let sg[1] = 0
+      if sg[0] = 1
+        alter @vck[pulse] = [ $&vdv 0 20p 15p 15p 800p 3n ]
+        let tstop = 0.85e-9 + 150e-12 + 1.7*dprev[0]
+      end
+      tran 0.5p $&tstop 0 1p
+      if sg[0] = 1
+        alter @vck[pulse] = [ $&vdv 0 20p 15p 15p $&pwn $&tp ]
+      else
+        let hi8 = v(p8) gt vhh
+        let nt = length(hi8)
+        let up8 = hi8[1,nt-1] - hi8[0,nt-2]
+        if vecmax(up8) < 0.5
+          let sg[0] = 1
+          let sg[1] = 1
+        end
+      end
     end
-    tran 0.5p $&tstop 0 1p
     let ta = -1
     let tb = -1
     meas tran ta when v(p0)=$&vhh rise=1
     meas tran tb when v(p8)=$&vhh rise=1
-    if sg[0] = 1
-      alter @vck[pulse] = [ $&vdv 0 20p 15p 15p $&pwn $&tp ]
-    end
     if (ta > 0) & (tb > ta)
       let d = (tb - ta)*1e12
       let dprev[0] = d*1e-12
       if $vc = 45
-        echo "delay_b{$band}_fast_ps = $&d"
+        if sg[0] = 1
+          echo "delay_b{$band}_fast_single_ps = $&d"
+        else
+          echo "delay_b{$band}_fast_ps = $&d"
+        end
         let dfast[$band] = d
       else
         if sg[0] = 1
@@ -115,7 +136,7 @@ foreach band 0 1 2 3 4 5 6 7
   end
 end
 * --- least overlap of adjacent bands (D falls with vctrl: Dmax = slow end, Dmin = fast end).
-* Band 7's slow end (D near 1.9 T) swallows the 2.5 GHz pulses and is not printed; no overlap needs it.
+* Ends read on a single edge count as any other (band 7's at ss, -40 C, both beyond 2T).
 let allok = 1
 let omin = 1e9
 foreach band 0 1 2 3 4 5 6
