@@ -1,5 +1,83 @@
-Second review of the plan (issue 4)
-===================================
+Design review table
+===================
+
+Every fault found in the plan and in the first loop, with its severity, the test or run that shows its fix
+and its status. The faults are those of the design review (``../shared/design-review.md``: F1 to F11 from its
+first round, G1 to G7 from its section "Review of the first loop") and the six cases of the second review
+of the plan, below. A case whose part or test is not built yet stays open here and on ``signoff/pending``
+(keys ``F<n>``, ``review2-<n>``, ``G<n>``). Figures name the run that made them. Severity: critical (a row
+or a function fails), major (a row's margin or a measurement is lost), minor.
+
+Design review, first round (F1 to F11)
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - F1
+     - major
+     - ``cells/dtc.sch``: the preset gate is on while ``tpre & !tsh``, so preset runs from P(s+5)↑ to P(s+6)↑ and sharing from P(s+6)↑; only rising edges time the DTC. ``spice/rotator.spice`` selects those edges.
+     - Rotator bench at 2.5 and 3.0 GHz with 45% and 55% input duty: INL and DNL move by at most 0.1 LSB.
+     - Open: the rotator bench is not built yet.
+   * - F2
+     - critical
+     - Not built: ``ld`` is a port of ``spice/rotator.spice`` and unused; the position registers load every cycle on P4.
+     - Rotator run stepping every boundary forward and backward and wrapping 255→0, ``ld`` at every ckl phase.
+     - Open.
+   * - F3
+     - critical
+     - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, dtc, obuf, 20 fF × cscale dummy, same trim); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). Chopping and averaging are logic, not built.
+     - Rotator bench prints the calibration residue at each corner: at most 0.5%.
+     - Open: chop swap, trim logic and the rotator bench are not built yet.
+   * - F4
+     - major
+     - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn``; band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay (band 7 to band 0 LSB ratio 2.27 at tt against the line's 2.25); 6-bit trim of the ramp current, steps of about 0.5%. Trim reach −13% / +16% (``signoff sim dtc``, tt).
+     - Rotator bench at 2.0, 2.5 and 3.0 GHz at every corner: INL and boundary DNL after trim, trim code inside its range.
+     - Open: the rotator bench is not built; the trim's low side is short of ±15%.
+   * - F5
+     - critical
+     - Not built: lock by the word's dwell is logic.
+     - Logic bench case with pq held through acquire; model cold start shows ``locked``.
+     - Open.
+   * - F6
+     - major
+     - Not built: the step comparison.
+     - pytest on synthetic edges with known g; a model run with g doubled scores above 20%.
+     - Open.
+   * - F7
+     - critical
+     - Not built: run-time window watching (logic, model).
+     - Model run with a runt and missing pulses: relock within 400 ns; logic bench cases.
+     - Open.
+   * - F8
+     - major
+     - ``spice/vcdl.spice``: a dummy stage drives n0, a dummy stage loads n8, every tap buffer hangs on its node as a side branch.
+     - ``benches/vcdl.sp`` prints the deterministic tap error (no mismatch) at lock: target at most 0.3 ps.
+     - Open: 0.474 ps tt, 0.322 ps ss, 0.666 ps ff (``signoff sim signoff/pohtap.toml vcdl --corner C`` on commit eef53b8's cells; at ss_cold 0.312 ps, same command on this tree); the error follows the ripple of vbn/vbp from the line's own switching (a T/2 pattern), and 100 fF of decoupling brought it from 0.84 ps.
+   * - F9
+     - major
+     - ``cells/vcdl_stage.sch``: starve devices are stacks of two l=42n devices (2×20 fins n, 2×30 fins p); inverters of 8 fins.
+     - ``benches/vcdl.sp`` prints the line's power at tt: at most 400 µW with the tap error met.
+     - Power met: 140.3 µW at tt (``signoff sim vcdl``); the tap error under mismatch (taps bench) is not built yet, so F9 stays open.
+   * - F10
+     - major
+     - ``cells/cp.sch``: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range.
+     - ``benches/cp.sp`` prints the up/down mismatch over the compliance range at every corner: at most 3%.
+     - Met at Icp = 40 µA: 0.94% tt, 1.50% ss, 1.54% ff over compliance ranges of 0.185–0.555 V, 0.205–0.475 V and 0.165–0.62 V (``signoff sim signoff/pohtap.toml cp --corner C``, commit eef53b8).
+   * - F11
+     - minor (stretch row)
+     - Not built: the supply bench. Receiver share measured in its deck: −0.034 ps/mV tt (``signoff sim rx``).
+     - Supply bench prints each block's share.
+     - Open.
+
+Second review of the plan
+-------------------------
 
 Six cases found by reading the plan and the specification. Each was read against the design as it
 stands; every one holds for the plan. Where the part exists, the case was fixed in it; where it does not,
@@ -8,13 +86,15 @@ until the part and the test that shows it are built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 26 40 30
+   :widths: 4 8 24 36 28
 
    * - #
+     - Severity
      - Case
      - Rule the design keeps
      - Status
    * - 1
+     - major
      - The word's window (0.875 T to 1.167 T) is far wider than the 4 ps lock limit, so a loop pinned at
        the end of its band's control range (vctrl at a compliance end, error of tens of ps) still reads as
        locked, and a re-acquisition can declare lock there.
@@ -23,6 +103,7 @@ until the part and the test that shows it are built.
        persists, and reruns the band search.
      - Not built yet: the comparators and the logic (pending ``review2-1``).
    * - 2
+     - critical
      - One ``ld`` toggle carries any position. A move of more than one phase (0 to 128: P0 to P4, which are
        never at the same level) has no moment where old and new selector inputs agree, so the load either
        never happens or cuts a pulse.
@@ -30,6 +111,7 @@ until the part and the test that shows it are built.
        with one ``ld`` toggle each, and waits for each step's acknowledgement before the next.
      - Not built yet: the register block and the ``ld`` path (pending ``review2-2``).
    * - 3
+     - major
      - With binary selects, a one-phase step (011 to 100) changes three bits that reach the selector tree
        at different times; the selector passes a third phase for a moment, which may be high, and a false
        edge starts the DTC ramp.
@@ -39,6 +121,7 @@ until the part and the test that shows it are built.
      - Wiring fixed in ``spice/rotator.spice``; its test (the F2 stepping run) is not built yet (pending
        ``review2-3``).
    * - 4
+     - major
      - A sign-only arbiter with a path offset ``o`` gives sign(e + o) in one chop state and sign(e - o) in
        the other; averaging the decisions gives a dead zone of width 2·o instead of cancelling ``o``, and
        the trim can stop ``o`` away from the gap (3 ps is about 1.9 LSB of boundary DNL).
@@ -46,6 +129,7 @@ until the part and the test that shows it are built.
        and averages the two codes; per phase pair, then over the pairs.
      - Not built yet: ``trim.sv`` (pending ``review2-4``).
    * - 5
+     - major
      - Four selectors give the lane its phase, preset and share edges and the replica only its phase, so
        the replica is preset and shared by the lane's edges, at another point of its own cycle in each chop
        role; the start-voltage errors differ and chopping does not remove them.
@@ -54,6 +138,7 @@ until the part and the test that shows it are built.
      - Built in ``spice/rotator.spice``; its test (the calibration residue of the rotator bench) is not
        built yet (pending ``review2-5``).
    * - 6
+     - minor
      - With only the two inset ends forced and a sign (``pq``) and a coarse word to read, the logic cannot
        tell which of two qualifying bands locks nearer mid-range, and may keep one that locks a few ps from
        its end.
@@ -61,3 +146,72 @@ until the part and the test that shows it are built.
        inputs); of two qualifying bands, the logic keeps the one that still brackets T there.
      - Not built yet: the inner forced points and the band search (pending ``review2-6``). The loop bench
        applies the rule to its measured tuning table in the meantime.
+
+Design review, first loop (G1 to G7)
+------------------------------------
+
+One reviewer read the transistor netlists, the levels above them and the loop bench of the first loop, and
+simulated the whole deck open at tt and ss. Loop figures below come from the loop bench runs of this design
+(``signoff sim signoff/pohtap.toml loop --corner tt`` and the same script at ss, ss_cold and ff, 28 settling
+cycles); the figures of the sign-off run stand in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - G1
+     - major
+     - Not built: the samplers and the position registers still take their clock from P4.
+     - Taps and delay-line benches with every tap on its real fan-out print each tap's deterministic error:
+       at most 0.3 ps.
+     - Open (pending ``G1``).
+   * - G2
+     - major
+     - Not built: P0 drives six selector inputs, a sampler, the pq sampler's clock and the detector; P8 the
+       detector and one flop input.
+     - As G1; the rotator bench's 255→0 boundary DNL.
+     - Open (pending ``G2``). The loop shows part of it: the DLL alone locks at +2.0 ps (tt), the whole deck
+       at +3.0 ps.
+   * - G3
+     - critical
+     - ``ss_cold`` (ss, 0.665 V, −40 °C) is a locked corner: every bench runs there, and the leaf decks were
+       mended to solve at −40 °C (``doc/failures.md``). Band 0 is not re-centred and the forced points are
+       still a divider.
+     - Every row at the new corner; delay_min and the band search at 3.0 GHz, ss_cold.
+     - Open (pending ``G3``): band 0 at the forced fast point is 351.0 ps at ss_cold (loop bench's band
+       search), above 333.3 ps.
+   * - G4
+     - major
+     - Not built: the pump's reference is still 16 kΩ from vdd into a diode.
+     - Pump bench from the bias cell at every corner; the loop bench's fitted g; the step comparison.
+     - Open (pending ``G4``).
+   * - G5
+     - major
+     - One select decode (``cells/seldec.sch``) for the six selectors: the whole deck has 1,131 devices, not
+       1,481. The loop bench starts the whole deck at its operating point with vctrl at a preset near lock
+       (regula falsi on the open line in the kept band) and runs a count of 159 cycles; acquisition from the
+       forced end is the model's part.
+     - The loop bench's time at every corner in CI's log: at most 30 minutes.
+     - Four loop bench runs side by side here: 27.8 (tt), 25.1 (ss), 26.6 (ss_cold), 28.2 (ff) minutes with
+       28 settling cycles; CI's times stand in ``README.md``.
+   * - G6
+     - major
+     - ``pohtap/measure.py``: lock needs the window settled, the means of e over its first and last 32
+       cycles within 0.25 ps; the loop bench prints both means at every corner.
+     - ``tests/test_measure.py``: a window inside 4 ps that still holds an acquisition's tail is no lock, and
+       gives no figure; the settled limit read at 0.24 and 0.26 ps.
+     - Fixed. Means (first, last) of the runs above: +3.02 / +3.01 ps tt, +3.75 / +3.85 ps ss,
+       +4.10 / +4.08 ps ss_cold, +2.67 / +2.67 ps ff.
+   * - G7
+     - critical
+     - The DTCs' vbn filters, whose capacitors reached the line's bias through a resistor, are replaced by
+       each DTC's own bias copy (``cells/dtc.sch``): the slow doublet is gone (``benches/bias_load.sp``). The
+       offset's source is not found yet.
+     - Loop rows at every corner; the step comparison.
+     - Open (pending ``G7``): static error +3.01 ps tt, +3.8 ps ss, +4.09 ps ss_cold, +2.67 ps ff against the
+       plan's 2.3 ps; ss and ss_cold leave the 4 ps window.

@@ -1,4 +1,4 @@
-"""The loop bench: the whole transistor deck of pohtap, started as after band search, run to lock.
+"""The loop bench: the whole transistor deck of pohtap, started near its lock point, run to lock.
 
     python3 -m pohtap.loop loop          (signoff's `loop` bench; every leaf in its `cell`)
 
@@ -9,12 +9,20 @@ Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing nothing with anot
    the bands, each run at V_fast and at V_slow; a band qualifies when its fast end is below T and its slow
    end above it, and of two qualifying neighbours the one whose lock point (interpolated) lies nearer
    mid-range is kept (second review, case 6, asks the logic for more: doc/design_review.rst);
-3. the whole deck (spice/pohtap.spice: receiver, line, bias, detector, pump, divider, samplers, rotator
-   with its lane load), logic settings held by ideal sources: vctrl forced to V_fast, released, the
-   detector armed between ref edges, the pump enabled; the rotator held at a fixed position;
-4. the specification's measurements over the last 128 cycles (pohtap.measure): lock is shown when
-   e(n) = t(P8, n) - t(P0, n+1) stays within 4 ps for all of them; only then are static_phase_error_ps,
-   dj_pp_ps and (at tt) power_mw printed. A run that never locks says so and prints none of them.
+3. preset: in the kept band, the control voltage at which the open line's delay is T + PRESET_PS, found by
+   regula falsi on the transistor line from the two forced points: the whole deck then starts a few ps
+   from its lock point and shows a correction of known sign (acquisition from the forced end is the
+   model's part: the architecture's section Model);
+4. the whole deck (spice/pohtap.spice: DLL and one rotator with its lane load), logic settings held by
+   ideal sources, started from its operating point with vctrl held at the preset there: the bias and the
+   pump start where they run, the detector is held reset (arm low) while the pump is on and idles into
+   its dummy branch, and the rotator's supply rises in the first 300 ps (with the rotator powered the
+   solver finds no operating point); the detector is armed between reference edges after
+   ARM_CYCLES; the rotator is held at a fixed position;
+5. the specification's measurements over the last 128 cycles (pohtap.measure): lock is shown when
+   e(n) = t(P8, n) - t(P0, n+1) stays within 4 ps for all of them and the means of e over the window's
+   first and last 32 cycles differ by at most 0.25 ps; the bench prints both means, and only in lock
+   static_phase_error_ps, dj_pp_ps and (at tt) power_mw. A run that never locks says so and prints none.
 """
 from __future__ import annotations
 
@@ -32,19 +40,27 @@ SPICE = ROOT / "spice"
 
 # Run lengths by count (cycles and steps), not by seconds.
 STEPS_PER_CYCLE = 200          # the specification's least for jitter and sub-picosecond timing
-LOCK_CYCLES = 128              # the specification's lock window
-SETTLE_CYCLES = 55             # acquisition before the window: g = 0.048 (ss) to 0.067 (ff) takes a 23 ps (ss)
-                               # or 65 ps (ff) start to about 1.5 ps in 55 cycles; the window then asks 128
-                               # cycles inside 4 ps
-BAND_CYCLES = 6                # cycles of the tuning run (it starts from its operating point)
-T_FORCE_CYCLES = 20            # vctrl held at V_fast after start: the bias and the pump start at their operating
-                               # point, but the line, starting from zero, kicks vbp by some 70 mV through its
-                               # starve gates, which takes some 6 ns to recover
+LOCK_CYCLES = measure.LOCK_CYCLES
+ARM_CYCLES = 3                 # cycles of the whole deck before the detector is armed: the line, started
+                               # static, passes its first edges (they run 9 to 3 ps fast for three cycles)
+SETTLE_CYCLES = 26             # after arming, before the window: the loop's time constant is about 12 cycles
+                               # (tt) to 17 (ss); started 7 to 12 ps from lock, the means of the window's first
+                               # and last 32 cycles came within 0.02 ps (tt, ss_cold, ff) and 0.09 ps (ss)
+                               # with 28 cycles here (doc/failures.md)
+BAND_CYCLES = 6                # cycles of a tuning run (the line starts from its operating point)
+PRESET_PS = 2.0                # the open line's delay at the preset: T plus this. The whole deck then starts
+                               # with e 4 to 8 ps below zero and 7 to 12 ps short of its lock point (its
+                               # detector's offset and the taps' unequal loads, doc/failures.md): the loop
+                               # slows the line
+PRESET_TOL_PS = 0.5            # regula falsi ends when the open line is this close to its target
+PRESET_RUNS = 4                # or after this many tuning runs
 POSITION = 16                  # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
 
 
 class Corner:
+    """The corner of this run, from the environment that signoff sets."""
+
     def __init__(self):
         try:
             self.name = os.environ["SIGNOFF_CORNER"]
@@ -71,96 +87,57 @@ def _bits(prefix: str, value: int, n: int, vdd: float) -> str:
     return "".join(f"V{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0}\n" for k in range(n))
 
 
-def subckt_nets(name: str) -> tuple[list[str], list[str]]:
-    """The ports and the inner nets of a leaf cell, read from the netlist signoff gives this run."""
-    try:
-        top = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError:
-        raise runner.RunError("SIGNOFF_NETLIST is not set") from None
-    files, text = [top], []
-    for f in files:
-        for line in f.read_text().splitlines():
-            if line.lower().startswith(".include"):
-                files.append(Path(line.split(None, 1)[1].strip().strip('"').strip("'")))
-            else:
-                text.append(line)
-    ports, nets, inside = None, [], False
-    for line in text:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-            continue
-        if inside and words[0].lower().startswith(".ends"):
-            break
-        if inside and words[0][0].upper() in "NCR":
-            nets += words[1:5] if words[0][0].upper() == "N" else words[1:3]
-    if ports is None:
-        raise runner.RunError(f"cell {name} is not in the netlist of this run")
-    inner = sorted({n for n in nets if n not in ports and n not in ("0", "vss", "vdd")})
-    return ports, inner
-
-
-def forced_points(c: Corner) -> dict:
-    """V_fast and V_slow from the pump cell's own force switches, with the bias cell's and the pump's
-    operating point at V_fast (pump disabled, ffast high: the state in which the loop deck starts). The
-    loop deck starts from zero (the detector has no DC operating point) and takes the bias's and the
-    pump's nodes from here, so that their decoupling and amplifiers need not settle from zero."""
-    body = f"""* forced points of the pump, and the bias at each
+def forced_points(c: Corner) -> dict[str, float]:
+    """V_fast and V_slow from the pump cell's own force switches (ffast, then fslow, held high), each
+    with its own bias cell as the pump's reference."""
+    body = f"""* forced points of the pump
 Vdd vdd 0 {{vdd}}
-xb1 vf ibn1 vbnf vbpf vdd 0 bias
+xb1 vf ibn1 vbn1 vbp1 vdd 0 bias
 xf 0 vdd 0 vdd 0 vdd 0 ibn1 vf vdd 0 cp
-xb2 vs ibn2 vbns vbps vdd 0 bias
+xb2 vs ibn2 vbn2 vbp2 vdd 0 bias
 xs 0 vdd 0 vdd 0 0 vdd ibn2 vs vdd 0 cp
+* the pump's off branches have nodes that only leakage defines, too little at -40 C for the solver
+.option rshunt=1e10
 .tran {c.step:.4g} 20p
 """
-    deck = runner.build_deck(body)
-    names = ["vf", "vs", "vbnf", "vbpf", "vbns", "vbps", "ibn1"]
-    inner = {"xb1": subckt_nets("bias")[1], "xf": subckt_nets("cp")[1]}
-    vecs = [f"v({n})" for n in names] + [f"v({x}.{n})" for x, nets in inner.items() for n in nets]
-    v = runner.run(deck, c.folder / "forced", vectors=vecs, tstop=20e-12)
-    fp = {n: float(v[f"v({n})"][0]) for n in names}
-    # initial conditions of the loop deck: the same nodes under the loop deck's names
-    where = {"xb1": "xtop.xdll.xbias", "xf": "xtop.xdll.xcp"}
-    ic = {f"xtop.xdll.xbias.{n}": float(v[f"v(xb1.{n})"][0]) for n in inner["xb1"]}
-    ic.update({f"{where['xf']}.{n}": float(v[f"v(xf.{n})"][0]) for n in inner["xf"]})
-    ic.update({"vctrl": fp["vf"], "xtop.vbn": fp["vbnf"], "xtop.vbp": fp["vbpf"], "xtop.xdll.ibn": fp["ibn1"]})
-    fp["ic"] = ic
-    return fp
+    v = runner.run(runner.build_deck(body), c.folder / "forced", vectors=["v(vf)", "v(vs)"], tstop=20e-12)
+    return {"vf": float(v["v(vf)"][0]), "vs": float(v["v(vs)"][0])}
 
 
-def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | None, float | None]:
-    """D = t(P8) - t(P0) of the line in one band at V_fast and at V_slow (one run, two lines, each
-    with its own receiver as in the loop). None where no edge is followed through the line: it loses
-    pulses where D nears 2T, and such an end is no candidate."""
+def line_delays(c: Corner, band: int, vctrls: list[float], name: str) -> list[float | None]:
+    """D = t(P8) - t(P0) of the open line in one band at each control voltage (one run, one receiver,
+    bias and line for each voltage, as in the loop). None where no edge is followed through the line:
+    it loses pulses where D nears 2T, and such a point is no candidate."""
     bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in range(3))
     tstop = BAND_CYCLES * c.T
     lines, vecs = [], []
-    for end in ("f", "s"):
-        taps = " ".join(f"{end}_p{k}" for k in range(9))
-        lines.append(f"xrx{end} ckp ckn ck{end} vdd 0 rx")
-        lines.append(f"xl{end} ck{end} vbn{end} vbp{end} {bits} {taps} vdd 0 vcdl")
-        vecs += [f"v({end}_p{k})" for k in range(9)]
-    body = f"""* tuning of the line: band {band} at both forced points
+    for j, vc in enumerate(vctrls):
+        taps = " ".join(f"l{j}_p{k}" for k in range(9))
+        lines += [f"Vc{j} vc{j} 0 {vc:.6g}",
+                  f"xb{j} vc{j} ibn{j} vbn{j} vbp{j} vdd 0 bias",
+                  f"xrx{j} ckp ckn ck{j} vdd 0 rx",
+                  f"xl{j} ck{j} vbn{j} vbp{j} {bits} {taps} vdd 0 vcdl"]
+        vecs += [f"v(l{j}_p{k})" for k in range(9)]
+    body = f"""* tuning of the line: band {band} at {len(vctrls)} control voltage(s)
 .include {SPICE / 'vcdl.spice'}
 Vdd vdd 0 {{vdd}}
-{_input_sources(c)}Vf vctrlf 0 {fp["vf"]:.6g}
-Vs vctrls 0 {fp["vs"]:.6g}
-xbf vctrlf ibnf vbnf vbpf vdd 0 bias
-xbs vctrls ibns vbns vbps vdd 0 bias
-{chr(10).join(lines)}
-.option method=trap
+{_input_sources(c)}{chr(10).join(lines)}
+.option method=trap rshunt=1e10
 .tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
 """
-    deck = runner.build_deck(body)
-    v = runner.run(deck, c.folder / f"band{band}", vectors=vecs, tstop=tstop)
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
     t = v["time"]
     out = []
-    for end in ("f", "s"):
-        taps = [edges.crossings(t, v[f"v({end}_p{k})"], c.vdd / 2) for k in range(9)]
+    for j in range(len(vctrls)):
+        taps = [edges.crossings(t, v[f"v(l{j}_p{k})"], c.vdd / 2) for k in range(9)]
         out.append(_walk_delay(taps, c.T))
-    return out[0], out[1]
+    return out
+
+
+def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | None, float | None]:
+    """D of the line in one band at V_fast and at V_slow."""
+    dfast, dslow = line_delays(c, band, [fp["vf"], fp["vs"]], f"band{band}")
+    return dfast, dslow
 
 
 def _walk_delay(taps: list[np.ndarray], T: float) -> float | None:
@@ -219,23 +196,58 @@ def band_search(c: Corner, fp: dict[str, float]) -> tuple[int, float, dict]:
     return best[0], best[1], table
 
 
-def loop_deck(c: Corner, band: int, fp: dict[str, float]) -> tuple[str, float]:
+def preset_point(c: Corner, band: int, fp: dict[str, float], dfast: float, dslow: float,
+                 measure_at=None) -> tuple[float, float]:
+    """The control voltage at which the open line's delay is T + PRESET_PS in the kept band: regula
+    falsi (Illinois) between the forced points, whose delays bracket T; at most PRESET_RUNS tuning
+    runs, ending once the line is within PRESET_TOL_PS of its target. Returns (vctrl, D there)."""
+    target = c.T + PRESET_PS * 1e-12
+    measure_at = measure_at or (lambda v, k: line_delays(c, band, [v], f"preset{k}")[0])
+    (va, fa), (vb, fb) = (fp["vf"], dfast - target), (fp["vs"], dslow - target)
+    best = min(((va, fa), (vb, fb)), key=lambda p: abs(p[1]))
+    side = 0
+    for k in range(PRESET_RUNS):
+        v = vb - fb * (vb - va) / (fb - fa)
+        d = measure_at(v, k)
+        if d is None:
+            raise runner.RunError(f"the line lost its edges at vctrl = {v:.4f} V in band {band}")
+        f = d - target
+        print(f"loop: preset search: vctrl = {v:.4f} V gives D = {d * 1e12:.2f} ps "
+              f"(target {target * 1e12:.2f} ps)")
+        if abs(f) < abs(best[1]):
+            best = (v, f)
+        if abs(f) <= PRESET_TOL_PS * 1e-12:
+            break
+        if (f > 0) == (fb > 0):         # v replaces b; keep a, and halve its weight if it stays twice
+            vb, fb = v, f
+            if side == -1:
+                fa /= 2
+            side = -1
+        else:
+            va, fa = v, f
+            if side == 1:
+                fb /= 2
+            side = 1
+    return best[0], best[1] + target
+
+
+def loop_deck(c: Corner, band: int, vpre: float) -> tuple[str, float]:
+    """The whole deck, started from its operating point with vctrl held at vpre."""
     T = c.T
-    t_release = T_FORCE_CYCLES * T
-    t_arm = t_release + 0.5 * T
-    ncyc = T_FORCE_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + 2
+    t_arm = (ARM_CYCLES + 0.5) * T
+    ncyc = ARM_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + 2
     tstop = ncyc * T
     vdd = c.vdd
-    ic = "".join(f".ic v({n})={x:.6g}\n" for n, x in fp["ic"].items())
     body = f"""* pohtap: the whole transistor deck in lock (loop bench)
 .include {SPICE / 'pohtap.spice'}
 Vdd_dll vdd 0 {{vdd}}
-Vdd_rot vddr 0 {{vdd}}
-{_input_sources(c)}* logic settings, held by ideal sources: vctrl forced to V_fast, released, detector armed, pump on
-Vffast ffast 0 pwl(0 {vdd} {t_release:.6g} {vdd} {t_release + 20e-12:.6g} 0)
+* the rotator's supply rises after the operating point (see pohtap/loop.py)
+Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
+{_input_sources(c)}* logic settings, held by ideal sources: pump on, detector armed between reference edges
+Vffast ffast 0 0
 Vfslow fslow 0 0
 Varm arm 0 pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})
-Vcpen cp_en 0 pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})
+Vcpen cp_en 0 {vdd}
 Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
 {_bits('b', band, 3, vdd)}{_bits('pos', POSITION, 8, vdd)}{_bits('t', TRIM, 6, vdd)}Vld ld 0 0
 Vdcal dcal 0 0
@@ -243,18 +255,18 @@ Vcalen cal_en 0 0
 Vchop chop 0 0
 xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
 + t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl vdd vddr 0 pohtap
-.ic v(vdd)={c.vdd:.6g} v(vddr)={c.vdd:.6g}
-{ic}.ic v(xtop.xrot.xdl.vbl)={fp["vbnf"]:.6g} v(xtop.xrot.xdr.vbl)={fp["vbnf"]:.6g}
-.option method=trap klu
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g} uic
+* the preset: held while the operating point is found, then free on the loop capacitor
+.ic v(vctrl)={vpre:.6g}
+* rshunt: 10 Gohm from each node to ground (70 pA at vdd), for nodes that only leakage defines at -40 C
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
 """
     return body, tstop
 
 
 def run_loop(c: Corner):
     fp = forced_points(c)
-    vfast, vslow = fp["vf"], fp["vs"]
-    print(f"loop: {c.name}: forced points V_fast = {vfast:.4f} V, V_slow = {vslow:.4f} V")
+    print(f"loop: {c.name}: forced points V_fast = {fp['vf']:.4f} V, V_slow = {fp['vs']:.4f} V")
     band, vlock, table = band_search(c, fp)
 
     def ps(d):
@@ -262,26 +274,32 @@ def run_loop(c: Corner):
     for b in sorted(table):
         print(f"loop: band {b}: D = {ps(table[b][0])} at V_fast, {ps(table[b][1])} at V_slow")
     print(f"loop: band {band} kept (lock point about {vlock:.3f} V)")
-    body, tstop = loop_deck(c, band, fp)
-    deck = runner.build_deck(body)
+    vpre, dpre = preset_point(c, band, fp, *table[band])
+    print(f"loop: preset vctrl = {vpre:.4f} V (open line D = {dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps)")
+    body, tstop = loop_deck(c, band, vpre)
     vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)"]
-    v = runner.run(deck, c.folder / "loop", vectors=vecs, tstop=tstop)
+    v = runner.run(runner.build_deck(body), c.folder / "loop", vectors=vecs, tstop=tstop)
     t = v["time"]
     half = c.vdd / 2
     t_in = edges.crossings(t, v["v(ckp)"], half)
+    arm = (ARM_CYCLES + 0.5) * c.T
     t_p0 = edges.crossings(t, v["v(p0)"], half)
     t_p8 = edges.crossings(t, v["v(p8)"], half)
+    t_p8 = t_p8[t_p8 > arm]          # the loop's edges: the static start before arming is not read
     tp8, e = measure.loop_errors(t_p8, t_p0, c.fin)
-    np.savez(c.folder / "loop_trace.npz", t=t[:: max(1, len(t) // 20000)],
-             vctrl=v["v(vctrl)"][:: max(1, len(t) // 20000)], tp8=tp8, e=e, fin=c.fin,
-             corner=c.name, band=band)
+    thin = max(1, len(t) // 20000)
+    np.savez(c.folder / "loop_trace.npz", t=t[::thin], vctrl=v["v(vctrl)"][::thin], tp8=tp8, e=e,
+             fin=c.fin, corner=c.name, band=band, vpre=vpre)
+    if len(e):
+        print(f"loop: first error after arming {e[0] * 1e12:+.2f} ps")
+    m0, m1 = measure.window_means(e)
+    print(f"loop: last {LOCK_CYCLES} cycles: |e| at most {np.max(np.abs(e[-LOCK_CYCLES:])) * 1e12:.2f} ps; "
+          f"means of e over the first and last {measure.SETTLE_CYCLES} cycles {m0 * 1e12:+.3f} and "
+          f"{m1 * 1e12:+.3f} ps")
     try:
         spe = measure.static_phase_error_ps(t_p8, t_p0, c.fin)
     except measure.NotLocked as exc:
-        last = e[-LOCK_CYCLES:] if len(e) else e
-        worst = float(np.max(np.abs(last)) * 1e12) if len(last) else float("nan")
-        print(f"loop: no lock shown at {c.name}: e(n) left the 4 ps window within the last "
-              f"{LOCK_CYCLES} cycles (largest |e| there {worst:.2f} ps); no figure is printed ({exc})")
+        print(f"loop: no lock shown at {c.name}; no figure is printed ({exc})")
         return
     print(f"static_phase_error_ps = {spe:.4f}")
     print(f"dj_pp_ps = {measure.dj_pp_ps(t_p8, t_in, t_p0, c.fin):.4f}")
@@ -294,8 +312,8 @@ def run_loop(c: Corner):
     for name in ("vdd_dll", "vdd_rot"):
         part = measure.power_mw(t, {name: v[f"i({name})"]}, c.vdd, t0, t1)
         print(f"loop: {name} share {part * 1e3:.1f} uW")
-    inside = np.flatnonzero(np.abs(e) > 4e-12)
-    t_lock = float(tp8[inside[-1] + 1]) if len(inside) else float(tp8[0])
+    outside = np.flatnonzero(np.abs(e) > measure.LOCK_LIMIT)
+    t_lock = float(tp8[outside[-1] + 1]) if len(outside) else float(tp8[0])
     print(f"loop: inside 4 ps from {t_lock * 1e9:.2f} ns to the end ({tstop * 1e9:.1f} ns)")
 
 
@@ -308,6 +326,9 @@ def main(argv=None):
         run_loop(c)
     except runner.RunError as exc:
         print(f"loop: simulation failed at {c.name}: {exc}", file=sys.stderr)
+        return 1
+    except ValueError as exc:
+        print(f"loop: the run's edges could not be measured at {c.name}: {exc}", file=sys.stderr)
         return 1
     return 0
 

@@ -6,7 +6,9 @@ Times in seconds in; figures in ps or mW out.  T = 1/fin.
     dj(n)  = t(P8, n) - t_in(n)           deterministic jitter: max dj - min dj over the window
     P      = vdd * sum_s -mean(i_s)       power over the window's span, every supply source s
 
-Lock window: the last 128 paired cycles, shown when |e| <= 4 ps on every one of them.
+Lock window: the last 128 paired cycles, shown when |e| <= 4 ps on every one of them and the
+window has settled: the means of e over its first and over its last 32 cycles differ by at most
+0.25 ps (a window that still holds the acquisition's tail would read that tail as jitter).
 A figure that cannot be measured raises (NotLocked, ValueError); nothing returns 0 for it.
 """
 
@@ -18,11 +20,14 @@ import numpy as np
 
 from .edges import as_series
 
-__all__ = ["NotLocked", "loop_errors", "lock_window", "lock_span", "static_phase_error_ps",
-           "dj_pp_ps", "power_mw", "LOCK_CYCLES", "LOCK_LIMIT"]
+__all__ = ["NotLocked", "loop_errors", "lock_window", "window_means", "lock_span",
+           "static_phase_error_ps", "dj_pp_ps", "power_mw", "LOCK_CYCLES", "LOCK_LIMIT",
+           "SETTLE_CYCLES", "SETTLE_LIMIT"]
 
 LOCK_CYCLES = 128     # cycles in the lock window (specification)
 LOCK_LIMIT = 4e-12    # |e| bound that shows lock, s (specification)
+SETTLE_CYCLES = 32    # cycles at each end of the window whose means are compared (specification)
+SETTLE_LIMIT = 0.25e-12   # largest difference of those two means in a settled window, s
 
 
 class NotLocked(Exception):
@@ -81,27 +86,47 @@ def loop_errors(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
     return t8[keep], e[keep]
 
 
-def lock_window(e, n: int = LOCK_CYCLES, limit: float = LOCK_LIMIT) -> slice | None:
-    """The last n paired cycles, if |e| <= limit on every one of them; else None.
-
-    Fewer than n paired cycles is a run too short for the window: ValueError.
-    """
+def _window(e, n: int) -> tuple[np.ndarray, slice]:
+    """The errors as a checked 1-D array and the slice of their last n cycles."""
     e = np.asarray(e, dtype=float)
     if e.ndim != 1:
         raise ValueError(f"loop errors must be a 1-D array (got shape {e.shape})")
     if int(n) != n or n < 1:
         raise ValueError(f"lock window length must be a positive integer (got {n})")
     n = int(n)
-    limit = float(limit)
-    if not np.isfinite(limit) or limit <= 0:
-        raise ValueError(f"lock limit must be finite and positive (got {limit})")
     if e.size < n:
         raise ValueError(f"only {e.size} paired P8/P0 cycles; the lock window needs {n}")
     bad = np.nonzero(~np.isfinite(e))[0]
     if bad.size:
         raise ValueError(f"loop error {int(bad[0])} is not finite ({e[bad[0]]})")
-    w = slice(e.size - n, e.size)
-    if np.all(np.abs(e[w]) <= limit):
+    return e, slice(e.size - n, e.size)
+
+
+def window_means(e, n: int = LOCK_CYCLES, m: int = SETTLE_CYCLES) -> tuple[float, float]:
+    """Means of e over the first and over the last m cycles of the last n cycles, in s."""
+    e, w = _window(e, n)
+    if int(m) != m or m < 1 or 2 * m > w.stop - w.start:
+        raise ValueError(f"settling span must be a positive integer of at most half the window "
+                         f"(got {m} of {w.stop - w.start})")
+    m = int(m)
+    tail = e[w]
+    return float(np.mean(tail[:m])), float(np.mean(tail[-m:]))
+
+
+def lock_window(e, n: int = LOCK_CYCLES, limit: float = LOCK_LIMIT,
+                m: int = SETTLE_CYCLES, settle: float = SETTLE_LIMIT) -> slice | None:
+    """The last n paired cycles, if |e| <= limit on every one of them and the window has
+    settled (the means of its first and last m cycles differ by at most settle); else None.
+
+    Fewer than n paired cycles is a run too short for the window: ValueError.
+    """
+    e, w = _window(e, n)
+    for name, x in (("lock limit", limit), ("settling limit", settle)):
+        x = float(x)
+        if not np.isfinite(x) or x <= 0:
+            raise ValueError(f"{name} must be finite and positive (got {x})")
+    first, last = window_means(e, n, m)
+    if np.all(np.abs(e[w]) <= limit) and abs(last - first) <= settle:
         return w
     return None
 
@@ -113,8 +138,16 @@ def _locked(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
     w = lock_window(e)
     if w is None:
         tail = e[-LOCK_CYCLES:]
-        raise NotLocked(f"no lock: over the last {LOCK_CYCLES} paired cycles |e| reaches "
-                        f"{np.max(np.abs(tail)) * 1e12:.2f} ps (limit {LOCK_LIMIT * 1e12:g} ps)")
+        first, last = window_means(e)
+        peak = np.max(np.abs(tail))
+        if peak > LOCK_LIMIT:
+            why = f"|e| reaches {peak * 1e12:.2f} ps (limit {LOCK_LIMIT * 1e12:g} ps)"
+        else:
+            why = "|e| stays inside the limit but has not settled"
+        raise NotLocked(f"no lock: over the last {LOCK_CYCLES} paired cycles {why}; means of e "
+                        f"over the first and last {SETTLE_CYCLES} cycles {first * 1e12:+.3f} and "
+                        f"{last * 1e12:+.3f} ps (settled when within "
+                        f"{SETTLE_LIMIT * 1e12:g} ps)")
     t8, e = t8[w], e[w]
     gaps = np.diff(t8)
     bad = np.nonzero((gaps < 0.5 * T) | (gaps > 1.5 * T))[0]

@@ -110,3 +110,47 @@ def test_corner_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(k, raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_CORNER"):
         loop.Corner()
+
+
+# ---------------------------------------------------------------- preset search
+
+class PresetCorner:
+    T = 400e-12
+
+
+def line(v):
+    """A bent tuning curve: D falls as vctrl rises, 470 ps at 0.26 V, 370 ps at 0.44 V."""
+    return 370e-12 + 100e-12 * ((0.44 - v) / 0.18) ** 1.4
+
+
+def test_preset_reaches_its_target_within_the_tolerance():
+    seen = []
+
+    def measure_at(v, k):
+        seen.append(v)
+        return line(v)
+    v, d = loop.preset_point(PresetCorner(), 2, {"vf": 0.44, "vs": 0.26}, line(0.44), line(0.26),
+                             measure_at=measure_at)
+    assert abs(d - (400e-12 + loop.PRESET_PS * 1e-12)) <= loop.PRESET_TOL_PS * 1e-12
+    assert d == pytest.approx(line(v))
+    assert 1 <= len(seen) <= loop.PRESET_RUNS
+
+
+def test_preset_stops_by_count_and_keeps_the_nearest():
+    calls = []
+
+    def measure_at(v, k):
+        calls.append(k)
+        return line(v) + (2e-12 if k % 2 else -2e-12)      # a line that never meets the tolerance
+    v, d = loop.preset_point(PresetCorner(), 2, {"vf": 0.44, "vs": 0.26}, line(0.44), line(0.26),
+                             measure_at=measure_at)
+    assert calls == list(range(loop.PRESET_RUNS))
+    assert abs(d - (400e-12 + loop.PRESET_PS * 1e-12)) < 3e-12
+
+
+def test_preset_lost_edges_fail():
+    with pytest.raises(runner.RunError, match="lost its edges"):
+        loop.preset_point(PresetCorner(), 2, {"vf": 0.44, "vs": 0.26}, line(0.44), line(0.26),
+                          measure_at=lambda v, k: None)
+
+

@@ -5,7 +5,7 @@ import pytest
 
 from pohtap.edges import crossings
 from pohtap.measure import (NotLocked, dj_pp_ps, lock_span, lock_window, loop_errors,
-                            power_mw, static_phase_error_ps)
+                            power_mw, static_phase_error_ps, window_means)
 
 FIN = 2.5e9
 T = 1 / FIN
@@ -146,7 +146,7 @@ def test_unsorted_edges_raise():
 def test_lock_window_last_n():
     e = np.concatenate((np.full(100, 30 * PS), np.full(200, 1 * PS)))
     assert lock_window(e) == slice(172, 300)
-    assert lock_window(e, n=16) == slice(284, 300)
+    assert lock_window(e, n=16, m=4) == slice(284, 300)
     edge = np.full(200, 4 * PS)                       # at the limit is inside it
     assert lock_window(edge) == slice(72, 200)
 
@@ -169,6 +169,56 @@ def test_one_cycle_out_of_limit_in_window_is_not_lock():
     t_p8, t_p0, _ = synth(e)
     with pytest.raises(NotLocked, match="4.50 ps"):
         static_phase_error_ps(t_p8, t_p0, FIN)
+
+
+def acquisition_tail(n=300, start_ps=-3.5, end_ps=3.0, tau=60.0):
+    """A first-order approach from start_ps to end_ps with a time constant of tau cycles."""
+    k = np.arange(n)
+    return (end_ps + (start_ps - end_ps) * np.exp(-k / tau)) * PS
+
+
+def test_window_holding_the_acquisition_tail_is_not_lock():
+    """Inside 4 ps on all of the last 128 cycles, but still rising: no lock, no figure."""
+    e = acquisition_tail(300, start_ps=-30, end_ps=3.0, tau=60.0)
+    assert np.all(np.abs(e[-128:]) <= 4 * PS)
+    first, last = window_means(e)
+    assert last - first > 0.25 * PS
+    t_p8, t_p0, t_in = synth(e)
+    assert lock_window(loop_errors(t_p8, t_p0, FIN)[1]) is None
+    with pytest.raises(NotLocked, match="has not settled"):
+        static_phase_error_ps(t_p8, t_p0, FIN)
+    with pytest.raises(NotLocked, match="first and last 32 cycles"):
+        dj_pp_ps(t_p8, t_in, t_p0, FIN)
+    with pytest.raises(NotLocked):
+        lock_span(t_p8, t_p0, FIN)
+
+
+def test_settled_tail_is_lock():
+    """The same approach run on until its residue is far below 0.25 ps over the window."""
+    e = acquisition_tail(700, start_ps=-30, end_ps=3.0, tau=60.0)
+    first, last = window_means(e)
+    assert abs(last - first) < 0.25 * PS
+    t_p8, t_p0, _ = synth(e)
+    assert static_phase_error_ps(t_p8, t_p0, FIN) == pytest.approx(3.0, abs=0.05)
+
+
+def test_settled_test_at_its_limit():
+    """Means 0.24 ps apart settle; 0.26 ps apart do not (a step at the window's middle)."""
+    for step, locked in ((0.24, True), (0.26, False)):
+        e = np.full(300, 1.0 * PS)
+        e[-64:] += step * PS
+        assert (lock_window(e) is not None) == locked
+
+
+def test_window_means_reads_the_window_ends():
+    e = np.concatenate((np.full(172, 9 * PS), np.full(32, -1 * PS), np.zeros(64), np.full(32, 2 * PS)))
+    first, last = window_means(e)
+    assert first == pytest.approx(-1 * PS)
+    assert last == pytest.approx(2 * PS)
+    with pytest.raises(ValueError, match="settling span"):
+        window_means(e, m=65)
+    with pytest.raises(ValueError, match="settling span"):
+        window_means(e, m=0)
 
 
 def test_not_locked_is_not_a_value_error():

@@ -4,13 +4,13 @@ A multiphase delay-locked clock for the receive side of a many-lane forwarded-cl
 2.5 GHz (2.0 to 3.0 GHz) on ASAP7 low-threshold FinFETs, 0.7 V ±5%, -40 to 125 °C, pre-layout on predictive
 models. The DLL hands eight phases 50 ps apart to a per-lane rotator: an 8:1 phase selector and a 5-bit
 constant-slope capacitor-DAC digital-to-time converter with a 1.5625 ps step (256 positions a period).
-The requirement and its check: `../shared/specification.md` and `signoff/pohtap.limits.toml` (locked);
-the plan: `../shared/architecture.md`; the faults of its review and their tests: `doc/review.md`,
-`doc/design_review.rst`.
+The requirement and its check: the pohtap specification and its locked limits, `signoff/pohtap.limits.toml`;
+the plan: the pohtap architecture; the faults found in it and in the first loop, with their tests:
+`doc/design_review.rst` (after the Design review of the plan).
 
-This is a first cut: every block is a transistor circuit, and the whole transistor deck acquires from the band
-search's choice at every corner; lock inside the specification's 4 ps window is not shown yet (see Results).
-What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+This is a first cut: every block is a transistor circuit. The whole transistor deck locks at tt and ff in a
+settled window; at ss and ss_cold its static error, about 4 ps, leaves the lock window (see Results). What is
+not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -25,7 +25,8 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
  rotator (one lane), taps wired to every selector in a cyclic Gray order:
    P(s) ─[sel8]─►[dtc]─►[obuf]─► lane (20 fF)          P(s+5), P(s+6) ─[sel8 ×2]─► lane DTC preset, share
    P(s+1) ─[sel8]─►[dtc]─►[obuf]─► 20 fF dummy          P(s+6), P(s+7) ─[sel8 ×2]─► replica preset, share
-   lane vs replica ─►[arb]─ calq;   pos<7:0> ─►[tapff ×8] on P4
+   pos<7:0> ─►[tapff ×8] on P4 ─ s<2:0> ─►[seldec]─ e<7:0>, eb<7:0> ─► all six sel8 (one decode)
+   vbn ─► each dtc's own bias copy (vbl, 1 pF);   lane vs replica ─►[arb]─ calq
 ```
 
 Leaf cells are xschem schematics in `cells/` (one block a file, the reason for each size beside its device);
@@ -36,47 +37,29 @@ raw-file reader, edge extraction, the specification's measurements, the loop ben
 
 ## Results
 
-Run: `bash .ci/run` (which calls `make test`, hence `signoff run signoff/pohtap.toml`) in a clean clone of
-commit eef53b8, 2026-12-20; signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it
-was written. That run ended SIGNOFF FAIL on one item: the power row, printed only in lock, was not on
-`signoff/pending`; it is now, with the loop rows' reason, and every other failing row was already there.
+Loop bench runs of this design (`signoff sim signoff/pohtap.toml loop --corner tt`, and the same script with
+the ss, ss_cold and ff settings; the four run side by side, 2026-12-20). The table of every row from a whole
+`signoff run` follows below when CI has run it.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Corner | Band | First e after arming | Window means, first / last 32 cycles | Static phase error | DJ pp | Power | Bench time |
 |---|---|---|---|---|---|---|---|
-| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 |  | ps |  |  |  | not measured |
-| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 |  | ps |  |  |  | not measured |
-| Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
-| Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
-| Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
-| Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Static phase error in lock, untrimmed (transistors) | at most 4 |  | ps |  |  |  | not measured |
-| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 |  | ps |  |  |  | not measured |
-| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 |  | mW |  |  |  | not measured |
-| Model against transistors: response to a 20 ps input phase step | at most 20 |  | % |  |  |  | not measured |
-| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 |  | ns |  |  |  | not measured |
-| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
-| Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
-| Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
-| Rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
-| Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
+| tt | 2 | −4.80 ps | +3.02 / +3.01 ps | 3.01 ps | 0.16 ps | 0.432 mW | 27.8 min |
+| ss | 1 | −5.62 ps | +3.75 / +3.85 ps | no lock (largest \|e\| 4.00 ps) | | | 25.1 min |
+| ss_cold | 0 | −7.62 ps | +4.10 / +4.08 ps | no lock (largest \|e\| 4.21 ps) | | | 26.6 min |
+| ff | 3 | −3.93 ps | +2.67 / +2.67 ps | 2.67 ps | 0.09 ps | 0.547 mW (not a row) | 28.2 min |
 
-The loop bench of that run (its log: `build/signoff/pohtap/spec/loop/<corner>/command.log`) chose bands 2
-(tt), 1 (ss) and 3 (ff) by the band search on the transistor line, armed the detector from V_fast and
-acquired, but showed no lock in the last 128 of its 205 cycles: the largest |e(n)| there was 6.61 ps (tt),
-11.52 ps (ss) and 7.76 ps (ff), against 4 ps. `doc/lock_transient.png` is that run's tt trace: e(n) overshoots
-to +5 ps and returns with a 20 to 30 ns time constant, which the DTCs' vbn filters put on the line's bias
-(`doc/failures.md`). Hence no static phase error, jitter or power figure is printed yet.
+Those runs settled 28 cycles before the window; the bench now settles 26 (its time at 30 minutes or less).
+Power at tt: 276 µW for the DLL, 156 µW for the rotator with its lane load, against the limit of 1.2 mW.
+`doc/lock_transient.png` is the tt trace.
 
 ## Where the figures come from
 
-- Rows: `signoff run signoff/pohtap.toml` as `make test` runs it (every bench at tt, ss and ff).
-- Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the first-cut
-  figures quoted in `doc/failures.md` and `signoff/pending` come from those runs of this issue.
+- Rows: `signoff run signoff/pohtap.toml` as `make test` runs it (every bench at tt, ss, ss_cold and ff).
+- Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the figures
+  quoted in `doc/failures.md` and `signoff/pending` name the runs that made them.
 - Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from the `vcdl` bench's logs of
   `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss and ff on commit eef53b8's cells.
-- Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py` from the tt trace
+- Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make` draws it anew from its own loop run.
 
 ## Commands
