@@ -151,9 +151,8 @@ Design review, first loop (G1 to G7)
 ------------------------------------
 
 One reviewer read the transistor netlists, the levels above them and the loop bench of the first loop, and
-simulated the whole deck open at tt and ss. Loop figures below come from the loop bench runs of this design
-(``signoff sim signoff/pohtap.toml loop --corner tt`` and the same script at ss, ss_cold and ff, 28 settling
-cycles); the figures of the sign-off run stand in ``README.md``.
+simulated the whole deck open at tt and ss. Loop figures below come from the sign-off run named in
+``README.md`` (``bash .ci/run`` in a clean clone of commit 2287e4f: the loop bench at tt, ss, ss_cold and ff).
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +196,16 @@ cycles); the figures of the sign-off run stand in ``README.md``.
        (regula falsi on the open line in the kept band) and runs a count of 159 cycles; acquisition from the
        forced end is the model's part.
      - The loop bench's time at every corner in CI's log: at most 30 minutes.
-     - Four loop bench runs side by side here: 27.8 (tt), 25.1 (ss), 26.6 (ss_cold), 28.2 (ff) minutes with
-       28 settling cycles; CI's times stand in ``README.md``.
+     - Met in that run: 25.9 (tt), 23.7 (ss), 25.2 (ss_cold), 26.0 (ff) minutes, the four corners side by
+       side (from the file times of each corner's command and log).
    * - G6
      - major
      - ``pohtap/measure.py``: lock needs the window settled, the means of e over its first and last 32
        cycles within 0.25 ps; the loop bench prints both means at every corner.
      - ``tests/test_measure.py``: a window inside 4 ps that still holds an acquisition's tail is no lock, and
        gives no figure; the settled limit read at 0.24 and 0.26 ps.
-     - Fixed. Means (first, last) of the runs above: +3.02 / +3.01 ps tt, +3.75 / +3.85 ps ss,
-       +4.10 / +4.08 ps ss_cold, +2.67 / +2.67 ps ff.
+     - Fixed. Means (first, last) in that run: +3.024 / +3.006 ps tt, +3.731 / +3.846 ps ss,
+       +4.090 / +4.084 ps ss_cold, +2.665 / +2.666 ps ff.
    * - G7
      - critical
      - The DTCs' vbn filters, whose capacitors reached the line's bias through a resistor, are replaced by

@@ -45,8 +45,8 @@ ARM_CYCLES = 3                 # cycles of the whole deck before the detector is
                                # static, passes its first edges (they run 9 to 3 ps fast for three cycles)
 SETTLE_CYCLES = 26             # after arming, before the window: the loop's time constant is about 12 cycles
                                # (tt) to 17 (ss); started 7 to 12 ps from lock, the means of the window's first
-                               # and last 32 cycles came within 0.02 ps (tt, ss_cold, ff) and 0.09 ps (ss)
-                               # with 28 cycles here (doc/failures.md)
+                               # and last 32 cycles came within 0.02 ps (tt, ss_cold, ff) and 0.12 ps (ss)
+                               # (doc/failures.md)
 BAND_CYCLES = 6                # cycles of a tuning run (the line starts from its operating point)
 PRESET_PS = 2.0                # the open line's delay at the preset: T plus this. The whole deck then starts
                                # with e 4 to 8 ps below zero and 7 to 12 ps short of its lock point (its

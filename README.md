@@ -37,28 +37,53 @@ raw-file reader, edge extraction, the specification's measurements, the loop ben
 
 ## Results
 
-Loop bench runs of this design (`signoff sim signoff/pohtap.toml loop --corner tt`, and the same script with
-the ss, ss_cold and ff settings; the four run side by side, 2026-12-20). The table of every row from a whole
-`signoff run` follows below when CI has run it.
+Run: `bash .ci/run` (which calls `make test`, hence `signoff run signoff/pohtap.toml`) with an empty HOME in a
+clean clone of commit 2287e4f, 2026-12-20: 26.9 minutes in all, ending SIGNOFF OPEN (every failing item is on
+`signoff/pending`). Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was written:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 |  | ps |  |  |  | not measured |
+| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 |  | ps |  |  |  | not measured |
+| Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
+| Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
+| Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
+| Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
+| Static phase error in lock, untrimmed (transistors) | at most 4 |  | ps |  |  |  | not measured |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 |  | ps |  |  |  | not measured |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.4308 | mW | tt | 0.4308 | 0.4308 | met |
+| Model against transistors: response to a 20 ps input phase step | at most 20 |  | % |  |  |  | not measured |
+| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 |  | ns |  |  |  | not measured |
+| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
+| Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
+| Rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
+| Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
+
+The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; the bench's time
+from the file times of its command and its log, the four corners side by side):
 
 | Corner | Band | First e after arming | Window means, first / last 32 cycles | Static phase error | DJ pp | Power | Bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | −4.80 ps | +3.02 / +3.01 ps | 3.01 ps | 0.16 ps | 0.432 mW | 27.8 min |
-| ss | 1 | −5.62 ps | +3.75 / +3.85 ps | no lock (largest \|e\| 4.00 ps) | | | 25.1 min |
-| ss_cold | 0 | −7.62 ps | +4.10 / +4.08 ps | no lock (largest \|e\| 4.21 ps) | | | 26.6 min |
-| ff | 3 | −3.93 ps | +2.67 / +2.67 ps | 2.67 ps | 0.09 ps | 0.547 mW (not a row) | 28.2 min |
+| tt | 2 | −4.80 ps | +3.024 / +3.006 ps | 3.01 ps | 0.16 ps | 0.431 mW | 25.9 min |
+| ss | 1 | −5.62 ps | +3.731 / +3.846 ps | no lock: largest \|e\| 4.00 ps | | | 23.7 min |
+| ss_cold | 0 | −7.62 ps | +4.090 / +4.084 ps | no lock: largest \|e\| 4.21 ps | | | 25.2 min |
+| ff | 3 | −3.93 ps | +2.665 / +2.666 ps | 2.67 ps | 0.09 ps | 0.545 mW (not a row) | 26.0 min |
 
-Those runs settled 28 cycles before the window; the bench now settles 26 (its time at 30 minutes or less).
-Power at tt: 276 µW for the DLL, 156 µW for the rotator with its lane load, against the limit of 1.2 mW.
-`doc/lock_transient.png` is the tt trace.
+Lock is shown at tt and ff. At ss and ss_cold the loop settles, but its static error (about +3.8 and +4.1 ps)
+leaves the 4 ps window, so those corners print no figure (`signoff/pending`, G7). Power at tt: 276 µW for the
+DLL, 155 µW for the rotator with its lane load. `doc/lock_transient.png` is that run's tt trace.
 
 ## Where the figures come from
 
-- Rows: `signoff run signoff/pohtap.toml` as `make test` runs it (every bench at tt, ss, ss_cold and ff).
+- Rows: `signoff run signoff/pohtap.toml` as `make test` runs it (every row's bench at tt, ss, ss_cold and ff;
+  the leaf decks serve design and run with `signoff sim`).
 - Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the figures
   quoted in `doc/failures.md` and `signoff/pending` name the runs that made them.
 - Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from the `vcdl` bench's logs of
-  `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss and ff on commit eef53b8's cells.
+  `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss, ss_cold and ff on commit 2287e4f's cells.
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make` draws it anew from its own loop run.
 

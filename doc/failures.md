@@ -166,7 +166,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   Loop bench times with 28 settling cycles, four corners run side by side on this machine: 27.8 minutes (tt,
   `signoff sim`), 25.1 (ss), 26.6 (ss_cold) and 28.2 (ff) for the whole bench. Acquisition from V_fast is the
   model's part (signoff/pending, model).
-- With these fixes lock is shown at tt (static phase error 3.01 ps, deterministic jitter 0.16 ps, power
-  0.432 mW) and ff (2.67 ps, 0.09 ps); at ss and ss_cold the loop settles (window means +3.75 and +3.85 ps at
-  ss, +4.10 and +4.08 ps at ss_cold) but its static error leaves the 4 ps window. Cause not yet found
-  (signoff/pending, G7).
+- With these fixes (26 settling cycles; `bash .ci/run` in a clean clone of commit 2287e4f) lock is shown at tt
+  (static phase error 3.01 ps, deterministic jitter 0.16 ps, power 0.431 mW) and ff (2.67 ps, 0.09 ps), and
+  the loop bench took 23.7 to 26.0 minutes a corner, the four side by side; at ss and ss_cold the loop
+  settles (window means +3.73 and +3.85 ps at ss, +4.09 and +4.08 ps at ss_cold) but its static error leaves
+  the 4 ps window. Cause not yet found (signoff/pending, G7).
