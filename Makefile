@@ -1,14 +1,16 @@
 # pohtap: the main job and the tests.
-#   make        netlists the leaves, runs the loop bench at tt, plots the lock transient
-#   make test   pytest, then signoff run signoff/pohtap.toml, then prints signoff/pending
+#   make        netlists the leaves, runs the model bench at tt (block fits, then the fitted model's cold
+#               start with the logic through d_cosim) and draws its lock transient: minutes
+#   make loop   the whole transistor loop at tt (the loop bench: about half an hour) and its lock plot
+#   make test   the logic's reset test, pytest, then signoff run signoff/pohtap.toml, then signoff/pending
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists loop plot test pytest signoff clean
-all: netlists loop plot
+.PHONY: all netlists model loop test clean
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -24,18 +26,48 @@ clean:
 	rm -rf build
 
 LOOPRUN := build/signoff/pohtap.sim.loop/spec/loop/tt
+MODELRUN := build/signoff/pohtap.sim.model/spec/model/tt_fin_2500000000.0
 
-# The main job: the loop bench at tt (its log shows the band choice, lock and figures), then the plot.
+# The main job: the model bench at tt (its progress lines as it runs), then the cold start's plot.
+model: netlists
+	signoff sim signoff/pohtap.toml model --corner tt
+	$(PYTHON) -m pohtap.plots cold $(MODELRUN)/model_trace.npz doc/cold_start.png
+
+# The transistor loop at tt (its log shows the band choice, the progress of each run, lock and figures).
 loop: netlists
 	signoff sim signoff/pohtap.toml loop --corner tt
-	@cat $(LOOPRUN)/command.log
-
-plot:
 	$(PYTHON) -m pohtap.plots lock $(LOOPRUN)/loop_trace.npz doc/lock_transient.png
 
-# The tests: pytest, then the project's sign-off, then the open items.
+# The tests: the logic's lint and reset test, pytest, then the project's sign-off, then the open items.
+# signoff runs four benches at a time: a loop bench runs two ngspice threads (the whole deck, and beside it
+# the DLL's step run and the model's fits), the model bench two (its fits), so four keep the eight cores busy
+# without slowing the whole deck past its 30 minutes.
 test: netlists
+	$(MAKE) --no-print-directory rtl-lint rtl-reset
 	$(PYTHON) -m pytest -q tests
-	@rc=0; signoff run signoff/pohtap.toml || rc=$$?; \
+	@rc=0; signoff run -j 4 signoff/pohtap.toml || rc=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
+
+# The logic (rtl/): lint and the reset test. rtl-lint fails on any warning of slang (-Weverything),
+# yosys or verilator -Wall; the one line let through is ABC's note that the network it is given has
+# no flops (yosys hands ABC the combinational part only), which every synthesis prints.
+RTL := $(sort $(wildcard rtl/*.sv))
+.PHONY: rtl-lint rtl-reset
+
+rtl-lint: $(RTL)
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p 'read_slang $(RTL) --top pohtap_ctrl -Weverything; hierarchy -check -top pohtap_ctrl; synth -top pohtap_ctrl'
+	@grep -qx 'Build succeeded: 0 errors, 0 warnings' build/rtl/yosys.log || { echo "rtl-lint: slang did not read rtl/ clean (build/rtl/yosys.log)"; exit 1; }
+	@if grep -i 'warning' build/rtl/yosys.log | grep -vx -e 'Build succeeded: 0 errors, 0 warnings' \
+	  -e 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'; then \
+	  echo "rtl-lint: warnings above (build/rtl/yosys.log)"; exit 1; fi
+	verilator --lint-only -Wall --top-module pohtap_ctrl $(RTL)
+	verilator --lint-only -Wall --top-module pohtap_ctrl_cosim32 $(RTL)
+	@echo "rtl-lint: slang, yosys synth and verilator -Wall read rtl/ without a warning"
+
+# Reset test: Icarus; any X or Z on an output after reset exits non-zero.
+rtl-reset: $(RTL) tests/rtl/tb_reset.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
+	vvp -n build/rtl/tb_reset

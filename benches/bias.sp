@@ -1,4 +1,5 @@
-* bias bench: vbn, vbp and the line's starve current over vctrl; ibn and the current a pump mirror takes from it; bias power
+* bias bench: vbn, vbp and the line's starve current over vctrl; ibn and the current a pump mirror takes from it; bias power;
+* the pump reference's supply sensitivity (the mirror's current at vdd -5% and +5%, vctrl 0.35 V)
 .option method=trap
 .csparam vh='vdd/2'
 .csparam vddv='vdd'
@@ -63,6 +64,20 @@ if nm = 3
   echo "ibn_mirror_ua = $&t"
   let t = pw[1]
   echo "bias_power_uw = $&t"
+end
+alter vctl 0.35
+let vlo = 0.95*$&vddv
+let vhi = 1.05*$&vddv
+let vst = 0.05*$&vddv
+dc vddb $&vlo $&vhi $&vst
+let ibs = -i(vmi)*1e6
+if length(ibs) = 3
+  let t = ibs[0]
+  echo "ibn_mirror_vdd_m5pct_ua = $&t"
+  let t = ibs[2]
+  echo "ibn_mirror_vdd_p5pct_ua = $&t"
+  let t = 100*(ibs[2] - ibs[0])/ibs[1]
+  echo "ibn_supply_sens_pct_per_10pct = $&t"
 end
 .endc
 .end

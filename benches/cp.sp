@@ -3,7 +3,8 @@
 * and the pump's power.
 * X1: vctrl held by the ideal source vc (DC sweeps; then the pulse train at 0.35 V, charge read from vc).
 * X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow.
-* The 20 uA reference: an ideal source into the diode the bias cell uses (nmos_lvt nfin=4 l=42n).
+* The reference: the bias cell's own ibn (Xb), its vctrl tied to the pump's held vctrl as in the DLL; the
+* bench prints the reference (the current of a copy of the ibn diode) beside Icp.
 .option method=trap
 * at ss, -40 C the replica's output vrep (where the replica source and sink meet, no leakage to speak of) leaves
 * the DC sweeps singular (gmin does not reach the OSDI devices): 10 Gohm to ground on every node. It adds
@@ -14,9 +15,11 @@
 .csparam cl='0.4p*cscale'
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
-iref vddr ibn 20u
-Nref ibn ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
+Xb vc ibn vbnb vbpb vddr 0 bias
 Cw_ibn ibn 0 {cwire}
+* a copy of the ibn diode (nmos_lvt nfin=4 l=42n) with its drain held: reads the reference current
+Nrd rd ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
+vrd rd 0 0.35
 * X1 commands: each is a DC part (set by the DC sweeps) in series with the pulse train of the transient.
 * 25 ps wide at vdd/2 (10 ps edges, 15 ps top), up and dn together, once a cycle from 2 ns.
 vupd upd 0 dc 0
@@ -68,6 +71,9 @@ let iu0 = iu[km]
 let id0 = id[km]
 let icp = (iu0 + id0)/2*1e6
 echo "cp_icp_ua = $&icp"
+let iref = -dc1.i(vrd)
+let iref0 = iref[km]*1e6
+echo "cp_ref_ua = $&iref0"
 let iu0u = iu0*1e6
 let id0u = id0*1e6
 echo "cp_iup_mid_ua = $&iu0u"

@@ -4,111 +4,216 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drafted from its SPICE description by tools/draft_sch.py; this sheet is the cell's source} 0 -260 0 0 0.4 0.4 {}
-T {bias generator: vctrl (a gate only) sets a current; replicas of a line half-stage (x1/3.3) turn it into vbn and vbp; pump reference ibn} 0 -220 0 0 0.25 0.25 {}
-C {ipin.sym} -200 -164 0 0 {name=p1 lab=vctrl}
-C {opin.sym} -200 -124 0 0 {name=p2 lab=ibn}
-C {opin.sym} -200 -84 0 0 {name=p3 lab=vbn}
-C {opin.sym} -200 -44 0 0 {name=p4 lab=vbp}
-C {iopin.sym} -200 -4 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 36 0 0 {name=p6 lab=vss}
-C {res.sym} 0 -104 0 0 {name=R1 value='16k*rscale' m=1}
-C {lab_pin.sym} 0 -134 0 0 {name=l_R1_0_-30 lab=vdd}
-C {lab_pin.sym} 0 -74 0 0 {name=l_R1_0_30 lab=ibn}
-T {20 uA into the ibn diode at tt: (0.7 V - 0.38 V) / 16 k} -20 -62 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 360 -104 0 0 {name=N1 l=42n nfin=4 nf=1}
-C {lab_pin.sym} 380 -134 0 0 {name=l_N1_20_-30 lab=ibn}
-C {lab_pin.sym} 340 -104 0 1 {name=l_N1_-20_0 lab=ibn}
-C {lab_pin.sym} 380 -74 0 0 {name=l_N1_20_30 lab=vss}
-C {lab_pin.sym} 380 -104 0 0 {name=l_N1_20_0 lab=vss}
-T {pump reference diode (contract: nfin=4 l=42n, 20 uA)} 340 -62 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 720 -104 0 0 {name=N2 l=42n nfin=1 nf=1}
-C {lab_pin.sym} 740 -134 0 0 {name=l_N2_20_-30 lab=pm}
-C {lab_pin.sym} 700 -104 0 1 {name=l_N2_-20_0 lab=ibn}
-C {lab_pin.sym} 740 -74 0 0 {name=l_N2_20_30 lab=vss}
-C {lab_pin.sym} 740 -104 0 0 {name=l_N2_20_0 lab=vss}
-T {fixed part of the current, ibn/4 (5 uA): sets the band's centre} 700 -62 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 1080 -104 0 0 {name=N3 l=42n nfin=2 nf=1}
-C {lab_pin.sym} 1100 -134 0 0 {name=l_N3_20_-30 lab=pm}
-C {lab_pin.sym} 1060 -104 0 1 {name=l_N3_-20_0 lab=vctrl}
-C {lab_pin.sym} 1100 -74 0 0 {name=l_N3_20_30 lab=sv}
-C {lab_pin.sym} 1100 -104 0 0 {name=l_N3_20_0 lab=vss}
-T {vctrl part (about 0.4..1.9 uA over 0.25..0.45 V): sets KD; vctrl sees only this gate} 1060 -62 0 0 0.18 0.18 {}
-C {res.sym} 1440 -104 0 0 {name=R2 value='65k*rscale' m=1}
-C {lab_pin.sym} 1440 -134 0 0 {name=l_R2_0_-30 lab=sv}
-C {lab_pin.sym} 1440 -74 0 0 {name=l_R2_0_30 lab=vss}
-T {degenerates N3 so its current is near linear in vctrl; sets r = Dslow/Dfast near 1.3 (KD 450..600 ps/V at lock)} 1420 -62 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1800 -104 0 0 {name=N4 l=42n nfin=8 nf=1}
-C {lab_pin.sym} 1820 -134 0 0 {name=l_N4_20_-30 lab=pm}
-C {lab_pin.sym} 1780 -104 0 1 {name=l_N4_-20_0 lab=pm}
-C {lab_pin.sym} 1820 -74 0 0 {name=l_N4_20_30 lab=vdd}
-C {lab_pin.sym} 1820 -104 0 0 {name=l_N4_20_0 lab=vdd}
-T {summing diode at low density (pm near 0.4 V: headroom for N2, N3 at ss); N5 copies x1.5, N9 x0.375} 1780 -62 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 0 76 0 0 {name=N5 l=42n nfin=12 nf=1}
-C {lab_pin.sym} 20 46 0 0 {name=l_N5_20_-30 lab=vbn}
-C {lab_pin.sym} -20 76 0 1 {name=l_N5_-20_0 lab=pm}
-C {lab_pin.sym} 20 106 0 0 {name=l_N5_20_30 lab=vdd}
-C {lab_pin.sym} 20 76 0 0 {name=l_N5_20_0 lab=vdd}
-T {x1.5 copy of the sum (about 9 uA) into the nmos replica: 1/gm near 6 kohm puts the vbn pole near 250 MHz} -20 118 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 360 76 0 0 {name=N6 l=21n nfin=2 nf=1}
-C {lab_pin.sym} 380 46 0 0 {name=l_N6_20_-30 lab=vbn}
-C {lab_pin.sym} 340 76 0 1 {name=l_N6_-20_0 lab=vdd}
-C {lab_pin.sym} 380 106 0 0 {name=l_N6_20_30 lab=na}
-C {lab_pin.sym} 380 76 0 0 {name=l_N6_20_0 lab=vss}
-T {replica of the line's on nmos switch (8 fins / 3.3, rounded)} 340 118 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 720 76 0 0 {name=N7 l=42n nfin=6 nf=1}
-C {lab_pin.sym} 740 46 0 0 {name=l_N7_20_-30 lab=na}
-C {lab_pin.sym} 700 76 0 1 {name=l_N7_-20_0 lab=vbn}
-C {lab_pin.sym} 740 106 0 0 {name=l_N7_20_30 lab=nb}
-C {lab_pin.sym} 740 76 0 0 {name=l_N7_20_0 lab=vss}
-T {replica of the line's nmos starve stack, upper (20 fins / 6: the line runs x3.3)} 700 118 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 1080 76 0 0 {name=N8 l=42n nfin=6 nf=1}
-C {lab_pin.sym} 1100 46 0 0 {name=l_N8_20_-30 lab=nb}
-C {lab_pin.sym} 1060 76 0 1 {name=l_N8_-20_0 lab=vbn}
-C {lab_pin.sym} 1100 106 0 0 {name=l_N8_20_30 lab=vss}
-C {lab_pin.sym} 1100 76 0 0 {name=l_N8_20_0 lab=vss}
-T {replica stack, lower; diode through N6 gives vbn} 1060 118 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1440 76 0 0 {name=N9 l=42n nfin=3 nf=1}
-C {lab_pin.sym} 1460 46 0 0 {name=l_N9_20_-30 lab=nm}
-C {lab_pin.sym} 1420 76 0 1 {name=l_N9_-20_0 lab=pm}
-C {lab_pin.sym} 1460 106 0 0 {name=l_N9_20_30 lab=vdd}
-C {lab_pin.sym} 1460 76 0 0 {name=l_N9_20_0 lab=vdd}
-T {second copy of the sum (x0.375, 2.5 uA), for the pmos side; N11 multiplies it by 4} 1420 118 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 1800 76 0 0 {name=N10 l=42n nfin=4 nf=1}
-C {lab_pin.sym} 1820 46 0 0 {name=l_N10_20_-30 lab=nm}
-C {lab_pin.sym} 1780 76 0 1 {name=l_N10_-20_0 lab=nm}
-C {lab_pin.sym} 1820 106 0 0 {name=l_N10_20_30 lab=vss}
-C {lab_pin.sym} 1820 76 0 0 {name=l_N10_20_0 lab=vss}
-T {low-density diode (Vdsat about 50 mV)} 1780 118 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 0 256 0 0 {name=N11 l=42n nfin=16 nf=1}
-C {lab_pin.sym} 20 226 0 0 {name=l_N11_20_-30 lab=vbp}
-C {lab_pin.sym} -20 256 0 1 {name=l_N11_-20_0 lab=nm}
-C {lab_pin.sym} 20 286 0 0 {name=l_N11_20_30 lab=vss}
-C {lab_pin.sym} 20 256 0 0 {name=l_N11_20_0 lab=vss}
-T {x4 of N10: sinks the sum from the pmos replica; stays saturated with vbp near 0.25 V at ss} -20 298 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 360 256 0 0 {name=N12 l=21n nfin=2 nf=1}
-C {lab_pin.sym} 380 226 0 0 {name=l_N12_20_-30 lab=vbp}
-C {lab_pin.sym} 340 256 0 1 {name=l_N12_-20_0 lab=vss}
-C {lab_pin.sym} 380 286 0 0 {name=l_N12_20_30 lab=pa}
-C {lab_pin.sym} 380 256 0 0 {name=l_N12_20_0 lab=vdd}
-T {replica of the line's on pmos switch} 340 298 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 720 256 0 0 {name=N13 l=42n nfin=9 nf=1}
-C {lab_pin.sym} 740 226 0 0 {name=l_N13_20_-30 lab=pa}
-C {lab_pin.sym} 700 256 0 1 {name=l_N13_-20_0 lab=vbp}
-C {lab_pin.sym} 740 286 0 0 {name=l_N13_20_30 lab=pb}
-C {lab_pin.sym} 740 256 0 0 {name=l_N13_20_0 lab=vdd}
-T {replica of the line's pmos starve stack, upper (30 fins / 9)} 700 298 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1080 256 0 0 {name=N14 l=42n nfin=9 nf=1}
-C {lab_pin.sym} 1100 226 0 0 {name=l_N14_20_-30 lab=pb}
-C {lab_pin.sym} 1060 256 0 1 {name=l_N14_-20_0 lab=vbp}
-C {lab_pin.sym} 1100 286 0 0 {name=l_N14_20_30 lab=vdd}
-C {lab_pin.sym} 1100 256 0 0 {name=l_N14_20_0 lab=vdd}
-T {replica stack, lower; diode through N12 gives vbp} 1060 298 0 0 0.18 0.18 {}
-C {capa.sym} 1440 256 0 0 {name=C1 value='100f*cscale' m=1}
-C {lab_pin.sym} 1440 226 0 0 {name=l_C1_0_-30 lab=vbp}
-C {lab_pin.sym} 1440 286 0 0 {name=l_C1_0_30 lab=vdd}
-T {holds vbp against the line's switching ripple (tap error 0.8 -> 0.5 ps); pole near 130 MHz, >> 25 MHz loop} 1420 298 0 0 0.18 0.18 {}
-C {capa.sym} 1800 256 0 0 {name=C2 value='100f*cscale' m=1}
-C {lab_pin.sym} 1800 226 0 0 {name=l_C2_0_-30 lab=vbn}
-C {lab_pin.sym} 1800 286 0 0 {name=l_C2_0_30 lab=vss}
-T {as C1, for vbn} 1780 298 0 0 0.18 0.18 {}
+T {bias: the line's bias (vbn, vbp from vctrl) and the charge pump's reference (ibn)} 0 -460 0 0 0.4 0.4 {}
+T {left to right: the line's reference and the vctrl current summed at pm; the nmos replica (vbn); the pmos replica (vbp); the pump's reference (ibn)} 0 -410 0 0 0.25 0.25 {}
+T {replicas: one line half-stage at 1/1.1 of the line's fins (x3 of the first cut), so vbn and vbp follow vctrl with a time constant under a cycle or two and the loop sees one pole} 0 -390 0 0 0.25 0.25 {}
+T {ibn: a self-biased PTAT reference (n Vt ln 8 / R3), not vdd over a resistor: the pump current rises hot and falls with R, against the loop capacitor and KD, so g = Icp KD / Cloop stays near mid-window} 0 -370 0 0 0.25 0.25 {}
+T {the line's fixed current still comes from R1 (its tuning is as before); the pump's enable no longer draws on the line's bias} 0 -350 0 0 0.25 0.25 {}
+C {ipin.sym} 340 100 0 0 {name=p1 lab=vctrl}
+C {opin.sym} 2080 -20 0 0 {name=p2 lab=ibn}
+C {opin.sym} 800 -130 0 0 {name=p3 lab=vbn}
+C {opin.sym} 1240 110 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -100 -300 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -100 -260 0 0 {name=p6 lab=vss}
+T {--- the line's reference and the vctrl current, summed into pm} 0 -300 0 0 0.2 0.2 {}
+C {res.sym} 40 -240 0 0 {name=R1 value='16k*rscale' m=1}
+C {lab_pin.sym} 40 -270 0 1 {name=l1 lab=vdd}
+T {20 uA at tt: (0.7 - 0.38 V) / 16 k; the line's fixed current (its bands' centres) as before} 50 -250 0 0 0.12 0.12 {}
+N 40 -210 40 40 {}
+N 40 40 40 70 {}
+N 0 40 40 40 {}
+N 0 40 0 100 {}
+N 40 40 140 40 {}
+N 140 40 140 100 {}
+N 140 100 160 100 {}
+C {asap7/nfet_lvt.sym} 20 100 0 0 {name=N1 l=42n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 40 130 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 40 100 0 1 {name=l3 lab=vss}
+T {line reference diode, 4 fins at 20 uA} -60 150 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 180 100 0 0 {name=N2 l=42n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 200 130 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 200 100 0 1 {name=l5 lab=vss}
+T {fixed part, 1/4 of the reference (5 uA): the band's centre} 120 150 0 0 0.12 0.12 {}
+N 340 100 380 100 {}
+N 420 130 420 160 {}
+C {asap7/nfet_lvt.sym} 400 100 0 0 {name=N3 l=42n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 420 100 0 1 {name=l6 lab=vss}
+T {vctrl part (0.4..1.9 uA over 0.25..0.45 V): sets KD; vctrl sees only this gate} 330 60 0 0 0.12 0.12 {}
+C {res.sym} 420 190 0 0 {name=R2 value='65k*rscale' m=1}
+C {lab_pin.sym} 420 220 0 1 {name=l7 lab=vss}
+T {degenerates N3: current near linear in vctrl, Dslow / Dfast near 1.3} 430 200 0 0 0.12 0.12 {}
+N 200 70 200 -60 {}
+N 200 -60 260 -60 {}
+N 260 -60 300 -60 {}
+N 300 -60 420 -60 {}
+N 420 -60 420 70 {}
+N 300 -60 300 -90 {}
+N 260 -60 260 -120 {}
+C {asap7/pfet_lvt.sym} 280 -120 2 1 {name=N4 l=42n nfin=8 nf=1 m=1}
+C {lab_pin.sym} 300 -150 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 300 -120 0 1 {name=l9 lab=vdd}
+T {summing diode at low density (pm near 0.4 V: headroom for N2, N3 at ss); N5 copies x4.5, N9 x1.125} 160 -190 0 0 0.12 0.12 {}
+T {--- nmos replica: vbn} 560 -300 0 0 0.2 0.2 {}
+N 420 -60 540 -60 {}
+N 540 -60 540 -200 {}
+N 540 -200 580 -200 {}
+N 540 -200 540 -260 {}
+N 540 -260 860 -260 {}
+C {asap7/pfet_lvt.sym} 600 -200 2 1 {name=N5 l=42n nfin=36 nf=1 m=1}
+C {lab_pin.sym} 620 -230 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 620 -200 0 1 {name=l11 lab=vdd}
+T {x4.5 copy of the sum (about 31 uA at tt): three times the first cut, so 1/gm at vbn is a third and vbn settles in about a cycle} 640 -230 0 0 0.12 0.12 {}
+N 620 -170 620 -130 {}
+N 620 -130 620 -90 {}
+N 620 -30 620 30 {}
+N 620 90 620 150 {}
+N 620 -130 560 -130 {}
+N 560 -130 560 60 {}
+N 560 60 580 60 {}
+N 560 60 560 180 {}
+N 560 180 580 180 {}
+C {asap7/nfet_lvt.sym} 600 -60 0 0 {name=N6 l=21n nfin=6 nf=1 m=1}
+C {lab_pin.sym} 580 -60 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 620 -60 0 1 {name=l13 lab=vss}
+T {replica of the line's on nmos switch (8 fins / 1.1, rounded)} 640 -70 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 600 60 0 0 {name=N7 l=42n nfin=18 nf=1 m=1}
+C {lab_pin.sym} 620 60 0 1 {name=l14 lab=vss}
+T {replica of the line's nmos starve stack, upper (20 fins / 1.1)} 640 50 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 600 180 0 0 {name=N8 l=42n nfin=18 nf=1 m=1}
+C {lab_pin.sym} 620 210 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 620 180 0 1 {name=l16 lab=vss}
+T {replica stack, lower; diode through N6 and N7 gives vbn} 640 170 0 0 0.12 0.12 {}
+N 620 -130 720 -130 {}
+N 720 -130 720 -100 {}
+N 720 -130 800 -130 {}
+C {capa.sym} 720 -70 0 0 {name=C2 value='100f*cscale' m=1}
+C {lab_pin.sym} 720 -40 0 1 {name=l17 lab=vss}
+T {holds vbn against the line's switching ripple (tap error); pole well above the 25 MHz loop} 730 -10 0 0 0.12 0.12 {}
+T {--- pmos replica: vbp} 880 -300 0 0 0.2 0.2 {}
+N 860 -260 860 -200 {}
+N 860 -200 880 -200 {}
+C {asap7/pfet_lvt.sym} 900 -200 2 1 {name=N9 l=42n nfin=9 nf=1 m=1}
+C {lab_pin.sym} 920 -230 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 920 -200 0 1 {name=l19 lab=vdd}
+T {second copy of the sum (x1.125, about 8 uA) for the pmos side; N11 multiplies it by 4} 760 -300 0 0 0.12 0.12 {}
+N 920 -170 920 100 {}
+N 920 100 920 150 {}
+N 880 100 920 100 {}
+N 880 100 880 180 {}
+N 920 100 1000 100 {}
+N 1000 100 1000 180 {}
+N 1000 180 1040 180 {}
+N 1000 180 1000 300 {}
+N 1000 300 1780 300 {}
+C {asap7/nfet_lvt.sym} 900 180 0 0 {name=N10 l=42n nfin=12 nf=1 m=1}
+C {lab_pin.sym} 920 210 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 920 180 0 1 {name=l21 lab=vss}
+T {low-density diode (Vdsat about 50 mV)} 800 230 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 1060 180 0 0 {name=N11 l=42n nfin=48 nf=1 m=1}
+C {lab_pin.sym} 1080 210 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1080 180 0 1 {name=l23 lab=vss}
+T {x4 of N10: sinks the sum (x4.5) from the pmos replica; saturated with vbp near 0.3 V at ss_cold} 1100 200 0 0 0.12 0.12 {}
+N 1080 -170 1080 -110 {}
+N 1080 -50 1080 10 {}
+N 1080 70 1080 110 {}
+N 1080 110 1080 150 {}
+N 1080 110 1020 110 {}
+N 1020 110 1020 -80 {}
+N 1020 -80 1040 -80 {}
+N 1020 -80 1020 -200 {}
+N 1020 -200 1040 -200 {}
+C {asap7/pfet_lvt.sym} 1060 -200 2 1 {name=N14 l=42n nfin=27 nf=1 m=1}
+C {lab_pin.sym} 1080 -230 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 1080 -200 0 1 {name=l25 lab=vdd}
+T {replica of the line's pmos starve stack, upper (30 fins / 1.1)} 1100 -220 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 1060 -80 2 1 {name=N13 l=42n nfin=27 nf=1 m=1}
+C {lab_pin.sym} 1080 -80 0 1 {name=l26 lab=vdd}
+T {replica stack, lower; diode through N12 gives vbp} 1100 -100 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 1060 40 2 1 {name=N12 l=21n nfin=6 nf=1 m=1}
+C {lab_pin.sym} 1040 40 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1080 40 0 1 {name=l28 lab=vdd}
+T {replica of the line's on pmos switch} 1100 30 0 0 0.12 0.12 {}
+N 1080 110 1160 110 {}
+N 1160 110 1160 0 {}
+N 1160 110 1240 110 {}
+C {capa.sym} 1160 -30 0 0 {name=C1 value='100f*cscale' m=1}
+C {lab_pin.sym} 1160 -60 0 1 {name=l29 lab=vdd}
+T {as C2, for vbp} 1170 -40 0 0 0.12 0.12 {}
+T {--- the pump's reference: PTAT core (N15..N18, R3), start-up (N21..N23), copy into the ibn diode (N19, N20)} 1380 -330 0 0 0.2 0.2 {}
+N 1400 -260 1540 -260 {}
+N 1540 -260 1780 -260 {}
+N 1780 -260 1920 -260 {}
+N 1400 -260 1400 -200 {}
+N 1400 -200 1400 -120 {}
+N 1400 -120 1440 -120 {}
+N 1440 -170 1440 -120 {}
+N 1440 -120 1440 30 {}
+N 1540 -260 1540 -200 {}
+N 1540 -200 1560 -200 {}
+C {asap7/pfet_lvt.sym} 1420 -200 2 1 {name=N17 l=42n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 1440 -230 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 1440 -200 0 1 {name=l31 lab=vdd}
+T {core mirror diode, 2 fins at 3.1 uA (tt)} 1300 -170 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 1580 -200 2 1 {name=N18 l=42n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 1600 -230 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 1600 -200 0 1 {name=l33 lab=vdd}
+T {1:1 with N17: both core branches carry one current} 1610 -170 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 1420 60 0 0 {name=N16 l=42n nfin=32 nf=1 m=1}
+C {lab_pin.sym} 1440 60 0 1 {name=l34 lab=vss}
+T {8 x N15 at the same current: weak inversion, so the gate voltages differ by about n Vt ln 8 (61 mV at tt)} 1300 100 0 0 0.12 0.12 {}
+N 1440 90 1440 120 {}
+C {res.sym} 1440 150 0 0 {name=R3 value='19.8k*rscale' m=1}
+C {lab_pin.sym} 1440 180 0 1 {name=l35 lab=vss}
+T {sets the core current n Vt ln 8 / R3 (3.1 uA tt); R3 sets Icp (52 uA tt): g = Icp KD / Cloop 0.048 (ss_cold) to 0.086 (ff), centred in 0.04..0.1} 1450 140 0 0 0.12 0.12 {}
+N 1600 -170 1600 -20 {}
+N 1600 -20 1600 30 {}
+N 1600 -20 1520 -20 {}
+N 1520 -20 1520 60 {}
+N 1520 60 1560 60 {}
+N 1520 60 1520 220 {}
+N 1520 220 1380 220 {}
+N 1380 220 1380 60 {}
+N 1380 60 1400 60 {}
+N 1600 -20 1680 -20 {}
+C {asap7/nfet_lvt.sym} 1580 60 0 0 {name=N15 l=42n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 1600 90 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 1600 60 0 1 {name=l37 lab=vss}
+T {core diode, 4 fins (0.8 uA a fin: near weak inversion)} 1610 100 0 0 0.12 0.12 {}
+N 1680 -50 1680 -20 {}
+N 1720 -80 1780 -80 {}
+N 1780 -80 1780 -40 {}
+N 1780 -40 1840 -40 {}
+C {asap7/pfet_lvt.sym} 1700 -80 2 0 {name=N23 l=42n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 1680 -110 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 1680 -80 0 0 {name=l39 lab=vdd}
+T {start-up: while sb is low (core off) feeds g1; off once the core runs} 1600 -140 0 0 0.12 0.12 {}
+N 1780 -260 1780 -200 {}
+N 1780 -200 1800 -200 {}
+C {asap7/pfet_lvt.sym} 1820 -200 2 1 {name=N21 l=42n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 1840 -230 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1840 -200 0 1 {name=l41 lab=vdd}
+T {copy of the core current (3.1 uA) pulls sb high when the core runs} 1850 -180 0 0 0.12 0.12 {}
+N 1840 -170 1840 -40 {}
+N 1840 -40 1840 30 {}
+N 1780 300 1780 60 {}
+N 1780 60 1800 60 {}
+C {asap7/nfet_lvt.sym} 1820 60 0 0 {name=N22 l=42n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 1840 90 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 1840 60 0 1 {name=l43 lab=vss}
+T {1 fin on nm (about 0.7 uA): holds sb low while the core is off} 1850 100 0 0 0.12 0.12 {}
+N 1920 -260 1920 -200 {}
+N 1920 -200 1940 -200 {}
+C {asap7/pfet_lvt.sym} 1960 -200 2 1 {name=N19 l=42n nfin=16 nf=1 m=1}
+C {lab_pin.sym} 1980 -230 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 1980 -200 0 1 {name=l45 lab=vdd}
+T {x8 of the core: about 26 uA into the ibn diode (the pump copies it about x2)} 1990 -180 0 0 0.12 0.12 {}
+N 1980 -170 1980 -20 {}
+N 1980 -20 1980 30 {}
+N 1920 -20 1980 -20 {}
+N 1920 -20 1920 60 {}
+N 1920 60 1940 60 {}
+N 1980 -20 2080 -20 {}
+C {asap7/nfet_lvt.sym} 1960 60 0 0 {name=N20 l=42n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 1980 90 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1980 60 0 1 {name=l47 lab=vss}
+T {pump reference diode (the pump's contract: nfin=4 l=42n)} 1990 100 0 0 0.12 0.12 {}

@@ -2,9 +2,8 @@ Design review table
 ===================
 
 Every fault found in the plan and in the first loop, with its severity, the test or run that shows its fix
-and its status. The faults are those of the design review (``../shared/design-review.md``: F1 to F11 from its
-first round, G1 to G7 from its section "Review of the first loop") and the six cases of the second review
-of the plan, below. A case whose part or test is not built yet stays open here and on ``signoff/pending``
+and its status. The faults are those of the Design review of the plan (F1 to F11 from its first round, G1 to
+G7 from its section "Review of the first loop") and the six cases of the second review of the plan, below. A case whose part or test is not built yet stays open here and on ``signoff/pending``
 (keys ``F<n>``, ``review2-<n>``, ``G<n>``). Figures name the run that made them. Severity: critical (a row
 or a function fails), major (a row's margin or a measurement is lost), minor.
 
@@ -32,14 +31,14 @@ Design review, first round (F1 to F11)
      - Open.
    * - F3
      - critical
-     - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, dtc, obuf, 20 fF × cscale dummy, same trim); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). Chopping and averaging are logic, not built.
+     - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, dtc, obuf, 20 fF × cscale dummy, same trim); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). ``rtl/trim.sv``: a full search of the trim in each chop state, each decision a vote over the eight phase pairs, the two flip codes averaged. The chop swap in the rotator is not built.
      - Rotator bench prints the calibration residue at each corner: at most 0.5%.
-     - Open: chop swap, trim logic and the rotator bench are not built yet.
+     - Open: the chop swap in the circuit and the rotator bench are not built yet; the logic's calibration runs in the logic bench (around the model).
    * - F4
      - major
-     - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn``; band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay (band 7 to band 0 LSB ratio 2.27 at tt against the line's 2.25); 6-bit trim of the ramp current, steps of about 0.5%. Trim reach −13% / +16% (``signoff sim dtc``, tt).
+     - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn`` through the DTC's own bias copy (its pmos mirror 2:1, so that 32 LSB reach T/8 with the bias cell's real vbn); band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay; 6-bit trim of the ramp current. ``benches/dtc.sp`` takes vbn from the bias cell at the line's lock point.
      - Rotator bench at 2.0, 2.5 and 3.0 GHz at every corner: INL and boundary DNL after trim, trim code inside its range.
-     - Open: the rotator bench is not built; the trim's low side is short of ±15%.
+     - Open: the rotator bench is not built. The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
    * - F5
      - critical
      - Not built: lock by the word's dwell is logic.
@@ -69,7 +68,10 @@ Design review, first round (F1 to F11)
      - major
      - ``cells/cp.sch``: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range.
      - ``benches/cp.sp`` prints the up/down mismatch over the compliance range at every corner: at most 3%.
-     - Met at Icp = 40 µA: 0.94% tt, 1.50% ss, 1.54% ff over compliance ranges of 0.185–0.555 V, 0.205–0.475 V and 0.165–0.62 V (``signoff sim signoff/pohtap.toml cp --corner C``, commit eef53b8).
+     - Met with the pump's reference from the bias cell's PTAT core (Icp 52.4 / 52.7 / 35.5 / 50.3 µA):
+       0.81% tt, 0.34% ss, 0.97% ss_cold, 1.61% ff over compliance ranges of 0.200–0.535, 0.220–0.445,
+       0.175–0.535 and 0.175–0.610 V (``signoff sim signoff/pohtap.toml cp --corner C`` on the cells of the
+       commit named in ``README.md``).
    * - F11
      - minor (stretch row)
      - Not built: the supply bench. Receiver share measured in its deck: −0.034 ps/mV tt (``signoff sim rx``).
@@ -101,7 +103,9 @@ until the part and the test that shows it are built.
      - The pump cell reports vctrl outside its compliance range (two comparators against the inset
        points' references). The logic never declares lock while that flag is set, clears ``locked`` when it
        persists, and reruns the band search.
-     - Not built yet: the comparators and the logic (pending ``review2-1``).
+     - The logic is built (``rtl/seq.sv``, ``rtl/lockdet.sv``: no lock while vlo or vhi, lock cleared, the
+       search rerun after 32 ckl) and the model has the comparators; the pump cell's comparators are not built
+       yet (pending ``review2-1``).
    * - 2
      - critical
      - One ``ld`` toggle carries any position. A move of more than one phase (0 to 128: P0 to P4, which are
@@ -109,7 +113,9 @@ until the part and the test that shows it are built.
        never happens or cuts a pulse.
      - The logic walks to a requested position in steps of at most 32 positions (one phase), modulo 256,
        with one ``ld`` toggle each, and waits for each step's acknowledgement before the next.
-     - Not built yet: the register block and the ``ld`` path (pending ``review2-2``).
+     - The logic is built (``rtl/poswalk.sv``; the logic bench's walk case: 20→100 and 250→5, steps of at
+       most 32, one ``ld`` toggle each, Gray selects); the circuit's ``ld`` path is not (pending
+       ``review2-2``, ``rotator-ld``).
    * - 3
      - major
      - With binary selects, a one-phase step (011 to 100) changes three bits that reach the selector tree
@@ -127,7 +133,10 @@ until the part and the test that shows it are built.
        the trim can stop ``o`` away from the gap (3 ps is about 1.9 LSB of boundary DNL).
      - The trim runs a full search in each chop state, takes the code where the decision flips in each,
        and averages the two codes; per phase pair, then over the pairs.
-     - Not built yet: ``trim.sv`` (pending ``review2-4``).
+     - Built: ``rtl/trim.sv`` (a 6-bit search in each chop state, each decision a vote over the eight phase
+       pairs, the flip codes averaged); the logic bench's cold starts calibrate around the model's DTC and
+       arbiter offset, and its ``trim_fail`` case sets ``cal_fail`` without claiming a trim. Fixed in the
+       logic; the circuit's chop swap is pending under ``F3`` and ``rotator-ld``.
    * - 5
      - major
      - Four selectors give the lane its phase, preset and share edges and the replica only its phase, so
@@ -171,46 +180,54 @@ simulated the whole deck open at tt and ss. Loop figures below come from the sig
      - Open (pending ``G1``).
    * - G2
      - major
-     - Not built: P0 drives six selector inputs, a sampler, the pq sampler's clock and the detector; P8 the
-       detector and one flop input.
-     - As G1; the rotator bench's 255→0 boundary DNL.
-     - Open (pending ``G2``). The loop shows part of it: the DLL alone locks at +2.0 ps (tt), the whole deck
-       at +3.0 ps.
+     - The detector's pair only: P8 carries what P0 drives beyond the detector, as dummies of the real inputs
+       (the clock pin of a dummy sampler in ``spice/dll.spice``, a dummy selector's six inputs on the
+       rotator's supply in ``spice/pohtap.spice``). P1 to P7 still lack the detector-input and clock-pin
+       dummies.
+     - As G1; the rotator bench's 255→0 boundary DNL; the loop's static phase error (the detector's inputs).
+     - Open (pending ``G2``). Before: P0's buffer 17.1 ps and P8's 12.5 ps at tt, 1.3 to 2.0 ps of the static
+       error (``doc/failures.md``).
    * - G3
      - critical
      - ``ss_cold`` (ss, 0.665 V, −40 °C) is a locked corner: every bench runs there, and the leaf decks were
        mended to solve at −40 °C (``doc/failures.md``). Band 0 is not re-centred and the forced points are
        still a divider.
      - Every row at the new corner; delay_min and the band search at 3.0 GHz, ss_cold.
-     - Open (pending ``G3``): band 0 at the forced fast point is 351.0 ps at ss_cold (loop bench's band
-       search), above 333.3 ps.
+     - Open (pending ``G3``): band 0 at the forced fast point is 353 ps at ss_cold (the model bench's fit at
+       3.0 GHz), above 333.3 ps, so the model's cold start at ss_cold, 3.0 GHz never arms.
    * - G4
      - major
-     - Not built: the pump's reference is still 16 kΩ from vdd into a diode.
-     - Pump bench from the bias cell at every corner; the loop bench's fitted g; the step comparison.
-     - Open (pending ``G4``).
+     - ``cells/bias.sch``: the pump's reference ibn comes from a PTAT core (n·Vt·ln 8 / R3, with a start-up),
+       4.2% for 10% of vdd where the resistor from vdd moved 16.9%; the line's own current stays on R1. The
+       pump bench (``benches/cp.sp``) takes its reference from an instance of the bias cell.
+     - The pump bench at every corner; the loop bench's g fitted to its step response at every corner; the
+       model bench's fitted g at every corner and fin.
+     - Partly met: g = Icp·KD/Cloop 0.074 tt, 0.060 ss, 0.048 ss_cold, 0.086 ff at 2.5 GHz
+       (``signoff sim signoff/pohtap.toml cp --corner C``, KD of the open line); the loop bench's fitted g
+       in the sign-off run named in ``README.md``: @G_FIT@. The model bench's fit reads 0.12 at ff, 2.0 GHz
+       (band 6): above 0.1 (pending ``G4``).
    * - G5
      - major
-     - One select decode (``cells/seldec.sch``) for the six selectors: the whole deck has 1,131 devices, not
-       1,481. The loop bench starts the whole deck at its operating point with vctrl at a preset near lock
-       (regula falsi on the open line in the kept band) and runs a count of 159 cycles; acquisition from the
-       forced end is the model's part.
+     - One select decode (``cells/seldec.sch``) for the six selectors; the whole deck starts at its operating
+       point with vctrl at a preset near lock and runs a count of 159 cycles; acquisition from the forced end
+       is the model's part. The step comparison runs on the DLL deck beside the whole deck, on a thread of
+       its own.
      - The loop bench's time at every corner in CI's log: at most 30 minutes.
-     - Met in that run: 25.9 (tt), 23.7 (ss), 25.2 (ss_cold), 26.0 (ff) minutes, the four corners side by
-       side (from the file times of each corner's command and log).
+     - @G5_STATUS@
    * - G6
      - major
      - ``pohtap/measure.py``: lock needs the window settled, the means of e over its first and last 32
        cycles within 0.25 ps; the loop bench prints both means at every corner.
      - ``tests/test_measure.py``: a window inside 4 ps that still holds an acquisition's tail is no lock, and
        gives no figure; the settled limit read at 0.24 and 0.26 ps.
-     - Fixed. Means (first, last) in that run: +3.024 / +3.006 ps tt, +3.731 / +3.846 ps ss,
-       +4.090 / +4.084 ps ss_cold, +2.665 / +2.666 ps ff.
+     - Fixed. Means (first, last) in the sign-off run named in ``README.md``: @G6_MEANS@.
    * - G7
      - critical
-     - The DTCs' vbn filters, whose capacitors reached the line's bias through a resistor, are replaced by
-       each DTC's own bias copy (``cells/dtc.sch``): the slow doublet is gone (``benches/bias_load.sp``). The
-       offset's source is not found yet.
+     - The offset's sources, measured (``doc/failures.md``): the detector's complement outputs ran 2.6 to
+       4.0 ps ahead and opened the pump's switches early (1.1 ps), the detector's own paths (0.4 to 0.9 ps),
+       P0's heavier load (1.3 to 2.0 ps). ``cells/pfd.sch``: the splitter's transmission gate resized (p 2,
+       n 1 fins), so the complements lag slightly; P8's dummies (G2). The second pole was the bias's
+       replicas, which drive the line's starve gates too: three times wider at three times the current
+       (``cells/bias.sch``). ``benches/pfdcp.sp`` prints the detector-and-pump offset.
      - Loop rows at every corner; the step comparison.
-     - Open (pending ``G7``): static error +3.01 ps tt, +3.8 ps ss, +4.09 ps ss_cold, +2.67 ps ff against the
-       plan's 2.3 ps; ss and ss_cold leave the 4 ps window.
+     - @G7_STATUS@

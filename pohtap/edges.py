@@ -66,3 +66,16 @@ def crossings(t, v, level: float, rising: bool = True) -> np.ndarray:
     v0, v1 = v[idx], v[idx + 1]
     # v0 != v1 on every such interval: one side is >= level, the other < level.
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def follow(taps, t0: float, T: float) -> float | None:
+    """The delay from the P0 edge at t0 to its edge at the last tap, followed tap by tap: a stage is
+    far shorter than T/2, so each tap's edge is the first edge of the next tap after it. None if the
+    edge does not make it (no later edge, or a hop not shorter than T/2: a pulse lost or a runt)."""
+    t_k = t0
+    for nxt in taps[1:]:
+        later = nxt[nxt > t_k]
+        if len(later) == 0 or later[0] - t_k >= T / 2:
+            return None
+        t_k = later[0]
+    return float(t_k - t0)

@@ -28,7 +28,9 @@ from __future__ import annotations
 
 import argparse
 import os
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,11 +51,16 @@ SETTLE_CYCLES = 26             # after arming, before the window: the loop's tim
                                # (doc/failures.md)
 BAND_CYCLES = 6                # cycles of a tuning run (the line starts from its operating point)
 PRESET_PS = 2.0                # the open line's delay at the preset: T plus this. The whole deck then starts
-                               # with e 4 to 8 ps below zero and 7 to 12 ps short of its lock point (its
-                               # detector's offset and the taps' unequal loads, doc/failures.md): the loop
-                               # slows the line
+                               # with e a few ps below zero (-1.1 ps at ss_cold with the detector's paths and
+                               # P0/P8 loads evened out, doc/failures.md) and settles from there
 PRESET_TOL_PS = 0.5            # regula falsi ends when the open line is this close to its target
 PRESET_RUNS = 4                # or after this many tuning runs
+STEP_SETTLE_CYCLES = 40        # step run: cycles after arming before the pattern is read. The DLL deck starts
+                               # 1 to 2 ps from its lock point with a time constant of 12 to 16 cycles; after
+                               # 90 settling cycles the two halves of the pattern's span read +0.398 / +0.398 ps
+                               # (tt) and +1.297 / +1.296 ps (ss), so 40 leave about 0.1 ps of drift against a
+                               # response of about g x 20 ps = 1 to 1.3 ps, and the run is 179 cycles, not 229
+LOCKDET_DWELL = 19             # rtl/lockdet.sv's DWELL: ckl cycles of the word in its window before lock
 POSITION = 16                  # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
 
@@ -73,14 +80,36 @@ class Corner:
         self.step = self.T / STEPS_PER_CYCLE
 
 
-def _input_sources(c: Corner) -> str:
-    """The forwarded clock: two ideal sources, 0.3 V pp around vdd/2, antiphase, 50% duty, 30 ps edges."""
+def _input_sources(c: Corner, ncyc: int | None = None, step_edge: int | None = None) -> str:
+    """The forwarded clock: two ideal sources, 0.3 V pp around vdd/2, antiphase, 50% duty, 30 ps edges.
+    With step_edge, every edge from rising edge step_edge on (counted from 0) comes STEP_PS later
+    (a piecewise-linear source over ncyc cycles; the low phase before that edge is the longer one)."""
     T = c.T
     lo, hi = c.vdd / 2 - 0.15, c.vdd / 2 + 0.15
     td = T / 4
     pw = T / 2 - 30e-12
-    return (f"Vckp ckp 0 pulse({lo:.6g} {hi:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n"
-            f"Vckn ckn 0 pulse({hi:.6g} {lo:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n")
+    if step_edge is None:
+        return (f"Vckp ckp 0 pulse({lo:.6g} {hi:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n"
+                f"Vckn ckn 0 pulse({hi:.6g} {lo:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n")
+    tr = 30e-12
+    pts_p, pts_n = ["0", f"{lo:.6g}"], ["0", f"{hi:.6g}"]
+    for n in range(ncyc):
+        t0 = td + n * T + (measure.STEP_PS if n >= step_edge else 0.0)
+        for t, vp, vn in ((t0, lo, hi), (t0 + tr, hi, lo), (t0 + T / 2, hi, lo), (t0 + T / 2 + tr, lo, hi)):
+            pts_p += [f"{t:.9g}", f"{vp:.6g}"]
+            pts_n += [f"{t:.9g}", f"{vn:.6g}"]
+    return (f"Vckp ckp 0 pwl({' '.join(pts_p)})\n"
+            f"Vckn ckn 0 pwl({' '.join(pts_n)})\n")
+
+
+def input_edge(c: Corner, n: int, stepped: bool = False) -> float:
+    """Time of the input's rising edge n at vdd/2 (the sources above: td = T/4, 30 ps rise)."""
+    return c.T / 4 + n * c.T + 15e-12 + (measure.STEP_PS if stepped else 0.0)
+
+
+def arm_time(c: Corner) -> float:
+    """The detector is armed between reference edges, after ARM_CYCLES cycles of the deck."""
+    return (ARM_CYCLES + 0.5) * c.T
 
 
 def _bits(prefix: str, value: int, n: int, vdd: float) -> str:
@@ -141,19 +170,12 @@ def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | Non
 
 
 def _walk_delay(taps: list[np.ndarray], T: float) -> float | None:
-    """D of the latest P0 edge whose edge reached P8, followed tap by tap: a stage is far shorter
-    than T/2, so each tap's edge is the first edge of the next tap after it. None if no edge made it
-    through, or if a hop is not shorter than T/2 (a pulse lost or a runt in the line)."""
+    """D of the latest P0 edge whose edge reached P8, followed tap by tap (pohtap.edges.follow).
+    None if no edge made it through."""
     for t0 in taps[0][::-1]:
-        t_k, ok = t0, True
-        for nxt in taps[1:]:
-            later = nxt[nxt > t_k]
-            if len(later) == 0 or later[0] - t_k >= T / 2:
-                ok = False
-                break
-            t_k = later[0]
-        if ok:
-            return float(t_k - t0)
+        d = edges.follow(taps, t0, T)
+        if d is not None:
+            return d
     return None
 
 
@@ -234,7 +256,7 @@ def preset_point(c: Corner, band: int, fp: dict[str, float], dfast: float, dslow
 def loop_deck(c: Corner, band: int, vpre: float) -> tuple[str, float]:
     """The whole deck, started from its operating point with vctrl held at vpre."""
     T = c.T
-    t_arm = (ARM_CYCLES + 0.5) * T
+    t_arm = arm_time(c)
     ncyc = ARM_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + 2
     tstop = ncyc * T
     vdd = c.vdd
@@ -254,7 +276,20 @@ Vdcal dcal 0 0
 Vcalen cal_en 0 0
 Vchop chop 0 0
 xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
-+ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl vdd vddr 0 pohtap
++ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
++ vdd vddr 0 pohtap
+* the logic where it acts in this run: the word's synchronisers and the lock detector
+* (benches/lockdet_cosim.sv, built by Icarus in this folder), clocked by the divider's ckl
+.model mlda adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)
+.model mldd dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)
+.model mldz d_pulldown(load=0)
+.model mldc d_cosim simulation="ivlng" sim_args=["lockdet"] delay=10e-12
+Aldin [ckl rstb arm tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] [ld_ckl ld_rstb ld_en ld_tq7 ld_tq6 ld_tq5 ld_tq4
++ ld_tq3 ld_tq2 ld_tq1 ld_tq0] mlda
+Aldz ld_vout mldz
+Ald [ld_vout ld_tq7 ld_tq6 ld_tq5 ld_tq4 ld_tq3 ld_tq2 ld_tq1 ld_tq0 ld_en ld_rstb ld_ckl]
++ [ld_c4 ld_c3 ld_c2 ld_c1 ld_c0 ld_harm ld_lost ld_lock ld_inwin] mldc
+Aldo [ld_c4 ld_c3 ld_c2 ld_c1 ld_c0 ld_lock ld_inwin] [ldc4 ldc3 ldc2 ldc1 ldc0 ldlock ldinwin] mldd
 * the preset: held while the operating point is found, then free on the loop capacitor
 .ic v(vctrl)={vpre:.6g}
 * rshunt: 10 Gohm from each node to ground (70 pA at vdd), for nodes that only leakage defines at -40 C
@@ -264,25 +299,105 @@ xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 p
     return body, tstop
 
 
-def run_loop(c: Corner):
-    fp = forced_points(c)
-    print(f"loop: {c.name}: forced points V_fast = {fp['vf']:.4f} V, V_slow = {fp['vs']:.4f} V")
-    band, vlock, table = band_search(c, fp)
+def step_deck(c: Corner, band: int, vpre: float) -> tuple[str, float, int]:
+    """The DLL (receiver, line, bias, detector, pump, divider, samplers; no rotator), started as the
+    whole deck is, settled STEP_SETTLE_CYCLES after arming, then the input's edges from rising edge
+    n_step on moved STEP_PS later; STEP_CYCLES of response follow. Returns (body, tstop, n_step)."""
+    T = c.T
+    t_arm = arm_time(c)
+    n_step = ARM_CYCLES + STEP_SETTLE_CYCLES + measure.PATTERN_CYCLES + 1
+    ncyc = n_step + measure.STEP_CYCLES + 3
+    tstop = ncyc * T
+    vdd = c.vdd
+    body = f"""* pohtap: the DLL's response to a {measure.STEP_PS * 1e12:.0f} ps input phase step (loop bench)
+.include {SPICE / 'dll.spice'}
+Vdd vdd 0 {{vdd}}
+{_input_sources(c, ncyc + 1, n_step)}* logic settings, held by ideal sources, as in the whole deck
+Vffast ffast 0 0
+Vfslow fslow 0 0
+Varm arm 0 pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})
+Vcpen cp_en 0 {vdd}
+Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
+{_bits('b', band, 3, vdd)}xdll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd 0 dll
+.ic v(vctrl)={vpre:.6g}
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+"""
+    return body, tstop, n_step
 
-    def ps(d):
-        return "unreadable (pulses lost in the line)" if d is None else f"{d * 1e12:.1f} ps"
-    for b in sorted(table):
-        print(f"loop: band {b}: D = {ps(table[b][0])} at V_fast, {ps(table[b][1])} at V_slow")
-    print(f"loop: band {band} kept (lock point about {vlock:.3f} V)")
-    vpre, dpre = preset_point(c, band, fp, *table[band])
-    print(f"loop: preset vctrl = {vpre:.4f} V (open line D = {dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps)")
+
+LOCKDET_SOURCES = ["rtl/rstsync.sv", "rtl/sync2.sv", "rtl/wordclass.sv", "rtl/lockdet.sv",
+                   "benches/lockdet_cosim.sv"]
+
+
+def build_lockdet(folder: Path) -> Path:
+    """The lock detector's fixture for d_cosim, built by Icarus into folder/lockdet."""
+    folder.mkdir(parents=True, exist_ok=True)
+    srcs = [str(ROOT / s) for s in LOCKDET_SOURCES]
+    try:
+        proc = subprocess.run(["iverilog", "-g2012", "-s", "lockdet_cosim", "-o", "lockdet", *srcs],
+                              cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as exc:
+        raise runner.RunError("iverilog is not on PATH: the lock detector can't be built") from exc
+    if proc.returncode != 0 or not (folder / "lockdet").is_file():
+        raise runner.RunError(f"iverilog failed on the lock detector:\n{proc.stdout}{proc.stderr}")
+    return folder / "lockdet"
+
+
+def lock_run(c: Corner, band: int, vpre: float) -> dict:
+    """The whole deck to lock: the specification's loop rows from its last 128 cycles."""
     body, tstop = loop_deck(c, band, vpre)
-    vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)"]
-    v = runner.run(runner.build_deck(body), c.folder / "loop", vectors=vecs, tstop=tstop)
+    build_lockdet(c.folder / "loop")
+    vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)", "v(ldlock)", "v(ldinwin)",
+            "v(ldc4)", "v(ldc3)", "v(ldc2)", "v(ldc1)", "v(ldc0)"]
+    v = runner.run(runner.build_deck(body), c.folder / "loop", vectors=vecs, tstop=tstop,
+                   progress=f"loop: {c.name}: whole deck")
+    return {"v": v, "tstop": tstop}
+
+
+def step_run(c: Corner, band: int, vpre: float) -> tuple[np.ndarray, dict]:
+    """The transistors' response r(n) to the input step (pohtap.measure.step_response)."""
+    body, tstop, n_step = step_deck(c, band, vpre)
+    v = runner.run(runner.build_deck(body), c.folder / "step", vectors=["v(p0)", "v(p8)", "v(vctrl)"],
+                   tstop=tstop, progress=f"loop: {c.name}: step run (DLL)")
+    t = v["time"]
+    half = c.vdd / 2
+    t_p0 = edges.crossings(t, v["v(p0)"], half)
+    t_p8 = edges.crossings(t, v["v(p8)"], half)
+    t_p8 = t_p8[t_p8 > arm_time(c)]
+    info = {}
+    r = measure.step_response(t_p8, t_p0, c.fin, input_edge(c, n_step, stepped=True), info=info)
+    m0, m1 = info["pre_means"]
+    print(f"loop: step run: before the step, means of e over two halves of {measure.PATTERN_CYCLES} "
+          f"cycles {m0 * 1e12:+.3f} / {m1 * 1e12:+.3f} ps; the step's own cycle {info['kick'] * 1e12:+.2f} ps")
+    np.savez(c.folder / "step_trace.npz", r=r, fin=c.fin, corner=c.name)
+    return r, info
+
+
+def report_lockdet(v: dict, tstop: float):
+    """The logic's lock detector as the run ends (its own lock_ok, its dwell count, the word)."""
+    last = {k: float(v[f"v({k})"][-1]) for k in ("ldlock", "ldinwin", "ldc4", "ldc3", "ldc2", "ldc1", "ldc0")}
+    for k, x in last.items():
+        if not (x < 0.1 or x > 0.9):
+            raise ValueError(f"the lock detector's output {k} ends at {x:.3f}, neither 0 nor 1")
+    count = sum(int(last[f"ldc{k}"] > 0.5) << k for k in range(5))
+    inwin = np.asarray(v["v(ldinwin)"]) > 0.5
+    t = v["time"]
+    first_in = float(t[np.argmax(inwin)]) if inwin.any() else None
+    print(f"loop: logic (lock detector through d_cosim) as the run ends: locked = {int(last['ldlock'] > 0.5)}, "
+          f"word in its window = {int(last['ldinwin'] > 0.5)}, dwell count {count} of "
+          f"{LOCKDET_DWELL} ckl; the word first read in its window at "
+          + ("never" if first_in is None else f"{first_in * 1e9:.2f} ns") + f" (run ends {tstop * 1e9:.1f} ns)")
+
+
+def report_lock(c: Corner, band: int, vpre: float, res: dict):
+    """The loop rows from the lock run (printed only once lock is shown)."""
+    v, tstop = res["v"], res["tstop"]
     t = v["time"]
     half = c.vdd / 2
     t_in = edges.crossings(t, v["v(ckp)"], half)
-    arm = (ARM_CYCLES + 0.5) * c.T
+    arm = arm_time(c)
     t_p0 = edges.crossings(t, v["v(p0)"], half)
     t_p8 = edges.crossings(t, v["v(p8)"], half)
     t_p8 = t_p8[t_p8 > arm]          # the loop's edges: the static start before arming is not read
@@ -296,11 +411,12 @@ def run_loop(c: Corner):
     print(f"loop: last {LOCK_CYCLES} cycles: |e| at most {np.max(np.abs(e[-LOCK_CYCLES:])) * 1e12:.2f} ps; "
           f"means of e over the first and last {measure.SETTLE_CYCLES} cycles {m0 * 1e12:+.3f} and "
           f"{m1 * 1e12:+.3f} ps")
+    report_lockdet(v, tstop)
     try:
         spe = measure.static_phase_error_ps(t_p8, t_p0, c.fin)
     except measure.NotLocked as exc:
         print(f"loop: no lock shown at {c.name}; no figure is printed ({exc})")
-        return
+        return False
     print(f"static_phase_error_ps = {spe:.4f}")
     print(f"dj_pp_ps = {measure.dj_pp_ps(t_p8, t_in, t_p0, c.fin):.4f}")
     t0, t1 = measure.lock_span(t_p8, t_p0, c.fin)
@@ -315,14 +431,74 @@ def run_loop(c: Corner):
     outside = np.flatnonzero(np.abs(e) > measure.LOCK_LIMIT)
     t_lock = float(tp8[outside[-1] + 1]) if len(outside) else float(tp8[0])
     print(f"loop: inside 4 ps from {t_lock * 1e9:.2f} ns to the end ({tstop * 1e9:.1f} ns)")
+    return True
+
+
+def run_loop(c: Corner):
+    fp = forced_points(c)
+    print(f"loop: {c.name}: forced points V_fast = {fp['vf']:.4f} V, V_slow = {fp['vs']:.4f} V")
+    band, vlock, table = band_search(c, fp)
+
+    def ps(d):
+        return "unreadable (pulses lost in the line)" if d is None else f"{d * 1e12:.1f} ps"
+    for b in sorted(table):
+        print(f"loop: band {b}: D = {ps(table[b][0])} at V_fast, {ps(table[b][1])} at V_slow")
+    print(f"loop: band {band} kept (lock point about {vlock:.3f} V)")
+    vpre, dpre = preset_point(c, band, fp, *table[band])
+    print(f"loop: preset vctrl = {vpre:.4f} V (open line D = {dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps)")
+    # The whole deck's lock run on one thread; on the other, the DLL's step run, then the model fitted
+    # at this corner (block simulations) and its own step response from the same band
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock = pool.submit(lock_run, c, band, vpre)
+        side = pool.submit(step_side, c, band, vpre)
+        r_t, info, p, r_m = side.result()
+        res = lock.result()
+    locked = report_lock(c, band, vpre, res)
+    report_step(c, r_t, info, p, r_m, locked)
+
+
+def step_side(c: Corner, band: int, vpre: float):
+    """The transistors' step response, then the fitted model's (pohtap.model)."""
+    from . import model
+    r_t, info = step_run(c, band, vpre)
+    p = model.fit_corner(c, lambda s: print(f"loop: model: {s}", flush=True))
+    r_m = model.run_step(p, c, band=band)
+    return r_t, info, p, r_m
+
+
+def report_step(c: Corner, r_t, info: dict, p: dict, r_m, locked: bool):
+    """The model_agreement row: printed when the step run had settled before its step (the means of e
+    over the two halves of the pattern's span within 0.25 ps, |e| inside 4 ps) and the whole deck
+    showed lock; each response's peak, tau and fitted g is printed in any case."""
+    ft = measure.step_figures(r_t, c.T)
+    fm = measure.step_figures(r_m, c.T)
+    for who, f in (("transistors (DLL deck)", ft), ("model fitted at this corner", fm)):
+        print(f"loop: step response, {who}: peak {f['peak'] * 1e12:.3f} ps at cycle "
+              f"{f['peak_cycle']:.0f}, tau {f['tau'] * 1e9:.3f} ns ({f['tau'] / c.T:.1f} cycles), "
+              f"fitted g = {f['g']:.4f}")
+    print(f"loop: model's g from its fit (Icp KD / Cloop at the lock point): {p.get('g', float('nan')):.4f}")
+    m0, m1 = info["pre_means"]
+    settled = abs(m1 - m0) <= measure.SETTLE_LIMIT and max(abs(m0), abs(m1)) <= measure.LOCK_LIMIT
+    if not settled:
+        print(f"loop: the step run had not settled before its step ({m0 * 1e12:+.3f} / {m1 * 1e12:+.3f} ps): "
+              "step_error_pct not printed")
+        return
+    if not locked:
+        print("loop: no lock shown by the whole deck: step_error_pct not printed")
+        return
+    print(f"step_error_pct = {measure.step_error_pct(r_t, r_m, c.T):.2f}")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("mode", choices=["loop"], help="loop: the whole transistor deck")
+    ap.add_argument("mode", choices=["loop", "model"],
+                    help="loop: the whole transistor deck; model: the fitted model's cold start (lock_ns)")
     args = ap.parse_args(argv)
     c = Corner()
     try:
+        if args.mode == "model":
+            from . import model
+            return model.bench(c)
         run_loop(c)
     except runner.RunError as exc:
         print(f"loop: simulation failed at {c.name}: {exc}", file=sys.stderr)

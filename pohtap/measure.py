@@ -9,6 +9,12 @@ Times in seconds in; figures in ps or mW out.  T = 1/fin.
 Lock window: the last 128 paired cycles, shown when |e| <= 4 ps on every one of them and the
 window has settled: the means of e over its first and over its last 32 cycles differ by at most
 0.25 ps (a window that still holds the acquisition's tail would read that tail as jitter).
+Step response (row model_agreement): in lock the input's edges move 20 ps later from one edge on; the
+loop's response r(n) is e(n) for the P8 edges launched after the step (the cycle before carries the step
+itself, -20 ps, and is no response), less the steady eight-cycle pattern of e before the step, for 100
+cycles.  peak = largest |r|; tau = time for |r| to fall from its peak to peak/e; the loop gain g is fitted
+to the tail, |r(n)| ~ (1 - g)^n.  The agreement figure is 100 max(|peak_m/peak_t - 1|, |tau_m/tau_t - 1|).
+
 A figure that cannot be measured raises (NotLocked, ValueError); nothing returns 0 for it.
 """
 
@@ -22,12 +28,16 @@ from .edges import as_series
 
 __all__ = ["NotLocked", "loop_errors", "lock_window", "window_means", "lock_span",
            "static_phase_error_ps", "dj_pp_ps", "power_mw", "LOCK_CYCLES", "LOCK_LIMIT",
-           "SETTLE_CYCLES", "SETTLE_LIMIT"]
+           "SETTLE_CYCLES", "SETTLE_LIMIT", "step_response", "step_figures", "step_error_pct",
+           "STEP_CYCLES", "STEP_PS", "PATTERN_CYCLES"]
 
 LOCK_CYCLES = 128     # cycles in the lock window (specification)
 LOCK_LIMIT = 4e-12    # |e| bound that shows lock, s (specification)
 SETTLE_CYCLES = 32    # cycles at each end of the window whose means are compared (specification)
 SETTLE_LIMIT = 0.25e-12   # largest difference of those two means in a settled window, s
+STEP_PS = 20e-12      # input phase step of the model_agreement row, s
+STEP_CYCLES = 100     # cycles of the loop's response read after the step
+PATTERN_CYCLES = 32   # cycles before the step over which the steady eight-cycle pattern is averaged
 
 
 class NotLocked(Exception):
@@ -59,15 +69,8 @@ def _period(fin) -> float:
     return 1.0 / fin
 
 
-def loop_errors(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
-    """Pair each P8 edge with its P0 edge; return (t_p8_paired, e), e = t(P8, n) - t(P0, n+1).
-
-    In lock the line's delay D is near T, so the P0 edge that follows the one that
-    launched P8(n) is the P0 edge nearest to P8(n).  A P8 edge whose nearest P0 edge is
-    not strictly within T/2 of it has no pair and is dropped (a P8 edge exactly midway
-    between two P0 edges has no defined pair).  Two P8 edges paired with one P0 edge
-    mean an extra edge on P8 (a glitch): ValueError.
-    """
+def _pairs(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """(t_p8 paired, e, index of each pair's P0 edge, the P0 edges): see loop_errors."""
     T = _period(fin)
     t8 = _edges(t_p8, "P8")
     t0 = _edges(t_p0, "P0")
@@ -83,7 +86,20 @@ def loop_errors(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
         j = int(used[twice[0]])
         raise ValueError(f"P8 has two edges within T/2 of the P0 edge at {t0[j]:.6e} s: "
                          "an extra edge (glitch) on P8")
-    return t8[keep], e[keep]
+    return t8[keep], e[keep], used, t0
+
+
+def loop_errors(t_p8, t_p0, fin) -> tuple[np.ndarray, np.ndarray]:
+    """Pair each P8 edge with its P0 edge; return (t_p8_paired, e), e = t(P8, n) - t(P0, n+1).
+
+    In lock the line's delay D is near T, so the P0 edge that follows the one that
+    launched P8(n) is the P0 edge nearest to P8(n).  A P8 edge whose nearest P0 edge is
+    not strictly within T/2 of it has no pair and is dropped (a P8 edge exactly midway
+    between two P0 edges has no defined pair).  Two P8 edges paired with one P0 edge
+    mean an extra edge on P8 (a glitch): ValueError.
+    """
+    t8, e, _, _ = _pairs(t_p8, t_p0, fin)
+    return t8, e
 
 
 def _window(e, n: int) -> tuple[np.ndarray, slice]:
@@ -227,3 +243,96 @@ def power_mw(t, currents: Mapping[str, np.ndarray], vdd, t0, t1) -> float:
         raise ValueError(f"supplies deliver {p:.4g} mW over the window: not a power "
                          "(check the sign convention and the source list)")
     return p
+
+
+def step_response(t_p8, t_p0, fin, t_move, n: int = STEP_CYCLES,
+                  before: int = PATTERN_CYCLES, info: dict | None = None) -> np.ndarray:
+    """The loop's response r(n) to an input phase step, in s, for n cycles.
+
+    t_move: the time of the first P0 edge that the step moved (any time after the last unmoved P0
+    edge and at or before the first moved one).  Cycle n pairs P8(n) with P0(n+1); P8(n) was launched
+    by P0(n).  n0 is the first cycle launched at or after t_move; cycle n0 - 1 pairs an unmoved P8
+    edge with a moved P0 edge and carries the step itself (about -STEP_PS), which is checked and not
+    returned.  r(n) = e(n) - p(n mod 8) for n = n0 .. n0 + n - 1, p the mean of e over the `before`
+    cycles ending at n0 - 2, taken cycle by cycle over the divided clock's eight-cycle pattern.
+    ValueError when the cycles around the step are not all there (a missing or unpaired edge), when
+    fewer cycles than asked follow it, or when cycle n0 - 1 does not carry the step.
+    info, if given, receives the means of e over the two halves of the pattern's span (whether the
+    loop had settled before the step) and the step's own cycle, less the pattern.
+    """
+    _period(fin)
+    if int(before) != before or before < 8 or before % 8:
+        raise ValueError(f"the pattern span must be a positive multiple of 8 cycles (got {before})")
+    if int(n) != n or n < 2:
+        raise ValueError(f"the response needs at least 2 cycles (got {n})")
+    n, before = int(n), int(before)
+    t8, e, near, t0 = _pairs(t_p8, t_p0, fin)
+    launch = near - 1                                # P0 edge that launched each paired P8 edge
+    ok = launch >= 0
+    after = np.nonzero(ok & (t0[np.clip(launch, 0, None)] >= float(t_move)))[0]
+    if after.size == 0:
+        raise ValueError(f"no P8 edge was launched after the step (t_move = {float(t_move):.6e} s)")
+    i0 = int(after[0])
+    lo, hi = i0 - 1 - before, i0 + n
+    if lo < 0 or hi > e.size:
+        raise ValueError(f"the step's response needs {before} paired cycles before it and {n} after "
+                         f"it; the run has {i0 - 1} before and {e.size - i0} after")
+    span = near[lo:hi]
+    if np.any(np.diff(span) != 1):
+        j = lo + int(np.nonzero(np.diff(span) != 1)[0][0])
+        raise ValueError(f"paired cycles around the step are not consecutive at P8 edge {t8[j]:.6e} s "
+                         "(a missing or unpaired edge)")
+    pat_e = e[lo:i0 - 1]
+    phase = np.arange(lo, i0 - 1) % 8
+    pattern = np.array([np.mean(pat_e[phase == j]) for j in range(8)])
+    kick = e[i0 - 1] - pattern[(i0 - 1) % 8]
+    if info is not None:
+        h = before // 2
+        info.update(pre_means=(float(np.mean(pat_e[:h])), float(np.mean(pat_e[h:]))), kick=float(kick))
+    if abs(kick + STEP_PS) > 0.25 * STEP_PS:
+        raise ValueError(f"the cycle before the response moved by {kick * 1e12:+.2f} ps, not by "
+                         f"{-STEP_PS * 1e12:+.0f} ps: the step is not where t_move says")
+    idx = np.arange(i0, hi)
+    return e[i0:hi] - pattern[idx % 8]
+
+
+def step_figures(r, T: float) -> dict[str, float]:
+    """peak (largest |r|, s), its cycle, tau (s: from the peak until |r| first falls to peak/e,
+    interpolated between cycles) and the loop gain g fitted to the tail (least squares of ln|r| over
+    the cycles from the peak while |r| stays above peak/5: |r(n)| ~ (1 - g)^n).
+    ValueError when r never falls to peak/e, or when the tail is too short to fit."""
+    r = np.asarray(r, dtype=float)
+    if r.ndim != 1 or r.size < 3:
+        raise ValueError(f"a step response needs a 1-D series of at least 3 cycles (got shape {r.shape})")
+    if not np.all(np.isfinite(r)):
+        raise ValueError("the step response holds a value that is not finite")
+    T = float(T)
+    a = np.abs(r)
+    k = int(np.argmax(a))
+    peak = float(a[k])
+    if peak <= 0:
+        raise ValueError("the step response is zero throughout: no response to measure")
+    lim = peak / np.e
+    below = np.nonzero(a[k:] <= lim)[0]
+    if below.size == 0:
+        raise ValueError(f"|r| never falls to peak/e ({lim * 1e12:.3f} ps) in {r.size} cycles")
+    j = k + int(below[0])
+    x = (a[j - 1] - lim) / (a[j - 1] - a[j]) if a[j - 1] != a[j] else 0.0
+    tau_cycles = (j - 1 - k) + x
+    tail = []
+    for i in range(k, r.size):
+        if a[i] < peak / 5:
+            break
+        tail.append(i)
+    if len(tail) < 3:
+        raise ValueError(f"the response falls below peak/5 within {len(tail)} cycles of its peak: "
+                         "too short a tail to fit g")
+    nn = np.array(tail, dtype=float)
+    slope = np.polyfit(nn, np.log(a[tail]), 1)[0]
+    return {"peak": peak, "peak_cycle": float(k), "tau": tau_cycles * T, "g": float(1 - np.exp(slope))}
+
+
+def step_error_pct(r_t, r_m, T: float) -> float:
+    """100 max(|peak_m/peak_t - 1|, |tau_m/tau_t - 1|): model (m) against transistors (t)."""
+    ft, fm = step_figures(r_t, T), step_figures(r_m, T)
+    return 100 * max(abs(fm["peak"] / ft["peak"] - 1), abs(fm["tau"] / ft["tau"] - 1))

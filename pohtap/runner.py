@@ -21,7 +21,7 @@ import numpy as np
 from .rawfile import RawFileError, read_raw
 
 __all__ = ["RunError", "build_deck", "control_block", "spiceinit", "log_errors", "check_log",
-           "check_tstop", "spice_number", "tran_stop", "run"]
+           "check_tstop", "spice_number", "tran_stop", "split_progress", "run"]
 
 TITLE = "pohtap bench"
 # Relative slack on tstop: a stop time printed into the deck with 6 significant digits
@@ -147,9 +147,55 @@ def tran_stop(deck: str) -> float | None:
     return None
 
 
+_REFERENCE = re.compile(r"^\s*Reference value\s*:\s*(\S+)\s*$")
+
+
+def split_progress(text: str) -> tuple[list[float], list[str]]:
+    """ngspice's batch output without -o: its progress records ("Reference value : <time>", ended
+    by a carriage return) and the other lines, which are the log."""
+    times, lines = [], []
+    for piece in re.split(r"\r\n|\r|\n", text):
+        m = _REFERENCE.match(piece)
+        if m:
+            try:
+                times.append(float(m.group(1)))
+            except ValueError:
+                lines.append(piece)
+        else:
+            lines.append(piece)
+    return times, lines
+
+
+def _run_with_progress(sp: Path, log: Path, folder: Path, env: dict, tstop: float,
+                       label: str) -> int:
+    """ngspice -b without -o: the log is written from its output, and each tenth of tstop reached is
+    printed as `label: N% of the transient`. Returns ngspice's exit code."""
+    proc = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    shown, rest, kept = 0, "", []
+    for chunk in iter(lambda: proc.stdout.read1(65536), b""):
+        text = rest + chunk.decode(errors="replace")
+        cut = max(text.rfind("\r"), text.rfind("\n"))
+        done, rest = (text[:cut + 1], text[cut + 1:]) if cut >= 0 else ("", text)
+        times, lines = split_progress(done)
+        kept.extend(ln for ln in lines if ln)
+        if times:
+            pct = int(10 * min(times[-1] / tstop, 1.0)) * 10
+            if pct > shown:
+                shown = pct
+                print(f"{label}: {pct}% of the transient ({times[-1] * 1e9:.1f} of "
+                      f"{tstop * 1e9:.1f} ns)", flush=True)
+    rc = proc.wait()
+    _, lines = split_progress(rest)
+    kept.extend(ln for ln in lines if ln)
+    log.write_text("\n".join(kept) + "\n")
+    return rc
+
+
 def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
-        tstop: float) -> dict[str, np.ndarray]:
-    """Simulate deck in folder; return {asked vector name: array} plus "time"."""
+        tstop: float, progress: str | None = None) -> dict[str, np.ndarray]:
+    """Simulate deck in folder; return {asked vector name: array} plus "time".
+    With progress (a label), each tenth of the transient reached is printed as it runs."""
     if not vectors:
         raise RunError("no vectors asked for")
     if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
@@ -172,14 +218,18 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=folder, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        if progress:
+            rc, out = _run_with_progress(sp, log, folder, env, tstop, progress), ""
+        else:
+            proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=folder, env=env,
+                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
+            rc, out = proc.returncode, proc.stdout + proc.stderr
     except FileNotFoundError as exc:
         raise RunError("ngspice is not on PATH") from exc
     text = log.read_text(errors="replace") if log.is_file() else ""
-    if proc.returncode != 0:
-        tail = "\n  ".join((text or proc.stdout + proc.stderr).strip().splitlines()[-10:])
-        raise RunError(f"ngspice exited {proc.returncode} on {sp}:\n  {tail}")
+    if rc != 0:
+        tail = "\n  ".join((text or out).strip().splitlines()[-10:])
+        raise RunError(f"ngspice exited {rc} on {sp}:\n  {tail}")
     if not log.is_file():
         raise RunError(f"ngspice wrote no log {log}")
     check_log(text, str(log))

@@ -29,6 +29,11 @@ xs6 p6 cks tq6 vdd vss tapff
 xs7 p7 cks tq7 vdd vss tapff
 * fine sign of T - D for band search: P8 sampled on P0
 xsp p8 p0 pq vdd vss tapff
+* the detector's two inputs carry the same load (design review G2): P0 drives the detector's ref, its
+* sampler's data pin (xs0) and the pq sampler's clock pin (xsp), P8 the detector's fb and the pq sampler's
+* data pin; so P8 also drives the clock pin of a dummy sampler (xspd, data held low, output unused). The six
+* selector inputs that P0 drives in the rotator are mirrored on P8 one level up (spice/pohtap.spice).
+xspd vss p8 pqd vdd vss tapff
 * wire load of this level's nets
 Cw_ck ck 0 {cwire}
 Cw_ibn ibn 0 {cwire}
@@ -42,6 +47,7 @@ Cw_vbn vbn 0 {cwire}
 Cw_vbp vbp 0 {cwire}
 Cw_ckl ckl 0 {cwire}
 Cw_pq pq 0 {cwire}
+Cw_pqd pqd 0 {cwire}
 Cw_tq0 tq0 0 {cwire}
 Cw_tq1 tq1 0 {cwire}
 Cw_tq2 tq2 0 {cwire}

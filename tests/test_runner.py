@@ -360,3 +360,14 @@ def test_run_without_models_refused(models, fake_ngspice, tmp_path, monkeypatch)
     with pytest.raises(RunError, match="BSIM-CMG model"):
         run(build_deck(BODY), tmp_path / "r", vectors=["v(ck)"], tstop=2e-9)
     assert not record.exists()
+
+
+# ---------------------------------------------------------------- progress records
+
+def test_split_progress_takes_reference_records_out_of_the_log():
+    text = ("Circuit: t\n Reference value :  2.56e-09\r Reference value :  5.1e-09\r"
+            "\nNo. of Data Rows : 12\n Reference value : oops\r")
+    times, lines = runner.split_progress(text)
+    assert times == [2.56e-09, 5.1e-09]
+    assert "Circuit: t" in lines and "No. of Data Rows : 12" in lines
+    assert " Reference value : oops" in lines        # an unreadable record stays in the log

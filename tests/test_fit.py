@@ -1,0 +1,200 @@
+"""The model's fits (pohtap.fit) on synthetic data with known answers."""
+import numpy as np
+import pytest
+
+from pohtap import fit
+
+
+def test_compliance_ends_interpolated():
+    v = np.arange(0.0, 0.701, 0.01)
+    iup = 40e-6 * (1 - ((v - 0.35) / 0.25) ** 2 * 0.1 / 0.64 * 0.64)     # 10% down at 0.10 and 0.60
+    idn = 40e-6 * np.ones_like(v)
+    lo, hi = fit.compliance(v, iup, idn, vmid=0.35)
+    assert lo == pytest.approx(0.10, abs=2e-4)
+    assert hi == pytest.approx(0.60, abs=2e-4)
+
+
+def test_compliance_takes_the_worse_current():
+    v = np.arange(0.0, 0.701, 0.01)
+    iup = 40e-6 * np.ones_like(v)
+    idn = 40e-6 * (1 - np.clip(0.2 - v, 0, None) * 2)     # 10% down at 0.15 V
+    idn = np.where(v > 0.55, 40e-6 * (1 - (v - 0.55) * 4), idn)   # 10% down at 0.575 V
+    lo, hi = fit.compliance(v, iup, idn, vmid=0.35)
+    assert lo == pytest.approx(0.15, abs=1e-3)
+    assert hi == pytest.approx(0.575, abs=1e-3)
+
+
+def test_compliance_refuses_a_sweep_that_never_leaves_the_band():
+    v = np.linspace(0.1, 0.6, 51)
+    with pytest.raises(fit.FitError):
+        fit.compliance(v, 40e-6 * np.ones_like(v), 40e-6 * np.ones_like(v))
+
+
+def test_compliance_refuses_mid_range_outside_the_sweep():
+    v = np.linspace(0.4, 0.6, 21)
+    with pytest.raises(fit.FitError):
+        fit.compliance(v, np.ones_like(v), np.ones_like(v), vmid=0.35)
+
+
+def test_settle_fit_finds_the_final_value():
+    n = np.arange(2, 7)
+    d = 425.0 - 9.0 * 0.72 ** n
+    assert fit.settle_fit(d, 0.72, n) == pytest.approx(425.0, abs=1e-9)
+    assert fit.settle_fit(d[:2], 0.72, n[:2]) == pytest.approx(425.0, abs=1e-9)
+
+
+def test_settle_fit_refuses_one_point_and_a_bad_ratio():
+    with pytest.raises(fit.FitError):
+        fit.settle_fit([1.0], 0.5)
+    with pytest.raises(fit.FitError):
+        fit.settle_fit([1.0, 2.0], 1.2)
+
+
+def test_settle_ratio_recovers_ratio_and_final_value():
+    n = np.arange(12)
+    r, dinf = fit.settle_ratio(753.0 - 20.0 * 0.73 ** n)
+    assert r == pytest.approx(0.73, abs=1e-3)
+    assert dinf == pytest.approx(753.0, abs=0.05)
+    with pytest.raises(fit.FitError):
+        fit.settle_ratio([1.0, 2.0, 3.0])
+
+
+def test_line_poly_exact_cubic_and_unreadable_points():
+    a = np.array([400.0, -550.0, 300.0, -100.0])
+    v = np.array([0.19, 0.26, 0.44, 0.55])
+    d = fit.poly_eval(a, v, 0.37)
+    assert np.allclose(fit.line_poly(v, d, 0.37), a)
+    d2 = d.copy()
+    d2[0] = np.nan                                  # an unreadable point: a quadratic through three
+    c = fit.line_poly(v, d2, 0.37)
+    assert c[3] == 0 and np.allclose(fit.poly_eval(c, v[1:], 0.37), d[1:])
+    with pytest.raises(fit.FitError):
+        fit.line_poly(v, [np.nan, np.nan, np.nan, 300.0], 0.37)
+
+
+def test_poly_slope_is_the_derivative():
+    a = np.array([400.0, -550.0, 300.0, -100.0])
+    h = 1e-6
+    for v in (0.2, 0.37, 0.5):
+        num = (fit.poly_eval(a, v + h, 0.37) - fit.poly_eval(a, v - h, 0.37)) / (2 * h)
+        assert fit.poly_slope(a, v, 0.37) == pytest.approx(num, rel=1e-6)
+
+
+def test_pole_fit_recovers_tau():
+    t = np.linspace(0.1e-9, 5e-9, 15)
+    y = -6e-12 * (1 - np.exp(-t / 1.1e-9))
+    yinf, tau = fit.pole_fit(t, y)
+    assert tau == pytest.approx(1.1e-9, rel=1e-3)
+    assert yinf == pytest.approx(-6e-12, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.pole_fit(t, np.zeros_like(t))
+
+
+def test_zero_charge_offset_and_gain():
+    skew = np.array([-8, -4, 0, 4, 8]) * 1e-12
+    q = 42e-6 * (skew - 1.6e-12)
+    eoff, g = fit.zero_charge(skew, q)
+    assert eoff == pytest.approx(1.6e-12, abs=1e-16)
+    assert g == pytest.approx(42e-6, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.zero_charge(skew, -q)
+
+
+def test_trim_fit_through_three_points():
+    trims = np.array([0.0, 32.0, 63.0])
+    fs = 1.0 / (0.0097 + 5e-5 * trims + 1.5e-7 * trims ** 2)
+    assert np.allclose(fit.trim_fit(trims, fs), [0.0097, 5e-5, 1.5e-7])
+    with pytest.raises(fit.FitError):
+        fit.trim_fit([0.0], [100.0])
+
+
+def test_flip_skew_midway_and_garbled():
+    skew = np.arange(-10, 11, 2.5)
+    q = (skew > -3).astype(int)
+    assert fit.flip_skew(skew, q) == pytest.approx(-3.75)
+    with pytest.raises(fit.FitError):
+        fit.flip_skew(skew, np.ones_like(q))            # never 0
+    with pytest.raises(fit.FitError):
+        fit.flip_skew(skew, (np.sin(skew) > 0).astype(int))   # flips more than once
+
+
+def test_lock_point():
+    coef = {b: np.array([330.0 + 50 * b, -560.0, 0, 0]) for b in range(8)}
+    v = fit.lock_point(coef[2], 0.35, 400.0, 0.26, 0.44)
+    assert fit.poly_eval(coef[2], v, 0.35) == pytest.approx(400.0, abs=1e-9)
+    assert fit.lock_point(coef[0], 0.35, 600.0, 0.26, 0.44) is None
+
+
+def test_logic_band_follows_the_bisection():
+    # D at V_fast and V_slow of bands 0..7, 50 ps apart, each band 100 ps wide: T = 385 ps is
+    # bracketed by bands 0 and 1; the bisection tries 4 and 2 (too slow at V_fast), then 1 (kept):
+    # band 0 is never tried
+    dfast = 300.0 + 50 * np.arange(8)
+    dslow = dfast + 100.0
+    assert fit.logic_band(dfast, dslow, 385.0) == 1
+    # T between bands 5 and 6 only: 4 too fast at V_slow, then 6 (lo 5, hi 7) too slow, then 5
+    dfast = 200.0 + 40 * np.arange(8)
+    dslow = dfast + 30.0
+    assert fit.logic_band(dfast, dslow, 425.0) == 5
+    # band 0 too slow at V_fast: no band (the logic retries)
+    assert fit.logic_band(dfast, dslow, 150.0) is None
+    # band 7 too fast at V_slow: no band
+    assert fit.logic_band(dfast, dslow, 600.0) is None
+    # a gap between bands (band 3 ends at 350, band 4 starts at 360): none
+    dfast = np.array([200, 250, 300, 320, 360, 400, 450, 500.0])
+    dslow = np.array([240, 290, 330, 350, 390, 440, 490, 540.0])
+    assert fit.logic_band(dfast, dslow, 355.0) is None
+    # an unreadable point reads as the search's "too slow" at V_fast
+    dfast[4] = np.nan
+    assert fit.logic_band(dfast, dslow, 380.0) is None
+    assert fit.logic_band(dfast, dslow, 340.0) == 3
+
+
+def test_line_delay_extrapolates_and_falls_back():
+    r = 0.4
+    n = np.arange(5)
+    d = 450.0 - 12.0 * r ** n
+    d[0] = 520.0                                     # the first edge starts static: never used
+    assert fit.line_delay(n, d, r) == pytest.approx(450.0, abs=1e-9)
+    # edges 3 and 4 lost at the run's end: edges 1 and 2
+    assert fit.line_delay(n[:3], d[:3], r) == pytest.approx(450.0, abs=1e-9)
+    assert np.isnan(fit.line_delay(n[:2], d[:2], r))
+
+
+def test_edge_delays_skips_an_edge_that_is_not_followed():
+    T = 400e-12
+    launch = 0.2e-9 + np.arange(6) * T
+    taps = [launch + k * 50e-12 for k in range(9)]
+    taps[7] = np.delete(taps[7], 0)                 # the first edge dies before P7
+    n, t0, d = fit.edge_delays(None, taps, T)
+    assert list(n) == [1, 2, 3, 4, 5]
+    assert np.allclose(d, 400e-12)
+
+
+def test_header_param(tmp_path):
+    h = tmp_path / "hdr.sp"
+    h.write_text("* tt\n.param vdd=0.7\n.param cscale=1.15\n")
+    assert fit.header_param("cscale", str(h)) == pytest.approx(1.15)
+    with pytest.raises(fit.FitError):
+        fit.header_param("rscale", str(h))
+
+
+def test_fitline_never_reads_as_a_figure():
+    assert " = " not in fit.fitline("g = 0.05")
+
+
+def test_fill_bands_from_the_bands_beside():
+    d = np.array([[300.0 + 50 * b, 400.0 + 60 * b] for b in range(8)])
+    d[7, 1] = np.nan                                # the slowest band loses its pulses at V_slow
+    d[6, 1] = np.nan
+    out, filled = fit.fill_bands(d)
+    assert out[7, 1] == pytest.approx(820.0) and out[6, 1] == pytest.approx(760.0)
+    assert sorted(filled) == [(6, 1), (7, 1)]
+    # one band readable at V_slow: the others from their V_fast scaled as in band 0
+    d[1:, 1] = np.nan
+    out, filled = fit.fill_bands(d)
+    assert out[3, 1] == pytest.approx(450.0 * 400.0 / 300.0)
+    assert len(filled) == 7
+    d[:, 1] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fill_bands(d)

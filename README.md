@@ -8,9 +8,10 @@ The requirement and its check: the pohtap specification and its locked limits, `
 the plan: the pohtap architecture; the faults found in it and in the first loop, with their tests:
 `doc/design_review.rst` (after the Design review of the plan).
 
-This is a first cut: every block is a transistor circuit. The whole transistor deck locks at tt and ff in a
-settled window; at ss and ss_cold its static error, about 4 ps, leaves the lock window (see Results). What is
-not met or not built yet is listed, with its reason, in `signoff/pending`.
+This is a first cut: every block is a transistor circuit, the control logic is synthesisable SystemVerilog
+(`rtl/`), and a behavioural model (`model/`), fitted at each corner to block simulations that its bench runs,
+carries cold start, band search and trim with the logic through ngspice's d_cosim. Results and what they come
+from: Results below. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -20,20 +21,30 @@ not met or not built yet is listed, with its reason, in `signoff/pending`.
                  │           [tapbuf]─P0    [tapbuf]─P1  …   [tapbuf]─P8     every tap a side branch (F8)
                  └─►[div8]─ckl (fin/8, to the logic)
    P0 ──ref──►[pfd]◄──fb── P8    up/dn ─►[cp + Cloop 0.4 pF]─vctrl─►[bias]─vbn,vbp─► stages, DTC ramps
+   [bias]: PTAT reference ─ibn─► pump currents (loop gain independent of vdd and R)
    arm (start-up guard), cp_en, ffast/fslow (forced inset ends of vctrl), band<2:0>: from the logic
    P0..P7 ─►[tapff ×8] on P4 + one buffer ─ tq<7:0>;   P8 ─►[tapff] on P0 ─ pq
+   P8 also drives a dummy sampler clock pin and a dummy sel8's six inputs: the detector's inputs carry equal loads
  rotator (one lane), taps wired to every selector in a cyclic Gray order:
    P(s) ─[sel8]─►[dtc]─►[obuf]─► lane (20 fF)          P(s+5), P(s+6) ─[sel8 ×2]─► lane DTC preset, share
    P(s+1) ─[sel8]─►[dtc]─►[obuf]─► 20 fF dummy          P(s+6), P(s+7) ─[sel8 ×2]─► replica preset, share
    pos<7:0> ─►[tapff ×8] on P4 ─ s<2:0> ─►[seldec]─ e<7:0>, eb<7:0> ─► all six sel8 (one decode)
    vbn ─► each dtc's own bias copy (vbl, 1 pF);   lane vs replica ─►[arb]─ calq
+ logic (rtl/, clock ckl): reset ─► force fast ─► band search ─► pump on ─► arm ─► lock (the word's dwell)
+   ─► chopped gain trim ─► run (the word watched: re-acquire, harmonic restart); registers; position walk
 ```
 
 Leaf cells are xschem schematics in `cells/` (one block a file, the reason for each size beside its device);
 the levels above are hand-written SPICE in `spice/` (`vcdl.spice`, `dll.spice`, `rotator.spice`,
 `pohtap.spice`). Each leaf has its ngspice deck in `benches/`. `behav/` holds the behavioural stand-ins with the
-leaves' names and ports, on which the loop was first closed. `pohtap/` is the Python: the ngspice runner, the
-raw-file reader, edge extraction, the specification's measurements, the loop bench and the plots.
+leaves' names and ports, on which the loop was first closed. `rtl/` is the control logic, one module a file
+(`pohtap_ctrl.sv` the top; `seq.sv`, `lockdet.sv`, `trim.sv`, `regs.sv`, `poswalk.sv` and their helpers; the
+d_cosim wrappers `pohtap_ctrl_cosim.sv` and `pohtap_ctrl_cosim32.sv`); `tests/rtl/tb_reset.sv` is its Icarus
+reset test. `model/` is the behavioural loop: Verilog-A blocks through OpenVAF (`line.va`, `pump.va`,
+`observe.va`, `dtc.va`) joined in `analog.cir` and closed around the logic in `loop.cir` (`model/README.md`
+gives its equations). `pohtap/` is the Python: the ngspice runner, the raw-file reader, edge extraction, the
+specification's measurements, the block fits (`fit.py`), the model bench (`model.py`), the logic bench
+(`logic.py`), the loop bench (`loop.py`) and the plots.
 
 ## Results
 
@@ -90,16 +101,21 @@ DLL, 155 µW for the rotator with its lane load. `doc/lock_transient.png` is tha
 ## Commands
 
 ```
-make          # netlists the leaves (xschem, then {cwire} on every net), runs the loop bench at tt, draws the lock transient
-make test     # pytest, then signoff run signoff/pohtap.toml, then prints signoff/pending
+make          # netlists the leaves, runs the model bench at tt (block fits, then the fitted model's cold start
+              # with the logic through d_cosim at 2.0, 2.5 and 3.0 GHz), draws doc/cold_start.png: minutes
+make loop     # the whole transistor loop at tt (the loop bench, about half an hour), draws the lock transient
+make test     # the logic's lint and Icarus reset test, pytest, signoff run signoff/pohtap.toml, signoff/pending
 ```
 
-`.ci/run` installs what the project uses (Debian's make, and numpy, scipy, matplotlib and pytest in a venv of
-its own) and calls `make test`.
+Each prints its progress as it runs (the fits, the logic's state changes, each tenth of a long transient).
+`.ci/run` installs what the project uses (Debian's make and g++, and numpy, scipy, matplotlib and pytest in a
+venv of its own), checks that the machine's tools are there, and calls `make test`.
 
 ## Tools the project needs
 
 - **signoff** (on this machine's PATH): the project's sign-off. Its last line is the verdict, and only
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
-- ngspice 45 with the ASAP7 BSIM-CMG model (`$PDK_ROOT/asap7`), xschem 3.4, Python 3.11 with numpy, scipy,
-  matplotlib and pytest, GNU make.
+- ngspice 45 with the ASAP7 BSIM-CMG model (`$PDK_ROOT/asap7`), xschem 3.4, OpenVAF (the model's Verilog-A),
+  Icarus Verilog (the reset test, the model's logic), Verilator with g++ (the logic bench, through
+  `ngspice vlnggen`), Yosys with read_slang (the logic's lint), Python 3.11 with numpy, scipy, matplotlib and
+  pytest, GNU make.

@@ -171,3 +171,160 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   the loop bench took 23.7 to 26.0 minutes a corner, the four side by side; at ss and ss_cold the loop
   settles (window means +3.73 and +3.85 ps at ss, +4.09 and +4.08 ps at ss_cold) but its static error leaves
   the 4 ps window. Cause not yet found (signoff/pending, G7).
+
+## Pump reference and the loop's second pole (bias, cp)
+- The pump's reference was 16 kohm from vdd into a diode (design review G4), so Icp moved with vdd and R
+  while KD and Cloop moved the other way: g = Icp KD / Cloop sat at both edges of 0.04..0.1. KD at the lock
+  point on the open line, settled (20 cycles; band 2 tt, 1 ss, 0 ss_cold, 3 ff): 563, 524, 621, 583 ps/V.
+  A copy of the line's summed current (self-biased) was weighed on these figures and not taken: I_sum KD /
+  Cloop spreads 2.2:1 over the corners (2.5:1 for the old reference), because the line's vctrl gain is set by
+  R2 and Cloop by cscale, and the corners move rscale and cscale together. Fix: ibn from a PTAT core
+  (n Vt ln 8 / R3, with a start-up) copied into the pump's diode; it rises hot, where ss needs it, and moves
+  4.2% for 10% of vdd (16.9% before; `signoff sim signoff/pohtap.toml bias --corner tt`). The line's fixed
+  current stays on R1, so its tuning is unchanged. `signoff sim signoff/pohtap.toml cp --corner C`:
+  Icp 52.4 / 52.7 / 35.5 / 50.3 uA and g 0.074 / 0.060 / 0.048 / 0.086 (tt / ss / ss_cold / ff); mismatch at
+  most 0.81 / 0.34 / 0.97 / 1.61% over compliance ranges of 0.200-0.535, 0.220-0.445, 0.175-0.535 and
+  0.175-0.610 V, V_slow..V_fast inside each (the top at ss came down from 0.475 V at 40 uA). ss_cold and ff,
+  both at -40 C, stay 1.8:1 apart in g: R and C, which no reference here undoes.
+- Second pole of the loop (G7): the bias's replicas, at 1/3.3 of the line, drive the line's starve gates as
+  well as C1 and C2. `benches/bias_load.sp` loaded the bias with the DTCs only and missed it. With the line's
+  gates (the bench's new case, `signoff sim signoff/pohtap.toml bias_load --corner tt`, a 10 mV vctrl step)
+  vbn reached 32 / 53 / 78% and vbp 24 / 42 / 67% of its step after 0.4 / 0.8 / 1.6 ns; in a scratch deck
+  (receiver, bias, line) D reached 90% of its step 2.8 ns after it at tt and 3.6 ns at ss_cold, and in a
+  DLL-only scratch loop deck a 20 ps input phase step peaked 9 to 12 cycles later. Fix: replicas three times
+  wider at three times the current (1/1.1 of the line): vbn 66 / 89 / 99% and vbp 53 / 79 / 96% (tt), 60 / 84
+  / 97% and 49 / 75 / 94% (ss_cold); the step response peaks 3 to 6 cycles after the step and decays as one
+  exponential (rms residual 10 to 22 fs at tt, ss, ss_cold). Cost: the bias takes 91 uW at tt (35 uW before).
+- Pump enable kick on the line's bias: gone with the separate references. Enabling the pump still pulls ibn
+  down by 49 mV (its gate filter charging), but the line's bias no longer hangs on ibn: in a DLL-only scratch
+  deck (detector held reset, tt) vbn and vbp moved by at most 0.02 mV and D by at most 0.09 ps after cp_en
+  rose, where the old bias moved them by -13.6 / +13.6 mV and D by up to +81 ps. The pump itself still
+  settles over some 20 cycles after it is enabled: the sequencer's lead of 20 cycles stays.
+- KD read from six-cycle tuning runs came out 2 to 3% low (548 against 563 ps/V at tt): the open line,
+  started from its operating point, still drifts by +3.3 ps between cycles 6 and 20 while its bias settles
+  under the line's own switching. Fix for these figures: KD from runs of 20 cycles.
+- The loop's gain near lock is not the gain of a large error: in the DLL-only scratch loop deck the 20 ps
+  phase step moved vctrl by g = 0.077 / 0.057 / 0.043 / 0.086 (tt / ss / ss_cold / ff), as Icp KD / Cloop
+  says, but within 1 to 2 ps of lock vctrl moved by g = 0.064 / 0.064 / 0.059 / 0.118 a cycle: the detector
+  and pump give 0.87 to 1.37 of Icp per ps there, most at ff. Not fixed here: a model fitted from the pump
+  bench alone would miss it (the model's detector gain, fitted from the detector's charge, holds it).
+
+## Static phase error of the first loop (pfd, the detector's inputs; design review G7, G2)
+- The whole deck settled at e = +3.01 ps (tt), +3.8 (ss), +4.09 (ss_cold), +2.67 (ff) (sign-off run of commit
+  2287e4f) against 2.3 ps in the plan's budget. Its parts, each from its own scratch run: (1) detector and pump
+  with ideal equal edges, each through one tap buffer, vctrl held at the corner's lock point, net charge a
+  cycle at fb skews of -2 to +6 ps (as `benches/pfdcp.sp` does): zero at fb 1.62 ps late (tt), 2.05 (ss), 2.04
+  (ss_cold), 1.37 (ff); of this an ideal pump (charge from the upb and dn widths at vdd/2) reads 0.40 / 0.64 /
+  0.87 / 0.42 ps, the pump alone fed ideal coincident 26 ps pulses +0.08 / +0.28 / -0.02 / +0.26 ps, and the
+  pair together the rest, 1.1 / 1.1 / 1.2 / 0.7 ps. (2) The taps' loads, the remainder: 1.4 / 1.8 / 2.0 / 1.3
+  ps; the DLL alone in lock (P0 there drives only a sampler and the pq sampler's clock more than P8) read +2.0 ps
+  at tt and about +2.4 ps at ss_cold.
+- Detector and pump, cause: the splitter's complements (upb, dnb: an always-on transmission gate of 3/3 fins,
+  then an inverter) ran ahead of the true outputs (up, dn: two inverters, the first also loaded by the reset
+  gate) by 2.6 / 2.9 ps at tt (lead / trail edge), 3.5 / 4.0 at ss, 2.3 / 3.3 at ss_cold. The pump switches
+  vctrl with upb (source) and dn (sink), its dummy branch with up and dnb: the source's vctrl switch closed while
+  its dummy switch still conducted (current shared: less up charge) and opened 3 ps early (upb's pulse 0.3 to
+  1.0 ps shorter than dn's), while the sink's vctrl switch closed after its dummy switch had opened (the sink's
+  node pulled low meanwhile, then refilled from vctrl: more down charge). The loop answered with fb late.
+  Fix: the transmission gate p 2 / n 1 fins (cells/pfd.sch, redrawn as a schematic, 66 devices as before): the
+  complements lag by 0.3 to 1.5 ps and the pair's zero moves to 0.28 / 0.90 / 0.26 / 0.24 ps (the same scratch
+  run, the pump as it was). Complements aligned to within 0.7 ps (p 3 / n 2 fins and a dummy of the reset gate's
+  inputs on the gate's output) left 0.94 ps (tt) and 1.13 ps (ss_cold): with real edges the pump's pmos source
+  switch closes later in its gate's edge than its nmos sink switch, and a slightly late complement offsets that.
+  With the pump of the separate reference (the section above) `benches/pfdcp.sp` (vctrl 0.35 V) reads offset_ps
+  0.44 (tt), 1.32 (ss), 0.35 (ss_cold), 0.21 (ff); at ss (125 C) the pump's own leakage and switching add to it.
+- Tap loads, cause (G2): P0 drives the detector, its sampler's data pin, the pq sampler's clock pin and six
+  selector inputs; P8 only the detector and the pq sampler's data pin. In the whole deck with vctrl held (tt,
+  ss_cold) P0's buffer took 17.1 / 22.0 ps against P8's 12.5 / 17.0 ps, and P0's edge rose in 10.2 ps (20 to
+  80%) against P8's 4.2 ps; the detector answers a slower ref edge later. Fix: P8 carries dummies of what P0
+  drives beyond it, each the real input: the clock pin of a dummy sampler, its data held low (spice/dll.spice),
+  and six inputs of a dummy selector on the rotator's supply, one of them passed, as P0's are at 4 of the 8
+  phases (spice/pohtap.spice). 45 devices: the whole deck 1,143 to 1,188.
+- First cut of P8's load, two samplers (P8 sampled on the sampler clock, and P0 sampled on P8 as a mirror of
+  the pq sampler): the DLL-only deck found no operating point at ss_cold with KLU (singular matrix, then
+  "timestep too small" at the receiver's node a), though each of the two changes alone solved and the sparse
+  solver solved both. Cause: more nodes that only leakage holds at -40 C, and a solver sensitive to them. Fix:
+  the one dummy clock pin above (P0 keeps its sampler's data pin against P8's pq data pin); the DLL-only and
+  whole decks solve with KLU at tt, ss, ss_cold and ff (two-cycle scratch runs).
+- Result: the DLL alone in lock (scratch loop decks, the mean of e over the last 8 of 64 cycles) +0.30 ps (tt)
+  and +0.31 ps (ss_cold) with the pump as it was, +1.33 ps (ss) with the pump of the separate reference; the
+  whole deck `signoff sim signoff/pohtap.toml loop --corner ss_cold` (pump of the separate reference): static
+  phase error 0.47 ps (was +4.09 and no lock), the window's means +0.59 and +0.43 ps, deterministic jitter
+  0.55 ps; a scratch loop run of the whole deck at tt (56 cycles from vctrl near lock, the pump of the separate
+  reference) settled at +0.54 ps (mean of e over its last 16 cycles).
+
+## Logic through d_cosim (rtl/, model/loop.cir)
+- A d_cosim port wider than 32 bits: ngspice 45 holds each port's value in one 32-bit word (its Icarus and
+  Verilator shims), so with the 40-bit output vector Icarus hung at full load as soon as a bit above 31
+  changed, and Verilator ran but showed bit k - 32 for bit k (the state read wrong). Fix:
+  `rtl/pohtap_ctrl_cosim32.sv` splits the output vector into two ports (dout_hi[7:0], dout_lo[31:0]) in the
+  same bit order, so the ngspice node lists are unchanged.
+- `ngspice vlnggen` names the library after the first file that ends in `.v`; with `.sv` files only it wrote a
+  hidden `.so`. Fix: the logic bench links the wrapper under a `.v` name and gives it first.
+- Verilator read a comment that began with "Verilator" as a directive and stopped the build. Fix: reworded.
+- The d_cosim card without `delay=` put the logic's outputs 1 ns after each ckl edge (XSPICE's default).
+  Fix: `delay=10p` on every d_cosim card.
+
+## Fitted model (pohtap/fit.py, model/)
+- The line's delay read at the sixth cycle of a tuning run was 1 to 4 ps short of its settled value: the bias
+  settles from its static start over some 20 cycles (0.72 a cycle with the bias cell of the time). Fix: D read
+  edge by edge and extrapolated with the settling ratio fitted on a reference line.
+- Pump currents from 42 pumps in one transient took 65 s (gmin stepping). Fix: a `.dc` sweep of two pumps
+  (0.8 s).
+- A cubic through the forced points and the compliance ends only was 3 to 4 ps off mid-range and KD 5% high.
+  Fix: four control voltages evenly across the compliance range (KD within 2%).
+- A slow line's first edge carries a 344 ps stage from its static start and voided whole lines. Fix: that
+  edge is skipped.
+- `V(pq) <+ 0` made ngspice crash (exit 139) when pq was held low (OpenVAF shorts the node). Fix: one
+  contribution from a variable.
+
+- The fit took 5.5 to 7.5 minutes a corner (32 lines of six cycles, every band at four control voltages),
+  and the model bench runs at four corners and three fins. Fix: the forced ends of every band (eight decks of
+  two lines, five cycles, D extrapolated with the start-up ratio: within 0.15 ps of the six-cycle value on
+  all 32 lines of a tt run), and two inner points only in the bands whose ends bracket T; 2.3 to 3.1 minutes
+  a corner (4.0 to 4.3 at ff, where the DTC deck is run twice, below).
+- A cubic through the compliance ends and the forced ends read D 2 ps high at the lock point and KD 7% high
+  (tt, 2.5 GHz, against six-cycle runs). Fix: four points evenly between V_slow and V_fast (lock point and
+  KD within 0.05 ps and 1%).
+- Band 7 lost its pulses at V_slow (D near 2T) and the fit stopped with one readable point. Fix: such a point
+  is filled from the bands beside it, and the log says so.
+- The DTC deck stops with "timestep too small" in its preset driver at ff at a 1 ps step. Worked round, not
+  mended: the deck is run again at 0.5 ps.
+- The fit chose its band by the nearest-to-mid-range rule while the logic keeps the first band its bisection
+  meets (rtl/seq.sv), so at 2.0 and 3.0 GHz the model's DTC and detector were fitted in another band than
+  the one the cold start used. Fix: the fit follows the logic's bisection (fit.logic_band).
+- With the DTC's first bias copy (mirror 1:1) the model's DTC read 32 LSB = 86 ps at trim 32 against
+  T/8 = 50 ps at tt, 2.5 GHz, out of the trim's reach, and every calibration ended in cal_fail (the logic
+  bench's trim_centred check). Cause and fix: the next entry (the DTC against the line's real bias).
+
+## DTC full scale against the gap with the line's bias (dtc)
+- What failed: with vbn from the bias cell at the line's lock point (the model's fit at tt), 32 LSB at trim 32
+  came to 1.69 to 1.72 T/8 (107.8 / 86.0 / 70.3 ps against 62.5 / 50.0 / 41.7 ps at 2.0 / 2.5 / 3.0 GHz),
+  beyond the trim's reach (trim 63 gave 1.47 T/8), so calibration would end in cal_fail. `benches/dtc.sp` fed
+  vbn from 20 uA into a diode (0.37 V); the bias cell's vbn at lock is 0.337 to 0.366 V.
+- Cause: the bias copy's ratio. Copy stack, pmos mirror (1:1), twin stack and ramp mirror were sized against
+  the stand-in's vbn, and Cu against the ramp current it gave: with the line's vbn the ramp took about 1.7 times
+  too little current at tt. The copy itself tracks: at the lock points (DC check, 2.5 GHz) the ramp current
+  was a fixed 2.13 to 2.19 times the line stage's nmos current at every corner.
+- Second cause, seen once the bias was the line's: with the ratio alone mended (pmos mirror 12:7, scratch runs
+  of the bench at the twelve points), full scale at trim 32 still spread 1.51:1, from 0.77 T/8 (ff, 3.0 GHz,
+  band 1) to 1.16 T/8 (ss_cold, 3.0 GHz, band 0), and ff at 3.0 GHz fell 1.2% outside the trim's reach. The
+  ramp's capacitors are ideal and follow cscale and the DTC's band law (1 + 0.18 b, the line's law at ff) in
+  full, while the line's node capacitance is mostly devices: I_stage (T/8) / vdd at lock is 1.73 fF (ss_cold,
+  band 0) to 2.78 fF (ff, band 3), so the residue goes as cscale (1 + 0.18 b) / C_line(b), not as a constant.
+  The first trim (-13 / +16% in full scale) could not hold both ends.
+- Fix: pmos mirror 2:1 (N303 24 fins over the 12-fin diode N302); trim currents doubled (t0..t5 at 2, 2, 2, 2,
+  4, 8 fins, their switches 2 to 4 fins) and the ramp mirror N45 at 16 fins (from 21), so the trim spans 74%
+  of the mirror's current (full scale +37 / -21% about code 32; steps 0.67% of the ramp current at code 63,
+  0.85% at code 32, 1.2% at code 0) and code 32 sits between the extremes. `benches/dtc.sp` takes vbn from the
+  bias cell at the line's lock point (band and vctrl by corner and fin, from the vcdl bench's search) and prints
+  full scale at trims 0, 32 and 63 against T/8 and the trim's margin.
+- Runs (copies of the bench with the header of `signoff sim` for each corner, fin set by `--at`-style `.param
+  fin`, on the netlist `make build/netlist/dtc.spice` gives; 2026-12-20): full scale at trim 32 over T/8 at
+  2.0 / 2.5 / 3.0 GHz: tt 0.953 / 0.950 / 0.921, ss 1.026 / 1.028 / 1.089, ss_cold 1.119 / 1.167 / 1.170,
+  ff 0.861 / 0.826 / 0.775; T/8 lies inside [FS(63), FS(0)] at all twelve, by at least 25.5 / 15.2 / 8.4 / 5.5%
+  of T/8 (tt / ss / ss_cold / ff; the least at ff 3.0 GHz, FS(0) = 1.055 T/8). INL at most 0.19 LSB and DNL at
+  most 0.07 LSB (ss, 3.0 GHz) over the codes run. `signoff sim signoff/pohtap.toml dtc --corner tt` (2.5 GHz)
+  prints the same figures as its copy: LSB 1.485 ps, full scale 65.13 / 47.48 / 37.23 ps at trims 0 / 32 / 63
+  against 50 ps, INL 0.083 LSB, DNL 0.042 LSB, 54.7 uW. Open: steps above 1% of the ramp current below code 16
+  (up to 1.2% at code 0, used at ff): a seventh trim bit or a finer low segment would hold the architecture's 1%.
