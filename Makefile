@@ -28,14 +28,23 @@ clean:
 LOOPRUN := build/signoff/pohtap.sim.loop/spec/loop/tt
 MODELRUN := build/signoff/pohtap.sim.model/spec/model/tt_fin_2500000000.0
 
-# The main job: the model bench at tt (its progress lines as it runs), then the cold start's plot.
+# signoff sim prints a bench's output when it ends: follow LOG's new lines while the command runs.
+define follow
+	@rm -f $(2); ( $(1) ) & pid=$$!; seen=0; \
+	while kill -0 $$pid 2>/dev/null; do sleep 10; \
+	  if [ -f $(2) ]; then n=$$(wc -l < $(2)); \
+	    if [ $$n -gt $$seen ]; then tail -n +$$((seen + 1)) $(2) | head -n $$((n - seen)); seen=$$n; fi; fi; \
+	done; wait $$pid
+endef
+
+# The main job: the model bench at tt (the 2.5 GHz run's progress as it runs), then the cold start's plot.
 model: netlists
-	signoff sim signoff/pohtap.toml model --corner tt
+	$(call follow,signoff sim signoff/pohtap.toml model --corner tt,$(MODELRUN)/command.log)
 	$(PYTHON) -m pohtap.plots cold $(MODELRUN)/model_trace.npz doc/cold_start.png
 
 # The transistor loop at tt (its log shows the band choice, the progress of each run, lock and figures).
 loop: netlists
-	signoff sim signoff/pohtap.toml loop --corner tt
+	$(call follow,signoff sim signoff/pohtap.toml loop --corner tt,$(LOOPRUN)/command.log)
 	$(PYTHON) -m pohtap.plots lock $(LOOPRUN)/loop_trace.npz doc/lock_transient.png
 
 # The tests: the logic's lint and reset test, pytest, then the project's sign-off, then the open items.

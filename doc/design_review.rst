@@ -161,7 +161,8 @@ Design review, first loop (G1 to G7)
 
 One reviewer read the transistor netlists, the levels above them and the loop bench of the first loop, and
 simulated the whole deck open at tt and ss. Loop figures below come from the sign-off run named in
-``README.md`` (``bash .ci/run`` in a clean clone of commit 2287e4f: the loop bench at tt, ss, ss_cold and ff).
+``README.md`` (``bash .ci/run`` in a clean clone of commit 96201d0: the loop bench at tt, ss, ss_cold and ff),
+unless a figure names another run.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +205,7 @@ simulated the whole deck open at tt and ss. Loop figures below come from the sig
        model bench's fitted g at every corner and fin.
      - Partly met: g = Icp·KD/Cloop 0.074 tt, 0.060 ss, 0.048 ss_cold, 0.086 ff at 2.5 GHz
        (``signoff sim signoff/pohtap.toml cp --corner C``, KD of the open line); the loop bench's fitted g
-       in the sign-off run named in ``README.md``: @G_FIT@. The model bench's fit reads 0.12 at ff, 2.0 GHz
+       in the sign-off run named in ``README.md``: 0.086 tt, 0.077 ss, 0.075 ss_cold, 0.125 ff (the model fitted at each corner: 0.084, 0.069, 0.055, 0.094). The model bench's fit reads 0.12 at ff, 2.0 GHz
        (band 6): above 0.1 (pending ``G4``).
    * - G5
      - major
@@ -213,14 +214,16 @@ simulated the whole deck open at tt and ss. Loop figures below come from the sig
        is the model's part. The step comparison runs on the DLL deck beside the whole deck, on a thread of
        its own.
      - The loop bench's time at every corner in CI's log: at most 30 minutes.
-     - @G5_STATUS@
+     - Missed (pending ``G5``): 32.5 (tt), 30.3 (ss), 32.4 (ss_cold), 33.6 (ff) minutes in the sign-off run
+       named in ``README.md``, the four corners side by side, each with its step run and the model's fits on
+       a second thread (the first loop: 50 minutes a corner); the two-run form is not built.
    * - G6
      - major
      - ``pohtap/measure.py``: lock needs the window settled, the means of e over its first and last 32
        cycles within 0.25 ps; the loop bench prints both means at every corner.
      - ``tests/test_measure.py``: a window inside 4 ps that still holds an acquisition's tail is no lock, and
        gives no figure; the settled limit read at 0.24 and 0.26 ps.
-     - Fixed. Means (first, last) in the sign-off run named in ``README.md``: @G6_MEANS@.
+     - Fixed. Means (first, last) in the sign-off run named in ``README.md``: +0.566 / +0.536 ps tt, +1.416 / +1.343 ps ss, +0.591 / +0.425 ps ss_cold, +0.544 / +0.539 ps ff.
    * - G7
      - critical
      - The offset's sources, measured (``doc/failures.md``): the detector's complement outputs ran 2.6 to
@@ -230,4 +233,8 @@ simulated the whole deck open at tt and ss. Loop figures below come from the sig
        replicas, which drive the line's starve gates too: three times wider at three times the current
        (``cells/bias.sch``). ``benches/pfdcp.sp`` prints the detector-and-pump offset.
      - Loop rows at every corner; the step comparison.
-     - @G7_STATUS@
+     - Fixed: static phase error 0.544 ps tt, 1.363 ps ss, 0.473 ps ss_cold, 0.540 ps ff (against the plan's
+       2.3 ps; the first loop: +3.01, +3.8, +4.09, +2.67 ps), deterministic jitter 0.23, 0.38, 0.56, 0.12 ps;
+       the step response peaks 3 to 5 cycles after the step and then decays as one exponential (the bias's
+       pole, 0.5 ns, stays in the model). The step comparison misses at ss_cold and ff (pending
+       ``model_agreement``).

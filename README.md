@@ -48,9 +48,10 @@ specification's measurements, the block fits (`fit.py`), the model bench (`model
 
 ## Results
 
-Run: `bash .ci/run` (which calls `make test`, hence `signoff run signoff/pohtap.toml`) with an empty HOME in a
-clean clone of commit 2287e4f, 2026-12-20: 26.9 minutes in all, ending SIGNOFF OPEN (every failing item is on
-`signoff/pending`). Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was written:
+Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 4 signoff/pohtap.toml`) with an empty HOME
+in a clean clone of commit 96201d0, 2026-12-20: @MIN@ minutes in all, ending @VERDICT@ (every failing item is
+on `signoff/pending`). Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
+written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,12 +61,12 @@ clean clone of commit 2287e4f, 2026-12-20: 26.9 minutes in all, ending SIGNOFF O
 | Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
 | Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
 | Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Static phase error in lock, untrimmed (transistors) | at most 4 |  | ps |  |  |  | not measured |
-| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 |  | ps |  |  |  | not measured |
-| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.4308 | mW | tt | 0.4308 | 0.4308 | met |
-| Model against transistors: response to a 20 ps input phase step | at most 20 |  | % |  |  |  | not measured |
+| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.3631 | ps | ss | 0.4728 | 1.3631 | met |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.5555 | ps | ss_cold | 0.1217 | 0.5555 | met |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5606 | mW | tt | 0.5606 | 0.5606 | met |
+| Model against transistors: response to a 20 ps input phase step | at most 20 | 28.91 | % | ff | 2.21 | 28.91 | missed |
 | Lock from cold start, phase error settled inside 4 ps (model) | at most 400 |  | ns |  |  |  | not measured |
-| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| Failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
 | Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
@@ -73,19 +74,29 @@ clean clone of commit 2287e4f, 2026-12-20: 26.9 minutes in all, ending SIGNOFF O
 | Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
 
-The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; the bench's time
-from the file times of its command and its log, the four corners side by side):
+The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; g fitted to the
+tail of each step response, transistors on the DLL deck and the model fitted at that corner, and the model's
+own Icp·KD/Cloop; the lock detector is the logic's, through d_cosim in the whole deck; the bench's time from
+the file times of its command and its log, the four corners side by side):
 
-| Corner | Band | First e after arming | Window means, first / last 32 cycles | Static phase error | DJ pp | Power | Bench time |
-|---|---|---|---|---|---|---|---|
-| tt | 2 | −4.80 ps | +3.024 / +3.006 ps | 3.01 ps | 0.16 ps | 0.431 mW | 25.9 min |
-| ss | 1 | −5.62 ps | +3.731 / +3.846 ps | no lock: largest \|e\| 4.00 ps | | | 23.7 min |
-| ss_cold | 0 | −7.62 ps | +4.090 / +4.084 ps | no lock: largest \|e\| 4.21 ps | | | 25.2 min |
-| ff | 3 | −3.93 ps | +2.665 / +2.666 ps | 2.67 ps | 0.09 ps | 0.545 mW (not a row) | 26.0 min |
+| Corner | Band | First e after arming | Window means (first / last 32) | Static phase error | DJ pp | Power | step_error_pct | g: transistors / model (tail) / model (fit) | Lock detector at the end | Bench time (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | +1.19 ps | +0.566 / +0.536 ps | 0.5441 | 0.2278 | 0.5606 | 2.21 | 0.0859 / 0.0837 / 0.0801 | locked 0, count 16 | 32.5 |
+| ss | 1 | -1.43 ps | +1.416 / +1.343 ps | 1.3631 | 0.3796 | 0.4901 (not a row) | 12.87 | 0.0766 / 0.0692 / 0.0653 | locked 0, count 16 | 30.3 |
+| ss_cold | 0 | -1.12 ps | +0.591 / +0.425 ps | 0.4728 | 0.5555 | 0.3746 (not a row) | 25.29 | 0.0749 / 0.0551 / 0.0530 | locked 0, count 16 | 32.4 |
+| ff | 3 | +1.72 ps | +0.544 / +0.539 ps | 0.5401 | 0.1217 | 0.6586 (not a row) | 28.91 | 0.1254 / 0.0936 / 0.0907 | locked 0, count 16 | 33.6 |
 
-Lock is shown at tt and ff. At ss and ss_cold the loop settles, but its static error (about +3.8 and +4.1 ps)
-leaves the 4 ps window, so those corners print no figure (`signoff/pending`, G7). Power at tt: 276 µW for the
-DLL, 155 µW for the rotator with its lane load. `doc/lock_transient.png` is that run's tt trace.
+The model bench of that run (`model.lock_ns`, cold start with the logic from reset; each run's time in
+brackets, fits included):
+
+| Corner | 2.0 GHz | 2.5 GHz | 3.0 GHz |
+|---|---|---|---|
+| tt | 119.41 ns (3.6 min) | 120.71 ns (3.2 min) | 116.79 ns (3.0 min) |
+| ss | 153.14 ns (3.1 min) | 143.14 ns (3.0 min) | 136.55 ns (3.0 min) |
+| ss_cold | 189.59 ns (3.2 min) | 174.52 ns (2.8 min) | no lock (2.7 min) |
+| ff | 178.81 ns (4.5 min) | 96.95 ns (4.4 min) | 101.35 ns (4.0 min) |
+
+The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks, 0 failures.
 
 ## Where the figures come from
 
@@ -96,7 +107,9 @@ DLL, 155 µW for the rotator with its lane load. `doc/lock_transient.png` is tha
 - Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from the `vcdl` bench's logs of
   `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss, ss_cold and ff on commit 2287e4f's cells.
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
-  (`loop_trace.npz`) of the run named under Results; `make` draws it anew from its own loop run.
+  (`loop_trace.npz`) of the run named under Results; `make loop` draws it anew from its own loop run.
+- Cold start: `doc/cold_start.png`, drawn by `pohtap/plots.py cold` from the model bench's trace at tt,
+  2.5 GHz (`model_trace.npz`) of the run named under Results; `make` draws it anew from its own run.
 
 ## Commands
 

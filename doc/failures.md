@@ -328,3 +328,18 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   prints the same figures as its copy: LSB 1.485 ps, full scale 65.13 / 47.48 / 37.23 ps at trims 0 / 32 / 63
   against 50 ps, INL 0.083 LSB, DNL 0.042 LSB, 54.7 uW. Open: steps above 1% of the ramp current below code 16
   (up to 1.2% at code 0, used at ff): a seventh trim bit or a finer low segment would hold the architecture's 1%.
+
+## Loop bench with the step comparison (pohtap/loop.py)
+- Cost: the loop bench of the first loop took 50 minutes a corner (1,481 devices, 205 cycles); with one select
+  decode and the preset start, 23.7 to 26.0 minutes (1,131 devices, 159 cycles; `bash .ci/run` of commit
+  2287e4f). With the step comparison beside the whole deck (the DLL's step run, 179 cycles, then the model's
+  fits, on a second thread), P8's dummies and the lock detector through d_cosim (1,188 devices), it took
+  30.3 to 33.6 minutes (`bash .ci/run` of commit 96201d0, the four corners side by side): above the 30
+  minutes asked (signoff/pending, G5). The run before had four ngspice threads on the machine's eight
+  cores, this one eight. Not mended yet: the two-run form, or fewer devices in the whole deck.
+- The step run first settled for 90 cycles after arming; the two halves of its pattern's span then read
+  +0.398 / +0.398 ps (tt) and +1.297 / +1.296 ps (ss), so 40 cycles serve (+0.481 / +0.408 ps at ss_cold):
+  179 cycles in place of 229.
+- The logic's lock detector in the whole deck (through d_cosim) reads the word from 10.2 ns, after its
+  reset and word synchronisers, and needs 19 ckl of it: 71 ns, where the run ends at 63.6 ns. It ends every
+  corner with the word in its window and a dwell count of 16 (signoff/pending, loop-logic-lock).
