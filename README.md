@@ -49,8 +49,11 @@ specification's measurements, the block fits (`fit.py`), the model bench (`model
 ## Results
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 4 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 96201d0, 2026-12-20: @MIN@ minutes in all, ending @VERDICT@ (every failing item is
-on `signoff/pending`). Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
+in a clean clone of commit 96201d0, 2026-12-20: 67.2 minutes in all, ending SIGNOFF FAIL. Every row that failed
+was on `signoff/pending`; the check that failed is `faults`: the planted circuit fault (its row, lock_time,
+fails without the fault at ss_cold, 3.0 GHz) can't be counted, and signoff asks for it to be listed as
+pending (`pohtap:faults:cp_sink_quarter`), which the next commit does; the whole run was not repeated after
+it. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
 written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -95,6 +98,10 @@ brackets, fits included):
 | ss | 153.14 ns (3.1 min) | 143.14 ns (3.0 min) | 136.55 ns (3.0 min) |
 | ss_cold | 189.59 ns (3.2 min) | 174.52 ns (2.8 min) | no lock (2.7 min) |
 | ff | 178.81 ns (4.5 min) | 96.95 ns (4.4 min) | 101.35 ns (4.0 min) |
+
+At ss_cold, 3.0 GHz no band brackets T between the forced points (band 0 at V_fast gives 353 ps, above
+T = 333.3 ps): the logic searches and forces again and never arms, so no lock_ns is printed there (design
+review G3; `signoff/pending`).
 
 The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks, 0 failures.
 
