@@ -2,7 +2,8 @@
 * net charge of simultaneous 25 ps up and dn pulses at vctrl = 0.35 V (the detector's reset overlap in lock),
 * and the pump's power.
 * X1: vctrl held by the ideal source vc (DC sweeps; then the pulse train at 0.35 V, charge read from vc).
-* X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow.
+* X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow, on a supply of its own (vddf):
+* the forced points, their settling, the fast point's margin to the compliance end and the current while forcing.
 * The reference: the bias cell's own ibn (Xb), its vctrl tied to the pump's held vctrl as in the DLL; the
 * bench prints the reference (the current of a copy of the ibn diode) beside Icp.
 .option method=trap
@@ -43,7 +44,8 @@ vfs2 fs2 0 pwl(0 {vdd} 14n {vdd} 14.02n 0 28.1n 0 28.12n {vdd})
 vff2 ff2 0 pwl(0 0 14.1n 0 14.12n {vdd} 28n {vdd} 28.02n 0)
 Cw_fs2 fs2 0 {cwire}
 Cw_ff2 ff2 0 {cwire}
-X2 0 vddr 0 vddr 0 ff2 fs2 ibn vc2 vddr 0 cp
+vddf vddf 0 {vdd}
+X2 0 vddr 0 vddr 0 ff2 fs2 ibn vc2 vddf 0 cp
 Cw_vc2 vc2 0 {cwire}
 .tran 1p 44n 0 1p
 .control
@@ -145,6 +147,16 @@ foreach kv 40 50 60 70 80 90 100
   echo "cp_iup_at_{$&vv}mv_ua = $&a"
   echo "cp_idn_at_{$&vv}mv_ua = $&b"
 end
+* the compliance's upper end interpolated between the 5 mV points (both currents at 90% of mid-range), and
+* the up current over vctrl relative to mid-range, for the fast point's margin after the transient
+let vhx = vhi
+if khi < n - 1
+  let k1 = khi + 1
+  let e0 = 0.1 - max(abs(iu[khi]/iu0 - 1), abs(id[khi]/id0 - 1))
+  let e1 = 0.1 - max(abs(iu[k1]/iu0 - 1), abs(id[k1]/id0 - 1))
+  let vhx = vs[khi] + (vs[k1] - vs[khi])*e0/(e0 - e1)
+end
+let ru = iu/iu0*100
 * ---- transient
 run
 let vhh = v0/2
@@ -198,6 +210,26 @@ if (vf > 0) & (vsl > 0)
     let s = (ts2 - 28.1n)*1e9
     echo "cp_vslow_settle_ns = $&s"
   end
+* the fast point's margin: the compliance's upper end minus V_fast; the up current at V_fast
+  let mg = (dc2.vhx - vf)*1000
+  echo "cp_vfast_margin_mv = $&mg"
+  let dv = dc2.vs[1] - dc2.vs[0]
+  let kf = floor((vf - dc2.vs[0])/dv)
+  let kf1 = kf + 1
+  let wf = (vf - dc2.vs[kf])/dv
+  let ruf = (1 - wf)*dc2.ru[kf] + wf*dc2.ru[kf1]
+  echo "cp_iup_at_vfast_pct = $&ruf"
+end
+* X2's supply current while forcing slow and fast (pump disabled; its amplifiers' tails included)
+let ifs = 1
+let iff = 1
+meas tran ifs avg i(vddf) from=10n to=14n
+meas tran iff avg i(vddf) from=24n to=28n
+if (ifs < 0) & (iff < 0)
+  let a = -ifs*1e6
+  let b = -iff*1e6
+  echo "cp_force_slow_supply_ua = $&a"
+  echo "cp_force_fast_supply_ua = $&b"
 end
 .endc
 .end

@@ -368,7 +368,7 @@ N 3460 340 3540 340 {}
 C {capa.sym} 3540 370 0 0 {name=Cd value='100f*cscale' m=1}
 C {lab_pin.sym} 3540 400 0 1 {name=l88 lab=vss}
 T {dummy-node reservoir: a 52 uA x 20 ps steering imbalance moves vd by 10 mV; sets the follower's dominant pole} 3550 380 0 0 0.12 0.12 {}
-T {--- loop capacitor and force switches: one divider, powered only while forcing, through a transmission gate to vctrl} 3680 -420 0 0 0.2 0.2 {}
+T {--- loop capacitor and force switches: V_fast from a replica of the up source at its compliance end, buffered; V_slow from a divider; each powered only while forcing, through a transmission gate to vctrl} 3680 -420 0 0 0.2 0.2 {}
 C {capa.sym} 3700 70 0 0 {name=Cloop value='0.4p*cscale' m=1}
 C {lab_pin.sym} 3700 40 0 1 {name=l89 lab=vctrl}
 C {lab_pin.sym} 3700 100 0 1 {name=l90 lab=vss}
@@ -384,95 +384,179 @@ C {lab_pin.sym} 3820 -200 0 1 {name=l93 lab=vdd}
 C {asap7/nfet_lvt.sym} 3800 -80 0 0 {name=NIfn l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 3820 -50 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 3820 -80 0 1 {name=l95 lab=vss}
-T {ffast inverter} 3740 -20 0 0 0.12 0.12 {}
+T {ffast inverter (ffb: the fast TG's PMOS gate, the replica's gate pull-down)} 3700 -20 0 0 0.12 0.12 {}
 N 3820 -170 3820 -140 {}
 N 3820 -140 3820 -110 {}
 N 3820 -140 3880 -140 {}
-N 3880 -140 3880 -200 {}
-N 3880 -200 3940 -200 {}
-N 3880 -200 3880 -340 {}
-N 3880 -340 4400 -340 {}
-N 4400 -340 4400 -80 {}
-N 4400 -80 4420 -80 {}
-C {asap7/pfet_lvt.sym} 3960 -200 2 1 {name=NHf l=21n nfin=4 nf=16 m=1}
-C {lab_pin.sym} 3980 -230 0 1 {name=l96 lab=vdd}
-C {lab_pin.sym} 3980 -200 0 1 {name=l97 lab=vdd}
-T {divider header while forcing fast: 64 fins, about 120 ohm (3% of the divider), so the ratio holds over corners} 3900 -300 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 4100 -200 2 1 {name=NHs l=21n nfin=4 nf=16 m=1}
-C {lab_pin.sym} 4120 -230 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} 4120 -200 0 1 {name=l99 lab=vdd}
-T {header while forcing slow} 4130 -190 0 0 0.12 0.12 {}
-N 3980 -170 3980 -140 {}
-N 3980 -140 4050 -140 {}
-N 4050 -140 4120 -140 {}
-N 4120 -140 4120 -170 {}
-N 4050 -140 4050 -110 {}
-C {res.sym} 4050 -80 0 0 {name=R1 value='1.48k*rscale' m=1}
-T {divider: Thevenin about 1 kohm at each tap, 0.16 mA only while forcing} 3870 -100 0 0 0.12 0.12 {}
-N 4050 -50 4050 -20 {}
-N 4050 -20 4050 10 {}
-N 4050 -20 4460 -20 {}
-C {res.sym} 4050 40 0 0 {name=R2 value='1.1k*rscale' m=1}
-T {V_fast - V_slow = 0.18 V at 0.7 V} 3900 30 0 0 0.12 0.12 {}
-N 4050 70 4050 100 {}
-N 4050 100 4050 130 {}
-N 4050 100 4300 100 {}
-N 4300 100 4300 220 {}
-N 4300 220 4520 220 {}
-C {res.sym} 4050 160 0 0 {name=R3 value='1.6k*rscale' m=1}
-C {lab_pin.sym} 4050 190 0 1 {name=l100 lab=vss}
-T {V_slow about 0.26 V} 3930 150 0 0 0.12 0.12 {}
-N 4240 -200 4200 -200 {}
-N 4200 -200 4200 -140 {}
-N 4200 -140 4200 -80 {}
-N 4200 -80 4240 -80 {}
-C {lab_pin.sym} 4200 -140 0 0 {name=l101 lab=fslow}
-C {asap7/pfet_lvt.sym} 4260 -200 2 1 {name=NIsp l=21n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 4280 -230 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 4280 -200 0 1 {name=l103 lab=vdd}
-C {asap7/nfet_lvt.sym} 4260 -80 0 0 {name=NIsn l=21n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 4280 -50 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 4280 -80 0 1 {name=l105 lab=vss}
-T {fslow inverter} 4220 -20 0 0 0.12 0.12 {}
-N 4280 -170 4280 -140 {}
-N 4280 -140 4280 -110 {}
-N 4280 -140 4340 -140 {}
-N 4340 -140 4340 -260 {}
-N 4340 -260 4060 -260 {}
-N 4060 -260 4060 -200 {}
-N 4060 -200 4080 -200 {}
-N 4340 -140 4340 100 {}
-N 4340 100 4420 100 {}
-N 4460 -110 4460 -140 {}
-N 4460 -140 4520 -140 {}
-N 4520 -140 4580 -140 {}
-N 4580 -140 4580 -110 {}
-C {lab_pin.sym} 4520 -140 0 1 {name=l106 lab=vctrl}
-C {asap7/pfet_lvt.sym} 4440 -80 0 0 {name=NTfp l=21n nfin=4 nf=2 m=1}
-C {lab_pin.sym} 4460 -80 0 1 {name=l107 lab=vdd}
-T {TG to V_fast, PMOS half (carries it at 0.44 V)} 4600 -170 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 4560 -80 0 0 {name=NTfn l=21n nfin=4 nf=2 m=1}
-C {lab_pin.sym} 4540 -80 0 0 {name=l108 lab=ffast}
-C {lab_pin.sym} 4580 -80 0 1 {name=l109 lab=vss}
-T {TG to V_fast: with the divider, tau about 0.8 ns on 0.46 pF} 4600 -70 0 0 0.12 0.12 {}
-N 4460 -50 4460 -20 {}
-N 4460 -20 4520 -20 {}
-N 4520 -20 4580 -20 {}
-N 4580 -20 4580 -50 {}
-N 4460 70 4460 40 {}
-N 4460 40 4520 40 {}
-N 4520 40 4580 40 {}
-N 4580 40 4580 70 {}
-C {lab_pin.sym} 4520 40 0 1 {name=l110 lab=vctrl}
-C {asap7/pfet_lvt.sym} 4440 100 0 0 {name=NTsp l=21n nfin=4 nf=2 m=1}
-C {lab_pin.sym} 4460 100 0 1 {name=l111 lab=vdd}
-T {TG to V_slow, PMOS half} 4600 70 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 4560 100 0 0 {name=NTsn l=21n nfin=4 nf=2 m=1}
-C {lab_pin.sym} 4540 100 0 0 {name=l112 lab=fslow}
-C {lab_pin.sym} 4580 100 0 1 {name=l113 lab=vss}
-T {TG to V_slow, NMOS half (carries it at 0.26 V)} 4600 120 0 0 0.12 0.12 {}
-N 4460 130 4460 160 {}
-N 4460 160 4520 160 {}
-N 4520 160 4580 160 {}
-N 4580 160 4580 130 {}
-N 4520 160 4520 220 {}
+N 3880 -140 3880 -340 {}
+N 3880 -340 4900 -340 {}
+N 4900 -340 4900 -80 {}
+N 4900 -80 4960 -80 {}
+N 3880 -140 3880 160 {}
+N 3880 160 3980 160 {}
+T {--- fast point: a replica of the up source and its switch, loaded by a sink copied from ibn: the node sits where the replica has lost current, at the pump's compliance end (up current 92 to 95% of mid-range there)} 3960 -400 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 4000 40 2 1 {name=NRg l=21n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 4020 10 0 1 {name=l114 lab=ibn}
+C {lab_pin.sym} 3980 40 0 0 {name=l115 lab=ffast}
+C {lab_pin.sym} 4020 40 0 1 {name=l116 lab=vss}
+T {passes ibn to gf while forcing fast (gates only: no current)} 3900 -10 0 0 0.12 0.12 {}
+N 4020 70 4020 100 {}
+N 4020 100 4020 130 {}
+N 4020 100 4080 100 {}
+N 4080 100 4080 260 {}
+C {asap7/nfet_lvt.sym} 4000 160 0 0 {name=NRgo l=21n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 4020 190 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 4020 160 0 1 {name=l118 lab=vss}
+T {holds gf at vss otherwise: replica, sink and buffer off} 3900 210 0 0 0.12 0.12 {}
+N 4080 260 4160 260 {}
+N 4160 260 4420 260 {}
+N 4420 260 4680 260 {}
+C {asap7/pfet_lvt.sym} 4200 -200 2 1 {name=NRd l=42n nfin=7 nf=1 m=1}
+C {lab_pin.sym} 4220 -230 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 4220 -200 0 1 {name=l120 lab=vdd}
+T {diode, 7 fins on two ibn fins (NRm): 0.86 of Nsp's current per fin (8 ibn fins on 24); below 1 the replica tracks the pump's hot and cold ends alike} 4060 -320 0 0 0.12 0.12 {}
+N 4180 -200 4160 -200 {}
+N 4160 -200 4160 -140 {}
+N 4160 -140 4220 -140 {}
+N 4220 -170 4220 -140 {}
+N 4220 -140 4220 130 {}
+N 4220 -140 4320 -140 {}
+C {asap7/nfet_lvt.sym} 4200 160 0 0 {name=NRm l=42n nfin=2 nf=1 m=1}
+C {lab_pin.sym} 4220 190 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 4220 160 0 1 {name=l122 lab=vss}
+T {two fins of ibn (l=42n like the reference)} 4130 230 0 0 0.12 0.12 {}
+N 4180 160 4160 160 {}
+N 4160 160 4160 260 {}
+C {asap7/pfet_lvt.sym} 4300 -200 2 1 {name=NRpu l=21n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 4320 -230 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 4320 -200 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 4280 -200 0 0 {name=l125 lab=ffast}
+T {holds the replica's gate at vdd when not forcing} 4250 -120 0 0 0.12 0.12 {}
+N 4320 -170 4320 -140 {}
+N 4320 -140 4400 -140 {}
+N 4400 -140 4400 -200 {}
+N 4400 -200 4440 -200 {}
+C {asap7/pfet_lvt.sym} 4460 -200 2 1 {name=NRs l=42n nfin=26 nf=1 m=1}
+C {lab_pin.sym} 4480 -230 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 4480 -200 0 1 {name=l127 lab=vdd}
+T {replica source, 26 fins on the diode's gate: 7.4 ibn fins saturated, so the 6-fin sink takes 0.81 of it} 4490 -260 0 0 0.12 0.12 {}
+N 4480 -170 4480 -140 {}
+N 4480 -140 4480 -110 {}
+C {asap7/pfet_lvt.sym} 4460 -80 2 1 {name=NRu l=21n nfin=9 nf=1 m=1}
+C {lab_pin.sym} 4440 -80 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 4480 -80 0 1 {name=l129 lab=vdd}
+T {an on up switch, 9 fins: Nup's fins per source fin (8 on 24)} 4490 -110 0 0 0.12 0.12 {}
+N 4480 -50 4480 40 {}
+N 4480 40 4480 130 {}
+N 4480 40 4620 40 {}
+C {asap7/nfet_lvt.sym} 4460 160 0 0 {name=NRk l=42n nfin=6 nf=1 m=1}
+C {lab_pin.sym} 4480 190 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 4480 160 0 1 {name=l131 lab=vss}
+T {sink, 6 ibn fins: V_fast 0.530 / 0.426 / 0.522 / 0.604 V, where the pump's up current is 92.1 / 93.7 / 95.1 / 93.7% of mid-range (tt / ss / ss_cold / ff)} 4380 230 0 0 0.12 0.12 {}
+N 4440 160 4420 160 {}
+N 4420 160 4420 260 {}
+T {--- buffer: five-transistor OTA follower (+ the replica's node, - vctrl), on only while forcing fast} 4600 -400 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 4640 -200 2 1 {name=NQp1 l=42n nfin=4 nf=12 m=1}
+C {lab_pin.sym} 4660 -230 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 4660 -200 0 1 {name=l133 lab=vdd}
+T {mirror diode, 48 fins: low Vsg, so its drain sits near the output and the follower's offset stays under 6 mV} 4560 -320 0 0 0.12 0.12 {}
+N 4620 -200 4600 -200 {}
+N 4600 -200 4600 -280 {}
+N 4600 -280 4720 -280 {}
+N 4720 -280 4720 -200 {}
+N 4720 -200 4780 -200 {}
+N 4720 -200 4720 -140 {}
+N 4720 -140 4660 -140 {}
+N 4660 -170 4660 -140 {}
+N 4660 -140 4660 10 {}
+C {asap7/pfet_lvt.sym} 4800 -200 2 1 {name=NQp2 l=42n nfin=4 nf=12 m=1}
+C {lab_pin.sym} 4820 -230 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 4820 -200 0 1 {name=l135 lab=vdd}
+T {mirror output} 4830 -180 0 0 0.12 0.12 {}
+N 4820 -170 4820 -20 {}
+N 4820 -20 4820 10 {}
+N 4820 -20 5000 -20 {}
+C {asap7/nfet_lvt.sym} 4640 40 0 0 {name=NQ1 l=42n nfin=4 nf=8 m=1}
+C {lab_pin.sym} 4660 40 0 1 {name=l136 lab=vss}
+T {input pair, 32 fins each: near weak inversion, gm about 1 mS against Cloop and the node's other load} 4560 -60 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 4840 40 0 1 {name=NQ2 l=42n nfin=4 nf=8 m=1}
+C {lab_pin.sym} 4820 40 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 4860 40 0 1 {name=l138 lab=vctrl}
+T {- input on vctrl itself: the TG sits inside the loop, so its resistance does not slow the settling} 4870 60 0 0 0.12 0.12 {}
+N 4660 70 4660 100 {}
+N 4660 100 4740 100 {}
+N 4740 100 4820 100 {}
+N 4820 100 4820 70 {}
+N 4740 100 4740 130 {}
+C {asap7/nfet_lvt.sym} 4720 160 0 0 {name=NQt l=42n nfin=4 nf=4 m=1}
+C {lab_pin.sym} 4740 190 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 4740 160 0 1 {name=l140 lab=vss}
+T {tail, 16 ibn fins (about 110 uA at tt, 73 uA at ss_cold): vctrl within 2 mV of V_fast 2.1 to 3.8 ns after V_slow (benches/cp.sp, four corners)} 4640 290 0 0 0.12 0.12 {}
+N 4700 160 4680 160 {}
+N 4680 160 4680 260 {}
+C {asap7/pfet_lvt.sym} 4980 -80 0 0 {name=NTfp l=21n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 5000 -80 0 1 {name=l107 lab=vdd}
+T {TG to V_fast, PMOS half (carries it at 0.4 to 0.6 V)} 4950 -170 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 5100 -80 0 0 {name=NTfn l=21n nfin=4 nf=2 m=1}
+C {lab_pin.sym} 5080 -80 0 0 {name=l108 lab=ffast}
+C {lab_pin.sym} 5120 -80 0 1 {name=l109 lab=vss}
+N 5000 -110 5000 -140 {}
+N 5000 -140 5060 -140 {}
+N 5060 -140 5120 -140 {}
+N 5120 -140 5120 -110 {}
+C {lab_pin.sym} 5060 -140 0 1 {name=l106 lab=vctrl}
+N 5000 -50 5000 -20 {}
+N 5000 -20 5060 -20 {}
+N 5060 -20 5120 -20 {}
+N 5120 -20 5120 -50 {}
+T {--- slow point: a divider, powered only while forcing slow} 5240 -400 0 0 0.15 0.15 {}
+N 5280 -200 5260 -200 {}
+N 5260 -200 5260 -140 {}
+N 5260 -140 5260 -80 {}
+N 5260 -80 5280 -80 {}
+C {lab_pin.sym} 5260 -140 0 0 {name=l101 lab=fslow}
+C {asap7/pfet_lvt.sym} 5300 -200 2 1 {name=NIsp l=21n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 5320 -230 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 5320 -200 0 1 {name=l103 lab=vdd}
+C {asap7/nfet_lvt.sym} 5300 -80 0 0 {name=NIsn l=21n nfin=1 nf=1 m=1}
+C {lab_pin.sym} 5320 -50 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 5320 -80 0 1 {name=l105 lab=vss}
+T {fslow inverter} 5260 -20 0 0 0.12 0.12 {}
+N 5320 -170 5320 -140 {}
+N 5320 -140 5320 -110 {}
+N 5320 -140 5380 -140 {}
+N 5380 -140 5380 -200 {}
+N 5380 -200 5440 -200 {}
+N 5380 -200 5380 -300 {}
+N 5380 -300 5560 -300 {}
+N 5560 -300 5560 -80 {}
+N 5560 -80 5580 -80 {}
+C {asap7/pfet_lvt.sym} 5460 -200 2 1 {name=NHs l=21n nfin=4 nf=16 m=1}
+C {lab_pin.sym} 5480 -230 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 5480 -200 0 1 {name=l99 lab=vdd}
+T {divider header, 64 fins: about 120 ohm (3% of the divider), so the ratio holds over corners} 5400 -270 0 0 0.12 0.12 {}
+N 5480 -170 5480 -110 {}
+C {res.sym} 5480 -80 0 0 {name=R1 value='2.58k*rscale' m=1}
+T {V_slow = 0.383 vdd less the header's drop: 0.261 V at tt} 5500 -90 0 0 0.12 0.12 {}
+N 5480 -50 5480 -20 {}
+N 5480 -20 5480 10 {}
+N 5480 -20 5620 -20 {}
+C {res.sym} 5480 40 0 0 {name=R2 value='1.6k*rscale' m=1}
+C {lab_pin.sym} 5480 70 0 1 {name=l100 lab=vss}
+T {Thevenin about 1 kohm, 0.17 mA only while forcing slow} 5500 30 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 5600 -80 0 0 {name=NTsp l=21n nfin=4 nf=4 m=1}
+C {lab_pin.sym} 5620 -80 0 1 {name=l111 lab=vdd}
+T {TG to V_slow, PMOS half; 16 fins each half: with the divider's 1 kohm, 2 mV in under 6.4 ns on 0.69 pF (ss_cold)} 5630 -170 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 5720 -80 0 0 {name=NTsn l=21n nfin=4 nf=4 m=1}
+C {lab_pin.sym} 5700 -80 0 0 {name=l112 lab=fslow}
+C {lab_pin.sym} 5740 -80 0 1 {name=l113 lab=vss}
+T {TG to V_slow, NMOS half (carries it at 0.26 V)} 5760 -70 0 0 0.12 0.12 {}
+N 5620 -110 5620 -140 {}
+N 5620 -140 5680 -140 {}
+N 5680 -140 5740 -140 {}
+N 5740 -140 5740 -110 {}
+C {lab_pin.sym} 5680 -140 0 1 {name=l110 lab=vctrl}
+N 5620 -50 5620 -20 {}
+N 5620 -20 5680 -20 {}
+N 5680 -20 5740 -20 {}
+N 5740 -20 5740 -50 {}

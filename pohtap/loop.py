@@ -10,8 +10,8 @@ Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing nothing with anot
    end above it, and of two qualifying neighbours the one whose lock point (interpolated) lies nearer
    mid-range is kept (second review, case 6, asks the logic for more: doc/design_review.rst);
 3. preset: in the kept band, the control voltage at which the open line's delay is T + PRESET_PS, found by
-   regula falsi on the transistor line from the two forced points: the whole deck then starts a few ps
-   from its lock point and shows a correction of known sign (acquisition from the forced end is the
+   regula falsi on the transistor line from the two forced points: the whole deck then starts within
+   about a picosecond of its lock point and settles from there (acquisition from the forced end is the
    model's part: the architecture's section Model);
 4. the whole deck (spice/pohtap.spice: DLL and one rotator with its lane load), logic settings held by
    ideal sources, started from its operating point with vctrl held at the preset there: the bias and the
@@ -45,15 +45,18 @@ STEPS_PER_CYCLE = 200          # the specification's least for jitter and sub-pi
 LOCK_CYCLES = measure.LOCK_CYCLES
 ARM_CYCLES = 3                 # cycles of the whole deck before the detector is armed: the line, started
                                # static, passes its first edges (they run 9 to 3 ps fast for three cycles)
-SETTLE_CYCLES = 26             # after arming, before the window: the loop's time constant is about 12 cycles
-                               # (tt) to 17 (ss); started 7 to 12 ps from lock, the means of the window's first
-                               # and last 32 cycles came within 0.02 ps (tt, ss_cold, ff) and 0.12 ps (ss)
-                               # (doc/failures.md)
+SETTLE_CYCLES = 16             # after arming, before the window. The line's first edges and the preset leave
+                               # e 0.5 to 0.8 ps off where it settles, decaying by 0.57 every 8 cycles (g about
+                               # 0.07 at ss_cold); with a preset of T + 1.0 ps and 10 cycles the window's two
+                               # means read +0.664 / +0.426 ps at ss_cold (0.238 ps apart, and the tail in
+                               # dj_pp), so 16 cycles with a preset nearer the corners' static errors
+                               # (doc/failures.md, cost of the loop bench)
 BAND_CYCLES = 6                # cycles of a tuning run (the line starts from its operating point)
-PRESET_PS = 2.0                # the open line's delay at the preset: T plus this. The whole deck then starts
-                               # with e a few ps below zero (-1.1 ps at ss_cold with the detector's paths and
-                               # P0/P8 loads evened out, doc/failures.md) and settles from there
-PRESET_TOL_PS = 0.5            # regula falsi ends when the open line is this close to its target
+PRESET_PS = 0.7                # the open line's delay at the preset: T plus this. The whole deck then starts
+                               # with e about 0.9 ps (the line's first edges add about 0.2 ps) and settles to its
+                               # static phase error, 0.43 to 1.34 ps over the corners in the sign-off run named
+                               # in README.md: a correction of either sign, at most about 0.5 ps
+PRESET_TOL_PS = 0.2            # regula falsi ends when the open line is this close to its target
 PRESET_RUNS = 4                # or after this many tuning runs
 STEP_SETTLE_CYCLES = 40        # step run: cycles after arming before the pattern is read. The DLL deck starts
                                # 1 to 2 ps from its lock point with a time constant of 12 to 16 cycles; after

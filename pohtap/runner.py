@@ -66,9 +66,12 @@ def build_deck(body: str, header: str | None = None, netlist: str | None = None)
 
 
 def control_block(raw: str, vectors: list[str]) -> str:
-    """The .control block: run the deck's analysis, write vectors in binary raw format."""
-    return ("\n.control\nset filetype=binary\nrun\n"
-            f"write {raw} {' '.join(vectors)}\n.endc\n.end\n")
+    """The .control block: keep only the vectors asked for (on the whole loop deck, keeping every node
+    cost 9% more time and 3.4 times the memory, doc/failures.md), run the deck's analysis, write them
+    in binary raw format."""
+    names = " ".join(vectors)
+    return (f"\n.control\nset filetype=binary\nsave {names}\nrun\n"
+            f"write {raw} {names}\n.endc\n.end\n")
 
 
 def spiceinit(pdk_root: str | None = None) -> str:

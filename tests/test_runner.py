@@ -184,8 +184,8 @@ def test_spiceinit_missing_model(tmp_path, monkeypatch):
 
 def test_control_block():
     lines = runner.control_block("x.raw", ["v(xp.p8)", "i(vdd)"]).strip().splitlines()
-    assert lines == [".control", "set filetype=binary", "run", "write x.raw v(xp.p8) i(vdd)",
-                     ".endc", ".end"]
+    assert lines == [".control", "set filetype=binary", "save v(xp.p8) i(vdd)", "run",
+                     "write x.raw v(xp.p8) i(vdd)", ".endc", ".end"]
 
 
 # ---------------------------------------------------------------- log checks on text
@@ -251,7 +251,7 @@ def test_run_success(models, fake_ngspice, tmp_path):
     assert "set num_threads=1" in rec["spiceinit"] and "osdi " in rec["spiceinit"]
     sp = rec["sp"].splitlines()
     assert sp[0] == "pohtap bench" and ".tran 1p 2n" in sp
-    assert sp[-6:] == [".control", "set filetype=binary", "run",
+    assert sp[-7:] == [".control", "set filetype=binary", "save V(XP.P8) vdd#branch", "run",
                        "write run.raw V(XP.P8) vdd#branch", ".endc", ".end"]
     assert (folder / "run.sp").is_file() and (folder / ".spiceinit").is_file()
 
