@@ -16,9 +16,10 @@ Nline vctrl b0 b1 b2 d mline
 + a0_4={a0_4} a1_4={a1_4} a2_4={a2_4} a3_4={a3_4} a0_5={a0_5} a1_5={a1_5} a2_5={a2_5} a3_5={a3_5}
 + a0_6={a0_6} a1_6={a1_6} a2_6={a2_6} a3_6={a3_6} a0_7={a0_7} a1_7={a1_7} a2_7={a2_7} a3_7={a3_7}
 
-* detector and pump, averaged over a cycle, into the loop capacitor (0.4 pF x cscale, as the cp cell's)
+* detector and pump, averaged over a cycle, into the loop capacitor (the cp cell's Cloop x cscale, read by pohtap/fit.py)
 Npump vctrl d kh kr estim arm cp_en ffast fslow mpump
-.model mpump pohtap_pump vdd={vdd} tper={tper} kpd={kpd} eoff={eoff} vfast={vfast} vslow={vslow}
+.model mpump pohtap_pump vdd={vdd} tper={tper} kpd={kpd} kpdn={kpdn} eknee={eknee} eoff={eoff}
++ vfast={vfast} vslow={vslow}
 + rsw={rsw} hv=0.05
 + iu_0={iu_0} iu_1={iu_1} iu_2={iu_2} iu_3={iu_3} iu_4={iu_4} iu_5={iu_5} iu_6={iu_6} iu_7={iu_7}
 + iu_8={iu_8} iu_9={iu_9} iu_10={iu_10} iu_11={iu_11} iu_12={iu_12} iu_13={iu_13} iu_14={iu_14} iu_15={iu_15}

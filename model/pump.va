@@ -5,7 +5,10 @@
 //   e   = D - T (1 + k) + e_stim       ps; e_stim: the stimulus's error (a missing pulse: -T for one
 //                                      cycle; an input phase step: -20 ps for one cycle)
 //   ec  = min(max(e - e_off, -T), T)   a detector pulse never spans more than a period
-//   I   = arm cp_en kpd Icp(vctrl, sign ec) ec / T      into vctrl (on the loop capacitor outside)
+//   h   = kpd ec + (kpdn - kpd) min(max(ec, -eknee), eknee)
+//                                      ps, the pump's on-time a cycle: slope kpdn within the knee
+//                                      (near lock, the loop's tail), kpd beyond (a large error's kick)
+//   I   = arm cp_en Icp(vctrl, sign ec) h / T                into vctrl (on the loop capacitor outside)
 //   Icp = Iup(vctrl) for ec > 0, Idn(vctrl) for ec < 0  as measured, linear between 50 mV points,
 //                                      so the currents fall off outside the compliance range
 //   force: (V_fast - vctrl)/r_sw while ffast, (V_slow - vctrl)/r_sw while fslow
@@ -20,7 +23,9 @@ module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
 
     parameter real vdd = 0.7 from (0:inf);      // V, supply: logic level of the inputs
     parameter real tper = 400p from (0:inf);    // s, the input period T
-    parameter real kpd = 1 from (0:inf);        // 1, detector gain: net charge slope / (Icp x skew)
+    parameter real kpd = 1 from (0:inf);        // 1, gain beyond the knee: net charge slope / (Icp x skew)
+    parameter real kpdn = 1 from (0:inf);       // 1, detector gain within the knee (near lock)
+    parameter real eknee = 0 from [0:inf);      // ps, half-width of the near-lock slope about e_off
     parameter real eoff = 0;                    // ps, skew of zero net charge (detector and pump offset)
     parameter real ew = 0.05 from (0:inf);      // ps, width over which Icp passes from Idn to Iup
     parameter real vfast = 0.44;                // V, forced fast point
@@ -76,13 +81,14 @@ module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
         logic = min(max(v / vdd, 0), 1);
     endfunction
 
-    real tps, k, e, ec, iup, idn, icp, gate;
+    real tps, k, e, ec, h, iup, idn, icp, gate;
 
     analog begin
         tps = tper * 1e12;
         k = logic(V(kh), vdd) - logic(V(kr), vdd);
         e = V(d) - tps * (1 + k) + V(estim);
         ec = min(max(e - eoff, -tps), tps);
+        h = kpd * ec + (kpdn - kpd) * min(max(ec, -eknee), eknee);
         iup =
                iu_0 * hat(V(vctrl) / hv - 0)
              + iu_1 * hat(V(vctrl) / hv - 1)
@@ -119,7 +125,7 @@ module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
              + id_15 * hat(V(vctrl) / hv - 15);
         icp = idn + (iup - idn) * 0.5 * (1 + tanh(ec / ew));
         gate = logic(V(arm), vdd) * logic(V(cpen), vdd);
-        I(vctrl) <+ -gate * kpd * icp * ec / tps;
+        I(vctrl) <+ -gate * icp * h / tps;
         I(vctrl) <+ logic(V(ffast), vdd) * (V(vctrl) - vfast) / rsw;
         I(vctrl) <+ logic(V(fslow), vdd) * (V(vctrl) - vslow) / rsw;
     end

@@ -24,9 +24,10 @@ at most two at a time):
     ref       two lines alike, one with a small vctrl step: the start-up ratio (from the line that
               is not stepped) and the bias's pole (from the difference of the two, which removes
               the start-up tail)
-    detector  detector and pump (pfd + cp + bias) with ideal ref / fb edges at four skews, arm high,
-              vctrl held at the lock point: net charge a cycle against skew, hence the
-              zero-charge skew e_off and the detector's gain
+    detector  detector and pump (pfd + cp + bias) with ideal ref / fb edges at twelve skews (two
+              decks), arm high, vctrl held at the lock point: net charge a cycle against skew, hence
+              model/pump.va's charge law (charge_law): the zero-charge skew e_off, the gain near lock
+              kpdn (the loop's tail), the gain beyond a knee kpd (the kick of a large error)
     dtc       the DTC at codes 0 and 31 + dcal at trims 0, 32 and 63, vbn from the bias cell at
               the lock point, in the band the logic keeps (logic_band: rtl/seq.sv's bisection on the
               fitted ends): full scale FS(trim) = 32 LSB(trim)
@@ -34,11 +35,14 @@ at most two at a time):
 
 Order (WORKERS runs at a time, each stage waiting for the one before): pump and force; the eight
 line<b> (about 65 to 80 s on two cores); the ref and the line<b>x (about 40 to 55 s); the detector,
-the DTC and the sampler (about 35 s). The whole fit takes 2.3 to 2.8 minutes (tt, ss, ff at 2.5 GHz,
-two cores, a machine loaded by other runs). The line decks cost most, about 2.4 s a line and cycle:
-hence two lines a band at LINE_CYCLES and four only where T can be held.
+the DTC and the sampler (about 35 s before the detector took two decks at a 0.5 ps step: each of
+those took 2.7 to 3.5 minutes on one core, ss_cold, three runs on the machine). The whole fit took
+2.3 to 2.8 minutes with one four-skew detector deck at 2 ps (tt, ss, ff at 2.5 GHz, two cores, a
+machine loaded by other runs); the detector's decks add about three minutes. The line decks cost
+most of the rest, about 2.4 s a line and cycle: hence two lines a band at LINE_CYCLES and four only
+where T can be held.
 
-The pure fits (compliance, extrapolation, polynomials, poles, zero charge, trim) are functions of
+The pure fits (compliance, extrapolation, polynomials, poles, zero charge, charge law, trim) are functions of
 arrays, tested on synthetic data in tests/test_fit.py. Units: SI (s, V, A, F) unless a name says ps.
 """
 from __future__ import annotations
@@ -76,11 +80,23 @@ REF_CYCLES = 13            # cycles of the reference run
 REF_STEP_CYCLE = 7         # the stepped line's vctrl moves at the start of this cycle (after its edge)
 REF_STEP_V = 0.010         # V, that step (small: KD x 10 mV is about 5 ps)
 REF_BAND = 2               # the reference run's band (the bias's pole does not depend on it)
-DET_SKEWS_PS = (-6.0, -2.0, 2.0, 6.0)   # skews of fb after ref at the detector
+DET_SKEWS_PS = ((-20.0, -2.0, 0.0, 1.0, 2.0, 6.0),   # skews of fb after ref at the detector, two decks
+                (-6.0, -1.0, 0.5, 1.5, 3.0, 20.0))  # of six copies (with eleven the pfd's nodes found no
+                                                    # starting point at ff); 20 ps is the input step's
+                                                    # kick, 0 to 3 the loop's tail from about 1.5 ps to lock
+DET_NEAR_PS = 1.5          # the near-lock gain kpdn: skews within this of e_off (the loop's tail runs from
+                           # about 1.5 ps to lock; the kick is 20 ps)
+DET_KNEE_MAX_PS = 5.0      # the knee is searched from DET_NEAR_PS to this, in steps of DET_KNEE_STEP_PS
+DET_KNEE_STEP_PS = 0.05
 DET_LEAD_CYCLES = 3        # first cycles with fb 50 ps early (D < T when armed: edges pair right)
 DET_CYCLES = 7             # cycles of the detector run; charge read over the last DET_READ
 DET_READ = 3
-DET_STEP = 2e-12           # s, largest step of the detector run (ideal 20 ps edges)
+DET_STEP = 0.5e-12         # s, largest step of the detector run (ideal 20 ps edges). The net charge is
+                           # the difference of up and down charges about ten times larger: at 2 ps (T/200)
+                           # it moved by up to 20 aC (0.35 ps of skew) between decks whose copies differ,
+                           # and its slope near lock read 59 to 85 aC/ps in one deck and 31 to 52 in another
+                           # (ff, 0.346 V); at 0.5 ps two such decks lie on one line, 56.4 aC/ps, within
+                           # 0.1 aC
 DTC_TRIMS = (0, 32, 63)
 DTC_STEP = 1e-12           # s, the DTC run's step: 2.5 ps (T/200 at 2.0 GHz) stopped its drivers
                            # ("timestep too small"); benches/dtc.sp runs at 0.5 ps. The line decks keep
@@ -88,7 +104,9 @@ DTC_STEP = 1e-12           # s, the DTC run's step: 2.5 ps (T/200 at 2.0 GHz) st
                            # 0.3 ps for a fifth of the time saved, and at 4 ps (T/100) a stage stopped
                            # the solver ("timestep too small")
 SAMPLER_SKEWS_PS = tuple(np.arange(-20.0, 20.01, 2.5))   # data edge this long before the clock edge
-FORCE_SETTLE_NS = 3.0      # ns of the forced-point settling run
+FORCE_SETTLE_NS = 10.0     # ns of the forced-point settling run: the fast point's follower slews, then
+                           # settles, within 2 mV by 2.1 to 3.8 ns after the slow point (benches/cp.sp)
+FORCE_SETTLED_V = 2e-3     # V: vctrl counts as at the forced point within this
 
 
 class FitError(RuntimeError):
@@ -286,6 +304,58 @@ def zero_charge(skew, q) -> tuple[float, float]:
     return float(-q0 / g), float(g)
 
 
+def charge_law(skew, q, icp: float, near: float = DET_NEAR_PS * 1e-12,
+               knee_max: float = DET_KNEE_MAX_PS * 1e-12, step: float = DET_KNEE_STEP_PS * 1e-12) -> dict:
+    """The detector and pump's charge a cycle against skew, as model/pump.va's law:
+    q = icp h(x), x = skew - e_off, h(x) = kpd x + (kpdn - kpd) min(max(x, -eknee), eknee).
+    e_off and kpdn: the straight line (zero_charge) through the skews within `near` of the zero
+    crossing (interpolated between the two skews around it): the range of the loop's tail. kpd and
+    eknee: least squares over every skew with e_off and kpdn held, eknee on a grid of `step` from
+    `near` to knee_max (kpd linear for each). Returns e_off (s), kpdn, kpd (1), eknee (s) and the
+    rms residual (C). FitError for no single rising zero crossing, fewer than three skews near it,
+    none beyond knee_max, or a slope that is not positive."""
+    skew, q = np.asarray(skew, dtype=float), np.asarray(q, dtype=float)
+    order = np.argsort(skew)
+    skew, q = skew[order], q[order]
+    if skew.size < 4 or icp <= 0:
+        raise FitError("charge law: four skews at least and a positive pump current needed")
+    up = np.nonzero((q[:-1] < 0) & (q[1:] >= 0))[0]
+    if up.size != 1 or np.any(q[:up[0]] >= 0) or np.any(q[up[0] + 1:] < 0):
+        raise FitError(f"net charge {np.round(q * 1e18, 1).tolist()} aC does not cross zero once, "
+                       "rising with skew")
+    i = int(up[0])
+    e0 = skew[i] - q[i] * (skew[i + 1] - skew[i]) / (q[i + 1] - q[i])
+    close = np.abs(skew - e0) <= near
+    if close.sum() < 3:
+        raise FitError(f"charge law: {int(close.sum())} skew(s) within {near * 1e12:g} ps of the zero "
+                       "crossing, three needed")
+    eoff, gq = zero_charge(skew[close], q[close])
+    kpdn = gq / icp
+    x, h = skew - eoff, q / icp
+    if not np.any(np.abs(x) > knee_max):
+        raise FitError(f"charge law: no skew beyond {knee_max * 1e12:g} ps of e_off: the large-error "
+                       "gain is not measured")
+    best = None
+    for ek in np.arange(near, knee_max + 0.5 * step, step):
+        clip = np.clip(x, -ek, ek)
+        a, y = x - clip, h - kpdn * clip            # beyond the knee: h - kpdn clip = kpd (x - clip)
+        kpd = float(a @ y) / float(a @ a)
+        res = float(np.sum((kpd * a - y) ** 2))
+        if best is None or res < best[0]:
+            best = (res, kpd, float(ek))
+    res, kpd, ek = best
+    if kpd <= 0:
+        raise FitError(f"charge law: the gain beyond the knee is not positive ({kpd:.3g})")
+    return {"eoff": float(eoff), "kpdn": float(kpdn), "kpd": kpd, "eknee": ek,
+            "rms": float(icp * np.sqrt(res / skew.size))}
+
+
+def charge_h(x, kpdn: float, kpd: float, eknee: float):
+    """model/pump.va's on-time a cycle h(x) (same units as x) for x = skew - e_off."""
+    x = np.asarray(x, dtype=float)
+    return kpd * x + (kpdn - kpd) * np.clip(x, -eknee, eknee)
+
+
 def trim_fit(trims, fs) -> np.ndarray:
     """1/FS as a polynomial in the trim code (the ramp current is about linear in it): c0, c1, c2
     with 1/FS = c0 + c1 t + c2 t^2 (FS in ps), through the points given (at most a quadratic)."""
@@ -322,6 +392,30 @@ def header_param(name: str, header: str | None = None) -> float:
     if not m:
         raise FitError(f"model header {path} sets no .param {name}")
     return float(m.group(1))
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def cell_cap(cell: str, name: str, netlist: str | None = None) -> float:
+    """The nominal value (F, before cscale) of capacitor `name` in subcircuit `cell` of the cells'
+    netlist ($SIGNOFF_NETLIST and the files it includes), as written '0.6p*cscale'."""
+    top = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    if not top.is_file():
+        raise FitError(f"netlist {top} does not exist (SIGNOFF_NETLIST)")
+    files = [top] + [Path(m) for m in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', top.read_text(),
+                                                 re.M | re.I)]
+    for path in files:
+        text = path.read_text() if path.is_file() else ""
+        body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+        if not body:
+            continue
+        m = re.search(rf"^{name}\s+\S+\s+\S+\s+'?([0-9.]+)(meg|[fpnumkg])?\*cscale'?",
+                      body.group(0), re.M | re.I)
+        if not m:
+            raise FitError(f"subcircuit {cell} in {path} has no capacitor {name} written value*cscale")
+        return float(m.group(1)) * SI.get((m.group(2) or "").lower(), 1.0)
+    raise FitError(f"no subcircuit {cell} in {top} or the files it includes")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -399,10 +493,27 @@ xp 0 vdd 0 vdd 0 ff fs ibn vc vdd 0 cp
 .tran 2p {tstop:.6g} 0 2p
 """
     r = runner.run(runner.build_deck(body), c.folder / "fit_force", vectors=["v(vc)"], tstop=tstop)
-    t, v = r["time"], r["v(vc)"]
-    m = t >= t1 + 10e-12
-    vinf, tau = pole_fit(t[m] - t[m][0], v[m] - v[m][0])
+    tau = force_tau(r["time"], r["v(vc)"], t1 + 10e-12, fp["vf"])
     return {"vf": fp["vf"], "vs": fp["vs"], "tau_force": tau}
+
+
+def force_tau(t, v, t0: float, vf: float) -> float:
+    """The model's force switch is one RC: the tau that brings it within FORCE_SETTLED_V of the forced
+    point when the transistors get there (the follower slews first, so no single pole fits the whole
+    curve), tau = t_settled / ln(|step| / FORCE_SETTLED_V). FitError unless the run ends settled at vf."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    m = t >= t0
+    t, v = t[m] - t0, v[m]
+    if t.size < 3:
+        raise FitError("forced-point run: too few points after the switch")
+    if abs(v[-1] - vf) > FORCE_SETTLED_V:
+        raise FitError(f"forced-point run ends at {v[-1]:.4f} V, not at V_fast {vf:.4f} V")
+    step = abs(vf - v[0])
+    if step <= 2 * FORCE_SETTLED_V:
+        raise FitError(f"forced-point run: a step of {step * 1e3:.1f} mV is too small to time")
+    out = np.nonzero(np.abs(v - vf) > FORCE_SETTLED_V)[0]
+    t_settled = float(t[out[-1] + 1]) if out.size and out[-1] + 1 < t.size else float(t[0])
+    return t_settled / np.log(step / FORCE_SETTLED_V)
 
 
 def input_edge(c, n: int) -> float:
@@ -487,14 +598,15 @@ def sim_reference(c, v0: float) -> dict:
             "d0": d0, "d1": d1}
 
 
-def sim_detector(c, vhold: float) -> dict:
+def sim_detector(c, vhold: float, skews=DET_SKEWS_PS, name: str = "fit_detector") -> dict:
     """Net charge a cycle into vctrl (held) from detector + pump with ideal ref / fb edges (20 ps,
-    as a tap buffer's) at each skew, arm high from cycle 1.5; fb leads by 50 ps for the first
-    DET_LEAD_CYCLES cycles so that the edges pair as in the loop."""
+    as a tap buffer's) at each skew (ps; one detector, bias and pump copy a skew), arm high from
+    cycle 1.5; fb leads by 50 ps for the first DET_LEAD_CYCLES cycles so that the edges pair as in
+    the loop. Returns the skews (s) and the charge a cycle at each (C)."""
     T = c.T
     lines, vecs = [], []
     t_edge = [200e-12 + n * T for n in range(DET_CYCLES + 1)]
-    for j, s in enumerate(DET_SKEWS_PS):
+    for j, s in enumerate(skews):
         pts = ["0", "0"]
         for n, te in enumerate(t_edge):
             off = (-50.0 if n < DET_LEAD_CYCLES else s) * 1e-12
@@ -517,7 +629,7 @@ Varm arm 0 pwl(0 0 {t_arm - 10e-12:.6g} 0 {t_arm + 10e-12:.6g} {{vdd}})
 .option method=trap rshunt=1e10
 .tran {min(c.step, DET_STEP):.4g} {tstop:.6g} 0 {min(c.step, DET_STEP):.4g}
 """
-    r = runner.run(runner.build_deck(body), c.folder / "fit_detector", vectors=vecs, tstop=tstop)
+    r = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
     t = r["time"]
     ta = 200e-12 + (DET_CYCLES - DET_READ - 0.4) * T
     tb = ta + DET_READ * T
@@ -526,9 +638,7 @@ Varm arm 0 pwl(0 0 {t_arm - 10e-12:.6g} 0 {t_arm + 10e-12:.6g} {{vdd}})
         i = r[vec]                       # through the holding source, + to -: the pump's current
         m = (t >= ta) & (t <= tb)
         q.append(np.trapezoid(i[m], t[m]) / DET_READ)
-    skew = np.array(DET_SKEWS_PS) * 1e-12
-    eoff, gq = zero_charge(skew, q)
-    return {"skew": skew, "q": np.array(q), "eoff": eoff, "gq": gq}
+    return {"skew": np.array(skews, dtype=float) * 1e-12, "q": np.array(q)}
 
 
 def sim_dtc(c, band: int, vbias: float) -> dict:
@@ -670,7 +780,7 @@ def fit_corner(c, log=print) -> dict:
     """Every fit of this corner and fin, from the decks above. Returns the model's parameters (SI
     units, D polynomials in ps) and the fit's own figures for the log."""
     p: dict = {"corner": c.name, "fin": c.fin, "tper": c.T, "vdd": c.vdd}
-    p["cloop"] = 0.4e-12 * header_param("cscale")
+    p["cloop"] = cell_cap("cp", "Cloop") * header_param("cscale")
     pump, force = parallel([(sim_pump, (c,)), (sim_force, (c,))])
     vcl, vch = compliance(pump["v"], pump["iup"], pump["idn"])
     p.update(vcl=vcl, vch=vch, vfast=force["vf"], vslow=force["vs"],
@@ -749,26 +859,34 @@ def fit_corner(c, log=print) -> dict:
         log(fitline(f"band {band} does not reach D = T inside the compliance range: the detector and "
                     f"the DTC are fitted at {vlock:.4f} V"))
     kd = -poly_slope(coef[band], vlock, vm) * 1e-12          # s/V
-    det, dtc, smp = parallel([(sim_detector, (c, vlock)), (sim_dtc, (c, band, vlock)),
-                              (sim_sampler, (c,))])
+    det_a, det_b, dtc, smp = parallel([(sim_detector, (c, vlock, DET_SKEWS_PS[0], "fit_detector")),
+                                       (sim_detector, (c, vlock, DET_SKEWS_PS[1], "fit_detector2")),
+                                       (sim_dtc, (c, band, vlock)), (sim_sampler, (c,))])
+    skew = np.concatenate([det_a["skew"], det_b["skew"]])
+    qdet = np.concatenate([det_a["q"], det_b["q"]])
+    order = np.argsort(skew)
+    skew, qdet = skew[order], qdet[order]
     icp_hold = 0.5 * (np.interp(vlock, pump["v"], pump["iup"]) + np.interp(vlock, pump["v"], pump["idn"]))
-    p["kpd"] = det["gq"] / icp_hold
-    p["eoff"] = det["eoff"]
-    log(fitline(f"detector and pump: zero net charge at skew e_off = {det['eoff'] * 1e12:+.3f} ps; "
-                f"net charge slope {det['gq'] * 1e6:.2f} uA against Icp {icp_hold * 1e6:.2f} uA: "
-                f"detector gain kpd = {p['kpd']:.4f} (at {vlock:.4f} V; charge a cycle "
-                f"{', '.join(f'{x * 1e18:.1f}' for x in det['q'])} aC at skews "
-                f"{', '.join(f'{s:g}' for s in DET_SKEWS_PS)} ps)"))
+    law = charge_law(skew, qdet, icp_hold)
+    p.update(kpd=law["kpd"], kpdn=law["kpdn"], eknee=law["eknee"], eoff=law["eoff"])
+    p["det_skew"], p["det_q"] = skew, qdet
+    log(fitline(f"detector and pump (at {vlock:.4f} V, Icp {icp_hold * 1e6:.2f} uA): charge a cycle "
+                f"{', '.join(f'{x * 1e18:.1f}' for x in qdet)} aC at skews "
+                f"{', '.join(f'{x * 1e12:g}' for x in skew)} ps"))
+    log(fitline(f"detector and pump: zero net charge at skew e_off = {law['eoff'] * 1e12:+.3f} ps; "
+                f"near-lock gain kpdn = {law['kpdn']:.4f} within the knee eknee = "
+                f"{law['eknee'] * 1e12:.2f} ps, gain beyond it kpd = {law['kpd']:.4f}; rms misfit "
+                f"{law['rms'] * 1e18:.2f} aC"))
     p["tsoff"] = -0.5 * (smp["rise"] + smp["fall"])
     log(fitline(f"sampler: q flips with data {smp['rise'] * 1e12:+.2f} ps (rising) and "
                 f"{smp['fall'] * 1e12:+.2f} ps (falling) before its clock edge: sampling instant "
                 f"tsoff = {p['tsoff'] * 1e12:+.2f} ps after the clock"))
     icp_lock = 0.5 * (np.interp(vlock, pump["v"], pump["iup"]) + np.interp(vlock, pump["v"], pump["idn"]))
-    g = p["kpd"] * icp_lock * kd / p["cloop"]
+    g = p["kpdn"] * icp_lock * kd / p["cloop"]
     p.update(band=band, vlock=vlock, kd=kd, icp_lock=icp_lock, g=g)
     log(fitline(f"lock point: band {band} at vctrl = {vlock:.4f} V (D = T = {c.T * 1e12:.2f} ps); "
                 f"KD = {kd * 1e12 * 1e-3:.4f} ps/mV, Icp = {icp_lock * 1e6:.2f} uA, Cloop = "
-                f"{p['cloop'] * 1e12:.3f} pF: loop gain g = kpd Icp KD / Cloop = {g:.4f} a cycle "
+                f"{p['cloop'] * 1e12:.3f} pF: loop gain g = kpdn Icp KD / Cloop = {g:.4f} a cycle "
                 f"(time constant {1 / g:.1f} cycles)"))
     ok = np.isfinite(dtc["fs"])
     if dtc["lost"]:

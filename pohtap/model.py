@@ -129,7 +129,8 @@ def params_inc(p: dict, stim: Stimulus | None = None) -> str:
     idn = _table(p["pump_v"], p["pump_idn"])
     lines.append(".param " + " ".join(f"iu_{j}={x:.6g}" for j, x in enumerate(iu)) + "  $ A")
     lines.append(".param " + " ".join(f"id_{j}={x:.6g}" for j, x in enumerate(idn)) + "  $ A")
-    lines += [f".param kpd={p['kpd']:.6g} eoff={p['eoff'] * 1e12:.6g}  $ 1, ps",
+    lines += [f".param kpd={p['kpd']:.6g} kpdn={p.get('kpdn', p['kpd']):.6g} "
+              f"eknee={p.get('eknee', 0.0) * 1e12:.6g} eoff={p['eoff'] * 1e12:.6g}  $ 1, 1, ps, ps",
               f".param vfast={p['vfast']:.6g} vslow={p['vslow']:.6g} rsw={p['rsw']:.6g}  $ V, V, ohm",
               f".param cloop={p['cloop']:.6g}  $ F",
               f".param tsoff={p['tsoff'] * 1e12:.6g}  $ ps",

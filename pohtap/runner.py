@@ -195,6 +195,28 @@ def _run_with_progress(sp: Path, log: Path, folder: Path, env: dict, tstop: floa
     return rc
 
 
+# A run that stops with "timestep too small" is run again, tighter: BSIM-CMG at -40 C left the solver
+# without a step at a few bias points that the fits met once the forced fast point followed the pump's
+# compliance (doc/failures.md: an operating point at ss_cold, vctrl 0.5222 V; a line at ff, vctrl 0.6037 V,
+# 1.2 ns into its run), and each solved with reltol = 1e-4. The retries only tighten the tolerance (and
+# then add a 1 Gohm shunt to every node, 0.7 nA at vdd); each says so in the bench's log, each failed log
+# is kept beside the run's as <name>.log.retry<k>, and a run that fails them all fails as any other.
+STUCK = re.compile(r"timestep too small", re.I)
+RETRY_OPTIONS = (".option reltol=1e-4", ".option reltol=1e-4 rshunt=1e9")
+
+
+def _ngspice(sp: Path, log: Path, folder: Path, env: dict, tstop: float, progress: str | None):
+    """One ngspice batch run of sp; (exit code, captured output)."""
+    try:
+        if progress:
+            return _run_with_progress(sp, log, folder, env, tstop, progress), ""
+        proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=folder, env=env,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        return proc.returncode, proc.stdout + proc.stderr
+    except FileNotFoundError as exc:
+        raise RunError("ngspice is not on PATH") from exc
+
+
 def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
         tstop: float, progress: str | None = None) -> dict[str, np.ndarray]:
     """Simulate deck in folder; return {asked vector name: array} plus "time".
@@ -220,16 +242,18 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
     sp.write_text(text)
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        if progress:
-            rc, out = _run_with_progress(sp, log, folder, env, tstop, progress), ""
-        else:
-            proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=folder, env=env,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True)
-            rc, out = proc.returncode, proc.stdout + proc.stderr
-    except FileNotFoundError as exc:
-        raise RunError("ngspice is not on PATH") from exc
-    text = log.read_text(errors="replace") if log.is_file() else ""
+    body = _strip_deck(deck)
+    for k, extra in enumerate(("",) + RETRY_OPTIONS):
+        if extra:
+            log.replace(folder / f"{log.name}.retry{k}")
+            raw.unlink(missing_ok=True)
+            print(f"runner: {sp}: timestep too small (log kept as {log.name}.retry{k}); run again with "
+                  f"{extra}", flush=True)
+            sp.write_text(f"{body}\n{extra}" + control_block(raw.name, vectors))
+        rc, out = _ngspice(sp, log, folder, env, tstop, progress)
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not STUCK.search(text):
+            break
     if rc != 0:
         tail = "\n  ".join((text or out).strip().splitlines()[-10:])
         raise RunError(f"ngspice exited {rc} on {sp}:\n  {tail}")

@@ -78,15 +78,20 @@ module seq #(
   logic          armed;
 
   // search decisions (architecture, section Loop: observables)
-  logic c_inwin, c_fast, c_slow;
+  logic c_inwin, c_fast;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic c_harm;         // fast and slow already exclude harmonic words
+  logic c_harm;         // fast already excludes harmonic words
+  logic c_slow;         // the slow end reads P1 alone (below)
   /* verilator lint_on UNUSEDSIGNAL */
   wordclass u_wc (.tq(sw_tq), .inwin(c_inwin), .fast(c_fast), .slow(c_slow), .harm(c_harm));
   logic sdone, shown_fast, shown_slow;
   assign sdone      = wcnt >= W_SRCH && (sw_valid || wcnt == W_STMO);
   assign shown_fast = sw_valid && (c_fast || (sw_pq && c_inwin));    // D < T at V_fast
-  assign shown_slow = sw_valid && (c_slow || (!sw_pq && c_inwin));   // D > T at V_slow
+  // D > T at V_slow: P1 low at the sample holds for 1.167 T < D < 2.5 T whatever the other taps read.
+  // Near D = 1.5 T P7's falling edge meets the sample and the word can carry a second run of ones
+  // (P7 still high there), which the harmonic class, and so c_slow, would hide: the model's band
+  // search at ff, 3.0 GHz then passed over band 4, whose slow end sits there (doc/failures.md).
+  assign shown_slow = sw_valid && (!sw_tq[1] || (!sw_pq && c_inwin));
   assign sw_clr     = wcnt < W_SRCH;
 
   // bisection over bands 0 (fastest) .. 7: too slow -> lo .. band-1, too fast -> band+1 .. hi

@@ -100,6 +100,59 @@ def test_zero_charge_offset_and_gain():
         fit.zero_charge(skew, -q)
 
 
+SKEWS = np.concatenate(fit.DET_SKEWS_PS) * 1e-12
+
+
+def law_q(skew, eoff, kpdn, kpd, eknee, icp=40e-6):
+    return icp * fit.charge_h(skew - eoff, kpdn, kpd, eknee)
+
+
+def test_charge_h_is_continuous_with_two_slopes():
+    x = np.array([-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0])
+    h = fit.charge_h(x, 1.3, 1.0, 2.0)
+    assert np.allclose(h, [-3.6, -2.6, -1.3, 0.0, 1.3, 2.6, 3.6])
+    assert np.allclose(fit.charge_h(x, 1.1, 1.1, 2.0), 1.1 * x)
+
+
+def test_charge_law_recovers_a_known_two_slope_law():
+    # near lock 1.3 Icp per ps within 2 ps of e_off = +0.4 ps, 1.0 beyond: the fit's own skews
+    q = law_q(SKEWS, 0.4e-12, 1.3, 1.0, 2.0e-12)
+    law = fit.charge_law(SKEWS, q, 40e-6)
+    assert law["eoff"] == pytest.approx(0.4e-12, abs=1e-16)
+    assert law["kpdn"] == pytest.approx(1.3, rel=1e-9)
+    assert law["kpd"] == pytest.approx(1.0, rel=1e-9)
+    assert law["eknee"] == pytest.approx(2.0e-12, abs=1e-15)
+    assert law["rms"] < 1e-24
+    # the kick of the input step (-20 ps) sees the charge the law gives there, not 1.3 x 20 ps
+    kick = q[np.isclose(SKEWS, -20e-12)][0]
+    assert kick == pytest.approx(-40e-6 * (20.4 + 0.3 * 2.0) * 1e-12, rel=1e-9)
+
+
+def test_charge_law_one_slope_and_unordered_skews():
+    order = np.random.default_rng(1).permutation(SKEWS.size)
+    q = law_q(SKEWS, -0.3e-12, 1.09, 1.09, 0.0)
+    law = fit.charge_law(SKEWS[order], q[order], 40e-6)
+    assert law["eoff"] == pytest.approx(-0.3e-12, abs=1e-16)
+    assert law["kpdn"] == pytest.approx(1.09, rel=1e-9)
+    assert law["kpd"] == pytest.approx(1.09, rel=1e-9)
+
+
+def test_charge_law_refuses_what_it_cannot_fit():
+    q = law_q(SKEWS, 0.4e-12, 1.3, 1.0, 2.0e-12)
+    with pytest.raises(fit.FitError):
+        fit.charge_law(SKEWS, -q, 40e-6)                       # falls with skew
+    bumpy = q.copy()
+    bumpy[-1] = -1e-16                                          # crosses zero twice
+    with pytest.raises(fit.FitError):
+        fit.charge_law(SKEWS, bumpy, 40e-6)
+    near = np.abs(SKEWS) <= 3e-12
+    with pytest.raises(fit.FitError):
+        fit.charge_law(SKEWS[near], q[near], 40e-6)            # no large skew: kpd not measured
+    sparse = np.array([-20e-12, -6e-12, 6e-12, 20e-12])
+    with pytest.raises(fit.FitError):
+        fit.charge_law(sparse, law_q(sparse, 0.0, 1.0, 1.0, 0.0), 40e-6)   # nothing near lock
+
+
 def test_trim_fit_through_three_points():
     trims = np.array([0.0, 32.0, 63.0])
     fs = 1.0 / (0.0097 + 5e-5 * trims + 1.5e-7 * trims ** 2)
@@ -198,3 +251,17 @@ def test_fill_bands_from_the_bands_beside():
     d[:, 1] = np.nan
     with pytest.raises(fit.FitError):
         fit.fill_bands(d)
+
+
+def test_force_tau_single_pole_and_unsettled():
+    tau = 1.2e-9
+    t = np.linspace(0, 10e-9, 5001)
+    v = 0.52 - 0.27 * np.exp(-t / tau)
+    assert fit.force_tau(t, v, 0.0, 0.52) == pytest.approx(tau, rel=2e-3)
+    # a slewed start reaches the point later, so its single-pole equivalent is slower
+    v_slew = np.where(t < 1e-9, 0.25 + 0.1 * t / 1e-9, v)
+    assert fit.force_tau(t, v_slew, 0.0, 0.52) >= tau
+    with pytest.raises(fit.FitError, match="not at V_fast"):
+        fit.force_tau(t, v, 0.0, 0.60)
+    with pytest.raises(fit.FitError, match="too small"):
+        fit.force_tau(t, np.full_like(t, 0.52), 0.0, 0.52)

@@ -67,7 +67,8 @@ def synthetic_params(kd=560.0, icp=40e-6, tau_b=0.5e-9):
     i = icp * np.ones_like(v)
     return dict(corner="test", fin=1 / T, tper=T, vdd=0.7, tau_b=tau_b, line_vm=0.35, line_vlo=0.15,
                 line_vhi=0.6, line_coef={b: np.array([330.0 + 50 * b, -kd, 0, 0]) for b in range(8)},
-                pump_v=v, pump_iup=i, pump_idn=i, kpd=1.0, eoff=0.0, vfast=0.44, vslow=0.26, rsw=2e3,
+                pump_v=v, pump_iup=i, pump_idn=i, kpd=1.0, kpdn=1.0, eknee=0.0, eoff=0.0, vfast=0.44,
+                vslow=0.26, rsw=2e3,
                 cloop=0.4e-12, tsoff=0.0, vcl=0.18, vch=0.56, dtc_coef=np.array([0.01, 1e-4, 0.0]),
                 band=2)
 
@@ -81,6 +82,16 @@ def test_params_inc_names_every_parameter_of_the_deck():
         for part in ([] if ln.startswith("*") else ln.split("{")[1:]):
             used.add(part.split("}")[0])
     assert used - {"vdd"} <= names
+
+
+def test_params_inc_passes_the_charge_law():
+    p = synthetic_params()
+    p.update(kpd=1.02, kpdn=1.31, eknee=1.75e-12, eoff=0.37e-12)
+    text = model.params_inc(p)
+    assert ".param kpd=1.02 kpdn=1.31 eknee=1.75 eoff=0.37 " in text
+    card = (model.MODEL / "analog.cir").read_text()
+    for name in ("kpd", "kpdn", "eknee", "eoff"):
+        assert f"{name}={{{name}}}" in card
 
 
 def test_estim_source_missing_pulse_and_step():
@@ -123,3 +134,27 @@ def test_step_response_follows_the_loop_gain(tmp_path):
     p2 = synthetic_params(icp=80e-6)
     r2 = model.run_step(p2, c, folder=tmp_path / "g2")
     assert np.max(np.abs(r2)) / peak == pytest.approx(2.0, rel=0.2)
+
+
+@needs_tools
+def test_step_response_kick_and_tail_take_their_own_gains(tmp_path):
+    """model/pump.va's two-slope law: the 20 ps kick is charged at the gain beyond the knee (kpd) plus
+    the knee's extra, the tail (within the knee) decays at the near-lock gain kpdn."""
+    c = _Corner(tmp_path)
+    one = synthetic_params()
+    r1 = model.run_step(one, c, folder=tmp_path / "one")
+    two = synthetic_params()
+    two.update(kpdn=1.6, eknee=2.0e-12)                  # kpd stays 1.0
+    r2 = model.run_step(two, c, folder=tmp_path / "two")
+    p1, p2 = np.max(np.abs(r1)), np.max(np.abs(r2))
+    # the kick: h(-20 ps) = -(20 + 0.6 x 2) ps against -20 ps; the faster tail takes a little of
+    # the peak while the bias's pole delays it
+    assert 0.9 < p2 / p1 < 21.2 / 20
+
+    def tail_slope(r):
+        k = int(np.argmax(np.abs(r)))
+        peak = np.max(np.abs(r))
+        a = np.abs(r[k + 10:])
+        keep = a > 0.05 * peak
+        return -np.polyfit(np.arange(a.size)[keep], np.log(a[keep]), 1)[0]
+    assert tail_slope(r2) / tail_slope(r1) == pytest.approx(1.6, rel=0.15)

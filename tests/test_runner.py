@@ -90,6 +90,9 @@ sp = Path(args[1]).read_text()
 Path(cfg["record"]).write_text(json.dumps({{
     "argv": args, "cwd": os.getcwd(), "omp": os.environ.get("OMP_NUM_THREADS"),
     "spiceinit": Path(".spiceinit").read_text(), "sp": sp}}))
+if cfg.get("need") is not None and cfg["need"] not in sp:
+    Path(args[args.index("-o") + 1]).write_text(cfg["fail_log"])
+    sys.exit(1)
 Path(args[args.index("-o") + 1]).write_text(cfg["log"])
 write = [ln.split() for ln in sp.splitlines() if ln.startswith("write ")]
 if cfg.get("raw") is not None:
@@ -102,9 +105,10 @@ sys.exit(cfg.get("rc", 0))
     record = tmp_path / "record.json"
     monkeypatch.setenv("FAKE_NGSPICE", str(cfg_path))
 
-    def configure(log=CLEAN_LOG, raw=None, rc=0):
+    def configure(log=CLEAN_LOG, raw=None, rc=0, need=None, fail_log=None):
         cfg_path.write_text(json.dumps({"log": log, "rc": rc, "record": str(record),
-                                        "raw": None if raw is None else raw.hex()}))
+                                        "raw": None if raw is None else raw.hex(),
+                                        "need": need, "fail_log": fail_log}))
     return configure, record
 
 
@@ -254,6 +258,39 @@ def test_run_success(models, fake_ngspice, tmp_path):
     assert sp[-7:] == [".control", "set filetype=binary", "save V(XP.P8) vdd#branch", "run",
                        "write run.raw V(XP.P8) vdd#branch", ".endc", ".end"]
     assert (folder / "run.sp").is_file() and (folder / ".spiceinit").is_file()
+
+
+NO_OP_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Warning: source stepping failed
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xb0.net1"
+run simulation(s) aborted
+"""
+
+
+def test_run_stuck_then_tighter(models, fake_ngspice, tmp_path, capsys):
+    configure, record = fake_ngspice
+    configure(raw=good_raw(), need="rshunt=1e9", fail_log=NO_OP_LOG)
+    folder = tmp_path / "op"
+    out = run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9)
+    assert out["time"][-1] == 2e-9
+    sp = json.loads(record.read_text())["sp"].splitlines()
+    assert sp[-8] == ".option reltol=1e-4 rshunt=1e9" and sp[-7] == ".control"
+    assert "initial timepoint" in (folder / "run.log.retry1").read_text()
+    assert "initial timepoint" in (folder / "run.log.retry2").read_text()
+    assert "initial timepoint" not in (folder / "run.log").read_text()
+    said = capsys.readouterr().out
+    assert "timestep too small" in said and ".option reltol=1e-4 rshunt=1e9" in said
+
+
+def test_run_stuck_at_every_retry_fails(models, fake_ngspice, tmp_path):
+    configure, _ = fake_ngspice
+    configure(raw=good_raw(), need="a line no deck holds", fail_log=NO_OP_LOG)
+    folder = tmp_path / "op"
+    with pytest.raises(RunError, match="exited 1"):
+        run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9)
+    assert (folder / "run.log.retry1").is_file() and (folder / "run.log.retry2").is_file()
+    assert not (folder / "run.raw").exists()
 
 
 def test_run_named(models, fake_ngspice, tmp_path):

@@ -52,6 +52,50 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   trial netlist). Fix in the bench: rshunt 1e10; Icp 38.38 uA, mismatch 0.91% at ss_cold; at tt the currents
   moved by 4e-5 of their value and the net charge a cycle by 0.07 aC (-4.07 to -4.15 aC).
 
+## Forced fast point inside the pump's compliance (cp; design review G3)
+- What: at ss, 0.665 V, -40 C, 3.0 GHz no band brackets T between the forced points: band 0 at
+  V_fast = 0.418 V gives D = 352.7 ps, above T = 333.3 ps, so the logic searches and forces again and never
+  arms (lock_time not printed there). The pump's compliance ends at 0.535 V at that corner: V_fast sat
+  117 mV inside it, where the plan asked for about 2% of D.
+- Cause: V_fast was a fixed fraction of vdd (a 1.48k / 1.1k / 1.6k divider, 0.63 vdd: 0.440 V tt, 0.414 V
+  ss, 0.418 V ss_cold, 0.465 V ff), while the compliance end moves with process and temperature far more than
+  with vdd (0.445 V ss, 0.535 V tt and ss_cold, 0.61 V ff). A divider can't follow it; at ss_cold, the
+  slowest corner by temperature inversion, it left band 0 too slow.
+- Tried first: a fixed-gate replica of the up source (Nsp's current per fin) loaded by 0.92 of its current.
+  It lost its 8% at 0.458 V tt, 0.406 V ss, 0.465 V ss_cold, 0.502 V ff: the pump's own source is held by its
+  replica loop and the source-drive clamp well past that point, by 31 to 108 mV depending on corner.
+  The replica's node had to be set lower than that: 6 sink fins against 26 replica fins at 0.86 of Nsp's
+  current per fin lands, after the buffer, where the pump's up current has fallen to 92 to 95% of mid-range
+  at every corner (a DC sweep of diode density and fin ratios against the pump's measured curves).
+- Tried first: the buffer's feedback from its own output, ahead of the transmission gate. The gate (8 fins,
+  PMOS half at 0.5 V) is 1.7 kohm, so vctrl settled with 1.7 kohm x 0.69 pF: 11.6 ns at ss_cold. Its input
+  pair and mirror at 12 and 8 fins left 14 to 29 mV of systematic offset.
+- Fix (cells/cp.sch, fast point): the replica (NRd 7 fins on NRm's two ibn fins, NRs 26 fins, NRu an on up
+  switch, NRk 6 ibn fins) powered only while ffast is high (gf gated from ibn by NRg, held at vss by NRgo);
+  a five-transistor OTA follower (32-fin pair, 48-fin mirror, 16-fin tail from gf) with its inverting input
+  on vctrl itself, so the transmission gate sits inside the loop. The divider keeps the slow point alone
+  (R1 2.58k, R2 1.6k, the fast header dropped); its transmission gate doubled to 16 fins a half, which brought
+  V_slow's settling at ss_cold from 8.7 to 6.4 ns on 0.6 pF.
+- Result (benches/cp.sp, `signoff sim signoff/pohtap.toml cp --corner C` on the sheet as drawn, 2026-12-21):
+  V_fast 0.530 / 0.426 / 0.522 / 0.604 V (tt / ss / ss_cold / ff), 6.0 / 19.8 / 15.5 / 7.9 mV inside the
+  compliance end, up current 92.1 / 93.7 / 95.1 / 93.7% of mid-range; vctrl within 2 mV of V_fast 2.5 / 3.4 /
+  3.8 / 2.1 ns after V_slow with Cloop 0.4 pF x cscale, and 3.7 / 5.0 / 5.6 / 3.1 ns with 0.6 pF x cscale
+  (copies of the deck under the same headers); the cell's supply while forcing fast 183 / 172 / 127 / 183 uA,
+  of which 22 / 21 / 21 / 35 uA are the disabled pump's amplifier tails. Band 0 of the open line at V_fast
+  (pohtap.loop.forced_points and line_delays at 3.0 GHz): 305.6 ps at ss_cold (was 352.7 ps), 318.7 ps at ss
+  (was 323.1 ps), 251.9 ps tt (was 281.4 ps), 206.0 ps ff (was 243.4 ps).
+- The fit's force switch (pohtap/fit.py): one pole fitted over a 3 ns run gave tau 6.2 ns (13.6 kohm) at
+  ss_cold with the follower, which slews before it settles, and the model would have reached V_fast after
+  the logic's wait. Fix: a 10 ns run and the single-pole tau that reaches 2 mV of V_fast when the
+  transistors do.
+- With V_fast at 0.5222 V, one line deck of the ss_cold fit (band 3, two lines) found no operating point:
+  BSIM-CMG returned NaN through gmin and source stepping (`initial timepoint: trouble with node xb0.net1`),
+  where 0.5220 V solves; at ff, 2.0 GHz the band 6 line at V_fast = 0.6037 V stopped 1.2 ns into its run
+  (`timestep too small`, the same node). A 1 Gohm shunt mended the first only, reltol = 1e-4 both. Fix
+  (pohtap/runner.py): a run that stops with "timestep too small" runs again with reltol = 1e-4, then with a
+  1 Gohm shunt as well, says so in the bench's log and keeps the failed log beside it; a run that fails all
+  three fails.
+
 ## Detector, divider, flop, arbiter (pfd, div8, tapff, arb)
 - tapff output drooped while clk was low (qb at 0.57 V at ff): charge sharing with the clocked foot. Fix:
   clock device on top, next to qb.
@@ -186,6 +230,17 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   most 0.81 / 0.34 / 0.97 / 1.61% over compliance ranges of 0.200-0.535, 0.220-0.445, 0.175-0.535 and
   0.175-0.610 V, V_slow..V_fast inside each (the top at ss came down from 0.475 V at 40 uA). ss_cold and ff,
   both at -40 C, stay 1.8:1 apart in g: R and C, which no reference here undoes.
+- Not mended (G4): g read from the loop's own step response near lock is 0.086 tt, 0.077 ss, 0.075
+  ss_cold, 0.125 ff (sign-off run of commit 96201d0): above 0.1 at ff. Icp / Cloop goes as T_abs /
+  (rscale cscale), 1.83:1 between ff (0.85, 0.85) and ss_cold (1.15, 1.15), and KD at lock grows with T,
+  so the model's fits span 0.047 (ss_cold, 3.0 GHz) to 0.121 (ff, 2.0 GHz) over the twelve points: no
+  single Cloop or pump current puts them all inside 0.04 to 0.1 with margin (0.6 pF would put the loop's
+  2.5 GHz figures at about 0.050 to 0.084, but slows the loop bench's settling, design review G5, by half
+  again). Planned fix: the PTAT core's R3 as a switched capacitor clocked at fin (R = 1 / (C fin)), so that
+  Icp / Cloop goes as T_abs fin and g as T_abs fin KD: on the same runs 0.086 / 0.102 / 0.099 / 0.090 before
+  a common scale (1.19:1), and flat over 2.0 to 3.0 GHz as far as KD goes with T. It needs a clock in the
+  bias cell and a transient pump fit in place of the DC sweep.
+
 - Second pole of the loop (G7): the bias's replicas, at 1/3.3 of the line, drive the line's starve gates as
   well as C1 and C2. `benches/bias_load.sp` loaded the bias with the DTCs only and missed it. With the line's
   gates (the bench's new case, `signoff sim signoff/pohtap.toml bias_load --corner tt`, a 10 mV vctrl step)
@@ -296,6 +351,59 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - With the DTC's first bias copy (mirror 1:1) the model's DTC read 32 LSB = 86 ps at trim 32 against
   T/8 = 50 ps at tt, 2.5 GHz, out of the trim's reach, and every calibration ended in cal_fail (the logic
   bench's trim_centred check). Cause and fix: the next entry (the DTC against the line's real bias).
+
+## Detector gain near lock and the step comparison (pohtap/fit.py, model/pump.va)
+- The fitted model missed model_agreement at ss_cold and ff (sign-off run of 96201d0: step_error_pct
+  2.21 / 12.87 / 25.29 / 28.91 at tt / ss / ss_cold / ff). Each time the model's tail was too slow (tau
+  +25% at ss_cold, +29% at ff) while its peak was close (+10%, +4%). The model took one detector gain
+  from the skews -6, -2, 2 and 6 ps. Two things were wrong:
+  - The detector deck ran at the loop's 2 ps step, and there the net charge a cycle is not accurate. It
+    is the difference of up and down charges about ten times larger, and at 2 ps it moved by up to 20 aC
+    (about 0.35 ps of skew) between two decks that differed only in their other copies. Its slope near
+    lock read 59 to 85 aC/ps in one deck and 31 to 52 in the other (ff, vctrl held at 0.346 V).
+  - One straight line over +-6 ps mixed the kick (the input step's -20 ps cycle) with the tail (the
+    last 1.5 ps back to lock).
+- Fix in the fit and the model:
+  - The detector runs at a 0.5 ps step. There two decks lie on one line within 0.1 aC (56.4 aC/ps at
+    ff, 0.346 V).
+  - It is measured at twelve skews from -20 to 20 ps, in two decks of six copies. With eleven copies
+    the pfd's nodes found no starting point at ff.
+  - model/pump.va takes a two-slope charge law: h = kpd x + (kpdn - kpd) clip(x, +-e_knee),
+    x = e - e_off. kpdn is fitted over the skews within 1.5 ps of e_off, and kpd and e_knee by least
+    squares over all of them. The fit's g uses kpdn.
+  - Measured accurately, the detector and pump are nearly straight. The near-lock gain kpdn is
+    1.123 / 1.133 / 1.107 / 1.118 at tt / ss / ss_cold / ff. The gain to 20 ps is
+    1.015 / 1.033 / 1.016 / 1.005, about 9% lower.
+  - Against the same transistor responses (cells of 96201d0, each corner's saved step response),
+    step_error_pct came out as follows:
+
+    | corner | peak | tau | step_error_pct |
+    |---|---|---|---|
+    | tt | -3.9% | -1.2% | 3.89 (was 2.21) |
+    | ss | -3.2% | +10.5% | 10.47 (was 12.87) |
+    | ss_cold | +4.5% | +22.7% | 22.74 (was 25.29) |
+    | ff | -2.2% | +25.9% | 25.87 (was 28.91) |
+- What remains is in the transistors' reference, not in the detector:
+  - The DLL step deck also runs at 2 ps. At ff it was run again at 0.5 ps, the same deck with 40
+    cycles of response:
+    - The peak moved from 1.505 to 1.617 ps and tau from 8.5 to 9.9 cycles.
+    - The near-lock speed-up of the 2 ps run disappeared: g had gone from about 0.08 at 1.4 ps to 0.18
+      below 0.3 ps, and now the decay ratio holds at 0.886 a cycle from 0.94 ps to 0.1 ps.
+    - Against that run the fitted model reads peak -9.0%, tau +8.1%: step_error_pct 8.95 (10.68
+      before the fix).
+  - The same 0.5 ps check at ss and ss_cold:
+    - ss_cold: the reference is unchanged (peak 0.821 against 0.824 ps, tau 14.5 against 14.9
+      cycles).
+    - ss: tau moves from 13.8 to 12.8 cycles.
+    - Against these runs the fitted model reads step_error_pct 26.30 at ss_cold and 19.65 at ss, the
+      tau being the larger error each time. The model's tail stays slower than the transistors' at
+      the slow corners, and the detector, straight near lock, does not account for it.
+  - The step run had not settled before its step:
+    - ss_cold at 2 ps: means of e +0.481 / +0.408 ps. The response ends at -0.067 ps and carries a
+      0.035 ps peak-to-peak sawtooth every eight cycles, which is the drift taken into the eight-cycle
+      pattern. With that offset and sawtooth removed, the transistors' tau reads 16.2 to 17.1 cycles
+      instead of 14.9, and the model's 18.3 is within 7 to 13% of it.
+    - ff at 0.5 ps: means of e +0.046 / +0.214 ps, with jumps of +0.08 ps every eight cycles.
 
 ## DTC full scale against the gap with the line's bias (dtc)
 - What failed: with vbn from the bias cell at the line's lock point (the model's fit at tt), 32 LSB at trim 32
