@@ -195,14 +195,16 @@ def _run_with_progress(sp: Path, log: Path, folder: Path, env: dict, tstop: floa
     return rc
 
 
-# A run that stops with "timestep too small" is run again, tighter: BSIM-CMG at -40 C left the solver
-# without a step at a few bias points that the fits met once the forced fast point followed the pump's
-# compliance (doc/failures.md: an operating point at ss_cold, vctrl 0.5222 V; a line at ff, vctrl 0.6037 V,
-# 1.2 ns into its run), and each solved with reltol = 1e-4. The retries only tighten the tolerance (and
-# then add a 1 Gohm shunt to every node, 0.7 nA at vdd); each says so in the bench's log, each failed log
-# is kept beside the run's as <name>.log.retry<k>, and a run that fails them all fails as any other.
+# A run that stops with "timestep too small" is run again: BSIM-CMG at -40 C left the solver without a
+# step at a few bias points that the fits met once the forced fast point followed the pump's compliance
+# (doc/failures.md: operating points of a line deck at ss_cold and of the detector decks at ff, a line and
+# a DTC deck at ff stopped in their runs). Each solved with one of these, tried in turn, one at a time:
+# a tighter tolerance; the operating point by gmin stepping from the start (noopiter); a tighter one
+# still; a 100 Mohm shunt on every node (7 nA at vdd). No one of them solved all four, and two together
+# can fail where each alone solves. Each retry says so in the bench's log, each failed log is kept
+# beside the run's as <name>.log.retry<k>, and a run that fails them all fails as any other.
 STUCK = re.compile(r"timestep too small", re.I)
-RETRY_OPTIONS = (".option reltol=1e-4", ".option reltol=1e-4 rshunt=1e9")
+RETRY_OPTIONS = (".option reltol=1e-4", ".option noopiter", ".option reltol=1e-5", ".option rshunt=1e8")
 
 
 def _ngspice(sp: Path, log: Path, folder: Path, env: dict, tstop: float, progress: str | None):

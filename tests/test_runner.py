@@ -270,17 +270,19 @@ run simulation(s) aborted
 
 def test_run_stuck_then_tighter(models, fake_ngspice, tmp_path, capsys):
     configure, record = fake_ngspice
-    configure(raw=good_raw(), need="rshunt=1e9", fail_log=NO_OP_LOG)
+    configure(raw=good_raw(), need="rshunt=1e8", fail_log=NO_OP_LOG)
     folder = tmp_path / "op"
     out = run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9)
     assert out["time"][-1] == 2e-9
     sp = json.loads(record.read_text())["sp"].splitlines()
-    assert sp[-8] == ".option reltol=1e-4 rshunt=1e9" and sp[-7] == ".control"
-    assert "initial timepoint" in (folder / "run.log.retry1").read_text()
-    assert "initial timepoint" in (folder / "run.log.retry2").read_text()
+    assert sp[-8] == ".option rshunt=1e8" and sp[-7] == ".control"
+    assert not any("reltol" in ln for ln in sp[-9:])
+    for k in (1, 2, 3, 4):
+        assert "initial timepoint" in (folder / f"run.log.retry{k}").read_text()
     assert "initial timepoint" not in (folder / "run.log").read_text()
     said = capsys.readouterr().out
-    assert "timestep too small" in said and ".option reltol=1e-4 rshunt=1e9" in said
+    assert "timestep too small" in said and ".option noopiter" in said
+    assert ".option reltol=1e-5" in said and ".option rshunt=1e8" in said
 
 
 def test_run_stuck_at_every_retry_fails(models, fake_ngspice, tmp_path):
@@ -289,7 +291,7 @@ def test_run_stuck_at_every_retry_fails(models, fake_ngspice, tmp_path):
     folder = tmp_path / "op"
     with pytest.raises(RunError, match="exited 1"):
         run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9)
-    assert (folder / "run.log.retry1").is_file() and (folder / "run.log.retry2").is_file()
+    assert all((folder / f"run.log.retry{k}").is_file() for k in (1, 2, 3, 4))
     assert not (folder / "run.raw").exists()
 
 

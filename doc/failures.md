@@ -91,10 +91,14 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - With V_fast at 0.5222 V, one line deck of the ss_cold fit (band 3, two lines) found no operating point:
   BSIM-CMG returned NaN through gmin and source stepping (`initial timepoint: trouble with node xb0.net1`),
   where 0.5220 V solves; at ff, 2.0 GHz the band 6 line at V_fast = 0.6037 V stopped 1.2 ns into its run
-  (`timestep too small`, the same node). A 1 Gohm shunt mended the first only, reltol = 1e-4 both. Fix
-  (pohtap/runner.py): a run that stops with "timestep too small" runs again with reltol = 1e-4, then with a
-  1 Gohm shunt as well, says so in the bench's log and keeps the failed log beside it; a run that fails all
-  three fails.
+  (`timestep too small`, the same node); at ff, 2.0 GHz both detector decks of the fit (six copies, 0.5 ps
+  step) found no operating point (`xd0.net1`) and the DTC deck stopped 0.75 ns into its run (`xdp5.m`).
+  reltol = 1e-4 mended the two line decks; the detector decks solved with the operating point found by
+  gmin stepping from the start (noopiter) or a 100 Mohm shunt; the DTC deck with reltol = 1e-5, a 100
+  Mohm shunt or a 0.5 ps step, but not with the shunt and reltol = 1e-5 together. Fix (pohtap/runner.py):
+  a run that stops with "timestep too small" runs again with each of reltol = 1e-4, noopiter, reltol =
+  1e-5 and a 100 Mohm shunt in turn, one at a time, says so in the bench's log and keeps each failed log
+  beside it; a run that fails all five fails.
 
 ## Detector, divider, flop, arbiter (pfd, div8, tapff, arb)
 - tapff output drooped while clk was low (qb at 0.57 V at ff): charge sharing with the clocked foot. Fix:
