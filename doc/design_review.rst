@@ -161,7 +161,7 @@ Design review, first loop (G1 to G7)
 
 One reviewer read the transistor netlists, the levels above them and the loop bench of the first loop, and
 simulated the whole deck open at tt and ss. Loop figures below come from the sign-off run named in
-``README.md`` (``bash .ci/run`` in a clean clone of commit 96201d0: the loop bench at tt, ss, ss_cold and ff),
+``README.md`` (``bash .ci/run`` in a clean clone of commit f5d01b3: the loop bench at tt, ss, ss_cold and ff),
 unless a figure names another run.
 
 .. list-table::
@@ -191,11 +191,17 @@ unless a figure names another run.
    * - G3
      - critical
      - ``ss_cold`` (ss, 0.665 V, −40 °C) is a locked corner: every bench runs there, and the leaf decks were
-       mended to solve at −40 °C (``doc/failures.md``). Band 0 is not re-centred and the forced points are
-       still a divider.
+       mended to solve at −40 °C (``doc/failures.md``). ``cells/cp.sch``: the forced fast point comes from a
+       replica of the up source and its switch at the compliance end (a sink copied from ibn), through a
+       five-transistor follower, powered only while forcing; the slow point stays a divider. V_fast 0.530 /
+       0.426 / 0.522 / 0.604 V at tt / ss / ss_cold / ff, where the up current is 92 to 95% of mid-range
+       (``signoff sim signoff/pohtap.toml cp --corner C``). ``rtl/seq.sv`` reads a band's slow end from P1
+       alone (the model's band search at ff, 3.0 GHz met a slow end near 1.5 T).
      - Every row at the new corner; delay_min and the band search at 3.0 GHz, ss_cold.
-     - Open (pending ``G3``): band 0 at the forced fast point is 353 ps at ss_cold (the model bench's fit at
-       3.0 GHz), above 333.3 ps, so the model's cold start at ss_cold, 3.0 GHz never arms.
+     - Fixed in the pump and the logic: the model bench locks at all twelve corner and fin points of the
+       sign-off run named in ``README.md`` (lock_ns 81.9 to 184.8 ns); its fit there reads band 0 at V_fast as 306.4 ps (0.5222 V)
+       at ss_cold, 3.0 GHz (353 ps before). The delay-line bench's delay_min is not built yet
+       (pending ``pohtap:spec:delay_min``).
    * - G4
      - major
      - ``cells/bias.sch``: the pump's reference ibn comes from a PTAT core (n·Vt·ln 8 / R3, with a start-up),
@@ -203,27 +209,32 @@ unless a figure names another run.
        pump bench (``benches/cp.sp``) takes its reference from an instance of the bias cell.
      - The pump bench at every corner; the loop bench's g fitted to its step response at every corner; the
        model bench's fitted g at every corner and fin.
-     - Partly met: g = Icp·KD/Cloop 0.074 tt, 0.060 ss, 0.048 ss_cold, 0.086 ff at 2.5 GHz
-       (``signoff sim signoff/pohtap.toml cp --corner C``, KD of the open line); the loop bench's fitted g
-       in the sign-off run named in ``README.md``: 0.086 tt, 0.077 ss, 0.075 ss_cold, 0.125 ff (the model fitted at each corner: 0.084, 0.069, 0.055, 0.094). The model bench's fit reads 0.12 at ff, 2.0 GHz
-       (band 6): above 0.1 (pending ``G4``).
+     - Met at 2.5 GHz, partly open over fin: the loop bench's g fitted to the transistors' step response in
+       the sign-off run named in ``README.md`` is 0.085 tt, 0.075 ss, 0.068 ss_cold, 0.074 ff (0.125 at
+       ff before, with band 3 locked at 0.338 V; the loop now runs band 4 at 0.425 V, and the 2 ps step
+       overstates the gain near lock there, ``doc/failures.md``).
+       The model bench's fits of that run reach 0.044 (ss_cold, 3.0 GHz) to 0.117 (ff, 2.0 GHz) (pending ``G4``): Icp/Cloop goes as
+       T_abs/(rscale·cscale), and KD with the period; a reference that scales with a capacitor and fin is
+       the planned fix (``doc/failures.md``).
    * - G5
      - major
      - One select decode (``cells/seldec.sch``) for the six selectors; the whole deck starts at its operating
-       point with vctrl at a preset near lock and runs a count of 159 cycles; acquisition from the forced end
-       is the model's part. The step comparison runs on the DLL deck beside the whole deck, on a thread of
-       its own.
+       point with vctrl at a preset T + 0.7 ps on the open line and runs a count of 149 cycles (16 before
+       the window); the runs keep only the vectors they write; acquisition from the forced end is the
+       model's part. The step comparison runs on the DLL deck beside the whole deck, on a thread of its own.
      - The loop bench's time at every corner in CI's log: at most 30 minutes.
-     - Missed (pending ``G5``): 32.5 (tt), 30.3 (ss), 32.4 (ss_cold), 33.6 (ff) minutes in the sign-off run
-       named in ``README.md``, the four corners side by side, each with its step run and the model's fits on
-       a second thread (the first loop: 50 minutes a corner); the two-run form is not built.
+     - Missed after three recorded attempts (pending ``G5``, ``doc/failures.md``): 33.6 / 32.3 / 35.6 / 37.4 minutes in the
+       sign-off run named in ``README.md``, the four corners side by side, each with its step run and the
+       model's fits (detector decks at 0.5 ps) beside it; 32.5 / 30.3 / 32.4 / 33.6 minutes before, 50 for
+       the first loop. The two-run form is not built.
    * - G6
      - major
      - ``pohtap/measure.py``: lock needs the window settled, the means of e over its first and last 32
        cycles within 0.25 ps; the loop bench prints both means at every corner.
      - ``tests/test_measure.py``: a window inside 4 ps that still holds an acquisition's tail is no lock, and
        gives no figure; the settled limit read at 0.24 and 0.26 ps.
-     - Fixed. Means (first, last) in the sign-off run named in ``README.md``: +0.566 / +0.536 ps tt, +1.416 / +1.343 ps ss, +0.591 / +0.425 ps ss_cold, +0.544 / +0.539 ps ff.
+     - Fixed. Means (first, last) in the sign-off run named in ``README.md``: +0.555 / +0.532 ps tt,
+       +1.258 / +1.169 ps ss, +0.533 / +0.425 ps ss_cold, +0.124 / +0.091 ps ff.
    * - G7
      - critical
      - The offset's sources, measured (``doc/failures.md``): the detector's complement outputs ran 2.6 to
@@ -233,8 +244,8 @@ unless a figure names another run.
        replicas, which drive the line's starve gates too: three times wider at three times the current
        (``cells/bias.sch``). ``benches/pfdcp.sp`` prints the detector-and-pump offset.
      - Loop rows at every corner; the step comparison.
-     - Fixed: static phase error 0.544 ps tt, 1.363 ps ss, 0.473 ps ss_cold, 0.540 ps ff (against the plan's
-       2.3 ps; the first loop: +3.01, +3.8, +4.09, +2.67 ps), deterministic jitter 0.23, 0.38, 0.56, 0.12 ps;
-       the step response peaks 3 to 5 cycles after the step and then decays as one exponential (the bias's
-       pole, 0.5 ns, stays in the model). The step comparison misses at ss_cold and ff (pending
-       ``model_agreement``).
+     - Fixed: static phase error 0.538 ps tt, 1.193 ps ss, 0.456 ps ss_cold, 0.099 ps ff in the sign-off run
+       named in ``README.md`` (against the plan's 2.3 ps; the first loop: +3.01, +3.8, +4.09, +2.67 ps),
+       deterministic jitter 0.20, 0.43, 0.39, 0.23 ps; the step response peaks 3 to 5 cycles after the step
+       and then decays as one exponential (the bias's pole, 0.5 ns, stays in the model); the step
+       comparison is met at every corner (step_error_pct 4.22, 8.12, 18.95, 12.89).

@@ -49,12 +49,10 @@ specification's measurements, the block fits (`fit.py`), the model bench (`model
 ## Results
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 4 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 96201d0, 2026-12-20: 67.2 minutes in all, ending SIGNOFF FAIL. Every row that failed
-was on `signoff/pending`; the check that failed is `faults`: the planted circuit fault (its row, lock_time,
-fails without the fault at ss_cold, 3.0 GHz) can't be counted, and signoff asks for it to be listed as
-pending (`pohtap:faults:cp_sink_quarter`), which the next commit does; the whole run was not repeated after
-it. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
-written:
+in a clean clone of commit f5d01b3, 2026-12-21. Its rows below are from that run's spec check; its faults
+check (the two planted faults, each rerunning its row) was still running when these figures were copied, so
+the run's verdict and total time are not given here. Signoff's table `build/signoff/pohtap/spec/table.md` of
+that run, copied as it was written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,11 +62,11 @@ written:
 | Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
 | Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
 | Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.3631 | ps | ss | 0.4728 | 1.3631 | met |
-| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.5555 | ps | ss_cold | 0.1217 | 0.5555 | met |
-| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5606 | mW | tt | 0.5606 | 0.5606 | met |
-| Model against transistors: response to a 20 ps input phase step | at most 20 | 28.91 | % | ff | 2.21 | 28.91 | missed |
-| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 |  | ns |  |  |  | not measured |
+| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.1931 | ps | ss | 0.0993 | 1.1931 | met |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.4269 | ps | ss | 0.2007 | 0.4269 | met |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5532 | mW | tt | 0.5532 | 0.5532 | met |
+| Model against transistors: response to a 20 ps input phase step | at most 20 | 18.95 | % | ss_cold | 4.22 | 18.95 | met |
+| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 | 184.82 | ns | ff fin=2000000000.0 | 81.87 | 184.82 | met |
 | Failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
 | Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
@@ -84,24 +82,20 @@ the file times of its command and its log, the four corners side by side):
 
 | Corner | Band | First e after arming | Window means (first / last 32) | Static phase error | DJ pp | Power | step_error_pct | g: transistors / model (tail) / model (fit) | Lock detector at the end | Bench time (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | +1.19 ps | +0.566 / +0.536 ps | 0.5441 | 0.2278 | 0.5606 | 2.21 | 0.0859 / 0.0837 / 0.0801 | locked 0, count 16 | 32.5 |
-| ss | 1 | -1.43 ps | +1.416 / +1.343 ps | 1.3631 | 0.3796 | 0.4901 (not a row) | 12.87 | 0.0766 / 0.0692 / 0.0653 | locked 0, count 16 | 30.3 |
-| ss_cold | 0 | -1.12 ps | +0.591 / +0.425 ps | 0.4728 | 0.5555 | 0.3746 (not a row) | 25.29 | 0.0749 / 0.0551 / 0.0530 | locked 0, count 16 | 32.4 |
-| ff | 3 | +1.72 ps | +0.544 / +0.539 ps | 0.5401 | 0.1217 | 0.6586 (not a row) | 28.91 | 0.1254 / 0.0936 / 0.0907 | locked 0, count 16 | 33.6 |
+| tt | 2 | +0.04 ps | +0.555 / +0.532 ps | 0.5384 | 0.2007 | 0.5532 | 4.22 | 0.0848 / 0.0862 / 0.0826 | locked 0, count 15 | 33.6 |
+| ss | 1 | -2.34 ps | +1.258 / +1.169 ps | 1.1931 | 0.4269 | 0.4830 (not a row) | 8.12 | 0.0752 / 0.0708 / 0.0670 | locked 0, count 15 | 32.3 |
+| ss_cold | 0 | -2.33 ps | +0.533 / +0.425 ps | 0.4562 | 0.3887 | 0.3679 (not a row) | 18.95 | 0.0675 / 0.0532 / 0.0527 | locked 0, count 15 | 35.6 |
+| ff | 4 | +0.25 ps | +0.124 / +0.091 ps | 0.0993 | 0.2338 | 0.6797 (not a row) | 12.89 | 0.0739 / 0.0944 / 0.0928 | locked 0, count 15 | 37.4 |
 
 The model bench of that run (`model.lock_ns`, cold start with the logic from reset; each run's time in
 brackets, fits included):
 
 | Corner | 2.0 GHz | 2.5 GHz | 3.0 GHz |
 |---|---|---|---|
-| tt | 119.41 ns (3.6 min) | 120.71 ns (3.2 min) | 116.79 ns (3.0 min) |
-| ss | 153.14 ns (3.1 min) | 143.14 ns (3.0 min) | 136.55 ns (3.0 min) |
-| ss_cold | 189.59 ns (3.2 min) | 174.52 ns (2.8 min) | no lock (2.7 min) |
-| ff | 178.81 ns (4.5 min) | 96.95 ns (4.4 min) | 101.35 ns (4.0 min) |
-
-At ss_cold, 3.0 GHz no band brackets T between the forced points (band 0 at V_fast gives 353 ps, above
-T = 333.3 ps): the logic searches and forces again and never arms, so no lock_ns is printed there (design
-review G3; `signoff/pending`).
+| tt | 127.29 ns (8.9 min) | 126.80 ns (7.9 min) | 125.23 ns (7.1 min) |
+| ss | 154.86 ns (8.0 min) | 145.20 ns (7.8 min) | 138.96 ns (7.1 min) |
+| ss_cold | 162.44 ns (10.1 min) | 153.16 ns (8.7 min) | 147.54 ns (8.1 min) |
+| ff | 184.82 ns (14.9 min) | 104.59 ns (12.2 min) | 81.87 ns (11.3 min) |
 
 The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks, 0 failures.
 

@@ -234,17 +234,16 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   most 0.81 / 0.34 / 0.97 / 1.61% over compliance ranges of 0.200-0.535, 0.220-0.445, 0.175-0.535 and
   0.175-0.610 V, V_slow..V_fast inside each (the top at ss came down from 0.475 V at 40 uA). ss_cold and ff,
   both at -40 C, stay 1.8:1 apart in g: R and C, which no reference here undoes.
-- Not mended (G4): g read from the loop's own step response near lock is 0.086 tt, 0.077 ss, 0.075
-  ss_cold, 0.125 ff (sign-off run of commit 96201d0): above 0.1 at ff. Icp / Cloop goes as T_abs /
-  (rscale cscale), 1.83:1 between ff (0.85, 0.85) and ss_cold (1.15, 1.15), and KD at lock grows with T,
-  so the model's fits span 0.047 (ss_cold, 3.0 GHz) to 0.121 (ff, 2.0 GHz) over the twelve points: no
-  single Cloop or pump current puts them all inside 0.04 to 0.1 with margin (0.6 pF would put the loop's
-  2.5 GHz figures at about 0.050 to 0.084, but slows the loop bench's settling, design review G5, by half
-  again). Planned fix: the PTAT core's R3 as a switched capacitor clocked at fin (R = 1 / (C fin)), so that
-  Icp / Cloop goes as T_abs fin and g as T_abs fin KD: on the same runs 0.086 / 0.102 / 0.099 / 0.090 before
-  a common scale (1.19:1), and flat over 2.0 to 3.0 GHz as far as KD goes with T. It needs a clock in the
-  bias cell and a transient pump fit in place of the DC sweep.
-
+- G4 over fin, not mended: at 2.5 GHz the loop's own step response now reads g = 0.085 tt, 0.075 ss, 0.068
+  ss_cold, 0.074 ff (the sign-off run named in README.md; 0.125 at ff in the run of commit 96201d0, where
+  the loop ran band 3 at 0.338 V and the 2 ps step overstated the gain near lock: section Detector gain
+  near lock). Over 2.0 to 3.0 GHz the model's fits still spread: Icp / Cloop goes as T_abs / (rscale
+  cscale), 1.83:1 between ff (0.85, 0.85) and ss_cold (1.15, 1.15), and KD at lock grows with the period.
+  A larger Cloop only moves the spread (0.6 pF was weighed and not taken: it slows the loop bench's
+  settling, G5, by half again). Planned fix: the PTAT core's R3 as a switched capacitor clocked at fin
+  (R = 1 / (C fin)), so that Icp / Cloop goes as T_abs fin and g as T_abs fin KD: on the runs of commit
+  96201d0 0.086 / 0.102 / 0.099 / 0.090 before a common scale (1.19:1), and flat over fin as far as KD goes
+  with the period. It needs a clock in the bias cell and a transient pump fit in place of the DC sweep.
 - Second pole of the loop (G7): the bias's replicas, at 1/3.3 of the line, drive the line's starve gates as
   well as C1 and C2. `benches/bias_load.sp` loaded the bias with the DTCs only and missed it. With the line's
   gates (the bench's new case, `signoff sim signoff/pohtap.toml bias_load --corner tt`, a 10 mV vctrl step)
@@ -449,6 +448,17 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   30.3 to 33.6 minutes (`bash .ci/run` of commit 96201d0, the four corners side by side): above the 30
   minutes asked (signoff/pending, G5). The run before had four ngspice threads on the machine's eight
   cores, this one eight. Not mended yet: the two-run form, or fewer devices in the whole deck.
+- Cost, third attempt: the whole deck's runs keep only the vectors they write (a side-by-side run of 6 ns of
+  the ff deck: 177.3 s and 32.7 MB against 195.8 s and 111.7 MB with every node kept); the preset puts the
+  open line at T + 0.7 ps (T + 2 ps before), so the deck starts within about 0.5 ps of where it settles,
+  and 16 cycles before the window (26 before) hold its means within 0.25 ps: 149 cycles in place of 159.
+  A 3 ps step ran 1.36 times faster but is below the specification's 200 steps a cycle, and 5 ps stopped
+  the solver at start-up. With 10 settling cycles and a T + 1.0 ps preset, ss_cold's window read +0.664 /
+  +0.426 ps (0.238 ps apart, the tail in dj_pp 0.756 ps; a `signoff sim ... loop --corner ss_cold` run of
+  this tree with that setting), so 16 it is. In the sign-off run named in README.md the loop bench took
+  33.6 / 32.3 / 35.6 / 37.4 minutes (tt / ss / ss_cold / ff), the four corners side by side on eight cores with their step
+  runs and fits, the fits now with 0.5 ps detector decks: still above 30 (signoff/pending, G5). Left: the
+  two-run form, or fewer devices in the whole deck (the DTCs are 272 of its 1,200).
 - The step run first settled for 90 cycles after arming; the two halves of its pattern's span then read
   +0.398 / +0.398 ps (tt) and +1.297 / +1.296 ps (ss), so 40 cycles serve (+0.481 / +0.408 ps at ss_cold):
   179 cycles in place of 229.
