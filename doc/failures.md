@@ -355,6 +355,12 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   T/8 = 50 ps at tt, 2.5 GHz, out of the trim's reach, and every calibration ended in cal_fail (the logic
   bench's trim_centred check). Cause and fix: the next entry (the DTC against the line's real bias).
 
+- The pump's planted fault (the sink at a quarter of its fins, signoff/pohtap.toml) was not caught in the
+  sign-off run of f5d01b3: once the detector was fitted over twelve skews at a 0.5 ps step, the patched pump's
+  net charge stays positive over all of them (727.9 to 2150.8 aC at tt, 2.0 GHz), so the fit stops with an
+  error and the model bench prints no lock_ns; signoff counts a bench that stops as no catch. The fault stays
+  in and is listed as not caught (signoff/pending); a loop that cannot balance has no lock time to print.
+
 ## Detector gain near lock and the step comparison (pohtap/fit.py, model/pump.va)
 - The fitted model missed model_agreement at ss_cold and ff (sign-off run of 96201d0: step_error_pct
   2.21 / 12.87 / 25.29 / 28.91 at tt / ss / ss_cold / ff). Each time the model's tail was too slow (tau
