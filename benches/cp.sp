@@ -80,57 +80,75 @@ let iu0u = iu0*1e6
 let id0u = id0*1e6
 echo "cp_iup_mid_ua = $&iu0u"
 echo "cp_idn_mid_ua = $&id0u"
-* compliance: the widest range around 0.35 V where both currents stay within 10% of their mid values
+* compliance: the widest range around 0.35 V where both currents stay within 10% of their mid values. Each end
+* is the last 5 mV point inside; an end that the sweep reaches (0 V or vdd) without a current leaving the band
+* was not measured: then nothing of the compliance or its mismatch is printed and the bench fails
+let n = length(vs)
 let k = km
-let klo = 0
+let klo = -1
 while k > 0
+  let k = k - 1
   let a = abs(iu[k]/iu0 - 1)
   let b = abs(id[k]/id0 - 1)
   if (a > 0.1) | (b > 0.1)
     let klo = k + 1
     break
   end
-  let k = k - 1
 end
-let n = length(vs)
 let k = km
-let khi = n - 1
-while k < n
+let khi = -1
+while k < n - 1
+  let k = k + 1
   let a = abs(iu[k]/iu0 - 1)
   let b = abs(id[k]/id0 - 1)
   if (a > 0.1) | (b > 0.1)
     let khi = k - 1
     break
   end
-  let k = k + 1
+end
+if (klo < 0) | (khi < 0)
+  echo "cp: a pump current stays within 10% of mid-range to the end of the sweep; no compliance printed"
+  quit 1
 end
 let vlo = vs[klo]
 let vhi = vs[khi]
 echo "cp_compliance_lo_v = $&vlo"
 echo "cp_compliance_hi_v = $&vhi"
-* up/down mismatch over the compliance range, and over the line's tuning range 0.25..0.45 V
+* up/down mismatch over the compliance range (every 5 mV point from vlo to vhi, both ends in), where it peaks,
+* and over the line's tuning range 0.25..0.45 V
 let mm = 200*abs(iu - id)/(iu + id)
 let mmc = mm[klo,khi]
 let mmax = vecmax(mmc)
 echo "cp_mismatch_max_pct = $&mmax"
-* matched range: around 0.35 V, both currents within 10% of mid and mismatch within 3% (where F10 holds)
+let k = klo
+let kx = klo
+while k <= khi
+  if mm[k] >= mmax
+    let kx = k
+  end
+  let k = k + 1
+end
+let vx = vs[kx]
+echo "cp_mismatch_max_at_v = $&vx"
+* matched range: around 0.35 V, both currents within 10% of mid and mismatch within 3% (where F10 holds); inside
+* the compliance, so its ends were found above
 let k = km
-let kml = 0
-while k > 0
+let kml = klo
+while k > klo
+  let k = k - 1
   if (abs(iu[k]/iu0 - 1) > 0.1) | (abs(id[k]/id0 - 1) > 0.1) | (mm[k] > 3)
     let kml = k + 1
     break
   end
-  let k = k - 1
 end
 let k = km
-let kmh = n - 1
-while k < n
+let kmh = khi
+while k < khi
+  let k = k + 1
   if (abs(iu[k]/iu0 - 1) > 0.1) | (abs(id[k]/id0 - 1) > 0.1) | (mm[k] > 3)
     let kmh = k - 1
     break
   end
-  let k = k + 1
 end
 let vml = vs[kml]
 let vmh = vs[kmh]
