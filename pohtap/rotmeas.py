@@ -239,7 +239,8 @@ def _worst(x: np.ndarray) -> int:
 
 
 def inl_dnl(t, fin) -> RotatorSweep:
-    """The figures from t_p (s, p = 0..255, already unwrapped: see sweep_times)."""
+    """The figures from t_p (s, p = 0..255, already unwrapped: see sweep_times).  t_p is known modulo
+    T only (a latency of a period more or less is the same edge train); the figures do not depend on it."""
     T = _period(fin)
     if t is None:
         raise SweepError("no position times (None)")
@@ -252,6 +253,11 @@ def inl_dnl(t, fin) -> RotatorSweep:
     bad = np.nonzero(~np.isfinite(t))[0]
     if bad.size:
         raise SweepError(f"position {int(bad[0])}: time is not finite ({t[bad[0]]})")
+    jump = np.nonzero(np.abs(np.diff(t)) > T / 2)[0]
+    if jump.size:
+        j = int(jump[0])
+        raise SweepError(f"position times jump by {(t[j + 1] - t[j]) / T:+.3f} T from {j} to {j + 1}: "
+                         "not unwrapped over the period (a step is T/256)")
     fs = t[-1] - t[0]
     if not fs > 0:
         raise SweepError(f"full scale t_255 - t_0 = {fs * 1e12:.3f} ps is not positive: "

@@ -4,6 +4,7 @@ unwrapping over the period, the worst of unequal errors in either order, missing
 import numpy as np
 import pytest
 
+from pohtap.edges import crossings
 from pohtap.rotmeas import (BOUNDARIES, POSITIONS, SweepError, inl_dnl, position, position_time,
                             rotator_sweep, sweep_times)
 
@@ -130,6 +131,32 @@ def test_figures_names():
     assert set(f) == {"inl_lsb", "dnl_boundary_lsb", "dnl_lsb", "lsb_ps"}
     assert f["dnl_boundary_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert f["lsb_ps"] == pytest.approx(1.5625, abs=1e-9)
+
+
+def square(t, rise, vdd=0.7, edge=20 * PS):
+    """A 50% clock of period T with linear 20 ps edges, its rising edge crossing vdd/2 at rise + k T."""
+    ph = np.mod(t - rise + edge / 2, T)
+    up = np.clip(ph / edge, 0, 1)
+    down = np.clip((ph - T / 2) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def test_edges_read_from_waveforms():
+    """The phase-0 clock and the lane's clock as sampled waveforms, edges read at vdd/2 (the bench's
+    way): a bow of 0.6 LSB at p = 85 with a 0.3 LSB boundary step at 159 -> 160 comes back."""
+    x = np.arange(POSITIONS) / 255
+    inl = 0.6 * (x * (1 - x) ** 2) / (4 / 27)
+    inl[160:] += 0.3 * (1 - x[160:]) / (1 - x[160])   # a step at 159 -> 160 fading to 0 at 255
+    t_p = from_inl(inl, t_lat=330 * PS)
+    t = np.arange(0, 7 * T, 0.5 * PS)
+    ref = crossings(t, square(t, T_START - 1e-9), 0.35)
+    e = {p: (ref, crossings(t, square(t, T_START - 1e-9 + t_p[p]), 0.35)) for p in range(POSITIONS)}
+    r = rotator_sweep(e, FIN, CYCLES)
+    assert r.inl == pytest.approx(inl, abs=1e-5)
+    assert r.inl_position == int(np.argmax(np.abs(inl)))
+    assert r.inl_lsb == pytest.approx(np.max(np.abs(inl)), abs=1e-5)
+    assert r.dnl_boundary == (159, 160)
+    assert r.dnl_boundary_lsb == pytest.approx(inl[160] - inl[159], abs=1e-5)
 
 
 # ---------------------------------------------------------------- the worst of unequal errors
@@ -419,6 +446,22 @@ def test_bad_frequency_raises(fin):
                                     (["x"] * POSITIONS, "not numbers")])
 def test_inl_dnl_bad_times_raise(t, msg):
     with pytest.raises(SweepError, match=msg):
+        inl_dnl(t, FIN)
+
+
+def test_inl_dnl_from_times():
+    """Times given directly, with a latency of more than a period: the same figures."""
+    inl = np.zeros(POSITIONS)
+    inl[70] = -0.35
+    for t_lat in (T_LAT, T_LAT + T, T_LAT + 3 * T):
+        r = inl_dnl(from_inl(inl, t_lat=t_lat), FIN)
+        assert r.inl_position == 70 and r.inl_signed_lsb == pytest.approx(-0.35, abs=1e-6)
+        assert r.dnl_boundary_lsb == pytest.approx(0, abs=1e-6)
+
+
+def test_inl_dnl_times_not_unwrapped_raise():
+    t = np.mod(ideal(t_lat=300 * PS), T)
+    with pytest.raises(SweepError, match="jump by -0.996 T from 63 to 64: not unwrapped"):
         inl_dnl(t, FIN)
 
 
