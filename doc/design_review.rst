@@ -69,9 +69,11 @@ Design review, first round (F1 to F11)
      - ``cells/cp.sch``: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range.
      - ``benches/cp.sp`` prints the up/down mismatch over the compliance range at every corner: at most 3%.
      - Met with the pump's reference from the bias cell's PTAT core (Icp 52.4 / 52.7 / 35.5 / 50.3 µA):
-       0.81% tt, 0.34% ss, 0.97% ss_cold, 1.61% ff over compliance ranges of 0.200–0.535, 0.220–0.445,
-       0.175–0.535 and 0.175–0.610 V (``signoff sim signoff/pohtap.toml cp --corner C`` on the cells of the
-       commit named in ``README.md``).
+       0.81% tt, 0.44% ss, 0.97% ss_cold, 1.61% ff over compliance ranges of 0.200–0.535, 0.220–0.445,
+       0.175–0.535 and 0.175–0.610 V, the worst at each range's top end (``signoff sim signoff/pohtap.toml cp
+       --corner C``, the deck of commit 2c3dc31 on the cells of f5d01b3). At ss the forced-fast path puts about
+       24 nA into vctrl at 125 °C (0.34% before it was built; its off switch's leakage is the likely source, not
+       isolated by a run).
    * - F11
      - minor (stretch row)
      - Not built: the supply bench. Receiver share measured in its deck: −0.034 ps/mV tt (``signoff sim rx``).

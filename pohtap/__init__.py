@@ -4,6 +4,7 @@ runner   one ngspice transient in its own folder, checked, vectors read back
 rawfile  ngspice raw files (binary and ascii, real data)
 edges    interpolated level crossings
 measure  the loop's figures (static phase error, deterministic jitter, power)
+rotmeas  the rotator's INL and DNL from edge times
 """
 
 from .edges import crossings
