@@ -2,6 +2,7 @@
 #   make        netlists the leaves, runs the model bench at tt (block fits, then the fitted model's cold
 #               start with the logic through d_cosim) and draws its lock transient: minutes
 #   make loop   the whole transistor loop at tt (the loop bench: about half an hour) and its lock plot
+#   make crossings  the leaf benches at the crossings of the ranges (doc/crossings.md), outside make test
 #   make test   the logic's reset test, pytest, then signoff run signoff/pohtap.toml, then signoff/pending
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -80,3 +81,27 @@ rtl-reset: $(RTL) tests/rtl/tb_reset.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
 	vvp -n build/rtl/tb_reset
+
+# Crossings (doc/crossings.md), outside `make test`: the leaf benches once at each combination of the
+# specification's ranges that the locked corners do not hold, and at the locked corners nearest them.
+# signoff sim takes no vdd in --at (it asks for a schematic) and refuses a parameter that the deck's own text
+# never names (pfdcp, cp and bias use rscale only inside their cells), so each crossing is a corner of a
+# configuration that includes signoff/pohtap.toml, written here into build/crossings. Two runs at a time, each
+# in its own folder (build/crossings/BENCH.CORNER, its output in BENCH.CORNER.log); a run that fails fails the
+# target, and its name is printed.
+CROSS_BENCHES := tapbuf vcdl_stage obuf rx div8 arb tapff bias bias_load pfd cp pfdcp vcdl sel8 dtc
+CROSS_CORNERS := ss_cold ff_lowv_hot ss_rc_low ff_rc_high ss ff
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/crossings
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' \
+	  '[[corner]]' 'name = "ff_lowv_hot"' 'process = "ff"' 'vdd = 0.665' 'temp = 125' \
+	  'params = {fin = 2.5e9, rscale = 0.85, cscale = 0.85, cwire = 0.15e-15}' \
+	  '[[corner]]' 'name = "ss_rc_low"' 'process = "ss"' 'vdd = 0.665' 'temp = 125' \
+	  'params = {fin = 2.5e9, rscale = 0.85, cscale = 0.85, cwire = 0.15e-15}' \
+	  '[[corner]]' 'name = "ff_rc_high"' 'process = "ff"' 'vdd = 0.735' 'temp = -40' \
+	  'params = {fin = 2.5e9, rscale = 1.15, cscale = 1.15, cwire = 0.15e-15}' > build/crossings/pohtap.toml
+	@for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo $$b $$c; done; done | \
+	  xargs -P 2 -n 2 sh -c 'signoff sim build/crossings/pohtap.toml $$0 --corner $$1 -j 1 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 \
+	    && grep "^$$0 $$1" build/crossings/$$0.$$1.log || { echo "FAILED: $$0 at $$1"; exit 1; }'
