@@ -48,7 +48,8 @@ bench's header, the architecture's budgets (at tt: here they are read as the blo
 
 Each cell is the bench's printed figure (`name = number` in its log). A figure in bold misses the target beside
 it; "no figure" means the bench ended without error but printed nothing under that name. The ss and ff columns
-are the nearest locked corners, run the same way on the same tree. Targets: rx's supply sensitivity, the
+are the nearest locked corners, run the same way on the same tree (the pump's there repeat design review
+F10's: Icp 52.6 and 50.3 µA, mismatch 0.44% and 1.61%). Targets: rx's supply sensitivity, the
 line's tap error and power are the architecture's budgets (F11, F8, F9); the pump's mismatch is F10; the
 detector and pump's offset is their share of the static phase error's budget (pump mismatch times overlap
 1.0 ps, path asymmetry 0.5 ps, leakage and charge sharing 0.5 ps); the selector's skew is its INL budget
@@ -69,13 +70,13 @@ beside the figure at every point.
 | pfd | pfd | reset pulse (ps) |  | 26.18 | 24.25 | 31.57 | 18.69 | 30.94 | 18.88 |
 | pfd | pfd | up/upb skew (ps) |  | 3.112 | 1.140 | 1.735 | 1.670 | 2.359 | 1.413 |
 | pfd | pfd | power (µW) |  | 21.96 | 23.59 | 20.43 | 30.88 | 22.91 | 27.66 |
-| cp | cp | Icp (µA) |  | 35.53 | 74.77 | 62.92 | 36.26 | not run | not run |
-| cp | cp | compliance low end (V) |  | 0.175 | 0.22 | 0.225 | 0.16 | not run | not run |
-| cp | cp | compliance high end (V) |  | 0.535 | 0.46 | 0.43 | 0.625 | not run | not run |
-| cp | cp | up/down mismatch over compliance (%) | ≤ 3 | 0.967 | 0.755 | 0.658 | 1.769 | not run | not run |
-| cp | cp | V_fast (V) |  | 0.522 | 0.451 | 0.376 | 0.621 | not run | not run |
-| cp | cp | V_fast inside compliance end (mV) | ≥ 0 | 15.46 | 10.46 | 55.59 | 6.341 | not run | not run |
-| cp | cp | up current at V_fast (% of mid) |  | 95.12 | 92.49 | 98.07 | 93.67 | not run | not run |
+| cp | cp | Icp (µA) |  | 35.53 | 74.77 | 62.92 | 36.26 | 52.64 | 50.31 |
+| cp | cp | compliance low end (V) |  | 0.175 | 0.22 | 0.225 | 0.16 | 0.22 | 0.175 |
+| cp | cp | compliance high end (V) |  | 0.535 | 0.46 | 0.43 | 0.625 | 0.445 | 0.61 |
+| cp | cp | up/down mismatch over compliance (%) | ≤ 3 | 0.967 | 0.755 | 0.658 | 1.769 | 0.438 | 1.610 |
+| cp | cp | V_fast (V) |  | 0.522 | 0.451 | 0.376 | 0.621 | 0.426 | 0.604 |
+| cp | cp | V_fast inside compliance end (mV) | ≥ 0 | 15.46 | 10.46 | 55.59 | 6.341 | 19.76 | 7.910 |
+| cp | cp | up current at V_fast (% of mid) |  | 95.12 | 92.49 | 98.07 | 93.67 | 93.69 | 93.70 |
 | pfd + cp | pfdcp | detector and pump offset (ps) | magnitude ≤ 2 | 0.35 | 0.757 | 1.381 | 0.135 | 1.150 | 0.21 |
 | pfd + cp | pfdcp | gain (aC/ps) |  | 39.24 | 84.72 | 71.31 | 40.01 | 59.60 | 55.79 |
 | bias | bias | line starve current at 0.35 V (µA) |  | 23.42 | 41.97 | 34.50 | 32.58 | 28.26 | 41.29 |
@@ -109,12 +110,12 @@ beside the figure at every point.
 | dtc | dtc (copy, own lock point) | INL over its codes (LSB) | ≤ 0.35 | 0.0941 | 0.159 | 0.18 | 0.15 | 0.154 | 0.119 |
 | dtc | dtc (copy, own lock point) | full scale / gap at trim 32 |  | 1.167 | 0.791 | 0.847 | 0.979 | 1.028 | 0.826 |
 | dtc | dtc (copy, own lock point) | trim margin (% of T/8) | ≥ 0 | 9.522 | 6.375 | 16.24 | 23.53 | 20.90 | 11.55 |
-| arb | arb | decisions at ±0.5 ps | = 1 | 1 | 1 | 1 | 1 | not run | not run |
-| arb | arb | offset (ps) |  | -0.00781 | 0.00781 | -0.00781 | 0.00781 | not run | not run |
-| arb | arb | a to q (ps) |  | 38.16 | 29.31 | 40.88 | 24.04 | not run | not run |
-| tapff | tapff | clock to q (ps) |  | 20.20 | 14.07 | 19.81 | 13.03 | not run | not run |
-| tapff | tapff | setup, falling d (ps) | ≤ 20.8 | 15 | 10.62 | 14.38 | 10 | not run | not run |
-| tapff | tapff | holds at 2.0 GHz | = 1 | 1 | 1 | 1 | 1 | not run | not run |
+| arb | arb | decisions at ±0.5 ps | = 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| arb | arb | offset (ps) |  | -0.00781 | 0.00781 | -0.00781 | 0.00781 | -0.00781 | 0.00781 |
+| arb | arb | a to q (ps) |  | 38.16 | 29.31 | 40.88 | 24.04 | 43.43 | 22.84 |
+| tapff | tapff | clock to q (ps) |  | 20.20 | 14.07 | 19.81 | 13.03 | 22.23 | 11.91 |
+| tapff | tapff | setup, falling d (ps) | ≤ 20.8 | 15 | 10.62 | 14.38 | 10 | 14.38 | 10 |
+| tapff | tapff | holds at 2.0 GHz | = 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | obuf | obuf | delay (ps) |  | 29.08 | 20.84 | 29.83 | 18.56 | 34.56 | 16.41 |
 | obuf | obuf | edge into 20 fF (ps) |  | 22.87 | 14.13 | 22.46 | 13.28 | 29.31 | 10.30 |
 | obuf | obuf | power (µW) | ≤ 60 | 29.25 | 23.91 | 22.85 | 37.08 | 29.50 | 28.91 |
@@ -154,8 +155,8 @@ point). The misses, by how much and why as far as the runs show:
    28.3 µA at ss). F8 is open and pending already; these are its figures at the crossings.
 3. **Selector decode, settling at ss_rc_low: 54.8 ps against the T/8 (50 ps at 2.5 GHz) in which a select
    step is loaded (10% over).** The locked corner ss reads the same 54.83 ps: the decode carries no R or C of
-   its own (cscale only loads the selectors' outputs), so the miss is ss's, met here by the crossing, and
-   `doc/failures.md` quotes it (54.8 ps at ss) without a target. At 3.0 GHz, where T/8 is 41.7 ps, ss_cold
+   its own (cscale only loads the selectors' outputs), so the miss is the ss corner's, met again at the
+   crossing; `doc/failures.md` quotes it (54.8 ps at ss) without a target. At 3.0 GHz, where T/8 is 41.7 ps, ss_cold
    (45.8 ps) and ff_lowv_hot (43.0 ps) would miss as well. The bench prints no target of its own; the window
    is the architecture's (section "Rotator timing") and F2's pending note (up-steps loaded 6T/8 to 7T/8).
 4. **DTC deck as it stands: trim margin −28.2% at ff_lowv_hot, −10.5% at ss_rc_low, −5.2% at ff_rc_high.**
@@ -170,10 +171,10 @@ Figures that hold but move most at a crossing:
   lock band from the vcdl bench (six-cycle runs, 2 to 3% low, `doc/failures.md`) and Cloop = 0.4 pF × cscale:
   0.043 at ss_cold, 0.114 at ff_lowv_hot, 0.091 at ss_rc_low, 0.045 at ff_rc_high. The same estimate reads ss
   0.058 and ff 0.077, where the loop bench's step response reads 0.075 and 0.074 (the sign-off run named in
-  `README.md`), so it is good to about 25%. On it, ff_lowv_hot is 1.48 times
-  ff and above the architecture's window of 0.04 to 0.1 (about 45 MHz of bandwidth against 25): a hot PTAT
-  reference (Icp 74.8 µA against 50.3 µA at ff) with ff's small Cloop. ss_cold and ff_rc_high sit at 0.043
-  and 0.045, at the window's low edge. This is G4's spread (Icp/Cloop as T_abs/(rscale·cscale)), at its
+  `README.md`), so it is good to about 25%. On it, ff_lowv_hot is 1.48 times ff and above the architecture's
+  window of 0.04 to 0.1 (about 45 MHz of bandwidth against 25): a hot PTAT reference (Icp 74.8 µA against
+  50.3 µA at ff) with ff's small Cloop. ss_cold and ff_rc_high sit at 0.043 and 0.045, at the window's low
+  edge. This is G4's spread (Icp/Cloop as T_abs/(rscale·cscale)), at its
   widest at the crossings; the loop bench does not run there.
 - **Pump reference against supply:** 10.7% for 10% of vdd at ss_rc_low (ss 7.2%, tt 4.2% in G4). There the
   reference is 37.8 µA and its diode sits at 0.474 V of a 0.665 V supply (0.39 V at ss_cold), the least
@@ -191,7 +192,7 @@ Figures that hold but move most at a crossing:
 ## Runs
 
 All runs are of commit 4e3a742's cells and benches (the crossings add no cell and change no deck), on this
-machine with two runs at a time and other work beside them, 2026-12-21, 07:58 to RUN_END UTC:
+machine with two runs at a time and other work beside them, 2026-12-21, 07:58 to 09:15 UTC:
 
 - `make crossings` as committed does the same runs: it writes `build/crossings/pohtap.toml` (the three
   corners above over `signoff/pohtap.toml`) and runs, for each bench B of the fifteen and each corner C of
@@ -202,7 +203,8 @@ machine with two runs at a time and other work beside them, 2026-12-21, 07:58 to
   `if lk[1] lt 0`, the lines `if f25` / `let lk[0] = V` / `let lk[1] = B` / `end` (V and B from the vcdl run at
   that crossing), listed as bench `dtclk_C` in a configuration that includes `build/crossings/pohtap.toml`, run
   as `signoff sim CONFIG dtclk_C --corner C -j 1`.
-- Time of one run (seconds, least and most over the six points): tapbuf 1 to 2, bias 2, obuf 3 to 4, rx 12
-  to 17, vcdl_stage 19 to 31, div8 31 to 51, bias_load 49 to 64, pfd 68 to 69, tapff 97 to 103, arb 119 to
-  186, pfdcp 125 to 128, cp 161 to 183, vcdl 188 to 302, dtc 189 to 262, sel8 221 to 247. Every run ended
-  with exit 0 and no error line in its log (`error`, `aborted`, `timestep too small`).
+- Time of one run (seconds, least and most over the six points): tapbuf 1 to 2, bias 1 to 2, obuf 3 to 4,
+  rx 12 to 17, vcdl_stage 19 to 31, div8 31 to 51, bias_load 45 to 64, pfd 52 to 69, tapff 81 to 103, pfdcp
+  87 to 128, arb 119 to 186, cp 142 to 183, vcdl 188 to 302, dtc 189 to 262, sel8 221 to 247; the DTC copies
+  196 to 226. All 93 runs (the 90 bench runs and three DTC copies; none at ss_cold, whose lock point the
+  deck's table already holds) ended with exit 0 and no error line in their logs (`error`, `aborted`, `timestep too small`).
