@@ -3,7 +3,7 @@
 A crossing is a combination of conditions inside the specification's ranges (0.7 V ±5%, −40 to 125 °C, ideal
 R and C ±15%, the tt, ss and ff processes) that none of the four locked corners holds. The locked corners move
 process, supply, temperature and passives together, the way the slowest and fastest line would have them; a
-block whose figure turns on one of them alone can miss at a point between. Three were chosen for what they
+block whose figure turns on one of them alone can miss at a point between. Three kinds were chosen for what they
 separate. Slow and cold at low supply (ss, 0.665 V, −40 °C) is the temperature inversion of ASAP7 at 0.665 V:
 it was a crossing until it became the locked corner ss_cold (design review G3), and is run here with the
 others. Fast and hot at low supply (ff, 0.665 V, 125 °C) is inversion's other side: fast devices at the most
@@ -17,7 +17,8 @@ capacitor with it.
 `signoff sim signoff/pohtap.toml BENCH --corner C --at ...` could not set them:
 
 - `--at vdd=0.665` stops with `SIGNOFF ERROR: tapbuf has no schematic: set it in [library] or its [[cell]]`
-  (kind models with `library.netlist`: a supply given through `--at` asks for a schematic to netlist);
+  (this configuration gives the cells as netlists, not schematics, and a supply given through `--at`
+  seems to ask for the cells to be netlisted again);
 - `--at rscale=0.85` stops with `SIGNOFF ERROR: the deck of bench pfdcp never uses {rscale}, which this row or
   its corners set`, on every deck whose text does not name the parameter, even where its cells use it (pfdcp,
   bias and cp carry rscale only inside `cells/bias.sch` and `cells/cp.sch`).
@@ -129,10 +130,11 @@ table keyed by supply and temperature, written for the four locked corners. At a
 row: ff_lowv_hot has ss's supply and temperature and gets ss's band 1 where the line locks on band 4;
 ss_rc_low and ff_rc_high get ss's band 1 and ff's band 3 where the line locks on bands 3 and 1. The rows
 "dtc" above are the deck as it stands; the rows "dtc (copy, own lock point)" are a copy of the deck (not
-committed) with one more entry, the lock point that `benches/vcdl.sp` printed at that crossing (ff_lowv_hot band 4, 0.377903 V;
-ss_rc_low band 3, 0.37967 V; ff_rc_high band 1, 0.387985 V), run as a bench of a configuration that includes
-the crossings' one. At ss_cold, ss and ff the table's entries are the vcdl bench's lock points of this tree
-(band 0, 0.3397 V; band 1, 0.3742 V; band 3, 0.3418 V), so those columns are the deck's own run.
+committed) with one more entry, the lock point that `benches/vcdl.sp` printed at that crossing
+(ff_lowv_hot band 4, 0.377903 V; ss_rc_low band 3, 0.37967 V; ff_rc_high band 1, 0.387985 V), run as a bench
+of a configuration that includes the crossings' one. At ss_cold, ss and ff the table's entries are the vcdl
+bench's lock points of this tree (band 0, 0.3397 V; band 1, 0.3742 V; band 3, 0.3418 V), so those columns are
+the deck's own run.
 
 ## What works and what misses
 
@@ -207,4 +209,5 @@ machine with two runs at a time and other work beside them, 2026-12-21, 07:58 to
   rx 12 to 17, vcdl_stage 19 to 31, div8 31 to 51, bias_load 45 to 64, pfd 52 to 69, tapff 81 to 103, pfdcp
   87 to 128, arb 119 to 186, cp 142 to 183, vcdl 188 to 302, dtc 189 to 262, sel8 221 to 247; the DTC copies
   196 to 226. All 93 runs (the 90 bench runs and three DTC copies; none at ss_cold, whose lock point the
-  deck's table already holds) ended with exit 0 and no error line in their logs (`error`, `aborted`, `timestep too small`).
+  deck's table already holds) ended with exit 0 and no error line in their logs (`error`, `aborted`,
+  `timestep too small`).
