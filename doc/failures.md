@@ -311,6 +311,31 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   0.55 ps; a scratch loop run of the whole deck at tt (56 cycles from vctrl near lock, the pump of the separate
   reference) settled at +0.54 ps (mean of e over its last 16 cycles).
 
+## Every tap on the same load (spice/dll.spice, spice/rotator.spice; design review G1, G2)
+- In the whole deck held open at the lock point (tt, band 2, pump off, D = T within 0.011 ps) P4 stood
+  +4.78 ps off its place and P1..P3, P5..P7 -0.75 to -1.68 ps (gaps P3 to P4 55.9 ps, P4 to P5 43.8 ps):
+  P4 drives the samplers' clock buffer and the eight position registers' clock pins, which no other tap does
+  (scratch deck on the cells of 631dca3, 14 cycles, the last 7 edges).
+- First fix: those clocks from a second side-branch buffer on the line's node n4, with a copy of it on every
+  node so that the nodes stay equal. Each node's gate load went from 12/12 to 16/16 fins and the line slowed
+  by 11% (D 444.3 against 399.8 ps at vctrl 0.3936 V, tt), which the fastest band at ss_cold (about 331 ps at
+  its fast end against 333 ps) can't afford. Backed out.
+- Second fix: the registers and the samplers' buffer stay on P4, and every other tap carries dummies of them
+  (a tap buffer with its output on its wire; eight register clock pins as two merged flop copies, one holding
+  d low and one high); P1..P7 carry a dummy of the detector's input devices and a sampler's clock pin (kept on
+  branch tap-loads, commit 911ffc9; 1,592 devices in the whole deck against 1,209). Every tap then carries 65 n
+  and 64 p fins of gate. The same scratch deck read the tap errors -0.48 to +0.28 ps (gaps 49.5 to 50.3 ps),
+  of which the line alone with its taps on their wires gives -0.37 to +0.27 ps (F8). P4 still moves by
+  0.107 ps for each register holding a one (+-0.43 ps over the position word against the dummies' mean).
+- Not merged: the loop bench at tt on it (`signoff sim signoff/pohtap.toml loop --corner tt`, 39.0 minutes)
+  read static phase error 0.420 ps, dj_pp 0.249 ps and power 0.700 mW, all met, but step_error_pct 21.21%
+  against 20 (4.22% before): the transistors' fitted g went from 0.085 to 0.109 while the model's stayed at
+  0.086. Cause (the DLL step deck rerun with one group of dummies left out at a time): the sampler-buffer
+  copies on P0 and P8 alone, 4/4 fins on each of the detector's inputs (edge 5.1 to 6.1 ps), raise the
+  detector's near-lock gain; the model's detector is fitted with ideal 20 ps edges, and the DLL step deck has
+  no rotator loads on its taps. Fix, open: the detector fitted with edges through tap buffers that carry the
+  product's tap load, and the step deck with that load, before the equal loads are merged.
+
 ## Logic through d_cosim (rtl/, model/loop.cir)
 - A d_cosim port wider than 32 bits: ngspice 45 holds each port's value in one 32-bit word (its Icarus and
   Verilator shims), so with the 40-bit output vector Icarus hung at full load as soon as a bit above 31
