@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists model loop test clean
+.PHONY: all netlists model loop tuning test clean
 all: netlists model
 
 netlists: $(NETLISTS)
@@ -46,6 +46,13 @@ model: netlists
 loop: netlists
 	$(call follow,signoff sim signoff/pohtap.toml loop --corner tt,$(LOOPRUN)/command.log)
 	$(PYTHON) -m pohtap.plots lock $(LOOPRUN)/loop_trace.npz doc/lock_transient.png
+
+# The line's tuning plot from the delay_line bench's tuning.csv files: TUNINGRUN holds <corner>/tuning.csv
+# (a signoff run's; `signoff sim ... delay_line --corner C` writes one corner under
+# build/signoff/pohtap.sim.delay_line/spec/delay_line/C, and the plot names the run under each panel).
+TUNINGRUN ?= build/signoff/pohtap/spec/delay_line
+tuning:
+	$(PYTHON) -m pohtap.plots tuning $(TUNINGRUN) doc/tuning.png
 
 # The tests: the logic's lint and reset test, pytest, then the project's sign-off, then the open items.
 # signoff runs four benches at a time: a loop bench runs two ngspice threads (the whole deck, and beside it

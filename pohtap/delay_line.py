@@ -1,0 +1,511 @@
+"""The delay-line bench: the line's tuning on its product loads, its deterministic tap error and power.
+
+    python3 -m pohtap.delay_line        (signoff's `delay_line` bench; every leaf in its `cell`)
+
+Everything runs at this corner in its own folder ($SIGNOFF_DIR), sharing nothing with another bench, at
+most fit.WORKERS ngspice runs at a time, each with one thread:
+1. compliance: the pump's up and down currents over vctrl, its reference from the bias cell's own ibn
+   (pohtap.fit.sim_pump); the compliance range is where both stay within 10% of their mid-range values
+   (fit.compliance). Its ends are printed (compliance_lo_v, compliance_hi_v).
+2. the line on its product loads: each point is the pohtap level (spice/pohtap.spice: receiver, line,
+   bias, detector, pump, samplers, divider, and the rotator with its lane load), instantiated as it is,
+   held open: pump off (cp_en, ffast, fslow low), detector disarmed (arm low), vctrl driven by an ideal
+   source at the point's voltage, the rotator at a fixed position (pohtap.loop.POSITION, trim
+   loop.TRIM). Every tap then carries the loads it has in the product. A point starts from its
+   operating point (the rotator's supply rises in the first 300 ps, as in the loop bench) and runs a
+   count of input cycles at T/200; each P0 edge is followed through the taps (pohtap.taperr), and the
+   line's delay D = t(P8) - t(P0) is read at its settled value, the final value of its edges' geometric
+   settling from the static start, shown by the last edge lying within taperr.SETTLED_PS of it.
+   - at 2.5 GHz, each band at both compliance ends: the tuning ends d_b<k>_fast_ps, d_b<k>_slow_ps;
+     which end is fast is read from these (every band must agree);
+   - at 2.5 GHz, each band at mid-compliance +- KD_DV: KD = -dD/dvctrl (kd_b<k>_ps_per_v), from the
+     difference of two runs started alike (their start-up tails cancel; shown settled by its last two
+     edges agreeing within KD_SETTLED);
+   - delay_min_ps: 3.0 GHz, band 0, the fast end; delay_max_ps: 2.0 GHz, band 7, the slow end;
+   - band_overlap_pct: the least over adjacent bands i, i+1 of 100 (Dmax(i) - Dmin(i+1)) / Dmin(i+1), at
+     2.5 GHz, Dmax the slow end and Dmin the fast end;
+3. lock point: at 2.5 GHz, the band that holds T between the compliance ends (of two, the one whose
+   lock point lies nearer mid-range), vctrl searched until D = T within LOCK_TOL_PS; there the
+   deterministic tap error e_k = t(Pk) - t(P0) - k T/8 (pohtap.taperr: tap_e<k>_ps, tap_error_det_ps,
+   design review F8, a design figure against 0.3 ps) and the power of the DLL's supply: in the pohtap
+   level vdd feeds the DLL (receiver, line and tap buffers, bias, detector and pump, divider, samplers) and
+   vddr the rotator; dll_power_uw is vdd times the mean current of vdd alone over the run's last
+   POWER_CYCLES cycles (design review F9 budgets the line within 400 uW; the pump is off here).
+Every tuning point (corner, fin, band, vctrl, D) goes to tuning.csv in the run's folder, which
+`python3 -m pohtap.plots tuning` draws. A figure is printed only when measured; a row that cannot be
+measured makes the bench exit non-zero (signoff then reads none of its figures); a design figure not
+measured (KD, the tap error, the power) is said in the log. Units: SI unless a name says ps, uW.
+"""
+from __future__ import annotations
+
+import copy
+import csv
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, fit, loop, measure, runner, taperr
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+FIN_BANDS = 2.5e9          # tuning ends, KD and the lock point (specification: band_overlap at 2.5 GHz)
+FIN_MIN = 3.0e9            # delay_min: fastest band at the fast end
+FIN_MAX = 2.0e9            # delay_max: slowest band at the slow end
+BAND_FAST, BAND_SLOW = 0, 7
+END_CYCLES = 8             # cycles of a tuning point: P0 edges 2..6 pass P8 for D up to 1.1 T at 2.5 GHz
+                           # (edges 2..5 up to 1.6 T). Measured on this deck at tt, band 2, 0.35 V: D
+                           # settles from 419.20 (edge 1) through 424.47 (3) and 425.11 (6) to 425.17 ps
+                           # (edge 12); the settling fit over edges 2..6 reads 425.14 ps
+SLOW_CYCLES = 10           # cycles of a point at the slow end: edges 3..8 pass P8 for D up to 1.6 T; where
+                           # D nears 2 T the line eats the first pulses (tt, 2.5 GHz, 0.198 V: band 4 lost
+                           # edge 0, band 6 edge 2, band 7 every one) and the edges after the last lost one
+                           # are read
+LONG_CYCLES = 14           # a slow end whose edges did not show it settled runs again this long (tt, 2.5 GHz,
+                           # 0.198 V: band 6, D 780 ps, lost edges 0 and 2 of ten cycles and read 3..7)
+KD_CYCLES = 6              # cycles of a KD run: edges 1..4 for D up to 1.6 T. Their start-up tails differ
+                           # (tt, band 3, 0.352 and 0.382 V: KD 641, 647, 662 ps/V on edges 1..3), so
+                           # five cycles left the last two 2.4% apart
+KD_DV = 0.015              # V, the KD runs at mid-compliance +- this
+KD_SETTLED = 0.02          # the last two edges' KD agree within this fraction
+LOCK_CYCLES = 10           # cycles of a lock-point run: edges 3..8 for the tap offsets' settling fit
+LOCK_TOL_PS = 0.1          # D = T within this (specification, row tap_error)
+LOCK_RUNS = 4              # search runs at most
+POWER_CYCLES = 4           # whole input cycles at the lock run's end over which the DLL's power is read
+TAP_VECTORS = ["v(p0)"] + [f"v(xtop.p{k})" for k in range(1, 8)] + ["v(p8)"]
+
+
+ROWS = {"delay_min", "delay_max", "band_overlap"}   # the specification's rows this bench prints
+
+
+class NotMeasured(RuntimeError):
+    """A figure this run could not measure."""
+
+
+class NoEdge(NotMeasured):
+    """No edge passed the line: it cannot carry the input at this point."""
+
+
+def at_fin(c: loop.Corner, fin: float) -> loop.Corner:
+    """This corner at another input frequency (its period and T/200 step)."""
+    cf = copy.copy(c)
+    cf.fin = float(fin)
+    cf.T = 1.0 / cf.fin
+    cf.step = cf.T / loop.STEPS_PER_CYCLE
+    return cf
+
+
+# ------------------------------------------------------------------------------------------------
+# pure functions (tested in tests/test_delay_line.py)
+
+def fast_end(ends: dict[int, tuple[float, float]]) -> str:
+    """Which compliance end makes the line fast, from D at (low end, high end) of each band: "hi"
+    where D is shorter at the high end in every band read, "lo" where at the low end in every one.
+    NotMeasured if no band was read at both ends or the bands disagree."""
+    signs = {b: np.sign(dhi - dlo) for b, (dlo, dhi) in ends.items()
+             if np.isfinite(dlo) and np.isfinite(dhi)}
+    if not signs:
+        raise NotMeasured("no band was read at both compliance ends: which end is fast is unknown")
+    if all(s < 0 for s in signs.values()):
+        return "hi"
+    if all(s > 0 for s in signs.values()):
+        return "lo"
+    raise NotMeasured("the bands disagree on which compliance end is fast: "
+                      + ", ".join(f"band {b}: D {'falls' if s < 0 else 'rises'} with vctrl"
+                                  for b, s in sorted(signs.items())))
+
+
+def overlaps(dfast, dslow) -> tuple[float, int, list[float]]:
+    """Band overlap (specification): for adjacent bands i (faster) and i+1, 100 (Dmax(i) -
+    Dmin(i+1)) / Dmin(i+1), Dmax = the slow end, Dmin = the fast end. Returns (least, its i, every
+    pair's, NaN where only bounded). A slow end the line cannot carry fin at (NaN: it eats the pulses
+    near D = 2 T) is bounded from below by the slow end of the nearest faster band read (at one
+    control voltage a slower band adds capacitance, so its D is longer; the ends read must show it,
+    growing with the band); such a pair's overlap is at least the bound's, and the least is known
+    when every bound lies above the least of the pairs read. NotMeasured otherwise, or where a fast
+    end a pair needs is missing, or for fewer than two bands."""
+    dfast, dslow = np.asarray(dfast, dtype=float), np.asarray(dslow, dtype=float)
+    if dfast.shape != dslow.shape or dfast.ndim != 1 or dfast.size < 2:
+        raise NotMeasured("band overlap needs the two ends of two bands at least")
+    for name, d in (("fast", dfast), ("slow", dslow)):
+        read = d[np.isfinite(d)]
+        if np.any(np.diff(read) <= 0):
+            raise NotMeasured(f"the {name} ends do not grow with the band: {np.round(d * 1e12, 2).tolist()} ps")
+    pct, bound = [], []
+    for i in range(dfast.size - 1):
+        if not np.isfinite(dfast[i + 1]) or dfast[i + 1] <= 0:
+            raise NotMeasured(f"bands {i} and {i + 1}: band {i + 1}'s fast end was not measured")
+        if np.isfinite(dslow[i]):
+            pct.append(100.0 * (dslow[i] - dfast[i + 1]) / dfast[i + 1])
+            continue
+        pct.append(np.nan)
+        below = dslow[:i][np.isfinite(dslow[:i])]
+        if below.size == 0:
+            raise NotMeasured(f"bands {i} and {i + 1}: band {i}'s slow end was not measured and no faster "
+                              "band's bounds it")
+        bound.append((i, 100.0 * (below[-1] - dfast[i + 1]) / dfast[i + 1]))
+    if np.all(np.isnan(pct)):
+        raise NotMeasured("no pair of bands was read at both ends it needs")
+    i = int(np.nanargmin(pct))
+    for j, lb in bound:
+        if lb <= pct[i]:
+            raise NotMeasured(f"bands {j} and {j + 1}: band {j}'s slow end was not measured, and its bound "
+                              f"({lb:.2f}% at least) does not lie above the least pair read ({pct[i]:.2f}%)")
+    return float(pct[i]), i, [float(x) for x in pct]
+
+
+def holding_band(dfast, dslow, T: float, vfast: float, vslow: float) -> tuple[int, float]:
+    """The band that holds T between the compliance ends (D(fast end) < T < D(slow end)); of several,
+    the one whose lock point (straight line between its ends) lies nearer mid-range. Returns (band,
+    that lock point). NotMeasured if none holds T."""
+    mid = 0.5 * (vfast + vslow)
+    best = None
+    for b, (df, ds) in enumerate(zip(dfast, dslow)):
+        if np.isfinite(df) and np.isfinite(ds) and df < T < ds:
+            v = vfast + (T - df) / (ds - df) * (vslow - vfast)
+            if best is None or abs(v - mid) < abs(best[1] - mid):
+                best = (b, float(v))
+    if best is None:
+        raise NotMeasured(f"no band holds T = {T * 1e12:.2f} ps between the compliance ends")
+    return best
+
+
+def kd_pair(lo: tuple[np.ndarray, np.ndarray], hi: tuple[np.ndarray, np.ndarray], dv: float,
+            settled: float = KD_SETTLED) -> tuple[float, np.ndarray]:
+    """KD = -dD/dvctrl from two runs started alike at v - dv and v + dv: (edge index, D) of each. The
+    edges both runs carried from edge 1 on (edge 0 starts static) give (D_lo - D_hi) / (2 dv) edge by
+    edge; the last two must agree within `settled` of their value. Returns (KD, KD per edge)."""
+    (n0, d0), (n1, d1) = lo, hi
+    both = np.intersect1d(np.asarray(n0)[np.asarray(n0) >= 1], np.asarray(n1))
+    if both.size < 2:
+        raise NotMeasured(f"KD: {both.size} edge(s) carried by both runs, two needed")
+    a = np.asarray(d0)[np.isin(n0, both)]
+    b = np.asarray(d1)[np.isin(n1, both)]
+    kd = (a - b) / (2 * dv)
+    if not np.all(np.isfinite(kd)) or kd[-1] == 0:
+        raise NotMeasured("KD: the two runs' delays do not differ")
+    if abs(kd[-1] - kd[-2]) > settled * abs(kd[-1]):
+        raise NotMeasured(f"KD has not settled: {kd[-2] * 1e9:.4f} then {kd[-1] * 1e9:.4f} ps/mV on its last "
+                          "two edges")
+    return float(kd[-1]), kd
+
+
+def next_vctrl(points: list[tuple[float, float]], target: float, kd: float) -> float:
+    """The next control voltage of the lock-point search from its own runs (vctrl, settled D): the
+    straight line through the two nearest the target in D, or from the only one with the slope -kd."""
+    if not points:
+        raise ValueError("no point to search from")
+    pts = sorted(points, key=lambda p: abs(p[1] - target))
+    v0, d0 = pts[0]
+    if len(pts) >= 2 and pts[1][1] != d0 and pts[1][0] != v0:
+        v1, d1 = pts[1]
+        return v0 + (target - d0) * (v1 - v0) / (d1 - d0)
+    return v0 - (target - d0) / kd
+
+
+# ------------------------------------------------------------------------------------------------
+# the product deck held open
+
+def open_deck(c: loop.Corner, band: int, vctrl: float, ncyc: int) -> tuple[str, float]:
+    """The pohtap level held open at one tuning point, run ncyc input cycles at T/200."""
+    T, vdd = c.T, c.vdd
+    tstop = ncyc * T
+    body = f"""* pohtap held open: band {band}, vctrl {vctrl:.4f} V from an ideal source, {c.fin / 1e9:g} GHz
+.include {SPICE / 'pohtap.spice'}
+Vdd_dll vdd 0 {{vdd}}
+* the rotator's supply rises after the operating point (as in the loop bench, pohtap/loop.py)
+Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
+{loop._input_sources(c)}* the loop held open: pump off and not forced, detector disarmed; divider out of reset
+Vffast ffast 0 0
+Vfslow fslow 0 0
+Varm arm 0 0
+Vcpen cp_en 0 0
+Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
+{loop._bits('b', band, 3, vdd)}* the rotator at a fixed position and trim
+{loop._bits('pos', loop.POSITION, 8, vdd)}{loop._bits('t', loop.TRIM, 6, vdd)}Vld ld 0 0
+Vdcal dcal 0 0
+Vcalen cal_en 0 0
+Vchop chop 0 0
+Vctrl vctrl 0 {vctrl:.6g}
+xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
++ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
++ vdd vddr 0 pohtap
+* rshunt: 10 Gohm from each node to ground, for nodes that only leakage defines at -40 C (as the loop bench)
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+"""
+    return body, tstop
+
+
+def run_point(c: loop.Corner, band: int, vctrl: float, ncyc: int, name: str,
+              supplies: bool = False) -> dict:
+    """One tuning point: the followed edges (index, times[n, 9]) and, with supplies, the run."""
+    body, tstop = open_deck(c, band, vctrl, ncyc)
+    vecs = TAP_VECTORS + (["i(vdd_dll)", "i(vdd_rot)"] if supplies else [])
+    t0 = time.monotonic()
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
+    cost = time.monotonic() - t0
+    t = v["time"]
+    taps = [edges.crossings(t, v[x], c.vdd / 2) for x in TAP_VECTORS]
+    try:
+        idx, times = taperr.follow_taps(taps, c.T)
+    except taperr.TapError as exc:
+        raise NoEdge(f"{name}: {exc}") from exc
+    print(f"delay_line: {name}: band {band}, vctrl {vctrl:.4f} V, {c.fin / 1e9:g} GHz: {ncyc} cycles, "
+          f"{len(t)} time points, {cost:.0f} s ({cost / ncyc:.1f} s a cycle)", flush=True)
+    return {"idx": idx, "times": times, "v": v if supplies else None, "cost": cost, "tstop": tstop}
+
+
+def settled_delay(r: dict, name: str) -> tuple[float, np.ndarray]:
+    """D = t(P8) - t(P0) of a point at its settled value, and the settled offsets of every tap."""
+    info: dict = {}
+    try:
+        off = taperr.settled_offsets(r["idx"], r["times"], info=info)
+    except taperr.TapError as exc:
+        raise NotMeasured(f"{name}: {exc}") from exc
+    d = info["delays"]
+    print(f"delay_line: {name}: D by edge {', '.join(f'{x * 1e12:.2f}' for x in d)} ps (edges "
+          f"{info['edges'][0]}..{info['edges'][-1]}); settles by {info['ratio']:.3f} an edge to "
+          f"{off[-1] * 1e12:.3f} ps (last edge {info['last_gap'] * 1e12:+.3f} ps from it)", flush=True)
+    return float(off[-1]), off
+
+
+def _end(c, band, v, name, ncyc):
+    """D at one point, settled; a point whose edges do not show it settled in ncyc cycles (a slow end,
+    where the line eats pulses) runs again for LONG_CYCLES, unless no edge passed the line at all."""
+    try:
+        return settled_delay(run_point(c, band, v, ncyc, name), name)[0]
+    except NoEdge:
+        raise
+    except NotMeasured as exc:
+        if ncyc >= LONG_CYCLES:
+            raise
+        print(f"delay_line: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
+        return settled_delay(run_point(c, band, v, LONG_CYCLES, f"{name}_long"), f"{name}_long")[0]
+
+
+def _lock_job(c, band, vline, kd_runs, vfast, dfast, vslow, dslow, vm, vlo, vhi):
+    """The lock search, started from the cubic through the band's ends and its KD runs (once done)."""
+    lo, hi = (f.result() for f in kd_runs)
+    vstart = start_point(band, vline, vfast, dfast, vslow, dslow, lo, hi, vm, c.T)
+    if isinstance(lo, Exception) or isinstance(hi, Exception):
+        kd = abs((dslow - dfast) / (vslow - vfast))
+    else:
+        kd = kd_pair(lo, hi, KD_DV)[0]
+    print(f"delay_line: lock search in band {band} from {vstart:.5f} V (KD {kd * 1e12 * 1e-3:.4f} ps/mV)",
+          flush=True)
+    return lock_search(c, band, vstart, kd, vlo, vhi)
+
+
+def _kd_edges(c, band, v, name):
+    r = run_point(c, band, v, KD_CYCLES, name)
+    return r["idx"], r["times"][:, -1] - r["times"][:, 0]
+
+
+def _attempt(f, *args):
+    """A job that may fail to measure: its result, or the reason it failed (printed)."""
+    try:
+        return f(*args)
+    except (NotMeasured, taperr.TapError, fit.FitError) as exc:
+        print(f"delay_line: not measured: {exc}", flush=True)
+        return exc
+
+
+def lock_search(c: loop.Corner, band: int, vstart: float, kd: float,
+                vlo: float, vhi: float) -> tuple[float, float, np.ndarray, dict]:
+    """vctrl in `band` where the settled D = T within LOCK_TOL_PS (at most LOCK_RUNS runs), from
+    vstart. Returns (vctrl, D, settled tap offsets, the last run)."""
+    target = c.T
+    points: list[tuple[float, float]] = []
+    v = vstart
+    for k in range(LOCK_RUNS):
+        r = run_point(c, band, v, LOCK_CYCLES, f"lock{k}", supplies=True)
+        d, off = settled_delay(r, f"lock{k}")
+        points.append((v, d))
+        print(f"delay_line: lock search: vctrl = {v:.5f} V gives D - T = {(d - target) * 1e12:+.3f} ps",
+              flush=True)
+        if abs(d - target) <= LOCK_TOL_PS * 1e-12:
+            return v, d, off, r
+        v = float(np.clip(next_vctrl(points, target, kd), vlo, vhi))
+    raise NotMeasured(f"lock point: D did not reach T within {LOCK_TOL_PS} ps in {LOCK_RUNS} runs")
+
+
+def start_point(band, vline, vfast, dfast, vslow, dslow, kdlo, kdhi, vm, T) -> float:
+    """The lock search's first vctrl: the cubic through the band's two ends and its two KD runs' last
+    edges (not settled, within a fraction of a picosecond), solved for D = T; the straight line
+    between the ends (vline) where the KD runs are missing or the cubic does not cross T."""
+    if isinstance(kdlo, Exception) or isinstance(kdhi, Exception):
+        return vline
+    v = [vfast, vslow, vm - KD_DV, vm + KD_DV]
+    d = [dfast, dslow, kdlo[1][-1], kdhi[1][-1]]
+    order = np.argsort(v)
+    a = fit.line_poly(np.array(v)[order], np.array(d)[order] * 1e12, vm)
+    x = fit.lock_point(a, vm, T * 1e12, vfast, vslow)
+    return vline if x is None else float(x)
+
+
+def dll_power_uw(c: loop.Corner, r: dict) -> tuple[float, float]:
+    """vdd times the mean current of the DLL's supply (vdd) and of the rotator's (vddr) over the run's
+    last POWER_CYCLES whole input cycles, in uW."""
+    v = r["v"]
+    t1 = c.T / 4 + np.floor((r["tstop"] - c.T / 4) / c.T) * c.T
+    t0 = t1 - POWER_CYCLES * c.T
+    return tuple(1e3 * measure.power_mw(v["time"], {s: v[f"i({s})"]}, c.vdd, t0, t1)
+                 for s in ("vdd_dll", "vdd_rot"))
+
+
+def _commit() -> str:
+    try:
+        out = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                             capture_output=True, text=True)
+        return out.stdout.strip() or "unknown"
+    except OSError:
+        return "unknown"
+
+
+def write_csv(c: loop.Corner, rows: list[tuple]) -> Path:
+    """tuning.csv in the run's folder: one settled tuning point a row."""
+    path = c.folder / "tuning.csv"
+    with path.open("w", newline="") as fh:
+        when = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+        fh.write(f"# delay_line bench, corner {c.name}, tree {_commit()}, {when}\n")
+        w = csv.writer(fh)
+        w.writerow(["corner", "fin_hz", "band", "vctrl_v", "d_ps", "point"])
+        for fin, band, v, d, what in rows:
+            w.writerow([c.name, f"{fin:.6g}", band, f"{v:.5f}", f"{d * 1e12:.3f}", what])
+    return path
+
+
+# ------------------------------------------------------------------------------------------------
+# the bench
+
+def bench(c: loop.Corner) -> int:
+    start = time.monotonic()
+    missing = []
+    rows: list[tuple] = []
+    pump = fit.sim_pump(c)
+    vcl, vch = fit.compliance(pump["v"], pump["iup"], pump["idn"])
+    print(f"compliance_lo_v = {vcl:.4f}")
+    print(f"compliance_hi_v = {vch:.4f}")
+    c25 = at_fin(c, FIN_BANDS)
+    vm = 0.5 * (vcl + vch)
+    # band 0 at both ends (as long as a slow end) tells which end is fast; the other slow ends then run
+    # longer than the fast ones (their edges take up to 2 T to pass, and the line eats the first pulses)
+    first = fit.parallel([(_attempt, (_end, c25, 0, v, f"b0_{s}", SLOW_CYCLES))
+                          for v, s in ((vcl, "lo"), (vch, "hi"))])
+    side = fast_end({0: tuple(np.nan if isinstance(x, Exception) else x for x in first)})
+    vfast, vslow = (vch, vcl) if side == "hi" else (vcl, vch)
+    sf, ss = ("hi", "lo") if side == "hi" else ("lo", "hi")
+    print(f"delay_line: the line is fast at the compliance range's {'high' if side == 'hi' else 'low'} end "
+          f"({vfast:.4f} V) in band 0")
+    jobs = []
+    for b in range(1, 8):
+        jobs += [(_attempt, (_end, c25, b, vfast, f"b{b}_{sf}", END_CYCLES)),
+                 (_attempt, (_end, c25, b, vslow, f"b{b}_{ss}", SLOW_CYCLES))]
+    res = fit.parallel(jobs)
+    d0 = dict(zip(("lo", "hi"), first))
+    dfast = np.array([d0[sf]] + res[0::2], dtype=object)
+    dslow = np.array([d0[ss]] + res[1::2], dtype=object)
+    dfast = np.array([np.nan if isinstance(x, Exception) else x for x in dfast], dtype=float)
+    dslow = np.array([np.nan if isinstance(x, Exception) else x for x in dslow], dtype=float)
+    fast_end({b: ((dslow[b], dfast[b]) if side == "hi" else (dfast[b], dslow[b])) for b in range(8)})
+    print("delay_line: every band read at both ends agrees")
+    for b in range(8):
+        for end, d, v in (("fast", dfast[b], vfast), ("slow", dslow[b], vslow)):
+            if np.isfinite(d):
+                print(f"d_b{b}_{end}_ps = {d * 1e12:.3f}")
+                rows.append((FIN_BANDS, b, v, d, f"{end}_end"))
+    try:
+        least, i, pct = overlaps(dfast, dslow)
+        print("delay_line: overlaps " + ", ".join(f"b{j}/b{j + 1} " + (f"{p:.2f}%" if np.isfinite(p) else
+                                                  "above the least (bounded)") for j, p in enumerate(pct)))
+        print(f"band_overlap_pct = {least:.3f}")
+    except NotMeasured as exc:
+        print(f"delay_line: band_overlap not measured: {exc}")
+        missing.append("band_overlap")
+    # KD of every band (the band that holds T first: the lock search starts from its two runs as soon as
+    # they are done), the rows at 3.0 and 2.0 GHz, and the lock point
+    try:
+        band, vline = holding_band(dfast, dslow, c25.T, vfast, vslow)
+        print(f"delay_line: band {band} holds T = {c25.T * 1e12:.2f} ps")
+    except NotMeasured as exc:
+        band, vline = None, None
+        print(f"delay_line: no lock point: {exc}")
+    order = ([band] if band is not None else []) + [b for b in range(8) if b != band]
+    with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
+        kdf = {}
+        for b in order[:1]:
+            kdf[b] = [pool.submit(_attempt, _kd_edges, c25, b, vm + s * KD_DV, f"b{b}_kd{n}")
+                      for s, n in ((-1, "lo"), (1, "hi"))]
+        lock = None
+        if band is not None:
+            lock = pool.submit(_attempt, _lock_job, c25, band, vline, kdf[band], vfast, dfast[band], vslow,
+                               dslow[band], vm, min(vcl, vch), max(vcl, vch))
+        dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), BAND_FAST, vfast, "delay_min", END_CYCLES)
+        dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), BAND_SLOW, vslow, "delay_max", SLOW_CYCLES)
+        for b in order[1:]:
+            kdf[b] = [pool.submit(_attempt, _kd_edges, c25, b, vm + s * KD_DV, f"b{b}_kd{n}")
+                      for s, n in ((-1, "lo"), (1, "hi"))]
+        for name, fut, fin, b, v in (("delay_min", dmin, FIN_MIN, BAND_FAST, vfast),
+                                     ("delay_max", dmax, FIN_MAX, BAND_SLOW, vslow)):
+            val = fut.result()
+            if isinstance(val, Exception):
+                missing.append(name)
+            else:
+                print(f"{name}_ps = {val * 1e12:.3f}")
+                rows.append((fin, b, v, val, name))
+        for b in range(8):
+            a, z = (f.result() for f in kdf[b])
+            if isinstance(a, Exception) or isinstance(z, Exception):
+                missing.append(f"KD of band {b}")
+                continue
+            try:
+                k, _ = kd_pair(a, z, KD_DV)        # the run at the lower voltage first: KD = -dD/dvctrl
+            except NotMeasured as exc:
+                print(f"delay_line: KD of band {b} not measured: {exc}")
+                missing.append(f"KD of band {b}")
+                continue
+            print(f"kd_b{b}_ps_per_v = {k * 1e12:.1f}")
+        out = lock.result() if lock is not None else NotMeasured("no band holds T")
+    if not isinstance(out, Exception):
+        v, d, off, r = out
+        rows.append((FIN_BANDS, band, v, d, "lock"))
+        e = taperr.tap_errors(off, c25.T)
+        for k, x in enumerate(e, start=1):
+            print(f"tap_e{k}_ps = {x * 1e12:+.4f}")
+        pk, kk = taperr.peak(e)
+        print(f"delay_line: lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps; worst tap P{kk}")
+        print(f"tap_error_det_ps = {pk * 1e12:.4f}")
+        pdll, prot = dll_power_uw(c25, r)
+        print(f"delay_line: power over the last {POWER_CYCLES} cycles: vdd (the DLL: receiver, line and tap "
+              f"buffers, bias, detector, pump off, divider, samplers) {pdll:.1f} uW; vddr (the rotator) "
+              f"{prot:.1f} uW")
+        print(f"dll_power_uw = {pdll:.2f}")
+    else:
+        missing.append("tap error and power at the lock point")
+    path = write_csv(c, rows)
+    print(f"delay_line: tuning points in {path}; bench time {(time.monotonic() - start) / 60:.1f} minutes")
+    if missing:
+        print(f"delay_line: not measured at {c.name}: {', '.join(missing)}", file=sys.stderr)
+    # a row not measured fails the bench; a design figure not measured is said above and in its log
+    return 1 if set(missing) & ROWS else 0
+
+
+def main() -> int:
+    c = loop.Corner()
+    try:
+        return bench(c)
+    except (runner.RunError, fit.FitError) as exc:
+        print(f"delay_line: simulation failed at {c.name}: {exc}", file=sys.stderr)
+        return 1
+    except NotMeasured as exc:
+        print(f"delay_line: not measured at {c.name}: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""The tap-error measurement (pohtap.taperr) on synthetic edges with known answers."""
+import numpy as np
+import pytest
+
+from pohtap import taperr
+
+T = 400e-12
+
+
+def line_edges(n=10, offsets=None, t_first=200e-12, settle=None, r=0.4, T=T):
+    """Nine taps of a line whose edge n leaves P0 at t_first + n T and reaches Pk at offsets[k]
+    later; with settle (s), every offset starts that much short, scaled by k/8, and settles by r an edge."""
+    offsets = np.arange(9) * T / 8 if offsets is None else np.asarray(offsets, dtype=float)
+    t0 = t_first + np.arange(n) * T
+    taps = []
+    for k in range(9):
+        lag = 0.0 if settle is None else -settle * (k / 8) * r ** np.arange(n)
+        taps.append(t0 + offsets[k] + lag)
+    return taps
+
+
+def test_follow_reads_every_edge_of_an_ideal_line():
+    idx, times = taperr.follow_taps(line_edges(6), T)
+    assert idx.tolist() == list(range(6))
+    assert times.shape == (6, 9)
+    assert np.allclose(times[:, 8] - times[:, 0], T)
+
+
+def test_known_offset_is_read_at_its_tap():
+    off = np.arange(9) * T / 8
+    off[3] += 1.5e-12
+    idx, times = taperr.follow_taps(line_edges(10, off), T)
+    e = taperr.tap_errors(taperr.settled_offsets(idx, times), T)
+    assert e[2] == pytest.approx(1.5e-12, abs=1e-16)
+    assert np.allclose(np.delete(e, 2), 0, atol=1e-16)
+
+
+def test_nonlinear_taps_give_each_error():
+    # a bowed line: stage delays that grow along it, D = T still
+    w = 1 + 0.02 * (np.arange(8) - 3.5)
+    off = np.concatenate([[0], np.cumsum(w / w.sum() * T)])
+    idx, times = taperr.follow_taps(line_edges(10, off), T)
+    e = taperr.tap_errors(taperr.settled_offsets(idx, times), T)
+    want = off[1:8] - np.arange(1, 8) * T / 8
+    assert np.allclose(e, want, atol=1e-16)
+    value, k = taperr.peak(e)
+    assert value == pytest.approx(np.max(np.abs(want)))
+    assert k == int(np.argmax(np.abs(want))) + 1
+
+
+def test_settling_from_a_static_start_is_extrapolated():
+    off = np.arange(9) * T / 8
+    off[5] -= 0.8e-12
+    taps = line_edges(9, off, settle=6e-12, r=0.4)
+    idx, times = taperr.follow_taps(taps, T)
+    info = {}
+    got = taperr.settled_offsets(idx, times, info=info)
+    assert got == pytest.approx(off, abs=2e-15)
+    assert info["ratio"] == pytest.approx(0.4, abs=0.01)
+    assert taperr.tap_errors(got, T)[4] == pytest.approx(-0.8e-12, abs=2e-15)
+
+
+def test_unsettled_line_is_refused():
+    taps = line_edges(10, settle=20e-12, r=0.9)
+    idx, times = taperr.follow_taps(taps, T)
+    with pytest.raises(taperr.TapError, match="not settled"):
+        taperr.settled_offsets(idx, times)
+
+
+def test_peak_picks_the_worst_in_both_orders():
+    a = np.array([0.1, -0.5, 0.3, 0, 0, 0, 0.2]) * 1e-12
+    assert taperr.peak(a) == (pytest.approx(0.5e-12), 2)
+    b = a[::-1]
+    assert taperr.peak(b) == (pytest.approx(0.5e-12), 6)
+    c = np.array([0.4, 0, 0, 0, 0, 0, -0.45]) * 1e-12
+    assert taperr.peak(c)[1] == 7
+    assert taperr.peak(c[::-1])[1] == 1
+
+
+def test_taps_out_of_order_are_refused():
+    taps = line_edges(8)
+    taps[2], taps[6] = taps[6], taps[2]
+    with pytest.raises(taperr.TapError):
+        taperr.follow_taps(taps, T)
+    off = np.arange(9) * T / 8
+    off[[2, 3]] = off[[3, 2]]
+    with pytest.raises(taperr.TapError, match="order"):
+        taperr.tap_errors(off, T)
+
+
+def test_lost_pulse_drops_that_edge_only():
+    taps = line_edges(10)
+    taps[4] = np.delete(taps[4], 5)          # edge 5 dies at P4
+    idx, _ = taperr.follow_taps(taps, T)
+    assert 5 not in idx.tolist()
+    assert 6 in idx.tolist()
+    with pytest.raises(taperr.TapError, match="consecutive"):
+        taperr.settled_offsets(*taperr.follow_taps(taps, T))
+
+
+@pytest.mark.parametrize("bad", [
+    lambda t: t[:8],                                        # a tap missing
+    lambda t: [t[0]] + [np.array([])] * 8,                  # no edge reaches P8
+    lambda t: [np.array([])] + t[1:],                       # P0 never switches
+    lambda t: [t[0], t[1][::-1]] + t[2:],                   # times backwards
+    lambda t: [t[0], np.where(np.arange(t[1].size) == 3, np.nan, t[1])] + t[2:],   # not finite
+    lambda t: [t[0].reshape(2, -1)] + t[1:],                # not 1-D
+])
+def test_garbled_input_fails_clearly(bad):
+    with pytest.raises(taperr.TapError):
+        taperr.follow_taps(bad(line_edges(10)), T)
+
+
+def test_too_few_edges_fail():
+    idx, times = taperr.follow_taps(line_edges(4), T)
+    with pytest.raises(taperr.TapError, match="needed"):
+        taperr.settled_offsets(idx, times)
+
+
+def test_bad_period_and_shapes_fail():
+    with pytest.raises(taperr.TapError):
+        taperr.follow_taps(line_edges(6), 0.0)
+    with pytest.raises(taperr.TapError):
+        taperr.tap_errors(np.zeros(8), T)
+    with pytest.raises(taperr.TapError):
+        taperr.tap_errors(np.arange(9) * T / 8 + 1e-12, T)      # not taken from P0
+    with pytest.raises(taperr.TapError):
+        taperr.peak([])
+    with pytest.raises(taperr.TapError):
+        taperr.peak([0.1, np.nan])
