@@ -44,7 +44,8 @@ reset test. `model/` is the behavioural loop: Verilog-A blocks through OpenVAF (
 `observe.va`, `dtc.va`) joined in `analog.cir` and closed around the logic in `loop.cir` (`model/README.md`
 gives its equations). `pohtap/` is the Python: the ngspice runner, the raw-file reader, edge extraction, the
 specification's measurements, the block fits (`fit.py`), the model bench (`model.py`), the logic bench
-(`logic.py`), the loop bench (`loop.py`) and the plots.
+(`logic.py`), the loop bench (`loop.py`), the delay-line bench (`delay_line.py`), the tap-error and rotator
+measurements (`taperr.py`, `rotmeas.py`) and the plots.
 
 ## Results
 
@@ -105,8 +106,9 @@ The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 8
   the leaf decks serve design and run with `signoff sim`).
 - Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the figures
   quoted in `doc/failures.md` and `signoff/pending` name the runs that made them.
-- Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from the `vcdl` bench's logs of
-  `signoff sim signoff/pohtap.toml vcdl --corner C` at tt, ss, ss_cold and ff on commit 2287e4f's cells.
+- Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` (`make tuning`) from the `delay_line`
+  bench's `tuning.csv` of `signoff sim signoff/pohtap.toml delay_line --corner C` at tt and ss_cold on commit
+  cd9b160 (every tap on its product load, each band over the pump's compliance range).
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make loop` draws it anew from its own loop run.
 - Cold start: `doc/cold_start.png`, drawn by `pohtap/plots.py cold` from the model bench's trace at tt,
