@@ -41,19 +41,28 @@ Design review, first round (F1 to F11)
      - Open: the rotator bench is not built. The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
    * - F5
      - critical
-     - Not built: lock by the word's dwell is logic.
+     - ``rtl/lockdet.sv``: lock after the word's dwell in its window (19 ckl words in a row); a word out of it
+       clears the dwell count; harmonic lock from the word (two runs of ones); pq plays no part in lock.
      - Logic bench case with pq held through acquire; model cold start shows ``locked``.
-     - Open.
+     - Met in the logic bench (``pohtap/logic.py``: cases pq_low, pq_high and dwell, and the dwell rule on
+       every case) of the sign-off run named in ``README.md``: 83 checks, 0 failures; the planted fault
+       ``lockdet_dwell`` (a word out of its window no longer clears the count) is caught by it.
    * - F6
      - major
-     - Not built: the step comparison.
+     - ``pohtap/measure.py``: the step comparison (the response less its eight-cycle pattern before the step,
+       peak and tau of each, g fitted to each tail); the loop bench runs it on the DLL deck and on the model
+       fitted at the same corner.
      - pytest on synthetic edges with known g; a model run with g doubled scores above 20%.
-     - Open.
+     - Met in pytest (``tests/test_step.py``: a known g fitted, a doubled g scores above 20%, equal gains
+       near zero in both orders; on synthetic edges, not a model run); model_agreement is a row, met at every
+       corner in the sign-off run named in ``README.md``.
    * - F7
      - critical
-     - Not built: run-time window watching (logic, model).
+     - ``rtl/seq.sv``, ``rtl/lockdet.sv``: in run the word is watched; four words out of the window in a row
+       clear lock and the sequencer acquires again.
      - Model run with a runt and missing pulses: relock within 400 ns; logic bench cases.
-     - Open.
+     - Met in the logic bench's case lost (a runt, one missing pulse, then a dropout, each in run, the model
+       through d_cosim: relock within 400 ns checked) in the sign-off run named in ``README.md``.
    * - F8
      - major
      - ``spice/vcdl.spice``: a dummy stage drives n0, a dummy stage loads n8, every tap buffer hangs on its node as a side branch.
@@ -180,7 +189,12 @@ unless a figure names another run.
      - Not built: the samplers and the position registers still take their clock from P4.
      - Taps and delay-line benches with every tap on its real fan-out print each tap's deterministic error:
        at most 0.3 ps.
-     - Open (pending ``G1``).
+     - Open (pending ``G1``). The delay-line bench, every tap on its product load, reads P4 +4.778 ps (tt)
+       and +5.256 ps (ss_cold) at the lock point (``signoff sim signoff/pohtap.toml delay_line``, commit
+       cd9b160). Equal loads by dummies on every other tap were built (branch tap-loads, commit 911ffc9: taps
+       within -0.48 to +0.28 ps at tt) and held back: they raise the transistors' loop gain at tt to 0.109
+       and step_error_pct to 21.21%, the model's detector being fitted with ideal edges
+       (``doc/failures.md``, every tap on the same load).
    * - G2
      - major
      - The detector's pair only: P8 carries what P0 drives beyond the detector, as dummies of the real inputs

@@ -311,6 +311,21 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   0.55 ps; a scratch loop run of the whole deck at tt (56 cycles from vctrl near lock, the pump of the separate
   reference) settled at +0.54 ps (mean of e over its last 16 cycles).
 
+## Delay-line bench (pohtap/delay_line.py)
+- Slow ends read 43 ps short of their settled value (tt, 0.198 V, bands 4 and 5): with D at 1.6 to 1.8 T few
+  edges pass, and the edge after an eaten one reads about 5 ps short. Fix: slow ends run 10 cycles, the edge
+  after a lost one is not read, and a point not shown settled is run again at 14 cycles.
+- The settling fit read band 1's slow end at 439.37 ps against a last edge of 439.43 ps: the first edges carry
+  a faster part of the start-up. Fix: only the latest six edges are fitted.
+- KD from two runs of 5 cycles: their start-up tails did not cancel (band 3: 641, 647, 662 ps/V). Fix: 6
+  cycles; band 6 at tt and bands 2 and 4 at ss_cold still do not settle (signoff/pending, bench-delay_line).
+- An exit 1 for a KD not measured made signoff read none of the rows. Fix: the bench exits 1 only when a row's
+  figure is not measured. At ss_cold that happens (delay_max's and band_overlap's slow ends pass no edge near
+  2T), so delay_min, measured there, is not read either (signoff/pending).
+- Cost: the pohtap level, the smallest that gives every tap its product load (the loads sit in dll, rotator
+  and pohtap), costs 8.4 to 11.2 s a cycle with two runs at a time; about 300 cycles make 27.5 minutes at tt
+  and 32.7 at ss_cold. Not mended: fewer KD runs would save about 5 minutes.
+
 ## Every tap on the same load (spice/dll.spice, spice/rotator.spice; design review G1, G2)
 - In the whole deck held open at the lock point (tt, band 2, pump off, D = T within 0.011 ps) P4 stood
   +4.78 ps off its place and P1..P3, P5..P7 -0.75 to -1.68 ps (gaps P3 to P4 55.9 ps, P4 to P5 43.8 ps):
