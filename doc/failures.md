@@ -501,7 +501,7 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   A 3 ps step ran 1.36 times faster but is below the specification's 200 steps a cycle, and 5 ps stopped
   the solver at start-up. With 10 settling cycles and a T + 1.0 ps preset, ss_cold's window read +0.664 /
   +0.426 ps (0.238 ps apart, the tail in dj_pp 0.756 ps; a `signoff sim ... loop --corner ss_cold` run of
-  this tree with that setting), so 16 it is. In the sign-off run named in README.md the loop bench took
+  this tree with that setting), so 16 it is. In the sign-off run of f5d01b3 the loop bench took
   33.6 / 32.3 / 35.6 / 37.4 minutes (tt / ss / ss_cold / ff), the four corners side by side on eight cores with their step
   runs and fits, the fits now with 0.5 ps detector decks: still above 30 (signoff/pending, G5). Left: the
   two-run form, or fewer devices in the whole deck (the DTCs are 272 of its 1,200).
