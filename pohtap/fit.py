@@ -113,6 +113,19 @@ class FitError(RuntimeError):
     """A fit that cannot be made from its simulation (missing edges, no crossing, too few points)."""
 
 
+class NoBalance(FitError):
+    """The detector and pump's net charge a cycle keeps one sign over every skew of the fit: the loop
+    has no balance point within them, so it rests further from D = T than the widest skew."""
+
+    def __init__(self, skew, q):
+        self.lo, self.hi = float(np.min(skew)), float(np.max(skew))
+        self.sign = "positive" if np.all(np.asarray(q) > 0) else "negative"
+        # positive charge pushes the balance below the least skew, negative above the greatest
+        self.beyond = -self.lo if self.sign == "positive" else self.hi
+        super().__init__(f"net charge {np.round(np.asarray(q) * 1e18, 1).tolist()} aC is {self.sign} at "
+                         f"every skew from {self.lo * 1e12:+g} to {self.hi * 1e12:+g} ps: no balance point")
+
+
 def fitline(text: str) -> str:
     """A fit result for the bench's log: "fit: ...", never `name = number` (signoff reads that)."""
     return "fit: " + text.replace(" = ", ": ")
@@ -312,13 +325,16 @@ def charge_law(skew, q, icp: float, near: float = DET_NEAR_PS * 1e-12,
     crossing (interpolated between the two skews around it): the range of the loop's tail. kpd and
     eknee: least squares over every skew with e_off and kpdn held, eknee on a grid of `step` from
     `near` to knee_max (kpd linear for each). Returns e_off (s), kpdn, kpd (1), eknee (s) and the
-    rms residual (C). FitError for no single rising zero crossing, fewer than three skews near it,
+    rms residual (C). NoBalance where the charge keeps one sign at every skew; FitError for no single
+    rising zero crossing, fewer than three skews near it,
     none beyond knee_max, or a slope that is not positive."""
     skew, q = np.asarray(skew, dtype=float), np.asarray(q, dtype=float)
     order = np.argsort(skew)
     skew, q = skew[order], q[order]
     if skew.size < 4 or icp <= 0:
         raise FitError("charge law: four skews at least and a positive pump current needed")
+    if np.all(q > 0) or np.all(q < 0):
+        raise NoBalance(skew, q)
     up = np.nonzero((q[:-1] < 0) & (q[1:] >= 0))[0]
     if up.size != 1 or np.any(q[:up[0]] >= 0) or np.any(q[up[0] + 1:] < 0):
         raise FitError(f"net charge {np.round(q * 1e18, 1).tolist()} aC does not cross zero once, "

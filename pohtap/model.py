@@ -371,6 +371,16 @@ def bench(c) -> int:
         print(f"model: [{time.time() - t_start:5.0f} s] {s}", flush=True)
     try:
         p = fit_corner(c, log)
+    except fit.NoBalance as exc:
+        # The loop rests where the net charge is zero, beyond the skews of the fit; past LOCK_TOL its phase
+        # error never settles inside it: a measured failure to lock, not a failed bench.
+        if exc.beyond <= LOCK_TOL:
+            print(f"model: a fit failed at {c.name}: {exc}", file=sys.stderr)
+            return 1
+        print(f"model: the detector and pump do not balance at {c.name}: {exc}; the loop rests more than "
+              f"{exc.beyond * 1e12:g} ps from D = T, outside the lock tolerance of {LOCK_TOL * 1e12:g} ps: "
+              "no lock, lock_ns not printed")
+        return 0
     except fit.FitError as exc:
         print(f"model: a fit failed at {c.name}: {exc}", file=sys.stderr)
         return 1

@@ -153,6 +153,27 @@ def test_charge_law_refuses_what_it_cannot_fit():
         fit.charge_law(sparse, law_q(sparse, 0.0, 1.0, 1.0, 0.0), 40e-6)   # nothing near lock
 
 
+def test_charge_law_no_balance_names_the_side_of_the_zero():
+    # charge positive at every skew (a weak sink): the balance lies below the least skew, -20 ps
+    q = law_q(SKEWS, -30e-12, 1.0, 1.0, 0.0)
+    with pytest.raises(fit.NoBalance) as info:
+        fit.charge_law(SKEWS, q, 40e-6)
+    assert info.value.sign == "positive"
+    assert info.value.beyond == pytest.approx(20e-12)
+    # negative at every skew: above the greatest
+    q = law_q(SKEWS, 30e-12, 1.0, 1.0, 0.0)
+    with pytest.raises(fit.NoBalance) as info:
+        fit.charge_law(SKEWS, q, 40e-6)
+    assert info.value.sign == "negative"
+    assert info.value.beyond == pytest.approx(np.max(SKEWS))
+    # a charge that crosses zero is no NoBalance, even where the fit refuses it
+    bumpy = law_q(SKEWS, 0.4e-12, 1.3, 1.0, 2.0e-12)
+    bumpy[-1] = -1e-16
+    with pytest.raises(fit.FitError) as info:
+        fit.charge_law(SKEWS, bumpy, 40e-6)
+    assert not isinstance(info.value, fit.NoBalance)
+
+
 def test_trim_fit_through_three_points():
     trims = np.array([0.0, 32.0, 63.0])
     fs = 1.0 / (0.0097 + 5e-5 * trims + 1.5e-7 * trims ** 2)
