@@ -18,9 +18,10 @@ most fit.WORKERS ngspice runs at a time, each with one thread:
    settling from the static start, shown by the last edge lying within taperr.SETTLED_PS of it.
    - at 2.5 GHz, each band at both compliance ends: the tuning ends d_b<k>_fast_ps, d_b<k>_slow_ps;
      which end is fast is read from these (every band must agree);
-   - at 2.5 GHz, each band at mid-compliance +- KD_DV: KD = -dD/dvctrl (kd_b<k>_ps_per_v), from the
-     difference of two runs started alike (their start-up tails cancel; shown settled by its last two
-     edges agreeing within KD_SETTLED);
+   - KD of every band over the compliance range, the chord -(D_slow - D_fast) / (V_slow - V_fast) of
+     its two ends (kd_b<k>_chord_ps_per_v); in the band that holds T, the local KD = -dD/dvctrl at
+     mid-compliance +- KD_DV (kd_lock_band_ps_per_v), from the difference of two runs started alike
+     (their start-up tails cancel; shown settled by its last two edges agreeing within KD_SETTLED);
    - delay_min_ps: 3.0 GHz, band 0, the fast end; delay_max_ps: 2.0 GHz, band 7, the slow end;
    - band_overlap_pct: the least over adjacent bands i, i+1 of 100 (Dmax(i) - Dmin(i+1)) / Dmin(i+1), at
      2.5 GHz, Dmax the slow end and Dmin the fast end;
@@ -32,9 +33,10 @@ most fit.WORKERS ngspice runs at a time, each with one thread:
    vddr the rotator; dll_power_uw is vdd times the mean current of vdd alone over the run's last
    POWER_CYCLES cycles (design review F9 budgets the line within 400 uW; the pump is off here).
 Every tuning point (corner, fin, band, vctrl, D) goes to tuning.csv in the run's folder, which
-`python3 -m pohtap.plots tuning` draws. A figure is printed only when measured; a row that cannot be
-measured makes the bench exit non-zero (signoff then reads none of its figures); a design figure not
-measured (KD, the tap error, the power) is said in the log. Units: SI unless a name says ps, uW.
+`python3 -m pohtap.plots tuning` draws. A figure is printed only when measured: a row or a design figure
+that cannot be measured here (the line carries no edge at the point: it eats the pulses) is said in the log
+and on stderr, and signoff, finding no value for that row, fails it while it reads the others. The bench
+exits non-zero when a simulation fails. Units: SI unless a name says ps, uW.
 """
 from __future__ import annotations
 
@@ -427,29 +429,23 @@ def bench(c: loop.Corner) -> int:
     except NotMeasured as exc:
         print(f"delay_line: band_overlap not measured: {exc}")
         missing.append("band_overlap")
-    # KD of every band (the band that holds T first: the lock search starts from its two runs as soon as
-    # they are done), the rows at 3.0 and 2.0 GHz, and the lock point
+    # the holding band's KD runs (the lock search starts from them as soon as they are done), the lock
+    # point, and the rows at 3.0 and 2.0 GHz
     try:
         band, vline = holding_band(dfast, dslow, c25.T, vfast, vslow)
         print(f"delay_line: band {band} holds T = {c25.T * 1e12:.2f} ps")
     except NotMeasured as exc:
         band, vline = None, None
         print(f"delay_line: no lock point: {exc}")
-    order = ([band] if band is not None else []) + [b for b in range(8) if b != band]
     with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
-        kdf = {}
-        for b in order[:1]:
-            kdf[b] = [pool.submit(_attempt, _kd_edges, c25, b, vm + s * KD_DV, f"b{b}_kd{n}")
-                      for s, n in ((-1, "lo"), (1, "hi"))]
-        lock = None
+        kdf, lock = None, None
         if band is not None:
-            lock = pool.submit(_attempt, _lock_job, c25, band, vline, kdf[band], vfast, dfast[band], vslow,
+            kdf = [pool.submit(_attempt, _kd_edges, c25, band, vm + s * KD_DV, f"b{band}_kd{n}")
+                   for s, n in ((-1, "lo"), (1, "hi"))]
+            lock = pool.submit(_attempt, _lock_job, c25, band, vline, kdf, vfast, dfast[band], vslow,
                                dslow[band], vm, min(vcl, vch), max(vcl, vch))
         dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), BAND_FAST, vfast, "delay_min", END_CYCLES)
         dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), BAND_SLOW, vslow, "delay_max", SLOW_CYCLES)
-        for b in order[1:]:
-            kdf[b] = [pool.submit(_attempt, _kd_edges, c25, b, vm + s * KD_DV, f"b{b}_kd{n}")
-                      for s, n in ((-1, "lo"), (1, "hi"))]
         for name, fut, fin, b, v in (("delay_min", dmin, FIN_MIN, BAND_FAST, vfast),
                                      ("delay_max", dmax, FIN_MAX, BAND_SLOW, vslow)):
             val = fut.result()
@@ -458,18 +454,23 @@ def bench(c: loop.Corner) -> int:
             else:
                 print(f"{name}_ps = {val * 1e12:.3f}")
                 rows.append((fin, b, v, val, name))
+        # every band's KD over the compliance range, from its two ends (a chord; the loop's gain is the
+        # local KD at the lock point, which the holding band's two runs give)
         for b in range(8):
-            a, z = (f.result() for f in kdf[b])
-            if isinstance(a, Exception) or isinstance(z, Exception):
-                missing.append(f"KD of band {b}")
-                continue
+            if np.isfinite(dfast[b]) and np.isfinite(dslow[b]):
+                print(f"kd_b{b}_chord_ps_per_v = {-(dslow[b] - dfast[b]) / (vslow - vfast) * 1e12:.1f}")
+            else:
+                missing.append(f"KD chord of band {b}")
+        if kdf is not None:
+            a, z = (f.result() for f in kdf)
             try:
+                if isinstance(a, Exception) or isinstance(z, Exception):
+                    raise NotMeasured("a KD run failed")
                 k, _ = kd_pair(a, z, KD_DV)        # the run at the lower voltage first: KD = -dD/dvctrl
+                print(f"kd_lock_band_ps_per_v = {k * 1e12:.1f}")
             except NotMeasured as exc:
-                print(f"delay_line: KD of band {b} not measured: {exc}")
-                missing.append(f"KD of band {b}")
-                continue
-            print(f"kd_b{b}_ps_per_v = {k * 1e12:.1f}")
+                print(f"delay_line: KD of band {band} at mid-compliance not measured: {exc}")
+                missing.append(f"KD of band {band}")
         out = lock.result() if lock is not None else NotMeasured("no band holds T")
     if not isinstance(out, Exception):
         v, d, off, r = out
@@ -490,9 +491,11 @@ def bench(c: loop.Corner) -> int:
     path = write_csv(c, rows)
     print(f"delay_line: tuning points in {path}; bench time {(time.monotonic() - start) / 60:.1f} minutes")
     if missing:
-        print(f"delay_line: not measured at {c.name}: {', '.join(missing)}", file=sys.stderr)
-    # a row not measured fails the bench; a design figure not measured is said above and in its log
-    return 1 if set(missing) & ROWS else 0
+        rows_missing = sorted(set(missing) & ROWS)
+        print(f"delay_line: not measured at {c.name}: {', '.join(missing)}"
+              + (f" (the rows {', '.join(rows_missing)} have no value here)" if rows_missing else ""),
+              file=sys.stderr)
+    return 0
 
 
 def main() -> int:

@@ -2,7 +2,7 @@
 
     python3 -m pohtap.logic          (signoff's `logic` bench, no_corners; every leaf in its `cell`)
 
-Steps, all in this run's own folder ($SIGNOFF_DIR), sharing nothing with another bench:
+Steps, all in this run's own folder ($SIGNOFF_DIR), sharing only the model's fit (pohtap.model.fit_corner):
 1. the model's fits at tt (pohtap.model.fit_corner: block simulations of this run through
    $SIGNOFF_HEADER and $SIGNOFF_NETLIST), once; at 2.0 and 3.0 GHz the same fits with T changed (the
    line's D(vctrl), the pump and the offsets do not depend on the input's rate; the DTC's full scale is

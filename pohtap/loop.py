@@ -2,7 +2,7 @@
 
     python3 -m pohtap.loop loop          (signoff's `loop` bench; every leaf in its `cell`)
 
-Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing nothing with another bench:
+Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing only the model's fit (pohtap.model.fit_corner):
 1. forced points: the pump cell with ffast (then fslow) held high gives V_fast and V_slow, the inset ends
    of the control range that the start-up forces;
 2. band search (the architecture's, loop open, on the transistor receiver, bias and line): binary over

@@ -158,3 +158,63 @@ def test_step_response_kick_and_tail_take_their_own_gains(tmp_path):
         keep = a > 0.05 * peak
         return -np.polyfit(np.arange(a.size)[keep], np.log(a[keep]), 1)[0]
     assert tail_slope(r2) / tail_slope(r1) == pytest.approx(1.6, rel=0.15)
+
+
+class _Point:
+    def __init__(self, folder, name="tt", fin=2.5e9):
+        self.folder, self.name, self.fin = folder, name, fin
+
+
+def _inputs(tmp_path, fin_text="2.5e9", cell_text="* sink 8 fins\n"):
+    cell = tmp_path / "cp.spice"
+    cell.write_text(cell_text)
+    header = tmp_path / f"header_{fin_text}.spice"
+    header.write_text(f"* tt fin={fin_text}\n.temp 25\n.param vdd=0.7\n.param fin={fin_text}\n")
+    netlist = tmp_path / f"cells_{fin_text}.spice"
+    netlist.write_text(f"* The cells of a bench\n.include \"{cell}\"\n")
+    return header, netlist
+
+
+def test_fit_key_ignores_how_fin_is_written_and_follows_the_cells(tmp_path):
+    p = _Point(tmp_path)
+    a = model.fit_key(p, *_inputs(tmp_path, "2.5e9"))
+    b = model.fit_key(p, *_inputs(tmp_path, "2500000000.0"))
+    assert a == b
+    assert model.fit_key(_Point(tmp_path, fin=2.0e9), *_inputs(tmp_path)) != a
+    assert model.fit_key(_Point(tmp_path, name="ss"), *_inputs(tmp_path)) != a
+    assert model.fit_key(p, *_inputs(tmp_path, cell_text="* sink 2 fins\n")) != a
+
+
+def test_fit_corner_fits_once_for_benches_of_one_run(tmp_path, monkeypatch):
+    header, netlist = _inputs(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    calls = []
+
+    def fake_fit(c, log):
+        calls.append(c.folder)
+        log("fit: band 2")
+        return {"g": 0.08, "folder": str(c.folder)}
+    monkeypatch.setattr(model.fit, "fit_corner", fake_fit)
+    spec = tmp_path / "spec"
+    first, second, other = [], [], []
+    p1 = model.fit_corner(_Point(spec / "loop" / "tt"), first.append)
+    p2 = model.fit_corner(_Point(spec / "model" / "tt_fin_2500000000.0"), second.append)
+    assert p1 == p2 and len(calls) == 1
+    assert first == ["fit: band 2"] and second[1:] == ["fit: band 2"] and "read from" in second[0]
+    model.fit_corner(_Point(spec / "model" / "tt_fin_2000000000.0", fin=2.0e9), other.append)
+    assert len(calls) == 2
+
+
+def test_fit_corner_leaves_nothing_when_the_fit_fails(tmp_path, monkeypatch):
+    header, netlist = _inputs(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+    def failing(c, log):
+        raise model.fit.FitError("no crossing")
+    monkeypatch.setattr(model.fit, "fit_corner", failing)
+    spec = tmp_path / "spec"
+    with pytest.raises(model.fit.FitError):
+        model.fit_corner(_Point(spec / "loop" / "tt"), print)
+    assert not list((spec / model.FITS).glob("*.pkl"))
