@@ -56,13 +56,14 @@ tuning:
 	$(PYTHON) -m pohtap.plots tuning $(TUNINGRUN) doc/tuning.png
 
 # The tests: the logic's lint and reset test, pytest, then the project's sign-off, then the open items.
-# signoff runs four benches at a time: a loop bench runs two ngspice threads (the whole deck, and beside it
-# the DLL's step run and the model's fits), the model bench two (its fits), so four keep the eight cores busy
-# without slowing the whole deck past its 30 minutes.
+# signoff runs eight benches at a time (each bench runs up to two ngspice threads: the delay-line bench its
+# points, the loop bench its whole deck beside the DLL's step run and the model's fit, the model bench its
+# fits), and each planted fault's run gets four. Eight at a time finish the run soonest on eight cores; the
+# loop bench's own time (G5) is read from a run of that bench alone, since here it shares the cores.
 test: netlists
 	$(MAKE) --no-print-directory rtl-lint rtl-reset
 	$(PYTHON) -m pytest -q tests
-	@rc=0; signoff run -j 4 signoff/pohtap.toml || rc=$$?; \
+	@rc=0; signoff run -j 8 signoff/pohtap.toml || rc=$$?; \
 	echo "== signoff/pending: what is not met or not built yet =="; \
 	cat signoff/pending; exit $$rc
 

@@ -214,28 +214,10 @@ def next_vctrl(points: list[tuple[float, float]], target: float, kd: float) -> f
 
 def open_deck(c: loop.Corner, band: int, vctrl: float, ncyc: int) -> tuple[str, float]:
     """The pohtap level held open at one tuning point, run ncyc input cycles at T/200."""
-    T, vdd = c.T, c.vdd
-    tstop = ncyc * T
+    tstop = ncyc * c.T
+    top = loop.top_level(c, band, "0", "0", "pump off and not forced, detector disarmed (the loop held open)")
     body = f"""* pohtap held open: band {band}, vctrl {vctrl:.4f} V from an ideal source, {c.fin / 1e9:g} GHz
-.include {SPICE / 'pohtap.spice'}
-Vdd_dll vdd 0 {{vdd}}
-* the rotator's supply rises after the operating point (as in the loop bench, pohtap/loop.py)
-Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
-{loop._input_sources(c)}* the loop held open: pump off and not forced, detector disarmed; divider out of reset
-Vffast ffast 0 0
-Vfslow fslow 0 0
-Varm arm 0 0
-Vcpen cp_en 0 0
-Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
-{loop._bits('b', band, 3, vdd)}* the rotator at a fixed position and trim
-{loop._bits('pos', loop.POSITION, 8, vdd)}{loop._bits('t', loop.TRIM, 6, vdd)}Vld ld 0 0
-Vdcal dcal 0 0
-Vcalen cal_en 0 0
-Vchop chop 0 0
-Vctrl vctrl 0 {vctrl:.6g}
-xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
-+ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
-+ vdd vddr 0 pohtap
+{top}Vctrl vctrl 0 {vctrl:.6g}
 * rshunt: 10 Gohm from each node to ground, for nodes that only leakage defines at -40 C (as the loop bench)
 .option method=trap klu rshunt=1e10
 .tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}

@@ -256,6 +256,32 @@ def preset_point(c: Corner, band: int, fp: dict[str, float], dfast: float, dslow
     return best[0], best[1] + target
 
 
+def top_level(c: Corner, band: int, arm: str, cp_en: str, held: str) -> str:
+    """The pohtap level (spice/pohtap.spice) with its supplies and input, and the logic's settings held by
+    ideal sources: band, the rotator at POSITION and TRIM, forcing off, the divider out of reset after
+    one cycle; arm and cp_en are the sources' values (a pwl or a level), held says how in the deck."""
+    T, vdd = c.T, c.vdd
+    return f""".include {SPICE / 'pohtap.spice'}
+Vdd_dll vdd 0 {{vdd}}
+* the rotator's supply rises after the operating point (with it powered the solver finds none)
+Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
+{_input_sources(c)}* logic settings, held by ideal sources: {held}
+Vffast ffast 0 0
+Vfslow fslow 0 0
+Varm arm 0 {arm}
+Vcpen cp_en 0 {cp_en}
+Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
+{_bits('b', band, 3, vdd)}* the rotator at a fixed position and trim
+{_bits('pos', POSITION, 8, vdd)}{_bits('t', TRIM, 6, vdd)}Vld ld 0 0
+Vdcal dcal 0 0
+Vcalen cal_en 0 0
+Vchop chop 0 0
+xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
++ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
++ vdd vddr 0 pohtap
+"""
+
+
 def loop_deck(c: Corner, band: int, vpre: float) -> tuple[str, float]:
     """The whole deck, started from its operating point with vctrl held at vpre."""
     T = c.T
@@ -263,25 +289,10 @@ def loop_deck(c: Corner, band: int, vpre: float) -> tuple[str, float]:
     ncyc = ARM_CYCLES + SETTLE_CYCLES + LOCK_CYCLES + 2
     tstop = ncyc * T
     vdd = c.vdd
+    top = top_level(c, band, f"pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})", f"{vdd}",
+                    "pump on, detector armed between reference edges")
     body = f"""* pohtap: the whole transistor deck in lock (loop bench)
-.include {SPICE / 'pohtap.spice'}
-Vdd_dll vdd 0 {{vdd}}
-* the rotator's supply rises after the operating point (see pohtap/loop.py)
-Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
-{_input_sources(c)}* logic settings, held by ideal sources: pump on, detector armed between reference edges
-Vffast ffast 0 0
-Vfslow fslow 0 0
-Varm arm 0 pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})
-Vcpen cp_en 0 {vdd}
-Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
-{_bits('b', band, 3, vdd)}{_bits('pos', POSITION, 8, vdd)}{_bits('t', TRIM, 6, vdd)}Vld ld 0 0
-Vdcal dcal 0 0
-Vcalen cal_en 0 0
-Vchop chop 0 0
-xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
-+ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
-+ vdd vddr 0 pohtap
-* the logic where it acts in this run: the word's synchronisers and the lock detector
+{top}* the logic where it acts in this run: the word's synchronisers and the lock detector
 * (benches/lockdet_cosim.sv, built by Icarus in this folder), clocked by the divider's ckl
 .model mlda adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)
 .model mldd dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)
