@@ -325,6 +325,14 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cost: the pohtap level, the smallest that gives every tap its product load (the loads sit in dll, rotator
   and pohtap), costs 8.4 to 11.2 s a cycle with two runs at a time; about 300 cycles make 27.5 minutes at tt
   and 32.7 at ss_cold. Not mended: fewer KD runs would save about 5 minutes.
+- Exiting 1 where a row had no value hid delay_min at ss and ss_cold from signoff (the sign-off run of 806e59c
+  read none of the bench's rows there). Fix: the bench prints what it measured and exits 0 unless a
+  simulation fails; signoff finds no value for a row it could not measure and fails that row. KD per band is
+  now the chord of the band's two ends, and the local KD (two runs) is run in the band that holds T only:
+  14 runs of 6 cycles fewer. `signoff sim signoff/pohtap.toml delay_line --corner ss_cold -j 1` on commit
+  8d8c337: delay_min_ps 300.101 read, delay_max and band_overlap without a value (bands 4 to 7 pass no edge
+  at the slow end), 21.7 minutes with other benches' runs on the machine (35.4 in the sign-off run of
+  806e59c).
 
 ## Every tap on the same load (spice/dll.spice, spice/rotator.spice; design review G1, G2)
 - In the whole deck held open at the lock point (tt, band 2, pump off, D = T within 0.011 ps) P4 stood
@@ -398,8 +406,13 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - The pump's planted fault (the sink at a quarter of its fins, signoff/pohtap.toml) was not caught in the
   sign-off run of f5d01b3: once the detector was fitted over twelve skews at a 0.5 ps step, the patched pump's
   net charge stays positive over all of them (727.9 to 2150.8 aC at tt, 2.0 GHz), so the fit stops with an
-  error and the model bench prints no lock_ns; signoff counts a bench that stops as no catch. The fault stays
-  in and is listed as not caught (signoff/pending); a loop that cannot balance has no lock time to print.
+  error and the model bench prints no lock_ns; signoff counts a bench that stops as no catch. Cause: the
+  bench took a measured fact (no balance point within the skews) for a failed fit. Fix: a net charge of one
+  sign at every skew is NoBalance (pohtap/fit.py); the loop then rests beyond the widest skew, more than the
+  4 ps of lock_time's tolerance from D = T, and the model bench says so and prints no lock_ns, exiting 0, so
+  that the row has no value and fails. `signoff sim signoff/pohtap.toml model --corner tt -j 3` on a copy of
+  commit 2727778 with tests/cases/fault_cp_sink.patch applied: net charge 723.9 to 2153.9 aC, positive from
+  -20 to +20 ps at 2.0, 2.5 and 3.0 GHz, no lock_ns at any of the three, and the run ends at the fit.
 
 ## Detector gain near lock and the step comparison (pohtap/fit.py, model/pump.va)
 - The fitted model missed model_agreement at ss_cold and ff (sign-off run of 96201d0: step_error_pct
@@ -511,3 +524,15 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - The logic's lock detector in the whole deck (through d_cosim) reads the word from 10.2 ns, after its
   reset and word synchronisers, and needs 19 ckl of it: 71 ns, where the run ends at 63.6 ns. It ends every
   corner with the word in its window and a dwell count of 16 (signoff/pending, loop-logic-lock).
+
+## Length of the sign-off run (make test)
+- The sign-off run of 806e59c took 135 minutes on this machine (`bash .ci/run`, clean clone), and the
+  project's CI, which allows 7200 s, stopped it. Causes: the delay-line bench runs the whole pohtap level
+  (about 300 cycles a corner, 29.6 to 35.4 minutes, two threads); the loop bench (about 30 minutes a corner)
+  fitted the model again at 2.5 GHz, as the model bench and the logic bench did; each of the model bench's
+  twelve runs makes its own fit (about 5 minutes of two threads at tt, 12.5 at ff, 2.0 GHz); the pump's
+  planted fault reran lock_time's twelve points, each fitting up to the detector, and `-j 4` gave each of
+  the two faults' runs two cores, so that stage alone took about 46 minutes. Fix: one fit a corner and fin in
+  a sign-off run, shared under a lock by the loop, model and logic benches (pohtap.model.fit_corner: the
+  key is the corner, fin, models, cells' netlists, spice/ and the fit's code); the delay-line bench's 14 KD
+  runs replaced by the bands' chords (above); eight benches at a time, so four cores for each fault's run. The run's length after the fix: README.md, Results.
