@@ -216,8 +216,10 @@ unless a figure names another run.
      - Every row at the new corner; delay_min and the band search at 3.0 GHz, ss_cold.
      - Fixed in the pump and the logic: the model bench locks at all twelve corner and fin points of the
        sign-off run named in ``README.md`` (lock_ns 81.9 to 184.8 ns); its fit there reads band 0 at V_fast as 306.4 ps (0.5222 V)
-       at ss_cold, 3.0 GHz (353 ps before). The delay-line bench's delay_min is not built yet
-       (pending ``pohtap:spec:delay_min``).
+       at ss_cold, 3.0 GHz (353 ps before). The delay-line bench, every tap on its product load, reads
+       delay_min 300.101 ps at ss_cold (band 0 at the compliance's fast end, 3.0 GHz;
+       ``signoff sim signoff/pohtap.toml delay_line --corner ss_cold -j 1``, commit 8d8c337), and
+       250.5 / 311.7 / 204.6 ps at tt / ss / ff in the sign-off run of 806e59c.
    * - G4
      - major
      - ``cells/bias.sch``: the pump's reference ibn comes from a PTAT core (n·Vt·ln 8 / R3, with a start-up),
