@@ -1,0 +1,483 @@
+"""The rotator bench: INL and DNL of one lane's rotator over its 256 positions after the gain trim.
+
+    python3 -m pohtap.rotator           (signoff's `rotator` bench; every leaf in its `cell`)
+
+Rows rotator_inl and rotator_dnl (specification, "How each row is measured"). Everything runs at this
+corner in its own folder ($SIGNOFF_DIR), at most fit.WORKERS ngspice runs at a time, each with one thread:
+1. the line's lock point, for the ramp's bias: the loop bench's own steps (pohtap.loop: the pump's forced
+   points, the band search on the transistor line, the preset where the open line's D = T + 0.7 ps, the
+   delay at which the whole deck starts and within about 0.5 ps of where it settles); the bias cell at that
+   vctrl gives vbn, loaded by the pump's reference mirror as in benches/dtc.sp.
+2. the rotator level (spice/rotator.spice, as instantiated in the product: six selectors on one select
+   decode, the lane DTC and its replica with their precharge timing, the position registers on P4, both
+   output buffers, the lane load 20 fF x cscale and its dummy, the arbiter) driven by eight ideal phases
+   k T/8 apart, each through a tap buffer (two real inverters, cells/tapbuf.sch). Positions load through
+   the position registers on P4's rising edge: each is held HOLD cycles (pohtap.rotator.schedule says which
+   cycles are clean).
+3. the gain trim as the logic sets it: rtl/trim.sv's steps, run in Python (TrimSearch) against the
+   arbiter's decisions read from the deck: for each trial code, the lane at position 32 k with dcal and the
+   replica at phase k + 1, k = 0..7, CALQ_N decisions of calq each (consecutive cycles: the circuit is
+   deterministic, the logic's samples a ckl apart differ only by settling), the majority of each pair, the
+   majority of the pairs (ties toward the lower code), bit by bit from the top, then the extra trial of
+   code 0 where the search ends there. The chop swap is not built in spice/rotator.spice (its chop port
+   drives nothing: signoff/pending, rotator-ld and F3), so a trial in chop state 1 is the same deck as in
+   chop state 0 and reads the same decisions: the bench runs each trial code once and the second search
+   follows the first; the trim is the mean of the two flip codes as rtl/trim.sv rounds it. The decision's
+   offset is therefore not cancelled here as the architecture plans.
+4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs side by side (positions 0..127 and
+   128..255, each stepping its positions every HOLD cycles in one transient); t_p, INL and DNL by
+   pohtap.rotmeas from the lane's edges after the phase-0 edges (the rotator's p0 input), mean of the two
+   clean cycles of each position.
+Prints inl_lsb, dnl_boundary_lsb (the rows), dnl_lsb, lsb_ps, trim_code, trim_code0 and trim_code1, and the
+calibration residue residue_pct = 100 (32 LSB / (T/8) - 1) from the sweep's own LSB (design review F3 asks
+at most 0.5%), each worst with its position. Not built here: the runs at 2.0 and 3.0 GHz (design review F4),
+at 45% and 55% input duty (F1), and the run stepping every boundary (F2); the F2 select loading is not in
+the circuit either, so the edges a position change makes in its own cycle are counted and reported, not
+judged (the sweep reads each position in its clean cycles only).
+A figure is printed only when measured; a run that fails or a sweep that can't be read exits non-zero.
+"""
+from __future__ import annotations
+
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, fit, loop, rotmeas, runner
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+TRIM_SV = ROOT / "rtl" / "trim.sv"
+
+HOLD = 4               # cycles a position is held in the sweep: two to take effect, two read (schedule)
+START_CYCLES = 6       # cycles of the run's first position before the second's bits change
+CAL_SAMPLES = 4        # calq decisions read a pair (rtl/trim.sv CALQ_N, checked against it: calq_n())
+CAL_HOLD = 2 + CAL_SAMPLES   # cycles a calibration pair is held: two to take effect, then the samples
+CAL_START = 6          # cycles of a calibration run's first pair before the second's bits change
+PHASE_SLOPE_EDGE = 10e-12   # the ideal phases cross vdd/2 with the slope of a 10 ps ramp from 0 to vdd
+BIT_EDGE = 20e-12      # rise and fall of the position bits
+PAIRS = 8
+SWEEP_RUNS = 2         # the sweep's runs side by side, each a contiguous half of the positions
+
+
+class NotMeasured(RuntimeError):
+    """A figure this run could not measure."""
+
+
+# ------------------------------------------------------------------------------------------------
+# pure functions (tested in tests/test_rotator.py)
+
+def gray(x: int) -> int:
+    """Gray code of a phase index: one bit changes a phase step (spice/rotator.spice's select)."""
+    return x ^ (x >> 1)
+
+
+def position_bits(p: int) -> int:
+    """The rotator's pos<7:0> for position p = 32 sel + code: the code on pos<4:0> in binary, the phase
+    index on pos<7:5> in Gray code (spice/rotator.spice)."""
+    if isinstance(p, bool) or not isinstance(p, (int, np.integer)) or not 0 <= p < rotmeas.POSITIONS:
+        raise ValueError(f"position must be an integer 0..{rotmeas.POSITIONS - 1} (got {p!r})")
+    sel, code = divmod(int(p), rotmeas.CODES)
+    return code | (gray(sel) << 5)
+
+
+def phase_expr(td: float, T: float, vdd: float, edge: float = PHASE_SLOPE_EDGE) -> str:
+    """An ideal phase as a smooth source: vdd/2 (1 + tanh(a sin(2 pi (t - td) / T))), rising through vdd/2
+    at td + n T and falling at td + (n + 1/2) T (50% duty), with the slope vdd/edge there
+    (a = 2 T / (2 pi edge)). A smooth source sets no breakpoints: pulse sources' corners had the
+    solver take about 250 points a cycle at T/200 (5.2 s a cycle at tt), this one 200."""
+    a = 2 * T / (2 * np.pi * edge)
+    return f"{vdd / 2:.6g}*(1+tanh({a:.6g}*sin({2 * np.pi / T:.9g}*(time-{td:.9g}))))"
+
+
+def phase_t0(T: float) -> float:
+    """Ideal time of phase 0's edge 0; phase k's edge n lies at phase_t0 + n T + k T/8 (edge 0 a period
+    in: the phases start from wherever the smooth source stands at t = 0)."""
+    return T
+
+
+def schedule(positions, hold: int = HOLD, start: int = START_CYCLES, nread: int = rotmeas.MEAN_CYCLES
+             ) -> list[dict]:
+    """Cycle plan of a run that steps through `positions` (p values in run order, the first held from
+    t = 0). Cycle n is counted from phase 0's ideal edge n; the position registers load on P4's rising
+    edge, half a cycle after phase 0's. Position j >= 1 has its bits changed at phase 0's edge n_j = start +
+    hold (j - 1) (mid-way between two P4 edges) and loads on P4's edge of that cycle, at (n_j + 1/2) T; the first
+    position is there from t = 0 (n_0 = 0).
+
+    Clean cycles (the lane edge launched by the main phase's edge of cycle n, at (n + s/8) T): from
+    n_j + TAKE_EFFECT to the cycle before the next position's bits change, n_(j+1) - 1 (for the last
+    position, n_j + hold - 1; the run goes on two cycles past it). Measured on this deck at tt (two scratch
+    runs holding each position five cycles, code and phase jumps between 0, 31, 32, 63, 64, 224 and 255):
+    the edge of cycle n_j + 1 stands 0.07 to 0.15 ps off its settled value at phases 0, 1 and 7 (the
+    load's own cycle is torn at phases 5 to 7 and its DTC state carries over), up to 1.7 ps at phase 0 after
+    phase 7; from n_j + 2 on the edges agree within 0.01 ps (a start-up drift of 0.005 ps a cycle aside);
+    the cycle in which the next bits change stands 0.01 to 0.075 ps off at phases 0 to 2. Returns, for each
+    position, {p, n_load, cycles: the last nread clean cycles}. ValueError where fewer than nread are clean
+    (hold too short)."""
+    out = []
+    positions = list(positions)
+    for j, p in enumerate(positions):
+        position_bits(p)
+        n_load = 0 if j == 0 else start + hold * (j - 1)
+        n_next = start + hold * j if j < len(positions) - 1 else n_load + hold
+        first = FIRST_CLEAN if j == 0 else n_load + TAKE_EFFECT
+        clean = list(range(first, n_next))
+        if len(clean) < nread:
+            raise ValueError(f"position {p} (run index {j}): {len(clean)} clean cycle(s) with a hold of "
+                             f"{hold}: {nread} needed")
+        out.append({"p": int(p), "n_load": n_load, "cycles": clean[-nread:], "n_next": n_next})
+    return out
+
+
+TAKE_EFFECT = 2        # cycles from a position's load to its first clean cycle (schedule)
+FIRST_CLEAN = 2        # the run's first clean cycle (from the operating point the edges agree within 0.01 ps
+                       # from cycle 2 on, then drift by 0.005 ps a cycle: the DTCs' 1 pF bias copies)
+
+
+def pwl_bits(prefix: str, values: list[int], times: list[float], nbits: int, vdd: float,
+             edge: float = BIT_EDGE) -> str:
+    """One source a bit: values[0] from t = 0, values[j] from times[j] on (j >= 1), each change a ramp
+    of `edge` centred on its time."""
+    if len(values) != len(times):
+        raise ValueError("one change time a value")
+    lines = []
+    for k in range(nbits):
+        pts = [0.0, vdd * ((values[0] >> k) & 1)]
+        for j in range(1, len(values)):
+            a, b = (values[j - 1] >> k) & 1, (values[j] >> k) & 1
+            if a != b:
+                pts += [times[j] - edge / 2, vdd * a, times[j] + edge / 2, vdd * b]
+        if len(pts) == 2:
+            lines.append(f"V{prefix}{k} {prefix}{k} 0 {pts[1]:.6g}")
+        else:
+            pairs = " ".join(f"{t:.9g} {v:.6g}" for t, v in zip(pts[0::2], pts[1::2]))
+            lines.append(f"V{prefix}{k} {prefix}{k} 0 pwl({pairs})")
+    return "\n".join(lines) + "\n"
+
+
+def calq_n(text: str | None = None) -> int:
+    """CALQ_N of rtl/trim.sv (calq samples a pair), read from its source."""
+    text = TRIM_SV.read_text() if text is None else text
+    m = re.search(r"parameter\s+int\s+unsigned\s+CALQ_N\s*=\s*(\d+)", text)
+    if not m:
+        raise ValueError("rtl/trim.sv: no CALQ_N parameter found")
+    return int(m.group(1))
+
+
+class TrimSearch:
+    """rtl/trim.sv's chopped search, step for step, against decisions handed in a trial at a time.
+
+    next_trial() gives (chop, trial code) to read, or None when done; feed(samples) takes, for each of the
+    eight phase pairs k = 0..7 in order, the CALQ_N calq samples read at that trial (1 = the dcal path
+    first = lower the trim). Per pair the vote is 1 when 2 x ones >= CALQ_N; a trial reads "lower" when 4
+    or more of the eight pairs vote 1; the trial bit is kept where it reads "raise". From bit 5 down to 0;
+    a search that ends at code 0 tries code 0 itself (zt), and one that ends at 63, or at 0 reading
+    "lower", fails (cal_fail, no trim claimed: the trim stays at TRIM_RESET). After the search in chop
+    state 0 the same runs in chop state 1; trim = (code0 + code1 + 1) >> 1."""
+
+    TRIM_RESET = 32
+
+    def __init__(self, nsamples: int = CAL_SAMPLES):
+        self.n = nsamples
+        self.chop, self.code, self.bitn, self.trial, self.zt = 0, 0, 5, 32, False
+        self.code0 = self.code1 = None
+        self.trim = self.TRIM_RESET
+        self.fail = False
+        self.done = False
+        self.log: list[dict] = []
+
+    def next_trial(self):
+        return None if self.done else (self.chop, self.trial)
+
+    def feed(self, samples) -> bool:
+        """One trial's decisions; returns whether it read "lower"."""
+        if self.done:
+            raise ValueError("the search is over")
+        samples = [list(s) for s in samples]
+        if len(samples) != PAIRS or any(len(s) != self.n for s in samples):
+            raise ValueError(f"a trial needs {PAIRS} pairs of {self.n} calq samples each")
+        if any(x not in (0, 1) for s in samples for x in s):
+            raise ValueError("calq samples must be 0 or 1")
+        votes = [int(2 * sum(s) >= self.n) for s in samples]
+        lower = sum(votes) >= 4
+        codev = self.code if lower else self.trial
+        self.log.append({"chop": self.chop, "trial": self.trial, "votes": votes, "lower": lower})
+        if (lower if self.zt else (self.bitn == 0 and codev == 63)):
+            self.fail = True
+            if self.chop:
+                self.code1 = codev
+            else:
+                self.code0 = codev
+            self.done = True
+        elif not self.zt and self.bitn == 0 and codev == 0:
+            self.zt, self.trial = True, 0
+        elif not self.zt and self.bitn != 0:
+            self.code = codev
+            self.trial = codev | (1 << (self.bitn - 1))
+            self.bitn -= 1
+        elif not self.chop:
+            self.code0 = codev
+            self.chop, self.code, self.bitn, self.trial, self.zt = 1, 0, 5, 32, False
+        else:
+            self.code1 = codev
+            self.trim = (self.code0 + codev + 1) >> 1
+            self.done = True
+        return lower
+
+
+# ------------------------------------------------------------------------------------------------
+# the deck
+
+def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, dcal: int,
+                 hold: int) -> tuple[str, float]:
+    """The rotator level driven by eight ideal phases through tap buffers, its positions stepped as `plan`
+    (schedule()), trim and dcal held. Runs to the end of the last position's hold."""
+    T, vdd = c.T, c.vdd
+    t0 = phase_t0(T)
+    last = plan[-1]["cycles"][-1]
+    ncyc = last + 2
+    tstop = t0 + ncyc * T
+    phases = []
+    for k in range(8):
+        phases += [f"Bph{k} ph{k} 0 V={phase_expr(t0 + k * T / 8, T, vdd)}",
+                   f"xpb{k} ph{k} p{k} vdd 0 tapbuf",
+                   f"Cw_ph{k} ph{k} 0 {{cwire}}"]
+    values = [position_bits(x["p"]) for x in plan]
+    times = [0.0] + [t0 + x["n_load"] * T for x in plan[1:]]
+    body = f"""* rotator level on eight ideal phases, {len(plan)} position(s), trim {trim}, dcal {dcal}
+.include {SPICE / 'rotator.spice'}
+Vdd vdd 0 {{vdd}}
+* the rotator's own supply, at vdd from the operating point on: the DTCs' bias copies (1 pF) start where they
+* run (a supply ramped after it, as the loop bench does, left them charging for some 35 cycles)
+Vdd_rot vddr 0 {{vdd}}
+* eight ideal phases k T/8 apart, each through a tap buffer (two real inverters)
+{chr(10).join(phases)}
+* the line's bias at its lock point (band {band}, vctrl {vctrl:.5f} V); ibn loaded by the pump's reference
+* mirror as in benches/dtc.sp
+Vctl vctrl 0 {vctrl:.6g}
+xb vctrl ibn vbn vbp vdd 0 bias
+Nib dib ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
+Vib dib 0 {{vdd/2}}
+Cw_vctrl vctrl 0 {{cwire}}
+{loop._bits('b', band, 3, vdd)}* positions: pos<4:0> the code, pos<7:5> the phase in Gray code, each loaded on P4's rising edge
+{pwl_bits('pos', values, times, 8, vdd)}{loop._bits('t', trim, 6, vdd)}Vdcal dcal 0 {vdd if dcal else 0}
+Vld ld 0 0
+Vcalen cal_en 0 0
+Vchop chop 0 0
+xr p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
++ cal_en chop vbn b0 b1 b2 lane calq vddr 0 rotator
+* rshunt: 10 Gohm from each node to ground, for nodes that only leakage defines at -40 C (as the loop bench)
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+"""
+    return body, tstop
+
+
+VECTORS = ["v(p0)", "v(lane)", "v(calq)", "v(xr.rdum)"]
+
+
+def run_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, dcal: int, hold: int,
+             name: str, progress: bool = False) -> dict:
+    """One run: the edges of p0, the lane and the replica's dummy load, and the run's cost."""
+    body, tstop = rotator_deck(c, band, vctrl, plan, trim, dcal, hold)
+    t_start = time.monotonic()
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=VECTORS, tstop=tstop,
+                   progress=f"rotator: {name}" if progress else None)
+    cost = time.monotonic() - t_start
+    t = v["time"]
+    half = c.vdd / 2
+    out = {"t": t, "calq": v["v(calq)"], "p0": edges.crossings(t, v["v(p0)"], half),
+           "lane": edges.crossings(t, v["v(lane)"], half), "rdum": edges.crossings(t, v["v(xr.rdum)"], half),
+           "cost": cost, "tstop": tstop}
+    ncyc = (tstop - phase_t0(c.T)) / c.T
+    print(f"rotator: {name}: {len(plan)} position(s), {ncyc:.0f} cycles, {len(t)} time points, {cost:.0f} s "
+          f"({cost / ncyc:.2f} s a cycle)", flush=True)
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# reading a run
+
+def calq_decisions(t, calq, lane, rdum, cycles, T: float, vdd: float, p0, phase: int = 0) -> list[int]:
+    """The arbiter's decision in each named cycle: the lane's edge after phase `phase`'s edge of that
+    cycle (p0[n] + phase T/8), the replica's edge within T/2 of it, and calq read T/4 after the later of
+    the two (the arbiter's hold latch keeps it until the next race). NotMeasured for a missing edge or a
+    calq that is neither below 0.1 vdd nor above 0.9 vdd there."""
+    t = np.asarray(t, dtype=float)
+    calq = np.asarray(calq, dtype=float)
+    lane, rdum, p0 = (np.asarray(x, dtype=float) for x in (lane, rdum, p0))
+    out = []
+    for n in cycles:
+        if n >= p0.size:
+            raise NotMeasured(f"calibration: phase-0 edge {n} asked for, only {p0.size} in the run")
+        ref = p0[n] + phase * T / 8
+        a = lane[lane >= ref]
+        if a.size == 0 or a[0] - ref > T:
+            raise NotMeasured(f"calibration: no lane edge within a period after phase {phase}'s edge of "
+                              f"cycle {n}")
+        b = rdum[np.abs(rdum - a[0]) < T / 2]
+        if b.size != 1:
+            raise NotMeasured(f"calibration: {b.size} replica edges within T/2 of the lane's edge in cycle {n}")
+        ts = max(a[0], b[0]) + T / 4
+        if ts > t[-1]:
+            raise NotMeasured(f"calibration: cycle {n}'s decision falls after the run's end")
+        q = float(np.interp(ts, t, calq))
+        if q < 0.1 * vdd:
+            out.append(0)
+        elif q > 0.9 * vdd:
+            out.append(1)
+        else:
+            raise NotMeasured(f"calibration: calq is {q:.3f} V in cycle {n}, neither 0 nor 1")
+    return out
+
+
+def read_step_log(text: str) -> tuple[list[tuple[int, int, int, int]], tuple[int, int, int, int]]:
+    """The step log of tests/rtl/tb_trim_steps.sv: "S chop trial k calq" a calq sample, then
+    "D code0 code1 trim cal_fail". ValueError naming the line for one that can't be read, and for a log
+    with no D line."""
+    steps, end = [], None
+    for i, ln in enumerate(text.splitlines(), start=1):
+        w = ln.split()
+        if not w:
+            continue
+        if w[0] not in ("S", "D") or len(w) != 5 or not all(x.isdigit() for x in w[1:]):
+            raise ValueError(f"trim step log, line {i}: can't read {ln!r}")
+        if end is not None:
+            raise ValueError(f"trim step log, line {i}: {ln!r} after the D line")
+        if w[0] == "S":
+            steps.append(tuple(int(x) for x in w[1:]))
+        else:
+            end = tuple(int(x) for x in w[1:])
+    if end is None:
+        raise ValueError("trim step log: no D line (the search did not end)")
+    return steps, end
+
+
+def position_edges(r: dict, plan: list[dict], T: float) -> dict[int, tuple[np.ndarray, np.ndarray]]:
+    """For each position of a run, its phase-0 edges around its clean cycles and the lane's edges in its
+    clean window, indexed so that the clean cycles are phase-0 edges 1 and 2 (rotmeas.MEAN_CYCLES)."""
+    p0, lane = r["p0"], r["lane"]
+    out = {}
+    for x in plan:
+        s = x["p"] // rotmeas.CODES
+        n1, n2 = x["cycles"]
+        if n2 + 1 >= p0.size:
+            raise NotMeasured(f"position {x['p']}: phase-0 edge {n2 + 1} asked for, {p0.size} in the run")
+        lo, hi = p0[n1] + s * T / 8, p0[n2] + s * T / 8 + T       # the clean main edges' window
+        win = lane[(lane >= lo) & (lane < hi)]
+        if win.size == 0:
+            raise NotMeasured(f"position {x['p']}: no lane edge in its clean cycles {n1}, {n2}")
+        k = int(np.searchsorted(p0, win[0], side="right")) - 1      # the phase-0 edge before its first edge
+        if k < 1 or k + 2 >= p0.size:
+            raise NotMeasured(f"position {x['p']}: its lane edges lie outside the run's phase-0 edges")
+        out[x["p"]] = (p0[k - 1:k + 3], win)
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# the bench
+
+def cal_trial(c: loop.Corner, band: int, vctrl: float, trial: int, tag: str) -> list[list[int]]:
+    """calq samples of the eight phase pairs at one trial code: two runs side by side (pairs 0..3 and
+    4..7), each stepping its pairs' positions 32 k with dcal and trim = trial."""
+    groups = [list(range(0, 4)), list(range(4, 8))]
+    plans = [schedule([32 * k for k in g], hold=CAL_HOLD, start=CAL_START, nread=CAL_SAMPLES) for g in groups]
+    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trial, 1, CAL_HOLD, f"cal_{tag}_{i}"))
+                         for i, plan in enumerate(plans)])
+    samples = []
+    for plan, r in zip(plans, runs):
+        for x in plan:
+            samples.append(calq_decisions(r["t"], r["calq"], r["lane"], r["rdum"], x["cycles"], c.T, c.vdd,
+                                          r["p0"], phase=x["p"] // rotmeas.CODES))
+    return samples
+
+
+def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, tuple]:
+    """The 256 positions in SWEEP_RUNS runs side by side; each position's edges (position_edges)."""
+    n = rotmeas.POSITIONS // SWEEP_RUNS
+    plans = [schedule(range(i * n, (i + 1) * n)) for i in range(SWEEP_RUNS)]
+    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, HOLD, f"sweep{i}", True))
+                         for i, plan in enumerate(plans)])
+    # the edges each run read, kept beside its log (small: edge times only, no waveforms)
+    np.savez(c.folder / "rotator_edges.npz", **{f"{k}{i}": r[k] for i, r in enumerate(runs)
+                                                for k in ("p0", "lane", "rdum")})
+    out = {}
+    for i, (plan, r) in enumerate(zip(plans, runs)):
+        first = plan[0]["cycles"][0]
+        n_p0 = int(np.sum(r["p0"] > r["p0"][first]))
+        n_lane = int(np.sum(r["lane"] > r["p0"][first]))
+        print(f"rotator: sweep{i}: {n_lane} lane edges after phase-0 edge {first} against {n_p0} phase-0 "
+              "edges (position changes are not glitch-free: design review F2, not built)", flush=True)
+        out.update(position_edges(r, plan, c.T))
+    return out
+
+
+def bench(c: loop.Corner) -> int:
+    t_start = time.monotonic()
+    nq = calq_n()
+    if nq != CAL_SAMPLES:
+        raise NotMeasured(f"rtl/trim.sv samples calq {nq} times a pair, the bench {CAL_SAMPLES}")
+    fp = loop.forced_points(c)
+    band, vlock, table = loop.band_search(c, fp)
+    vpre, dpre = loop.preset_point(c, band, fp, *table[band])
+    print(f"rotator: the line's lock point: band {band}, vctrl = {vpre:.4f} V (open line D = "
+          f"{dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps); the ramp's bias from it", flush=True)
+    # the gain trim, rtl/trim.sv's steps against the arbiter's decisions
+    ts = TrimSearch(nq)
+    read: dict[int, list[list[int]]] = {}
+    while (req := ts.next_trial()) is not None:
+        chop, trial = req
+        again = trial in read
+        if not again:
+            read[trial] = cal_trial(c, band, vpre, trial, f"t{trial}")
+        lower = ts.feed(read[trial])
+        votes = "".join(str(v) for v in ts.log[-1]["votes"])
+        print(f"rotator: trim search, chop {chop}: trial {trial:2d}, pair votes (k = 0..7) {votes}: "
+              f"{'lower' if lower else 'raise'}"
+              + (" (the same deck as chop 0: no chop swap in the circuit)" if again else ""), flush=True)
+    t_trim = time.monotonic()
+    print(f"rotator: trim search done: {len(read)} trial codes simulated, "
+          f"{(t_trim - t_start) / 60:.1f} minutes from the start", flush=True)
+    if ts.fail:
+        print(f"rotator: calibration failed (cal_fail): the search ran to a code limit without a flip; "
+              f"the trim stays at {ts.trim}", flush=True)
+        print("trim_cal_fail = 1")
+    else:
+        print(f"trim_code0 = {ts.code0}")
+        print(f"trim_code1 = {ts.code1}")
+    print(f"trim_code = {ts.trim}")
+    # the sweep at that trim
+    e = sweep_runs(c, band, vpre, ts.trim)
+    sw = rotmeas.rotator_sweep(e, c.fin, [1, 2])
+    np.savez(c.folder / "rotator_sweep.npz", t=sw.t, inl=sw.inl, dnl=sw.dnl, fin=c.fin, corner=c.name,
+             trim=ts.trim)
+    print(f"rotator: sweep: LSB {sw.lsb * 1e12:.4f} ps against T/256 = {c.T / 256 * 1e12:.4f} ps; worst INL "
+          f"{sw.inl_signed_lsb:+.4f} LSB at position {sw.inl_position}; worst boundary step "
+          f"{sw.dnl_boundary[0]}->{sw.dnl_boundary[1]} {sw.dnl_boundary_signed_lsb:+.4f} LSB; worst step "
+          f"{sw.dnl_step[0]}->{sw.dnl_step[1]} {sw.dnl_signed_lsb:+.4f} LSB")
+    b = ", ".join(f"{a}->{z} {sw.dnl[a]:+.3f}" for a, z in rotmeas.BOUNDARIES)
+    print(f"rotator: boundary DNL (LSB): {b}")
+    print(f"inl_lsb = {sw.inl_lsb:.4f}")
+    print(f"dnl_boundary_lsb = {sw.dnl_boundary_lsb:.4f}")
+    print(f"dnl_lsb = {sw.dnl_lsb:.4f}")
+    print(f"lsb_ps = {sw.lsb * 1e12:.4f}")
+    print(f"residue_pct = {100 * (32 * sw.lsb / (c.T / 8) - 1):+.4f}")
+    print(f"rotator: bench time {(time.monotonic() - t_start) / 60:.1f} minutes (trim "
+          f"{(t_trim - t_start) / 60:.1f}, sweep {(time.monotonic() - t_trim) / 60:.1f})", flush=True)
+    return 0
+
+
+def main() -> int:
+    c = loop.Corner()
+    try:
+        return bench(c)
+    except (runner.RunError, fit.FitError, NotMeasured, rotmeas.SweepError) as exc:
+        what = "simulation failed" if isinstance(exc, (runner.RunError, fit.FitError)) else "not measured"
+        print(f"rotator: {what} at {c.name}: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

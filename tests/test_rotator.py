@@ -1,0 +1,264 @@
+"""The rotator bench's pure parts (pohtap.rotator): the trim's steps against rtl/trim.sv's, position to
+bits, the schedule of positions against cycles, and the log lines it reads."""
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pohtap import rotator as rot
+from pohtap import rotmeas
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# ------------------------------------------------------------------------------------------------
+# position to bits
+
+def test_gray_changes_one_bit_a_phase_step_and_wraps():
+    for s in range(8):
+        d = rot.gray(s) ^ rot.gray((s + 1) % 8)
+        assert d and d & (d - 1) == 0
+    assert [rot.gray(s) for s in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+
+
+def test_position_bits_code_binary_phase_gray():
+    assert rot.position_bits(0) == 0
+    assert rot.position_bits(31) == 31
+    assert rot.position_bits(32) == 1 << 5
+    assert rot.position_bits(64) == 3 << 5            # sel 2 -> gray 3
+    assert rot.position_bits(32 * 7 + 5) == (4 << 5) | 5
+    # spice/rotator.spice: select code g passes tap ginv(g); the bits must pass phase sel
+    ginv = {0: 0, 1: 1, 2: 3, 3: 2, 4: 7, 5: 6, 6: 4, 7: 5}     # its table: input g carries P(ginv(g))
+    for p in range(256):
+        b = rot.position_bits(p)
+        assert b & 31 == p % 32 and ginv[b >> 5] == p // 32
+
+
+@pytest.mark.parametrize("bad", [-1, 256, 3.0, True, "7", None])
+def test_position_bits_refuses_what_is_not_a_position(bad):
+    with pytest.raises(ValueError):
+        rot.position_bits(bad)
+
+
+def test_pwl_bits_changes_only_the_bits_that_move():
+    text = rot.pwl_bits("pos", [1, 3, 3], [0.0, 1e-9, 2e-9], 2, 0.7, edge=20e-12)
+    lines = text.strip().splitlines()
+    assert lines[0] == "Vpos0 pos0 0 0.7"                  # bit 0 stays high
+    assert lines[1].startswith("Vpos1 pos1 0 pwl(") and "9.9e-10 0 1.01e-09 0.7" in lines[1]
+
+
+# ------------------------------------------------------------------------------------------------
+# the schedule of positions against cycles
+
+def test_schedule_reads_the_two_cycles_before_the_next_change_and_after_taking_effect():
+    plan = rot.schedule(range(256))
+    assert [x["p"] for x in plan] == list(range(256))
+    for j, x in enumerate(plan):
+        assert len(x["cycles"]) == rotmeas.MEAN_CYCLES
+        if j:
+            assert x["n_load"] == rot.START_CYCLES + rot.HOLD * (j - 1)
+            assert x["cycles"][0] >= x["n_load"] + rot.TAKE_EFFECT
+        # never the cycle in which the next position's bits change, nor one after
+        assert x["cycles"][-1] < x["n_load"] + rot.HOLD if j else x["cycles"][-1] < rot.START_CYCLES
+        assert x["cycles"] == [x["cycles"][0], x["cycles"][0] + 1]
+    # the runs step every HOLD cycles: 256 positions read in 2 cycles each, 2 more a position to take effect
+    assert plan[-1]["cycles"][-1] == rot.START_CYCLES + rot.HOLD * 254 + rot.HOLD - 1
+
+
+def test_schedule_known_cycles():
+    plan = rot.schedule([0, 100, 255], hold=4, start=6)
+    assert plan[0]["n_load"] == 0 and plan[0]["cycles"] == [4, 5]
+    assert plan[1]["n_load"] == 6 and plan[1]["cycles"] == [8, 9]
+    assert plan[2]["n_load"] == 10 and plan[2]["cycles"] == [12, 13]
+    cal = rot.schedule([0, 32, 64, 96], hold=rot.CAL_HOLD, start=rot.CAL_START, nread=rot.CAL_SAMPLES)
+    assert [x["n_load"] for x in cal] == [0, 6, 12, 18]
+    assert [x["cycles"] for x in cal] == [[2, 3, 4, 5], [8, 9, 10, 11], [14, 15, 16, 17], [20, 21, 22, 23]]
+
+
+def test_schedule_refuses_a_hold_too_short():
+    with pytest.raises(ValueError, match="clean cycle"):
+        rot.schedule([0, 40, 80], hold=3)
+    with pytest.raises(ValueError, match="clean cycle"):
+        rot.schedule([0, 40], hold=4, start=3)
+    with pytest.raises(ValueError):
+        rot.schedule([0, 256])
+
+
+# ------------------------------------------------------------------------------------------------
+# the trim's steps against rtl/trim.sv
+
+def test_calq_n_is_read_from_trim_sv():
+    assert rot.calq_n() == rot.CAL_SAMPLES
+    with pytest.raises(ValueError):
+        rot.calq_n("module trim; endmodule")
+
+
+def _table(flip, offset):
+    """calq for (chop, trial, k): 1 (lower) when the trial is above pair k's flip, moved by the decision's
+    offset, the other way in chop state 1."""
+    def calq(chop, trial, k):
+        return int(trial + (offset if chop == 0 else -offset) > flip[k])
+    return calq
+
+
+def _python_steps(calq, n=rot.CAL_SAMPLES):
+    ts = rot.TrimSearch(n)
+    steps = []
+    while (req := ts.next_trial()) is not None:
+        chop, trial = req
+        samples = [[calq(chop, trial, k)] * n for k in range(8)]
+        steps += [(chop, trial, k, samples[k][0]) for k in range(8) for _ in range(n)]
+        ts.feed(samples)
+    return steps, ts
+
+
+def _rtl_steps(tmp_path, calq):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        pytest.skip("Icarus Verilog is not on PATH")
+    words = [calq(chop, trial, k) for chop in (0, 1) for trial in range(64) for k in range(8)]
+    (tmp_path / "calq.hex").write_text("\n".join(str(w) for w in words) + "\n")
+    subprocess.run([iverilog, "-g2012", "-o", "tb", "-s", "tb_trim_steps",
+                    str(ROOT / "tests/rtl/tb_trim_steps.sv"), str(ROOT / "rtl/trim.sv")],
+                   cwd=tmp_path, check=True, capture_output=True)
+    out = subprocess.run([vvp, "-n", "tb"], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    return rot.read_step_log(out)
+
+
+@pytest.mark.parametrize("flip,offset", [
+    ([20] * 8, 0),                                     # every pair flips at 20
+    ([33, 30, 31, 35, 29, 32, 34, 28], 2),             # pairs spread, an offset the chop cancels
+    ([5, 6, 4, 7, 3, 5, 6, 4], 1),
+    ([0] * 8, 0),                                      # the extra trial of code 0 (flip at 0)
+    ([-1] * 8, 0),                                     # every code reads lower: no flip, cal_fail
+    ([63] * 8, 0),                                     # every code reads raise: 63, cal_fail
+    ([40, 10, 40, 10, 40, 10, 40, 10], 0),             # a tie of pairs goes lower
+])
+def test_trim_steps_match_rtl(tmp_path, flip, offset):
+    calq = _table(flip, offset)
+    py, ts = _python_steps(calq)
+    rtl, (code0, code1, trim, fail) = _rtl_steps(tmp_path, calq)
+    assert py == rtl
+    assert (ts.code0, ts.fail) == (code0, bool(fail))
+    if not fail:
+        assert (ts.code1, ts.trim) == (code1, trim)
+    else:
+        assert ts.trim == rot.TrimSearch.TRIM_RESET
+
+
+def test_trim_search_refuses_bad_decisions():
+    ts = rot.TrimSearch(4)
+    with pytest.raises(ValueError):
+        ts.feed([[1, 1, 1, 1]] * 7)
+    with pytest.raises(ValueError):
+        ts.feed([[1, 1, 2, 1]] * 8)
+    with pytest.raises(ValueError):
+        ts.feed([[1, 1, 1]] * 8)
+
+
+def test_trim_pair_vote_ties_go_lower():
+    ts = rot.TrimSearch(4)
+    assert ts.feed([[1, 1, 0, 0]] * 4 + [[0, 0, 0, 0]] * 4) is True      # 2 of 4 is a vote; 4 of 8 lower
+    assert ts.log[0]["votes"] == [1, 1, 1, 1, 0, 0, 0, 0]
+    ts = rot.TrimSearch(4)
+    assert ts.feed([[1, 0, 0, 0]] * 8) is False
+
+
+# ------------------------------------------------------------------------------------------------
+# reading the arbiter's decisions and the log
+
+def test_calq_decisions_read_after_both_edges():
+    T = 400e-12
+    t = np.linspace(0, 10 * T, 4001)
+    lane = np.array([T * n + 150e-12 for n in range(10)])
+    rdum = lane + 5e-12
+    want = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1]
+    v = np.zeros_like(t)
+    for n, q in enumerate(want):
+        v[(t > lane[n] + 30e-12) & (t <= lane[n] + T)] = 0.7 * q
+    got = rot.calq_decisions(t, v, lane, rdum, list(range(10)), T, 0.7, p0=np.arange(10) * T)
+    assert got == want
+
+
+def test_calq_decisions_refuse_a_level_that_is_not_logic():
+    T = 400e-12
+    t = np.linspace(0, 4 * T, 1601)
+    v = np.full_like(t, 0.35)
+    lane = np.array([T * n + 150e-12 for n in range(4)])
+    with pytest.raises(rot.NotMeasured, match="neither"):
+        rot.calq_decisions(t, v, lane, lane, [1, 2], T, 0.7, p0=np.arange(4) * T)
+
+
+def test_calq_decisions_refuse_a_missing_edge():
+    T = 400e-12
+    t = np.linspace(0, 4 * T, 1601)
+    v = np.zeros_like(t)
+    lane = np.array([150e-12, T + 150e-12])
+    with pytest.raises(rot.NotMeasured, match="edge"):
+        rot.calq_decisions(t, v, lane, lane, [3], T, 0.7, p0=np.arange(4) * T)
+
+
+def test_step_log_reads_and_refuses_what_it_cannot_read():
+    steps, end = rot.read_step_log("S 0 32 0 1\nS 0 32 1 0\n\nD 20 21 21 0\n")
+    assert steps == [(0, 32, 0, 1), (0, 32, 1, 0)] and end == (20, 21, 21, 0)
+    for bad, what in (("S 0 32 0\nD 1 1 1 0\n", "line 1"), ("S 0 x 0 1\nD 1 1 1 0\n", "line 1"),
+                      ("S 0 32 0 1\nwarning: y\nD 1 1 1 0\n", "line 2"),
+                      ("D 1 1 1 0\nS 0 32 0 1\n", "after the D line"), ("S 0 32 0 1\n", "no D line")):
+        with pytest.raises(ValueError, match=what):
+            rot.read_step_log(bad)
+
+
+# ------------------------------------------------------------------------------------------------
+# a run's edges to the sweep's figures
+
+def _run_edges(plan, T, lat, bow=0.0, glitch=None):
+    """Synthetic p0 and lane edges of a run stepping as `plan`: the lane edge of cycle n launched at
+    n T + p T/256 + lat (+ a bow of INL), for the position loaded last; a torn edge 30 ps off in each
+    load's own cycle; optionally an extra edge (glitch) at a given time."""
+    t0 = rot.phase_t0(T)
+    last = plan[-1]["cycles"][-1] + 2
+    p0 = t0 + np.arange(last + 1) * T + 12e-12
+    lane = []
+    for n in range(1, last):
+        cur = [x for x in plan if x["n_load"] <= n][-1]
+        p = cur["p"]
+        t = p0[n] + p * T / 256 + lat + bow * np.sin(np.pi * p / 255) * T / 256
+        if n == cur["n_load"] and n:
+            t += 30e-12
+        lane.append(t)
+    lane = sorted(lane + ([glitch] if glitch is not None else []))
+    return {"p0": p0, "lane": np.array(lane)}
+
+
+def test_position_edges_give_the_sweep_its_inl():
+    T = 400e-12
+    edges = {}
+    for half in (range(0, 128), range(128, 256)):
+        plan = rot.schedule(half)
+        edges.update(rot.position_edges(_run_edges(plan, T, 83e-12, bow=0.4), plan, T))
+    sw = rotmeas.rotator_sweep(edges, 1 / T, [1, 2])
+    assert sw.inl_lsb == pytest.approx(0.4, abs=2e-3)
+    assert sw.dnl_boundary_lsb < 0.02
+    assert sw.lsb == pytest.approx(T / 256, rel=1e-3)
+
+
+def test_position_edges_flag_an_edge_in_a_clean_window():
+    T = 400e-12
+    plan = rot.schedule(range(0, 8))
+    x = plan[3]
+    r = _run_edges(plan, T, 83e-12, glitch=rot.phase_t0(T) + x["cycles"][0] * T + 12e-12 + 200e-12)
+    e = rot.position_edges(r, plan, T)
+    ref, out = e[x["p"]]
+    with pytest.raises(rotmeas.SweepError, match="extra edge"):
+        rotmeas.position_time(ref, out, 1 / T, [1, 2])
+
+
+def test_position_edges_refuse_a_run_cut_short():
+    T = 400e-12
+    plan = rot.schedule(range(0, 8))
+    r = _run_edges(plan, T, 83e-12)
+    r["p0"] = r["p0"][:plan[5]["cycles"][0]]
+    with pytest.raises(rot.NotMeasured):
+        rot.position_edges(r, plan, T)
