@@ -23,7 +23,11 @@ corner in its own folder ($SIGNOFF_DIR), at most fit.WORKERS ngspice runs at a t
    drives nothing: signoff/pending, rotator-ld and F3), so a trial in chop state 1 is the same deck as in
    chop state 0 and reads the same decisions: the bench runs each trial code once and the second search
    follows the first; the trim is the mean of the two flip codes as rtl/trim.sv rounds it. The decision's
-   offset is therefore not cancelled here as the architecture plans.
+   offset is therefore not cancelled here as the architecture plans. rtl/trim.sv asks for position 32 k,
+   code 0, with dcal, while the cell's dcal is one unit that takes code 31 to 32 (cells/dtc.sch): as the
+   logic drives it, the lane runs 1 LSB after phase k against the replica at phase k + 1, every pair reads
+   "lower" and the search ends in cal_fail with the trim at its reset value (the run at tt named in
+   signoff/pohtap.toml).
 4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs side by side (positions 0..127 and
    128..255, each stepping its positions every HOLD cycles in one transient); t_p, INL and DNL by
    pohtap.rotmeas from the lane's edges after the phase-0 edges (the rotator's p0 input), mean of the two
@@ -35,6 +39,13 @@ at 45% and 55% input duty (F1), and the run stepping every boundary (F2); the F2
 the circuit either, so the edges a position change makes in its own cycle are counted and reported, not
 judged (the sweep reads each position in its clean cycles only).
 A figure is printed only when measured; a run that fails or a sweep that can't be read exits non-zero.
+`python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM` measures a run's saved sweep edges again
+(no simulation).
+
+Cost (`signoff sim signoff/pohtap.toml rotator --corner tt -j 1`, commit 7cd46b8, this shared machine): 61
+minutes, of which the lock point 1.5, the seven trial codes 19 (two runs of 25 cycles each) and the sweep 41
+(two runs of 515 cycles, 4.8 s a cycle, 200 time points a cycle); the specification's budget is 20 minutes a
+corner. A position needs four cycles (two to take effect, two read: schedule), 1,024 in all.
 """
 from __future__ import annotations
 
@@ -237,7 +248,7 @@ def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim
     T, vdd = c.T, c.vdd
     t0 = phase_t0(T)
     last = plan[-1]["cycles"][-1]
-    ncyc = last + 2
+    ncyc = last + 3        # the last position's edges may come in the cycle after its last clean one
     tstop = t0 + ncyc * T
     phases = []
     for k in range(8):
@@ -370,9 +381,9 @@ def position_edges(r: dict, plan: list[dict], T: float) -> dict[int, tuple[np.nd
         if win.size == 0:
             raise NotMeasured(f"position {x['p']}: no lane edge in its clean cycles {n1}, {n2}")
         k = int(np.searchsorted(p0, win[0], side="right")) - 1      # the phase-0 edge before its first edge
-        if k < 1 or k + 2 >= p0.size:
+        if k < 1 or k + 1 >= p0.size:
             raise NotMeasured(f"position {x['p']}: its lane edges lie outside the run's phase-0 edges")
-        out[x["p"]] = (p0[k - 1:k + 3], win)
+        out[x["p"]] = (p0[k - 1:k + 3], win)    # the edge after the second may lie past the run's end
     return out
 
 
@@ -403,14 +414,21 @@ def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, 
     # the edges each run read, kept beside its log (small: edge times only, no waveforms)
     np.savez(c.folder / "rotator_edges.npz", **{f"{k}{i}": r[k] for i, r in enumerate(runs)
                                                 for k in ("p0", "lane", "rdum")})
+    return sweep_edges(runs, c.T)
+
+
+def sweep_edges(runs: list[dict], T: float) -> dict[int, tuple]:
+    """Each position's edges (position_edges) from the sweep's runs (their p0 and lane edges)."""
+    n = rotmeas.POSITIONS // len(runs)
     out = {}
-    for i, (plan, r) in enumerate(zip(plans, runs)):
+    for i, r in enumerate(runs):
+        plan = schedule(range(i * n, (i + 1) * n))
         first = plan[0]["cycles"][0]
         n_p0 = int(np.sum(r["p0"] > r["p0"][first]))
         n_lane = int(np.sum(r["lane"] > r["p0"][first]))
         print(f"rotator: sweep{i}: {n_lane} lane edges after phase-0 edge {first} against {n_p0} phase-0 "
               "edges (position changes are not glitch-free: design review F2, not built)", flush=True)
-        out.update(position_edges(r, plan, c.T))
+        out.update(position_edges(r, plan, T))
     return out
 
 
@@ -449,11 +467,18 @@ def bench(c: loop.Corner) -> int:
         print(f"trim_code1 = {ts.code1}")
     print(f"trim_code = {ts.trim}")
     # the sweep at that trim
-    e = sweep_runs(c, band, vpre, ts.trim)
-    sw = rotmeas.rotator_sweep(e, c.fin, [1, 2])
-    np.savez(c.folder / "rotator_sweep.npz", t=sw.t, inl=sw.inl, dnl=sw.dnl, fin=c.fin, corner=c.name,
-             trim=ts.trim)
-    print(f"rotator: sweep: LSB {sw.lsb * 1e12:.4f} ps against T/256 = {c.T / 256 * 1e12:.4f} ps; worst INL "
+    report_sweep(sweep_runs(c, band, vpre, ts.trim), c.fin, c.name, ts.trim, c.folder)
+    print(f"rotator: bench time {(time.monotonic() - t_start) / 60:.1f} minutes (trim "
+          f"{(t_trim - t_start) / 60:.1f}, sweep {(time.monotonic() - t_trim) / 60:.1f})", flush=True)
+    return 0
+
+
+def report_sweep(e: dict, fin: float, corner: str, trim: int, folder: Path) -> None:
+    """The sweep's figures from each position's edges; rotator_sweep.npz in folder for the plot."""
+    T = 1 / fin
+    sw = rotmeas.rotator_sweep(e, fin, [1, 2])
+    np.savez(folder / "rotator_sweep.npz", t=sw.t, inl=sw.inl, dnl=sw.dnl, fin=fin, corner=corner, trim=trim)
+    print(f"rotator: sweep: LSB {sw.lsb * 1e12:.4f} ps against T/256 = {T / 256 * 1e12:.4f} ps; worst INL "
           f"{sw.inl_signed_lsb:+.4f} LSB at position {sw.inl_position}; worst boundary step "
           f"{sw.dnl_boundary[0]}->{sw.dnl_boundary[1]} {sw.dnl_boundary_signed_lsb:+.4f} LSB; worst step "
           f"{sw.dnl_step[0]}->{sw.dnl_step[1]} {sw.dnl_signed_lsb:+.4f} LSB")
@@ -463,13 +488,25 @@ def bench(c: loop.Corner) -> int:
     print(f"dnl_boundary_lsb = {sw.dnl_boundary_lsb:.4f}")
     print(f"dnl_lsb = {sw.dnl_lsb:.4f}")
     print(f"lsb_ps = {sw.lsb * 1e12:.4f}")
-    print(f"residue_pct = {100 * (32 * sw.lsb / (c.T / 8) - 1):+.4f}")
-    print(f"rotator: bench time {(time.monotonic() - t_start) / 60:.1f} minutes (trim "
-          f"{(t_trim - t_start) / 60:.1f}, sweep {(time.monotonic() - t_trim) / 60:.1f})", flush=True)
+    print(f"residue_pct = {100 * (32 * sw.lsb / (T / 8) - 1):+.4f}")
+
+
+def remeasure(path: str, fin: float, trim: int) -> int:
+    """The sweep's figures again from a run's rotator_edges.npz (no simulation): for a run whose
+    measurement stopped after its runs had ended. Writes rotator_sweep.npz beside it."""
+    d = np.load(path)
+    runs = [{k: d[f"{k}{i}"] for k in ("p0", "lane")} for i in range(SWEEP_RUNS)]
+    folder = Path(path).resolve().parent
+    report_sweep(sweep_edges(runs, 1 / fin), fin, folder.name, trim, folder)
     return 0
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--edges"]:
+        if len(argv) != 4:
+            raise SystemExit("usage: python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM")
+        return remeasure(argv[1], float(argv[2]), int(argv[3]))
     c = loop.Corner()
     try:
         return bench(c)
