@@ -33,8 +33,8 @@ corner in its own folder ($SIGNOFF_DIR), at most fit.WORKERS ngspice runs at a t
    pohtap.rotmeas from the lane's edges after the phase-0 edges (the rotator's p0 input), mean of the two
    clean cycles of each position.
 Prints inl_lsb, dnl_boundary_lsb (the rows), dnl_lsb, lsb_ps, trim_code, trim_code0 and trim_code1, and the
-calibration residue residue_pct = 100 (32 LSB / (T/8) - 1) from the sweep's own LSB (design review F3 asks
-at most 0.5%), each worst with its position. Not built here: the runs at 2.0 and 3.0 GHz (design review F4),
+calibration residue residue_pct = 100 (32 LSB / (T/8) - 1), LSB the DTC's mean step within a phase
+(residue_pct; design review F3 asks at most 0.5%), each worst with its position. Not built here: the runs at 2.0 and 3.0 GHz (design review F4),
 at 45% and 55% input duty (F1), and the run stepping every boundary (F2); the F2 select loading is not in
 the circuit either, so the edges a position change makes in its own cycle are counted and reported, not
 judged (the sweep reads each position in its clean cycles only).
@@ -166,6 +166,18 @@ def pwl_bits(prefix: str, values: list[int], times: list[float], nbits: int, vdd
             pairs = " ".join(f"{t:.9g} {v:.6g}" for t, v in zip(pts[0::2], pts[1::2]))
             lines.append(f"V{prefix}{k} {prefix}{k} 0 pwl({pairs})")
     return "\n".join(lines) + "\n"
+
+
+def residue_pct(t, T: float) -> float:
+    """The calibration residue, the gain error after trim: 100 (32 LSB_code / (T/8) - 1), LSB_code the mean
+    over the eight phases of the DTC's own step, (t_(32k+31) - t_(32k)) / 31 (the endpoint LSB would not
+    do: it spreads a gain error over the boundary steps and reads near T/256 whatever the trim)."""
+    t = np.asarray(t, dtype=float)
+    if t.shape != (rotmeas.POSITIONS,):
+        raise ValueError(f"position times must be {rotmeas.POSITIONS} (got shape {t.shape})")
+    k = np.arange(rotmeas.PHASES) * rotmeas.CODES
+    lsb = np.mean((t[k + rotmeas.CODES - 1] - t[k]) / (rotmeas.CODES - 1))
+    return float(100 * (rotmeas.CODES * lsb / (T / rotmeas.PHASES) - 1))
 
 
 def calq_n(text: str | None = None) -> int:
@@ -488,7 +500,7 @@ def report_sweep(e: dict, fin: float, corner: str, trim: int, folder: Path) -> N
     print(f"dnl_boundary_lsb = {sw.dnl_boundary_lsb:.4f}")
     print(f"dnl_lsb = {sw.dnl_lsb:.4f}")
     print(f"lsb_ps = {sw.lsb * 1e12:.4f}")
-    print(f"residue_pct = {100 * (32 * sw.lsb / (T / 8) - 1):+.4f}")
+    print(f"residue_pct = {residue_pct(sw.t, T):+.4f}")
 
 
 def remeasure(path: str, fin: float, trim: int) -> int:

@@ -262,3 +262,14 @@ def test_position_edges_refuse_a_run_cut_short():
     r["p0"] = r["p0"][:plan[5]["cycles"][0]]
     with pytest.raises(rot.NotMeasured):
         rot.position_edges(r, plan, T)
+
+
+def test_residue_from_the_code_steps_not_the_endpoint_line():
+    T = 400e-12
+    p = np.arange(256)
+    # every code step 5% short of T/256, the phases where they belong: the boundaries take the rest
+    t = (p // 32) * T / 8 + (p % 32) * 0.95 * T / 256
+    assert rot.residue_pct(t, T) == pytest.approx(-5.0, abs=1e-9)
+    assert rot.residue_pct(p * T / 256, T) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        rot.residue_pct(t[:255], T)
