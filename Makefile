@@ -90,6 +90,19 @@ rtl-reset: $(RTL) tests/rtl/tb_reset.sv
 	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
 	vvp -n build/rtl/tb_reset
 
+# The rotator bench (pohtap/rotator.py), outside `make test`: it is not in signoff/pohtap.toml yet, since it
+# takes about an hour a corner (doc/failures.md, rotator bench) and CI's run must end within its time. This
+# writes build/rotator/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER.
+CORNER ?= tt
+.PHONY: rotator
+rotator: netlists
+	@mkdir -p build/rotator
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "rotator"' \
+	  'command = "python3 -m pohtap.rotator"' \
+	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
+	  'minutes = 100' > build/rotator/pohtap.toml
+	signoff sim build/rotator/pohtap.toml rotator --corner $(CORNER) -j 1 --out build/rotator/$(CORNER)
+
 # Crossings (doc/crossings.md), outside `make test`: the leaf benches once at each combination of the
 # specification's ranges that the locked corners do not hold, and at the locked corners nearest them.
 # signoff sim takes no vdd in --at (it asks for a schematic) and refuses a parameter that the deck's own text

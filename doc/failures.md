@@ -525,6 +525,25 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   reset and word synchronisers, and needs 19 ckl of it: 71 ns, where the run ends at 63.6 ns. It ends every
   corner with the word in its window and a dwell count of 16 (signoff/pending, loop-logic-lock).
 
+## Rotator bench (pohtap/rotator.py)
+- The gain trim cannot converge: rtl/trim.sv asks for position 32 k (code 0) with dcal, while the DTC's dcal
+  (cells/dtc.sch) is one unit that takes code 31 to 32; so the lane runs 1 LSB after phase k against the
+  replica at phase k + 1, every pair of the search reads "lower" (trial codes 32, 16, 8, 4, 2, 1, 0) and it
+  ends in cal_fail with the trim at 32 (`signoff sim` of the bench at tt, commit 7cd46b8). model/dtc.va takes
+  dcal as code 32, so the model bench does not show it. Not mended (signoff/pending, trim-dcal): position
+  {k, 31} with dcal in the logic, or a 32-unit dcal, and the model with it.
+- P4 arrives 7.1 ps late inside the rotator level: its buffer also clocks the eight position registers (G1).
+  The 127/128 boundary reads +6.23 LSB (INL 6.01 LSB at p = 128) and the phases whose share or preset is P4
+  move too (phase 6 +0.86 ps, phase 7 -1.17 ps). Fix: G1's, not built.
+- The first sweep stopped at position 255: its lane edges come in the cycle after its last clean one and the
+  deck ended two cycles after. Fix: one more cycle a run, the last phase-0 edge not needed (commit 6ccc2af).
+- With the rotator's supply rising after the operating point (as the loop bench does), the DTCs' 1 pF bias
+  copies charged from 0 V for about 35 cycles. Fix in this bench: the rotator's supply at vdd from the start.
+  The loop bench's rotator has the same start and was not examined for it.
+- Cost: 61 minutes at tt (lock point 1.5, the seven trial codes 19, the sweep 41: 1,024 cycles of the
+  rotator level at 4.8 to 5.6 s a cycle, four cycles a position), three times the 20 minutes asked; the bench
+  stays outside signoff/pohtap.toml (`make rotator`) until it is cheaper (signoff/pending, bench-rotator).
+
 ## Length of the sign-off run (make test)
 - The sign-off run of 806e59c took 135 minutes on this machine (`bash .ci/run`, clean clone), and the
   project's CI, which allows 7200 s, stopped it. Causes: the delay-line bench runs the whole pohtap level
