@@ -27,7 +27,7 @@ corner in its own folder ($SIGNOFF_DIR), at most fit.WORKERS ngspice runs at a t
    code 0, with dcal, while the cell's dcal is one unit that takes code 31 to 32 (cells/dtc.sch): as the
    logic drives it, the lane runs 1 LSB after phase k against the replica at phase k + 1, every pair reads
    "lower" and the search ends in cal_fail with the trim at its reset value (the run at tt named in
-   signoff/pohtap.toml).
+   doc/failures.md, rotator bench).
 4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs side by side (positions 0..127 and
    128..255, each stepping its positions every HOLD cycles in one transient); t_p, INL and DNL by
    pohtap.rotmeas from the lane's edges after the phase-0 edges (the rotator's p0 input), mean of the two
@@ -42,7 +42,7 @@ A figure is printed only when measured; a run that fails or a sweep that can't b
 `python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM` measures a run's saved sweep edges again
 (no simulation).
 
-Cost (`signoff sim signoff/pohtap.toml rotator --corner tt -j 1`, commit 7cd46b8, this shared machine): 61
+Cost (`signoff sim` of this bench at tt, -j 1, commit 7cd46b8, this shared machine; now `make rotator`): 61
 minutes, of which the lock point 1.5, the seven trial codes 19 (two runs of 25 cycles each) and the sweep 41
 (two runs of 515 cycles, 4.8 s a cycle, 200 time points a cycle); the specification's budget is 20 minutes a
 corner. A position needs four cycles (two to take effect, two read: schedule), 1,024 in all.
