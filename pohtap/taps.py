@@ -1,0 +1,691 @@
+"""The taps bench: the tap position error under mismatch (specification row tap_error).
+
+    python3 -m pohtap.taps              (signoff's `taps` bench; every leaf in its `cell`)
+    python3 -m pohtap.taps --compare    the same deck against the whole pohtap level, no mismatch
+
+Row (specification, "How each row is measured", tap_error): per sample, the band holding T at 2.5 GHz,
+the control searched until t(P8) - t(P0) = T within 0.1 ps; e_k = t(Pk) - t(P0) - k T/8, k = 1..7;
+peak = max_k |e_k|. Figure: mean + 3 sigma of the 30 peaks (tap_error_3sigma_ps); the worst sample's peak
+is printed beside it (tap_error_max_ps). Sigma is the sample standard deviation (ddof = 1) of the 30.
+
+The deck: the line on its product loads, built from the product's own levels so that it follows them.
+- From spice/dll.spice every instance but the pump and the divider: the receiver, the line with its nine
+  tap buffers (spice/vcdl.spice), the bias, the detector (held disarmed: arm low), the samplers' clock
+  buffer on P4, the eight tap samplers, the pq sampler (P8 on P0) and the dummy sampler clock pin on P8,
+  with that level's wire load. The pump is off in the open line (vctrl from an ideal source, as in
+  pohtap/delay_line.py) and the divider hangs on the receiver's output ahead of the dummy stage, so
+  neither is on a tap.
+- From spice/rotator.spice the loads it puts on the taps, in the state of the loop deck (position
+  pohtap.loop.POSITION, enables from ideal sources): every selector input on a tap, as spice/sel8_pass.spice
+  where its enable is on (the selector's bus and output inverter with it) and as spice/sel8_idle.spice
+  where it is off, the idle inputs of one tap merged (m = their count); the position registers' clock pins
+  on P4 as whole tapff cells, those holding the same d merged; the rotator level's wire load on the taps.
+  From spice/pohtap.spice the dummy selector on P8 the same way (its enables are tied in that file). The
+  rotator's supply rises in the first 300 ps, as in the loop and delay-line decks.
+  Any element of those levels on a tap that this list does not cover stops the bench (DeckError).
+- The deck is flattened here (leaves from $SIGNOFF_NETLIST, levels from spice/), so that every transistor
+  of the receiver, the line and its tap buffers, and the bias (the instances in MISMATCHED) gets its own
+  BSIM-CMG instance parameter delvtrand: Gaussian, sigma 25 mV / sqrt(fins), fins = nfin x nf x m, drawn
+  with numpy's default_rng(seed) in the flat deck's order, seeds 1 to 30. The loads carry none.
+
+Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance); the band from the bare
+line at both ends (pohtap.loop.line_delays, the binary search and its neighbours) and
+pohtap.delay_line.holding_band; the nominal lock point on this deck without mismatch, from the band's
+straight line, by pohtap.delay_line.next_vctrl; its two nearest points give the nominal KD. Each seed then
+starts at the nominal lock point and takes secant steps (next_vctrl with the nominal KD, then through its
+own points), inside the compliance range, at most SEARCH_RUNS runs. Each run starts static at its
+operating point and runs SEARCH_CYCLES input cycles at T/200; D and the tap offsets are read at their
+settled values (pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with
+pohtap.taperr. A seed whose search does not end within the tolerance inside the compliance range fails
+the bench (exit 1, no figure printed): a sample is never dropped.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import sys
+import time
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import delay_line, edges, fit, loop, runner, taperr
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+FIN = 2.5e9                 # the row's input frequency
+SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
+SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
+SEARCH_CYCLES = 8           # cycles a run: P0 edges 2..6 reach P8 (D near T), five for the settling fit
+SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
+LOCK_TOL_PS = delay_line.LOCK_TOL_PS     # D = T within this (specification, row tap_error)
+TAPS = tuple(f"p{k}" for k in range(taperr.NTAPS))
+MISMATCHED = {"xrx": "rx", "xline": "vcdl", "xbias": "bias"}   # dll.spice instances under mismatch
+DLL_LEFT_OUT = {"xcp": "cp", "xdiv": "div8"}                   # dll.spice instances not in the deck
+
+
+class DeckError(ValueError):
+    """A netlist line or level the bench cannot read or does not know how to load."""
+
+
+class SearchFailed(RuntimeError):
+    """A lock-point search that did not end within the tolerance."""
+
+
+# ------------------------------------------------------------------------------------------------
+# netlist reading (the leaves as signoff netlists them, the hand-written levels)
+
+@dataclass
+class Element:
+    kind: str                 # N (a BSIM-CMG device), R, C, X
+    name: str
+    nodes: list[str]
+    ref: str                  # model (N), value (R, C), subcircuit (X)
+    params: dict[str, str]
+    where: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list[str]
+    elements: list[Element] = field(default_factory=list)
+    where: str = ""
+
+
+_TOKEN = re.compile(r"(?:[^\s{']+|\{[^}]*\}|'[^']*')+")
+
+
+def tokens(line: str, where: str) -> list[str]:
+    """Whitespace-separated tokens, a {...} or '...' group kept whole; DeckError on unbalanced ones."""
+    if line.count("'") % 2 or line.count("{") != line.count("}"):
+        raise DeckError(f"{where}: unbalanced quote or brace: {line!r}")
+    return _TOKEN.findall(line)
+
+
+def logical_lines(text: str, source: str) -> list[tuple[str, str]]:
+    """(line, where) with comment lines dropped and '+' continuations joined; DeckError on an inline
+    comment or a continuation with nothing before it."""
+    out: list[tuple[str, str]] = []
+    for i, raw in enumerate(text.splitlines(), start=1):
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        where = f"{source}:{i}"
+        if re.search(r"\s[$;]", s):
+            raise DeckError(f"{where}: inline comments are not read: {s!r}")
+        if s.startswith("+"):
+            if not out:
+                raise DeckError(f"{where}: a continuation line with no line before it")
+            out[-1] = (f"{out[-1][0]} {s[1:].strip()}", out[-1][1])
+        else:
+            out.append((s, where))
+    return out
+
+
+def _params(toks: list[str], where: str) -> dict[str, str]:
+    out = {}
+    for t in toks:
+        k, eq, v = t.partition("=")
+        if not eq or not k or not v:
+            raise DeckError(f"{where}: {t!r} is not a parameter (name=value)")
+        out[k.lower()] = v
+    return out
+
+
+def parse_element(line: str, where: str) -> Element:
+    """One element line: N (d g s b model params), R and C (n1 n2 value [m=]), X (nodes cell [m=])."""
+    toks = tokens(line, where)
+    name = toks[0]
+    kind = name[0].upper()
+    if kind == "N":
+        if len(toks) < 6 or any("=" in t for t in toks[1:6]):
+            raise DeckError(f"{where}: a device line needs four nodes and a model: {line!r}")
+        params = _params(toks[6:], where)
+        if spice_value(params.get("nfin"), where, "nfin") <= 0:
+            raise DeckError(f"{where}: nfin must be positive: {line!r}")
+        return Element(kind, name, toks[1:5], toks[5], params, where)
+    if kind in "RC":
+        if len(toks) < 4 or any("=" in t for t in toks[1:4]):
+            raise DeckError(f"{where}: {kind} needs two nodes and a value: {line!r}")
+        params = _params(toks[4:], where)
+        if set(params) - {"m"}:
+            raise DeckError(f"{where}: only m= is read on {kind} lines: {line!r}")
+        return Element(kind, name, toks[1:3], toks[3], params, where)
+    if kind == "X":
+        pos = [t for t in toks[1:] if "=" not in t]
+        params = _params([t for t in toks[1:] if "=" in t], where)
+        if len(pos) < 2 or toks.index(pos[-1]) != len(pos):
+            raise DeckError(f"{where}: an instance needs nodes then its subcircuit, parameters last: {line!r}")
+        if set(params) - {"m"}:
+            raise DeckError(f"{where}: only m= is read on instances: {line!r}")
+        return Element(kind, name, pos[:-1], pos[-1], params, where)
+    raise DeckError(f"{where}: element {name!r} is not read (N, R, C and X only): {line!r}")
+
+
+def spice_value(token: str | None, where: str, what: str) -> float:
+    """A plain number (with a SPICE scale) where the bench needs its value; DeckError otherwise."""
+    x = None if token is None else runner.spice_number(token)
+    if x is None:
+        raise DeckError(f"{where}: {what} must be a plain number (got {token!r})")
+    return x
+
+
+def read_library(paths, lib: dict[str, Subckt] | None = None, seen: set | None = None) -> dict[str, Subckt]:
+    """Every .subckt of the files, following .include (relative to the including file). Outside a
+    subcircuit only .include, .end and comments are read; inside, elements and .ends."""
+    lib = {} if lib is None else lib
+    seen = set() if seen is None else seen
+    for p in paths:
+        p = Path(p).resolve()
+        if p in seen:
+            continue
+        seen.add(p)
+        if not p.is_file():
+            raise DeckError(f"{p}: no such netlist")
+        cur: Subckt | None = None
+        for line, where in logical_lines(p.read_text(errors="replace"), str(p)):
+            toks = tokens(line, where)
+            card = toks[0].lower()
+            if card == ".include":
+                if cur is not None or len(toks) != 2:
+                    raise DeckError(f"{where}: .include needs one file, outside a subcircuit")
+                inc = toks[1].strip("'\"")
+                read_library([p.parent / inc if not os.path.isabs(inc) else Path(inc)], lib, seen)
+            elif card == ".subckt":
+                if cur is not None:
+                    raise DeckError(f"{where}: .subckt inside {cur.name}")
+                if len(toks) < 2 or any("=" in t for t in toks[1:]):
+                    raise DeckError(f"{where}: .subckt with parameters or no name is not read: {line!r}")
+                cur = Subckt(toks[1].lower(), toks[2:], where=where)
+            elif card == ".ends":
+                if cur is None:
+                    raise DeckError(f"{where}: .ends outside a subcircuit")
+                if cur.name in lib:
+                    raise DeckError(f"{where}: subcircuit {cur.name} defined twice ({lib[cur.name].where})")
+                lib[cur.name] = cur
+                cur = None
+            elif card == ".end" and cur is None:
+                continue
+            elif cur is None or card.startswith("."):
+                raise DeckError(f"{where}: not read here: {line!r}")
+            else:
+                cur.elements.append(parse_element(line, where))
+        if cur is not None:
+            raise DeckError(f"{p}: subcircuit {cur.name} has no .ends")
+    return lib
+
+
+# ------------------------------------------------------------------------------------------------
+# flattening and mismatch
+
+@dataclass
+class Device:
+    name: str                 # flat name
+    model: str
+    fins: float               # nfin x nf x m
+    mismatched: bool
+
+
+@dataclass
+class Flat:
+    lines: list[tuple[str, str | None]] = field(default_factory=list)   # (text, device name if N)
+    devices: list[Device] = field(default_factory=list)
+
+
+def _num(s: str) -> str:
+    return f"{s:.10g}" if isinstance(s, float) else s
+
+
+def flatten(lib: dict[str, Subckt], top: Subckt, mismatched: set[str]) -> Flat:
+    """The top's elements down to devices: names N<path>_<name>, inner nodes <path>.<node>, the
+    instances' m multiplied into each element's m. Devices under a top instance named in `mismatched`
+    are marked for mismatch."""
+    out = Flat()
+    names: set[str] = set()
+    _flat(lib, top, {p: p for p in top.ports}, "", 1.0, False, mismatched, out, names, 0)
+    return out
+
+
+def _flat(lib, sub, nodemap, path, mult, mism, scope, out, names, depth):
+    if depth > 20:
+        raise DeckError(f"{sub.where}: subcircuits nested too deep (a loop?)")
+
+    def node(n):
+        if n in nodemap:
+            return nodemap[n]
+        if n.lower() in ("0", "gnd"):
+            return "0"
+        return f"{path}.{n}" if path else n
+
+    for e in sub.elements:
+        m = spice_value(e.params.get("m", "1"), e.where, "m") * mult
+        nodes = [node(n) for n in e.nodes]
+        if e.kind == "X":
+            cell = lib.get(e.ref.lower())
+            if cell is None:
+                raise DeckError(f"{e.where}: subcircuit {e.ref!r} is not defined")
+            if len(nodes) != len(cell.ports):
+                raise DeckError(f"{e.where}: {e.name} gives {len(nodes)} nodes, {cell.name} has "
+                                f"{len(cell.ports)} ports")
+            sub_path = f"{path}.{e.name}".lower() if path else e.name.lower()
+            _flat(lib, cell, dict(zip(cell.ports, nodes)), sub_path, m, mism or (depth == 0 and e.name.lower()
+                  in scope), scope, out, names, depth + 1)
+            continue
+        name = f"{e.kind}{path.replace('.', '_')}_{e.name}" if path else e.name
+        if name.lower() in names:
+            raise DeckError(f"{e.where}: flat name {name} used twice")
+        names.add(name.lower())
+        params = dict(e.params)
+        params["m"] = _num(m)
+        text = " ".join([name, *nodes, e.ref] + [f"{k}={v}" for k, v in params.items()])
+        if e.kind == "N":
+            fins = (spice_value(e.params["nfin"], e.where, "nfin")
+                    * spice_value(e.params.get("nf", "1"), e.where, "nf") * m)
+            out.devices.append(Device(name, e.ref.lower(), fins, mism))
+            out.lines.append((text, name))
+        else:
+            out.lines.append((text, None))
+
+
+def sigma(fins) -> np.ndarray | float:
+    """delvtrand sigma of a device of `fins` fins: 25 mV / sqrt(fins)."""
+    f = np.asarray(fins, dtype=float)
+    if np.any(~np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError(f"fin counts must be finite and positive (got {fins})")
+    return SIGMA_1FIN / np.sqrt(f)
+
+
+def draw_mismatch(devices: list[Device], seed: int) -> dict[str, float]:
+    """delvtrand of every mismatched device for one seed: numpy default_rng(seed), one standard normal
+    a device in the deck's order, times its sigma. The other devices get none."""
+    mis = [d for d in devices if d.mismatched]
+    if not mis:
+        raise DeckError("no device is under mismatch")
+    z = np.random.default_rng(seed).standard_normal(len(mis))
+    return {d.name: float(x * sigma(d.fins)) for d, x in zip(mis, z)}
+
+
+def deck_lines(flat: Flat, delv: dict[str, float] | None = None) -> str:
+    """The flat deck's element lines, each mismatched device with its delvtrand."""
+    delv = delv or {}
+    out = []
+    for text, dev in flat.lines:
+        out.append(f"{text} delvtrand={delv[dev]:.6e}" if dev in delv else text)
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------------------------
+# the deck: the line on its product loads
+
+def _level(lib, name):
+    if name not in lib:
+        raise DeckError(f"level {name} is not defined in spice/")
+    return lib[name]
+
+
+def _instance(sub: Subckt, name: str) -> Element:
+    for e in sub.elements:
+        if e.kind == "X" and e.name.lower() == name:
+            return e
+    raise DeckError(f"{sub.where}: {sub.name} has no instance {name}")
+
+
+def _elem(kind, name, nodes, ref, m=1, where="taps deck") -> Element:
+    return Element(kind, name, list(nodes), ref, {} if m == 1 else {"m": str(m)}, where)
+
+
+def _selector_loads(sel: Element, inputs_on: set[int], mapping: dict[str, str], passed: Counter,
+                    idle: Counter) -> None:
+    for i, n in enumerate(sel.nodes[:8]):
+        tap = mapping.get(n, n)
+        if tap in TAPS:
+            (passed if i in inputs_on else idle)[tap] += 1
+
+
+def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Subckt, dict]:
+    """The top of the taps deck (ports none: its nets are the deck's), and a summary of its loads."""
+    dll, rot, top = _level(lib, "dll"), _level(lib, "rotator"), _level(lib, "pohtap")
+    deck = Subckt("taps_top", [], where="taps deck")
+    m_dll = {p: p for p in dll.ports}
+    m_dll["vss"] = "0"
+    m_dll["arm"] = "arm"
+    # the DLL's instances, less the pump and the divider
+    for e in dll.elements:
+        if e.kind == "X" and e.name.lower() in DLL_LEFT_OUT:
+            if e.ref.lower() != DLL_LEFT_OUT[e.name.lower()]:
+                raise DeckError(f"{e.where}: {e.name} is a {e.ref}, the bench leaves out a "
+                                f"{DLL_LEFT_OUT[e.name.lower()]}")
+            if set(e.nodes) & set(TAPS):
+                raise DeckError(f"{e.where}: {e.name} is on a tap and the bench leaves it out")
+            continue
+        if e.kind != "X" and e.kind != "C":
+            raise DeckError(f"{e.where}: the bench does not read {e.kind} elements in dll")
+        deck.elements.append(Element(e.kind, e.name, [m_dll.get(n, n) for n in e.nodes], e.ref,
+                                     dict(e.params), e.where))
+    for name, cell in MISMATCHED.items():
+        if _instance(dll, name).ref.lower() != cell:
+            raise DeckError(f"{dll.where}: {name} is not a {cell}")
+    # the rotator's and pohtap's nets as the DLL's: pohtap's xdll and xrot name them
+    xdll, xrot = _instance(top, "xdll"), _instance(top, "xrot")
+    for port, net in zip(dll.ports, xdll.nodes):
+        if port in TAPS and net != port:
+            raise DeckError(f"{xdll.where}: pohtap joins dll's {port} to {net}")
+    m_rot = dict(zip(rot.ports, xrot.nodes))
+    passed, idle, regs = Counter(), Counter(), Counter()
+    g = (position >> 5) & 7
+    code = g ^ (g >> 1)                  # the select code of the phase (Gray), one enable line e<code>
+    for e in rot.elements:
+        nodes = [m_rot.get(n, n) for n in e.nodes]
+        on_tap = [n for n in nodes if n in TAPS]
+        if e.kind == "X" and e.ref.lower() == "sel8":
+            en = e.nodes[8:16]
+            if en != [f"e{k}" for k in range(8)]:
+                raise DeckError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
+            _selector_loads(e, {code}, m_rot, passed, idle)
+        elif e.kind == "X" and e.ref.lower() == "tapff" and nodes[1] in TAPS:
+            if nodes[0] not in {f"pos{k}" for k in range(8)}:
+                raise DeckError(f"{e.where}: register {e.name}'s d is not a position bit")
+            bit = (position >> int(nodes[0][3:])) & 1
+            regs[(nodes[1], bit)] += 1
+        elif e.kind == "C" and on_tap:
+            deck.elements.append(Element("C", f"Crot_{e.name}", [n if n in TAPS else "0" for n in nodes],
+                                         e.ref, dict(e.params), e.where))
+        elif on_tap:
+            raise DeckError(f"{e.where}: {e.name} is on {on_tap[0]} and the bench has no load for it")
+    for e in top.elements:
+        if e.name.lower() in ("xdll", "xrot"):
+            continue
+        if e.kind == "X" and e.ref.lower() == "sel8":
+            en, enb = e.nodes[8:16], e.nodes[16:24]
+            on = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
+            off = {i for i in range(8) if en[i] == "vss" and enb[i] == "vddr"}
+            if len(on) + len(off) != 8:
+                raise DeckError(f"{e.where}: {e.name}'s enables are not tied to the rotator's rails")
+            _selector_loads(e, on, {}, passed, idle)
+        elif set(e.nodes) & set(TAPS):
+            raise DeckError(f"{e.where}: {e.name} is on a tap and the bench has no load for it")
+    for tap, n in sorted(passed.items()):
+        deck.elements.append(_elem("X", f"xpass_{tap}", [tap, f"sout_{tap}", "vddr", "0"], "sel8_pass", n))
+    for tap, n in sorted(idle.items()):
+        deck.elements.append(_elem("X", f"xidle_{tap}", [tap, "vddr", "0"], "sel8_idle", n))
+    for (tap, bit), n in sorted(regs.items()):
+        d = "vdd" if bit else "0"
+        deck.elements.append(_elem("X", f"xreg_{tap}_{bit}", [d, tap, f"rq_{tap}_{bit}", "vddr", "0"], "tapff", n))
+    # wire caps on nets no kept element uses (the pump's and divider's) are left out
+    used = {n for e in deck.elements if e.kind != "C" for n in e.nodes}
+    deck.elements = [e for e in deck.elements if e.kind != "C" or any(n in used for n in e.nodes if n != "0")]
+    return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs)}
+
+
+def load_library() -> dict[str, Subckt]:
+    """The leaves ($SIGNOFF_NETLIST) and the levels and load cells of spice/."""
+    net = os.environ.get("SIGNOFF_NETLIST")
+    if not net:
+        raise runner.RunError("SIGNOFF_NETLIST is not set: run under signoff")
+    return read_library([net] + [SPICE / f for f in ("pohtap.spice", "sel8_pass.spice", "sel8_idle.spice")])
+
+
+def build(lib: dict[str, Subckt]) -> tuple[Flat, dict]:
+    deck, loads = tap_deck(lib)
+    flat = flatten(lib, deck, set(MISMATCHED))
+    return flat, loads
+
+
+def whole_level_devices(lib: dict[str, Subckt]) -> int:
+    """Transistors of the whole pohtap level (what pohtap/delay_line.py's open deck runs)."""
+    top = lib["pohtap"]
+    return len(flatten(lib, Subckt("whole", list(top.ports), [
+        Element("X", "xtop", list(top.ports), "pohtap", {}, "whole")]), set()).devices)
+
+
+# ------------------------------------------------------------------------------------------------
+# runs
+
+def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: int,
+              delv: dict[str, float] | None, title: str) -> tuple[str, float]:
+    tstop = ncyc * c.T
+    body = f"""* taps deck: {title}; band {band}, vctrl {vctrl:.6f} V, {c.fin / 1e9:g} GHz
+Vdd vdd 0 {{vdd}}
+* the rotator's loads on their own supply, rising after the operating point (as the loop and open decks)
+Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
+{loop._input_sources(c)}* detector disarmed, the line open: vctrl from an ideal source
+Varm arm 0 0
+{loop._bits('b', band, 3, c.vdd)}Vctrl vctrl 0 {vctrl:.6g}
+{deck_lines(flat, delv)}* rshunt: 10 Gohm from each node to ground, for nodes only leakage defines at -40 C (as the open deck)
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+"""
+    return body, tstop
+
+
+def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES) -> dict:
+    """One run of the taps deck: the followed edges (index, times[n, 9])."""
+    body, tstop = deck_body(c, flat, band, vctrl, ncyc, delv, name)
+    t0 = time.monotonic()
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=[f"v({p})" for p in TAPS], tstop=tstop)
+    cost = time.monotonic() - t0
+    taps = [edges.crossings(v["time"], v[f"v({p})"], c.vdd / 2) for p in TAPS]
+    try:
+        idx, times = taperr.follow_taps(taps, c.T)
+    except taperr.TapError as exc:
+        raise delay_line.NoEdge(f"{name}: {exc}") from exc
+    print(f"taps: {name}: vctrl {vctrl:.5f} V, {ncyc} cycles, {len(v['time'])} time points, {cost:.0f} s",
+          flush=True)
+    return {"idx": idx, "times": times, "cost": cost}
+
+
+def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
+    """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart: the first step with the
+    slope -kd, then the secant through the two points nearest T (delay_line.next_vctrl), inside
+    [vlo, vhi]. Returns (vctrl, D, settled offsets, the points run)."""
+    points: list[tuple[float, float]] = []
+    v = vstart
+    for k in range(SEARCH_RUNS):
+        name = f"{label}_r{k}"
+        try:
+            d, off = delay_line.settled_delay(run_taps(c, flat, band, v, name, delv), name)
+        except delay_line.NotMeasured as exc:
+            raise SearchFailed(f"{label}: {exc}") from exc
+        points.append((v, d))
+        if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
+            return v, d, off, points
+        v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
+    raise SearchFailed(f"{label}: D did not reach T within {LOCK_TOL_PS} ps in {SEARCH_RUNS} runs "
+                       "(" + ", ".join(f"{v:.5f} V: {(d - c.T) * 1e12:+.3f} ps" for v, d in points) + ")")
+
+
+def slope_kd(points: list[tuple[float, float]], target: float) -> float:
+    """KD = -dD/dvctrl from the two points nearest the target in D."""
+    pts = sorted(points, key=lambda p: abs(p[1] - target))[:2]
+    if len(pts) < 2 or abs(pts[1][0] - pts[0][0]) < 1e-4:
+        raise SearchFailed("KD needs two points at least 0.1 mV apart")
+    (v0, d0), (v1, d1) = pts
+    kd = -(d1 - d0) / (v1 - v0)
+    if not np.isfinite(kd) or kd <= 0:
+        raise SearchFailed(f"KD from {pts} is not positive")
+    return kd
+
+
+def choose_band(c, vcl: float, vch: float) -> tuple[int, float, float, float, float, float]:
+    """The band holding T between the compliance ends, from the bare line (loop.line_delays, the
+    latest edge of a six-cycle run at each end): binary over the bands, then the neighbours of the one
+    found, and delay_line.holding_band. Returns (band, its straight-line lock point, vfast, vslow,
+    D there at the fast and the slow end)."""
+    dlo, dhi = np.full(8, np.nan), np.full(8, np.nan)
+
+    def get(b):
+        if np.isnan(dlo[b]) and np.isnan(dhi[b]):
+            x = loop.line_delays(c, b, [vcl, vch], f"band{b}")
+            dlo[b], dhi[b] = (np.nan if d is None else d for d in x)
+        return dlo[b], dhi[b]
+
+    fit.parallel([(get, (0,)), (get, (3,))])
+    side = delay_line.fast_end({0: get(0), 3: get(3)})
+    vfast, vslow = (vch, vcl) if side == "hi" else (vcl, vch)
+
+    def ends(b):
+        a, z = get(b)
+        return (z, a) if side == "hi" else (a, z)
+
+    lo, hi, found = 0, 7, None
+    while lo <= hi:
+        b = (lo + hi) // 2
+        df, ds = ends(b)
+        if df < c.T < ds:
+            found = b
+            break
+        if not np.isfinite(df) or df >= c.T:
+            hi = b - 1
+        else:
+            lo = b + 1
+    if found is None:
+        raise delay_line.NotMeasured("no band holds T between the compliance ends")
+    near = [b for b in (found - 1, found + 1) if 0 <= b <= 7]
+    fit.parallel([(get, (b,)) for b in near])
+    dfast, dslow = (dhi, dlo) if side == "hi" else (dlo, dhi)     # the bands read; NaN where not read
+    read = [b for b in range(8) if np.isfinite(dfast[b]) or np.isfinite(dslow[b])]
+    print("taps: band ends on the bare line (latest edge of six cycles): " + "; ".join(
+        f"band {b} {dfast[b] * 1e12:.1f} / {dslow[b] * 1e12:.1f} ps" for b in read), flush=True)
+    band, vline = delay_line.holding_band(dfast, dslow, c.T, vfast, vslow)
+    return band, vline, vfast, vslow, float(dfast[band]), float(dslow[band])
+
+
+# ------------------------------------------------------------------------------------------------
+# the statistic
+
+def tap_statistics(errors) -> dict:
+    """From e_k of every sample (rows: samples, columns: k = 1..7): each sample's peak max_k |e_k| and
+    its tap, the per-tap mean and sigma, the figure mean + 3 sigma of the peaks and the worst peak.
+    Sigma: sample standard deviation (ddof = 1)."""
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 2 or e.shape[1] != taperr.NTAPS - 2:
+        raise ValueError(f"errors must be (samples, {taperr.NTAPS - 2}) (got shape {e.shape})")
+    if e.shape[0] < 2:
+        raise ValueError("a sigma needs two samples at least")
+    if not np.all(np.isfinite(e)):
+        raise ValueError("a tap error is not finite")
+    peaks = np.abs(e).max(axis=1)
+    return {"peaks": peaks, "peak_tap": np.abs(e).argmax(axis=1) + 1,
+            "mean": e.mean(axis=0), "sigma": e.std(axis=0, ddof=1),
+            "three_sigma": float(peaks.mean() + 3 * peaks.std(ddof=1)), "max": float(peaks.max())}
+
+
+# ------------------------------------------------------------------------------------------------
+# the bench
+
+def nominal(c, flat) -> dict:
+    """Compliance, band and the nominal lock point (no mismatch) with its KD."""
+    pump = fit.sim_pump(c)
+    vcl, vch = fit.compliance(pump["v"], pump["iup"], pump["idn"])
+    print(f"taps: compliance {vcl:.4f} to {vch:.4f} V", flush=True)
+    band, vline, vfast, vslow, dfast, dslow = choose_band(c, vcl, vch)
+    kd0 = abs((dslow - dfast) / (vslow - vfast))
+    print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vline:.5f} V "
+          f"(the band's straight line, {kd0 * 1e9:.4f} ps/mV)", flush=True)
+    vlo, vhi = min(vcl, vch), max(vcl, vch)
+    v, d, off, pts = search(c, flat, band, vline, kd0, vlo, vhi, "nominal")
+    if len(pts) < 2:       # the first point hit: a second one for KD
+        pts.append((v + delay_line.KD_DV, delay_line.settled_delay(
+            run_taps(c, flat, band, v + delay_line.KD_DV, "nominal_kd"), "nominal_kd")[0]))
+    kd = slope_kd(pts, c.T)
+    e = taperr.tap_errors(off, c.T)
+    print(f"taps: nominal lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps, KD {kd * 1e9:.4f} "
+          f"ps/mV; e_k without mismatch " + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    return {"band": band, "v": v, "d": d, "off": off, "kd": kd, "vlo": vlo, "vhi": vhi}
+
+
+def one_seed(c, flat, nom, seed):
+    delv = draw_mismatch(flat.devices, seed)
+    v, d, off, pts = search(c, flat, nom["band"], nom["v"], nom["kd"], nom["vlo"], nom["vhi"], f"seed{seed}",
+                            delv)
+    e = taperr.tap_errors(off, c.T)
+    pk, k = taperr.peak(e)
+    print(f"taps: seed {seed}: band {nom['band']}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
+          f"(D - T {(d - c.T) * 1e12:+.3f} ps) after {len(pts)} runs; peak {pk * 1e12:.4f} ps at P{k}; e_k "
+          + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    return e
+
+
+def bench(c: loop.Corner) -> int:
+    start = time.monotonic()
+    lib = load_library()
+    flat, loads = build(lib)
+    nmis = sum(d.mismatched for d in flat.devices)
+    print(f"taps: deck of {len(flat.devices)} transistors ({nmis} under mismatch: receiver, line and its "
+          f"tap buffers, bias); the whole pohtap level has {whole_level_devices(lib)}; selector inputs "
+          f"passed {loads['passed']}, idle {loads['idle']}; position registers (tap, d): {loads['registers']}",
+          flush=True)
+    nom = nominal(c, flat)
+    with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
+        futs = {s: pool.submit(one_seed, c, flat, nom, s) for s in SEEDS}
+        errs, failed = [], []
+        for s, f in futs.items():
+            try:
+                errs.append(f.result())
+            except (SearchFailed, delay_line.NotMeasured, taperr.TapError) as exc:
+                failed.append(s)
+                print(f"taps: seed {s} failed: {exc}", flush=True)
+    minutes = (time.monotonic() - start) / 60
+    if failed:
+        print(f"taps: seeds {failed} failed, so no figure is printed; bench time {minutes:.1f} minutes",
+              file=sys.stderr)
+        return 1
+    st = tap_statistics(np.array(errs))
+    for k in range(7):
+        print(f"taps: P{k + 1}: e over the {len(SEEDS)} seeds: mean {st['mean'][k] * 1e12:+.4f} ps, sigma "
+              f"{st['sigma'][k] * 1e12:.4f} ps")
+    print(f"taps: peaks: mean {st['peaks'].mean() * 1e12:.4f} ps, sigma {st['peaks'].std(ddof=1) * 1e12:.4f} ps; "
+          f"worst seed {SEEDS[int(np.argmax(st['peaks']))]}")
+    print(f"tap_error_3sigma_ps = {st['three_sigma'] * 1e12:.4f}")
+    print(f"tap_error_max_ps = {st['max'] * 1e12:.4f}")
+    print(f"taps: bench time {minutes:.1f} minutes", flush=True)
+    return 0
+
+
+def compare(c: loop.Corner) -> int:
+    """This deck against the whole pohtap level (delay_line.open_deck) at the nominal lock point, no
+    mismatch: tap offsets of both and their difference."""
+    lib = load_library()
+    flat, _ = build(lib)
+    nom = nominal(c, flat)
+    band, v = nom["band"], nom["v"]
+    jobs = [(delay_line.run_point, (c, band, v, SEARCH_CYCLES, "whole")),
+            (run_taps, (c, flat, band, v, "deck"))]
+    rw, rd = fit.parallel(jobs)
+    dw, ow = delay_line.settled_delay(rw, "whole")
+    dd, od = delay_line.settled_delay(rd, "deck")
+    print(f"taps: compare at band {band}, vctrl {v:.5f} V: transistors {whole_level_devices(lib)} (whole level) "
+          f"against {len(flat.devices)} (deck); run times {rw['cost']:.0f} s against {rd['cost']:.0f} s")
+    for k in range(1, 9):
+        print(f"taps: P{k}: offset whole {ow[k] * 1e12:.3f} ps, deck {od[k] * 1e12:.3f} ps, deck - whole "
+              f"{(od[k] - ow[k]) * 1e12:+.3f} ps")
+    ew, ed = taperr.tap_errors(ow, c.T), taperr.tap_errors(od, c.T)
+    print("taps: e_k whole " + " ".join(f"{x * 1e12:+.3f}" for x in ew) + " ps")
+    print("taps: e_k deck  " + " ".join(f"{x * 1e12:+.3f}" for x in ed) + " ps")
+    print(f"taps: largest offset difference {np.max(np.abs(od - ow)) * 1e12:.3f} ps")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m pohtap.taps", description=__doc__.splitlines()[0])
+    ap.add_argument("--compare", action="store_true", help="the deck against the whole level, no mismatch")
+    args = ap.parse_args(argv)
+    c = delay_line.at_fin(loop.Corner(), FIN)
+    try:
+        return compare(c) if args.compare else bench(c)
+    except (runner.RunError, fit.FitError, DeckError) as exc:
+        print(f"taps: simulation failed at {c.name}: {exc}", file=sys.stderr)
+        return 1
+    except (delay_line.NotMeasured, SearchFailed, taperr.TapError) as exc:
+        print(f"taps: not measured at {c.name}: {exc}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+"""The taps bench's pure parts (pohtap.taps): the netlist reader, flattening, the mismatch drawing, the
+statistic. Netlists from tests/cases/taps_lib.spice (and the product's own levels where built)."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pohtap import taps
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def lib():
+    return taps.read_library([CASES / "taps_lib.spice"])
+
+
+def flat_top(scope=("xline",)):
+    """The library's top flattened as a deck's top; the scope names its own instances."""
+    lb = lib()
+    return taps.flatten(lb, lb["top"], set(scope))
+
+
+# ------------------------------------------------------------------------------------------------
+# reader
+
+def test_reads_subcircuits_continuations_and_includes():
+    lb = lib()
+    assert set(lb) == {"inv", "chain", "top", "load"}
+    x2 = lb["chain"].elements[1]
+    assert x2.kind == "X" and x2.nodes == ["mid", "out", "vdd", "vss"] and x2.ref == "inv"
+    r1 = lb["chain"].elements[2]
+    assert r1.kind == "R" and r1.ref == "'10k*rscale'" and r1.params == {"m": "1"}
+    assert lb["top"].elements[1].params == {"m": "3"}
+
+
+@pytest.mark.parametrize("text, match", [
+    (".subckt a x\nV1 x 0 1\n.ends\n", "not read"),
+    (".subckt a x\nC1 x 0 {cwire\n.ends\n", "unbalanced"),
+    (".subckt a x\nN1 x x 0 0 nmos_lvt l=21n nfin\n.ends\n", "not a parameter"),
+    ("+ N1 x x 0 0 nmos_lvt nfin=1\n", "continuation"),
+    (".subckt a x w=1\n.ends\n", "parameters"),
+    (".subckt a x\nN1 x x 0 0 nmos_lvt nfin=2\n", "no .ends"),
+    (".subckt a x\nN1 x x 0 0 nmos_lvt nfin=2 $ a note\n.ends\n", "inline"),
+    (".subckt a x\nN1 x x 0 0 nmos_lvt nfin={n}\n.ends\n", "plain number"),
+    (".subckt a x\nN1 x x 0 nmos_lvt nfin=2\n.ends\n", "four nodes"),
+    (".subckt a x\nX1 x b m=2 c\n.ends\n", "parameters last"),
+    (".subckt a x\nX1 x b w=2\n.ends\n", "only m="),
+    (".option klu\n", "not read here"),
+    (".subckt a x\n.subckt b y\n.ends\n.ends\n", "inside"),
+])
+def test_reader_fails_clearly_on_what_it_cannot_read(tmp_path, text, match):
+    p = tmp_path / "bad.spice"
+    p.write_text(text)
+    with pytest.raises(taps.DeckError, match=match) as exc:
+        taps.read_library([p])
+    assert "bad.spice" in str(exc.value)        # says where
+
+
+def test_flatten_refuses_unknown_cells_and_wrong_port_counts(tmp_path):
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt a x\nX1 x nope\n.ends\n.subckt b x\nX1 x y a\n.ends\n")
+    lb = taps.read_library([p])
+    with pytest.raises(taps.DeckError, match="not defined"):
+        taps.flatten(lb, lb["a"], set())
+    with pytest.raises(taps.DeckError, match="ports"):
+        taps.flatten(lb, lb["b"], set())
+
+
+def test_missing_file_and_twice_defined(tmp_path):
+    with pytest.raises(taps.DeckError, match="no such netlist"):
+        taps.read_library([tmp_path / "absent.spice"])
+    p = tmp_path / "two.spice"
+    p.write_text(".subckt a x\n.ends\n.subckt a x\n.ends\n")
+    with pytest.raises(taps.DeckError, match="twice"):
+        taps.read_library([p])
+
+
+# ------------------------------------------------------------------------------------------------
+# flattening
+
+def test_flatten_names_nodes_and_multiplies_m():
+    flat = flat_top()
+    names = [d.name for d in flat.devices]
+    assert names == ["Nxline_x1_N1", "Nxline_x1_N2", "Nxline_x2_N1", "Nxline_x2_N2", "Nxload_N1"]
+    text = dict((t.split()[0], t) for t, _ in flat.lines)
+    assert text["Nxline_x1_N1"] == "Nxline_x1_N1 xline.mid in vss vss nmos_lvt l=21n nfin=2 nf=1 m=1"
+    assert text["Nxload_N1"].split()[1:5] == ["xload.nd", "out", "vss", "vss"]
+    assert text["Nxload_N1"].endswith("m=3")
+    assert text["Cxload_Cw_nd"] == "Cxload_Cw_nd xload.nd 0 {cwire} m=3"
+    assert text["Rxline_R1"] == "Rxline_R1 out vss '10k*rscale' m=1"
+    fins = {d.name: d.fins for d in flat.devices}
+    assert fins["Nxline_x1_N2"] == 6 and fins["Nxload_N1"] == 12
+
+
+def test_only_the_named_instances_are_under_mismatch():
+    flat = flat_top(("xline",))
+    assert {d.name for d in flat.devices if d.mismatched} == {
+        "Nxline_x1_N1", "Nxline_x1_N2", "Nxline_x2_N1", "Nxline_x2_N2"}
+    flat = flat_top(("xload",))
+    assert {d.name for d in flat.devices if d.mismatched} == {"Nxload_N1"}
+    flat = flat_top(())
+    with pytest.raises(taps.DeckError, match="no device"):
+        taps.draw_mismatch(flat.devices, 1)
+
+
+# ------------------------------------------------------------------------------------------------
+# mismatch
+
+def test_sigma_per_fin_count():
+    assert taps.sigma(1) == pytest.approx(0.025)
+    assert taps.sigma(4) == pytest.approx(0.0125)
+    assert taps.sigma([16, 100]) == pytest.approx([0.00625, 0.0025])
+    with pytest.raises(ValueError):
+        taps.sigma(0)
+
+
+def test_fixed_seeds_give_fixed_values_in_deck_order():
+    flat = flat_top()
+    a = taps.draw_mismatch(flat.devices, 7)
+    b = taps.draw_mismatch(flat.devices, 7)
+    c = taps.draw_mismatch(flat.devices, 8)
+    assert a == b and a != c
+    z = np.random.default_rng(7).standard_normal(4)
+    fins = [2, 6, 2, 6]
+    got = [a[n] for n in ("Nxline_x1_N1", "Nxline_x1_N2", "Nxline_x2_N1", "Nxline_x2_N2")]
+    assert got == pytest.approx(list(z * 0.025 / np.sqrt(fins)))
+    # the values written: only the mismatched devices carry delvtrand
+    text = taps.deck_lines(flat, a)
+    assert text.count("delvtrand=") == 4
+    assert "Nxload_N1 xload.nd out vss vss nmos_lvt l=21n nfin=4 nf=1 m=3\n" in text
+
+
+def test_drawn_spread_follows_the_fin_count():
+    devs = [taps.Device(f"N{i}", "nmos_lvt", 4 if i % 2 else 1, True) for i in range(20000)]
+    d = taps.draw_mismatch(devs, 1)
+    one = np.array([d[f"N{i}"] for i in range(0, 20000, 2)])
+    four = np.array([d[f"N{i}"] for i in range(1, 20000, 2)])
+    assert one.std() == pytest.approx(0.025, rel=0.03)
+    assert four.std() == pytest.approx(0.0125, rel=0.03)
+
+
+# ------------------------------------------------------------------------------------------------
+# the statistic
+
+def test_statistic_known_values():
+    e = np.zeros((4, 7))
+    e[0, 3] = 1.0
+    e[1, 0] = -2.0
+    e[2, 6] = 3.0
+    e[3, 2] = 0.5
+    e[3, 4] = -0.25
+    st = taps.tap_statistics(e)
+    peaks = np.array([1.0, 2.0, 3.0, 0.5])
+    assert st["peaks"] == pytest.approx(peaks)
+    assert list(st["peak_tap"]) == [4, 1, 7, 3]
+    assert st["three_sigma"] == pytest.approx(peaks.mean() + 3 * peaks.std(ddof=1))
+    assert st["max"] == 3.0
+    assert st["mean"][0] == pytest.approx(-0.5)
+    assert st["sigma"][6] == pytest.approx(np.std([0, 0, 3, 0], ddof=1))
+
+
+def test_statistic_refuses_what_it_cannot_use():
+    with pytest.raises(ValueError, match="samples"):
+        taps.tap_statistics(np.zeros((30, 8)))
+    with pytest.raises(ValueError, match="two samples"):
+        taps.tap_statistics(np.zeros((1, 7)))
+    e = np.zeros((3, 7))
+    e[1, 1] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        taps.tap_statistics(e)
+
+
+def test_slope_kd_from_the_nearest_points():
+    pts = [(0.40, 410e-12), (0.41, 404e-12), (0.42, 399.5e-12)]
+    assert taps.slope_kd(pts, 400e-12) == pytest.approx(4.5e-12 / 0.01)
+    with pytest.raises(taps.SearchFailed):
+        taps.slope_kd([(0.40, 410e-12)], 400e-12)
+
+
+# ------------------------------------------------------------------------------------------------
+# the product's deck (needs the leaves' netlists: `make netlists`)
+
+NETLISTS = sorted((ROOT / "build" / "netlist").glob("*.spice"))
+
+
+@pytest.mark.skipif(len(NETLISTS) < 13, reason="leaf netlists not built (make netlists)")
+def test_product_deck_mismatch_on_receiver_line_and_bias_only(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f'.include "{p}"\n' for p in NETLISTS))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    lb = taps.load_library()
+    flat, loads = taps.build(lb)
+    mis = [d for d in flat.devices if d.mismatched]
+    n = {c: sum(e.kind == "N" for e in lb[c].elements) for c in ("rx", "vcdl_stage", "tapbuf", "bias")}
+    assert len(mis) == n["rx"] + 10 * n["vcdl_stage"] + 9 * n["tapbuf"] + n["bias"]
+    assert {d.name.split("_")[0] for d in mis} == {"Nxrx", "Nxline", "Nxbias"}
+    # every tap P0..P7 carries six selector inputs, P8 the dummy's six
+    for k in range(9):
+        tap = f"p{k}"
+        assert loads["passed"].get(tap, 0) + loads["idle"].get(tap, 0) == 6
+    assert sum(loads["registers"].values()) == 8
+    assert len(flat.devices) < taps.whole_level_devices(lb)
