@@ -28,16 +28,30 @@ The deck: the line on its product loads, built from the product's own levels so 
   BSIM-CMG instance parameter delvtrand: Gaussian, sigma 25 mV / sqrt(fins), fins = nfin x nf x m, drawn
   with numpy's default_rng(seed) in the flat deck's order, seeds 1 to 30. The loads carry none.
 
-Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance); the band from the bare
-line at both ends (pohtap.loop.line_delays, the binary search and its neighbours) and
-pohtap.delay_line.holding_band; the nominal lock point on this deck without mismatch, from the band's
-straight line, by pohtap.delay_line.next_vctrl; its two nearest points give the nominal KD. Each seed then
-starts at the nominal lock point and takes secant steps (next_vctrl with the nominal KD, then through its
-own points), inside the compliance range, at most SEARCH_RUNS runs. Each run starts static at its
-operating point and runs SEARCH_CYCLES input cycles at T/200; D and the tap offsets are read at their
-settled values (pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with
-pohtap.taperr. A seed whose search does not end within the tolerance inside the compliance range fails
-the bench (exit 1, no figure printed): a sample is never dropped.
+Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
+each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
+own: at tt seeds 1, 2 and 5 move r (below) at 0.40 V by 3.01, 1.54 and 0.58 times, mostly through the
+bias's mirror diodes N4 and N10 and its fixed-current mirror N2 (1 fin), so the samples' lock points spread
+over the bands and some find none (a DC sweep of the bias for each device's delvtrand alone, this module's
+bias_r at tt; each seed's r and band are in the bench's log). So:
+- r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
+  at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
+  each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
+  goes about as C V r / 2, so in band b D = a_b + k_b r + load.
+- a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
+  latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end); load is set by the
+  nominal lock point, searched on this deck without mismatch from the model's prediction.
+- For each seed the model on its own r gives the band holding T (pohtap.delay_line.holding_band on its
+  predicted ends) and the lock point in it, with the model's KD there. The search on the deck with the
+  seed's mismatch starts there: a step with that KD, then the secant through its own points nearest T
+  (pohtap.delay_line.next_vctrl), inside the compliance range, at most SEARCH_RUNS runs. Where the model
+  finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow end):
+  a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
+Each run starts static at its operating point and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES
+where its edges do not show it settled); D and the tap offsets are read at their settled values
+(pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with pohtap.taperr. A seed
+whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other seeds
+still run, and the log gives their statistic as a line that is not the row's figure.
 """
 from __future__ import annotations
 
@@ -62,7 +76,9 @@ FIN = 2.5e9                 # the row's input frequency
 SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
 SEARCH_CYCLES = 8           # cycles a run: P0 edges 2..6 reach P8 (D near T), five for the settling fit
+LONG_CYCLES = 12            # a run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
+BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
 LOCK_TOL_PS = delay_line.LOCK_TOL_PS     # D = T within this (specification, row tap_error)
 TAPS = tuple(f"p{k}" for k in range(taperr.NTAPS))
 MISMATCHED = {"xrx": "rx", "xline": "vcdl", "xbias": "bias"}   # dll.spice instances under mismatch
@@ -480,6 +496,20 @@ def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES) -> dict:
     return {"idx": idx, "times": times, "cost": cost}
 
 
+def measure_point(c, flat, band, v, name, delv=None) -> tuple[float, np.ndarray]:
+    """Settled D and tap offsets at one point; a run whose edges do not show it settled in SEARCH_CYCLES
+    (a slow bias settles by about 0.52 an edge where the nominal one does by 0.39) runs again for
+    LONG_CYCLES. A run through which no edge passes is not run again."""
+    try:
+        return delay_line.settled_delay(run_taps(c, flat, band, v, name, delv), name)
+    except delay_line.NoEdge:
+        raise
+    except delay_line.NotMeasured as exc:
+        print(f"taps: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
+        return delay_line.settled_delay(run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES),
+                                        f"{name}_long")
+
+
 def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
     """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart: the first step with the
     slope -kd, then the secant through the two points nearest T (delay_line.next_vctrl), inside
@@ -489,71 +519,115 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
     for k in range(SEARCH_RUNS):
         name = f"{label}_r{k}"
         try:
-            d, off = delay_line.settled_delay(run_taps(c, flat, band, v, name, delv), name)
+            d, off = measure_point(c, flat, band, v, name, delv)
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
         points.append((v, d))
         if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
             return v, d, off, points
         v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
-    raise SearchFailed(f"{label}: D did not reach T within {LOCK_TOL_PS} ps in {SEARCH_RUNS} runs "
-                       "(" + ", ".join(f"{v:.5f} V: {(d - c.T) * 1e12:+.3f} ps" for v, d in points) + ")")
+    raise SearchFailed(f"{label}: D did not reach T within {LOCK_TOL_PS} ps in {SEARCH_RUNS} runs in band "
+                       f"{band} (" + ", ".join(f"{v:.5f} V: {(d - c.T) * 1e12:+.3f} ps" for v, d in points) + ")")
 
 
-def slope_kd(points: list[tuple[float, float]], target: float) -> float:
-    """KD = -dD/dvctrl from the two points nearest the target in D."""
-    pts = sorted(points, key=lambda p: abs(p[1] - target))[:2]
-    if len(pts) < 2 or abs(pts[1][0] - pts[0][0]) < 1e-4:
-        raise SearchFailed("KD needs two points at least 0.1 mV apart")
-    (v0, d0), (v1, d1) = pts
-    kd = -(d1 - d0) / (v1 - v0)
-    if not np.isfinite(kd) or kd <= 0:
-        raise SearchFailed(f"KD from {pts} is not positive")
-    return kd
+# ------------------------------------------------------------------------------------------------
+# where each sample locks: the bias's own currents and the line's band ends
+
+def stage_probe(lib: dict[str, Subckt]) -> str:
+    """Copies of a line stage's two starve stacks (vcdl_stage N2, N3 on vbn and N5, N6 on vbp), drains held
+    at vdd/2 by Vprn and Vprp: the currents the bias sets in every stage."""
+    stage = _level(lib, "vcdl_stage")
+    want = {"N2": "vbn", "N3": "vbn", "N5": "vbp", "N6": "vbp"}
+    ren = {"sn1": "prn_d", "tn1": "prn_t", "sp1": "prp_d", "tp1": "prp_t", "vss": "0", "vdd": "vdd",
+           "vbn": "vbn", "vbp": "vbp"}
+    out = []
+    for e in stage.elements:
+        if e.kind == "N" and e.name in want:
+            if e.nodes[1] != want[e.name] or any(n not in ren for n in e.nodes):
+                raise DeckError(f"{e.where}: vcdl_stage {e.name} is not the starve device the probe copies")
+            out.append(" ".join([f"Nprb_{e.name}", *(ren[n] for n in e.nodes), e.ref]
+                                + [f"{k}={v}" for k, v in e.params.items()]))
+    if len(out) != 4:
+        raise DeckError(f"{stage.where}: vcdl_stage lacks starve devices {sorted(want)}")
+    return "\n".join(out + ["Vprn prn_d 0 {vdd/2}", "Vprp prp_d 0 {vdd/2}"]) + "\n"
 
 
-def choose_band(c, vcl: float, vch: float) -> tuple[int, float, float, float, float, float]:
-    """The band holding T between the compliance ends, from the bare line (loop.line_delays, the
-    latest edge of a six-cycle run at each end): binary over the bands, then the neighbours of the one
-    found, and delay_line.holding_band. Returns (band, its straight-line lock point, vfast, vslow,
-    D there at the fast and the slow end)."""
-    dlo, dhi = np.full(8, np.nan), np.full(8, np.nan)
+def bias_flat(lib: dict[str, Subckt]) -> Flat:
+    """The bias cell alone, its devices named as in the taps deck (instance xbias), so that a seed's
+    delvtrand applies to it as to the deck."""
+    top = Subckt("bias_top", [], [Element("X", "xbias", ["vctrl", "ibn", "vbn", "vbp", "vdd", "0"], "bias", {},
+                                          "bias probe")])
+    return flatten(lib, top, {"xbias"})
 
-    def get(b):
-        if np.isnan(dlo[b]) and np.isnan(dhi[b]):
-            x = loop.line_delays(c, b, [vcl, vch], f"band{b}")
-            dlo[b], dhi[b] = (np.nan if d is None else d for d in x)
-        return dlo[b], dhi[b]
 
-    fit.parallel([(get, (0,)), (get, (3,))])
-    side = delay_line.fast_end({0: get(0), 3: get(3)})
+def bias_r(c, lib, bflat: Flat, name: str, delv=None) -> tuple[np.ndarray, np.ndarray]:
+    """r(vctrl) = 1/I_n + 1/I_p of a line stage's starve stacks on the bias's vbn and vbp (a DC sweep of
+    vctrl over 0..vdd): a starved stage's delay goes about as C V r / 2, so D is nearly straight in r."""
+    body = f"""* the bias and a stage's starve stacks over vctrl ({name})
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 0
+{deck_lines(bflat, delv)}{stage_probe(lib)}.option rshunt=1e10
+.dc Vctrl 0 {{vdd}} {BIAS_STEP}
+"""
+    r = fit.run_dc(runner.build_deck(body), c.folder / name, "run", ["i(vprn)", "i(vprp)"])
+    i_n, i_p = np.abs(r["i(vprn)"]), np.abs(r["i(vprp)"])
+    if np.any(i_n <= 0) or np.any(i_p <= 0):
+        raise runner.RunError(f"{name}: a starve stack carries no current")
+    return np.asarray(r["sweep"], dtype=float), 1.0 / i_n + 1.0 / i_p
+
+
+@dataclass
+class LineModel:
+    """D of the line in band b at vctrl: a_b + k_b r(vctrl) + load, the band's a_b, k_b from the nominal
+    bare line's two compliance ends, load the taps deck's nominal lock point less the model there."""
+    a: np.ndarray
+    k: np.ndarray
+    load: float = 0.0
+
+    def delay(self, b: int, v, grid, r) -> np.ndarray:
+        return self.a[b] + self.k[b] * np.interp(v, grid, r) + self.load
+
+
+def line_model(dfast, dslow, vfast, vslow, grid, r) -> LineModel:
+    """The bands' a_b, k_b through their two ends on the nominal r(vctrl)."""
+    rf, rs = np.interp(vfast, grid, r), np.interp(vslow, grid, r)
+    k = (np.asarray(dslow, dtype=float) - np.asarray(dfast, dtype=float)) / (rs - rf)
+    return LineModel(np.asarray(dfast, dtype=float) - k * rf, k)
+
+
+def predict(model: LineModel, grid, r, T, vfast, vslow) -> tuple[int, float, float]:
+    """From the model on this r(vctrl): the band holding T (delay_line.holding_band on its predicted ends)
+    and where D = T in it, with KD = -dD/dvctrl there."""
+    dfast = np.array([model.delay(b, vfast, grid, r) for b in range(8)])
+    dslow = np.array([model.delay(b, vslow, grid, r) for b in range(8)])
+    band, _ = delay_line.holding_band(dfast, dslow, T, vfast, vslow)
+    lo, hi = min(vfast, vslow), max(vfast, vslow)
+    v = np.unique(np.r_[lo, grid[(grid > lo) & (grid < hi)], hi])
+    d = model.delay(band, v, grid, r) - T
+    j = np.nonzero(np.sign(d[:-1]) != np.sign(d[1:]))[0]
+    if j.size == 0:
+        raise delay_line.NotMeasured(f"the model of band {band} does not cross T inside the compliance range")
+    j = int(j[0])
+    vlock = float(v[j] - d[j] * (v[j + 1] - v[j]) / (d[j + 1] - d[j]))
+    kd = float(-(d[j + 1] - d[j]) / (v[j + 1] - v[j]))
+    if kd <= 0:
+        raise delay_line.NotMeasured(f"the model of band {band} does not fall with vctrl at the lock point")
+    return band, vlock, kd
+
+
+def band_ends(c, vcl: float, vch: float) -> tuple[np.ndarray, np.ndarray, float, float]:
+    """D of the bare line (loop.line_delays: the latest edge of a six-cycle run) in every band at both
+    compliance ends; which end is fast is read from them (delay_line.fast_end). Returns (D at the fast
+    end, D at the slow end, vfast, vslow), NaN where no edge passed."""
+    res = fit.parallel([(loop.line_delays, (c, b, [vcl, vch], f"band{b}")) for b in range(8)])
+    dlo = np.array([np.nan if x[0] is None else x[0] for x in res])
+    dhi = np.array([np.nan if x[1] is None else x[1] for x in res])
+    side = delay_line.fast_end({b: (dlo[b], dhi[b]) for b in range(8)})
     vfast, vslow = (vch, vcl) if side == "hi" else (vcl, vch)
-
-    def ends(b):
-        a, z = get(b)
-        return (z, a) if side == "hi" else (a, z)
-
-    lo, hi, found = 0, 7, None
-    while lo <= hi:
-        b = (lo + hi) // 2
-        df, ds = ends(b)
-        if df < c.T < ds:
-            found = b
-            break
-        if not np.isfinite(df) or df >= c.T:
-            hi = b - 1
-        else:
-            lo = b + 1
-    if found is None:
-        raise delay_line.NotMeasured("no band holds T between the compliance ends")
-    near = [b for b in (found - 1, found + 1) if 0 <= b <= 7]
-    fit.parallel([(get, (b,)) for b in near])
-    dfast, dslow = (dhi, dlo) if side == "hi" else (dlo, dhi)     # the bands read; NaN where not read
-    read = [b for b in range(8) if np.isfinite(dfast[b]) or np.isfinite(dslow[b])]
-    print("taps: band ends on the bare line (latest edge of six cycles): " + "; ".join(
-        f"band {b} {dfast[b] * 1e12:.1f} / {dslow[b] * 1e12:.1f} ps" for b in read), flush=True)
-    band, vline = delay_line.holding_band(dfast, dslow, c.T, vfast, vslow)
-    return band, vline, vfast, vslow, float(dfast[band]), float(dslow[band])
+    dfast, dslow = (dhi, dlo) if side == "hi" else (dlo, dhi)
+    print("taps: band ends on the bare line (latest edge of six cycles), fast / slow: " + "; ".join(
+        f"band {b} {dfast[b] * 1e12:.1f} / {dslow[b] * 1e12:.1f} ps" for b in range(8)), flush=True)
+    return dfast, dslow, vfast, vslow
 
 
 # ------------------------------------------------------------------------------------------------
@@ -579,36 +653,76 @@ def tap_statistics(errors) -> dict:
 # ------------------------------------------------------------------------------------------------
 # the bench
 
-def nominal(c, flat) -> dict:
-    """Compliance, band and the nominal lock point (no mismatch) with its KD."""
+def nominal(c, lib, flat) -> dict:
+    """Compliance, the bands' ends, the bias's r(vctrl), the band holding T and the nominal lock point
+    (no mismatch) on the taps deck; the line model is set to pass through it."""
     pump = fit.sim_pump(c)
     vcl, vch = fit.compliance(pump["v"], pump["iup"], pump["idn"])
     print(f"taps: compliance {vcl:.4f} to {vch:.4f} V", flush=True)
-    band, vline, vfast, vslow, dfast, dslow = choose_band(c, vcl, vch)
-    kd0 = abs((dslow - dfast) / (vslow - vfast))
-    print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vline:.5f} V "
-          f"(the band's straight line, {kd0 * 1e9:.4f} ps/mV)", flush=True)
+    bflat = bias_flat(lib)
+    grid, r = bias_r(c, lib, bflat, "bias_nominal")
+    dfast, dslow, vfast, vslow = band_ends(c, vcl, vch)
+    model = line_model(dfast, dslow, vfast, vslow, grid, r)
+    band, vstart, kd0 = predict(model, grid, r, c.T, vfast, vslow)
+    print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
+          f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    v, d, off, pts = search(c, flat, band, vline, kd0, vlo, vhi, "nominal")
-    if len(pts) < 2:       # the first point hit: a second one for KD
-        pts.append((v + delay_line.KD_DV, delay_line.settled_delay(
-            run_taps(c, flat, band, v + delay_line.KD_DV, "nominal_kd"), "nominal_kd")[0]))
-    kd = slope_kd(pts, c.T)
+    v, d, off, pts = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    model.load = float(d - model.delay(band, v, grid, r))
     e = taperr.tap_errors(off, c.T)
-    print(f"taps: nominal lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps, KD {kd * 1e9:.4f} "
-          f"ps/mV; e_k without mismatch " + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
-    return {"band": band, "v": v, "d": d, "off": off, "kd": kd, "vlo": vlo, "vhi": vhi}
+    print(f"taps: nominal lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps after {len(pts)} runs "
+          f"(the model of the bare line read {(d - model.load) * 1e12:.3f} ps there); e_k without mismatch "
+          + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
+            "model": model, "bflat": bflat, "grid": grid, "r": r}
 
 
-def one_seed(c, flat, nom, seed):
+def confirm_none(c, flat, nom, seed, delv, grid, r, why):
+    """Where the model finds no band holding T for a sample, the taps deck with its mismatch is run at the
+    end that bounds it (band 0 at the fast end where every band is too slow, band 7 at the slow end where
+    every band is too fast): if D there lies on the model's side of T the sample cannot lock and the
+    search fails; if not, the search starts there with the model's slope of that band."""
+    m = nom["model"]
+    slow = m.delay(0, nom["vfast"], grid, r) > c.T
+    band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
+    name = f"seed{seed}_bound"
+    try:
+        d, _ = measure_point(c, flat, band, v, name, delv)
+    except delay_line.NoEdge as exc:
+        raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
+    except delay_line.NotMeasured as exc:
+        raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V not read ({exc})") from exc
+    if (d > c.T) == slow:
+        raise SearchFailed(f"seed{seed}: no band holds T: band {band} at {v:.4f} V (the "
+                           f"{'fast' if slow else 'slow'} end) gives D = {d * 1e12:.2f} ps against T = "
+                           f"{c.T * 1e12:.2f} ps (the model read {m.delay(band, v, grid, r) * 1e12:.2f} ps)")
+    dv = 1e-3 * (1 if v < 0.5 * (nom["vlo"] + nom["vhi"]) else -1)
+    kd = abs(m.delay(band, v + dv, grid, r) - m.delay(band, v, grid, r)) / 1e-3
+    print(f"taps: seed {seed}: {why}, but band {band} at {v:.4f} V gives D = {d * 1e12:.2f} ps: searching "
+          "there", flush=True)
+    return band, v, kd
+
+
+def one_seed(c, lib, flat, nom, seed):
+    """One sample: its bias's r(vctrl), the band and lock point the line model predicts on it, then the
+    search on the taps deck with its mismatch."""
     delv = draw_mismatch(flat.devices, seed)
-    v, d, off, pts = search(c, flat, nom["band"], nom["v"], nom["kd"], nom["vlo"], nom["vhi"], f"seed{seed}",
-                            delv)
+    grid, r = bias_r(c, lib, nom["bflat"], f"bias_seed{seed}", delv)
+    ratio = float(np.interp(nom["v"], grid, r) / np.interp(nom["v"], nom["grid"], nom["r"]))
+    try:
+        band, vstart, kd = predict(nom["model"], grid, r, c.T, nom["vfast"], nom["vslow"])
+        print(f"taps: seed {seed}: r at the nominal lock point {ratio:.3f} times nominal; the model puts its "
+              f"lock in band {band} at {vstart:.5f} V", flush=True)
+    except delay_line.NotMeasured as exc:
+        print(f"taps: seed {seed}: r at the nominal lock point {ratio:.3f} times nominal; the model: {exc}",
+              flush=True)
+        band, vstart, kd = confirm_none(c, flat, nom, seed, delv, grid, r, exc)
+    v, d, off, pts = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}", delv)
     e = taperr.tap_errors(off, c.T)
     pk, k = taperr.peak(e)
-    print(f"taps: seed {seed}: band {nom['band']}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
-          f"(D - T {(d - c.T) * 1e12:+.3f} ps) after {len(pts)} runs; peak {pk * 1e12:.4f} ps at P{k}; e_k "
-          + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    print(f"taps: seed {seed}: band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
+          f"(D - T {(d - c.T) * 1e12:+.3f} ps) after {len(pts)} runs from {vstart:.5f} V; peak {pk * 1e12:.4f} ps "
+          f"at P{k}; e_k " + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
     return e
 
 
@@ -621,18 +735,22 @@ def bench(c: loop.Corner) -> int:
           f"tap buffers, bias); the whole pohtap level has {whole_level_devices(lib)}; selector inputs "
           f"passed {loads['passed']}, idle {loads['idle']}; position registers (tap, d): {loads['registers']}",
           flush=True)
-    nom = nominal(c, flat)
+    nom = nominal(c, lib, flat)
     with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
-        futs = {s: pool.submit(one_seed, c, flat, nom, s) for s in SEEDS}
+        futs = {s: pool.submit(one_seed, c, lib, flat, nom, s) for s in SEEDS}
         errs, failed = [], []
         for s, f in futs.items():
             try:
                 errs.append(f.result())
-            except (SearchFailed, delay_line.NotMeasured, taperr.TapError) as exc:
+            except (SearchFailed, delay_line.NotMeasured, taperr.TapError, runner.RunError) as exc:
                 failed.append(s)
                 print(f"taps: seed {s} failed: {exc}", flush=True)
     minutes = (time.monotonic() - start) / 60
     if failed:
+        if len(errs) >= 2:
+            st = tap_statistics(np.array(errs))
+            print(f"taps: over the {len(errs)} seeds that locked (not the row): mean + 3 sigma of the peaks "
+                  f"{st['three_sigma'] * 1e12:.4f} ps, worst peak {st['max'] * 1e12:.4f} ps")
         print(f"taps: seeds {failed} failed, so no figure is printed; bench time {minutes:.1f} minutes",
               file=sys.stderr)
         return 1
@@ -653,7 +771,7 @@ def compare(c: loop.Corner) -> int:
     mismatch: tap offsets of both and their difference."""
     lib = load_library()
     flat, _ = build(lib)
-    nom = nominal(c, flat)
+    nom = nominal(c, lib, flat)
     band, v = nom["band"], nom["v"]
     jobs = [(delay_line.run_point, (c, band, v, SEARCH_CYCLES, "whole")),
             (run_taps, (c, flat, band, v, "deck"))]

@@ -171,13 +171,6 @@ def test_statistic_refuses_what_it_cannot_use():
         taps.tap_statistics(e)
 
 
-def test_slope_kd_from_the_nearest_points():
-    pts = [(0.40, 410e-12), (0.41, 404e-12), (0.42, 399.5e-12)]
-    assert taps.slope_kd(pts, 400e-12) == pytest.approx(4.5e-12 / 0.01)
-    with pytest.raises(taps.SearchFailed):
-        taps.slope_kd([(0.40, 410e-12)], 400e-12)
-
-
 # ------------------------------------------------------------------------------------------------
 # the product's deck (needs the leaves' netlists: `make netlists`)
 
@@ -201,3 +194,51 @@ def test_product_deck_mismatch_on_receiver_line_and_bias_only(tmp_path, monkeypa
         assert loads["passed"].get(tap, 0) + loads["idle"].get(tap, 0) == 6
     assert sum(loads["registers"].values()) == 8
     assert len(flat.devices) < taps.whole_level_devices(lb)
+
+
+# ------------------------------------------------------------------------------------------------
+# the line model that places each sample's search
+
+def synthetic_line(scale=1.0):
+    """r(vctrl) falling with vctrl, and eight bands whose D = a_b + k_b r is known."""
+    grid = np.linspace(0, 0.7, 141)
+    r = scale * (1.0 / (2e-6 + 20e-6 * grid))        # 1/A
+    a = 100e-12 + 10e-12 * np.arange(8)
+    k = (1.0 + 0.25 * np.arange(8)) * 3e-15           # s A: band 0 at 0.4 V about 400 ps
+    return grid, r, a, k
+
+
+def test_line_model_reads_back_the_bands_it_was_made_from():
+    grid, r, a, k = synthetic_line()
+    vfast, vslow = 0.55, 0.2
+    rf, rs = np.interp(vfast, grid, r), np.interp(vslow, grid, r)
+    m = taps.line_model(a + k * rf, a + k * rs, vfast, vslow, grid, r)
+    assert m.a == pytest.approx(a) and m.k == pytest.approx(k)
+    assert m.delay(3, 0.4, grid, r) == pytest.approx(a[3] + k[3] * np.interp(0.4, grid, r))
+
+
+def test_predict_finds_the_band_and_the_lock_point():
+    grid, r, a, k = synthetic_line()
+    vfast, vslow = 0.55, 0.2
+    m = taps.LineModel(a, k)
+    T = 400e-12
+    band, v, kd = taps.predict(m, grid, r, T, vfast, vslow)
+    d = m.delay(band, v, grid, r)
+    assert d == pytest.approx(T, abs=0.05e-12)
+    assert min(vfast, vslow) < v < max(vfast, vslow) and kd > 0
+    # of the bands holding T, the one whose lock point lies nearer mid-range (delay_line.holding_band)
+    ends = [(m.delay(b, vfast, grid, r), m.delay(b, vslow, grid, r)) for b in range(8)]
+    holders = [b for b, (df, ds) in enumerate(ends) if df < T < ds]
+    assert band in holders and len(holders) >= 1
+
+
+def test_predict_moves_to_a_slower_band_for_a_stronger_bias():
+    grid, r, a, k = synthetic_line()
+    m = taps.LineModel(a, k)
+    T = 400e-12
+    b0, _, _ = taps.predict(m, grid, r, T, 0.55, 0.2)
+    g2, r2, _, _ = synthetic_line(scale=0.6)        # 1/0.6 times the current: the line faster everywhere
+    b1, _, _ = taps.predict(m, g2, r2, T, 0.55, 0.2)
+    assert b1 > b0
+    with pytest.raises(Exception):
+        taps.predict(m, g2, r2 * 1e-3, T, 0.55, 0.2)  # no band holds T
