@@ -23,6 +23,11 @@ The deck: the line on its product loads, built from the product's own levels so 
   From spice/pohtap.spice the dummy selector on P8 the same way (its enables are tied in that file). The
   rotator's supply rises in the first 300 ps, as in the loop and delay-line decks.
   Any element of those levels on a tap that this list does not cover stops the bench (DeckError).
+  Against the whole pohtap level (pohtap/delay_line.py's open deck) at tt, band 2, 0.39313 V, no mismatch,
+  8 cycles each (python3 -m pohtap.taps --compare under signoff's tt header, on the deck of commit 4f8d883,
+  which later commits leave unchanged): the settled tap offsets agree within 0.059 ps (P1..P7 0.026 to 0.059 ps
+  early in this deck, P8 +0.004 ps), e_k -1.706 -1.518 -1.202 +4.741 -1.427 -1.084 -0.752 ps against -1.680
+  -1.476 -1.143 +4.782 -1.391 -1.035 -0.723 ps; 489 transistors against 1,209, a run 22 s against 74 s.
 - The deck is flattened here (leaves from $SIGNOFF_NETLIST, levels from spice/), so that every transistor
   of the receiver, the line and its tap buffers, and the bias (the instances in MISMATCHED) gets its own
   BSIM-CMG instance parameter delvtrand: Gaussian, sigma 25 mV / sqrt(fins), fins = nfin x nf x m, drawn
@@ -79,6 +84,10 @@ SEARCH_CYCLES = 8           # cycles a run: P0 edges 2..6 reach P8 (D near T), f
 LONG_CYCLES = 12            # a run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
+BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read lies beyond T by this fraction
+                            # (the start-up tails on the deck are under 2% of D: seed 2's first run at tt
+                            # reads 409.36 ps on edge 2 against a settled 415.17 ps; signoff sim taps,
+                            # commit e1ca667)
 LOCK_TOL_PS = delay_line.LOCK_TOL_PS     # D = T within this (specification, row tap_error)
 TAPS = tuple(f"p{k}" for k in range(taperr.NTAPS))
 MISMATCHED = {"xrx": "rx", "xline": "vcdl", "xbias": "bias"}   # dll.spice instances under mismatch
@@ -691,7 +700,16 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     except delay_line.NoEdge as exc:
         raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
     except delay_line.NotMeasured as exc:
-        raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V not read ({exc})") from exc
+        # not settled: the edges read still bound D where all of them lie beyond T by BOUND_MARGIN
+        run = run_taps(c, flat, band, v, f"{name}_edges", delv, LONG_CYCLES)
+        ds = run["times"][:, -1] - run["times"][:, 0]
+        far = np.all(ds > c.T * (1 + BOUND_MARGIN)) if slow else np.all(ds < c.T * (1 - BOUND_MARGIN))
+        if not far:
+            raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V not read ({exc})") from exc
+        raise SearchFailed(f"seed{seed}: no band holds T: band {band} at {v:.4f} V (the "
+                           f"{'fast' if slow else 'slow'} end) does not settle, and every edge that passes "
+                           f"reads D {'above' if slow else 'below'} T by more than {BOUND_MARGIN:.0%} ("
+                           + ", ".join(f"{x * 1e12:.1f}" for x in ds) + " ps)") from exc
     if (d > c.T) == slow:
         raise SearchFailed(f"seed{seed}: no band holds T: band {band} at {v:.4f} V (the "
                            f"{'fast' if slow else 'slow'} end) gives D = {d * 1e12:.2f} ps against T = "
