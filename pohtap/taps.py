@@ -49,9 +49,11 @@ bias_r at tt; each seed's r and band are in the bench's log). So:
 - For each seed the model on its own r gives the band holding T (pohtap.delay_line.holding_band on its
   predicted ends) and the lock point in it, with the model's KD there. The search on the deck with the
   seed's mismatch starts there: a step with that KD, then the secant through its own points nearest T
-  (pohtap.delay_line.next_vctrl), inside the compliance range, at most SEARCH_RUNS runs. Where the model
-  finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow end):
-  a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
+  (pohtap.delay_line.next_vctrl), inside the compliance range, at most SEARCH_RUNS runs. A search that
+  would run a compliance end again (the band does not reach T there) goes on in the next faster or slower
+  band from the model's point in it; past band 0 or 7 the sample cannot lock and the seed fails. Where the
+  model finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow
+  end): a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
 Each run starts static at its operating point and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES
 where its edges do not show it settled); D and the tap offsets are read at their settled values
 (pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with pohtap.taperr. A seed
@@ -100,6 +102,15 @@ class DeckError(ValueError):
 
 class SearchFailed(RuntimeError):
     """A lock-point search that did not end within the tolerance."""
+
+
+class OutOfBand(SearchFailed):
+    """A search that ran a compliance end and would run it again: the band does not reach T there."""
+
+    def __init__(self, band: int, v: float, d: float, slow: bool, points):
+        self.band, self.v, self.d, self.slow, self.points = band, v, d, slow, points
+        super().__init__(f"band {band} at {v:.4f} V, its {'fast' if slow else 'slow'} end, gives D = "
+                         f"{d * 1e12:.3f} ps, still {'above' if slow else 'below'} T")
 
 
 # ------------------------------------------------------------------------------------------------
@@ -535,6 +546,9 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
         if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
             return v, d, off, points
         v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
+        seen = [pd for pv, pd in points if abs(pv - v) < 1e-9]
+        if v in (vlo, vhi) and seen:
+            raise OutOfBand(band, v, seen[0], seen[0] > c.T, points)
     raise SearchFailed(f"{label}: D did not reach T within {LOCK_TOL_PS} ps in {SEARCH_RUNS} runs in band "
                        f"{band} (" + ", ".join(f"{v:.5f} V: {(d - c.T) * 1e12:+.3f} ps" for v, d in points) + ")")
 
@@ -610,18 +624,28 @@ def predict(model: LineModel, grid, r, T, vfast, vslow) -> tuple[int, float, flo
     dfast = np.array([model.delay(b, vfast, grid, r) for b in range(8)])
     dslow = np.array([model.delay(b, vslow, grid, r) for b in range(8)])
     band, _ = delay_line.holding_band(dfast, dslow, T, vfast, vslow)
+    return (band, *band_lock(model, band, grid, r, T, vfast, vslow))
+
+
+def band_lock(model: LineModel, band: int, grid, r, T, vfast, vslow) -> tuple[float, float]:
+    """Where the model of one band reads D = T inside the compliance range, and its KD there; where it does
+    not cross T, the end nearest to it (the fast end where the band is too slow, the slow end where it
+    is too fast) with the KD there."""
     lo, hi = min(vfast, vslow), max(vfast, vslow)
     v = np.unique(np.r_[lo, grid[(grid > lo) & (grid < hi)], hi])
     d = model.delay(band, v, grid, r) - T
     j = np.nonzero(np.sign(d[:-1]) != np.sign(d[1:]))[0]
     if j.size == 0:
-        raise delay_line.NotMeasured(f"the model of band {band} does not cross T inside the compliance range")
-    j = int(j[0])
-    vlock = float(v[j] - d[j] * (v[j + 1] - v[j]) / (d[j + 1] - d[j]))
+        end = vfast if d[0] > 0 and d[-1] > 0 else vslow
+        j = min(int(np.argmin(np.abs(v - end))), v.size - 2)
+        vlock = float(end)
+    else:
+        j = int(j[0])
+        vlock = float(v[j] - d[j] * (v[j + 1] - v[j]) / (d[j + 1] - d[j]))
     kd = float(-(d[j + 1] - d[j]) / (v[j + 1] - v[j]))
     if kd <= 0:
-        raise delay_line.NotMeasured(f"the model of band {band} does not fall with vctrl at the lock point")
-    return band, vlock, kd
+        raise delay_line.NotMeasured(f"the model of band {band} does not fall with vctrl near T")
+    return vlock, kd
 
 
 def band_ends(c, vcl: float, vch: float) -> tuple[np.ndarray, np.ndarray, float, float]:
@@ -735,11 +759,27 @@ def one_seed(c, lib, flat, nom, seed):
         print(f"taps: seed {seed}: r at the nominal lock point {ratio:.3f} times nominal; the model: {exc}",
               flush=True)
         band, vstart, kd = confirm_none(c, flat, nom, seed, delv, grid, r, exc)
-    v, d, off, pts = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}", delv)
+    runs = 0
+    while True:
+        try:
+            v, d, off, pts = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}",
+                                    delv)
+            break
+        except OutOfBand as ob:
+            runs += len(ob.points)
+            nb = band - 1 if ob.slow else band + 1
+            if not 0 <= nb <= 7 or runs >= 2 * SEARCH_RUNS:
+                raise SearchFailed(f"seed{seed}: no band holds T: {ob}" + (
+                    ", and no band is faster" if nb < 0 else ", and no band is slower" if nb > 7 else
+                    f"; {runs} runs")) from ob
+            print(f"taps: seed {seed}: {ob}: on to band {nb}", flush=True)
+            band = nb
+            vstart, kd = band_lock(nom["model"], band, grid, r, c.T, nom["vfast"], nom["vslow"])
+    runs += len(pts)
     e = taperr.tap_errors(off, c.T)
     pk, k = taperr.peak(e)
     print(f"taps: seed {seed}: band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
-          f"(D - T {(d - c.T) * 1e12:+.3f} ps) after {len(pts)} runs from {vstart:.5f} V; peak {pk * 1e12:.4f} ps "
+          f"(D - T {(d - c.T) * 1e12:+.3f} ps) after {runs} runs from {vstart:.5f} V; peak {pk * 1e12:.4f} ps "
           f"at P{k}; e_k " + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
     return e
 

@@ -242,3 +242,21 @@ def test_predict_moves_to_a_slower_band_for_a_stronger_bias():
     assert b1 > b0
     with pytest.raises(Exception):
         taps.predict(m, g2, r2 * 1e-3, T, 0.55, 0.2)  # no band holds T
+
+
+def test_band_lock_gives_the_nearest_end_where_a_band_does_not_reach_T():
+    grid, r, a, k = synthetic_line()
+    m = taps.LineModel(a, k)
+    vfast, vslow = 0.55, 0.2
+    v, kd = taps.band_lock(m, 0, grid, r, 400e-12, vfast, vslow)
+    assert m.delay(0, v, grid, r) == pytest.approx(400e-12, abs=0.05e-12) and kd > 0
+    v, _ = taps.band_lock(m, 7, grid, r, 400e-12, vfast, vslow)    # band 7 is too slow everywhere
+    assert v == vfast
+    v, _ = taps.band_lock(m, 0, grid, r, 800e-12, vfast, vslow)    # band 0 too fast for 800 ps
+    assert v == vslow
+
+
+def test_out_of_band_says_which_end_and_side():
+    ob = taps.OutOfBand(0, 0.5357, 400.412e-12, True, [(0.5284, 406.5e-12), (0.5357, 400.412e-12)])
+    assert isinstance(ob, taps.SearchFailed)
+    assert "band 0 at 0.5357 V, its fast end, gives D = 400.412 ps, still above T" in str(ob)
