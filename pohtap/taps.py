@@ -784,6 +784,12 @@ def one_seed(c, lib, flat, nom, seed):
     return e
 
 
+def print_taps(st: dict, over: str) -> None:
+    for k in range(7):
+        print(f"taps: P{k + 1}: e over {over}: mean {st['mean'][k] * 1e12:+.4f} ps, sigma "
+              f"{st['sigma'][k] * 1e12:.4f} ps")
+
+
 def bench(c: loop.Corner) -> int:
     start = time.monotonic()
     lib = load_library()
@@ -807,15 +813,14 @@ def bench(c: loop.Corner) -> int:
     if failed:
         if len(errs) >= 2:
             st = tap_statistics(np.array(errs))
+            print_taps(st, f"the {len(errs)} seeds that locked")
             print(f"taps: over the {len(errs)} seeds that locked (not the row): mean + 3 sigma of the peaks "
                   f"{st['three_sigma'] * 1e12:.4f} ps, worst peak {st['max'] * 1e12:.4f} ps")
         print(f"taps: seeds {failed} failed, so no figure is printed; bench time {minutes:.1f} minutes",
               file=sys.stderr)
         return 1
     st = tap_statistics(np.array(errs))
-    for k in range(7):
-        print(f"taps: P{k + 1}: e over the {len(SEEDS)} seeds: mean {st['mean'][k] * 1e12:+.4f} ps, sigma "
-              f"{st['sigma'][k] * 1e12:.4f} ps")
+    print_taps(st, f"the {len(SEEDS)} seeds")
     print(f"taps: peaks: mean {st['peaks'].mean() * 1e12:.4f} ps, sigma {st['peaks'].std(ddof=1) * 1e12:.4f} ps; "
           f"worst seed {SEEDS[int(np.argmax(st['peaks']))]}")
     print(f"tap_error_3sigma_ps = {st['three_sigma'] * 1e12:.4f}")
