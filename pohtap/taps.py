@@ -35,10 +35,12 @@ The deck: the line on its product loads, built from the product's own levels so 
 
 Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
 each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
-own: at tt seeds 1, 2 and 5 move r (below) at 0.40 V by 3.01, 1.54 and 0.58 times, mostly through the
-bias's mirror diodes N4 and N10 and its fixed-current mirror N2 (1 fin), so the samples' lock points spread
-over the bands and some find none (a DC sweep of the bias for each device's delvtrand alone, this module's
-bias_r at tt; each seed's r and band are in the bench's log). So:
+own. In `signoff sim signoff/pohtap.toml taps --corner tt` on commit e1ca667 r (below) at the nominal lock
+point read 0.576 (seed 5) to 3.027 (seed 1) times its nominal value, the 27 seeds that locked did so in
+bands 0 to 6, and seeds 1, 15 and 29 in none (band 0 at the fast end gives D = 440.73 ps for seed 29 and
+T + 0.41 ps for seed 15). Scratch DC sweeps of the bias with one device's delvtrand at a time (bias_r at
+tt, 0.40 V) put most of it on the bias's pmos diode N4 (8 fins), its fixed-current mirror N2 (1 fin) and
+the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by +43%. So:
 - r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
   at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
   each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
@@ -516,18 +518,21 @@ def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES) -> dict:
     return {"idx": idx, "times": times, "cost": cost}
 
 
-def measure_point(c, flat, band, v, name, delv=None) -> tuple[float, np.ndarray]:
-    """Settled D and tap offsets at one point; a run whose edges do not show it settled in SEARCH_CYCLES
-    (a slow bias settles by about 0.52 an edge where the nominal one does by 0.39) runs again for
-    LONG_CYCLES. A run through which no edge passes is not run again."""
+def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES) -> tuple[float, np.ndarray, int]:
+    """Settled D and tap offsets at one point, and the cycles that showed it; a run whose edges do not show
+    it settled in ncyc cycles runs again for LONG_CYCLES (in signoff sim taps at tt on commit e1ca667 seed
+    3's runs settled by 0.52 an edge, the nominal deck's by 0.38, and its third run ended 0.302 ps short of
+    its final value). A run through which no edge passes is not run again."""
     try:
-        return delay_line.settled_delay(run_taps(c, flat, band, v, name, delv), name)
+        return (*delay_line.settled_delay(run_taps(c, flat, band, v, name, delv, ncyc), name), ncyc)
     except delay_line.NoEdge:
         raise
     except delay_line.NotMeasured as exc:
+        if ncyc >= LONG_CYCLES:
+            raise
         print(f"taps: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
-        return delay_line.settled_delay(run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES),
-                                        f"{name}_long")
+        return (*delay_line.settled_delay(run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES),
+                                          f"{name}_long"), LONG_CYCLES)
 
 
 def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
@@ -536,10 +541,11 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
     [vlo, vhi]. Returns (vctrl, D, settled offsets, the points run)."""
     points: list[tuple[float, float]] = []
     v = vstart
+    ncyc = SEARCH_CYCLES          # once a run needed LONG_CYCLES to settle, the search's next runs take them
     for k in range(SEARCH_RUNS):
         name = f"{label}_r{k}"
         try:
-            d, off = measure_point(c, flat, band, v, name, delv)
+            d, off, ncyc = measure_point(c, flat, band, v, name, delv, ncyc)
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
         points.append((v, d))
@@ -720,7 +726,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
     name = f"seed{seed}_bound"
     try:
-        d, _ = measure_point(c, flat, band, v, name, delv)
+        d, _, _ = measure_point(c, flat, band, v, name, delv)
     except delay_line.NoEdge as exc:
         raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
     except delay_line.NotMeasured as exc:
