@@ -46,8 +46,9 @@ the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by
   each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
   goes about as C V r / 2, so in band b D = a_b + k_b r + load.
 - a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
-  latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end); load is set by the
-  nominal lock point, searched on this deck without mismatch from the model's prediction.
+  latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end; an end that passes no
+  edge, band 7's slow end near D = 2 T, filled from the bands beside it by pohtap.fit.fill_bands); load is
+  set by the nominal lock point, searched on this deck without mismatch from the model's prediction.
 - For each seed the model on its own r gives the band holding T (pohtap.delay_line.holding_band on its
   predicted ends) and the lock point in it, with the model's KD there. The search on the deck with the
   seed's mismatch starts there: a step with that KD, then the secant through its own points nearest T
@@ -552,6 +553,8 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
         if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
             return v, d, off, points
         v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
+        if not np.isfinite(v):
+            raise SearchFailed(f"{label}: no next control voltage from {points} with KD {kd}")
         seen = [pd for pv, pd in points if abs(pv - v) < 1e-9]
         if v in (vlo, vhi) and seen:
             raise OutOfBand(band, v, seen[0], seen[0] > c.T, points)
@@ -649,7 +652,7 @@ def band_lock(model: LineModel, band: int, grid, r, T, vfast, vslow) -> tuple[fl
         j = int(j[0])
         vlock = float(v[j] - d[j] * (v[j + 1] - v[j]) / (d[j + 1] - d[j]))
     kd = float(-(d[j + 1] - d[j]) / (v[j + 1] - v[j]))
-    if kd <= 0:
+    if not np.isfinite(kd) or kd <= 0:
         raise delay_line.NotMeasured(f"the model of band {band} does not fall with vctrl near T")
     return vlock, kd
 
@@ -692,6 +695,16 @@ def tap_statistics(errors) -> dict:
 # ------------------------------------------------------------------------------------------------
 # the bench
 
+def slope(points, target: float, default: float) -> float:
+    """KD = -dD/dvctrl through the two points nearest the target; the default where they do not give one."""
+    pts = sorted(points, key=lambda p: abs(p[1] - target))[:2]
+    if len(pts) == 2 and abs(pts[1][0] - pts[0][0]) > 1e-4:
+        kd = -(pts[1][1] - pts[0][1]) / (pts[1][0] - pts[0][0])
+        if np.isfinite(kd) and kd > 0:
+            return float(kd)
+    return default
+
+
 def nominal(c, lib, flat) -> dict:
     """Compliance, the bands' ends, the bias's r(vctrl), the band holding T and the nominal lock point
     (no mismatch) on the taps deck; the line model is set to pass through it."""
@@ -701,7 +714,12 @@ def nominal(c, lib, flat) -> dict:
     bflat = bias_flat(lib)
     grid, r = bias_r(c, lib, bflat, "bias_nominal")
     dfast, dslow, vfast, vslow = band_ends(c, vcl, vch)
-    model = line_model(dfast, dslow, vfast, vslow, grid, r)
+    ends, filled = fit.fill_bands(np.c_[dfast, dslow])
+    if filled:
+        print("taps: ends that passed no edge, filled for the model from the bands beside them (fit.fill_bands): "
+              + ", ".join(f"band {b} {'fast' if j == 0 else 'slow'} {ends[b, j] * 1e12:.1f} ps" for b, j in filled),
+              flush=True)
+    model = line_model(ends[:, 0], ends[:, 1], vfast, vslow, grid, r)
     band, vstart, kd0 = predict(model, grid, r, c.T, vfast, vslow)
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
@@ -713,6 +731,7 @@ def nominal(c, lib, flat) -> dict:
           f"(the model of the bare line read {(d - model.load) * 1e12:.3f} ps there); e_k without mismatch "
           + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
+            "kd": slope(pts, c.T, kd0),
             "model": model, "bflat": bflat, "grid": grid, "r": r}
 
 
@@ -728,7 +747,14 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     try:
         d, _, _ = measure_point(c, flat, band, v, name, delv)
     except delay_line.NoEdge as exc:
-        raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
+        if slow:
+            raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
+        # band 7's slow end eats the pulses (D near 2 T): not too fast, whatever the model said
+        v = 0.5 * (nom["vlo"] + nom["vhi"])
+        print(f"taps: seed {seed}: {why}, but band 7 at its slow end passes no edge (D near 2 T): searching "
+              f"band 7 from mid-range {v:.4f} V", flush=True)
+        kd = abs(m.delay(7, v + 1e-3, grid, r) - m.delay(7, v, grid, r)) / 1e-3
+        return 7, v, kd if np.isfinite(kd) and kd > 0 else nom["kd"]
     except delay_line.NotMeasured as exc:
         # not settled: the edges read still bound D where all of them lie beyond T by BOUND_MARGIN
         run = run_taps(c, flat, band, v, f"{name}_edges", delv, LONG_CYCLES)
@@ -746,6 +772,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
                            f"{c.T * 1e12:.2f} ps (the model read {m.delay(band, v, grid, r) * 1e12:.2f} ps)")
     dv = 1e-3 * (1 if v < 0.5 * (nom["vlo"] + nom["vhi"]) else -1)
     kd = abs(m.delay(band, v + dv, grid, r) - m.delay(band, v, grid, r)) / 1e-3
+    kd = kd if np.isfinite(kd) and kd > 0 else nom["kd"]
     print(f"taps: seed {seed}: {why}, but band {band} at {v:.4f} V gives D = {d * 1e12:.2f} ps: searching "
           "there", flush=True)
     return band, v, kd

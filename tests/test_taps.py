@@ -260,3 +260,18 @@ def test_out_of_band_says_which_end_and_side():
     ob = taps.OutOfBand(0, 0.5357, 400.412e-12, True, [(0.5284, 406.5e-12), (0.5357, 400.412e-12)])
     assert isinstance(ob, taps.SearchFailed)
     assert "band 0 at 0.5357 V, its fast end, gives D = 400.412 ps, still above T" in str(ob)
+
+
+def test_slope_from_the_points_nearest_T_or_the_default():
+    pts = [(0.40, 410e-12), (0.41, 404e-12), (0.42, 399.5e-12)]
+    assert taps.slope(pts, 400e-12, 1.0) == pytest.approx(4.5e-12 / 0.01)
+    assert taps.slope(pts[:1], 400e-12, 7.0) == 7.0
+    assert taps.slope([(0.40, 399e-12), (0.41, 401e-12)], 400e-12, 7.0) == 7.0   # rising: not a KD
+
+
+def test_band_lock_refuses_a_band_the_model_cannot_read():
+    grid, r, a, k = synthetic_line()
+    a = a.copy()
+    a[7] = np.nan
+    with pytest.raises(Exception):
+        taps.band_lock(taps.LineModel(a, k), 7, grid, r, 400e-12, 0.55, 0.2)
