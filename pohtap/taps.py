@@ -62,6 +62,15 @@ where its edges do not show it settled); D and the tap offsets are read at their
 (pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with pohtap.taperr. A seed
 whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other seeds
 still run, and the log gives their statistic as a line that is not the row's figure.
+
+Runs (signoff sim signoff/pohtap.toml taps --corner C -j 1, two ngspice runs at a time on a machine that ran
+eight ngspice processes on eight cores): tt on commit 802a773, 23.3 minutes, about three runs a seed: seeds
+1, 15 and 29 lock in no band (band 0 at the fast end reads D = 661 to 679 ps unsettled, T + 0.41 ps, and
+440.73 ps), so no figure; over the 27 that locked the peaks' mean + 3 sigma is 14.11 ps and the worst 12.47 ps
+(seed 9, P4), per-tap sigma 2.33 to 3.49 ps, P4's mean +6.17 ps. ss_cold on commit e95e7f3, 24.1 minutes:
+seeds 1, 2, 6, 10, 15 and 29 lock in no band (band 0 is the nominal band there), seeds 5 and 18 failed in
+the bench (band 7's unread slow end, mended in 802a773 and not rerun there); over the 22 that locked
+16.05 ps and 13.71 ps.
 """
 from __future__ import annotations
 
