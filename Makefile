@@ -90,18 +90,21 @@ rtl-reset: $(RTL) tests/rtl/tb_reset.sv
 	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
 	vvp -n build/rtl/tb_reset
 
-# The rotator bench (pohtap/rotator.py), outside `make test`: it is not in signoff/pohtap.toml yet, since it
-# takes about an hour a corner (doc/failures.md, rotator bench) and CI's run must end within its time. This
-# writes build/rotator/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER.
+# The taps and rotator benches (pohtap/taps.py, pohtap/rotator.py), outside `make test`: they are not in
+# signoff/pohtap.toml yet, since they take 23 to 24 minutes (taps) and about an hour (rotator) a corner
+# (doc/failures.md) and CI's run must end within its time. `make taps` or `make rotator` writes
+# build/BENCH/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER (tt unless
+# given), its run in build/BENCH/CORNER.
 CORNER ?= tt
-.PHONY: rotator
-rotator: netlists
-	@mkdir -p build/rotator
-	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "rotator"' \
-	  'command = "python3 -m pohtap.rotator"' \
+OUTSIDE := taps rotator
+.PHONY: $(OUTSIDE)
+$(OUTSIDE): netlists
+	@mkdir -p build/$@
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "$@"' \
+	  'command = "python3 -m pohtap.$@"' \
 	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
-	  'minutes = 100' > build/rotator/pohtap.toml
-	signoff sim build/rotator/pohtap.toml rotator --corner $(CORNER) -j 1 --out build/rotator/$(CORNER)
+	  'minutes = 100' > build/$@/pohtap.toml
+	signoff sim build/$@/pohtap.toml $@ --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
 
 # Crossings (doc/crossings.md), outside `make test`: the leaf benches once at each combination of the
 # specification's ranges that the locked corners do not hold, and at the locked corners nearest them.

@@ -63,7 +63,8 @@ where its edges do not show it settled); D and the tap offsets are read at their
 whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other seeds
 still run, and the log gives their statistic as a line that is not the row's figure.
 
-Runs (signoff sim signoff/pohtap.toml taps --corner C -j 1, two ngspice runs at a time on a machine that ran
+Runs (signoff sim signoff/pohtap.toml taps --corner C -j 1 while the bench had its entry there; now
+`make taps CORNER=C`; two ngspice runs at a time on a machine that ran
 eight ngspice processes on eight cores): tt on commit 802a773, 23.3 minutes, about three runs a seed: seeds
 1, 15 and 29 lock in no band (band 0 at the fast end reads D = 661 to 679 ps unsettled, T + 0.41 ps, and
 440.73 ps), so no figure; over the 27 that locked the peaks' mean + 3 sigma is 14.11 ps and the worst 12.47 ps

@@ -177,8 +177,9 @@ def test_statistic_refuses_what_it_cannot_use():
 NETLISTS = sorted((ROOT / "build" / "netlist").glob("*.spice"))
 
 
-@pytest.mark.skipif(len(NETLISTS) < 13, reason="leaf netlists not built (make netlists)")
 def test_product_deck_mismatch_on_receiver_line_and_bias_only(tmp_path, monkeypatch):
+    # `make test` builds the netlists first; without them this test fails rather than skips
+    assert len(NETLISTS) >= 13, "leaf netlists not built: run make netlists"
     cells = tmp_path / "cells.spice"
     cells.write_text("".join(f'.include "{p}"\n' for p in NETLISTS))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))

@@ -525,6 +525,23 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   reset and word synchronisers, and needs 19 ckl of it: 71 ns, where the run ends at 63.6 ns. It ends every
   corner with the word in its window and a dwell count of 16 (signoff/pending, loop-logic-lock).
 
+## Taps bench (pohtap/taps.py)
+- The per-sample search from the nominal lock point failed at once (samples lost edges, read 252 ps, or did
+  not settle). Cause: the bias generator's mismatch moves the line's delay by 0.58 to 3.03 times at tt
+  (0.45 to 4.64 at ss_cold); DC sweeps with one device's delvtrand at a time put most of it on the bias's
+  pmos diode N4 (8 fins), its fixed-current mirror N2 (1 fin) and the vbp mirror N9, N10 (9 and 12 fins):
+  seed 1's N4 at +17.9 mV alone moves a stage's resistance by +43%. Fix in the bench: each sample's band and
+  starting point from a DC sweep of its own bias into a stage's starve stacks, on a model of the bands from
+  the nominal line. The design's fix is open (signoff/pending, bias-mismatch): at tt 3 of 30 samples, at
+  ss_cold at least 6, lock in no band at 2.5 GHz, so the bench prints no figure.
+- The tap error under mismatch is far over its limit: over the samples that lock, the peaks' mean + 3 sigma
+  is 14.11 ps at tt and 16.05 ps at ss_cold (3 ps asked), per-tap sigma 2.3 to 4.2 ps against the 0.45 ps
+  stage budget of the architecture, and P4's deterministic +6.2 ps (G1) on top (`signoff sim` of the bench at
+  tt on commit 802a773, at ss_cold on e95e7f3). Not mended.
+- Cost: about three runs a seed on a 489-transistor deck (a 12-cycle run again where 8 cycles do not show
+  D settled): 23.3 minutes at tt and 24.1 at ss_cold with eight ngspice runs on the machine, against 15.
+  The bench stays outside signoff/pohtap.toml (`make taps`) until it is cheaper.
+
 ## Rotator bench (pohtap/rotator.py)
 - The gain trim cannot converge: rtl/trim.sv asks for position 32 k (code 0) with dcal, while the DTC's dcal
   (cells/dtc.sch) is one unit that takes code 31 to 32; so the lane runs 1 LSB after phase k against the
