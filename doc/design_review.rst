@@ -191,8 +191,8 @@ unless a figure names another run.
        at most 0.3 ps.
      - Open (pending ``G1``). The delay-line bench, every tap on its product load, reads P4 +4.778 ps (tt)
        and +5.256 ps (ss_cold) at the lock point (``signoff sim signoff/pohtap.toml delay_line``, commit
-       cd9b160). Equal loads by dummies on every other tap were built (branch tap-loads, commit 911ffc9: taps
-       within -0.48 to +0.28 ps at tt) and held back: they raise the transistors' loop gain at tt to 0.109
+       cd9b160). Equal loads by dummies on every other tap were tried (taps within -0.48 to +0.28 ps at tt; the
+       trial's commits are not kept in this repository) and held back: they raise the transistors' loop gain at tt to 0.109
        and step_error_pct to 21.21%, the model's detector being fitted with ideal edges
        (``doc/failures.md``, every tap on the same load).
    * - G2

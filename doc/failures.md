@@ -334,6 +334,28 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   at the slow end), 21.7 minutes with other benches' runs on the machine (35.4 in the sign-off run of
   806e59c).
 
+## The slowest band's slow end (vcdl_stage band capacitors; rows delay_max and band_overlap)
+- The delay-line bench read no delay_max at ss and ss_cold, and no band_overlap there: band 7's slow end
+  passes no 2.0 GHz edge (and at ss_cold bands 4 to 7 pass no 2.5 GHz edge at theirs). Cause: a starved
+  inverter moves its output only once its input nears the far rail, so unequal n and p thresholds shift each
+  node's rising edge against its falling edge by a fraction of its own ramp; the shifts of x and out cancel
+  only when the two nodes carry equal capacitance, and all 7 Cu of band 7 sit on x. At ss_cold, band 7,
+  2.0 GHz the high pulse ran 239, 226, 203, 162, 86 ps over nodes n0..n4 and died (a scratch deck of the
+  receiver, bias and line with 4 fF a tap, which read ff's band 7 at 658.1 ps against the bench's 658.077).
+  Cu alone cannot mend both rows: at 0.45 fF band 7 carries at ss_cold (ff about 549 ps), but bands 5 and 6
+  still die at 2.5 GHz there; splitting all three bits put band 0's off-state switch and wire loads on
+  delay_min (338.5 ps at ss, over 333).
+- Fix tried, not merged: Cu 0.5 fF; b0 and b1 as Cu and 2 Cu on x; b2 as 1.65 Cu on x and 3.6 Cu on out
+  (one more switch, 4 fins, and capacitor a stage); switches about one fin a Cu. The delay-line bench on it
+  (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`, a trial commit not kept in this repository)
+  read delay_max 758.2 / 898.7 / 1064.5 / 597.0 ps and band_overlap 29.6 / 10.7 / not measured / 45.0% (tt /
+  ss / ss_cold / ff; at ss_cold bands 4 and 6 carried at the slow end but were not shown settled within 14
+  cycles), delay_min 253.9 / 316.8 / 305.6 / 206.4 ps; the loop bench at ff locked in band 4 with its rows
+  met (step_error_pct 14.89%). Held back: the loop at tt, ss and ss_cold and the model bench were not run on
+  it, and the DTC's band sub-capacitors (0.18 / 0.36 / 0.72 of a unit) follow the old line's law
+  (1 + 0.18 b) where the new one reads 1, 1.098, 1.236, 1.344, 1.597, 1.698, 1.829, 1.939 at tt (about 10%
+  more DTC full scale against T/8; benches/dtc.sp's lock table too).
+
 ## Every tap on the same load (spice/dll.spice, spice/rotator.spice; design review G1, G2)
 - In the whole deck held open at the lock point (tt, band 2, pump off, D = T within 0.011 ps) P4 stood
   +4.78 ps off its place and P1..P3, P5..P7 -0.75 to -1.68 ps (gaps P3 to P4 55.9 ps, P4 to P5 43.8 ps):
@@ -345,8 +367,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   its fast end against 333 ps) can't afford. Backed out.
 - Second fix: the registers and the samplers' buffer stay on P4, and every other tap carries dummies of them
   (a tap buffer with its output on its wire; eight register clock pins as two merged flop copies, one holding
-  d low and one high); P1..P7 carry a dummy of the detector's input devices and a sampler's clock pin (kept on
-  branch tap-loads, commit 911ffc9; 1,592 devices in the whole deck against 1,209). Every tap then carries 65 n
+  d low and one high); P1..P7 carry a dummy of the detector's input devices and a sampler's clock pin (a trial
+  whose commits are not kept in this repository; 1,592 devices in the whole deck against 1,209). Every tap then carries 65 n
   and 64 p fins of gate. The same scratch deck read the tap errors -0.48 to +0.28 ps (gaps 49.5 to 50.3 ps),
   of which the line alone with its taps on their wires gives -0.37 to +0.27 ps (F8). P4 still moves by
   0.107 ps for each register holding a one (+-0.43 ps over the position word against the dummies' mean).
