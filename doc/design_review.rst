@@ -23,7 +23,8 @@ Design review, first round (F1 to F11)
      - major
      - ``cells/dtc.sch``: the preset gate is on while ``tpre & !tsh``, so preset runs from P(s+5)↑ to P(s+6)↑ and sharing from P(s+6)↑; only rising edges time the DTC. ``spice/rotator.spice`` selects those edges.
      - Rotator bench at 2.5 and 3.0 GHz with 45% and 55% input duty: INL and DNL move by at most 0.1 LSB.
-     - Open: the rotator bench is not built yet.
+     - Open: the rotator bench is built at 2.5 GHz and 50% duty only (``pohtap/rotator.py``, ``make rotator``, not in
+       ``make test``: 61 minutes at tt); the 45% and 55% runs are not built.
    * - F2
      - critical
      - Not built: ``ld`` is a port of ``spice/rotator.spice`` and unused; the position registers load every cycle on P4.
@@ -33,12 +34,16 @@ Design review, first round (F1 to F11)
      - critical
      - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, dtc, obuf, 20 fF × cscale dummy, same trim); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). ``rtl/trim.sv``: a full search of the trim in each chop state, each decision a vote over the eight phase pairs, the two flip codes averaged. The chop swap in the rotator is not built.
      - Rotator bench prints the calibration residue at each corner: at most 0.5%.
-     - Open: the chop swap in the circuit and the rotator bench are not built yet; the logic's calibration runs in the logic bench (around the model).
+     - Open: the chop swap in the circuit is not built; the rotator bench (``make rotator``) runs
+       ``rtl/trim.sv``'s search against the arbiter and at tt ends in cal_fail (the logic asks for code 0 with
+       dcal where the DTC's dcal takes code 31 to 32: pending ``trim-dcal``), with a residue of −5.65%
+       (``signoff sim`` of the bench at tt, commit 7cd46b8, ``doc/failures.md``, rotator bench).
    * - F4
      - major
      - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn`` through the DTC's own bias copy (its pmos mirror 2:1, so that 32 LSB reach T/8 with the bias cell's real vbn); band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay; 6-bit trim of the ramp current. ``benches/dtc.sp`` takes vbn from the bias cell at the line's lock point.
      - Rotator bench at 2.0, 2.5 and 3.0 GHz at every corner: INL and boundary DNL after trim, trim code inside its range.
-     - Open: the rotator bench is not built. The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
+     - Open: the rotator bench (``make rotator``) runs at 2.5 GHz only; at tt its INL reads 6.01 LSB and its
+       boundary DNL 6.23 LSB with the trim failed and P4 late (G1). The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
    * - F5
      - critical
      - ``rtl/lockdet.sv``: lock after the word's dwell in its window (19 ckl words in a row); a word out of it
@@ -72,7 +77,10 @@ Design review, first round (F1 to F11)
      - major
      - ``cells/vcdl_stage.sch``: starve devices are stacks of two l=42n devices (2×20 fins n, 2×30 fins p); inverters of 8 fins.
      - ``benches/vcdl.sp`` prints the line's power at tt: at most 400 µW with the tap error met.
-     - Power met: 140.3 µW at tt (``signoff sim vcdl``); the tap error under mismatch (taps bench) is not built yet, so F9 stays open.
+     - Power met: 140.3 µW at tt (``signoff sim vcdl``). The tap error under mismatch misses: the taps bench
+       (``make taps``, not in ``make test``: 23 to 24 minutes a corner) reads a per-tap sigma of 2.3 to 3.5 ps
+       at tt against the 0.45 ps stage budget, most of it from the bias generator's mirrors (pending
+       ``bias-mismatch``, ``doc/failures.md``, taps bench).
    * - F10
      - major
      - ``cells/cp.sch``: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range.
