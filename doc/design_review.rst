@@ -202,7 +202,9 @@ unless a figure names another run.
        cd9b160). Equal loads by dummies on every other tap were tried (taps within -0.48 to +0.28 ps at tt; the
        trial's commits are not kept in this repository) and held back: they raise the transistors' loop gain at tt to 0.109
        and step_error_pct to 21.21%, the model's detector being fitted with ideal edges
-       (``doc/failures.md``, every tap on the same load).
+       (``doc/failures.md``, every tap on the same load). The rotator bench reads P4 7.1 ps late inside the
+       rotator level (+6.23 LSB at the 127/128 boundary, tt) and the taps bench P4's mean +6.17 ps over its
+       samples at tt (``make rotator``, ``make taps``; ``doc/failures.md``).
    * - G2
      - major
      - The detector's pair only: P8 carries what P0 drives beyond the detector, as dummies of the real inputs
