@@ -121,6 +121,10 @@ The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 8
   cd9b160 (every tap on its product load, each band over the pump's compliance range).
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make loop` draws it anew from its own loop run.
+- Rotator INL and DNL: `doc/rotator_inl.png`, drawn by `pohtap/plots.py rotator` from the rotator bench's
+  sweep edges of its run at tt on commit 7cd46b8 (`signoff sim` of the bench, now `make rotator`), measured
+  again by the bench's `--edges` on commit c3fe91e: the trim had failed (signoff/pending, trim-dcal), INL
+  6.01 LSB, boundary DNL 6.23 LSB.
 - Cold start: `doc/cold_start.png`, drawn by `pohtap/plots.py cold` from the model bench's trace at tt,
   2.5 GHz (`model_trace.npz`) of the run named under Results; `make` draws it anew from its own run.
 
