@@ -252,8 +252,10 @@ unless a figure names another run.
        model's part. The step comparison runs on the DLL deck beside the whole deck, on a thread of its own.
      - The loop bench's time at every corner in CI's log: at most 30 minutes.
      - Missed after three recorded attempts (pending ``G5``, ``doc/failures.md``): 30.1 / 28.6 / 31.0 / 31.9 minutes in the
-       sign-off run named in ``README.md``, the four corners side by side, each with its step run and the
-       model's fits (detector decks at 0.5 ps) beside it; 33.6 / 32.3 / 35.6 / 37.4 minutes in the run of
+       sign-off run of 806e59c, the four corners side by side, each with its step run and the
+       model's fits (detector decks at 0.5 ps) beside it; 46.9 / 45.1 / 48.9 / 51.6 minutes in the sign-off
+       run named in ``README.md``, eight benches at a time on eight cores so that the whole run ends within
+       CI's time; 33.6 / 32.3 / 35.6 / 37.4 minutes in the run of
        f5d01b3 (the same deck; the time moves with what runs beside it), 32.5 / 30.3 / 32.4 / 33.6 minutes
        before, 50 for the first loop. The two-run form is not built: the specification reads static phase
        error and jitter from the whole deck over a settled 128-cycle window.

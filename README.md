@@ -49,14 +49,14 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 
 ## Results
 
-Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 4 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 806e59c, 2026-12-21: 135 minutes in all, ending SIGNOFF OPEN (every failing item is
-on `signoff/pending`; the commits after it change docs and the texts of pending rows only). Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
-written:
+Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
+in a clean clone of commit 5203140, 2026-12-21: 81 minutes in all, ending SIGNOFF OPEN (every failing item is
+on `signoff/pending`; the commits after it change docs and the texts of pending rows only). Signoff's table
+`build/signoff/pohtap/spec/table.md` of that run, copied as it was written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 |  | ps |  |  |  | not measured |
+| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 | 311.73 | ps | ss | 204.57 | 311.73 | met |
 | Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 |  | ps |  |  |  | not measured |
 | Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
 | Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
@@ -78,37 +78,41 @@ written:
 The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; g fitted to the
 tail of each step response, transistors on the DLL deck and the model fitted at that corner, and the model's
 own Icp·KD/Cloop; the lock detector is the logic's, through d_cosim in the whole deck; the bench's time from
-the file times of its command and its log, the four corners side by side):
+the file times of its command and its log, the four corners side by side with the delay-line bench's four and
+the model's runs, eight benches at a time on eight cores, so each took longer than it does alone):
 
 | Corner | Band | First e after arming | Window means (first / last 32) | Static phase error | DJ pp | Power | step_error_pct | g: transistors / model (tail) / model (fit) | Lock detector at the end | Bench time (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | +0.04 ps | +0.555 / +0.532 ps | 0.5384 | 0.2007 | 0.5532 | 4.22 | 0.0848 / 0.0862 / 0.0826 | locked 0, count 15 | 30.1 |
-| ss | 1 | -2.34 ps | +1.258 / +1.169 ps | 1.1931 | 0.4269 | 0.4830 (not a row) | 8.12 | 0.0752 / 0.0708 / 0.0670 | locked 0, count 15 | 28.6 |
-| ss_cold | 0 | -2.33 ps | +0.533 / +0.425 ps | 0.4562 | 0.3887 | 0.3679 (not a row) | 18.95 | 0.0675 / 0.0532 / 0.0527 | locked 0, count 15 | 31.0 |
-| ff | 4 | +0.25 ps | +0.124 / +0.091 ps | 0.0993 | 0.2338 | 0.6797 (not a row) | 12.89 | 0.0739 / 0.0944 / 0.0928 | locked 0, count 15 | 31.9 |
+| tt | 2 | +0.04 ps | +0.555 / +0.532 ps | 0.5384 | 0.2007 | 0.5532 | 4.22 | 0.0848 / 0.0862 / 0.0826 | locked 0, count 15 | 46.9 |
+| ss | 1 | -2.34 ps | +1.258 / +1.169 ps | 1.1931 | 0.4269 | 0.4830 (not a row) | 8.12 | 0.0752 / 0.0708 / 0.0670 | locked 0, count 15 | 45.1 |
+| ss_cold | 0 | -2.33 ps | +0.533 / +0.425 ps | 0.4562 | 0.3887 | 0.3679 (not a row) | 18.95 | 0.0675 / 0.0532 / 0.0527 | locked 0, count 15 | 48.9 |
+| ff | 4 | +0.25 ps | +0.124 / +0.091 ps | 0.0993 | 0.2338 | 0.6797 (not a row) | 12.89 | 0.0739 / 0.0944 / 0.0928 | locked 0, count 15 | 51.6 |
 
 The model bench of that run (`model.lock_ns`, cold start with the logic from reset; each run's time in
-brackets, fits included):
+brackets; at 2.5 GHz the fit is the one the loop bench made at that corner, shared in the run):
 
 | Corner | 2.0 GHz | 2.5 GHz | 3.0 GHz |
 |---|---|---|---|
-| tt | 127.29 ns (6.9 min) | 126.80 ns (6.3 min) | 125.23 ns (5.9 min) |
-| ss | 154.86 ns (6.6 min) | 145.20 ns (5.9 min) | 138.96 ns (5.6 min) |
-| ss_cold | 162.44 ns (7.9 min) | 153.16 ns (6.4 min) | 147.54 ns (6.5 min) |
-| ff | 184.82 ns (12.5 min) | 104.59 ns (10.7 min) | 81.87 ns (9.3 min) |
+| tt | 127.29 ns (9.7 min) | 126.80 ns (0.6 min shared fit) | 125.23 ns (7.2 min) |
+| ss | 154.86 ns (9.9 min) | 145.20 ns (0.1 min shared fit) | 138.96 ns (8.6 min) |
+| ss_cold | 162.44 ns (10.1 min) | 153.16 ns (0.1 min shared fit) | 147.54 ns (8.2 min) |
+| ff | 184.82 ns (13.2 min) | 104.59 ns (0.1 min shared fit) | 81.87 ns (10.1 min) |
 
 The delay-line bench of that run (its logs: `build/signoff/pohtap/spec/delay_line/<corner>/command.log`;
 every tap on its product load, the pohtap level held open; a figure it could not measure is marked so, and
-where a row can't be measured the bench exits 1 and signoff reads none of its rows at that corner):
+signoff then finds no value for that row at that corner):
 
-| corner | compliance (V) | delay_min_ps | delay_max_ps | band_overlap_pct | lock band, vctrl | tap_error_det_ps (worst tap) | DLL supply (uW) | bench time (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.1984 to 0.5357 | 250.525 | 844.072 | 31.883 | 2, 0.39322 V | 4.7784 (P4) | 285.41 | 29.6 |
-| ss | 0.2168 to 0.4459 | 311.732 | not measured | not measured | 1, 0.37383 V | 6.6730 (P4) | 245.97 | 34.7 |
-| ss_cold | 0.1727 to 0.5376 | 300.101 | not measured | not measured | 0, 0.33954 V | 5.2560 (P4) | 195.39 | 35.4 |
-| ff | 0.1715 to 0.6115 | 204.574 | 658.077 | 47.108 | 4, 0.42607 V | 3.4962 (P4) | 366.64 | 30.0 |
+| corner | compliance (V) | delay_min_ps | delay_max_ps | band_overlap_pct | lock band, vctrl | kd_lock_band_ps_per_v | tap_error_det_ps (worst tap) | DLL supply (uW) | bench time (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1984 to 0.5357 | 250.525 | 844.072 | 31.883 | 2, 0.39322 V | 584.6 | 4.7784 (P4) | 285.41 | 36.8 |
+| ss | 0.2168 to 0.4459 | 311.732 | not measured | not measured | 1, 0.37383 V | 552.2 | 6.6730 (P4) | 245.97 | 42.4 |
+| ss_cold | 0.1727 to 0.5376 | 300.101 | not measured | not measured | 0, 0.33954 V | 612.0 | 5.2560 (P4) | 195.39 | 43.0 |
+| ff | 0.1715 to 0.6115 | 204.574 | 658.077 | 47.108 | 4, 0.42607 V | 593.4 | 3.4962 (P4) | 366.64 | 36.5 |
 
-The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks, 0 failures.
+The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks,
+0 failures. Both planted faults were caught (lockdet_dwell by the logic bench, cp_sink_quarter
+by lock_time: the patched pump's detector and pump do not balance within the fit's skews, and no lock_ns is
+printed).
 
 ## Where the figures come from
 
