@@ -51,7 +51,8 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
 in a clean clone of commit 5203140, 2026-12-21: 81 minutes in all, ending SIGNOFF OPEN (every failing item is
-on `signoff/pending`; the commits after it change docs and the texts of pending rows only). Signoff's table
+on `signoff/pending`; the commits after it change docs, the texts of pending rows and comments in
+`signoff/pohtap.toml` only). Signoff's table
 `build/signoff/pohtap/spec/table.md` of that run, copied as it was written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
