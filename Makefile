@@ -5,18 +5,29 @@
 #   make crossings  the leaf benches at the crossings of the ranges (doc/crossings.md), outside make test
 #   make test   the logic's reset test, pytest, then signoff run signoff/pohtap.toml, then signoff/pending
 SHELL := /bin/bash
-PYTHON ?= python3
+# The project's own Python (numpy, scipy, matplotlib, pytest) in a venv under build/, made by the first
+# target that needs it; every command below, signoff's benches included, finds it first on PATH.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists model loop tuning test clean
+.PHONY: all netlists model loop tuning test clean venv
 all: netlists model
+
+venv: $(VENV)/ready
+$(VENV)/ready: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test]"
+	@touch $@
 
 netlists: $(NETLISTS)
 
 # xschem writes the leaf as a .subckt (top_is_subckt in xschem/xschemrc); wireload.py adds {cwire}.
-build/netlist/%.spice: cells/%.sch xschem/xschemrc tools/wireload.py $(wildcard xschem/asap7/*.sym)
+build/netlist/%.spice: cells/%.sch xschem/xschemrc tools/wireload.py $(wildcard xschem/asap7/*.sym) | $(VENV)/ready
 	@mkdir -p build/xschem build/netlist $(HOME)/.xschem
 	@rm -f build/xschem/$*.spice
 	$(XSCHEM) -o build/xschem $<
