@@ -1,9 +1,11 @@
-* cp bench: pump currents over vctrl, compliance, up/down mismatch, Icp, forced points and their settling,
-* net charge of simultaneous 25 ps up and dn pulses at vctrl = 0.35 V (the detector's reset overlap in lock),
-* and the pump's power.
-* X1: vctrl held by the ideal source vc (DC sweeps; then the pulse train at 0.35 V, charge read from vc).
-* X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow, on a supply of its own (vddf):
-* the forced points, their settling, the fast point's margin to the compliance end and the current while forcing.
+* cp bench: pump currents over vctrl, compliance, up/down mismatch, Icp, the compliance comparators' trip points
+* against the compliance ends, the forced points (outer and inner) and their settling, net charge of simultaneous
+* 25 ps up and dn pulses at vctrl = 0.35 V (the detector's reset overlap in lock), and the pump's power.
+* X1: vctrl held by the ideal source vc (DC sweeps, with the comparators' outputs vlo1, vhi1; then the pulse
+* train at 0.35 V, charge read from vc).
+* X2: vctrl free on its loop capacitor, pump disabled, forced slow -> fast -> slow -> inner fast -> inner slow, on
+* a supply of its own (vddf): the forced points, their settling, the fast point's margin to the compliance end,
+* the inner points' inset and the current while forcing.
 * The reference: the bias cell's own ibn (Xb), its vctrl tied to the pump's held vctrl as in the DLL; the
 * bench prints the reference (the current of a copy of the ibn diode) beside Icp.
 .option method=trap
@@ -38,16 +40,25 @@ Cw_dnb dnb 0 {cwire}
 ven en 0 dc {vdd}
 Cw_en en 0 {cwire}
 vc vc 0 dc 0.35
-X1 up upb dn dnb en 0 0 ibn vc vdd 0 cp
-* X2: pump off, fslow 0..14 ns, ffast 14.1..28 ns, fslow 28.1 ns on (non-overlapping, 20 ps edges)
-vfs2 fs2 0 pwl(0 {vdd} 14n {vdd} 14.02n 0 28.1n 0 28.12n {vdd})
+X1 up upb dn dnb en 0 0 0 0 ibn vc vlo1 vhi1 vdd 0 cp
+Cw_vlo1 vlo1 0 {cwire}
+Cw_vhi1 vhi1 0 {cwire}
+* X2: pump off, fslow 0..14 ns, ffast 14.1..28 ns, fslow 28.1..42 ns, fifast 42.1..50 ns, fislow 50.1..58 ns
+* (one at a time, non-overlapping, 20 ps edges)
+vfs2 fs2 0 pwl(0 {vdd} 14n {vdd} 14.02n 0 28.1n 0 28.12n {vdd} 42n {vdd} 42.02n 0)
 vff2 ff2 0 pwl(0 0 14.1n 0 14.12n {vdd} 28n {vdd} 28.02n 0)
+vfi2 fi2 0 pwl(0 0 42.1n 0 42.12n {vdd} 50n {vdd} 50.02n 0)
+vsi2 si2 0 pwl(0 0 50.1n 0 50.12n {vdd})
 Cw_fs2 fs2 0 {cwire}
 Cw_ff2 ff2 0 {cwire}
+Cw_fi2 fi2 0 {cwire}
+Cw_si2 si2 0 {cwire}
 vddf vddf 0 {vdd}
-X2 0 vddr 0 vddr 0 ff2 fs2 ibn vc2 vddf 0 cp
+X2 0 vddr 0 vddr 0 ff2 fs2 fi2 si2 ibn vc2 vlo2 vhi2 vddf 0 cp
 Cw_vc2 vc2 0 {cwire}
-.tran 1p 44n 0 1p
+Cw_vlo2 vlo2 0 {cwire}
+Cw_vhi2 vhi2 0 {cwire}
+.tran 1p 58n 0 1p
 .control
 let v0 = $&vddv
 let tp = $&tper
@@ -56,12 +67,16 @@ alter vupd = v0
 alter vupbd = 0
 dc vc 0 $&vddv 0.005
 let iup = i(vc)
+let hiu = v(vhi1)
+let lou = v(vlo1)
 alter vupd = 0
 alter vupbd = v0
 alter vdnd = v0
 alter vdnbd = 0
 dc vc 0 $&vddv 0.005
 let idn = -i(vc)
+let hid = v(vhi1)
+let lod = v(vlo1)
 alter vdnd = 0
 alter vdnbd = v0
 let vs = dc2.v(vc)
@@ -175,6 +190,89 @@ if khi < n - 1
   let vhx = vs[khi] + (vs[k1] - vs[khi])*e0/(e0 - e1)
 end
 let ru = iu/iu0*100
+* the compliance's lower end interpolated the same way
+let vlx = vlo
+if klo > 0
+  let k1 = klo - 1
+  let e0 = 0.1 - max(abs(iu[klo]/iu0 - 1), abs(id[klo]/id0 - 1))
+  let e1 = 0.1 - max(abs(iu[k1]/iu0 - 1), abs(id[k1]/id0 - 1))
+  let vlx = vs[klo] + (vs[k1] - vs[klo])*e0/(e0 - e1)
+end
+echo "cp_compliance_lo_interp_v = $&vlx"
+echo "cp_compliance_hi_interp_v = $&vhx"
+* compliance comparators: each trip point where its output crosses vdd/2 in a DC sweep (vhi rises and vlo falls
+* as vctrl rises), interpolated between the 5 mV points, in both sweeps (up alone, dn alone); a comparator whose
+* output crosses more or less than once in a sweep prints nothing of itself and fails the bench
+let vh2 = v0/2
+let hu = dc1.hiu
+let lu = dc1.lou
+let hd = hid
+let ld = lod
+let thu = 0
+let thd = 0
+let tlu = 0
+let tld = 0
+let nhu = 0
+let nhd = 0
+let nlu = 0
+let nld = 0
+let k = 0
+while k < n - 1
+  let k1 = k + 1
+  if (hu[k] < vh2) & (hu[k1] >= vh2)
+    let thu = vs[k] + (vs[k1] - vs[k])*(vh2 - hu[k])/(hu[k1] - hu[k])
+  end
+  if (hu[k] < vh2) <> (hu[k1] < vh2)
+    let nhu = nhu + 1
+  end
+  if (hd[k] < vh2) & (hd[k1] >= vh2)
+    let thd = vs[k] + (vs[k1] - vs[k])*(vh2 - hd[k])/(hd[k1] - hd[k])
+  end
+  if (hd[k] < vh2) <> (hd[k1] < vh2)
+    let nhd = nhd + 1
+  end
+  if (lu[k] >= vh2) & (lu[k1] < vh2)
+    let tlu = vs[k] + (vs[k1] - vs[k])*(lu[k] - vh2)/(lu[k] - lu[k1])
+  end
+  if (lu[k] < vh2) <> (lu[k1] < vh2)
+    let nlu = nlu + 1
+  end
+  if (ld[k] >= vh2) & (ld[k1] < vh2)
+    let tld = vs[k] + (vs[k1] - vs[k])*(ld[k] - vh2)/(ld[k] - ld[k1])
+  end
+  if (ld[k] < vh2) <> (ld[k1] < vh2)
+    let nld = nld + 1
+  end
+  let k = k + 1
+end
+if (nhu <> 1) | (nhd <> 1) | (nlu <> 1) | (nld <> 1)
+  echo "cp: a comparator's output crosses vdd/2 other than once over a sweep (vhi $&nhu, $&nhd; vlo $&nlu, $&nld); no trip point printed"
+  quit 1
+end
+let tvh = (thu + thd)/2
+let tvl = (tlu + tld)/2
+echo "cp_vhi_trip_v = $&tvh"
+echo "cp_vlo_trip_v = $&tvl"
+let dth = abs(thu - thd)*1000
+let dtl = abs(tlu - tld)*1000
+echo "cp_vhi_trip_sweeps_diff_mv = $&dth"
+echo "cp_vlo_trip_sweeps_diff_mv = $&dtl"
+let eh = (tvh - vhx)*1000
+let el = (tvl - vlx)*1000
+echo "cp_vhi_trip_minus_compliance_hi_mv = $&eh"
+echo "cp_vlo_trip_minus_compliance_lo_mv = $&el"
+* the up current (% of mid-range) where each comparator trips
+let dv = vs[1] - vs[0]
+let kh = floor((tvh - vs[0])/dv)
+let kh1 = kh + 1
+let wh = (tvh - vs[kh])/dv
+let rh = (1 - wh)*ru[kh] + wh*ru[kh1]
+echo "cp_iup_at_vhi_trip_pct = $&rh"
+let kl = floor((tvl - vs[0])/dv)
+let kl1 = kl + 1
+let wl = (tvl - vs[kl])/dv
+let rl = (1 - wl)*ru[kl] + wl*ru[kl1]
+echo "cp_iup_at_vlo_trip_pct = $&rl"
 * ---- transient
 run
 let vhh = v0/2
@@ -210,7 +308,7 @@ end
 let vf = -1
 let vsl = -1
 meas tran vf find v(vc2) at=27.9n
-meas tran vsl find v(vc2) at=43.9n
+meas tran vsl find v(vc2) at=41.9n
 if (vf > 0) & (vsl > 0)
   echo "cp_vfast_v = $&vf"
   echo "cp_vslow_v = $&vsl"
@@ -237,6 +335,48 @@ if (vf > 0) & (vsl > 0)
   let wf = (vf - dc2.vs[kf])/dv
   let ruf = (1 - wf)*dc2.ru[kf] + wf*dc2.ru[kf1]
   echo "cp_iup_at_vfast_pct = $&ruf"
+* each comparator against the forced end next to it: vhi must trip above V_fast and vlo below V_slow
+  let mh = (dc2.tvh - vf)*1000
+  let ml = (vsl - dc2.tvl)*1000
+  echo "cp_vhi_trip_above_vfast_mv = $&mh"
+  echo "cp_vlo_trip_below_vslow_mv = $&ml"
+* the inner points (second review of the plan, case 6): their values, their settling (V_ifast from V_slow,
+* V_islow from V_ifast, within 2 mV) and their inset from the outer points as a share of V_fast - V_slow
+  let vif = -1
+  let vis = -1
+  meas tran vif find v(vc2) at=49.9n
+  meas tran vis find v(vc2) at=57.9n
+  if (vif > 0) & (vis > 0)
+    echo "cp_vifast_v = $&vif"
+    echo "cp_vislow_v = $&vis"
+    let pf = (vf - vif)/(vf - vsl)*100
+    let ps = (vis - vsl)/(vf - vsl)*100
+    echo "cp_vifast_inset_pct = $&pf"
+    echo "cp_vislow_inset_pct = $&ps"
+    let ts3 = -1
+    let ts4 = -1
+    let lv3 = vif - 2m
+    let lv4 = vis + 2m
+    meas tran ts3 when v(vc2)=$&lv3 rise=1 td=42.1n
+    meas tran ts4 when v(vc2)=$&lv4 fall=1 td=50.1n
+    if ts3 > 42.1n
+      let s = (ts3 - 42.1n)*1e9
+      echo "cp_vifast_settle_ns = $&s"
+    end
+    if ts4 > 50.1n
+      let s = (ts4 - 50.1n)*1e9
+      echo "cp_vislow_settle_ns = $&s"
+    end
+  end
+end
+* the comparators of X2 (pump disabled: vhi held low) while it forces each point: neither flag may rise
+let fmx = 1
+let fmy = 1
+meas tran fmx max v(vlo2) from=10n to=58n
+meas tran fmy max v(vhi2) from=10n to=58n
+if (fmx < 0.99) & (fmy < 0.99)
+  let fm = max(fmx, fmy)
+  echo "cp_flags_while_forcing_max_v = $&fm"
 end
 * X2's supply current while forcing slow and fast (pump disabled; its amplifiers' tails included)
 let ifs = 1
@@ -248,6 +388,16 @@ if (ifs < 0) & (iff < 0)
   let b = -iff*1e6
   echo "cp_force_slow_supply_ua = $&a"
   echo "cp_force_fast_supply_ua = $&b"
+end
+let ifi = 1
+let isi = 1
+meas tran ifi avg i(vddf) from=46n to=50n
+meas tran isi avg i(vddf) from=54n to=58n
+if (ifi < 0) & (isi < 0)
+  let a = -ifi*1e6
+  let b = -isi*1e6
+  echo "cp_force_inner_fast_supply_ua = $&a"
+  echo "cp_force_inner_slow_supply_ua = $&b"
 end
 .endc
 .end

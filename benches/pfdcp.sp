@@ -45,7 +45,7 @@ ven en 0 {vdd}
 X1 ref fb arm up upb dn dnb vdd 0 pfd
 vc vc 0 {vhold}
 xb vc ibn vbn vbp vdd 0 bias
-xcp up upb dn dnb en 0 0 ibn vc vdd 0 cp
+xcp up upb dn dnb en 0 0 0 0 ibn vc vlo vhi vdd 0 cp
 Cw_ref ref 0 {cwire}
 Cw_fb fb 0 {cwire}
 Cw_up up 0 {cwire}

@@ -472,31 +472,68 @@ def run_dc(deck: str, folder: Path, name: str, vectors: list[str]) -> dict[str, 
 
 
 def sim_pump(c) -> dict:
-    """Up and down currents over vctrl (each branch alone), each pump with its own bias cell."""
-    body = f"""* pump currents over vctrl, the bias cell's ibn as reference
+    """Up and down currents over vctrl (each branch alone), each pump with its own bias cell; and the trip
+    points of the pump's compliance comparators: vtrip_lo where vlo falls, vtrip_hi where vhi rises as vctrl
+    rises (vdd/2 crossings, interpolated; the mean of the two pumps, which must agree within 2 mV).
+    The sweep runs at a quarter of PUMP_STEP: a comparator's output passes vdd/2 over a few millivolts.
+    FitError unless each comparator's output crosses vdd/2 exactly once in each pump's sweep."""
+    step = PUMP_STEP / 4
+    agree = 2e-3           # V: the up-alone and down-alone pumps' comparators trip together (0.01 mV at tt)
+    body = f"""* pump currents over vctrl, the bias cell's ibn as reference; the compliance comparators' outputs
 Vdd vdd 0 {{vdd}}
 Vbc vbc 0 {VMID}
 xbu vbc ibnu vbnu vbpu vdd 0 bias
 xbd vbc ibnd vbnd vbpd vdd 0 bias
-* up alone: up high (its dummy off), upb low; dn alone: dn high, dnb low
-xpu vdd 0 0 vdd vdd 0 0 ibnu vcu vdd 0 cp
-xpd 0 vdd vdd 0 vdd 0 0 ibnd vcd vdd 0 cp
+* up alone: up high (its dummy off), upb low; dn alone: dn high, dnb low; no point forced
+xpu vdd 0 0 vdd vdd 0 0 0 0 ibnu vcu vlou vhiu vdd 0 cp
+xpd 0 vdd vdd 0 vdd 0 0 0 0 ibnd vcd vlod vhid vdd 0 cp
 Vc vc 0 {VMID}
 Vmu vc vcu 0
 Vmd vc vcd 0
 * nodes between off devices at -40 C: 10 Gohm to ground (as benches/cp.sp)
 .option rshunt=1e10
-.dc Vc 0 {{vdd}} {PUMP_STEP}
+.dc Vc 0 {{vdd}} {step:.6g}
 """
-    r = run_dc(runner.build_deck(body), c.folder / "fit_pump", "run", ["i(vmu)", "i(vmd)"])
+    outs = ["v(vlou)", "v(vhiu)", "v(vlod)", "v(vhid)"]
+    r = run_dc(runner.build_deck(body), c.folder / "fit_pump", "run", ["i(vmu)", "i(vmd)"] + outs)
     v = r["sweep"]
-    return {"v": v, "iup": -r["i(vmu)"], "idn": r["i(vmd)"]}
+    trips = {}
+    for name, rising in (("lo", False), ("hi", True)):
+        at = []
+        for pump in ("u", "d"):
+            y = r[f"v(v{name}{pump})"]
+            both = edges.crossings(v, y, c.vdd / 2, True).size + edges.crossings(v, y, c.vdd / 2, False).size
+            if both != 1:
+                raise FitError(f"pump sweep ({'up' if pump == 'u' else 'down'} alone): v{name} crosses vdd/2 "
+                               f"{both} times over 0..vdd, once expected")
+            at.append(float(edges.crossings(v, y, c.vdd / 2, rising)[0]))
+        if abs(at[0] - at[1]) > agree:
+            raise FitError(f"v{name} trips at {at[0]:.4f} V (up alone) and {at[1]:.4f} V (down alone): the two "
+                           f"pumps' comparators differ by more than {agree * 1e3:g} mV")
+        trips[f"vtrip_{name}"] = 0.5 * (at[0] + at[1])
+    return {"v": v, "iup": -r["i(vmu)"], "idn": r["i(vmd)"], **trips}
 
 
 def sim_force(c) -> dict:
-    """V_fast, V_slow (pohtap.loop.forced_points) and the force switches' resistance: the pump off
-    and vctrl free on the loop capacitor, forced slow, then fast from 100 ps."""
+    """V_fast, V_slow (pohtap.loop.forced_points), the inner points V_ifast and V_islow (second review of
+    the plan, case 6: the pump cell with fifast, then fislow, held high) and the force switches' resistance:
+    the pump off and vctrl free on the loop capacitor, forced slow, then fast from 100 ps."""
     fp = loop.forced_points(c)
+    inner = f"""* inner forced points of the pump
+Vdd vdd 0 {{vdd}}
+xb1 vif ibn1 vbn1 vbp1 vdd 0 bias
+xf 0 vdd 0 vdd 0 0 0 vdd 0 ibn1 vif vlo1 vhi1 vdd 0 cp
+xb2 vis ibn2 vbn2 vbp2 vdd 0 bias
+xs 0 vdd 0 vdd 0 0 0 0 vdd ibn2 vis vlo2 vhi2 vdd 0 cp
+* the pump's off branches have nodes that only leakage defines, too little at -40 C for the solver
+.option rshunt=1e10
+.tran {c.step:.4g} 20p
+"""
+    vi = runner.run(runner.build_deck(inner), c.folder / "fit_inner", vectors=["v(vif)", "v(vis)"], tstop=20e-12)
+    vif, vis = float(vi["v(vif)"][0]), float(vi["v(vis)"][0])
+    if not fp["vs"] < vis < vif < fp["vf"]:
+        raise FitError(f"forced points out of order: V_slow {fp['vs']:.4f}, V_islow {vis:.4f}, V_ifast "
+                       f"{vif:.4f}, V_fast {fp['vf']:.4f} V")
     t1 = 100e-12
     tstop = FORCE_SETTLE_NS * 1e-9
     body = f"""* forced-point settling: fslow, then ffast from {t1 * 1e12:.0f} ps
@@ -504,13 +541,13 @@ Vdd vdd 0 {{vdd}}
 xb vc ibn vbn vbp vdd 0 bias
 Vff ff 0 pwl(0 0 {t1:.4g} 0 {t1 + 10e-12:.4g} {{vdd}})
 Vfs fs 0 pwl(0 {{vdd}} {t1 - 10e-12:.4g} {{vdd}} {t1:.4g} 0)
-xp 0 vdd 0 vdd 0 ff fs ibn vc vdd 0 cp
+xp 0 vdd 0 vdd 0 ff fs 0 0 ibn vc vlo vhi vdd 0 cp
 .option method=trap rshunt=1e10
 .tran 2p {tstop:.6g} 0 2p
 """
     r = runner.run(runner.build_deck(body), c.folder / "fit_force", vectors=["v(vc)"], tstop=tstop)
     tau = force_tau(r["time"], r["v(vc)"], t1 + 10e-12, fp["vf"])
-    return {"vf": fp["vf"], "vs": fp["vs"], "tau_force": tau}
+    return {"vf": fp["vf"], "vs": fp["vs"], "vif": vif, "vis": vis, "tau_force": tau}
 
 
 def force_tau(t, v, t0: float, vf: float) -> float:
@@ -632,7 +669,7 @@ def sim_detector(c, vhold: float, skews=DET_SKEWS_PS, name: str = "fit_detector"
         lines += [f"Vfb{j} fb{j} 0 pwl({' '.join(pts)})",
                   f"xd{j} ref fb{j} arm up{j} upb{j} dn{j} dnb{j} vdd 0 pfd",
                   f"xb{j} vh{j} ibn{j} vbn{j} vbp{j} vdd 0 bias",
-                  f"xp{j} up{j} upb{j} dn{j} dnb{j} vdd 0 0 ibn{j} vh{j} vdd 0 cp",
+                  f"xp{j} up{j} upb{j} dn{j} dnb{j} vdd 0 0 0 0 ibn{j} vh{j} vlo{j} vhi{j} vdd 0 cp",
                   f"Vh{j} vh{j} 0 {vhold:.6g}"]
         vecs.append(f"i(vh{j})")
     tstop = 200e-12 + (DET_CYCLES + 0.4) * T

@@ -125,9 +125,9 @@ def forced_points(c: Corner) -> dict[str, float]:
     body = f"""* forced points of the pump
 Vdd vdd 0 {{vdd}}
 xb1 vf ibn1 vbn1 vbp1 vdd 0 bias
-xf 0 vdd 0 vdd 0 vdd 0 ibn1 vf vdd 0 cp
+xf 0 vdd 0 vdd 0 vdd 0 0 0 ibn1 vf vlo1 vhi1 vdd 0 cp
 xb2 vs ibn2 vbn2 vbp2 vdd 0 bias
-xs 0 vdd 0 vdd 0 0 vdd ibn2 vs vdd 0 cp
+xs 0 vdd 0 vdd 0 0 vdd 0 0 ibn2 vs vlo2 vhi2 vdd 0 cp
 * the pump's off branches have nodes that only leakage defines, too little at -40 C for the solver
 .option rshunt=1e10
 .tran {c.step:.4g} 20p
@@ -268,6 +268,8 @@ Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
 {_input_sources(c)}* logic settings, held by ideal sources: {held}
 Vffast ffast 0 0
 Vfslow fslow 0 0
+Vfifast fifast 0 0
+Vfislow fislow 0 0
 Varm arm 0 {arm}
 Vcpen cp_en 0 {cp_en}
 Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
@@ -276,8 +278,8 @@ Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
 Vdcal dcal 0 0
 Vcalen cal_en 0 0
 Vchop chop 0 0
-xtop ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
-+ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
+xtop ckp ckn arm cp_en ffast fslow fifast fislow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6
++ pos7 ld t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl vlo vhi lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
 + vdd vddr 0 pohtap
 """
 
@@ -329,11 +331,13 @@ Vdd vdd 0 {{vdd}}
 {_input_sources(c, ncyc + 1, n_step)}* logic settings, held by ideal sources, as in the whole deck
 Vffast ffast 0 0
 Vfslow fslow 0 0
+Vfifast fifast 0 0
+Vfislow fislow 0 0
 Varm arm 0 pwl(0 0 {t_arm:.6g} 0 {t_arm + 20e-12:.6g} {vdd})
 Vcpen cp_en 0 {vdd}
 Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
-{_bits('b', band, 3, vdd)}xdll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
-+ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd 0 dll
+{_bits('b', band, 3, vdd)}xdll ckp ckn arm cp_en ffast fslow fifast fislow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vlo vhi vbn vbp vdd 0 dll
 .ic v(vctrl)={vpre:.6g}
 .option method=trap klu rshunt=1e10
 .tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}

@@ -2,19 +2,19 @@
 * divide-by-8 and the nine tap samplers. Hand-written level above the leaves; every net of this level
 * carries {cwire} to ground (the leaves carry their own).
 *
-* Logic settings (arm, cp_en, ffast, fslow, band, rstb) come from the control logic, or from ideal
-* sources in the loop deck. Observables to the logic: tq<7:0> (P0..P7 sampled on the sampler clock),
-* pq (P8 sampled on P0), ckl (ck/8).
+* Logic settings (arm, cp_en, the forced points ffast, fslow, fifast, fislow, band, rstb) come from the control
+* logic, or from ideal sources in the loop deck. Observables to the logic: tq<7:0> (P0..P7 sampled on the sampler
+* clock), pq (P8 sampled on P0), ckl (ck/8), vlo and vhi (vctrl outside the pump's compliance range).
 .include vcdl.spice
 
-.subckt dll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb
-+ p0 p1 p2 p3 p4 p5 p6 p7 p8 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd vss
+.subckt dll ckp ckn arm cp_en ffast fslow fifast fislow b0 b1 b2 rstb
++ p0 p1 p2 p3 p4 p5 p6 p7 p8 tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vlo vhi vbn vbp vdd vss
 xrx   ckp ckn ck vdd vss rx
 xline ck vbn vbp b0 b1 b2 p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd vss vcdl
 xbias vctrl ibn vbn vbp vdd vss bias
 * detector: ref = P0, fb = P8 (the last tap); its pairing (fb m with ref m+1) is set by arm
 xpfd  p0 p8 arm up upb dn dnb vdd vss pfd
-xcp   up upb dn dnb cp_en ffast fslow ibn vctrl vdd vss cp
+xcp   up upb dn dnb cp_en ffast fslow fifast fislow ibn vctrl vlo vhi vdd vss cp
 xdiv  ck rstb ckl vdd vss div8
 * sampler clock: P4 through a tap buffer (first cut: P4 plus one buffer delay, short of the plan's
 * P4 + T/16; the word's window is set when the logic is built)
@@ -43,6 +43,8 @@ Cw_dn dn 0 {cwire}
 Cw_dnb dnb 0 {cwire}
 Cw_cks cks 0 {cwire}
 Cw_vctrl vctrl 0 {cwire}
+Cw_vlo vlo 0 {cwire}
+Cw_vhi vhi 0 {cwire}
 Cw_vbn vbn 0 {cwire}
 Cw_vbp vbp 0 {cwire}
 Cw_ckl ckl 0 {cwire}

@@ -6,11 +6,11 @@
 .include dll.spice
 .include rotator.spice
 
-.subckt pohtap ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld
-+ t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
+.subckt pohtap ckp ckn arm cp_en ffast fslow fifast fislow b0 b1 b2 rstb pos0 pos1 pos2 pos3 pos4 pos5 pos6
++ pos7 ld t0 t1 t2 t3 t4 t5 dcal cal_en chop p0 p8 vctrl vlo vhi lane calq ckl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq
 + vdd vddr vss
-xdll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
-+ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd vss dll
+xdll ckp ckn arm cp_en ffast fslow fifast fislow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
++ tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vlo vhi vbn vbp vdd vss dll
 xrot p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
 + cal_en chop vbn b0 b1 b2 lane calq vddr vss rotator
 * P8's share of the rotator's load (design review G2): every tap P0..P7 drives six selector inputs, P8 none;
@@ -21,6 +21,6 @@ xrot p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2
 xdum8 p8 p8 p8 p8 p8 p8 vss vss vddr vss vss vss vss vss vss vss vss vddr vddr vddr vddr vddr vddr vddr
 + dum8 vddr vss sel8
 cw_dum8 dum8 0 {cwire}
-* the observables tq<7:0> and pq go to the logic (ports; the loop deck feeds tq to the lock detector
+* the observables tq<7:0>, pq, vlo and vhi go to the logic (ports; the loop deck feeds tq to the lock detector
 * through d_cosim): their nets carry their wire load in spice/dll.spice
 .ends pohtap
