@@ -4,8 +4,16 @@
 // It works on the synchronised word as sampled on each ckl edge; its counters of successive
 // words are its several-equal-samples rule, so one torn sample never declares or loses lock.
 module lockdet #(
-  parameter int unsigned DWELL  = 19, // six time constants of the slowest loop (g = 0.04 at 2.0 GHz:
-                                      // 75 ns = 19 ckl; architecture, section Loop); pq need not toggle (F5)
+  // DWELL: what the word can show of a loop still settling. The word is in its window for D from
+  // 0.875 T to 1.167 T, so at its first word in the window the error may still be 0.125 T (approach
+  // from the fast end, the only way the sequencer arms) or 0.167 T (from the slow side: a drift or a
+  // slip in run), and the samplers' offsets move those edges by their fitted skew, a few ps. The
+  // first-order loop takes that error down by exp(-g) a reference cycle, exp(-8 g) a word, so
+  // DWELL words in the window guarantee |D - T| <= 4 ps (the lock limit of the specification) once
+  // 8 g DWELL >= ln(e_edge / 4 ps). Slowest loop g = 0.04 (architecture, section Loop), 2.0 GHz:
+  // e_edge = 0.167 x 500 + 5 = 88 ps, ln(22) / 0.32 = 9.7: 10 words (40 ns at 2.0 GHz, 26.7 ns at
+  // 3.0 GHz). pq need not toggle (F5). The word comes to the detector after two synchroniser flops.
+  parameter int unsigned DWELL  = 10,
   parameter int unsigned MISS_N = 4,  // out-of-window words in a row that mean lock is lost (F7)
   parameter int unsigned HARM_N = 3   // harmonic words in a row that mean harmonic lock
 ) (

@@ -18,6 +18,8 @@ module pohtap_ctrl (
   input  logic       we,
   output logic       ffast,
   output logic       fslow,
+  output logic       fifast,
+  output logic       fislow,
   output logic       arm,
   output logic       cp_en,
   output logic [2:0] band,
@@ -77,7 +79,8 @@ module pohtap_ctrl (
              .det_en(det_en), .lock_ok(lock_ok), .lost(lost), .harm(harm), .vout(vout),
              .man_band_en(man_band_en), .man_band(man_band), .man_trim_en(man_trim_en),
              .restart(restart), .recal(recal), .cal_run(cal_run), .cal_done(cal_done),
-             .ffast(ffast), .fslow(fslow), .arm(arm), .cp_en(cp_en), .band(band),
+             .ffast(ffast), .fslow(fslow), .fifast(fifast), .fislow(fislow), .arm(arm), .cp_en(cp_en),
+             .band(band),
              .locked(locked), .harmonic(harmonic), .state(state), .retries(retries), .reacq(reacq));
 
   // gain trim; it owns the rotator position while it calibrates

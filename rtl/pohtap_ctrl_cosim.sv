@@ -5,10 +5,10 @@
 //        [17:14] addr  [25:18] wdata  [26] we
 //   dout [0] ffast  [1] fslow  [2] arm  [3] cp_en  [6:4] band  [14:7] pos  [15] ld
 //        [21:16] trim  [22] dcal  [23] cal_en  [24] chop  [25] locked  [26] harmonic
-//        [27] cal_fail  [35:28] rdata  [39:36] state
+//        [27] cal_fail  [35:28] rdata  [39:36] state  [40] fifast  [41] fislow
 module pohtap_ctrl_cosim (
   input  wire [26:0] din,
-  output wire [39:0] dout
+  output wire [41:0] dout
 );
   pohtap_ctrl u_ctrl (
     .ckl(din[0]), .rstb(din[1]), .tq(din[9:2]), .pq(din[10]), .calq(din[11]),
@@ -16,5 +16,5 @@ module pohtap_ctrl_cosim (
     .ffast(dout[0]), .fslow(dout[1]), .arm(dout[2]), .cp_en(dout[3]), .band(dout[6:4]),
     .pos(dout[14:7]), .ld(dout[15]), .trim(dout[21:16]), .dcal(dout[22]), .cal_en(dout[23]),
     .chop(dout[24]), .locked(dout[25]), .harmonic(dout[26]), .cal_fail(dout[27]),
-    .rdata(dout[35:28]), .state(dout[39:36]));
+    .rdata(dout[35:28]), .state(dout[39:36]), .fifast(dout[40]), .fislow(dout[41]));
 endmodule

@@ -3,9 +3,9 @@
 // Both of ngspice's shims (Icarus: ivlng; Verilator: vlnggen) hold a port's value in one 32-bit
 // word and shift by the bit index, so a port wider than 32 bits fails (Icarus: the run hangs once
 // a bit above 31 changes; Verilator: bit k >= 32 reads bit k - 32). Port order is kept by both
-// (Verilator groups ports by width, 8-bit dout_hi before 32-bit din and dout_lo), so the
+// (Verilator groups ports by width, 10-bit dout_hi before 32-bit din and dout_lo), so the
 // instance's node lists are those of pohtap_ctrl_cosim, most significant bit first:
-//   [din26 ... din0]  [dout39 ... dout32 dout31 ... dout0]
+//   [din26 ... din0]  [dout41 ... dout32 dout31 ... dout0]
 // Built with Icarus:  iverilog -g2012 -s pohtap_ctrl_cosim32 -o ctrl rtl/*.sv
 //                     .model ctrl d_cosim simulation="ivlng" sim_args=["ctrl"]
 // Built with the Verilator script of ngspice (it names the library after the first source
@@ -14,7 +14,7 @@
 //                     .model ctrl d_cosim simulation="./pohtap_ctrl_cosim32.so"
 module pohtap_ctrl_cosim32 (
   input  wire [26:0] din,
-  output wire [7:0]  dout_hi,   // dout[39:32]: state, rdata[7:4]
+  output wire [9:0]  dout_hi,   // dout[41:32]: fislow, fifast, state, rdata[7:4]
   output wire [31:0] dout_lo    // dout[31:0]
 );
   pohtap_ctrl_cosim u_cosim (.din(din), .dout({dout_hi, dout_lo}));

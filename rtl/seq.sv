@@ -1,16 +1,25 @@
 `timescale 1ps/1ps
 // Start-up sequencer, band search and run-time watch (architecture, section Logic; design
-// review F5, F7; second review of the plan, case 1). All waits are counts of ckl (fin/8).
+// review F5, F7; second review of the plan, cases 1 and 6). All waits are counts of ckl (fin/8).
 //
-// state  name     ffast fslow cp_en arm  what it does
-//   0    FORCE      1     0     0    0   band 0, vctrl forced to the fast end (minimum delay)
-//   1    SRCH_F     1     0     0    0   trial band at V_fast: is D < T shown?
-//   2    SRCH_S     0     1     0    0   trial band at V_slow: is D > T shown?
-//   3    FAST       1     0     0    0   kept band, vctrl back to its fast end
-//   4    CPON       1     0     1    0   pump on into its dummy branch, detector held reset
-//   5    ACQ        0     0     1    1   armed: the loop walks D up to T; wait for lock
-//   6    CAL        0     0     1    1   locked, gain trim running (trim.sv)
-//   7    RUN        0     0     1    1   locked, window watched
+// state  name     forced     cp_en arm  what it does
+//   0    FORCE    ffast        0    0   band 0, vctrl forced to the fast end (minimum delay)
+//   1    SRCH_F   ffast        0    0   trial band at V_fast: is D < T shown?
+//   2    SRCH_S   fslow        0    0   trial band at V_slow: is D > T shown?
+//   8    SRCH_IF  fifast       0    0   a band that brackets T: is D < T shown at the inner fast point?
+//   9    SRCH_IS  fislow       0    0   and is D > T shown at the inner slow point?
+//   3    FAST     ffast        0    0   kept band, vctrl back to its fast end
+//   4    CPON     ffast        1    0   pump on into its dummy branch, detector held reset
+//   5    ACQ      -            1    1   armed: the loop walks D up to T; wait for lock
+//   6    CAL      -            1    1   locked, gain trim running (trim.sv)
+//   7    RUN      -            1    1   locked, window watched
+//
+// Band search: bisection at the forced ends (V_fast, V_slow) to a band that brackets T there. That
+// band is then tried at the inner points (V_ifast, V_islow, further inside the control range): if it
+// brackets T there too, it is kept; if not, its lock point lies near one end, and the neighbour on
+// that side (the faster band when D >= T at V_ifast, the slower when D <= T at V_islow) is tried at
+// all four points. Of the two qualifying bands the search keeps the one that still brackets T at the
+// inner points: the neighbour if it does, else the first (second review of the plan, case 6).
 module seq #(
   parameter int unsigned FORCE_WAIT   = 5,  // force minimum delay: 20 ns (architecture, section Budgets) at 4 ns ckl
   parameter int unsigned SRCH_WAIT    = 4,  // each forced end settles (force switches, bias: about 6 ns) and crosses
@@ -50,6 +59,8 @@ module seq #(
   // to the analog
   output logic       ffast,
   output logic       fslow,
+  output logic       fifast,
+  output logic       fislow,
   output logic       arm,
   output logic       cp_en,
   output logic [2:0] band,
@@ -61,7 +72,8 @@ module seq #(
   output logic [3:0] reacq       // re-acquisitions after lost lock (saturating)
 );
   localparam logic [3:0] S_FORCE = 4'd0, S_SRCH_F = 4'd1, S_SRCH_S = 4'd2, S_FAST = 4'd3,
-                         S_CPON  = 4'd4, S_ACQ    = 4'd5, S_CAL    = 4'd6, S_RUN  = 4'd7;
+                         S_CPON  = 4'd4, S_ACQ    = 4'd5, S_CAL    = 4'd6, S_RUN  = 4'd7,
+                         S_SRCH_IF = 4'd8, S_SRCH_IS = 4'd9;
   localparam int unsigned WW = 7;
   localparam logic [WW-1:0] W_FORCE = WW'(FORCE_WAIT - 1);
   localparam logic [WW-1:0] W_SRCH  = WW'(SRCH_WAIT);
@@ -74,6 +86,8 @@ module seq #(
   logic [WW-1:0] wcnt;        // ckl since the state (or search step) began, saturating
   logic [WW-1:0] vcnt;        // ckl with vctrl outside compliance in a row, saturating
   logic [2:0]    lo, hi;      // band search range; band is the trial
+  logic [2:0]    kept;        // the first band found to bracket T at the forced ends
+  logic          alt;         // the trial is kept's neighbour (second review, case 6)
   logic          cal_need;    // no trim yet for this band (reset, new band, recalibrate)
   logic          armed;
 
@@ -86,8 +100,8 @@ module seq #(
   wordclass u_wc (.tq(sw_tq), .inwin(c_inwin), .fast(c_fast), .slow(c_slow), .harm(c_harm));
   logic sdone, shown_fast, shown_slow;
   assign sdone      = wcnt >= W_SRCH && (sw_valid || wcnt == W_STMO);
-  assign shown_fast = sw_valid && (c_fast || (sw_pq && c_inwin));    // D < T at V_fast
-  // D > T at V_slow: P1 low at the sample holds for 1.167 T < D < 2.5 T whatever the other taps read.
+  assign shown_fast = sw_valid && (c_fast || (sw_pq && c_inwin));    // D < T at V_fast (or V_ifast)
+  // D > T at V_slow (or V_islow): P1 low at the sample holds for 1.167 T < D < 2.5 T whatever the other taps read.
   // Near D = 1.5 T P7's falling edge meets the sample and the word can carry a second run of ones
   // (P7 still high there), which the harmonic class, and so c_slow, would hide: the model's band
   // search at ff, 3.0 GHz then passed over band 4, whose slow end sits there (doc/failures.md).
@@ -121,13 +135,25 @@ module seq #(
       S_FORCE:  if (wcnt == W_FORCE) state_n = man_band_en ? S_FAST : S_SRCH_F;
       S_SRCH_F: if (sdone) begin
                   if (shown_fast)       state_n = S_SRCH_S;
+                  else if (alt)         state_n = S_FAST;      // the neighbour does not qualify: keep the first
                   else if (band == lo)  state_n = S_FORCE;     // no band qualifies: retry
                   else                  step    = 1'b1;        // too slow: a faster band
                 end
       S_SRCH_S: if (sdone) begin
-                  if (shown_slow)       state_n = S_FAST;      // band qualifies: keep it
+                  if (shown_slow)       state_n = S_SRCH_IF;   // band qualifies: try it at the inner points
+                  else if (alt)         state_n = S_FAST;      // the neighbour does not qualify: keep the first
                   else if (band == hi)  state_n = S_FORCE;     // no band qualifies: retry
                   else                  state_n = S_SRCH_F;    // too fast: a slower band
+                end
+      S_SRCH_IF: if (sdone) begin
+                  if (shown_fast)                 state_n = S_SRCH_IS;
+                  else if (alt || band == 3'd0)   state_n = S_FAST;  // keep the first (kept) / this band
+                  else                            state_n = S_SRCH_F; // lock near the fast end: the faster neighbour
+                end
+      S_SRCH_IS: if (sdone) begin
+                  if (shown_slow)                 state_n = S_FAST;  // brackets T at the inner points: keep it
+                  else if (alt || band == 3'd7)   state_n = S_FAST;  // keep the first (kept) / this band
+                  else                            state_n = S_SRCH_F; // lock near the slow end: the slower neighbour
                 end
       S_FAST:   if (wcnt == W_FAST) state_n = S_CPON;
       S_CPON:   if (wcnt == W_CP)   state_n = S_ACQ;
@@ -152,6 +178,8 @@ module seq #(
       lo       <= 3'd0;
       hi       <= 3'd7;
       band     <= 3'd0;
+      kept     <= 3'd0;
+      alt      <= 1'b0;
       cal_need <= 1'b1;
       locked   <= 1'b0;
       harmonic <= 1'b0;
@@ -159,6 +187,8 @@ module seq #(
       reacq    <= 4'd0;
       ffast    <= 1'b1;     // after reset: fast end forced, pump off, arm low, band 0
       fslow    <= 1'b0;
+      fifast   <= 1'b0;
+      fislow   <= 1'b0;
       cp_en    <= 1'b0;
       arm      <= 1'b0;
     end else begin
@@ -172,20 +202,32 @@ module seq #(
       // band and search range
       if (state_n == S_FORCE && state != S_FORCE) begin
         band <= 3'd0;
+        alt  <= 1'b0;
         if (!restart && (state == S_SRCH_F || state == S_SRCH_S)) retries <= retries + {3'd0, retries != 4'hf};
       end else if (state == S_FORCE && state_n != S_FORCE) begin
         band <= man_band_en ? man_band : 3'd4;     // first trial: the middle of 0..7
         lo   <= 3'd0;
         hi   <= 3'd7;
+        alt  <= 1'b0;
       end else if (step) begin                     // too slow at V_fast
         hi   <= band - 3'd1;
         band <= m_faster;
       end else if (state == S_SRCH_S && state_n == S_SRCH_F) begin   // too fast at V_slow
         lo   <= band + 3'd1;
         band <= m_slower;
+      end else if ((state == S_SRCH_IF || state == S_SRCH_IS) && state_n == S_SRCH_F) begin
+        kept <= band;                              // qualifies, but locks near one end: its neighbour
+        alt  <= 1'b1;
+        band <= state == S_SRCH_IF ? band - 3'd1 : band + 3'd1;
+      end else if (alt && state_n == S_FAST && !(state == S_SRCH_IS && shown_slow)) begin
+        band <= kept;                              // the neighbour does not bracket T at all four points
+        alt  <= 1'b0;
+      end else if (state_n == S_FAST) begin
+        alt  <= 1'b0;
       end
 
-      if (restart || recal || (state == S_SRCH_S && state_n == S_FAST)) cal_need <= 1'b1;
+      if (restart || recal || (state_n == S_FAST && (state == S_SRCH_F || state == S_SRCH_S ||
+          state == S_SRCH_IF || state == S_SRCH_IS))) cal_need <= 1'b1;   // a band kept by the search
       else if (state == S_CAL && cal_done)                              cal_need <= 1'b0;
 
       if ((state == S_RUN || state == S_CAL) && state_n == S_FAST) reacq <= reacq + {3'd0, reacq != 4'hf};
@@ -201,8 +243,10 @@ module seq #(
       else if (lock_ok && !vout && (state_n == S_CAL || state_n == S_RUN)) harmonic <= 1'b0;
 
       // outputs to the analog, registered from the next state (arm rises on a ckl edge)
-      ffast <= state_n == S_FORCE || state_n == S_SRCH_F || state_n == S_FAST || state_n == S_CPON;
-      fslow <= state_n == S_SRCH_S;
+      ffast  <= state_n == S_FORCE || state_n == S_SRCH_F || state_n == S_FAST || state_n == S_CPON;
+      fslow  <= state_n == S_SRCH_S;
+      fifast <= state_n == S_SRCH_IF;
+      fislow <= state_n == S_SRCH_IS;
       cp_en <= state_n == S_CPON || state_n == S_ACQ || state_n == S_CAL || state_n == S_RUN;
       arm   <= state_n == S_ACQ || state_n == S_CAL || state_n == S_RUN;
     end

@@ -15,23 +15,24 @@ module tb_reset;
   logic [7:0] wdata = 8'h00;
   logic       we = 1'b0;
 
-  logic       ffast, fslow, arm, cp_en, ld, dcal, cal_en, chop, locked, harmonic, cal_fail;
+  logic       ffast, fslow, fifast, fislow, arm, cp_en, ld, dcal, cal_en, chop, locked, harmonic, cal_fail;
   logic [2:0] band;
   logic [7:0] pos, rdata;
   logic [5:0] trim;
   logic [3:0] state;
 
   pohtap_ctrl dut (.ckl(ckl), .rstb(rstb), .tq(tq), .pq(pq), .calq(calq), .vlo(vlo), .vhi(vhi),
-                   .addr(addr), .wdata(wdata), .we(we), .ffast(ffast), .fslow(fslow), .arm(arm),
+                   .addr(addr), .wdata(wdata), .we(we), .ffast(ffast), .fslow(fslow),
+                   .fifast(fifast), .fislow(fislow), .arm(arm),
                    .cp_en(cp_en), .band(band), .pos(pos), .ld(ld), .trim(trim), .dcal(dcal),
                    .cal_en(cal_en), .chop(chop), .locked(locked), .harmonic(harmonic),
                    .cal_fail(cal_fail), .rdata(rdata), .state(state));
 
   // the cosim wrapper's dout layout
-  wire [39:0] outs = {state, rdata, cal_fail, harmonic, locked, chop, cal_en, dcal, trim, ld, pos,
-                      band, cp_en, arm, fslow, ffast};
+  wire [41:0] outs = {fislow, fifast, state, rdata, cal_fail, harmonic, locked, chop, cal_en, dcal, trim,
+                      ld, pos, band, cp_en, arm, fslow, ffast};
   // reset values: fast end forced (ffast = 1), trim mid-range (32), everything else 0
-  localparam logic [39:0] RESET_OUTS = {4'd0, 8'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 6'd32,
+  localparam logic [41:0] RESET_OUTS = {1'b0, 1'b0, 4'd0, 8'd0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 6'd32,
                                         1'b0, 8'd0, 3'd0, 1'b0, 1'b0, 1'b0, 1'b1};
 
   int unsigned checks = 0;
