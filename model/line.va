@@ -3,17 +3,19 @@
 //   vb + tau_b dvb/dt = vctrl                        the bias's pole: vbn, vbp follow vctrl late
 //   D_j(vb) = a0_j + a1_j x + a2_j x^2 + a3_j x^3     x = vb - vm, band j = 0..7, fitted on [vlo, vhi]
 //             (beyond the fitted range: the tangent at its end)
-//   D = sum_j w_j(band) D_j(vb),   w_j = max(0, 1 - |band - j|),   band = b0 + 2 b1 + 4 b2
+//   D = (1 + ks) sum_j w_j(band) D_j(vb),   w_j = max(0, 1 - |band - j|),   band = b0 + 2 b1 + 4 b2
+//                                                    ks: the line slowed by a fraction (a warm die,
+//                                                    second review of the plan, case 1); 0 as fitted
 //
 // D is the delay from P0 to P8, given as a voltage in ps (1 V = 1 ps) on node d. The band bits are
 // logic voltages (0 or vdd); a bit in transit gives a band between two integers, and D passes
 // between their curves. Higher vctrl is a faster line (smaller D).
 `include "disciplines.vams"
 
-module pohtap_line(vctrl, b0, b1, b2, d);
-    input vctrl, b0, b1, b2;
+module pohtap_line(vctrl, b0, b1, b2, ks, d);
+    input vctrl, b0, b1, b2, ks;
     output d;
-    electrical vctrl, b0, b1, b2, d;
+    electrical vctrl, b0, b1, b2, ks, d;
     electrical vb;                          // the control as the stages see it, after the bias
 
     parameter real vdd = 0.7 from (0:inf);  // V, supply: logic level of the band bits
@@ -65,6 +67,6 @@ module pohtap_line(vctrl, b0, b1, b2, d);
              + max(0, 1 - abs(band - 5)) * dband(a0_5, a1_5, a2_5, a3_5, V(vb), vm, vlo, vhi, dmin)
              + max(0, 1 - abs(band - 6)) * dband(a0_6, a1_6, a2_6, a3_6, V(vb), vm, vlo, vhi, dmin)
              + max(0, 1 - abs(band - 7)) * dband(a0_7, a1_7, a2_7, a3_7, V(vb), vm, vlo, vhi, dmin);
-        V(d) <+ dsum;
+        V(d) <+ (1 + V(ks)) * dsum;
     end
 endmodule

@@ -28,10 +28,10 @@ Ain [rstb vhi vlo calq pq tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0]
 Aregs [we_d wd7_d wd6_d wd5_d wd4_d wd3_d wd2_d wd1_d wd0_d a3_d a2_d a1_d a0_d] mregs
 .model mregs d_source(input_file="regs.txt")
 
-* ---- the logic: one input vector din[26:0], one output vector dout[39:0], most significant bit first
+* ---- the logic: one input vector din[26:0], one output vector dout[41:0], most significant bit first
 Actrl [we_d wd7_d wd6_d wd5_d wd4_d wd3_d wd2_d wd1_d wd0_d a3_d a2_d a1_d a0_d vhi_d vlo_d calq_d pq_d
 + tq7_d tq6_d tq5_d tq4_d tq3_d tq2_d tq1_d tq0_d rstb_d ckl_d]
-+ [st3_d st2_d st1_d st0_d rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d calfail_d harm_d locked_d
++ [fislow_d fifast_d st3_d st2_d st1_d st0_d rd7_d rd6_d rd5_d rd4_d rd3_d rd2_d rd1_d rd0_d calfail_d harm_d locked_d
 + chop_d calen_d dcal_d t5_d t4_d t3_d t2_d t1_d t0_d ld_d pos7_d pos6_d pos5_d pos4_d pos3_d pos2_d
 + pos1_d pos0_d b2_d b1_d b0_d cpen_d arm_d fslow_d ffast_d] mctrl
 * delay: the logic's outputs 10 ps after the ckl edge that sets them (d_cosim's default puts them
@@ -39,9 +39,9 @@ Actrl [we_d wd7_d wd6_d wd5_d wd4_d wd3_d wd2_d wd1_d wd0_d a3_d a2_d a1_d a0_d 
 .model mctrl d_cosim simulation="ivlng" sim_args=["ctrl"] delay=10p
 
 * ---- logic to the analog: settings, and the status for the trace (0 / vdd, 10 ps edges)
-Aout [ffast_d fslow_d arm_d cpen_d b0_d b1_d b2_d t0_d t1_d t2_d t3_d t4_d t5_d dcal_d calen_d chop_d
+Aout [ffast_d fslow_d fifast_d fislow_d arm_d cpen_d b0_d b1_d b2_d t0_d t1_d t2_d t3_d t4_d t5_d dcal_d calen_d chop_d
 + locked_d harm_d calfail_d st0_d st1_d st2_d st3_d rd0_d rd1_d rd2_d rd3_d rd4_d rd5_d rd6_d rd7_d]
-+ [ffast fslow arm cp_en b0 b1 b2 t0 t1 t2 t3 t4 t5 dcal cal_en chop locked harmonic cal_fail st0 st1
++ [ffast fslow fifast fislow arm cp_en b0 b1 b2 t0 t1 t2 t3 t4 t5 dcal cal_en chop locked harmonic cal_fail st0 st1
 + st2 st3 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7] mdac
 .model mdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=10e-12
 + t_fall=10e-12)

@@ -4,7 +4,8 @@
 // its data at its clock plus tsoff (the fitted skew where its output flips):
 //   tq[k] = 1  iff  ((4 - k) D/8 + T/16 + tsoff) mod T < T/2,  i.e.  sin(2 pi (...)/T) > 0
 //   pq    = 1  iff  (tsoff - D) mod T < T/2                    (P8 sampled on P0)
-//   vlo   = 1  iff  vctrl < vcl;   vhi = 1 iff vctrl > vch     (the pump's compliance ends)
+//   vlo   = 1  iff  vctrl < vcl;   vhi = 1 iff vctrl > vch     (the pump cell's comparators: vcl, vch
+//                                                               their trip points, fitted from the cell)
 // Each output is a logic voltage, passing 0 to vdd over about tw (ps) of D (or vw of vctrl).
 // pqmode holds pq for the logic bench: 0 as computed, 1 held low, 2 held high.
 `include "disciplines.vams"
@@ -19,8 +20,8 @@ module pohtap_observe(d, vctrl, tq0, tq1, tq2, tq3, tq4, tq5, tq6, tq7, pq, vlo,
     parameter real tper = 400p from (0:inf);    // s, the input period T
     parameter real tsoff = 0;                   // ps, the flops' sampling instant after their clock
     parameter real tw = 0.5 from (0:inf);       // ps, width of a sampled bit's transition
-    parameter real vcl = 0.2;                   // V, low end of the pump's compliance
-    parameter real vch = 0.5;                   // V, high end of the pump's compliance
+    parameter real vcl = 0.2;                   // V, vlo's trip point (near the low end of the pump's compliance)
+    parameter real vch = 0.5;                   // V, vhi's trip point (near the high end of the pump's compliance)
     parameter real vw = 0.002 from (0:inf);     // V, width of the comparators' transition
     parameter real pqmode = 0 from [0:2];       // 0 computed, 1 held low, 2 held high
 

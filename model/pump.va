@@ -11,15 +11,16 @@
 //   I   = arm cp_en Icp(vctrl, sign ec) h / T                into vctrl (on the loop capacitor outside)
 //   Icp = Iup(vctrl) for ec > 0, Idn(vctrl) for ec < 0  as measured, linear between 50 mV points,
 //                                      so the currents fall off outside the compliance range
-//   force: (V_fast - vctrl)/r_sw while ffast, (V_slow - vctrl)/r_sw while fslow
+//   force: (V_fast - vctrl)/r_sw while ffast, (V_slow - vctrl)/r_sw while fslow, and the same to the
+//          inner points V_ifast, V_islow while fifast, fislow (second review of the plan, case 6)
 //
 // D, e_stim in ps (1 V = 1 ps); logic inputs 0 or vdd.
 `include "disciplines.vams"
 
-module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
+module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow, fifast, fislow);
     inout vctrl;
-    input d, kh, kr, estim, arm, cpen, ffast, fslow;
-    electrical vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow;
+    input d, kh, kr, estim, arm, cpen, ffast, fslow, fifast, fislow;
+    electrical vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow, fifast, fislow;
 
     parameter real vdd = 0.7 from (0:inf);      // V, supply: logic level of the inputs
     parameter real tper = 400p from (0:inf);    // s, the input period T
@@ -30,6 +31,8 @@ module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
     parameter real ew = 0.05 from (0:inf);      // ps, width over which Icp passes from Idn to Iup
     parameter real vfast = 0.44;                // V, forced fast point
     parameter real vslow = 0.26;                // V, forced slow point
+    parameter real vifast = 0.48;               // V, inner fast point
+    parameter real vislow = 0.31;               // V, inner slow point
     parameter real rsw = 2k from (0:inf);       // ohm, force switch and divider, as seen from vctrl
     parameter real hv = 0.05 from (0:inf);      // V, spacing of the current table (point j at j hv)
     // up current at vctrl = j hv, A
@@ -128,5 +131,7 @@ module pohtap_pump(vctrl, d, kh, kr, estim, arm, cpen, ffast, fslow);
         I(vctrl) <+ -gate * icp * h / tps;
         I(vctrl) <+ logic(V(ffast), vdd) * (V(vctrl) - vfast) / rsw;
         I(vctrl) <+ logic(V(fslow), vdd) * (V(vctrl) - vslow) / rsw;
+        I(vctrl) <+ logic(V(fifast), vdd) * (V(vctrl) - vifast) / rsw;
+        I(vctrl) <+ logic(V(fislow), vdd) * (V(vctrl) - vislow) / rsw;
     end
 endmodule
