@@ -25,10 +25,16 @@ Cases (the logic as rtl/ holds it; constants from its comments):
   cold_3g0's arm): lock waits a whole dwell after its return;
 4 lost: a runt in run (k = -1), then one missing input pulse, then a dropout of DROP_N in run (F7);
 5 trim_fail: a DTC whose LSB is out of the trim's reach: cal_fail, trim not claimed, lock kept;
-6 walk: position writes across a phase boundary and across 255 -> 0 (second review, cases 2 and 3).
+6 walk: position writes across a phase boundary and across 255 -> 0 (second review, cases 2 and 3);
+7 warm: lock, then the line slowed by 10% (a warm die) so that the kept band cannot reach T: vctrl
+  runs past the top of the pump's compliance range, vhi clears the lock and, persisting, reruns the
+  band search, which finds a faster band (second review, case 1);
+8 two_bands, two_bands_slow: two bands that bracket T at the forced ends, the first found only a few
+  ps from one end: the search keeps the one that still brackets T at the inner points (second
+  review, case 6). Cases 7 and 8 set some of the model's bands to lines of their own.
 Every run also gets the walk's rules (steps of at most one phase, one ld toggle each, Gray-coded
-phase, no change without ld), the no-X rule on its outputs and the dwell rule (each rise of locked
-follows DWELL words in a row in the window, as the logic takes them).
+phase, no change without ld), one forced point at a time, the no-X rule on its outputs and the dwell
+rule (each rise of locked follows DWELL words in a row in the window, as the logic takes them).
 
 Prints `checks = N` and `failures = N`, and `logic: FAILED <case>/<check>: <seen>` for each failed
 check; a case that cannot run is a failed check. Exits non-zero when a simulation fails.
@@ -56,8 +62,9 @@ TOP = "pohtap_ctrl_cosim32"
 WORKERS = 2                 # model runs at a time (one ngspice thread each)
 
 # The logic's constants (rtl/*.sv comments), as the checks use them
-S_FORCE, S_SRCH_F, S_SRCH_S, S_FAST, S_CPON, S_ACQ, S_CAL, S_RUN = range(8)
-STATES = {0: "FORCE", 1: "SRCH_F", 2: "SRCH_S", 3: "FAST", 4: "CPON", 5: "ACQ", 6: "CAL", 7: "RUN"}
+S_FORCE, S_SRCH_F, S_SRCH_S, S_FAST, S_CPON, S_ACQ, S_CAL, S_RUN, S_SRCH_IF, S_SRCH_IS = range(10)
+STATES = {0: "FORCE", 1: "SRCH_F", 2: "SRCH_S", 3: "FAST", 4: "CPON", 5: "ACQ", 6: "CAL", 7: "RUN",
+          8: "SRCH_IF", 9: "SRCH_IS"}
 TRIM_RESET = 32             # trim.sv: mid-range until a calibration claims a code
 WINDOW = (0, 1, 1, 1, 1, 0, 0, 0)   # tq[0..7] in its window (architecture, section Loop)
 ADDR_CTRL, ADDR_POS, ADDR_MBAND = 0x0, 0x1, 0x2
@@ -65,7 +72,7 @@ ADDR_CTRL, ADDR_POS, ADDR_MBAND = 0x0, 0x1, 0x2
 # The checks' limits
 LOCK_TOL = 4e-12            # s, |D - T| when locked rises (specification, lock_time)
 MISS_N = 4                  # out-of-window words in a row that lose the lock (lockdet.sv)
-DWELL = 19                  # in-window words in a row that declare lock (lockdet.sv)
+DWELL = 10                  # in-window words in a row that declare lock (lockdet.sv)
 HARM_N = 3                  # harmonic words in a row that flag the harmonic (lockdet.sv)
 LAG = 3                     # ckl from a word taken at ckl's edge to a flag it sets: two synchroniser
                             # flops, then the counter, then the sequencer's flop (pohtap_ctrl.sv, seq.sv)
@@ -76,10 +83,10 @@ RELOCK = 400e-9             # s, relock after a lost lock (design review F7: wit
 WALK_STEP = 32              # positions a step at most (one phase, second review case 2)
 X_LO, X_HI = 0.1, 0.9       # a bridged output between these fractions of vdd at a sample is undefined
 
-OUTPUTS = ["ffast", "fslow", "arm", "cp_en", "b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4", "t5",
+OUTPUTS = ["ffast", "fslow", "fifast", "fislow", "arm", "cp_en", "b0", "b1", "b2", "t0", "t1", "t2", "t3", "t4", "t5",
            "dcal", "cal_en", "chop", "locked", "harmonic", "cal_fail", "st0", "st1", "st2", "st3",
            "rd0", "rd1", "rd2", "rd3", "rd4", "rd5", "rd6", "rd7", "ld"] + [f"pos{k}" for k in range(8)]
-ANALOG = ["d", "vctrl", "fs", "pq", "pqx", "calq", "kh", "kr"] + [f"tq{k}" for k in range(8)]
+ANALOG = ["d", "vctrl", "fs", "pq", "pqx", "calq", "kh", "kr", "vlo", "vhi"] + [f"tq{k}" for k in range(8)]
 VECTORS = [f"v({n})" for n in ["ckl"] + OUTPUTS + ANALOG]
 
 
@@ -110,7 +117,7 @@ class Cycles:
     vmax: np.ndarray
     fs: np.ndarray
     tq: np.ndarray            # (n, 8), tq[:, k] = sample of Pk as the logic takes it at the cycle's rising edge
-    bits: dict                # name -> 0/1 array, every bridged output and pq, calq, kh, kr
+    bits: dict                # name -> 0/1 array, every bridged output and pq, calq, kh, kr, vlo, vhi
     x: dict                   # name -> bool array: the bridged output was undefined at the sample
     tstop: float
 
@@ -173,7 +180,7 @@ def sample(v: dict, vdd: float) -> Cycles:
     def at(name):
         return np.interp(ts, t, arr[name])
     bits, x = {}, {}
-    for name in OUTPUTS + ["pq", "pqx", "calq", "kh", "kr"]:
+    for name in OUTPUTS + ["pq", "pqx", "calq", "kh", "kr", "vlo", "vhi"]:
         a = at(name) / vdd
         bits[name] = (a > 0.5).astype(int)
         x[name] = (a > X_LO) & (a < X_HI)
@@ -265,6 +272,48 @@ def check_lock_rises(d, vctrl, locked, T: float, vcl: float, vch: float,
     return True, "; ".join(seen)
 
 
+def check_one_forced(ffast, fslow, fifast, fislow, t=None) -> tuple[bool, str]:
+    """At most one of the four forced points (ffast, fslow, fifast, fislow) at each sample: the pump cell
+    forces one point at a time."""
+    f = [np.asarray(x, dtype=int) for x in (ffast, fslow, fifast, fislow)]
+    if any(x.ndim != 1 or x.shape != f[0].shape for x in f):
+        raise TraceError("forced points: four 1-D traces of one length needed")
+    f = np.array(f)
+    t = np.arange(f.shape[1]) if t is None else np.asarray(t)
+    both = np.nonzero(f.sum(axis=0) > 1)[0]
+    if both.size:
+        i = int(both[0])
+        names = [n for n, x in zip(("ffast", "fslow", "fifast", "fislow"), f[:, i]) if x]
+        return False, f"{' and '.join(names)} high together at {t[i] * 1e9:.2f} ns"
+    inner = int(np.sum(f[2] != 0) + np.sum(f[3] != 0))
+    return True, f"one forced point at a time at all {f.shape[1]} samples ({inner} samples at an inner point)"
+
+
+def check_vout_clears(locked, flag, lag: int, t=None) -> tuple[bool, str]:
+    """vlo or vhi (flag, one sample a ckl) clears the lock: wherever the flag has been high for `lag` samples
+    in a row, locked is low (the logic never holds lock while it persists), and the flag's first rise while
+    locked is followed by locked low within `lag` samples. (ok, what was seen); ok False if the flag never
+    rose while locked."""
+    locked, flag = np.asarray(locked, dtype=int), np.asarray(flag, dtype=int)
+    if locked.shape != flag.shape or locked.ndim != 1:
+        raise TraceError("lock and flag: two 1-D traces of one length needed")
+    t = np.arange(locked.size) if t is None else np.asarray(t)
+    where = (lambda i: f"{t[i] * 1e9:.2f} ns") if t.dtype.kind == "f" else (lambda i: f"cycle {t[i]}")
+    run = 0
+    for i in range(locked.size):
+        run = run + 1 if flag[i] else 0
+        if run > lag and locked[i]:
+            return False, f"locked high at {where(i)} with the flag high for {run} samples in a row"
+    first = [i for i in range(1, flag.size) if flag[i] and not flag[i - 1] and locked[i - 1]]
+    if not first:
+        return False, "the flag never rose while locked"
+    i = first[0]
+    low = [j for j in range(i, min(i + lag + 1, locked.size)) if not locked[j]]
+    if not low:
+        return False, f"the flag rose at {where(i)}; locked still high {lag} samples later"
+    return True, f"the flag rose at {where(i)}, locked low {low[0] - i} samples later (at most {lag})"
+
+
 def harmonic_word(w) -> bool:
     """Two runs of ones or more round the ring of tq[0..7] (wordclass.sv)."""
     w = [int(b) for b in w]
@@ -330,9 +379,10 @@ def build_verilator(folder: Path, rtl: Path = RTL) -> Path:
     return so
 
 
-def deck(sim: str, pq_hold: int | None = None, vdd: float = 0.7) -> str:
+def deck(sim: str, pq_hold: int | None = None, vdd: float = 0.7, extra: str = "") -> str:
     """model/loop.cir with the logic as `sim` (the .model card's simulation settings), the position,
-    ld and ckl bridged for the trace and, with pq_hold, pq held at that level from arm on."""
+    ld and ckl bridged for the trace, with pq_hold, pq held at that level from arm on, and `extra`
+    (a case's own sources, e.g. the line's slowing ks) at the end."""
     text = (MODEL / "loop.cir").read_text().rstrip()
     if text.lower().endswith(".end"):
         text = text[:-4].rstrip()
@@ -352,6 +402,8 @@ def deck(sim: str, pq_hold: int | None = None, vdd: float = 0.7) -> str:
     text += ("\n* logic bench: the position, ld and ckl for the trace (0 / vdd, 10 ps edges)\n"
              "Abench [ckl_d ld_d pos7_d pos6_d pos5_d pos4_d pos3_d pos2_d pos1_d pos0_d]\n"
              "+ [ckl ld pos7 pos6 pos5 pos4 pos3 pos2 pos1 pos0] mdac\n")
+    if extra:
+        text += "\n" + extra.rstrip() + "\n"
     return text + "\n"
 
 
@@ -378,6 +430,41 @@ class Case:
     pq_hold: int | None = None
     icarus: bool = False                      # the four-state build (case 0)
     note: str = ""
+    lines: dict | None = None                 # band -> (D at V_fast, D at V_slow) in ps: straight lines
+                                              # in place of the fitted ones (cases 7 and 8)
+    slow: tuple | None = None                 # (start, ramp, fraction): the line slowed by the fraction,
+                                              # ramped in from start (s) over ramp (s) (a warm die, case 7)
+
+
+def set_lines(p: dict, lines: dict) -> dict:
+    """The model's parameters with the given bands' D(vctrl) set, the others as fitted (line.va's
+    a0 + a1 x + a2 x^2, x = v - vm). (df, ds): the straight line through D = df at V_fast and ds at V_slow
+    (ps); (dmin, ds, "flat"): the parabola through ds at V_slow with its minimum dmin at the top of the
+    fitted range (line_vhi: the compliance's top end), beyond which line.va holds it flat."""
+    coef = {b: np.array(a, dtype=float) for b, a in p["line_coef"].items()}
+    vf, vs, vm = p["vfast"], p["vslow"], p["line_vm"]
+    for b, spec in lines.items():
+        if len(spec) == 3 and spec[2] == "flat":
+            dmin, ds = spec[0], spec[1]
+            c = p["line_vhi"] - vm
+            k = (ds - dmin) / (p["line_vhi"] - vs) ** 2
+            coef[b] = np.array([dmin + k * c * c, -2 * k * c, k, 0.0])
+        elif len(spec) == 2:
+            df, ds = spec
+            a1 = (ds - df) / (vs - vf)
+            coef[b] = np.array([df + a1 * (vm - vf), a1, 0.0, 0.0])
+        else:
+            raise ValueError(f"band {b}: a line is (D at V_fast, D at V_slow) or (D min, D at V_slow, 'flat')")
+    return dict(p, line_coef=coef)
+
+
+def slow_source(slow: tuple | None) -> str:
+    """The deck's source of ks, the line's slowing (model/line.va: D x (1 + ks)); none without one."""
+    if slow is None:
+        return ""
+    t0, ramp, frac = slow
+    return (f"* logic bench: the line slowed by {frac * 100:g}% from {t0 * 1e9:.2f} ns over {ramp * 1e9:.1f} ns "
+            f"(a warm die)\nVks ks 0 pwl(0 0 {t0:.9g} 0 {t0 + ramp:.9g} {frac:.6g})\n")
 
 
 def run_case(case: Case, p: dict, folder: Path, osdi: list[Path], so: Path, ctrl: Path | None,
@@ -389,6 +476,8 @@ def run_case(case: Case, p: dict, folder: Path, osdi: list[Path], so: Path, ctrl
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     q = dict(p, fin=case.fin, tper=1.0 / case.fin)
+    if case.lines:
+        q = set_lines(q, case.lines)
     T, vdd = q["tper"], q["vdd"]
     tstop = case.ckl * 8 * T
     model._write_inputs(folder, q, case.stim, q["vfast"], tstop)
@@ -398,7 +487,8 @@ def run_case(case: Case, p: dict, folder: Path, osdi: list[Path], so: Path, ctrl
         sim = 'simulation="ivlng" sim_args=["ctrl"]'
     else:
         sim = f'simulation="{so}"'
-    return model.run_text(folder, deck(sim, case.pq_hold, vdd).rstrip(), VECTORS, tstop, osdi)
+    return model.run_text(folder, deck(sim, case.pq_hold, vdd, slow_source(case.slow)).rstrip(), VECTORS,
+                          tstop, osdi)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -443,7 +533,54 @@ def cases(p: dict) -> list[Case]:
         Case("walk", 2.5e9, WALK_AT + 4 * WALK_EVERY + 30, stim=model.Stimulus(
             regs=[(3 * ck, ADDR_CTRL, 0x02)] +
                  [((WALK_AT + k * WALK_EVERY) * ck, ADDR_POS, pos) for k, pos in enumerate(WALK_TO)])),
+        warm_case(),
+        *two_band_cases(),
     ]
+    return out
+
+
+# Case 7 (second review of the plan, case 1): lock, then the line slowed by WARM_FRAC (a warm die), so that
+# the kept band can no longer reach T: vctrl runs past the top of the pump's compliance range and stays there
+# with D about 26 ps above T, a word still in its window. vhi must clear the lock and, persisting, rerun the
+# band search, which then finds the faster band. The line's bands 2 to 4 are set here (the others as fitted):
+# band 4 holds T = WARM_T at mid-range, its delay flattening to WARM_DMIN at the compliance's top end (the
+# model's line is flat beyond it), so that 1.1 x WARM_DMIN > WARM_T; bands 2 and 3 are straight.
+WARM_T = 370e-12         # s, the input period (2.70 GHz)
+WARM_DMIN = 360.0        # ps, band 4 at the top end of the compliance range, before the slowing
+WARM_LINES = {2: (250.0, 300.0), 3: (300.0, 355.0), 4: (WARM_DMIN, 440.0, "flat")}
+WARM_AT = 150            # ckl: the slowing starts, in run (locked by about 60 ckl)
+WARM_RAMP = 10           # ckl over which the slowing comes in
+WARM_FRAC = 0.10         # the line slowed by 10%
+VOUT_PERSIST = 32        # ckl of vlo or vhi in a row that rerun the band search (seq.sv)
+VOUT_LAG = 7             # ckl from the first sample with vhi high to locked low: two synchroniser flops, three
+                         # equal samples (pohtap_ctrl.sv, stable), the sequencer's flop, this bench's sampling
+
+# Cases 8 (second review of the plan, case 6): two bands that bracket T at the forced ends, one of them only
+# a few ps from one end; the search must keep the one that still brackets T at the inner points. The
+# bisection tries band 4 first. two_bands: T = 395 ps, band 3 from 360 to 420 ps (V_fast to V_slow), band 4
+# from 390 to 450 ps (T 5 ps from its fast end): band 3 kept. two_bands_slow, the other side: T = 405 ps,
+# band 4 from 350 to 410 ps (T 5 ps from its slow end), band 5 from 390 to 450 ps: band 5 kept.
+TWO_BANDS = (("two_bands", 395e-12, {3: (360.0, 420.0), 4: (390.0, 450.0)}, 3),
+             ("two_bands_slow", 405e-12, {4: (350.0, 410.0), 5: (390.0, 450.0)}, 5))
+TWO_BANDS_CKL = 300
+
+
+def warm_case() -> Case:
+    ck = 8 * WARM_T
+    return Case("warm", 1 / WARM_T, WARM_AT + 260, lines=WARM_LINES,
+                slow=(WARM_AT * ck, WARM_RAMP * ck, WARM_FRAC),
+                stim=model.Stimulus(regs=[(3 * ck, ADDR_CTRL, 0x02)]),       # manual trim: lock goes to RUN
+                note=f"bands 2..4 set (band 4 flat at {WARM_DMIN:g} ps at the top of the range), T = "
+                     f"{WARM_T * 1e12:g} ps; the line slowed by {WARM_FRAC * 100:g}% from {WARM_AT} ckl")
+
+
+def two_band_cases() -> list[Case]:
+    out = []
+    for name, T, lines, _ in TWO_BANDS:
+        ck = 8 * T
+        out.append(Case(name, 1 / T, TWO_BANDS_CKL, lines=lines, stim=model.Stimulus(regs=[(3 * ck, ADDR_CTRL, 0x02)]),
+                        note=f"T = {T * 1e12:g} ps; " + ", ".join(f"band {b} from {v[0]:g} to {v[1]:g} ps"
+                                                                  for b, v in lines.items())))
     return out
 
 
@@ -461,7 +598,8 @@ def harmonic_case(p: dict) -> Case:
 
 HARM_FREE = 200
 DWELL_FIN = 3.0e9
-DWELL_DROP = 12          # ckl after arm: a dropout in acquisition, once the word is in its window
+DWELL_DROP = 4           # ckl after the word's first entry into its window after arm (cold_3g0): a dropout in
+                         # acquisition, well inside the dwell (DWELL words)
 DWELL_DROP_N = 5         # input pulses missing in a row: the word leaves its window for a few words,
                          # fewer than MISS_N, with vctrl inside compliance (vlo, vhi would clear the dwell)
 
@@ -475,10 +613,14 @@ def dwell_case(ref: Cycles) -> Case:
     a = _first(ref.bits["arm"])
     if a is None:
         raise TraceError("dwell: arm never rose in cold_3g0, so the dropout cannot be timed")
-    t0 = ref.t[a] - 4 * T + DWELL_DROP * 8 * T        # ref.t is half a ckl after arm's edge
+    w = _first(ref.word_in(), a)
+    if w is None:
+        raise TraceError("dwell: the word never came into its window after arm in cold_3g0")
+    t0 = ref.t[w] - 4 * T + DWELL_DROP * 8 * T        # ref.t is half a ckl after the edge that took the word
     return Case("dwell", DWELL_FIN, 300, stim=model.Stimulus(
         missing=[t0 + k * (T + 2e-12) for k in range(DWELL_DROP_N)]),
-        note=f"{DWELL_DROP_N} input pulses missing from {t0 * 1e9:.2f} ns, {DWELL_DROP} ckl after arm")
+        note=f"{DWELL_DROP_N} input pulses missing from {t0 * 1e9:.2f} ns, {DWELL_DROP} ckl after the word came "
+             f"into its window ({w - a} ckl after arm)")
 
 
 def eval_dwell(case: Case, cy: Cycles, p: dict) -> list[tuple[str, bool, str]]:
@@ -525,6 +667,8 @@ def common(cy: Cycles) -> list[tuple[str, bool, str]]:
         out.append(("no_x", True, f"{len(cy.x)} outputs defined at all {cy.t.size} samples"))
     ok, seen = check_walk(cy.pos, cy.bits["ld"], cy.t)
     out.append(("walk_rules", ok, seen))
+    ok, seen = check_one_forced(cy.bits["ffast"], cy.bits["fslow"], cy.bits["fifast"], cy.bits["fislow"], cy.t)
+    out.append(("one_forced_point", ok, seen))
     if np.any(cy.bits["locked"]):
         out.append(("dwell",) + check_dwell(cy.tq, cy.bits["locked"], cy.t))
     return out
@@ -783,8 +927,78 @@ def eval_walk(case: Case, cy: Cycles, p: dict) -> list[tuple[str, bool, str]]:
     return out
 
 
+def eval_warm(case: Case, cy: Cycles, p: dict) -> list[tuple[str, bool, str]]:
+    """Case 7: locked before the slowing; vhi rises with vctrl past the top of the range; the lock clears
+    within VOUT_LAG; the search reruns within VOUT_PERSIST + VOUT_LAG of vhi; a new band locks."""
+    T = 1 / case.fin
+    out = []
+    i = int(np.searchsorted(cy.t, case.slow[0]))
+    lk, st = cy.bits["locked"], cy.state
+    ok = 0 < i < cy.t.size and lk[i - 1] == 1 and st[i - 1] == S_RUN
+    out.append(("locked_before", bool(ok), f"state {STATES.get(int(st[i - 1]), st[i - 1])}, locked {lk[i - 1]}, "
+                f"band {cy.band[i - 1]}, D - T = {(cy.d[i - 1] - T) * 1e12:+.2f} ps, vctrl {cy.vctrl[i - 1]:.4f} V "
+                f"before the slowing at {_ns(case.slow[0])}" if 0 < i < cy.t.size else "the slowing lies outside the run"))
+    h = _first(cy.bits["vhi"], i)
+    if h is None:
+        out.append(("pinned", False, f"vhi never rose after the slowing (vctrl at most {np.max(cy.vmax[i:]):.4f} V, "
+                    f"vhi trips at {p['vtrip_hi']:.4f} V)"))
+        return out
+    f = _first(st == S_FORCE, h)
+    end = f if f is not None else cy.t.size
+    out.append(("pinned", bool(np.all(cy.bits["vhi"][h:end]) and cy.vctrl[end - 1] > p["vch"]),
+                f"vhi high from {_ns(cy.t[h])} to {_ns(cy.t[end - 1])}, vctrl {cy.vctrl[h]:.4f} -> "
+                f"{cy.vctrl[end - 1]:.4f} V (compliance to {p['vch']:.4f} V), D - T = {(cy.d[end - 1] - T) * 1e12:+.2f} ps, "
+                f"word {''.join(map(str, cy.tq[end - 1]))} ({'in' if cy.word_in()[end - 1] else 'out of'} its window)"))
+    out.append(("lock_clears",) + check_vout_clears(lk, cy.bits["vhi"], VOUT_LAG, cy.t))
+    if f is None:
+        out.append(("search_rerun", False, f"the search never restarted after vhi rose at {_ns(cy.t[h])}"))
+    else:
+        s = _first((st == S_SRCH_F) | (st == S_SRCH_S), f)
+        ok = f - h <= VOUT_PERSIST + VOUT_LAG and s is not None
+        out.append(("search_rerun", bool(ok), f"FORCE at {_ns(cy.t[f])}, {f - h} ckl after vhi rose (at most "
+                    f"{VOUT_PERSIST + VOUT_LAG}); the search {'ran from ' + _ns(cy.t[s]) if s is not None else 'never ran'}"))
+        r = [j for j in rises(lk) if j > f]
+        if not r:
+            out.append(("relocks", False, "no lock after the search"))
+        else:
+            j = r[0]
+            ok = int(cy.band[j]) != int(cy.band[i - 1]) and abs(cy.d[j] - T) <= LOCK_TOL and lk[-1] == 1
+            out.append(("relocks", bool(ok), f"locked again at {_ns(cy.t[j])} in band {cy.band[j]} (was "
+                        f"{cy.band[i - 1]}), D - T = {(cy.d[j] - T) * 1e12:+.2f} ps, vctrl {cy.vctrl[j]:.4f} V; "
+                        f"locked {lk[-1]} at the end"))
+    out.append(("lock_rises",) + check_lock_rises(cy.d, cy.vctrl, lk, T, p["vcl"], p["vch"], cy.t))
+    return out
+
+
+def eval_two_bands(case: Case, cy: Cycles, p: dict) -> list[tuple[str, bool, str]]:
+    """Cases 8: the first qualifying band is tried at the inner points and fails on the side of its lock
+    point; its neighbour brackets T at all four points and is kept; lock in it."""
+    T = 1 / case.fin
+    want = {n: b for n, _, _, b in TWO_BANDS}[case.name]
+    first = sorted(case.lines)[1] if want == sorted(case.lines)[0] else sorted(case.lines)[0]
+    out = []
+    st, band = cy.state, cy.band
+    seen = []
+    for s in (S_SRCH_F, S_SRCH_S, S_SRCH_IF, S_SRCH_IS):
+        for b in (first, want):
+            idx = np.nonzero((st == s) & (band == b))[0]
+            if idx.size:
+                seen.append(f"band {b} {STATES[s]}: D - T = {(cy.d[idx[-1]] - T) * 1e12:+.1f} ps")
+    tried = np.any((st == S_SRCH_IF) & (band == first)) or np.any((st == S_SRCH_IS) & (band == first))
+    inner = np.any((st == S_SRCH_IS) & (band == want))
+    out.append(("inner_points_tried", bool(tried and inner), "; ".join(seen) or "no search step seen"))
+    a = _first(cy.bits["arm"])
+    kept = int(band[a]) if a is not None else None
+    out.append(("keeps_inner_band", kept == want, f"band {kept} armed (band {want} brackets T at the inner points, "
+                f"band {first} only at the forced ends)"))
+    out.append(("lock_rises",) + check_lock_rises(cy.d, cy.vctrl, cy.bits["locked"], T, p["vcl"], p["vch"], cy.t))
+    out.append(("locked_stays",) + lock_stays(cy))
+    return out
+
+
 EVAL = {"reset": eval_reset, "harmonic": eval_harmonic, "lost": eval_lost, "trim_fail": eval_trim_fail,
-        "walk": eval_walk, "dwell": eval_dwell}
+        "walk": eval_walk, "dwell": eval_dwell, "warm": eval_warm, "two_bands": eval_two_bands,
+        "two_bands_slow": eval_two_bands}
 
 
 def evaluate(case: Case, cy: Cycles, p: dict, ref: Cycles | None = None) -> list[Result]:

@@ -200,3 +200,108 @@ def test_harmonic_words():
     assert not logic.harmonic_word(IN)
     assert not logic.harmonic_word([1, 1, 1, 1, 1, 0, 0, 0])   # too fast, one run
     assert not logic.harmonic_word([1, 0, 0, 0, 0, 0, 0, 1])   # one run round the ring
+
+
+# ---- one forced point at a time; vlo / vhi clear the lock (second review of the plan, cases 1 and 6)
+
+def test_one_forced_point_passes_and_two_together_fail():
+    f = np.zeros((4, 12), int)
+    f[0, :3] = 1            # ffast
+    f[2, 4:6] = 1           # fifast
+    f[3, 7:9] = 1           # fislow
+    ok, seen = logic.check_one_forced(*f)
+    assert ok and "4 samples at an inner point" in seen
+    f[1, 5] = 1             # fslow with fifast
+    ok, seen = logic.check_one_forced(*f)
+    assert not ok and "fslow and fifast" in seen
+
+
+def test_one_forced_point_garbled_raises():
+    with pytest.raises(TraceError):
+        logic.check_one_forced(np.zeros(4), np.zeros(3), np.zeros(4), np.zeros(4))
+
+
+def flag_trace(clear_after, n=40, rise=20):
+    """locked high from 5; the flag high from `rise`; locked low `clear_after` samples after it."""
+    lk = np.zeros(n, int)
+    lk[5:] = 1
+    fl = np.zeros(n, int)
+    fl[rise:] = 1
+    if clear_after is not None:
+        lk[rise + clear_after:] = 0
+    return lk, fl
+
+
+def test_flag_clears_lock_in_time_passes():
+    lk, fl = flag_trace(logic.VOUT_LAG)
+    ok, seen = logic.check_vout_clears(lk, fl, logic.VOUT_LAG)
+    assert ok, seen
+    assert f"{logic.VOUT_LAG} samples later" in seen
+
+
+def test_flag_clearing_late_fails():
+    lk, fl = flag_trace(logic.VOUT_LAG + 1)
+    ok, _ = logic.check_vout_clears(lk, fl, logic.VOUT_LAG)
+    assert not ok
+
+
+def test_flag_ignored_fails():
+    # the planted fault: the logic ignores vhi and keeps its lock
+    lk, fl = flag_trace(None)
+    ok, seen = logic.check_vout_clears(lk, fl, logic.VOUT_LAG)
+    assert not ok and "flag high" in seen
+
+
+def test_lock_declared_while_flag_persists_fails():
+    lk, fl = flag_trace(2)
+    lk[35:] = 1             # locked again with the flag still high
+    ok, seen = logic.check_vout_clears(lk, fl, logic.VOUT_LAG)
+    assert not ok and "locked high" in seen
+
+
+def test_flag_never_rising_while_locked_fails():
+    lk, fl = flag_trace(None)
+    fl[:] = 0
+    ok, seen = logic.check_vout_clears(lk, fl, logic.VOUT_LAG)
+    assert not ok and "never rose" in seen
+
+
+def test_flag_garbled_raises():
+    with pytest.raises(TraceError):
+        logic.check_vout_clears(np.zeros(5, int), np.zeros(4, int), 3)
+
+
+def model_params():
+    vf, vs, vch = 0.53, 0.26, 0.536
+    return dict(vfast=vf, vslow=vs, line_vm=0.367, line_vhi=vch,
+                line_coef={b: np.array([400.0, -600.0, 0, 0]) for b in range(8)})
+
+
+def poly(a, v, vm):
+    x = v - vm
+    return a[0] + x * (a[1] + x * (a[2] + x * a[3]))
+
+
+def test_set_lines_straight_and_flat():
+    p = model_params()
+    q = logic.set_lines(p, {3: (360.0, 420.0), 4: (360.0, 440.0, "flat")})
+    a3, a4 = q["line_coef"][3], q["line_coef"][4]
+    assert poly(a3, p["vfast"], p["line_vm"]) == pytest.approx(360.0)
+    assert poly(a3, p["vslow"], p["line_vm"]) == pytest.approx(420.0)
+    assert poly(a4, p["line_vhi"], p["line_vm"]) == pytest.approx(360.0)       # its minimum at the top end
+    assert poly(a4, p["vslow"], p["line_vm"]) == pytest.approx(440.0)
+    x = p["line_vhi"] - p["line_vm"]
+    assert a4[1] + 2 * a4[2] * x == pytest.approx(0.0, abs=1e-9)                # flat there
+    assert np.allclose(q["line_coef"][2], p["line_coef"][2])                     # the others as fitted
+    assert np.allclose(p["line_coef"][3], [400.0, -600.0, 0, 0])                 # p itself untouched
+
+
+def test_set_lines_garbled_raises():
+    with pytest.raises(ValueError):
+        logic.set_lines(model_params(), {3: (360.0,)})
+
+
+def test_slow_source():
+    assert logic.slow_source(None) == ""
+    s = logic.slow_source((1e-6, 3e-8, 0.1))
+    assert s.splitlines()[-1] == "Vks ks 0 pwl(0 0 1e-06 0 1.03e-06 0.1)"
