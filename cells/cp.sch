@@ -631,7 +631,7 @@ N 6800 -220 6800 -205 {}
 N 6800 -205 6800 -190 {}
 N 6800 -205 6860 -205 {}
 C {lab_pin.sym} 6860 -205 0 1 {name=l233 lab=vft}
-T {V_fast is read a tenth of the way down: the sink's drain sits lower by the drop, its current falls a little and the replica node rises 2 to 8 mV; the tap gives that back (V_fast within 2.5 mV of the sheet without Rd at every corner)} 6850 -250 0 0 0.1 0.1 {}
+T {V_fast is read a tenth of the way down: the sink's drain sits lower by the drop, its current falls a little and the replica node rises 2 to 8 mV; the tap gives that back (V_fast within 3 mV of the sheet without Rd at every corner)} 6850 -250 0 0 0.1 0.1 {}
 C {res.sym} 6800 -160 0 0 {name=Rd2 value='1.08k*rscale' m=1}
 C {lab_pin.sym} 6800 -130 0 1 {name=l234 lab=vfd}
 C {asap7/pfet_lvt.sym} 7000 -250 2 1 {name=NSWa l=21n nfin=2 nf=1 m=1}

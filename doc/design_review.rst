@@ -119,12 +119,23 @@ until the part and the test that shows it are built.
      - The word's window (0.875 T to 1.167 T) is far wider than the 4 ps lock limit, so a loop pinned at
        the end of its band's control range (vctrl at a compliance end, error of tens of ps) still reads as
        locked, and a re-acquisition can declare lock there.
-     - The pump cell reports vctrl outside its compliance range (two comparators against the inset
-       points' references). The logic never declares lock while that flag is set, clears ``locked`` when it
-       persists, and reruns the band search.
-     - The logic is built (``rtl/seq.sv``, ``rtl/lockdet.sv``: no lock while vlo or vhi, lock cleared, the
-       search rerun after 32 ckl) and the model has the comparators; the pump cell's comparators are not built
-       yet (pending ``review2-1``).
+     - The pump cell reports vctrl outside its compliance range (two comparators against references from
+       replicas of the pump's own sink). The logic never declares lock while that flag is set, clears
+       ``locked`` when it is set, and reruns the band search when it persists.
+     - Built. ``cells/cp.sch``: vlo compares vctrl with the node where a replica of the dn switch and sink
+       carries 8/9 of the sink's mid-range current; vhi compares the sink's gate gn (which the source-drive
+       clamp lowers at the top end) with the gate voltage at which one sink fin carries 8/9 of it, and is
+       held low while the pump is disabled; about 21 µA. Trip points against the compliance ends
+       (``signoff sim signoff/pohtap.toml cp --corner C``, commit 0c643a4): vlo −3.6 / +13.0 / −20.0 / +1.5 mV,
+       vhi +16.5 / +31.1 / +14.8 / +5.7 mV (tt / ss / ss_cold / ff); vhi 15 to 48 mV above V_fast, vlo 16 to
+       102 mV below V_slow. ``rtl/seq.sv``, ``rtl/lockdet.sv``: no lock while vlo or vhi, lock cleared, the
+       search rerun after 32 ckl. The model's comparators trip where the fit reads the cell's
+       (``pohtap.fit.sim_pump``). The logic bench's case warm (the line slowed 10% after lock, vctrl pinned
+       above the range with D − T = +26 ps and the word in its window): lock cleared 6 ckl after vhi, the search
+       rerun 37 ckl after it, relock in the next faster band (the logic bench at tt on commit 4d9d76e with the
+       fit's and the model's parameter lines for the new points applied: 120 checks, 0 failures); the planted
+       fault ``logic_vhi_ignored`` fails it twice. Open (pending ``review2-1``): vhi trips up to 31 mV beyond
+       the top end (ss); the loop bench's lock detector does not read the comparators yet.
    * - 2
      - critical
      - One ``ld`` toggle carries any position. A move of more than one phase (0 to 128: P0 to P4, which are
@@ -172,8 +183,16 @@ until the part and the test that shows it are built.
        its end.
      - The pump cell gets a second pair of forced points further inside the range (their own control
        inputs); of two qualifying bands, the logic keeps the one that still brackets T there.
-     - Not built yet: the inner forced points and the band search (pending ``review2-6``). The loop bench
-       applies the rule to its measured tuning table in the meantime.
+     - Built. ``cells/cp.sch``: fifast forces V_ifast, the fast replica's node less the drop of its own
+       sink current on a resistor, through the V_fast follower; fislow forces V_islow, a tap of the slow
+       divider; insets 15.8 / 28.4 / 12.1 / 10.5% (fast) and 20.0 / 27.6 / 18.7 / 17.3% (slow) of
+       V_fast − V_slow at tt / ss / ss_cold / ff (the run named under case 1). ``rtl/seq.sv``: a band that
+       brackets T at the forced ends is tried at the inner points; failing there, the neighbour on that side
+       is tried at all four and kept if it brackets T there, else the first. The logic bench's cases
+       two_bands (T = 395 ps, band 3 from 360 to 420 ps, band 4 from 390 to 450 ps: band 4 found first, band 3
+       kept) and two_bands_slow (the other side: band 5 kept over band 4): met in the run named under case 1.
+       Open (pending ``review2-6``): the fit's copy of the search (``pohtap.fit.logic_band``) and the loop
+       bench's band search keep their own rules.
 
 Design review, first loop (G1 to G7)
 ------------------------------------

@@ -594,3 +594,53 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   a sign-off run, shared under a lock by the loop, model and logic benches (pohtap.model.fit_corner: the
   key is the corner, fin, models, cells' netlists, spice/ and the fit's code); the delay-line bench's 14 KD
   runs replaced by the bands' chords (above); eight benches at a time, so four cores for each fault's run. The run's length after the fix: README.md, Results.
+
+## Compliance comparators and inner forced points (cp; second review of the plan, cases 1 and 6)
+Figures from scratch decks of the pump cell (a DC sweep of vctrl with two pumps, up alone and down alone, each
+with its own bias cell, 2.5 mV steps; the forced points from operating points; the compliance read as
+pohtap.fit.compliance does) under the four corners' model headers, then from `signoff sim signoff/pohtap.toml cp
+--corner C -j 1` on the sheet as committed (commit 0c643a4).
+- vlo's reference, first cut: a replica of the dn switch and sink (one fin each, the pump's density) loaded by a
+  PMOS mirror (l=42n, 9 of 10 fins) of a one-fin sink on ibn, so that the node sits where the sink has lost 10%.
+  It sat at 0.287 V at tt against the compliance end 0.198 V. Cause: the mirror's copy ran high, its drain
+  (0.2 to 0.3 V) far below its diode's (about 0.42 V): a 10:10 copy carried 1.09 / 1.15 / 1.06 / 1.09 times the
+  replica's mid-range current (tt / ss / ss_cold / ff), hot most. With 8 of 10 fins the trip read -4.9 / +42.6 /
+  -21.3 / -4.8 mV from the end; l=168n devices halved the error but not its spread (a 9:9 copy 1.050 / 1.077 /
+  1.026 / 1.049). Fix: the copy cascoded by a PMOS with its gate at vss (its drain then sits near its diode's
+  voltage), the mirror at l=168n, and the reference itself a replica of the dn switch and sink with its drain at
+  the diode (0.30 to 0.38 V, where the pump's current is within 1% of mid-range): -3.6 / +13.0 / -20.0 / +1.5 mV
+  (bench). The remaining spread is the sink's curve against temperature, not fixed.
+- vhi, first cut: a current comparator, a one-fin copy of the sink on gn (which the source-drive clamp lowers
+  at the top end) against 9/10 of the reference on one node. It switched over 90 mV of vctrl (the node from 0.29
+  to 0.60 V between 0.48 and 0.57 V at tt: its sink leaves saturation as it wins) and tripped 9 mV inside the
+  end at tt. Fix: an NMOS-pair comparator of gn against gr, the gate voltage at which one sink fin carries 8/9 of
+  the reference. Left: it trips +16.5 / +31.1 / +14.8 / +5.7 mV beyond the top end (up current 86.5 / 83.6 /
+  85.9 / 89.9% of mid-range; bench): gr's PMOS copy has its drain at gr (0.37 to 0.44 V), well below its
+  diode's, and its output conductance is highest hot (ss). Not fixed (signoff/pending, review2-1): a cascode
+  can't fit there (gr lies above the cascode's source); a copy that matches its diode's drain voltage would.
+- Inner fast point, first cut: V_ifast from the fast replica's own sink current on a resistor (Rd, 1.2 kohm)
+  between the replica node and its sink, with V_fast still read at the node. V_fast rose by 3.6 / 8.2 / 3.0 /
+  2.2 mV (its margin to the compliance end 2.2 mV at tt, was 6.0): the sink's drain sits lower by the drop and its
+  current falls a little. Fix: V_fast read a tenth of the way down Rd (Rd1 0.12k, Rd2 1.08k): 0.529 / 0.429 /
+  0.521 / 0.603 V, within 3 mV of the sheet before (0.530 / 0.426 / 0.522 / 0.604 V), margins 6.7 / 17.0 /
+  16.3 / 9.1 mV (bench).
+- The inner fast point's inset is PTAT (the replica's sink current on a resistor): 15.8 / 28.4 / 12.1 / 10.5% of
+  V_fast - V_slow (bench). The inner slow point, a tap of the slow divider, sits 20.0 / 27.6 / 18.7 / 17.3% inside.
+- The pump bench counted 140 crossings of a comparator over its sweep: in ngspice's control language `^` is not
+  exclusive or. Fix: `<>` between the two comparisons.
+- Cost: the pump bench now takes 2.3 / 2.2 / 2.6 / 2.5 minutes (tt / ss / ss_cold / ff, one ngspice run, other
+  benches on the machine; about 1 minute before): a longer transient (58 ns, the inner points) and about 30 more
+  devices.
+
+## Lock detector's dwell against the transistor loop (rtl/lockdet.sv; design review H5)
+- What: the loop bench's run of the whole transistor deck ended at every corner with the logic's lock detector
+  at a dwell count of 15 of its 19 words and `locked` 0 (the sign-off run named in README.md): the product's lock
+  detector was never shown to declare lock on transistors.
+- Cause: the dwell was six time constants of the slowest loop (g = 0.04 at 2.0 GHz: 75 ns, 19 ckl), a length
+  with no tie to what the word can show; the detector reads the word from 10.2 ns (its synchronisers after reset)
+  and the run, capped by its cost, ends at 59.6 ns.
+- Fix: the dwell sized from the word (rtl/lockdet.sv, the reason beside the parameter): at its first word in
+  its window the error is at most the window's edge, 0.125 T from the fast side or 0.167 T from the slow side,
+  plus the samplers' skew; the first-order loop divides it by exp(8 g) a word, so 10 words at g = 0.04 and
+  2.0 GHz bring it within 4 ps (ln(88 / 4) / 0.32 = 9.7). 10 words (32 ns at 2.5 GHz); the logic bench's dwell
+  case now drops its pulses 4 words after the word first comes into its window, inside the dwell.
