@@ -1,49 +1,51 @@
 """Fits of the behavioural model (model/*.va) at one corner, from block simulations run here.
 
-Every fit simulates the transistor cells of this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in this
-bench's own folder; nothing is shared with another bench or cached. The decks (one ngspice thread each,
-at most two at a time):
+Every fit simulates the transistor cells of this corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in the calling
+bench's own folder; nothing is shared with another bench or cached, and no bench module is imported (what
+the benches and the fit both need is in pohtap.corner). The decks (one ngspice thread each, at most WORKERS
+at a time):
 
     force     the pump with ffast, then fslow, and its free loop capacitor: V_fast, V_slow
-              (pohtap.loop.forced_points) and the switches' resistance from the settling
+              (pohtap.corner.forced_points) and the switches' resistance from the settling
     pump      up and down currents over vctrl (DC sweep, each branch alone, the bias cell's ibn as
               the pump's reference): Icp(vctrl), up/down mismatch, compliance range
-    line<b>   band b: two lines (receiver, bias, line) at the forced ends V_fast and V_slow, what
-              the band search reads; each line's D settles from its static start with the bias's
-              start-up pole, so D is read per edge and extrapolated (line_delay) with the ratio
-              found in `ref`
-    line<b>x  a band that can hold T at this fin (D(V_fast) < T < D(V_slow), LINE_MARGIN_PS
-              either side): two more lines at a third and two thirds of the way from V_slow to
-              V_fast, so that its D(vctrl) is a cubic through four even points over the forced
-              range, where the lock point is: it sets KD, g and the lock point. (Through the
-              compliance ends and the forced ends instead, the cubic read D 2 ps high at the lock
-              point and KD 7% high, tt 2.5 GHz, against six-cycle runs there; the even cubic met
-              them within 0.05 ps and read D at the compliance ends 1 to 2% high, where only a lost
-              lock takes vctrl.) The other bands keep the straight line through their two ends,
-              which is all the band search reads of them
+    line<b>   band b: two lines (receiver, bias, line) at the forced ends V_fast and V_slow, what the
+              band search reads; each line's D settles from its static start with the bias's start-up
+              pole, so D is read per edge and extrapolated (line_delay) with the ratio found in `ref`.
+              Only the bands that the logic's bisection (rtl/seq.sv, logic_search) visits at the fins
+              asked are run, and the neighbours of the band it keeps (the loop bench's rule compares
+              them); the others get their forced ends from the bands run beside them (fill_bands): the
+              model needs a value for every band, and its logic visits only the bands run
+    line<b>x  the band kept (the logic's or the loop bench's), if its forced ends bracket T (LINE_MARGIN_PS
+              either side): two more lines at a third and two thirds of the way from V_slow to V_fast,
+              so that its D(vctrl) is a cubic through four even points over the forced range, where the
+              lock point is: it sets KD, g and the lock point. (Through the compliance ends and the
+              forced ends instead, the cubic read D 2 ps high at the lock point and KD 7% high, tt
+              2.5 GHz, against six-cycle runs there; the even cubic met them within 0.05 ps and read D
+              at the compliance ends 1 to 2% high, where only a lost lock takes vctrl.) The other bands
+              keep the straight line through their two ends, which is all the band search reads of them
     ref       two lines alike, one with a small vctrl step: the start-up ratio (from the line that
               is not stepped) and the bias's pole (from the difference of the two, which removes
               the start-up tail)
-    detector  detector and pump (pfd + cp + bias) with ideal ref / fb edges at twelve skews (two
-              decks), arm high, vctrl held at the lock point: net charge a cycle against skew, hence
-              model/pump.va's charge law (charge_law): the zero-charge skew e_off, the gain near lock
-              kpdn (the loop's tail), the gain beyond a knee kpd (the kick of a large error)
+    detector  one detector and pump (pfd + cp + bias, vctrl held at the lock point) whose ref and fb come
+              through the line's stages and tap buffers onto taps that carry the product's load on P0 and
+              P8 (pohtap.corner.tap_loads, read from spice/), the skew of fb after ref stepped every
+              DET_HOLD cycles through DET_SKEWS_PS and read at the taps: net charge a cycle against skew,
+              hence model/pump.va's charge law (charge_law): the zero-charge skew e_off, the gain near
+              lock kpdn (the loop's tail), the gain beyond a knee kpd (the kick of a large error)
     dtc       the DTC at codes 0 and 31 + dcal at trims 0, 32 and 63, vbn from the bias cell at
-              the lock point, in the band the logic keeps (logic_band: rtl/seq.sv's bisection on the
-              fitted ends): full scale FS(trim) = 32 LSB(trim)
+              the lock point, in the band kept: full scale FS(trim) = 32 LSB(trim)
     sampler   tapff with its data edge at skews around its clock edge: the skew where q flips
 
-Order (WORKERS runs at a time, each stage waiting for the one before): pump and force; the eight
-line<b> (about 65 to 80 s on two cores); the ref and the line<b>x (about 40 to 55 s); the detector,
-the DTC and the sampler (about 35 s before the detector took two decks at a 0.5 ps step: each of
-those took 2.7 to 3.5 minutes on one core, ss_cold, three runs on the machine). The whole fit took
-2.3 to 2.8 minutes with one four-skew detector deck at 2 ps (tt, ss, ff at 2.5 GHz, two cores, a
-machine loaded by other runs); the detector's decks add about three minutes. The line decks cost
-most of the rest, about 2.4 s a line and cycle: hence two lines a band at LINE_CYCLES and four only
-where T can be held.
+Order: pump and force; the reference and band 4, then each band the bisections still need, a round a time
+(two to four rounds); the kept band's inner points (fit_lines); then the detector, the DTC and the
+sampler (fit_blocks). Each part logs its wall time and CPU time. Cost (doc/failures.md, "Cost of the fit"):
+the line decks about 2.4 s a line and cycle at T/200 with two runs on the machine, the detector deck
+(27 cycles of one copy at DET_STEP) about 45 s.
 
-The pure fits (compliance, extrapolation, polynomials, poles, zero charge, charge law, trim) are functions of
-arrays, tested on synthetic data in tests/test_fit.py. Units: SI (s, V, A, F) unless a name says ps.
+The pure fits (compliance, extrapolation, polynomials, poles, zero charge, charge law, trim, the band
+searches) are functions of arrays, tested on synthetic data in tests/test_fit.py. Units: SI (s, V, A, F)
+unless a name says ps.
 """
 from __future__ import annotations
 
@@ -56,7 +58,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import edges, loop, runner
+from . import corner, edges, runner
 from .rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,35 +74,37 @@ LINE_CYCLES = 5            # cycles of a tuning run: edges 2 and 3 pass P8 for D
                            # read up to 2.3 ps high, so they are used only where edge 3 is lost (D > 1.7 T,
                            # far from T)
 FIRST_EDGE = 2             # edges before this one are not used: the line's first edges start static
-LINE_MARGIN_PS = 3.0       # a band whose forced ends bracket T within this gets its four-point cubic
-START_RATIO = 0.40         # start-up ratio a cycle used to decide which bands hold T before `ref` is
-                           # read (0.33 to 0.41 measured; with edges 2 and 3 a ratio off by 0.05 moves D
-                           # by under 0.1 ps); the final D of every line uses the ratio `ref` measures
+LINE_MARGIN_PS = 3.0       # the kept band gets its four-point cubic if its forced ends bracket T within this
+FIRST_BAND = 4             # the logic's bisection starts here (rtl/seq.sv)
 REF_CYCLES = 13            # cycles of the reference run
 REF_STEP_CYCLE = 7         # the stepped line's vctrl moves at the start of this cycle (after its edge)
 REF_STEP_V = 0.010         # V, that step (small: KD x 10 mV is about 5 ps)
 REF_BAND = 2               # the reference run's band (the bias's pole does not depend on it)
-DET_SKEWS_PS = ((-20.0, -2.0, 0.0, 1.0, 2.0, 6.0),   # skews of fb after ref at the detector, two decks
-                (-6.0, -1.0, 0.5, 1.5, 3.0, 20.0))  # of six copies (with eleven the pfd's nodes found no
-                                                    # starting point at ff); 20 ps is the input step's
-                                                    # kick, 0 to 3 the loop's tail from about 1.5 ps to lock
+DET_SKEWS_PS = (-2.0, -1.0, 0.0, 0.5, 1.0, 1.5, 2.0, 3.0,   # fb after ref (nominal, at the sources): the
+                -6.0, -20.0, 20.0, 6.0)                     # loop's tail (0 to 3 ps: from about 1.5 ps to
+                                                            # lock) in rising order, then the large ones,
+                                                            # -20 ps the input step's kick; the skew read
+                                                            # at the taps is the one fitted
+DET_HOLD = 2               # cycles at each skew, the last one read: after a step of 1 ps the first cycle's
+                           # charge is within 0.2 aC of the second's, after one of 20 ps within 3 aC (0.05
+                           # ps of skew), so the near-lock skews come first and the large ones last
+DET_LEAD = 3               # source edges with fb 50 ps early before the first skew: the detector is armed
+                           # between the taps' edges 1 and 2 and takes effect on ref's edge 2, which is not
+                           # compared (architecture, pfd), so the first comparison is edge 3's
 DET_NEAR_PS = 1.5          # the near-lock gain kpdn: skews within this of e_off (the loop's tail runs from
                            # about 1.5 ps to lock; the kick is 20 ps)
 DET_KNEE_MAX_PS = 5.0      # the knee is searched from DET_NEAR_PS to this, in steps of DET_KNEE_STEP_PS
 DET_KNEE_STEP_PS = 0.05
-DET_LEAD_CYCLES = 3        # first cycles with fb 50 ps early (D < T when armed: edges pair right)
-DET_CYCLES = 7             # cycles of the detector run; charge read over the last DET_READ
-DET_READ = 3
-DET_STEP = 0.5e-12         # s, largest step of the detector run (ideal 20 ps edges). The net charge is
-                           # the difference of up and down charges about ten times larger: at 2 ps (T/200)
-                           # it moved by up to 20 aC (0.35 ps of skew) between decks whose copies differ,
-                           # and its slope near lock read 59 to 85 aC/ps in one deck and 31 to 52 in another
-                           # (ff, 0.346 V); at 0.5 ps two such decks lie on one line, 56.4 aC/ps, within
-                           # 0.1 aC
+DET_STEP = 1e-12           # s, largest step of the detector run. In one copy at 1 ps the net charge a
+                           # cycle lies within 0.4 aC of a 0.5 ps run at every skew near lock and the taps'
+                           # skews within 0.005 ps (tt, 2.5 GHz, 57 aC/ps); with twelve copies in two decks
+                           # 2 ps had moved it by up to 20 aC (0.35 ps of skew) between decks whose copies
+                           # differ, their other copies' edges setting the time points (doc/failures.md)
+DET_EDGE = 20e-12          # s, 0 to 100% edges of the ideal sources that drive the line's stages
 DTC_TRIMS = (0, 32, 63)
 DTC_STEP = 1e-12           # s, the DTC run's step: 2.5 ps (T/200 at 2.0 GHz) stopped its drivers
                            # ("timestep too small"); benches/dtc.sp runs at 0.5 ps. The line decks keep
-                           # T/200 (pohtap.loop's step): at 3 ps (T/133 at 2.5 GHz) D moved by 0.1 to
+                           # T/200 (pohtap.corner's step): at 3 ps (T/133 at 2.5 GHz) D moved by 0.1 to
                            # 0.3 ps for a fifth of the time saved, and at 4 ps (T/100) a stage stopped
                            # the solver ("timestep too small")
 SAMPLER_SKEWS_PS = tuple(np.arange(-20.0, 20.01, 2.5))   # data edge this long before the clock edge
@@ -243,24 +247,63 @@ def fill_bands(d) -> tuple[np.ndarray, list[tuple[int, int]]]:
     return d, filled
 
 
-def logic_band(dfast, dslow, T: float) -> int | None:
-    """The band the logic keeps (rtl/seq.sv: bisection over bands 0..7 from band 4): at V_fast a band
-    with D >= T is too slow (a faster band, hi = band - 1), else at V_slow one with D <= T is too fast
-    (a slower band, lo = band + 1), else it is kept. None when the search ends with no band (the
-    logic retries). dfast[b], dslow[b]: D at the forced ends; NaN (unreadable) reads as too slow at
-    V_fast and too fast at V_slow, as a lost edge would."""
-    lo, hi, band = 0, 7, 4
+def logic_search(ends: dict, T: float, first: int = FIRST_BAND) -> tuple[int | None, int | None, list[int]]:
+    """The logic's band search (rtl/seq.sv: bisection over bands 0..7 from band `first`) on the forced
+    ends known so far, ends[band] = (D at V_fast, D at V_slow): at V_fast a band with D >= T is too slow
+    (a faster band, hi = band - 1), else at V_slow one with D <= T is too fast (a slower band,
+    lo = band + 1), else it is kept. NaN (unreadable) reads as too slow at V_fast and too fast at
+    V_slow, as a lost edge would. Returns (band kept or None, the first band the search needs whose ends
+    are not known or None, the bands it visited): the band is None when the search ends with no band (the
+    logic retries) or stops at an unknown band."""
+    lo, hi, band = 0, 7, first
+    seen = []
     while True:
-        if not dfast[band] < T:                 # too slow at V_fast
+        if band not in ends:
+            return None, band, seen
+        seen.append(band)
+        dfast, dslow = ends[band]
+        if not dfast < T:                       # too slow at V_fast
             if band == lo:
-                return None
+                return None, None, seen
             hi, band = band - 1, (lo + band) // 2
-        elif dslow[band] > T:                   # D(V_fast) < T < D(V_slow): kept
-            return band
+        elif dslow > T:                         # D(V_fast) < T < D(V_slow): kept
+            return band, None, seen
         elif band == hi:
-            return None
+            return None, None, seen
         else:                                   # too fast at V_slow
             lo, band = band + 1, (band + 1 + hi + 1) // 2
+
+
+def logic_band(dfast, dslow, T: float) -> int | None:
+    """The band the logic keeps (logic_search) with the forced ends of every band known: dfast[b],
+    dslow[b]. None when the search ends with no band (the logic retries)."""
+    band, _, _ = logic_search({b: (dfast[b], dslow[b]) for b in range(len(dfast))}, T)
+    return band
+
+
+def loop_band(ends: dict, T: float, vf: float, vs: float) -> tuple[int | None, list[int]]:
+    """The loop bench's band: the logic's (logic_search), or a neighbour of it whose forced ends also
+    bracket T and whose lock point, interpolated between the forced ends, lies nearer mid-range
+    (architecture, Loop: "of two such bands, the one whose lock point is nearer mid-range"). Returns the
+    band (None if the logic keeps none) and the neighbours whose ends are still needed to decide."""
+    found, _, _ = logic_search(ends, T)
+    if found is None:
+        return None, []
+    need = [b for b in (found - 1, found + 1) if 0 <= b <= 7 and b not in ends]
+    if need:
+        return None, need
+    mid = 0.5 * (vf + vs)
+    best = None
+    for b in (found - 1, found, found + 1):
+        if not 0 <= b <= 7:
+            continue
+        dfast, dslow = ends[b]
+        if not (np.isfinite(dfast) and np.isfinite(dslow) and dfast < T < dslow):
+            continue
+        vlock = vf + (T - dfast) / (dslow - dfast) * (vs - vf)
+        if best is None or abs(vlock - mid) < abs(best[1] - mid):
+            best = (b, vlock)
+    return best[0], []
 
 
 def line_poly(v, d, vm: float, deg: int = 3) -> np.ndarray:
@@ -494,9 +537,9 @@ Vmd vc vcd 0
 
 
 def sim_force(c) -> dict:
-    """V_fast, V_slow (pohtap.loop.forced_points) and the force switches' resistance: the pump off
+    """V_fast, V_slow (pohtap.corner.forced_points) and the force switches' resistance: the pump off
     and vctrl free on the loop capacitor, forced slow, then fast from 100 ps."""
-    fp = loop.forced_points(c)
+    fp = corner.forced_points(c)
     t1 = 100e-12
     tstop = FORCE_SETTLE_NS * 1e-9
     body = f"""* forced-point settling: fslow, then ffast from {t1 * 1e12:.0f} ps
@@ -532,32 +575,6 @@ def force_tau(t, v, t0: float, vf: float) -> float:
     return t_settled / np.log(step / FORCE_SETTLED_V)
 
 
-def input_edge(c, n: int) -> float:
-    """Time of input edge n at vdd/2 (pohtap.loop's sources: first edge at T/4, 30 ps rise)."""
-    return c.T / 4 + n * c.T + 15e-12
-
-
-def _line_body(c, cfg: list[tuple[int, str]], ncyc: int, title: str) -> tuple[str, list[str], float]:
-    """Lines (receiver, bias, line) side by side: cfg = [(band, vctrl source value)]."""
-    lines, vecs = [], []
-    for j, (band, vsrc) in enumerate(cfg):
-        taps = " ".join(f"l{j}_p{k}" for k in range(9))
-        lines += [f"Vc{j} vc{j} 0 {vsrc}",
-                  f"xb{j} vc{j} ibn{j} vbn{j} vbp{j} vdd 0 bias",
-                  f"xrx{j} ckp ckn ck{j} vdd 0 rx",
-                  f"xl{j} ck{j} vbn{j} vbp{j} {_bits(band)} {taps} vdd 0 vcdl"]
-        vecs += [f"v(l{j}_p{k})" for k in range(9)]
-    tstop = ncyc * c.T
-    body = f"""* {title}
-.include {SPICE / 'vcdl.spice'}
-Vdd vdd 0 {{vdd}}
-{loop._input_sources(c)}{chr(10).join(lines)}
-.option method=trap rshunt=1e10
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
-"""
-    return body, vecs, tstop
-
-
 def edge_delays(t, taps: list[np.ndarray], T: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """(index, launch time, D) of every P0 edge whose edge reaches P8, followed tap by tap (each hop
     shorter than T/2). An edge that does not make it (the first edges of a line started static,
@@ -573,18 +590,13 @@ def edge_delays(t, taps: list[np.ndarray], T: float) -> tuple[np.ndarray, np.nda
 
 
 def _line_edges(c, v, nlines: int) -> list[tuple[np.ndarray, np.ndarray]]:
-    t = v["time"]
-    out = []
-    for j in range(nlines):
-        taps = [edges.crossings(t, v[f"v(l{j}_p{k})"], c.vdd / 2) for k in range(9)]
-        out.append(edge_delays(t, taps, c.T))
-    return out
+    return [edge_delays(v["time"], corner.line_taps(c, v, j), c.T) for j in range(nlines)]
 
 
 def sim_line_band(c, band: int, vs: list[float], name: str) -> list[tuple[np.ndarray, np.ndarray]]:
     """(edge index, D) of every edge of the line in one band at each control voltage (folder name)."""
-    body, vecs, tstop = _line_body(c, [(band, f"{v:.6g}") for v in vs], LINE_CYCLES,
-                                   f"tuning of band {band} at {len(vs)} control voltages")
+    body, vecs, tstop = corner.line_deck(c, [(band, f"{v:.6g}") for v in vs], LINE_CYCLES,
+                                         f"tuning of band {band} at {len(vs)} control voltages")
     r = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
     return [(n, d) for n, _, d in _line_edges(c, r, len(vs))]
 
@@ -592,10 +604,10 @@ def sim_line_band(c, band: int, vs: list[float], name: str) -> list[tuple[np.nda
 def sim_reference(c, v0: float) -> dict:
     """Two lines alike in REF_BAND at v0; the second's vctrl steps by REF_STEP_V early in cycle
     REF_STEP_CYCLE. Returns the start-up ratio, and the bias's pole from D_step - D_still."""
-    ts = input_edge(c, REF_STEP_CYCLE) + 20e-12
+    ts = corner.input_edge(c, REF_STEP_CYCLE) + 20e-12
     step = f"pwl(0 {v0:.6g} {ts:.6g} {v0:.6g} {ts + 20e-12:.6g} {v0 + REF_STEP_V:.6g})"
-    body, vecs, tstop = _line_body(c, [(REF_BAND, f"{v0:.6g}"), (REF_BAND, step)], REF_CYCLES,
-                                   "reference: start-up and the bias's pole")
+    body, vecs, tstop = corner.line_deck(c, [(REF_BAND, f"{v0:.6g}"), (REF_BAND, step)], REF_CYCLES,
+                                         "reference: start-up and the bias's pole")
     r = runner.run(runner.build_deck(body), c.folder / "fit_ref", vectors=vecs, tstop=tstop)
     (n0, l0, d0), (n1, l1, d1) = _line_edges(c, r, 2)
     use = (n0 >= FIRST_EDGE) & (n0 < REF_STEP_CYCLE)
@@ -614,47 +626,121 @@ def sim_reference(c, v0: float) -> dict:
             "d0": d0, "d1": d1}
 
 
-def sim_detector(c, vhold: float, skews=DET_SKEWS_PS, name: str = "fit_detector") -> dict:
-    """Net charge a cycle into vctrl (held) from detector + pump with ideal ref / fb edges (20 ps,
-    as a tap buffer's) at each skew (ps; one detector, bias and pump copy a skew), arm high from
-    cycle 1.5; fb leads by 50 ps for the first DET_LEAD_CYCLES cycles so that the edges pair as in
-    the loop. Returns the skews (s) and the charge a cycle at each (C)."""
+def _edge_pwl(times, vdd: str = "{vdd}") -> str:
+    """A pwl source that rises at each (time, half period) pair's time (50% point; DET_EDGE from 0 to
+    100%) and falls half a period later."""
+    pts = ["0", "0"]
+    h = DET_EDGE / 2
+    for t, half in times:
+        pts += [f"{t - h:.6g}", "0", f"{t + h:.6g}", vdd, f"{t + half - h:.6g}", vdd,
+                f"{t + half + h:.6g}", "0"]
+    return f"pwl({' '.join(pts)})"
+
+
+def detector_deck(c, vhold: float, band: int, skews=DET_SKEWS_PS) -> tuple[str, dict]:
+    """The detector deck: ref and fb each from an ideal source through two of the line's stages (the
+    first stands for the stage before, so that the second's node edge is the line's; a third stage loads
+    that node as the next stage does) and a tap buffer onto a tap that carries the product's load on P0
+    (ref) and P8 (fb), read from the levels (pohtap.corner.tap_loads; the detector itself is this deck's
+    own). The stages and the pump take their bias from one bias cell at vctrl = vhold (held by a source
+    whose current is the pump's). fb's source leads by 50 ps for DET_LEAD edges, then follows each skew
+    for DET_HOLD edges. Returns the body and the timing (source edges, arm time, tstop, the loads)."""
     T = c.T
-    lines, vecs = [], []
-    t_edge = [200e-12 + n * T for n in range(DET_CYCLES + 1)]
-    for j, s in enumerate(skews):
-        pts = ["0", "0"]
-        for n, te in enumerate(t_edge):
-            off = (-50.0 if n < DET_LEAD_CYCLES else s) * 1e-12
-            a = te + off
-            pts += [f"{a - 10e-12:.6g}", "0", f"{a + 10e-12:.6g}", "{vdd}",
-                    f"{a + T / 2 - 10e-12:.6g}", "{vdd}", f"{a + T / 2 + 10e-12:.6g}", "0"]
-        lines += [f"Vfb{j} fb{j} 0 pwl({' '.join(pts)})",
-                  f"xd{j} ref fb{j} arm up{j} upb{j} dn{j} dnb{j} vdd 0 pfd",
-                  f"xb{j} vh{j} ibn{j} vbn{j} vbp{j} vdd 0 bias",
-                  f"xp{j} up{j} upb{j} dn{j} dnb{j} vdd 0 0 ibn{j} vh{j} vdd 0 cp",
-                  f"Vh{j} vh{j} 0 {vhold:.6g}"]
-        vecs.append(f"i(vh{j})")
-    tstop = 200e-12 + (DET_CYCLES + 0.4) * T
-    t_arm = 200e-12 + 1.5 * T
-    body = f"""* detector and pump: net charge a cycle against the skew of fb after ref
-Vdd vdd 0 {{vdd}}
-Vref ref 0 pulse(0 {{vdd}} 190p 20p 20p {T / 2 - 20e-12:.6g} {T:.6g})
+    seq = [-50.0] * DET_LEAD + [s for s in skews for _ in range(DET_HOLD)]
+    t_src = [200e-12 + n * T for n in range(len(seq))]
+    chain = 2 * T / 8 + 20e-12          # two stages at the lock point (D = T over eight) and a tap buffer
+    t_arm = t_src[1] + chain + T / 2     # between the taps' edges 1 and 2
+    tstop = t_src[-1] + chain + 0.65 * T
+    loads = corner.tap_loads({"p0": "tref", "p8": "tfb"}, skip=("xline", "xpfd"), vddr="vdd", prefix="ld")
+    bn = corner.band_nodes(band)
+    side = []
+    for s, src, tap in (("r", "sr", "tref"), ("f", "sf", "tfb")):
+        side += [f"xa{s} {src} a{s} vbn vbp {bn} vdd 0 vcdl_stage",
+                 f"xn{s} a{s} n{s} vbn vbp {bn} vdd 0 vcdl_stage",
+                 f"xl{s} n{s} l{s} vbn vbp {bn} vdd 0 vcdl_stage",
+                 f"xt{s} n{s} {tap} vdd 0 tapbuf",
+                 f"Cw_a{s} a{s} 0 {{cwire}}", f"Cw_n{s} n{s} 0 {{cwire}}", f"Cw_l{s} l{s} 0 {{cwire}}",
+                 f"Cw_{src} {src} 0 {{cwire}}"]
+    half = T / 2
+    body = f"""* detector and pump through loaded taps: net charge a cycle against the skew of fb after ref
+{corner.load_includes()}Vdd vdd 0 {{vdd}}
+Vsr sr 0 {_edge_pwl([(t, half) for t in t_src])}
+Vsf sf 0 {_edge_pwl([(t + s * 1e-12, half) for t, s in zip(t_src, seq)])}
 Varm arm 0 pwl(0 0 {t_arm - 10e-12:.6g} 0 {t_arm + 10e-12:.6g} {{vdd}})
-{chr(10).join(lines)}
+xb vh ibn vbn vbp vdd 0 bias
+Vh vh 0 {vhold:.6g}
+* the line's stages in band {band} and the tap buffers, as spice/vcdl.spice joins them
+{chr(10).join(side)}
+* the product's load on P0 (tref) and P8 (tfb), the rotator's on this deck's supply
+{chr(10).join(loads.lines)}
+xd tref tfb arm up upb dn dnb vdd 0 pfd
+xp up upb dn dnb vdd 0 0 ibn vh vdd 0 cp
+Cw_ibn ibn 0 {{cwire}}
+Cw_vbn vbn 0 {{cwire}}
+Cw_vbp vbp 0 {{cwire}}
+Cw_up up 0 {{cwire}}
+Cw_upb upb 0 {{cwire}}
+Cw_dn dn 0 {{cwire}}
+Cw_dnb dnb 0 {{cwire}}
 .option method=trap rshunt=1e10
-.tran {min(c.step, DET_STEP):.4g} {tstop:.6g} 0 {min(c.step, DET_STEP):.4g}
+.tran {DET_STEP:.4g} {tstop:.6g} 0 {DET_STEP:.4g}
 """
-    r = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
+    return body, {"seq": seq, "t_src": t_src, "t_arm": t_arm, "tstop": tstop, "loads": loads}
+
+
+def charge_cycles(t, i, t_ref, t_fb, T: float) -> tuple[np.ndarray, np.ndarray]:
+    """Net charge (C) into the holding source in each cycle around ref's edges (from 0.4 T before each
+    to 0.6 T after it: the detector's pulses and the pump's come within tens of ps of the edge) and the
+    skew t_fb - t_ref of that cycle's edges; NaN for a cycle the run does not cover. ValueError when fb's
+    edges do not pair with ref's (counts differ, or an edge more than T/2 from its partner)."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    t_ref, t_fb = np.asarray(t_ref, dtype=float), np.asarray(t_fb, dtype=float)
+    n = min(t_ref.size, t_fb.size)
+    if n == 0 or abs(t_ref.size - t_fb.size) > 1:
+        raise ValueError(f"detector deck: {t_ref.size} ref edges against {t_fb.size} fb edges")
+    skew = t_fb[:n] - t_ref[:n]
+    if np.any(np.abs(skew) > T / 2):
+        raise ValueError(f"detector deck: fb's edges do not pair with ref's (skews "
+                         f"{np.round(skew * 1e12, 1).tolist()} ps)")
+    q = np.full(n, np.nan)
+    for k in range(n):
+        ta, tb = t_ref[k] - 0.4 * T, t_ref[k] + 0.6 * T
+        if ta >= t[0] and tb <= t[-1]:
+            m = (t >= ta) & (t <= tb)
+            q[k] = np.trapezoid(i[m], t[m])
+    return skew, q
+
+
+def read_skews(skew, q, seq, lead: int = DET_LEAD, hold: int = DET_HOLD) -> tuple[np.ndarray, np.ndarray]:
+    """The charge and the tap skew of the last cycle at each nominal skew of the sequence seq (DET_LEAD
+    lead edges, then each skew for `hold` edges). FitError if a read cycle is missing."""
+    nominal = seq[lead::hold]
+    idx = [lead + hold * j + hold - 1 for j in range(len(nominal))]
+    if idx[-1] >= len(q) or not np.all(np.isfinite(np.asarray(q)[idx])):
+        raise FitError(f"detector deck: {len(q)} cycles read, {idx[-1] + 1} needed")
+    return np.asarray(skew)[idx], np.asarray(q)[idx]
+
+
+def sim_detector(c, vhold: float, band: int, name: str = "fit_detector") -> dict:
+    """Net charge a cycle into vctrl (held at vhold) from the detector and pump at each skew of
+    DET_SKEWS_PS (detector_deck), the skew read at the taps. Returns the skews (s), the charge a cycle
+    at each (C), and the loads put on the taps."""
+    body, info = detector_deck(c, vhold, band)
+    vecs = ["i(vh)", "v(tref)", "v(tfb)"]
+    r = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=info["tstop"])
     t = r["time"]
-    ta = 200e-12 + (DET_CYCLES - DET_READ - 0.4) * T
-    tb = ta + DET_READ * T
-    q = []
-    for vec in vecs:
-        i = r[vec]                       # through the holding source, + to -: the pump's current
-        m = (t >= ta) & (t <= tb)
-        q.append(np.trapezoid(i[m], t[m]) / DET_READ)
-    return {"skew": np.array(skews, dtype=float) * 1e-12, "q": np.array(q)}
+    half = c.vdd / 2
+    t_ref = edges.crossings(t, r["v(tref)"], half)
+    t_fb = edges.crossings(t, r["v(tfb)"], half)
+    if t_ref.size < 3 or not t_ref[1] < info["t_arm"] < t_ref[2]:
+        raise FitError(f"detector deck: arm at {info['t_arm'] * 1e12:.1f} ps is not between ref's tap edges "
+                       f"1 and 2 ({np.round(t_ref[:3] * 1e12, 1).tolist()} ps)")
+    try:
+        skew, q = charge_cycles(t, r["i(vh)"], t_ref, t_fb, c.T)
+    except ValueError as exc:
+        raise FitError(str(exc)) from None
+    sk, qq = read_skews(skew, q, info["seq"])
+    return {"skew": sk, "q": qq, "loads": info["loads"]}
 
 
 def sim_dtc(c, band: int, vbias: float) -> dict:
@@ -792,12 +878,23 @@ def lock_point(a, vm: float, target: float, v1: float, v2: float) -> float | Non
     return 0.5 * (lo + hi)
 
 
-def fit_corner(c, log=print) -> dict:
-    """Every fit of this corner and fin, from the decks above. Returns the model's parameters (SI
-    units, D polynomials in ps) and the fit's own figures for the log."""
+RULES = ("logic", "loop")
+
+
+def fit_lines(c, log=print, fins=None, rule: str = "logic", workers: int = WORKERS) -> dict:
+    """The pump, the forced points and the line: the first part of the fit. The bands run are those the
+    logic's bisection visits at this corner's fin and at each of `fins`, and the neighbours of the band it
+    keeps at this corner's fin; the band kept there (the logic's, or by `rule` "loop" the loop bench's:
+    loop_band) gets its four-point cubic. Returns the model's parameters so far; p["band"] is the band
+    kept, p["ends"] the forced ends (ps) of the bands run."""
+    if rule not in RULES:
+        raise ValueError(f"rule {rule!r}: one of {RULES}")
+    clock = corner.CpuClock()
+    tps = c.T * 1e12
+    targets = sorted({tps} | {1e12 / f for f in (fins or ())})
     p: dict = {"corner": c.name, "fin": c.fin, "tper": c.T, "vdd": c.vdd}
     p["cloop"] = cell_cap("cp", "Cloop") * header_param("cscale")
-    pump, force = parallel([(sim_pump, (c,)), (sim_force, (c,))])
+    pump, force = parallel([(sim_pump, (c,)), (sim_force, (c,))], workers)
     vcl, vch = compliance(pump["v"], pump["iup"], pump["idn"])
     p.update(vcl=vcl, vch=vch, vfast=force["vf"], vslow=force["vs"],
              rsw=force["tau_force"] / p["cloop"])
@@ -810,85 +907,129 @@ def fit_corner(c, log=print) -> dict:
                 f"{np.interp(VMID, pump['v'], pump['iup']) * 1e6:.2f} uA, down "
                 f"{np.interp(VMID, pump['v'], pump['idn']) * 1e6:.2f} uA; mismatch over compliance at "
                 f"most {np.max(mism[inside]):.2f} %"))
-    vf, vs, tps = p["vfast"], p["vslow"], c.T * 1e12
-    # the forced ends of every band: what the band search reads
-    ends = parallel([(sim_line_band, (c, b, [vf, vs], f"fit_line{b}")) for b in range(8)])
-    first = {b: [line_delay(n, d, START_RATIO) * 1e12 for n, d in ends[b]] for b in range(8)}
-    hold = [b for b in range(8)
-            if first[b][0] - LINE_MARGIN_PS < tps < first[b][1] + LINE_MARGIN_PS]
-    log(fitline(f"bands that can hold T = {tps:.2f} ps between the forced points: "
-                f"{', '.join(map(str, hold)) + ' (four points each)' if hold else 'none'}"))
-    # the reference (start-up ratio, bias pole) and two inner points of the bands that can hold T
+    vf, vs = p["vfast"], p["vslow"]
+    # the reference (start-up ratio, bias pole) beside the bisection's first band
     vref = 0.5 * (vf + vs)
-    vin = [round(vs + k * (vf - vs) / 3, 4) for k in (1, 2)]
-    res = parallel([(sim_reference, (c, vref))] +
-                   [(sim_line_band, (c, b, vin, f"fit_line{b}x")) for b in hold])
-    ref, extra = res[0], dict(zip(hold, res[1:]))
+    ref, first = parallel([(sim_reference, (c, vref)),
+                           (sim_line_band, (c, FIRST_BAND, [vf, vs], f"fit_line{FIRST_BAND}"))], workers)
     p["tau_b"] = ref["tau_b"]
     log(fitline(f"line start-up settles by {ref['ratio']:.3f} a cycle (reference band {REF_BAND} at "
                 f"{vref:.4f} V: D {ref['d_still'] * 1e12:.2f} ps); bias pole tau_b = "
                 f"{ref['tau_b'] * 1e9:.3f} ns ({REF_STEP_V * 1e3:.0f} mV step: "
                 f"{ref['kd_ref'] * 1e12 * 1e-3:.1f} ps/mV)"))
+    runs = {FIRST_BAND: first}
+    ends: dict[int, tuple[float, float]] = {}
+
+    def read(b):
+        ends[b] = tuple(line_delay(n, d, ref["ratio"]) * 1e12 for n, d in runs[b])
+
+    read(FIRST_BAND)
+    while True:
+        need = set()
+        for target in targets:
+            found, missing, _ = logic_search(ends, target)
+            if missing is not None:
+                need.add(missing)
+            elif target == tps and found is not None:
+                # the kept band's neighbours: the loop bench's rule compares them, and the bands not run
+                # are filled from the nearest ones run
+                need |= {b for b in (found - 1, found + 1) if 0 <= b <= 7 and b not in ends}
+        if not need:
+            break
+        got = parallel([(sim_line_band, (c, b, [vf, vs], f"fit_line{b}")) for b in sorted(need)], workers)
+        for b, r in zip(sorted(need), got):
+            runs[b] = r
+            read(b)
+    run_bands = sorted(ends)
+    for target in targets:
+        found, _, seen = logic_search(ends, target)
+        log(fitline(f"band search at T = {target:.2f} ps (rtl/seq.sv's bisection from band {FIRST_BAND} on "
+                    f"the forced ends): bands {', '.join(map(str, seen))}, "
+                    f"{'band ' + str(found) + ' kept' if found is not None else 'no band kept'}"))
+    kept = logic_search(ends, tps)[0]
+    band = loop_band(ends, tps, vf, vs)[0] if rule == "loop" else kept
+    p["logic_band"] = kept
+    if band is None:
+        # no band brackets T: the logic's search retries and never arms. The detector and the DTC
+        # are still fitted, in the band run nearest to bracketing T, so that the run shows the retries.
+        gap = {b: np.nanmax([ends[b][0] - tps, tps - ends[b][1], 0.0]) for b in run_bands}
+        band = min(run_bands, key=lambda b: gap[b])
+        log(fitline(f"NO band brackets T = {tps:.2f} ps between the forced points (D at V_fast "
+                    f"{', '.join(f'{b}: {ends[b][0]:.2f}' for b in run_bands)} ps): the logic's band "
+                    f"search finds none; band {band} is nearest ({gap[band]:.2f} ps short) and is used "
+                    f"for the detector and the DTC"))
+    elif rule == "loop":
+        log(fitline(f"the loop bench's band (the logic's band {kept}, or a neighbour that also brackets T "
+                    f"with its lock point nearer mid-range): band {band}"))
+    # the kept band's two inner points, if it can hold T
+    vin = [round(vs + k * (vf - vs) / 3, 4) for k in (1, 2)]
+    cubic = ends[band][0] - LINE_MARGIN_PS < tps < ends[band][1] + LINE_MARGIN_PS
+    extra = sim_line_band(c, band, vin, f"fit_line{band}x") if cubic else None
     vm = 0.5 * (vcl + vch)
     p.update(line_vm=vm, line_vlo=vcl, line_vhi=vch)
+    raw = np.full((8, 2), np.nan)
+    for b in run_bands:
+        raw[b] = [x * 1e-12 for x in ends[b]]
+    fe, filled = fill_bands(raw)
     coef, dinf, vpts = {}, {}, {}
-    fe, filled = fill_bands([[line_delay(n, d, ref["ratio"]) for n, d in ends[b]] for b in range(8)])
-    dfast, dslow = fe[:, 0] * 1e12, fe[:, 1] * 1e12
     for b in range(8):
         pts = [(vf, fe[b, 0]), (vs, fe[b, 1])]
-        if b in extra:
-            pts += [(vin[0], line_delay(*extra[b][0], ref["ratio"])),
-                    (vin[1], line_delay(*extra[b][1], ref["ratio"]))]
+        if b == band and extra is not None:
+            pts += [(vin[0], line_delay(*extra[0], ref["ratio"])), (vin[1], line_delay(*extra[1], ref["ratio"]))]
         pts.sort(key=lambda x: x[0])
         vpts[b] = np.array([v for v, _ in pts])
         dinf[b] = np.array([x for _, x in pts])
         coef[b] = line_poly(vpts[b], dinf[b] * 1e12, vm)
         shown = ", ".join("unreadable" if not np.isfinite(x) else f"{x * 1e12:.2f}" for x in dinf[b])
-        note = "".join(f" (at {'V_fast' if j == 0 else 'V_slow'} the line loses its pulses: D from "
-                       f"the bands beside it)" for bb, j in filled if bb == b)
-        log(fitline(f"band {b}: D = {shown} ps at vctrl = "
-                    f"{', '.join(f'{v:.4f}' for v in vpts[b])} V{note}; "
-                    f"{'cubic' if b in extra else 'line'} a0..a3 = "
-                    f"{', '.join(f'{a:.5g}' for a in coef[b])} (ps, ps/V, ps/V^2, ps/V^3) about "
-                    f"{vm:.4f} V"))
+        note = ("" if b in runs else " (not run: the band searches do not visit it; its forced ends from "
+                "the bands run beside it)")
+        note += "".join(f" (at {'V_fast' if j == 0 else 'V_slow'} the line loses its pulses: D from the "
+                        f"bands beside it)" for bb, j in filled if bb == b and b in runs)
+        log(fitline(f"band {b}: D = {shown} ps at vctrl = {', '.join(f'{v:.4f}' for v in vpts[b])} V{note}; "
+                    f"{'cubic' if len(pts) == 4 else 'line'} a0..a3 = {', '.join(f'{a:.5g}' for a in coef[b])} "
+                    f"(ps, ps/V, ps/V^2, ps/V^3) about {vm:.4f} V"))
     p["line_coef"], p["line_d"], p["line_vpts"] = coef, dinf, vpts
-    band = logic_band(dfast, dslow, tps)
-    p["logic_band"] = band
-    if band is None:
-        # no band brackets T: the logic's search retries and never arms. The detector and the DTC
-        # are still fitted, in the band nearest to bracketing T, so that the run shows the retries.
-        gap = np.nanmax(np.c_[dfast - tps, tps - dslow, np.zeros(8)], axis=1)
-        band = int(np.nanargmin(gap))
-        log(fitline(f"NO band brackets T = {tps:.2f} ps between the forced points (D at V_fast "
-                    f"{', '.join(f'{x:.2f}' for x in dfast)} ps, bands 0..7): the logic's band search "
-                    f"finds none; band {band} is nearest ({gap[band]:.2f} ps short) and is used for "
-                    f"the detector and the DTC"))
-    else:
-        log(fitline(f"the band the logic keeps (rtl/seq.sv's bisection from band 4 on the forced "
-                    f"ends): band {band}, D {dfast[band]:.2f} ps at V_fast, {dslow[band]:.2f} ps at "
-                    f"V_slow"))
+    p["band"], p["ends"], p["bands_run"] = band, ends, run_bands
+    p["time_lines"] = clock.read()
+    log(fitline(f"lines: {len(run_bands)} bands run ({', '.join(map(str, run_bands))}) and "
+                f"{'the inner points of band ' + str(band) if cubic else 'no inner points'}; "
+                f"{clock.text()}"))
+    return p
+
+
+def fit_blocks(c, p: dict, log=print, workers: int = WORKERS) -> dict:
+    """The rest of the fit, at the lock point of p["band"] (fit_lines): the detector and pump through
+    loaded taps, the DTC, the sampler; the loop gain. Adds to p and returns it. NoBalance where the
+    detector and pump's charge keeps one sign."""
+    clock = corner.CpuClock()
+    band, tps = p["band"], c.T * 1e12
+    coef, vm = p["line_coef"], p["line_vm"]
+    vf, vs, vcl, vch = p["vfast"], p["vslow"], p["vcl"], p["vch"]
     vlock = lock_point(coef[band], vm, tps, vs, vf)
     if vlock is None:
         vlock = lock_point(coef[band], vm, tps, vcl, vch)
     if vlock is None:
-        vlock = vf if dfast[band] > tps else vs
+        vlock = vf if p["ends"][band][0] > tps else vs
         log(fitline(f"band {band} does not reach D = T inside the compliance range: the detector and "
                     f"the DTC are fitted at {vlock:.4f} V"))
     kd = -poly_slope(coef[band], vlock, vm) * 1e-12          # s/V
-    det_a, det_b, dtc, smp = parallel([(sim_detector, (c, vlock, DET_SKEWS_PS[0], "fit_detector")),
-                                       (sim_detector, (c, vlock, DET_SKEWS_PS[1], "fit_detector2")),
-                                       (sim_dtc, (c, band, vlock)), (sim_sampler, (c,))])
-    skew = np.concatenate([det_a["skew"], det_b["skew"]])
-    qdet = np.concatenate([det_a["q"], det_b["q"]])
-    order = np.argsort(skew)
-    skew, qdet = skew[order], qdet[order]
-    icp_hold = 0.5 * (np.interp(vlock, pump["v"], pump["iup"]) + np.interp(vlock, pump["v"], pump["idn"]))
-    law = charge_law(skew, qdet, icp_hold)
+    det, dtc, smp = parallel([(sim_detector, (c, vlock, band)), (sim_dtc, (c, band, vlock)),
+                              (sim_sampler, (c,))], workers)
+    order = np.argsort(det["skew"])
+    skew, qdet = det["skew"][order], det["q"][order]
+    pv, iup, idn = p["pump_v"], p["pump_iup"], p["pump_idn"]
+    icp_lock = 0.5 * (np.interp(vlock, pv, iup) + np.interp(vlock, pv, idn))
+    loads = det["loads"]
+    log(fitline(f"detector's taps: ref carries P0's product load, fb P8's: "
+                + "; ".join(f"{tap}: {loads.passed[tap]} selector input(s) passed, {loads.idle[tap]} idle, "
+                            f"{', '.join(loads.cells.get(tap, [])) or 'no DLL-level cell'}"
+                            for tap in ("p0", "p8"))))
+    log(fitline(f"detector and pump (at {vlock:.4f} V, Icp {icp_lock * 1e6:.2f} uA): charge a cycle "
+                f"{', '.join(f'{x * 1e18:.1f}' for x in qdet)} aC at skews "
+                f"{', '.join(f'{x * 1e12:.3f}' for x in skew)} ps (read at the taps)"))
+    law = charge_law(skew, qdet, icp_lock)
     p.update(kpd=law["kpd"], kpdn=law["kpdn"], eknee=law["eknee"], eoff=law["eoff"])
     p["det_skew"], p["det_q"] = skew, qdet
-    log(fitline(f"detector and pump (at {vlock:.4f} V, Icp {icp_hold * 1e6:.2f} uA): charge a cycle "
-                f"{', '.join(f'{x * 1e18:.1f}' for x in qdet)} aC at skews "
-                f"{', '.join(f'{x * 1e12:g}' for x in skew)} ps"))
     log(fitline(f"detector and pump: zero net charge at skew e_off = {law['eoff'] * 1e12:+.3f} ps; "
                 f"near-lock gain kpdn = {law['kpdn']:.4f} within the knee eknee = "
                 f"{law['eknee'] * 1e12:.2f} ps, gain beyond it kpd = {law['kpd']:.4f}; rms misfit "
@@ -897,9 +1038,8 @@ def fit_corner(c, log=print) -> dict:
     log(fitline(f"sampler: q flips with data {smp['rise'] * 1e12:+.2f} ps (rising) and "
                 f"{smp['fall'] * 1e12:+.2f} ps (falling) before its clock edge: sampling instant "
                 f"tsoff = {p['tsoff'] * 1e12:+.2f} ps after the clock"))
-    icp_lock = 0.5 * (np.interp(vlock, pump["v"], pump["iup"]) + np.interp(vlock, pump["v"], pump["idn"]))
     g = p["kpdn"] * icp_lock * kd / p["cloop"]
-    p.update(band=band, vlock=vlock, kd=kd, icp_lock=icp_lock, g=g)
+    p.update(vlock=vlock, kd=kd, icp_lock=icp_lock, g=g)
     log(fitline(f"lock point: band {band} at vctrl = {vlock:.4f} V (D = T = {c.T * 1e12:.2f} ps); "
                 f"KD = {kd * 1e12 * 1e-3:.4f} ps/mV, Icp = {icp_lock * 1e6:.2f} uA, Cloop = "
                 f"{p['cloop'] * 1e12:.3f} pF: loop gain g = kpdn Icp KD / Cloop = {g:.4f} a cycle "
@@ -919,8 +1059,27 @@ def fit_corner(c, log=print) -> dict:
     reach = bool(np.nanmin(dtc["fs"]) <= gap <= np.nanmax(dtc["fs"]))
     shown = ", ".join("unreadable" if not np.isfinite(x) else f"{x * 1e12:.2f}" for x in dtc["fs"])
     log(fitline(f"DTC in band {band} at {vlock:.4f} V (step {dtc['step'] * 1e12:g} ps): full scale "
-                f"32 LSB = {shown} ps at trims "
-                f"{', '.join(map(str, DTC_TRIMS))}; gap T/8 = "
+                f"32 LSB = {shown} ps at trims {', '.join(map(str, DTC_TRIMS))}; gap T/8 = "
                 f"{gap * 1e12:.2f} ps {'within' if reach else 'OUT OF'} the trim's reach; "
                 f"1/FS = {', '.join(f'{x:.5g}' for x in p['dtc_coef'])} (1/ps, per code, per code^2)"))
+    p["time_blocks"] = clock.read()
+    log(fitline(f"detector, DTC and sampler: {clock.text()}"))
+    return p
+
+
+def fit_time(p: dict) -> str:
+    """The fit's time from its parts' clocks (fit_lines, fit_blocks), for the log."""
+    parts = [p[k] for k in ("time_lines", "time_blocks") if k in p]
+    wall, sim, own = (sum(x[k] for x in parts) for k in ("wall", "sim", "own"))
+    return (f"the fit took {wall / 60:.2f} minutes wall, {sim / 60:.2f} CPU-minutes of simulators "
+            f"and {own / 60:.2f} of the bench's own Python")
+
+
+def fit_corner(c, log=print, fins=None) -> dict:
+    """Every fit of this corner and fin, from the decks above (fit_lines, then fit_blocks), in the band
+    the logic keeps; `fins`: further fins whose band searches the model must follow (the logic bench's).
+    Returns the model's parameters (SI units, D polynomials in ps); logs each fit and the fit's time."""
+    p = fit_lines(c, log, fins)
+    fit_blocks(c, p, log)
+    log(fitline(fit_time(p)))
     return p

@@ -2,11 +2,13 @@
 
     python3 -m pohtap.logic          (signoff's `logic` bench, no_corners; every leaf in its `cell`)
 
-Steps, all in this run's own folder ($SIGNOFF_DIR), sharing only the model's fit (pohtap.model.fit_corner):
-1. the model's fits at tt (pohtap.model.fit_corner: block simulations of this run through
-   $SIGNOFF_HEADER and $SIGNOFF_NETLIST), once; at 2.0 and 3.0 GHz the same fits with T changed (the
-   line's D(vctrl), the pump and the offsets do not depend on the input's rate; the DTC's full scale is
-   fitted in the lock band at 2.5 GHz only, so the trim's result is judged at 2.5 GHz only);
+Steps, all in this run's own folder ($SIGNOFF_DIR), from this run's own simulations (no bench reads
+another's results):
+1. the model's fits at tt (pohtap.fit.fit_corner: block simulations of this run through $SIGNOFF_HEADER
+   and $SIGNOFF_NETLIST, the line in the bands the logic's search visits at each of FIT_FINS), once; at
+   2.0 and 3.0 GHz the same fits with T changed (the line's D(vctrl), the pump and the offsets do not
+   depend on the input's rate; the DTC's full scale is fitted in the lock band at 2.5 GHz only, so the
+   trim's result is judged at 2.5 GHz only);
 2. model/*.va compiled with OpenVAF, and the logic built by Verilator (`ngspice vlnggen`, top
    pohtap_ctrl_cosim32) in the run's folder; the Icarus build of pohtap.model too, for case 0's X check
    (Verilator is two-state: an X cannot reach its outputs);
@@ -48,6 +50,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, model, runner
+from .corner import Corner
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -808,6 +811,9 @@ def say(text: str) -> None:
     print(text.replace(" = ", ": "), flush=True)
 
 
+FIT_FINS = (2.0e9, 2.5e9, 3.0e9)   # the cases' fins: the fit runs the bands the logic's search visits at each
+
+
 def bench(c, rtl: Path = RTL) -> int:
     t0 = time.time()
 
@@ -817,7 +823,7 @@ def bench(c, rtl: Path = RTL) -> int:
     results: list[Result] = []
     failed_sim = False
     try:
-        p = model.fit_corner(c, log)
+        p = fit.fit_corner(c, log, fins=FIT_FINS)
     except (fit.FitError, runner.RunError, ValueError) as exc:
         print(f"logic: the model's fit failed: {exc}", file=sys.stderr)
         print("logic: FAILED fit/fit: the model could not be fitted, no case ran")
@@ -897,7 +903,6 @@ def bench(c, rtl: Path = RTL) -> int:
 
 
 def main(argv=None) -> int:
-    from .loop import Corner
     c = Corner()
     return bench(c)
 

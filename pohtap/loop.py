@@ -2,46 +2,60 @@
 
     python3 -m pohtap.loop loop          (signoff's `loop` bench; every leaf in its `cell`)
 
-Steps, all in this corner's own folder ($SIGNOFF_DIR), sharing only the model's fit (pohtap.model.fit_corner):
-1. forced points: the pump cell with ffast (then fslow) held high gives V_fast and V_slow, the inset ends
-   of the control range that the start-up forces;
-2. band search (the architecture's, loop open, on the transistor receiver, bias and line): binary over
-   the bands, each run at V_fast and at V_slow; a band qualifies when its fast end is below T and its slow
-   end above it, and of two qualifying neighbours the one whose lock point (interpolated) lies nearer
-   mid-range is kept (second review, case 6, asks the logic for more: doc/design_review.rst);
-3. preset: in the kept band, the control voltage at which the open line's delay is T + PRESET_PS, found by
-   regula falsi on the transistor line from the two forced points: the whole deck then starts within
-   about a picosecond of its lock point and settles from there (acquisition from the forced end is the
-   model's part: the architecture's section Model);
-4. the whole deck (spice/pohtap.spice: DLL and one rotator with its lane load), logic settings held by
-   ideal sources, started from its operating point with vctrl held at the preset there: the bias and the
-   pump start where they run, the detector is held reset (arm low) while the pump is on and idles into
-   its dummy branch, and the rotator's supply rises in the first 300 ps (with the rotator powered the
-   solver finds no operating point); the detector is armed between reference edges after
-   ARM_CYCLES; the rotator is held at a fixed position;
-5. the specification's measurements over the last 128 cycles (pohtap.measure): lock is shown when
+Steps, all in this corner's own folder ($SIGNOFF_DIR) and from this run's own simulations (no bench reads
+another's results: design review H5):
+1. the fit's first part (pohtap.fit.fit_lines, two ngspice runs at a time): the pump's forced points and
+   compliance, and the line (receiver, bias, line; loop open) at the forced ends of the bands the logic's
+   bisection visits and their neighbours. The band kept is the architecture's: a band whose fast end is
+   below T and slow end above it, and of two such neighbours the one whose lock point (interpolated
+   between the forced ends) lies nearer mid-range (pohtap.fit.loop_band). That band's D(vctrl) is the
+   fit's cubic through four even points;
+2. preset: the control voltage at which the cubic gives the open line's delay T + PRESET_PS: the whole
+   deck then starts within about a picosecond of its lock point and settles from there (acquisition from
+   the forced end is the model's part: the architecture's section Model);
+3. on one thread, the whole deck (spice/pohtap.spice: DLL and one rotator with its lane load), logic
+   settings held by ideal sources, started from its operating point with vctrl held at the preset there:
+   the bias and the pump start where they run, the detector is held reset (arm low) while the pump is on
+   and idles into its dummy branch, and the rotator's supply rises in the first 300 ps (with the rotator
+   powered the solver finds no operating point); the detector is armed between reference edges after
+   ARM_CYCLES; the rotator is held at a fixed position; the logic's word synchronisers and lock detector
+   run through d_cosim;
+   on the other, one run at a time: the fit's second part (detector and pump through loaded taps, DTC,
+   sampler: pohtap.fit.fit_blocks), the DLL's step run (every tap with the product's load) and the
+   fitted model's step response (pohtap.model.run_step), for the model_agreement row;
+4. the specification's measurements over the last 128 cycles (pohtap.measure): lock is shown when
    e(n) = t(P8, n) - t(P0, n+1) stays within 4 ps for all of them and the means of e over the window's
    first and last 32 cycles differ by at most 0.25 ps; the bench prints both means, and only in lock
    static_phase_error_ps, dj_pp_ps and (at tt) power_mw. A run that never locks says so and prints none.
+The log gives each part's wall time and CPU-minutes.
+
+band_search and preset_point (the same band rule and preset, run on the transistor line) serve the
+rotator bench.
 """
 from __future__ import annotations
 
 import argparse
-import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import edges, measure, runner
+from . import corner, edges, fit, measure, model, runner
+# The run's corner, its input and the quick line decks live in pohtap.corner (the fit uses them too); the
+# names below are also what pohtap.delay_line, pohtap.taps and pohtap.rotator read from this module.
+from .corner import STEPS_PER_CYCLE, Corner, forced_points, line_delays
+from .corner import bits as _bits
+from .corner import input_edge
+from .corner import input_sources as _input_sources
+from .corner import walk_delay as _walk_delay
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 
 # Run lengths by count (cycles and steps), not by seconds.
-STEPS_PER_CYCLE = 200          # the specification's least for jitter and sub-picosecond timing
 LOCK_CYCLES = measure.LOCK_CYCLES
 ARM_CYCLES = 3                 # cycles of the whole deck before the detector is armed: the line, started
                                # static, passes its first edges (they run 9 to 3 ps fast for three cycles)
@@ -51,7 +65,6 @@ SETTLE_CYCLES = 16             # after arming, before the window. The line's fir
                                # means read +0.664 / +0.426 ps at ss_cold (0.238 ps apart, and the tail in
                                # dj_pp), so 16 cycles with a preset nearer the corners' static errors
                                # (doc/failures.md, cost of the loop bench)
-BAND_CYCLES = 6                # cycles of a tuning run (the line starts from its operating point)
 PRESET_PS = 0.7                # the open line's delay at the preset: T plus this. The whole deck then starts
                                # with e about 0.9 ps (the line's first edges add about 0.2 ps) and settles to its
                                # static phase error, 0.43 to 1.34 ps over the corners in the sign-off run named
@@ -64,50 +77,8 @@ STEP_SETTLE_CYCLES = 40        # step run: cycles after arming before the patter
                                # (tt) and +1.297 / +1.296 ps (ss), so 40 leave about 0.1 ps of drift against a
                                # response of about g x 20 ps = 1 to 1.3 ps, and the run is 179 cycles, not 229
 LOCKDET_DWELL = 19             # rtl/lockdet.sv's DWELL: ckl cycles of the word in its window before lock
-POSITION = 16                  # rotator position held in the loop deck (phase 0, code 16)
+POSITION = corner.POSITION     # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
-
-
-class Corner:
-    """The corner of this run, from the environment that signoff sets."""
-
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.fin = float(os.environ["SIGNOFF_FIN"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-        except KeyError as exc:
-            raise SystemExit(f"loop: {exc.args[0]} is not set: run this bench through signoff") from None
-        self.T = 1.0 / self.fin
-        self.step = self.T / STEPS_PER_CYCLE
-
-
-def _input_sources(c: Corner, ncyc: int | None = None, step_edge: int | None = None) -> str:
-    """The forwarded clock: two ideal sources, 0.3 V pp around vdd/2, antiphase, 50% duty, 30 ps edges.
-    With step_edge, every edge from rising edge step_edge on (counted from 0) comes STEP_PS later
-    (a piecewise-linear source over ncyc cycles; the low phase before that edge is the longer one)."""
-    T = c.T
-    lo, hi = c.vdd / 2 - 0.15, c.vdd / 2 + 0.15
-    td = T / 4
-    pw = T / 2 - 30e-12
-    if step_edge is None:
-        return (f"Vckp ckp 0 pulse({lo:.6g} {hi:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n"
-                f"Vckn ckn 0 pulse({hi:.6g} {lo:.6g} {td:.6g} 30p 30p {pw:.6g} {T:.6g})\n")
-    tr = 30e-12
-    pts_p, pts_n = ["0", f"{lo:.6g}"], ["0", f"{hi:.6g}"]
-    for n in range(ncyc):
-        t0 = td + n * T + (measure.STEP_PS if n >= step_edge else 0.0)
-        for t, vp, vn in ((t0, lo, hi), (t0 + tr, hi, lo), (t0 + T / 2, hi, lo), (t0 + T / 2 + tr, lo, hi)):
-            pts_p += [f"{t:.9g}", f"{vp:.6g}"]
-            pts_n += [f"{t:.9g}", f"{vn:.6g}"]
-    return (f"Vckp ckp 0 pwl({' '.join(pts_p)})\n"
-            f"Vckn ckn 0 pwl({' '.join(pts_n)})\n")
-
-
-def input_edge(c: Corner, n: int, stepped: bool = False) -> float:
-    """Time of the input's rising edge n at vdd/2 (the sources above: td = T/4, 30 ps rise)."""
-    return c.T / 4 + n * c.T + 15e-12 + (measure.STEP_PS if stepped else 0.0)
 
 
 def arm_time(c: Corner) -> float:
@@ -115,71 +86,10 @@ def arm_time(c: Corner) -> float:
     return (ARM_CYCLES + 0.5) * c.T
 
 
-def _bits(prefix: str, value: int, n: int, vdd: float) -> str:
-    return "".join(f"V{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0}\n" for k in range(n))
-
-
-def forced_points(c: Corner) -> dict[str, float]:
-    """V_fast and V_slow from the pump cell's own force switches (ffast, then fslow, held high), each
-    with its own bias cell as the pump's reference."""
-    body = f"""* forced points of the pump
-Vdd vdd 0 {{vdd}}
-xb1 vf ibn1 vbn1 vbp1 vdd 0 bias
-xf 0 vdd 0 vdd 0 vdd 0 ibn1 vf vdd 0 cp
-xb2 vs ibn2 vbn2 vbp2 vdd 0 bias
-xs 0 vdd 0 vdd 0 0 vdd ibn2 vs vdd 0 cp
-* the pump's off branches have nodes that only leakage defines, too little at -40 C for the solver
-.option rshunt=1e10
-.tran {c.step:.4g} 20p
-"""
-    v = runner.run(runner.build_deck(body), c.folder / "forced", vectors=["v(vf)", "v(vs)"], tstop=20e-12)
-    return {"vf": float(v["v(vf)"][0]), "vs": float(v["v(vs)"][0])}
-
-
-def line_delays(c: Corner, band: int, vctrls: list[float], name: str) -> list[float | None]:
-    """D = t(P8) - t(P0) of the open line in one band at each control voltage (one run, one receiver,
-    bias and line for each voltage, as in the loop). None where no edge is followed through the line:
-    it loses pulses where D nears 2T, and such a point is no candidate."""
-    bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in range(3))
-    tstop = BAND_CYCLES * c.T
-    lines, vecs = [], []
-    for j, vc in enumerate(vctrls):
-        taps = " ".join(f"l{j}_p{k}" for k in range(9))
-        lines += [f"Vc{j} vc{j} 0 {vc:.6g}",
-                  f"xb{j} vc{j} ibn{j} vbn{j} vbp{j} vdd 0 bias",
-                  f"xrx{j} ckp ckn ck{j} vdd 0 rx",
-                  f"xl{j} ck{j} vbn{j} vbp{j} {bits} {taps} vdd 0 vcdl"]
-        vecs += [f"v(l{j}_p{k})" for k in range(9)]
-    body = f"""* tuning of the line: band {band} at {len(vctrls)} control voltage(s)
-.include {SPICE / 'vcdl.spice'}
-Vdd vdd 0 {{vdd}}
-{_input_sources(c)}{chr(10).join(lines)}
-.option method=trap rshunt=1e10
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
-"""
-    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
-    t = v["time"]
-    out = []
-    for j in range(len(vctrls)):
-        taps = [edges.crossings(t, v[f"v(l{j}_p{k})"], c.vdd / 2) for k in range(9)]
-        out.append(_walk_delay(taps, c.T))
-    return out
-
-
 def band_delays(c: Corner, fp: dict[str, float], band: int) -> tuple[float | None, float | None]:
     """D of the line in one band at V_fast and at V_slow."""
     dfast, dslow = line_delays(c, band, [fp["vf"], fp["vs"]], f"band{band}")
     return dfast, dslow
-
-
-def _walk_delay(taps: list[np.ndarray], T: float) -> float | None:
-    """D of the latest P0 edge whose edge reached P8, followed tap by tap (pohtap.edges.follow).
-    None if no edge made it through."""
-    for t0 in taps[0][::-1]:
-        d = edges.follow(taps, t0, T)
-        if d is not None:
-            return d
-    return None
 
 
 def band_search(c: Corner, fp: dict[str, float]) -> tuple[int, float, dict]:
@@ -314,18 +224,23 @@ Aldo [ld_c4 ld_c3 ld_c2 ld_c1 ld_c0 ld_lock ld_inwin] [ldc4 ldc3 ldc2 ldc1 ldc0 
 
 
 def step_deck(c: Corner, band: int, vpre: float) -> tuple[str, float, int]:
-    """The DLL (receiver, line, bias, detector, pump, divider, samplers; no rotator), started as the
-    whole deck is, settled STEP_SETTLE_CYCLES after arming, then the input's edges from rising edge
-    n_step on moved STEP_PS later; STEP_CYCLES of response follow. Returns (body, tstop, n_step)."""
+    """The DLL (receiver, line, bias, detector, pump, divider, samplers), every tap with the rotator's and
+    the pohtap level's load besides the DLL's own (pohtap.corner.tap_loads: the rotator at POSITION, on
+    its own supply rising as in the whole deck), started as the whole deck is, settled STEP_SETTLE_CYCLES
+    after arming, then the input's edges from rising edge n_step on moved STEP_PS later; STEP_CYCLES of
+    response follow. Returns (body, tstop, n_step)."""
     T = c.T
     t_arm = arm_time(c)
     n_step = ARM_CYCLES + STEP_SETTLE_CYCLES + measure.PATTERN_CYCLES + 1
     ncyc = n_step + measure.STEP_CYCLES + 3
     tstop = ncyc * T
     vdd = c.vdd
+    loads = corner.tap_loads({tap: tap for tap in corner.TAPS}, dll=False, position=POSITION, vddr="vddr")
     body = f"""* pohtap: the DLL's response to a {measure.STEP_PS * 1e12:.0f} ps input phase step (loop bench)
 .include {SPICE / 'dll.spice'}
-Vdd vdd 0 {{vdd}}
+{corner.load_includes()}Vdd vdd 0 {{vdd}}
+* the rotator's loads on its own supply, rising after the operating point (as in the whole deck)
+Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
 {_input_sources(c, ncyc + 1, n_step)}* logic settings, held by ideal sources, as in the whole deck
 Vffast ffast 0 0
 Vfslow fslow 0 0
@@ -334,6 +249,8 @@ Vcpen cp_en 0 {vdd}
 Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
 {_bits('b', band, 3, vdd)}xdll ckp ckn arm cp_en ffast fslow b0 b1 b2 rstb p0 p1 p2 p3 p4 p5 p6 p7 p8
 + tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq ckl vctrl vbn vbp vdd 0 dll
+* the taps' load beyond the DLL level: the rotator's selectors and position registers, the pohtap level's
+{chr(10).join(loads.lines)}
 .ic v(vctrl)={vpre:.6g}
 .option method=trap klu rshunt=1e10
 .tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
@@ -359,15 +276,19 @@ def build_lockdet(folder: Path) -> Path:
     return folder / "lockdet"
 
 
-def lock_run(c: Corner, band: int, vpre: float) -> dict:
-    """The whole deck to lock: the specification's loop rows from its last 128 cycles."""
+def lock_run(c: Corner, band: int, vpre: float, done: dict | None = None) -> dict:
+    """The whole deck to lock: the specification's loop rows from its last 128 cycles. done["lock"]: when
+    it ended (time.monotonic)."""
+    t0 = time.monotonic()
     body, tstop = loop_deck(c, band, vpre)
     build_lockdet(c.folder / "loop")
     vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)", "v(ldlock)", "v(ldinwin)",
             "v(ldc4)", "v(ldc3)", "v(ldc2)", "v(ldc1)", "v(ldc0)"]
     v = runner.run(runner.build_deck(body), c.folder / "loop", vectors=vecs, tstop=tstop,
                    progress=f"loop: {c.name}: whole deck")
-    return {"v": v, "tstop": tstop}
+    if done is not None:
+        done["lock"] = time.monotonic()
+    return {"v": v, "tstop": tstop, "wall": time.monotonic() - t0}
 
 
 def step_run(c: Corner, band: int, vpre: float) -> tuple[np.ndarray, dict]:
@@ -389,8 +310,10 @@ def step_run(c: Corner, band: int, vpre: float) -> tuple[np.ndarray, dict]:
     return r, info
 
 
-def report_lockdet(v: dict, tstop: float):
-    """The logic's lock detector as the run ends (its own lock_ok, its dwell count, the word)."""
+def report_lockdet(c: Corner, v: dict, tstop: float):
+    """The logic's lock detector as the run ends (its own lock_ok, its dwell count, the word), when its
+    count first rose (it reads the word from then on) and the dwell that the run's length allows from
+    there: one count a ckl (8 T) to the run's end."""
     last = {k: float(v[f"v({k})"][-1]) for k in ("ldlock", "ldinwin", "ldc4", "ldc3", "ldc2", "ldc1", "ldc0")}
     for k, x in last.items():
         if not (x < 0.1 or x > 0.9):
@@ -399,10 +322,20 @@ def report_lockdet(v: dict, tstop: float):
     inwin = np.asarray(v["v(ldinwin)"]) > 0.5
     t = v["time"]
     first_in = float(t[np.argmax(inwin)]) if inwin.any() else None
+    cnt = sum((np.asarray(v[f"v(ldc{k})"]) > 0.5).astype(int) << k for k in range(5))
+    up = np.flatnonzero(cnt > 0)
+    if up.size:
+        t1 = float(t[up[0]])
+        allow = 1 + int(np.floor((tstop - t1) / (8 * c.T) + 1e-9))
+        reads = (f"its count first rose at {t1 * 1e9:.2f} ns (input cycle {t1 / c.T:.1f}): from there the run "
+                 f"allows a dwell of {allow} ckl")
+    else:
+        reads = "its count never rose"
     print(f"loop: logic (lock detector through d_cosim) as the run ends: locked = {int(last['ldlock'] > 0.5)}, "
           f"word in its window = {int(last['ldinwin'] > 0.5)}, dwell count {count} of "
           f"{LOCKDET_DWELL} ckl; the word first read in its window at "
-          + ("never" if first_in is None else f"{first_in * 1e9:.2f} ns") + f" (run ends {tstop * 1e9:.1f} ns)")
+          + ("never" if first_in is None else f"{first_in * 1e9:.2f} ns") + f"; {reads} "
+          f"(run ends {tstop * 1e9:.1f} ns, cycle {tstop / c.T:.0f})")
 
 
 def report_lock(c: Corner, band: int, vpre: float, res: dict):
@@ -425,7 +358,7 @@ def report_lock(c: Corner, band: int, vpre: float, res: dict):
     print(f"loop: last {LOCK_CYCLES} cycles: |e| at most {np.max(np.abs(e[-LOCK_CYCLES:])) * 1e12:.2f} ps; "
           f"means of e over the first and last {measure.SETTLE_CYCLES} cycles {m0 * 1e12:+.3f} and "
           f"{m1 * 1e12:+.3f} ps")
-    report_lockdet(v, tstop)
+    report_lockdet(c, v, tstop)
     try:
         spe = measure.static_phase_error_ps(t_p8, t_p0, c.fin)
     except measure.NotLocked as exc:
@@ -448,36 +381,74 @@ def report_lock(c: Corner, band: int, vpre: float, res: dict):
     return True
 
 
-def run_loop(c: Corner):
-    fp = forced_points(c)
-    print(f"loop: {c.name}: forced points V_fast = {fp['vf']:.4f} V, V_slow = {fp['vs']:.4f} V")
-    band, vlock, table = band_search(c, fp)
+def _minutes(r: dict) -> str:
+    return f"{r['wall'] / 60:.2f} minutes wall, {r['sim'] / 60:.2f} CPU-minutes"
 
-    def ps(d):
-        return "unreadable (pulses lost in the line)" if d is None else f"{d * 1e12:.1f} ps"
-    for b in sorted(table):
-        print(f"loop: band {b}: D = {ps(table[b][0])} at V_fast, {ps(table[b][1])} at V_slow")
-    print(f"loop: band {band} kept (lock point about {vlock:.3f} V)")
-    vpre, dpre = preset_point(c, band, fp, *table[band])
-    print(f"loop: preset vctrl = {vpre:.4f} V (open line D = {dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps)")
-    # The whole deck's lock run on one thread; on the other, the DLL's step run, then the model fitted
-    # at this corner (block simulations) and its own step response from the same band
+
+def run_loop(c: Corner):
+    def log(s):
+        print(f"loop: {s}", flush=True)
+    start = corner.CpuClock()
+    p = fit.fit_lines(c, log, rule="loop")
+    if p["logic_band"] is None:
+        raise runner.RunError("no band brackets T between its forced points: the line does not cover fin here")
+    band, tps = p["band"], c.T * 1e12
+    for b in p["bands_run"]:
+        df, ds = p["ends"][b]
+
+        def ps(d):
+            return "unreadable (pulses lost in the line)" if not np.isfinite(d) else f"{d:.1f} ps"
+        log(f"band {b}: D = {ps(df)} at V_fast, {ps(ds)} at V_slow")
+    vm, vf, vs = p["line_vm"], p["vfast"], p["vslow"]
+    vpre = fit.lock_point(p["line_coef"][band], vm, tps + PRESET_PS, vs, vf)
+    if vpre is None:
+        raise runner.RunError(f"band {band}'s fitted line does not reach T + {PRESET_PS} ps between the forced points")
+    log(f"band {band} kept; preset vctrl = {vpre:.4f} V (the fit's D(vctrl) there: "
+        f"{fit.poly_eval(p['line_coef'][band], vpre, vm):.2f} ps, T = {tps:.2f} ps)")
+    # The whole deck's lock run on one thread; on the other, one run at a time: the rest of the fit, the
+    # DLL's step run, the fitted model's own step response from the same band
+    done: dict[str, float] = {}
+    side_start = corner.CpuClock()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lock = pool.submit(lock_run, c, band, vpre)
-        side = pool.submit(step_side, c, band, vpre)
-        r_t, info, p, r_m = side.result()
+        lock = pool.submit(lock_run, c, band, vpre, done)
+        side = pool.submit(step_side, c, band, vpre, p, done)
+        r_t, info, r_m, times = side.result()
         res = lock.result()
+    parallel_part = side_start.read()
+    total = start.read()
     locked = report_lock(c, band, vpre, res)
     report_step(c, r_t, info, p, r_m, locked)
+    lines_t = p["time_lines"]
+    side_sim = sum(x["sim"] for x in times.values())
+    lock_sim = parallel_part["sim"] - side_sim
+    log(f"time: the fit's lines (two runs at a time) {_minutes(lines_t)}")
+    for name, r in times.items():
+        log(f"time: {name} (beside the whole deck) {_minutes(r)}")
+    overlap = done.get("lock", 0.0) < done.get("side", 0.0)
+    log(f"time: the whole deck {res['wall'] / 60:.2f} minutes wall, {lock_sim / 60:.2f} CPU-minutes"
+        + (" (it ended before the parts beside it: their CPU-minutes above hold part of it, and this figure "
+           "is short by as much)" if overlap else ""))
+    log(f"time: the fit in all {(lines_t['sim'] + times['the fit (detector, DTC, sampler)']['sim']) / 60:.2f} "
+        f"CPU-minutes; the bench {total['wall'] / 60:.2f} minutes wall, {total['sim'] / 60:.2f} CPU-minutes of "
+        f"simulators, {total['own'] / 60:.2f} of its own Python")
 
 
-def step_side(c: Corner, band: int, vpre: float):
-    """The transistors' step response, then the fitted model's (pohtap.model)."""
-    from . import model
+def step_side(c: Corner, band: int, vpre: float, p: dict, done: dict):
+    """Beside the whole deck, one run at a time: the rest of the fit (pohtap.fit.fit_blocks) at the band's
+    lock point, the transistors' step response, then the fitted model's (pohtap.model.run_step). Returns
+    both responses, the step run's info and each part's time."""
+    times = {}
+    clock = corner.CpuClock()
+    fit.fit_blocks(c, p, lambda s: print(f"loop: {s}", flush=True), workers=1)
+    times["the fit (detector, DTC, sampler)"] = clock.read()
+    clock = corner.CpuClock()
     r_t, info = step_run(c, band, vpre)
-    p = model.fit_corner(c, lambda s: print(f"loop: model: {s}", flush=True))
+    times["the DLL's step run"] = clock.read()
+    clock = corner.CpuClock()
     r_m = model.run_step(p, c, band=band)
-    return r_t, info, p, r_m
+    times["the model's step run"] = clock.read()
+    done["side"] = time.monotonic()
+    return r_t, info, r_m, times
 
 
 def report_step(c: Corner, r_t, info: dict, p: dict, r_m, locked: bool):
@@ -490,7 +461,7 @@ def report_step(c: Corner, r_t, info: dict, p: dict, r_m, locked: bool):
         print(f"loop: step response, {who}: peak {f['peak'] * 1e12:.3f} ps at cycle "
               f"{f['peak_cycle']:.0f}, tau {f['tau'] * 1e9:.3f} ns ({f['tau'] / c.T:.1f} cycles), "
               f"fitted g = {f['g']:.4f}")
-    print(f"loop: model's g from its fit (Icp KD / Cloop at the lock point): {p.get('g', float('nan')):.4f}")
+    print(f"loop: model's g from its fit (kpdn Icp KD / Cloop at the lock point): {p.get('g', float('nan')):.4f}")
     m0, m1 = info["pre_means"]
     settled = abs(m1 - m0) <= measure.SETTLE_LIMIT and max(abs(m0), abs(m1)) <= measure.LOCK_LIMIT
     if not settled:
@@ -511,9 +482,11 @@ def main(argv=None):
     c = Corner()
     try:
         if args.mode == "model":
-            from . import model
             return model.bench(c)
         run_loop(c)
+    except fit.FitError as exc:
+        print(f"loop: a fit failed at {c.name}: {exc}", file=sys.stderr)
+        return 1
     except runner.RunError as exc:
         print(f"loop: simulation failed at {c.name}: {exc}", file=sys.stderr)
         return 1

@@ -2,11 +2,12 @@
 
     python3 -m pohtap.loop model         (signoff's `model` bench; every leaf in its `cell`)
 
-Steps, in this corner's own folder ($SIGNOFF_DIR):
-1. the fits (pohtap.fit.fit_corner): forced points, pump, line in every band, the bias's pole, detector
-   and pump offset, sampler offset, DTC full scale against trim in the band the logic keeps; each
-   printed as a "fit:" line. The fit of a corner and fin is made once in a sign-off run and shared with
-   the loop and logic benches (fit_corner below);
+Steps, in this corner's own folder ($SIGNOFF_DIR), from this run's own simulations (no bench reads another's
+results; design review H5):
+1. the fits (pohtap.fit.fit_corner): forced points, pump, the line in the bands the logic's band search
+   visits at this fin and their neighbours, the bias's pole, detector and pump through loaded taps, sampler
+   offset, DTC full scale against trim in the band the logic keeps; each printed as a "fit:" line, and the
+   fit's time (wall and CPU-minutes);
 2. params.inc: the fits as .param lines of this corner and fin; model/*.va compiled with OpenVAF,
    the logic (rtl/*.sv) built with Icarus Verilog, both in the run's folder (no cache);
 3. the cold start (model/loop.cir): the logic's reset released at t = 0 with vctrl at its reset value
@@ -15,15 +16,12 @@ Steps, in this corner's own folder ($SIGNOFF_DIR):
 4. lock_ns: the first time after which |D - T| <= 4 ps to the end of the run (specification, row
    lock_time); nothing is printed if that never holds.
 
-Also for the loop bench: fit_corner(c), run_step(params, c) (the model's r(n) for the 20 ps input
-step from lock) and cold_start(params, c) (the trace, for plots).
+Also for the loop and logic benches: params_inc, run_step(params, c) (the model's r(n) for the 20 ps input
+step from lock), cold_start(params, c) (the trace, for plots) and the deck runners.
 """
 from __future__ import annotations
 
-import fcntl
-import hashlib
 import os
-import pickle
 import shutil
 import subprocess
 import sys
@@ -53,7 +51,6 @@ OARB_PS = 0.5              # ps, the arbiter's and paths' offset in the calibrat
                            # (the architecture's residual after chopping: at most 0.4 ps); nonzero so
                            # that the logic's chopped decisions are exercised
 TQ_NAMES = [f"tq{k}" for k in range(8)]
-FITS = "fits"              # the folder of shared fits, beside the benches' run folders
 
 
 @dataclass
@@ -103,56 +100,6 @@ def lock_ns(t, d, T: float, tol: float = LOCK_TOL, min_run: float = MIN_RUN) -> 
 
 # ------------------------------------------------------------------------------------------------
 # parameters
-
-def fit_key(c, header: str, netlist: str) -> str:
-    """What a fit depends on: the corner and fin, the model header and the cells' netlists as ngspice
-    reads them (comment lines and the fin parameter's spelling left out: signoff writes fin as the corner
-    or as the row's condition gives it), the project's own decks (spice/) and the fit's code."""
-    h = hashlib.sha256(f"{c.name} {float(c.fin)!r}\n".encode())
-    for line in Path(header).read_text().splitlines():
-        if line.strip() and not line.startswith("*") and not line.replace(" ", "").startswith(".paramfin="):
-            h.update(line.encode() + b"\n")
-    for line in Path(netlist).read_text().splitlines():
-        word = line.split()
-        if word and word[0].lower() == ".include":
-            h.update(Path(word[1].strip("\"'")).read_bytes())
-        elif line.strip() and not line.startswith("*"):
-            h.update(line.encode() + b"\n")
-    for path in [*sorted((ROOT / "spice").glob("*.spice")), *(Path(__file__).parent / f for f in
-                                                             ("fit.py", "runner.py", "edges.py", "rawfile.py"))]:
-        h.update(path.read_bytes())
-    return h.hexdigest()[:20]
-
-
-def fit_corner(c, log=print) -> dict:
-    """The model's parameters at this corner and fin (pohtap.fit.fit_corner), made once in a sign-off run.
-
-    The loop bench (2.5 GHz), the model bench at the row's 2.5 GHz and the logic bench fit the same corner
-    and fin from the same decks; the first to come fits, under a lock, and leaves its parameters and its
-    fit lines in FITS beside the benches' run folders (the run's spec folder, emptied by every run); the
-    others wait for it and read them. A fit that fails leaves nothing, and the next one fits again."""
-    key = fit_key(c, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    folder = c.folder.parent.parent / FITS
-    folder.mkdir(parents=True, exist_ok=True)
-    store = folder / f"{c.name}_{c.fin:.4g}_{key}.pkl"
-    with open(folder / f"{store.stem}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if store.exists():
-            made = pickle.loads(store.read_bytes())
-            log(f"fit: read from the fit made at {c.name}, fin {c.fin / 1e9:.4g} GHz in "
-                f"{made['folder']} (same models, cells, decks and fit code: key {key}); its lines follow")
-            for line in made["lines"]:
-                log(line)
-            return made["p"]
-        lines: list[str] = []
-
-        def keep(text):
-            lines.append(text)
-            log(text)
-        p = fit.fit_corner(c, keep)
-        store.write_bytes(pickle.dumps({"p": p, "lines": lines, "folder": str(c.folder)}))
-        return p
-
 
 def _table(v, i, hv: float = 0.05, n: int = 16) -> list[float]:
     """A current sweep as the pump model's table: values at j hv, j = 0..n-1 (zero past the sweep)."""
@@ -420,7 +367,7 @@ def bench(c) -> int:
     def log(s):
         print(f"model: [{time.time() - t_start:5.0f} s] {s}", flush=True)
     try:
-        p = fit_corner(c, log)
+        p = fit.fit_corner(c, log)
     except fit.NoBalance as exc:
         # The loop rests where the net charge is zero, beyond the skews of the fit; past LOCK_TOL its phase
         # error never settles inside it: a measured failure to lock, not a failed bench.

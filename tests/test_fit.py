@@ -100,7 +100,7 @@ def test_zero_charge_offset_and_gain():
         fit.zero_charge(skew, -q)
 
 
-SKEWS = np.concatenate(fit.DET_SKEWS_PS) * 1e-12
+SKEWS = np.array(fit.DET_SKEWS_PS) * 1e-12
 
 
 def law_q(skew, eoff, kpdn, kpd, eknee, icp=40e-6):
@@ -222,6 +222,100 @@ def test_logic_band_follows_the_bisection():
     dfast[4] = np.nan
     assert fit.logic_band(dfast, dslow, 380.0) is None
     assert fit.logic_band(dfast, dslow, 340.0) == 3
+
+
+def test_logic_search_names_the_band_it_needs_next():
+    dfast = 300.0 + 50 * np.arange(8)
+    dslow = dfast + 100.0
+    ends = {b: (dfast[b], dslow[b]) for b in range(8)}
+    # T = 385 ps: 4 and 2 too slow at V_fast, then 1 kept; told one band at a time
+    known = {}
+    asked = []
+    while True:
+        band, missing, seen = fit.logic_search(known, 385.0)
+        if missing is None:
+            break
+        asked.append(missing)
+        known[missing] = ends[missing]
+    assert asked == [4, 2, 1] and band == 1 and seen == [4, 2, 1]
+    assert fit.logic_search(ends, 385.0) == (1, None, [4, 2, 1])
+    # no band: the bands visited are still listed
+    band, missing, seen = fit.logic_search(ends, 250.0)
+    assert band is None and missing is None and seen == [4, 2, 1, 0]
+
+
+def test_loop_band_asks_for_the_neighbours_then_takes_the_one_nearer_mid():
+    vf, vs = 0.53, 0.26                              # mid-range 0.395 V
+    # bands 1, 2 and 3 all bracket T = 400 ps; the logic keeps 2 (4 too slow at V_fast, then 2)
+    ends = {4: (450.0, 600.0), 2: (340.0, 480.0)}
+    band, need = fit.loop_band(ends, 400.0, vf, vs)
+    assert band is None and need == [1, 3]
+    ends[1] = (300.0, 402.0)                         # lock point near V_slow
+    ends[3] = (380.0, 520.0)                         # lock point (400 - 380) / 140 of the way: 0.4914 V
+    assert fit.loop_band(ends, 400.0, vf, vs) == (2, [])    # band 2: 0.4143 V, nearer 0.395 V
+    ends[3] = (395.0, 420.0)                         # lock point at 0.476 V: still farther than band 2's
+    assert fit.loop_band(ends, 400.0, vf, vs)[0] == 2
+    ends[2] = (399.0, 480.0)                         # band 2's lock point at 0.5267 V: band 3's is nearer
+    assert fit.loop_band(ends, 400.0, vf, vs)[0] == 3
+    # a neighbour with an unreadable end is no candidate; no band kept: none
+    ends[2] = (340.0, 480.0)
+    ends[3] = (395.0, np.nan)
+    assert fit.loop_band(ends, 400.0, vf, vs)[0] == 2
+    assert fit.loop_band({4: (500.0, 600.0), 2: (450.0, 500.0), 1: (420.0, 450.0), 0: (410.0, 440.0)},
+                         400.0, vf, vs) == (None, [])
+
+
+# ---------------------------------------------------------------- the detector deck's reading
+
+def _pulses(t, times, q, width=20e-12):
+    """Current pulses of charge q[k] (triangles of `width`) centred on times[k]."""
+    i = np.zeros_like(t)
+    for tk, qk in zip(times, q):
+        i += np.clip(1 - np.abs(t - tk) / (width / 2), 0, None) * qk / (width / 2)
+    return i
+
+
+def test_charge_cycles_reads_each_cycle_and_its_skew():
+    T = 400e-12
+    t = np.linspace(0, 12 * T, 120001)
+    t_ref = 300e-12 + np.arange(11) * T
+    skew = np.array([-50, -50, -50, -2, -2, 0.5, 0.5, 3, 3, -20, -20]) * 1e-12
+    q = np.array([0, 0, 0, -130, -128, 4, 4.5, 150, 151, -1100, -1098]) * 1e-18
+    i = _pulses(t, t_ref + 0.5 * skew, q)
+    sk, qq = fit.charge_cycles(t, i, t_ref, t_ref + skew, T)
+    assert np.allclose(sk, skew)
+    assert np.allclose(qq[:10], q[:10], atol=1e-21)
+    assert np.isnan(qq[10]) or abs(qq[10] - q[10]) < 1e-21
+    # read the last cycle of each nominal skew
+    seq = [-50.0] * 3 + [-2.0, -2.0, 0.5, 0.5, 3.0, 3.0, -20.0, -20.0]
+    sk2, q2 = fit.read_skews(sk, np.nan_to_num(qq, nan=q[10]), seq, lead=3, hold=2)
+    assert np.allclose(sk2 * 1e12, [-2, 0.5, 3, -20])
+    assert np.allclose(q2, q[[4, 6, 8, 10]], atol=1e-21)
+
+
+def test_charge_cycles_and_read_skews_refuse_garbled_input():
+    T = 400e-12
+    t = np.linspace(0, 6 * T, 6001)
+    t_ref = 300e-12 + np.arange(5) * T
+    with pytest.raises(ValueError, match="pair"):
+        fit.charge_cycles(t, np.zeros_like(t), t_ref, t_ref + 0.6 * T, T)   # fb nearer the next ref
+    with pytest.raises(ValueError, match="edges"):
+        fit.charge_cycles(t, np.zeros_like(t), t_ref, t_ref[:2], T)          # fb lost its edges
+    with pytest.raises(fit.FitError, match="cycles read"):
+        fit.read_skews(np.zeros(5), np.zeros(5), [-50.0] * 3 + [0.0, 0.0, 1.0, 1.0], lead=3, hold=2)
+    with pytest.raises(fit.FitError, match="cycles read"):
+        fit.read_skews(np.zeros(7), np.r_[np.zeros(6), np.nan], [-50.0] * 3 + [0.0, 0.0, 1.0, 1.0])
+
+
+def test_detector_sequence_holds_each_skew_and_reads_the_near_ones_first():
+    seq = [-50.0] * fit.DET_LEAD + [s for s in fit.DET_SKEWS_PS for _ in range(fit.DET_HOLD)]
+    near = [s for s in fit.DET_SKEWS_PS if abs(s) <= 3]
+    assert list(fit.DET_SKEWS_PS[:len(near)]) == sorted(near)          # the tail's skews first, rising
+    assert -20.0 in fit.DET_SKEWS_PS                                     # the input step's kick
+    # the charge law finds three skews within DET_NEAR_PS of any e_off from -0.5 to +1.5 ps
+    for e0 in np.arange(-0.5, 1.51, 0.1):
+        assert np.sum(np.abs(np.array(near) - e0) <= fit.DET_NEAR_PS) >= 3
+    assert len(seq) == fit.DET_LEAD + fit.DET_HOLD * len(fit.DET_SKEWS_PS)
 
 
 def test_line_delay_extrapolates_and_falls_back():

@@ -92,26 +92,6 @@ def test_band_search_no_band_covers_fin(monkeypatch):
         run_search(monkeypatch, tab)
 
 
-def test_input_sources_are_the_specification_s():
-    class C:
-        T = 400e-12
-        vdd = 0.7
-    text = loop._input_sources(C())
-    ckp, ckn = text.splitlines()
-    # 0.3 V pp around vdd/2, 30 ps edges, period T, antiphase (levels swapped, same timing)
-    assert "pulse(0.2 0.5 1e-10 30p 30p 1.7e-10 4e-10)" in ckp
-    assert "pulse(0.5 0.2 1e-10 30p 30p 1.7e-10 4e-10)" in ckn
-    # 50% duty: mid-edge to mid-edge of the high part = pw + (tr + tf)/2 = T/2
-    assert 1.7e-10 + 30e-12 == pytest.approx(C.T / 2)
-
-
-def test_corner_needs_signoff_environment(monkeypatch):
-    for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_FIN", "SIGNOFF_DIR"):
-        monkeypatch.delenv(k, raising=False)
-    with pytest.raises(SystemExit, match="SIGNOFF_CORNER"):
-        loop.Corner()
-
-
 # ---------------------------------------------------------------- preset search
 
 class PresetCorner:
