@@ -35,6 +35,7 @@ rotator bench.
 from __future__ import annotations
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -76,7 +77,12 @@ STEP_SETTLE_CYCLES = 40        # step run: cycles after arming before the patter
                                # 90 settling cycles the two halves of the pattern's span read +0.398 / +0.398 ps
                                # (tt) and +1.297 / +1.296 ps (ss), so 40 leave about 0.1 ps of drift against a
                                # response of about g x 20 ps = 1 to 1.3 ps, and the run is 179 cycles, not 229
-LOCKDET_DWELL = 19             # rtl/lockdet.sv's DWELL: ckl cycles of the word in its window before lock
+STEP_STEPS_PER_CYCLE = 400     # the step run's largest time step, T/400 (1 ps at 2.5 GHz). At T/200 the DLL
+                               # deck's response read its tail too fast once every tap carried its product
+                               # load (tt: tau 9.9 cycles, g 0.107, where T/400 reads 11.3 cycles, 0.095, and
+                               # T/800 11.2 cycles, 0.094); the detector's charge a cycle scatters by about
+                               # 5 aC (0.1 ps of skew) at a 2 ps step against 0.3 aC at 1 ps
+                               # (doc/failures.md, "The step comparison's time step")
 POSITION = corner.POSITION     # rotator position held in the loop deck (phase 0, code 16)
 TRIM = 32                      # trim word held (mid-range)
 
@@ -228,8 +234,9 @@ def step_deck(c: Corner, band: int, vpre: float) -> tuple[str, float, int]:
     the pohtap level's load besides the DLL's own (pohtap.corner.tap_loads: the rotator at POSITION, on
     its own supply rising as in the whole deck), started as the whole deck is, settled STEP_SETTLE_CYCLES
     after arming, then the input's edges from rising edge n_step on moved STEP_PS later; STEP_CYCLES of
-    response follow. Returns (body, tstop, n_step)."""
+    response follow; time step T/STEP_STEPS_PER_CYCLE. Returns (body, tstop, n_step)."""
     T = c.T
+    step = T / STEP_STEPS_PER_CYCLE
     t_arm = arm_time(c)
     n_step = ARM_CYCLES + STEP_SETTLE_CYCLES + measure.PATTERN_CYCLES + 1
     ncyc = n_step + measure.STEP_CYCLES + 3
@@ -253,13 +260,21 @@ Vrstb rstb 0 pwl(0 0 {T:.6g} 0 {T + 20e-12:.6g} {vdd})
 {chr(10).join(loads.lines)}
 .ic v(vctrl)={vpre:.6g}
 .option method=trap klu rshunt=1e10
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+.tran {step:.4g} {tstop:.6g} 0 {step:.4g}
 """
     return body, tstop, n_step
 
 
 LOCKDET_SOURCES = ["rtl/rstsync.sv", "rtl/sync2.sv", "rtl/wordclass.sv", "rtl/lockdet.sv",
                    "benches/lockdet_cosim.sv"]
+
+
+def lockdet_dwell(path: Path = ROOT / "rtl" / "lockdet.sv") -> int:
+    """rtl/lockdet.sv's DWELL: the words (ckl cycles) in the window before the logic declares lock."""
+    m = re.search(r"parameter\s+int\s+unsigned\s+DWELL\s*=\s*(\d+)", path.read_text())
+    if not m:
+        raise runner.RunError(f"{path} sets no DWELL parameter: the lock detector's dwell is unknown")
+    return int(m.group(1))
 
 
 def build_lockdet(folder: Path) -> Path:
@@ -333,7 +348,7 @@ def report_lockdet(c: Corner, v: dict, tstop: float):
         reads = "its count never rose"
     print(f"loop: logic (lock detector through d_cosim) as the run ends: locked = {int(last['ldlock'] > 0.5)}, "
           f"word in its window = {int(last['ldinwin'] > 0.5)}, dwell count {count} of "
-          f"{LOCKDET_DWELL} ckl; the word first read in its window at "
+          f"{lockdet_dwell()} ckl (rtl/lockdet.sv); the word first read in its window at "
           + ("never" if first_in is None else f"{first_in * 1e9:.2f} ns") + f"; {reads} "
           f"(run ends {tstop * 1e9:.1f} ns, cycle {tstop / c.T:.0f})")
 

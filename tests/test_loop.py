@@ -134,3 +134,13 @@ def test_preset_lost_edges_fail():
                           measure_at=lambda v, k: None)
 
 
+
+
+def test_lockdet_dwell_is_read_from_the_logic(tmp_path):
+    assert loop.lockdet_dwell() >= 1
+    f = tmp_path / "lockdet.sv"
+    f.write_text("module lockdet #(\n  parameter int unsigned DWELL  = 12, // words\n")
+    assert loop.lockdet_dwell(f) == 12
+    f.write_text("module lockdet;\n")
+    with pytest.raises(runner.RunError, match="DWELL"):
+        loop.lockdet_dwell(f)
