@@ -594,3 +594,58 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   a sign-off run, shared under a lock by the loop, model and logic benches (pohtap.model.fit_corner: the
   key is the corner, fin, models, cells' netlists, spice/ and the fit's code); the delay-line bench's 14 KD
   runs replaced by the bands' chords (above); eight benches at a time, so four cores for each fault's run. The run's length after the fix: README.md, Results.
+  The shared fit broke the rule that benches share no results (design review H5) and is gone: each bench
+  fits its own, at a fraction of the cost (next section).
+
+## Benches that shared a fit, and the fit's cost (pohtap/fit.py, pohtap/corner.py; design review H5)
+- What: the loop, model and logic benches read one pickled fit of a corner and fin, made by the first of them
+  under a file lock in a folder beside their run folders (pohtap.model.fit_corner): the loop's step comparison
+  was judged against a model that another bench had fitted, and the fit imported the loop bench, which
+  imported the model bench, which imported the fit. Cause: the fit cost 4.5 to 5 CPU-minutes a corner and fin
+  (tt on commit ab7be50, `signoff sim signoff/pohtap.toml model --corner tt -j 1`, 7.2 minutes wall and 13.6
+  CPU-minutes for its three fins; at 2.0 GHz the line decks took 107 s of CPU, the two detector decks 80 s
+  each, the DTC 13 s), and a sign-off run has twelve model runs, the loop's four and the logic's. The line
+  decks ran all eight bands and a cubic in every band that could hold T (three at 2.0 and 2.5 GHz); the
+  detector took two decks of six copies, seven cycles each at 0.5 ps (84 copy-cycles).
+- Fix: each bench fits its own corner and fin in its own folder and prints the fit's wall time and
+  CPU-minutes; the fit imports no bench (pohtap/corner.py holds the corner, the input, the quick line decks
+  and the taps' loads; a test reads fit.py's imports). Cheaper fit:
+  - the line only in the bands the logic's bisection visits at the bench's fins (rtl/seq.sv, fit.logic_search,
+    a round of decks at a time) and the neighbours of the band kept, with the cubic in the kept band only: 3 or
+    4 of the 8 bands at tt. The others get their forced ends from the bands beside them (fill_bands); the
+    model's logic never visits them, since it reads the same ends. The logic bench asks for the bands of 2.0,
+    2.5 and 3.0 GHz, where its cases run.
+  - the detector in one copy whose fb steps through the twelve skews, two cycles each after three lead cycles
+    (27 cycles), at a 1 ps step. In a scratch deck with the ideal edges of before (tt, 2.5 GHz, 0.3943 V) the
+    second cycle at each skew read -84.47, -25.62, 4.15, 33.86, 63.39, 92.80, 151.09 aC at -1 to 3 ps against
+    -85.0, -25.6, 4.2, 33.8, 63.4, 92.8, 151.0 aC from the twelve copies at 0.5 ps, and the kick at -20 ps
+    -1120.0 against -1119.9 aC; after a 20 ps step the first cycle is 3 aC off, after 1 ps 0.2 aC. At 1 ps
+    one copy lies within 0.4 aC of 0.5 ps near lock (57 aC/ps); at 2 ps the charges scatter by about 5 aC.
+- Result (`signoff sim signoff/pohtap.toml model --corner tt -j 1` on commit eb1030d): the fit took 2.26 /
+  2.37 / 2.10 CPU-minutes at 2.0 / 2.5 / 3.0 GHz (lines 0.99 / 1.28 / 1.15, detector, DTC and sampler 1.27 /
+  1.09 / 0.96; 1.6 to 1.7 minutes wall), the bench 5.1 minutes wall and 6.9 CPU-minutes for its three fins;
+  lock_ns 127.21 / 126.71 / 125.13 ns against 127.29 / 126.80 / 125.23 before.
+- The detector is fitted through the line's stages and tap buffers onto taps that carry the product's load on
+  P0 and P8 (design review G1; pohtap.corner.tap_loads reads it from spice/: the DLL level's samplers on
+  them, the rotator's six selector inputs of each, one passed, at the loop deck's position, the pohtap level's
+  dummy selector on P8, the levels' wire), and its skew is read at the taps: at tt, 2.5 GHz kpdn 1.1345 and
+  e_off +0.481 ps against 1.1234 and +0.431 ps with ideal 20 ps edges. The detector's gain near lock hardly
+  moves with the taps' load: 59.0 aC/ps with the taps on their wire alone, 59.7 with their product load.
+
+## The step comparison's time step (pohtap/loop.py; design review G1)
+- What: with the rotator's and the pohtap level's loads on every tap of the DLL's step deck (as the taps carry
+  them in the product), the loop bench at tt (`signoff sim signoff/pohtap.toml loop --corner tt -j 1` on commit
+  eb1030d) read the transistors' step response with peak 1.329 ps, tau 9.9 cycles, g 0.107, against the
+  model's 1.272 ps, 11.8 cycles, 0.087: step_error_pct 19.16, where it was 4.22 with the taps on the DLL's own
+  load (the sign-off run named in README.md, g 0.085). The trial of equal tap loads had seen a like rise at
+  the same step (0.085 to 0.109, section "Every tap on the same load"; not run again here).
+- Cause: the deck's time step, not the loads. The same deck at 1 ps (T/400) read peak 1.326 ps, tau 11.27
+  cycles, g 0.0945 with the loads and 1.343 ps, 11.27 cycles, 0.0931 without them, and at 0.5 ps 1.341 ps,
+  11.20 cycles, 0.0941 (scratch runs of pohtap.loop.step_deck under signoff's tt header, vctrl 0.3930 V, band
+  2): the loads move the response by about 1%, the 2 ps step by 12%. At 2 ps the detector deck's charge a
+  cycle near lock scatters by about 5 aC (0.1 ps of skew) from one skew to the next, at 1 ps by 0.3 aC; why
+  the 2 ps error shows with the loads and hid without them was not traced. The loads do not move the line's
+  KD either (0.5563 against 0.5569 ps/mV, a scratch deck of four lines with and without them).
+- Fix: the step run at T/400 (1 ps at 2.5 GHz; the specification asks at least 200 steps a cycle). It costs
+  about 1.6 times the T/200 run.
+
