@@ -215,7 +215,9 @@ def next_vctrl(points: list[tuple[float, float]], target: float, kd: float) -> f
 def open_deck(c: loop.Corner, band: int, vctrl: float, ncyc: int) -> tuple[str, float]:
     """The pohtap level held open at one tuning point, run ncyc input cycles at T/200."""
     tstop = ncyc * c.T
-    top = loop.top_level(c, band, "0", "0", "pump off and not forced, detector disarmed (the loop held open)")
+    from .taps import arm_source
+    top = loop.top_level(c, band, arm_source(c), "0",
+                         "pump off and not forced, the detector armed (the loop held open)")
     body = f"""* pohtap held open: band {band}, vctrl {vctrl:.4f} V from an ideal source, {c.fin / 1e9:g} GHz
 {top}Vctrl vctrl 0 {vctrl:.6g}
 * rshunt: 10 Gohm from each node to ground, for nodes that only leakage defines at -40 C (as the loop bench)

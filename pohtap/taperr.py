@@ -20,12 +20,14 @@ import numpy as np
 
 from . import fit
 
-__all__ = ["TapError", "NTAPS", "SETTLED_PS", "follow_taps", "settled_offsets", "tap_errors", "peak"]
+__all__ = ["TapError", "NTAPS", "SETTLED_PS", "follow_taps", "settled_offsets", "offsets_against", "tap_errors",
+           "peak"]
 
 NTAPS = 9                # P0..P8
 SETTLED_PS = 0.3         # the last edge read lies within this of the settled value
 FIRST_EDGE = 2           # edges before this one are not used: the line's first edges start static
 MIN_EDGES = 5            # consecutive edges a settling fit needs (fit.settle_ratio)
+AGAINST_PS = 0.1         # a run read against its reference: its last difference lies within this of the final
 MAX_EDGES = 6            # the latest this many are fitted: the start-up has a faster part that the first
                          # edges still carry (tt, 2.5 GHz, 0.198 V, band 1: D by edge 434.55, 437.93,
                          # 438.75, 439.15, 439.31, 439.41, 439.43 ps from edge 2; one ratio through all
@@ -116,6 +118,47 @@ def settled_offsets(idx, times, first: int = FIRST_EDGE, settled: float = SETTLE
         raise TapError(f"the line has not settled: its last edge is {gap * 1e12:+.3f} ps from its final "
                        f"delay ({settled * 1e12:.2f} ps allowed)")
     return out
+
+
+def offsets_against(idx, times, ref_idx, ref_times, ref_off, ratio: float, first: int = FIRST_EDGE,
+                    settled: float = AGAINST_PS * 1e-12, info: dict | None = None) -> np.ndarray:
+    """Settled offsets of a short run read against a reference run of the same deck at a nearby control
+    voltage, both started alike from their operating points (follow_taps' edges of each; the reference's
+    settled offsets ref_off and its settling ratio, from settled_offsets). Their start-up tails nearly
+    cancel edge by edge, so the difference of the two runs' offsets, tap by tap over the consecutive edges
+    both carried from `first` on, settles with the reference's ratio to its final value (fit.settle_fit);
+    the offsets are ref_off plus it. TapError for garbled input, fewer than two common edges, or a last
+    difference more than `settled` from its final value (the tails did not cancel). info gets the edges
+    used and the differences of t(P8) - t(P0) edge by edge."""
+    idx, ref_idx = np.asarray(idx, dtype=int), np.asarray(ref_idx, dtype=int)
+    times, ref_times = np.asarray(times, dtype=float), np.asarray(ref_times, dtype=float)
+    for name, (i, t) in (("run", (idx, times)), ("reference", (ref_idx, ref_times))):
+        if t.ndim != 2 or t.shape[1] != NTAPS or t.shape[0] != i.size:
+            raise TapError(f"{name}: times must be (edges, {NTAPS}) with one index an edge (got {t.shape}, "
+                           f"{i.size} indices)")
+    ref_off = np.asarray(ref_off, dtype=float)
+    if ref_off.shape != (NTAPS,) or not np.all(np.isfinite(ref_off)):
+        raise TapError(f"the reference's settled offsets must be {NTAPS} finite values")
+    if not np.isfinite(ratio) or not 0 < ratio < 1:
+        raise TapError(f"the settling ratio must lie in (0, 1) (got {ratio})")
+    both = np.intersect1d(idx[idx >= first], ref_idx)
+    if both.size:                       # the consecutive run of common edges that ends at the latest
+        gaps = np.nonzero(np.diff(both) != 1)[0]
+        both = both[gaps[-1] + 1:] if gaps.size else both
+    if both.size < 2:
+        raise TapError(f"{both.size} edge(s) from edge {first} on carried by both runs (run {idx.tolist()}, "
+                       f"reference {ref_idx.tolist()}), two needed")
+    off = times[np.isin(idx, both)] - times[np.isin(idx, both)][:, :1]
+    roff = ref_times[np.isin(ref_idx, both)] - ref_times[np.isin(ref_idx, both)][:, :1]
+    diff = off - roff
+    fin = np.array([fit.settle_fit(diff[:, k], ratio, both) for k in range(NTAPS)])
+    gap = float(diff[-1, -1] - fin[-1])
+    if info is not None:
+        info.update(edges=both, delay_diffs=diff[:, -1], last_gap=gap)
+    if abs(gap) > settled:
+        raise TapError(f"the run's start-up did not follow its reference's: its last difference in delay is "
+                       f"{gap * 1e12:+.3f} ps from its final value ({settled * 1e12:.2f} ps allowed)")
+    return ref_off + fin
 
 
 def tap_errors(offsets, T: float) -> np.ndarray:

@@ -78,6 +78,7 @@ from __future__ import annotations
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from collections import Counter
@@ -95,8 +96,11 @@ SPICE = ROOT / "spice"
 FIN = 2.5e9                 # the row's input frequency
 SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
-SEARCH_CYCLES = 8           # cycles a run: P0 edges 2..6 reach P8 (D near T), five for the settling fit
-LONG_CYCLES = 12            # a run whose edges did not show it settled runs again this long
+SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
+                            # settling fit
+SHORT_CYCLES = 5            # cycles of a run read against its reference: edges 2 and 3 reach P8
+REF_DV = 0.02               # V, a run is read against a reference run at most this far in control voltage
+LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
 BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read lies beyond T by this fraction
@@ -106,6 +110,7 @@ BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read li
 LOCK_TOL_PS = delay_line.LOCK_TOL_PS     # D = T within this (specification, row tap_error)
 TAPS = tuple(f"p{k}" for k in range(taperr.NTAPS))
 MISMATCHED = {"xrx": "rx", "xline": "vcdl", "xbias": "bias"}   # dll.spice instances under mismatch
+LINE = "xline"                                                 # the line (on its own supply in the deck)
 DLL_LEFT_OUT = {"xcp": "cp", "xdiv": "div8"}                   # dll.spice instances not in the deck
 
 
@@ -415,8 +420,14 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
             continue
         if e.kind != "X" and e.kind != "C":
             raise DeckError(f"{e.where}: the bench does not read {e.kind} elements in dll")
-        deck.elements.append(Element(e.kind, e.name, [m_dll.get(n, n) for n in e.nodes], e.ref,
-                                     dict(e.params), e.where))
+        nodes = [m_dll.get(n, n) for n in e.nodes]
+        if e.kind == "X" and e.name.lower() == LINE:
+            # the line on a supply of its own, so that its power is read apart (design review F9)
+            ports = _level(lib, e.ref.lower()).ports
+            if "vdd" not in ports:
+                raise DeckError(f"{e.where}: the line's cell {e.ref} has no vdd port")
+            nodes[ports.index("vdd")] = "vdd_line"
+        deck.elements.append(Element(e.kind, e.name, nodes, e.ref, dict(e.params), e.where))
     for name, cell in MISMATCHED.items():
         if _instance(dll, name).ref.lower() != cell:
             raise DeckError(f"{dll.where}: {name} is not a {cell}")
@@ -426,50 +437,73 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
         if port in TAPS and net != port:
             raise DeckError(f"{xdll.where}: pohtap joins dll's {port} to {net}")
     m_rot = dict(zip(rot.ports, xrot.nodes))
-    passed, idle, regs = Counter(), Counter(), Counter()
+    passed, idle, regs, bufs = Counter(), Counter(), Counter(), Counter()
     g = (position >> 5) & 7
     code = g ^ (g >> 1)                  # the select code of the phase (Gray), one enable line e<code>
-    for e in rot.elements:
-        nodes = [m_rot.get(n, n) for n in e.nodes]
-        on_tap = [n for n in nodes if n in TAPS]
-        if e.kind == "X" and e.ref.lower() == "sel8":
-            en = e.nodes[8:16]
-            if en != [f"e{k}" for k in range(8)]:
-                raise DeckError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
-            _selector_loads(e, {code}, m_rot, passed, idle)
-        elif e.kind == "X" and e.ref.lower() == "tapff" and nodes[1] in TAPS:
-            if nodes[0] not in {f"pos{k}" for k in range(8)}:
-                raise DeckError(f"{e.where}: register {e.name}'s d is not a position bit")
-            bit = (position >> int(nodes[0][3:])) & 1
-            regs[(nodes[1], bit)] += 1
-        elif e.kind == "C" and on_tap:
-            deck.elements.append(Element("C", f"Crot_{e.name}", [n if n in TAPS else "0" for n in nodes],
-                                         e.ref, dict(e.params), e.where))
-        elif on_tap:
-            raise DeckError(f"{e.where}: {e.name} is on {on_tap[0]} and the bench has no load for it")
-    for e in top.elements:
-        if e.name.lower() in ("xdll", "xrot"):
-            continue
-        if e.kind == "X" and e.ref.lower() == "sel8":
-            en, enb = e.nodes[8:16], e.nodes[16:24]
-            on = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
-            off = {i for i in range(8) if en[i] == "vss" and enb[i] == "vddr"}
-            if len(on) + len(off) != 8:
-                raise DeckError(f"{e.where}: {e.name}'s enables are not tied to the rotator's rails")
-            _selector_loads(e, on, {}, passed, idle)
-        elif set(e.nodes) & set(TAPS):
-            raise DeckError(f"{e.where}: {e.name} is on a tap and the bench has no load for it")
+
+    def level_loads(sub: Subckt, mapping: dict[str, str], prefix: str, enables_tied: bool) -> None:
+        """The loads a level (rotator or pohtap) puts on the taps: selector inputs (by enable state), tap
+        buffers on a tap with the register clock pins they drive (registers merged by their d), and the
+        level's wire on the nets kept. Anything else on a tap stops the bench."""
+        def net(n):
+            n = mapping.get(n, n)
+            if n in TAPS or n in ("vdd", "vddr"):
+                return "vddr" if n == "vdd" and prefix == "rot" else n
+            return "0" if n in ("vss", "0", "gnd") else f"{prefix}_{n}"
+        kept: set[str] = set()
+        for e in sub.elements:           # tap buffers on a tap, and their outputs
+            nodes = [net(n) for n in e.nodes]
+            if e.kind == "X" and e.ref.lower() == "tapbuf" and nodes[0] in TAPS:
+                if nodes[2:] != ["vddr", "0"]:
+                    raise DeckError(f"{e.where}: tap buffer {e.name} is not on the rotator's supply")
+                bufs[nodes[0]] += 1
+                kept.add(nodes[1])
+                deck.elements.append(Element("X", f"x{prefix}_{e.name}", nodes, e.ref, dict(e.params), e.where))
+        for e in sub.elements:
+            nodes = [net(n) for n in e.nodes]
+            on_tap = [n for n in nodes if n in TAPS]
+            if e.kind == "X" and e.ref.lower() == "sel8":
+                if enables_tied:
+                    en, enb = e.nodes[8:16], e.nodes[16:24]
+                    on = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
+                    off = {i for i in range(8) if en[i] == "vss" and enb[i] == "vddr"}
+                    if len(on) + len(off) != 8:
+                        raise DeckError(f"{e.where}: {e.name}'s enables are not tied to the rotator's rails")
+                else:
+                    if e.nodes[8:16] != [f"e{k}" for k in range(8)]:
+                        raise DeckError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
+                    on = {code}
+                _selector_loads(e, on, mapping, passed, idle)
+            elif e.kind == "X" and e.ref.lower() == "tapbuf" and nodes[0] in TAPS:
+                continue
+            elif e.kind == "X" and e.ref.lower() == "tapff" and (nodes[1] in kept or nodes[1] in TAPS):
+                if nodes[1] in TAPS:
+                    raise DeckError(f"{e.where}: register {e.name} is clocked by the tap {nodes[1]} itself")
+                if e.nodes[0] not in {f"pos{k}" for k in range(8)}:
+                    raise DeckError(f"{e.where}: register {e.name}'s d is not a position bit")
+                bit = (position >> int(e.nodes[0][3:])) & 1
+                regs[(nodes[1], bit)] += 1
+            elif e.kind == "C" and (on_tap or set(nodes) & kept):
+                deck.elements.append(Element("C", f"C{prefix}_{e.name}", [n if n in TAPS or n in kept else "0"
+                                                                           for n in nodes], e.ref,
+                                             dict(e.params), e.where))
+            elif on_tap:
+                raise DeckError(f"{e.where}: {e.name} is on {on_tap[0]} and the bench has no load for it")
+
+    level_loads(rot, m_rot, "rot", False)
+    level_loads(Subckt(top.name, top.ports, [e for e in top.elements if e.name.lower() not in ("xdll", "xrot")],
+                       top.where), {}, "top", True)
     for tap, n in sorted(passed.items()):
         deck.elements.append(_elem("X", f"xpass_{tap}", [tap, f"sout_{tap}", "vddr", "0"], "sel8_pass", n))
     for tap, n in sorted(idle.items()):
         deck.elements.append(_elem("X", f"xidle_{tap}", [tap, "vddr", "0"], "sel8_idle", n))
-    for (tap, bit), n in sorted(regs.items()):
-        d = "vdd" if bit else "0"
-        deck.elements.append(_elem("X", f"xreg_{tap}_{bit}", [d, tap, f"rq_{tap}_{bit}", "vddr", "0"], "tapff", n))
+    for (clk, bit), n in sorted(regs.items()):
+        d = "vddr" if bit else "0"
+        deck.elements.append(_elem("X", f"xreg_{clk}_{bit}", [d, clk, f"rq_{clk}_{bit}", "vddr", "0"], "tapff", n))
     # wire caps on nets no kept element uses (the pump's and divider's) are left out
     used = {n for e in deck.elements if e.kind != "C" for n in e.nodes}
     deck.elements = [e for e in deck.elements if e.kind != "C" or any(n in used for n in e.nodes if n != "0")]
-    return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs)}
+    return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs), "buffers": dict(bufs)}
 
 
 def load_library() -> dict[str, Subckt]:
@@ -496,15 +530,40 @@ def whole_level_devices(lib: dict[str, Subckt]) -> int:
 # ------------------------------------------------------------------------------------------------
 # runs
 
+ARM_AT = 20e-12             # the detector's arm rises from here, 20 ps long: before P0's first edge (the input's
+                            # first edge crosses at T/4 + 15 ps, and the receiver, the dummy stage and P0's
+                            # buffer follow), so that it is armed on that edge and compares from the next
+
+
+def cost(start: float) -> str:
+    """The bench's time so far: wall minutes since start, and CPU-minutes of this process and the ngspice
+    runs it has waited for (each on one thread)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+    return f"{(time.monotonic() - start) / 60:.1f} minutes, {cpu / 60:.1f} CPU-minutes"
+
+
+def arm_source(c: loop.Corner) -> str:
+    """The detector's arm: low while the operating point is found (the detector starts reset: it has no
+    operating point armed), high from ARM_AT on, before the first reference edge, which arms it; it compares
+    from the next. Its inputs on P0 and P8 then load them from P0's second edge on as in lock, as the dummies
+    of them do P1..P7 (spice/pfd_in.spice, always armed). With the pump left out (or off) its outputs move
+    nothing."""
+    return f"pwl(0 0 {ARM_AT:.6g} 0 {ARM_AT + 20e-12:.6g} {c.vdd})"
+
+
 def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: int,
               delv: dict[str, float] | None, title: str) -> tuple[str, float]:
     tstop = ncyc * c.T
     body = f"""* taps deck: {title}; band {band}, vctrl {vctrl:.6f} V, {c.fin / 1e9:g} GHz
 Vdd vdd 0 {{vdd}}
+* the line (its stages, dummy stages and tap buffers) on a supply of its own, at vdd
+Vdd_line vdd_line 0 {{vdd}}
 * the rotator's loads on their own supply, rising after the operating point (as the loop and open decks)
 Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
-{loop._input_sources(c)}* detector disarmed, the line open: vctrl from an ideal source
-Varm arm 0 0
+{loop._input_sources(c)}* the line open, vctrl from an ideal source; the detector armed after the first cycle, so that its
+* inputs on P0 and P8 load them as in lock, as the dummies of them do on P1..P7 (spice/pfd_in.spice)
+Varm arm 0 {arm_source(c)}
 {loop._bits('b', band, 3, c.vdd)}Vctrl vctrl 0 {vctrl:.6g}
 {deck_lines(flat, delv)}* rshunt: 10 Gohm from each node to ground, for nodes only leakage defines at -40 C (as the open deck)
 .option method=trap klu rshunt=1e10
@@ -513,55 +572,115 @@ Varm arm 0 0
     return body, tstop
 
 
-def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES) -> dict:
-    """One run of the taps deck: the followed edges (index, times[n, 9])."""
+def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES, supplies: bool = False) -> dict:
+    """One run of the taps deck: the followed edges (index, times[n, 9]); with supplies, the run's supply
+    currents (vdd_line: the line, its dummy stages and tap buffers; vdd: the rest of the DLL's part)."""
     body, tstop = deck_body(c, flat, band, vctrl, ncyc, delv, name)
     t0 = time.monotonic()
-    v = runner.run(runner.build_deck(body), c.folder / name, vectors=[f"v({p})" for p in TAPS], tstop=tstop)
+    vecs = [f"v({p})" for p in TAPS] + (["i(vdd_line)", "i(vdd)"] if supplies else [])
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
     cost = time.monotonic() - t0
     taps = [edges.crossings(v["time"], v[f"v({p})"], c.vdd / 2) for p in TAPS]
     try:
         idx, times = taperr.follow_taps(taps, c.T)
     except taperr.TapError as exc:
         raise delay_line.NoEdge(f"{name}: {exc}") from exc
-    print(f"taps: {name}: vctrl {vctrl:.5f} V, {ncyc} cycles, {len(v['time'])} time points, {cost:.0f} s",
-          flush=True)
-    return {"idx": idx, "times": times, "cost": cost}
+    print(f"taps: {name}: band {band}, vctrl {vctrl:.5f} V, {ncyc} cycles, {len(v['time'])} time points, "
+          f"{cost:.0f} s", flush=True)
+    return {"idx": idx, "times": times, "cost": cost, "tstop": tstop, "v": v if supplies else None}
 
 
-def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES) -> tuple[float, np.ndarray, int]:
-    """Settled D and tap offsets at one point, and the cycles that showed it; a run whose edges do not show
-    it settled in ncyc cycles runs again for LONG_CYCLES (in signoff sim taps at tt on commit e1ca667 seed
-    3's runs settled by 0.52 an edge, the nominal deck's by 0.38, and its third run ended 0.302 ps short of
-    its final value). A run through which no edge passes is not run again."""
+@dataclass
+class Point:
+    """A run's settled reading: control, D, the settled offsets t(Pk) - t(P0), k = 0..8, and what a later
+    run reads against it (its edges and its settling ratio); ncyc its length."""
+    v: float
+    d: float
+    off: np.ndarray
+    idx: np.ndarray
+    times: np.ndarray
+    ratio: float
+    ncyc: int
+    run: dict
+
+
+def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
+    info: dict = {}
     try:
-        return (*delay_line.settled_delay(run_taps(c, flat, band, v, name, delv, ncyc), name), ncyc)
+        off = taperr.settled_offsets(run["idx"], run["times"], info=info)
+    except taperr.TapError as exc:
+        raise delay_line.NotMeasured(f"{name}: {exc}") from exc
+    print(f"taps: {name}: D by edge {', '.join(f'{x * 1e12:.2f}' for x in info['delays'])} ps (edges "
+          f"{info['edges'][0]}..{info['edges'][-1]}); settles by {info['ratio']:.3f} an edge to "
+          f"{off[-1] * 1e12:.3f} ps (last edge {info['last_gap'] * 1e12:+.3f} ps from it)", flush=True)
+    return Point(v, float(off[-1]), off, run["idx"], run["times"], info["ratio"], ncyc, run)
+
+
+def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False) -> Point:
+    """A reference reading: a run of ncyc cycles, D and the offsets at their settled values (the settling
+    fit over its own edges, taperr.settled_offsets); a run whose edges do not show it settled runs again
+    for LONG_CYCLES. A run through which no edge passes is not run again."""
+    try:
+        return _settled(c, run_taps(c, flat, band, v, name, delv, ncyc, supplies), name, v, ncyc)
     except delay_line.NoEdge:
         raise
     except delay_line.NotMeasured as exc:
         if ncyc >= LONG_CYCLES:
             raise
         print(f"taps: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
-        return (*delay_line.settled_delay(run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES),
-                                          f"{name}_long"), LONG_CYCLES)
+        return _settled(c, run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES, supplies),
+                        f"{name}_long", v, LONG_CYCLES)
 
 
-def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
-    """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart: the first step with the
-    slope -kd, then the secant through the two points nearest T (delay_line.next_vctrl), inside
-    [vlo, vhi]. Returns (vctrl, D, settled offsets, the points run)."""
+def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=False) -> Point:
+    """A short run (SHORT_CYCLES) read against a reference run of the same deck and band
+    (taperr.offsets_against: the two start alike, so their start-up tails cancel edge by edge and the
+    difference settles with the reference's ratio); where they do not cancel, a reference reading of its
+    own at this point (measure_point)."""
+    run = run_taps(c, flat, band, v, name, delv, SHORT_CYCLES, supplies)
+    info: dict = {}
+    try:
+        off = taperr.offsets_against(run["idx"], run["times"], ref.idx, ref.times, ref.off, ref.ratio,
+                                     info=info)
+    except taperr.TapError as exc:
+        print(f"taps: {name}: not read against its reference ({exc}); a reference run of its own", flush=True)
+        return measure_point(c, flat, band, v, f"{name}_ref", delv, SEARCH_CYCLES, supplies)
+    print(f"taps: {name}: D against the reference at {ref.v:.5f} V, by edge "
+          f"{', '.join(f'{x * 1e12:+.3f}' for x in info['delay_diffs'])} ps (edges {info['edges'][0]}.."
+          f"{info['edges'][-1]}): D = {off[-1] * 1e12:.3f} ps", flush=True)
+    return Point(v, float(off[-1]), off, run["idx"], run["times"], ref.ratio, SHORT_CYCLES, run)
+
+
+def nearest(refs: list[Point], v: float) -> Point | None:
+    """The reference nearest in control voltage within REF_DV, or None."""
+    near = [p for p in refs if abs(p.v - v) <= REF_DV]
+    return min(near, key=lambda p: abs(p.v - v)) if near else None
+
+
+def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None, shared: list[Point] | None = None):
+    """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart, at most SEARCH_RUNS runs:
+    the first step with the slope -kd, then the secant through the two points nearest T
+    (delay_line.next_vctrl), inside [vlo, vhi]. Each run is a short one read against the nearest reference
+    run of this search within REF_DV (a reference reading of its own where none is, or where the tails do
+    not cancel); `shared` are references of the same band from another deck (the nominal's, for a seed),
+    tried where this search has none of its own. Returns (the point at D = T, the points run as
+    (vctrl, D), this search's reference runs)."""
     points: list[tuple[float, float]] = []
+    own: list[Point] = []
     v = vstart
-    ncyc = SEARCH_CYCLES          # once a run needed LONG_CYCLES to settle, the search's next runs take them
     for k in range(SEARCH_RUNS):
         name = f"{label}_r{k}"
+        ref = nearest(own, v) or nearest(shared or [], v)
         try:
-            d, off, ncyc = measure_point(c, flat, band, v, name, delv, ncyc)
+            p = (measure_point(c, flat, band, v, name, delv) if ref is None
+                 else measure_against(c, flat, band, v, name, ref, delv))
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
-        points.append((v, d))
-        if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
-            return v, d, off, points
+        if p.ncyc != SHORT_CYCLES:
+            own.append(p)
+        points.append((v, p.d))
+        if abs(p.d - c.T) <= LOCK_TOL_PS * 1e-12:
+            return p, points, own
         v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
         if not np.isfinite(v):
             raise SearchFailed(f"{label}: no next control voltage from {points} with KD {kd}")
@@ -734,15 +853,19 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    v, d, off, pts = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    p, pts, refs = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    v, d, off = p.v, p.d, p.off
     model.load = float(d - model.delay(band, v, grid, r))
+    kd = slope(pts, c.T, kd0)
     e = taperr.tap_errors(off, c.T)
     print(f"taps: nominal lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps after {len(pts)} runs "
           f"(the model of the bare line read {(d - model.load) * 1e12:.3f} ps there); e_k without mismatch "
           + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    print(f"taps: KD at the nominal lock point {kd * 1e9:.4f} ps/mV against the model's {kd0 * 1e9:.4f}: the "
+          "seeds' first steps take the model's KD scaled by their ratio", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
-            "kd": slope(pts, c.T, kd0),
-            "model": model, "bflat": bflat, "grid": grid, "r": r}
+            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r,
+            "refs": refs}
 
 
 def confirm_none(c, flat, nom, seed, delv, grid, r, why):
@@ -755,7 +878,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
     name = f"seed{seed}_bound"
     try:
-        d, _, _ = measure_point(c, flat, band, v, name, delv)
+        d = measure_point(c, flat, band, v, name, delv).d
     except delay_line.NoEdge as exc:
         if slow:
             raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
@@ -796,6 +919,7 @@ def one_seed(c, lib, flat, nom, seed):
     ratio = float(np.interp(nom["v"], grid, r) / np.interp(nom["v"], nom["grid"], nom["r"]))
     try:
         band, vstart, kd = predict(nom["model"], grid, r, c.T, nom["vfast"], nom["vslow"])
+        kd *= nom["kd_scale"]
         print(f"taps: seed {seed}: r at the nominal lock point {ratio:.3f} times nominal; the model puts its "
               f"lock in band {band} at {vstart:.5f} V", flush=True)
     except delay_line.NotMeasured as exc:
@@ -805,8 +929,8 @@ def one_seed(c, lib, flat, nom, seed):
     runs = 0
     while True:
         try:
-            v, d, off, pts = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}",
-                                    delv)
+            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv,
+                               nom["refs"] if band == nom["band"] else None)
             break
         except OutOfBand as ob:
             runs += len(ob.points)
@@ -818,7 +942,9 @@ def one_seed(c, lib, flat, nom, seed):
             print(f"taps: seed {seed}: {ob}: on to band {nb}", flush=True)
             band = nb
             vstart, kd = band_lock(nom["model"], band, grid, r, c.T, nom["vfast"], nom["vslow"])
+            kd *= nom["kd_scale"]
     runs += len(pts)
+    v, d, off = p.v, p.d, p.off
     e = taperr.tap_errors(off, c.T)
     pk, k = taperr.peak(e)
     print(f"taps: seed {seed}: band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
@@ -852,14 +978,13 @@ def bench(c: loop.Corner) -> int:
             except (SearchFailed, delay_line.NotMeasured, taperr.TapError, runner.RunError) as exc:
                 failed.append(s)
                 print(f"taps: seed {s} failed: {exc}", flush=True)
-    minutes = (time.monotonic() - start) / 60
     if failed:
         if len(errs) >= 2:
             st = tap_statistics(np.array(errs))
             print_taps(st, f"the {len(errs)} seeds that locked")
             print(f"taps: over the {len(errs)} seeds that locked (not the row): mean + 3 sigma of the peaks "
                   f"{st['three_sigma'] * 1e12:.4f} ps, worst peak {st['max'] * 1e12:.4f} ps")
-        print(f"taps: seeds {failed} failed, so no figure is printed; bench time {minutes:.1f} minutes",
+        print(f"taps: seeds {failed} failed, so no figure is printed; bench time {cost(start)}",
               file=sys.stderr)
         return 1
     st = tap_statistics(np.array(errs))
@@ -868,7 +993,7 @@ def bench(c: loop.Corner) -> int:
           f"worst seed {SEEDS[int(np.argmax(st['peaks']))]}")
     print(f"tap_error_3sigma_ps = {st['three_sigma'] * 1e12:.4f}")
     print(f"tap_error_max_ps = {st['max'] * 1e12:.4f}")
-    print(f"taps: bench time {minutes:.1f} minutes", flush=True)
+    print(f"taps: bench time {cost(start)}", flush=True)
     return 0
 
 

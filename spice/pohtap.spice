@@ -21,6 +21,12 @@ xrot p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2
 xdum8 p8 p8 p8 p8 p8 p8 vss vss vddr vss vss vss vss vss vss vss vss vddr vddr vddr vddr vddr vddr vddr
 + dum8 vddr vss sel8
 cw_dum8 dum8 0 {cwire}
+* and P8's share of the rest of the rotator's load on each tap: the dummy of the registers' clock buffer that
+* P0..P3, P5..P7 carry (P4 the buffer itself), on the rotator's supply, and the rotator level's wire on a tap
+* (P0..P7 each carry one cw_p<k> there, P8 so far none: 0.15 fF, about 0.15 ps of its buffer's delay)
+xrb8 p8 rb8 vddr vss tapbuf
+cw_rb8 rb8 0 {cwire}
+cw_p8rot p8 0 {cwire}
 * the observables tq<7:0> and pq go to the logic (ports; the loop deck feeds tq to the lock detector
 * through d_cosim): their nets carry their wire load in spice/dll.spice
 .ends pohtap

@@ -17,8 +17,12 @@
 * Lane: dtc -> obuf -> lane, with the lane load 20 fF x cscale on it here (a deck adds no more).
 * Replica: an identical path (same trim, band, vbn), dtc -> obuf -> 20 fF x cscale dummy; its code is 0 and its
 * dcal low. arb (a = lane, b = replica) gives calq = 1 when the lane's edge comes first.
-* Position registers: eight tapff clocked by the fixed tap P4 load pos<7:0> every cycle (the loop bench holds
-* the position constant by ideal sources).
+* Position registers: eight tapff load pos<7:0> every cycle (the loop bench holds the position constant by ideal
+* sources), clocked from the fixed tap P4 through a tap buffer of their own (xrck), so that P4 carries one
+* tap-buffer input, not eight clock pins, and every other tap P0..P7 a dummy of that buffer (xrb*): each tap
+* then carries the same load from this level, six selector inputs and one tap-buffer input (design review G1;
+* spice/pohtap.spice gives P8 the same). Their clock, and with it the select's change, comes one tap buffer
+* later than P4 itself (timing: below, at the registers).
 * Not yet built: the ld handshake of F2 (ld is a port and unused: select loaded only while the old and new
 * inputs are at the same level, position as bundled data synchronised in the tap domain); the chop swap (chop is
 * a port and unused: roles and arbiter inputs swapped, dcal on the replica); cal_en (unused: the replica's
@@ -26,15 +30,26 @@
 * Every net of this level carries {cwire} to ground.
 .subckt rotator p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
 + cal_en chop vbn b0 b1 b2 lane calq vdd vss
-* position registers (tapff: d clk q vdd vss), clocked by the fixed tap P4
-xr0 pos0 p4 d0 vdd vss tapff
-xr1 pos1 p4 d1 vdd vss tapff
-xr2 pos2 p4 d2 vdd vss tapff
-xr3 pos3 p4 d3 vdd vss tapff
-xr4 pos4 p4 d4 vdd vss tapff
-xr5 pos5 p4 s0 vdd vss tapff
-xr6 pos6 p4 s1 vdd vss tapff
-xr7 pos7 p4 s2 vdd vss tapff
+* the registers' clock: the fixed tap P4 through a tap buffer (rck), a side branch of P4 as the samplers' clock
+* buffer is in spice/dll.spice; rck rises one buffer delay after P4 (RCKTIMING)
+xrck p4 rck vdd vss tapbuf
+* every other tap: a dummy of that buffer (output on its wire), so P0..P7 carry the same load from this level
+xrb0 p0 rb0 vdd vss tapbuf
+xrb1 p1 rb1 vdd vss tapbuf
+xrb2 p2 rb2 vdd vss tapbuf
+xrb3 p3 rb3 vdd vss tapbuf
+xrb5 p5 rb5 vdd vss tapbuf
+xrb6 p6 rb6 vdd vss tapbuf
+xrb7 p7 rb7 vdd vss tapbuf
+* position registers (tapff: d clk q vdd vss), clocked by rck
+xr0 pos0 rck d0 vdd vss tapff
+xr1 pos1 rck d1 vdd vss tapff
+xr2 pos2 rck d2 vdd vss tapff
+xr3 pos3 rck d3 vdd vss tapff
+xr4 pos4 rck d4 vdd vss tapff
+xr5 pos5 rck s0 vdd vss tapff
+xr6 pos6 rck s1 vdd vss tapff
+xr7 pos7 rck s2 vdd vss tapff
 * select decode (seldec: s0 s1 s2 e0..e7 eb0..eb7 vdd vss), shared: one decode, six selectors, the taps in the
 * Gray order above, so the same enable line serves the same select code in every selector
 xsd s0 s1 s2 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 vdd vss seldec
@@ -121,4 +136,12 @@ cw_rsh rsh 0 {cwire}
 cw_lout lout 0 {cwire}
 cw_rout rout 0 {cwire}
 cw_rdum rdum 0 {cwire}
+cw_rck rck 0 {cwire}
+cw_rb0 rb0 0 {cwire}
+cw_rb1 rb1 0 {cwire}
+cw_rb2 rb2 0 {cwire}
+cw_rb3 rb3 0 {cwire}
+cw_rb5 rb5 0 {cwire}
+cw_rb6 rb6 0 {cwire}
+cw_rb7 rb7 0 {cwire}
 .ends rotator
