@@ -59,12 +59,24 @@ loop: netlists
 	$(call follow,signoff sim signoff/pohtap.toml loop --corner tt,$(LOOPRUN)/command.log)
 	$(PYTHON) -m pohtap.plots lock $(LOOPRUN)/loop_trace.npz doc/lock_transient.png
 
-# The line's tuning plot from the delay_line bench's tuning.csv files: TUNINGRUN holds <corner>/tuning.csv
-# (a signoff run's; `signoff sim ... delay_line --corner C` writes one corner under
-# build/signoff/pohtap.sim.delay_line/spec/delay_line/C, and the plot names the run under each panel).
-TUNINGRUN ?= build/signoff/pohtap/spec/delay_line
-tuning:
-	$(PYTHON) -m pohtap.plots tuning $(TUNINGRUN) doc/tuning.png
+# The line's tuning plot (doc/tuning.png), outside `make test`: the delay-line bench in its tuning mode
+# (`python3 -m pohtap.delay_line --tuning`: three inner points in every band besides its two ends, so five a
+# band) at tt and ss_cold, one corner after the other (each bench runs two ngspice at a time), each run in
+# build/tuning/CORNER; then pohtap/plots.py draws both from their tuning.csv, naming each panel's run
+# (corner, tree, date). build/tuning/pohtap.toml is signoff/pohtap.toml and the mode's bench entry.
+TUNING_CORNERS := tt ss_cold
+TUNING_CSV = $(foreach c,$(TUNING_CORNERS),build/tuning/$(c)/spec/delay_line_tuning/$(c)/tuning.csv)
+tuning: netlists
+	@mkdir -p build/tuning
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "delay_line_tuning"' \
+	  'command = "python3 -m pohtap.delay_line --tuning"' \
+	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
+	  'minutes = 100' > build/tuning/pohtap.toml
+	@for c in $(TUNING_CORNERS); do \
+	  signoff sim build/tuning/pohtap.toml delay_line_tuning --corner $$c -j 1 --out build/tuning/$$c || exit 1; \
+	  test -s build/tuning/$$c/spec/delay_line_tuning/$$c/tuning.csv || { echo "no tuning.csv at $$c"; exit 1; }; \
+	done
+	$(PYTHON) -m pohtap.plots tuning $(TUNING_CSV) doc/tuning.png
 
 # The tests: the logic's lint and reset test, pytest, then the project's sign-off, then the open items.
 # signoff runs eight benches at a time (each bench runs up to two ngspice threads: the delay-line bench its
@@ -101,13 +113,13 @@ rtl-reset: $(RTL) tests/rtl/tb_reset.sv
 	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
 	vvp -n build/rtl/tb_reset
 
-# The taps and rotator benches (pohtap/taps.py, pohtap/rotator.py), outside `make test`: they are not in
-# signoff/pohtap.toml yet, since they take 23 to 24 minutes (taps) and about an hour (rotator) a corner
-# (doc/failures.md) and CI's run must end within its time. `make taps` or `make rotator` writes
-# build/BENCH/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER (tt unless
-# given), its run in build/BENCH/CORNER.
+# The rotator bench (pohtap/rotator.py), outside `make test`: it is not in signoff/pohtap.toml yet, since it
+# takes about an hour a corner (doc/failures.md) and CI's run must end within its time. `make rotator`
+# writes build/rotator/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER
+# (tt unless given), its run in build/rotator/CORNER. (The taps bench is in signoff/pohtap.toml: `signoff sim
+# signoff/pohtap.toml taps --corner C -j 1` runs it alone.)
 CORNER ?= tt
-OUTSIDE := taps rotator
+OUTSIDE := rotator
 .PHONY: $(OUTSIDE)
 $(OUTSIDE): netlists
 	@mkdir -p build/$@

@@ -40,6 +40,7 @@ exits non-zero when a simulation fails. Units: SI unless a name says ps, uW.
 """
 from __future__ import annotations
 
+import argparse
 import copy
 import csv
 import subprocess
@@ -74,10 +75,11 @@ KD_CYCLES = 6              # cycles of a KD run: edges 1..4 for D up to 1.6 T. T
                            # five cycles left the last two 2.4% apart
 KD_DV = 0.015              # V, the KD runs at mid-compliance +- this
 KD_SETTLED = 0.02          # the last two edges' KD agree within this fraction
-LOCK_CYCLES = 10           # cycles of a lock-point run: edges 3..8 for the tap offsets' settling fit
 LOCK_TOL_PS = 0.1          # D = T within this (specification, row tap_error)
-LOCK_RUNS = 4              # search runs at most
-POWER_CYCLES = 4           # whole input cycles at the lock run's end over which the DLL's power is read
+POWER_RUN_CYCLES = 8       # cycles of the run at the lock point that reads the line's power
+POWER_CYCLES = 4           # whole input cycles at that run's end over which the power is read
+LINE_ALONE_CYCLES = 8      # cycles of the line alone at the lock point (edges 2..6 for the settling fit)
+TUNING_INNER = 3           # inner points of every band in the tuning mode: with its two ends, five a band
 TAP_VECTORS = ["v(p0)"] + [f"v(xtop.p{k})" for k in range(1, 8)] + ["v(p8)"]
 
 
@@ -210,13 +212,13 @@ def next_vctrl(points: list[tuple[float, float]], target: float, kd: float) -> f
 
 
 # ------------------------------------------------------------------------------------------------
-# the product deck held open
+# the whole product level held open (pohtap.taps --compare checks the bench's deck against it)
 
 def open_deck(c: loop.Corner, band: int, vctrl: float, ncyc: int) -> tuple[str, float]:
     """The pohtap level held open at one tuning point, run ncyc input cycles at T/200."""
+    from . import taps
     tstop = ncyc * c.T
-    from .taps import arm_source
-    top = loop.top_level(c, band, arm_source(c), "0",
+    top = loop.top_level(c, band, taps.arm_source(c), "0",
                          "pump off and not forced, the detector armed (the loop held open)")
     body = f"""* pohtap held open: band {band}, vctrl {vctrl:.4f} V from an ideal source, {c.fin / 1e9:g} GHz
 {top}Vctrl vctrl 0 {vctrl:.6g}
@@ -227,13 +229,11 @@ def open_deck(c: loop.Corner, band: int, vctrl: float, ncyc: int) -> tuple[str, 
     return body, tstop
 
 
-def run_point(c: loop.Corner, band: int, vctrl: float, ncyc: int, name: str,
-              supplies: bool = False) -> dict:
-    """One tuning point: the followed edges (index, times[n, 9]) and, with supplies, the run."""
+def run_point(c: loop.Corner, band: int, vctrl: float, ncyc: int, name: str) -> dict:
+    """One point of the whole level: the followed edges (index, times[n, 9])."""
     body, tstop = open_deck(c, band, vctrl, ncyc)
-    vecs = TAP_VECTORS + (["i(vdd_dll)", "i(vdd_rot)"] if supplies else [])
     t0 = time.monotonic()
-    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=TAP_VECTORS, tstop=tstop)
     cost = time.monotonic() - t0
     t = v["time"]
     taps = [edges.crossings(t, v[x], c.vdd / 2) for x in TAP_VECTORS]
@@ -243,7 +243,7 @@ def run_point(c: loop.Corner, band: int, vctrl: float, ncyc: int, name: str,
         raise NoEdge(f"{name}: {exc}") from exc
     print(f"delay_line: {name}: band {band}, vctrl {vctrl:.4f} V, {c.fin / 1e9:g} GHz: {ncyc} cycles, "
           f"{len(t)} time points, {cost:.0f} s ({cost / ncyc:.1f} s a cycle)", flush=True)
-    return {"idx": idx, "times": times, "v": v if supplies else None, "cost": cost, "tstop": tstop}
+    return {"idx": idx, "times": times, "cost": cost, "tstop": tstop}
 
 
 def settled_delay(r: dict, name: str) -> tuple[float, np.ndarray]:
@@ -260,64 +260,48 @@ def settled_delay(r: dict, name: str) -> tuple[float, np.ndarray]:
     return float(off[-1]), off
 
 
-def _end(c, band, v, name, ncyc):
-    """D at one point, settled; a point whose edges do not show it settled in ncyc cycles (a slow end,
-    where the line eats pulses) runs again for LONG_CYCLES, unless no edge passed the line at all."""
-    try:
-        return settled_delay(run_point(c, band, v, ncyc, name), name)[0]
-    except NoEdge:
-        raise
-    except NotMeasured as exc:
-        if ncyc >= LONG_CYCLES:
-            raise
-        print(f"delay_line: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
-        return settled_delay(run_point(c, band, v, LONG_CYCLES, f"{name}_long"), f"{name}_long")[0]
+# ------------------------------------------------------------------------------------------------
+# the line on its product loads (the taps bench's deck, no mismatch)
+
+def _end(c, flat, band, v, name, ncyc):
+    """D at one point of the taps deck, settled (pohtap.taps.measure_point: a point whose edges do not
+    show it settled in ncyc cycles runs again for its LONG_CYCLES; NoEdge where no edge passes)."""
+    from . import taps
+    return taps.measure_point(c, flat, band, v, name, ncyc=ncyc).d
 
 
-def _lock_job(c, band, vline, kd_runs, vfast, dfast, vslow, dslow, vm, vlo, vhi):
-    """The lock search, started from the cubic through the band's ends and its KD runs (once done)."""
+def _kd_edges(c, flat, band, v, name):
+    from . import taps
+    r = taps.run_taps(c, flat, band, v, name, ncyc=KD_CYCLES)
+    return r["idx"], r["times"][:, -1] - r["times"][:, 0]
+
+
+def _lock_job(c, flat, band, vline, kd_runs, vfast, dfast, vslow, dslow, vm, vlo, vhi):
+    """The lock search (pohtap.taps.search: a reference run, then short runs read against it), started
+    from the cubic through the band's ends and its KD runs (once done), with their KD."""
+    from . import taps
     lo, hi = (f.result() for f in kd_runs)
     vstart = start_point(band, vline, vfast, dfast, vslow, dslow, lo, hi, vm, c.T)
     if isinstance(lo, Exception) or isinstance(hi, Exception):
         kd = abs((dslow - dfast) / (vslow - vfast))
     else:
         kd = kd_pair(lo, hi, KD_DV)[0]
-    print(f"delay_line: lock search in band {band} from {vstart:.5f} V (KD {kd * 1e12 * 1e-3:.4f} ps/mV)",
-          flush=True)
-    return lock_search(c, band, vstart, kd, vlo, vhi)
-
-
-def _kd_edges(c, band, v, name):
-    r = run_point(c, band, v, KD_CYCLES, name)
-    return r["idx"], r["times"][:, -1] - r["times"][:, 0]
+    print(f"delay_line: lock search in band {band} from {vstart:.5f} V (KD {kd * 1e9:.4f} ps/mV)", flush=True)
+    try:
+        p, pts, _ = taps.search(c, flat, band, vstart, kd, vlo, vhi, "lock")
+    except taps.SearchFailed as exc:
+        raise NotMeasured(f"lock point: {exc}") from exc
+    return p, pts
 
 
 def _attempt(f, *args):
     """A job that may fail to measure: its result, or the reason it failed (printed)."""
+    from . import taps
     try:
         return f(*args)
-    except (NotMeasured, taperr.TapError, fit.FitError) as exc:
+    except (NotMeasured, taperr.TapError, fit.FitError, taps.SearchFailed) as exc:
         print(f"delay_line: not measured: {exc}", flush=True)
         return exc
-
-
-def lock_search(c: loop.Corner, band: int, vstart: float, kd: float,
-                vlo: float, vhi: float) -> tuple[float, float, np.ndarray, dict]:
-    """vctrl in `band` where the settled D = T within LOCK_TOL_PS (at most LOCK_RUNS runs), from
-    vstart. Returns (vctrl, D, settled tap offsets, the last run)."""
-    target = c.T
-    points: list[tuple[float, float]] = []
-    v = vstart
-    for k in range(LOCK_RUNS):
-        r = run_point(c, band, v, LOCK_CYCLES, f"lock{k}", supplies=True)
-        d, off = settled_delay(r, f"lock{k}")
-        points.append((v, d))
-        print(f"delay_line: lock search: vctrl = {v:.5f} V gives D - T = {(d - target) * 1e12:+.3f} ps",
-              flush=True)
-        if abs(d - target) <= LOCK_TOL_PS * 1e-12:
-            return v, d, off, r
-        v = float(np.clip(next_vctrl(points, target, kd), vlo, vhi))
-    raise NotMeasured(f"lock point: D did not reach T within {LOCK_TOL_PS} ps in {LOCK_RUNS} runs")
 
 
 def start_point(band, vline, vfast, dfast, vslow, dslow, kdlo, kdhi, vm, T) -> float:
@@ -334,14 +318,47 @@ def start_point(band, vline, vfast, dfast, vslow, dslow, kdlo, kdhi, vm, T) -> f
     return vline if x is None else float(x)
 
 
-def dll_power_uw(c: loop.Corner, r: dict) -> tuple[float, float]:
-    """vdd times the mean current of the DLL's supply (vdd) and of the rotator's (vddr) over the run's
-    last POWER_CYCLES whole input cycles, in uW."""
-    v = r["v"]
-    t1 = c.T / 4 + np.floor((r["tstop"] - c.T / 4) / c.T) * c.T
-    t0 = t1 - POWER_CYCLES * c.T
-    return tuple(1e3 * measure.power_mw(v["time"], {s: v[f"i({s})"]}, c.vdd, t0, t1)
-                 for s in ("vdd_dll", "vdd_rot"))
+def supply_uw(t, i, vdd: float, T: float, tstop: float, ncyc: int = POWER_CYCLES) -> float:
+    """vdd times the mean current drawn from a supply source (ngspice's branch current is negative when
+    the source delivers) over the run's last ncyc whole input cycles (cycles start at T/4, the input's
+    edge), in uW. NotMeasured where the run holds fewer whole cycles or the source delivers nothing."""
+    t1 = T / 4 + np.floor((tstop - T / 4) / T) * T
+    t0 = t1 - ncyc * T
+    if t0 < 0:
+        raise NotMeasured(f"power: the run holds fewer than {ncyc} whole cycles")
+    try:
+        return float(1e3 * measure.power_mw(np.asarray(t), {"s": np.asarray(i)}, vdd, t0, t1))
+    except ValueError as exc:
+        raise NotMeasured(f"power: {exc}") from exc
+
+
+def line_alone(c: loop.Corner, band: int, vctrl: float, name: str = "line_alone") -> np.ndarray:
+    """The line alone at one point: the receiver, the bias and spice/vcdl.spice, every tap on its wire only
+    (the line level's own), LINE_ALONE_CYCLES cycles; its settled tap offsets. What the line's own
+    switching (its bias ripple) leaves in the tap error, against which the loads' share is read."""
+    bits = " ".join("vdd" if (band >> k) & 1 else "0" for k in range(3))
+    tstop = LINE_ALONE_CYCLES * c.T
+    body = f"""* the line alone: band {band}, vctrl {vctrl:.6f} V, every tap on its wire only
+.include {SPICE / 'vcdl.spice'}
+Vdd vdd 0 {{vdd}}
+{loop._input_sources(c)}Vctrl vctrl 0 {vctrl:.6g}
+xb vctrl ibn vbn vbp vdd 0 bias
+xrx ckp ckn ck vdd 0 rx
+xl ck vbn vbp {bits} p0 p1 p2 p3 p4 p5 p6 p7 p8 vdd 0 vcdl
+Cw_ck ck 0 {{cwire}}
+Cw_ibn ibn 0 {{cwire}}
+Cw_vctrl vctrl 0 {{cwire}}
+.option method=trap klu rshunt=1e10
+.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+"""
+    vecs = [f"v(p{k})" for k in range(taperr.NTAPS)]
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
+    taps = [edges.crossings(v["time"], v[x], c.vdd / 2) for x in vecs]
+    try:
+        idx, times = taperr.follow_taps(taps, c.T)
+    except taperr.TapError as exc:
+        raise NoEdge(f"{name}: {exc}") from exc
+    return settled_delay({"idx": idx, "times": times}, name)[1]
 
 
 def _commit() -> str:
@@ -366,13 +383,26 @@ def write_csv(c: loop.Corner, rows: list[tuple]) -> Path:
     return path
 
 
+def inner_points(vfast: float, vslow: float, n: int = TUNING_INNER) -> list[float]:
+    """n control voltages evenly inside the compliance range (its ends excluded), fast end first."""
+    if n < 1:
+        raise ValueError("at least one inner point")
+    return [float(vfast + (vslow - vfast) * (j + 1) / (n + 1)) for j in range(n)]
+
+
 # ------------------------------------------------------------------------------------------------
 # the bench
 
-def bench(c: loop.Corner) -> int:
+def bench(c: loop.Corner, tuning: bool = False) -> int:
+    from . import taps
     start = time.monotonic()
     missing = []
     rows: list[tuple] = []
+    lib = taps.load_library()
+    flat, loads = taps.build(lib)
+    print(f"delay_line: the line on its product loads: the taps bench's deck (pohtap.taps.tap_deck, no "
+          f"mismatch), {len(flat.devices)} transistors; tap-buffer inputs from the rotator's level "
+          f"{loads['buffers']}; selector inputs passed {loads['passed']}", flush=True)
     pump = fit.sim_pump(c)
     vcl, vch = fit.compliance(pump["v"], pump["iup"], pump["idn"])
     print(f"compliance_lo_v = {vcl:.4f}")
@@ -381,7 +411,7 @@ def bench(c: loop.Corner) -> int:
     vm = 0.5 * (vcl + vch)
     # band 0 at both ends (as long as a slow end) tells which end is fast; the other slow ends then run
     # longer than the fast ones (their edges take up to 2 T to pass, and the line eats the first pulses)
-    first = fit.parallel([(_attempt, (_end, c25, 0, v, f"b0_{s}", SLOW_CYCLES))
+    first = fit.parallel([(_attempt, (_end, c25, flat, 0, v, f"b0_{s}", SLOW_CYCLES))
                           for v, s in ((vcl, "lo"), (vch, "hi"))])
     side = fast_end({0: tuple(np.nan if isinstance(x, Exception) else x for x in first)})
     vfast, vslow = (vch, vcl) if side == "hi" else (vcl, vch)
@@ -390,8 +420,8 @@ def bench(c: loop.Corner) -> int:
           f"({vfast:.4f} V) in band 0")
     jobs = []
     for b in range(1, 8):
-        jobs += [(_attempt, (_end, c25, b, vfast, f"b{b}_{sf}", END_CYCLES)),
-                 (_attempt, (_end, c25, b, vslow, f"b{b}_{ss}", SLOW_CYCLES))]
+        jobs += [(_attempt, (_end, c25, flat, b, vfast, f"b{b}_{sf}", END_CYCLES)),
+                 (_attempt, (_end, c25, flat, b, vslow, f"b{b}_{ss}", SLOW_CYCLES))]
     res = fit.parallel(jobs)
     d0 = dict(zip(("lo", "hi"), first))
     dfast = np.array([d0[sf]] + res[0::2], dtype=object)
@@ -413,23 +443,31 @@ def bench(c: loop.Corner) -> int:
     except NotMeasured as exc:
         print(f"delay_line: band_overlap not measured: {exc}")
         missing.append("band_overlap")
-    # the holding band's KD runs (the lock search starts from them as soon as they are done), the lock
-    # point, and the rows at 3.0 and 2.0 GHz
+    # every band's KD over the compliance range, from its two ends (a chord; the loop's gain is the local
+    # KD at the lock point, which the holding band's two runs give)
+    for b in range(8):
+        if np.isfinite(dfast[b]) and np.isfinite(dslow[b]):
+            print(f"kd_b{b}_chord_ps_per_v = {-(dslow[b] - dfast[b]) / (vslow - vfast) * 1e12:.1f}")
+        else:
+            print(f"delay_line: KD chord of band {b} not measured (an end passes no edge)")
     try:
         band, vline = holding_band(dfast, dslow, c25.T, vfast, vslow)
         print(f"delay_line: band {band} holds T = {c25.T * 1e12:.2f} ps")
     except NotMeasured as exc:
         band, vline = None, None
         print(f"delay_line: no lock point: {exc}")
+    inner = inner_points(vfast, vslow) if tuning else []
     with ThreadPoolExecutor(max_workers=fit.WORKERS) as pool:
         kdf, lock = None, None
         if band is not None:
-            kdf = [pool.submit(_attempt, _kd_edges, c25, band, vm + s * KD_DV, f"b{band}_kd{n}")
+            kdf = [pool.submit(_attempt, _kd_edges, c25, flat, band, vm + s * KD_DV, f"b{band}_kd{n}")
                    for s, n in ((-1, "lo"), (1, "hi"))]
-            lock = pool.submit(_attempt, _lock_job, c25, band, vline, kdf, vfast, dfast[band], vslow,
+            lock = pool.submit(_attempt, _lock_job, c25, flat, band, vline, kdf, vfast, dfast[band], vslow,
                                dslow[band], vm, min(vcl, vch), max(vcl, vch))
-        dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), BAND_FAST, vfast, "delay_min", END_CYCLES)
-        dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), BAND_SLOW, vslow, "delay_max", SLOW_CYCLES)
+        dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), flat, BAND_FAST, vfast, "delay_min", END_CYCLES)
+        dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), flat, BAND_SLOW, vslow, "delay_max", SLOW_CYCLES)
+        tune = {(b, v): pool.submit(_attempt, _end, c25, flat, b, v, f"tune_b{b}_{j}", END_CYCLES)
+                for b in range(8) for j, v in enumerate(inner)}
         for name, fut, fin, b, v in (("delay_min", dmin, FIN_MIN, BAND_FAST, vfast),
                                      ("delay_max", dmax, FIN_MAX, BAND_SLOW, vslow)):
             val = fut.result()
@@ -438,13 +476,6 @@ def bench(c: loop.Corner) -> int:
             else:
                 print(f"{name}_ps = {val * 1e12:.3f}")
                 rows.append((fin, b, v, val, name))
-        # every band's KD over the compliance range, from its two ends (a chord; the loop's gain is the
-        # local KD at the lock point, which the holding band's two runs give)
-        for b in range(8):
-            if np.isfinite(dfast[b]) and np.isfinite(dslow[b]):
-                print(f"kd_b{b}_chord_ps_per_v = {-(dslow[b] - dfast[b]) / (vslow - vfast) * 1e12:.1f}")
-            else:
-                missing.append(f"KD chord of band {b}")
         if kdf is not None:
             a, z = (f.result() for f in kdf)
             try:
@@ -456,24 +487,58 @@ def bench(c: loop.Corner) -> int:
                 print(f"delay_line: KD of band {band} at mid-compliance not measured: {exc}")
                 missing.append(f"KD of band {band}")
         out = lock.result() if lock is not None else NotMeasured("no band holds T")
+        for (b, v), fut in tune.items():
+            val = fut.result()
+            if not isinstance(val, Exception):
+                rows.append((FIN_BANDS, b, v, val, "inner"))
     if not isinstance(out, Exception):
-        v, d, off, r = out
+        p, pts = out
+        v, d, off = p.v, p.d, p.off
         rows.append((FIN_BANDS, band, v, d, "lock"))
         e = taperr.tap_errors(off, c25.T)
         for k, x in enumerate(e, start=1):
             print(f"tap_e{k}_ps = {x * 1e12:+.4f}")
         pk, kk = taperr.peak(e)
-        print(f"delay_line: lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps; worst tap P{kk}")
+        print(f"delay_line: lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps after {len(pts)} "
+              f"runs; worst tap P{kk}")
         print(f"tap_error_det_ps = {pk * 1e12:.4f}")
-        pdll, prot = dll_power_uw(c25, r)
-        print(f"delay_line: power over the last {POWER_CYCLES} cycles: vdd (the DLL: receiver, line and tap "
-              f"buffers, bias, detector, pump off, divider, samplers) {pdll:.1f} uW; vddr (the rotator) "
-              f"{prot:.1f} uW")
-        print(f"dll_power_uw = {pdll:.2f}")
+        try:
+            pr = taps.run_taps(c25, flat, band, v, "lock_power", ncyc=POWER_RUN_CYCLES, supplies=True)
+            run = pr["v"]
+            # the same point read by its own settling fit: a check of the search's reading
+            try:
+                dp, op = settled_delay(pr, "lock_power")
+                ep = taperr.tap_errors(op * c25.T / dp, c25.T)
+                print(f"delay_line: the lock point read by a run of its own ({POWER_RUN_CYCLES} cycles, its own "
+                      f"settling fit): D = {dp * 1e12:.3f} ps; e_k scaled to D = T "
+                      + " ".join(f"{x * 1e12:+.3f}" for x in ep) + f" ps, at most {np.max(np.abs(ep - e)) * 1e12:.3f} "
+                      "ps from the search's reading")
+            except NotMeasured as exc:
+                print(f"delay_line: the lock point's own run not read: {exc}")
+            pl = supply_uw(run["time"], run["i(vdd_line)"], c.vdd, c25.T, pr["tstop"])
+            po = supply_uw(run["time"], run["i(vdd)"], c.vdd, c25.T, pr["tstop"])
+            print(f"delay_line: power at the lock point over the last {POWER_CYCLES} of {POWER_RUN_CYCLES} "
+                  f"cycles: the line (its stages, dummy stages and tap buffers) {pl:.1f} uW; the rest of the "
+                  f"DLL in this deck (receiver, bias, detector, samplers, their dummies; no pump, no divider) "
+                  f"{po:.1f} uW")
+            print(f"line_power_uw = {pl:.2f}")
+        except (NotMeasured, runner.RunError) as exc:
+            print(f"delay_line: line power not measured: {exc}")
+            missing.append("line power")
+        try:
+            ol = line_alone(c25, band, v)
+            el = ol[1:taperr.NTAPS - 1] - np.arange(1, taperr.NTAPS - 1) * ol[-1] / 8
+            pkl, kl = taperr.peak(el)
+            print("delay_line: the line alone at the same point (every tap on its wire only), e_k against its "
+                  f"own D = {ol[-1] * 1e12:.3f} ps: " + " ".join(f"{x * 1e12:+.3f}" for x in el) + " ps")
+            print(f"tap_error_det_line_ps = {pkl * 1e12:.4f}")
+        except (NotMeasured, taperr.TapError) as exc:
+            print(f"delay_line: the line alone not measured: {exc}")
+            missing.append("the line alone")
     else:
         missing.append("tap error and power at the lock point")
     path = write_csv(c, rows)
-    print(f"delay_line: tuning points in {path}; bench time {(time.monotonic() - start) / 60:.1f} minutes")
+    print(f"delay_line: tuning points in {path}; bench time {taps.cost(start)}")
     if missing:
         rows_missing = sorted(set(missing) & ROWS)
         print(f"delay_line: not measured at {c.name}: {', '.join(missing)}"
@@ -482,10 +547,14 @@ def bench(c: loop.Corner) -> int:
     return 0
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m pohtap.delay_line", description=__doc__.splitlines()[0])
+    ap.add_argument("--tuning", action="store_true",
+                    help=f"also {TUNING_INNER} inner points in every band, for the tuning plot (make tuning)")
+    args = ap.parse_args(argv)
     c = loop.Corner()
     try:
-        return bench(c)
+        return bench(c, args.tuning)
     except (runner.RunError, fit.FitError) as exc:
         print(f"delay_line: simulation failed at {c.name}: {exc}", file=sys.stderr)
         return 1
@@ -495,4 +564,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the module's own copy (pohtap.delay_line), whose exceptions pohtap.taps raises and knows
+    from pohtap import delay_line as _dl
+    sys.exit(_dl.main())

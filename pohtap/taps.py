@@ -99,7 +99,7 @@ SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, cond
 SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
                             # settling fit
 SHORT_CYCLES = 5            # cycles of a run read against its reference: edges 2 and 3 reach P8
-REF_DV = 0.02               # V, a run is read against a reference run at most this far in control voltage
+REF_DV = 0.005              # V, a run is read against a reference run at most this far in control voltage
 LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
@@ -504,6 +504,48 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
     used = {n for e in deck.elements if e.kind != "C" for n in e.nodes}
     deck.elements = [e for e in deck.elements if e.kind != "C" or any(n in used for n in e.nodes if n != "0")]
     return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs), "buffers": dict(bufs)}
+
+
+LEVELS = ("pohtap", "dll", "rotator", "vcdl")     # the hand-written levels; the rest are leaves or load cells
+DETECTOR_INPUTS = {("pfd", "ref"), ("pfd", "fb"), ("pfd_in", "in")}
+
+
+def tap_fanout(lib: dict[str, Subckt]) -> dict[str, Counter]:
+    """What every tap P0..P8 carries in the whole pohtap level, down through its levels (LEVELS) to the
+    leaves' pins: a Counter per tap of (cell, pin) for each leaf pin on it, the detector's ref and fb and
+    the dummy pfd_in's input counted alike as ("detector", "input"), every selector input as ("sel8",
+    "input"), and ("wire", "C") for each capacitor; the tap buffer that drives the tap as ("tapbuf", "out").
+    Equal loads (design review G1, G2) mean nine equal Counters."""
+    out = {t: Counter() for t in TAPS}
+
+    def walk(sub: Subckt, nets: dict[str, str], depth: int) -> None:
+        if depth > 10:
+            raise DeckError(f"{sub.where}: levels nested too deep")
+        for e in sub.elements:
+            taps_here = [(i, nets[n]) for i, n in enumerate(e.nodes) if n in nets]
+            if not taps_here:
+                continue
+            m = int(spice_value(e.params.get("m", "1"), e.where, "m"))
+            if e.kind == "C":
+                for _, t in taps_here:
+                    out[t][("wire", "C")] += m
+                continue
+            if e.kind != "X":
+                raise DeckError(f"{e.where}: {e.name} is a device on a tap in a level")
+            cell = lib.get(e.ref.lower())
+            if cell is None:
+                raise DeckError(f"{e.where}: subcircuit {e.ref!r} is not defined")
+            if cell.name in LEVELS:
+                walk(cell, {cell.ports[i]: t for i, t in taps_here}, depth + 1)
+                continue
+            for i, t in taps_here:
+                pin = cell.ports[i]
+                key = ("detector", "input") if (cell.name, pin) in DETECTOR_INPUTS else \
+                    ("sel8", "input") if cell.name == "sel8" and re.fullmatch(r"p[0-7]", pin) else (cell.name, pin)
+                out[t][key] += m
+
+    walk(_level(lib, "pohtap"), {t: t for t in TAPS}, 0)
+    return out
 
 
 def load_library() -> dict[str, Subckt]:
@@ -1037,4 +1079,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the module's own copy (pohtap.taps), the one pohtap.delay_line imports, so that one set of
+    # exceptions is raised and caught
+    from pohtap import taps as _taps
+    sys.exit(_taps.main())

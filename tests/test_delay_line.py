@@ -121,8 +121,10 @@ def test_open_deck_instantiates_the_product_level():
     assert tstop == pytest.approx(8 * C.T)
     assert "pohtap.spice" in body and "\n+ vdd vddr 0 pohtap" in body
     assert "Vctrl vctrl 0 0.31" in body
-    for off in ("Varm arm 0 0", "Vcpen cp_en 0 0", "Vffast ffast 0 0", "Vfslow fslow 0 0"):
+    for off in ("Vcpen cp_en 0 0", "Vffast ffast 0 0", "Vfslow fslow 0 0"):
         assert off in body
+    # the detector armed before P0's first edge (its inputs load P0 and P8 as in lock)
+    assert "Varm arm 0 pwl(0 0 2e-11 0 4e-11 0.7)" in body
     assert "Vb0 b0 0 0.7" in body and "Vb1 b1 0 0\n" in body and "Vb2 b2 0 0.7" in body
     assert "\nC" not in body                 # no lumped load of its own
 
@@ -146,3 +148,23 @@ def test_overlap_bounds_a_slow_end_the_line_cannot_carry():
 def test_overlap_refuses_ends_that_do_not_grow_with_the_band():
     with pytest.raises(dl.NotMeasured, match="grow"):
         dl.overlaps([300, 290, 380], [400, 450, 500])
+
+
+def test_supply_power_over_the_last_whole_cycles():
+    T = 400e-12
+    t = np.linspace(0, 8 * T, 8001)
+    # a source delivering 100 uA in its last four cycles (ngspice reads it negative), more before
+    i = np.where(t > T / 4 + 3 * T, -100e-6, -300e-6)
+    assert dl.supply_uw(t, i, 0.7, T, 8 * T) == pytest.approx(70.0, rel=1e-3)
+    with pytest.raises(dl.NotMeasured, match="whole cycles"):
+        dl.supply_uw(t[:2001], i[:2001], 0.7, T, 2 * T)
+    with pytest.raises(dl.NotMeasured):                     # a source that delivers nothing
+        dl.supply_uw(t, -i, 0.7, T, 8 * T)
+
+
+def test_inner_points_lie_evenly_inside_the_range_in_either_order():
+    assert dl.inner_points(0.5, 0.2) == pytest.approx([0.425, 0.35, 0.275])
+    assert dl.inner_points(0.2, 0.5) == pytest.approx([0.275, 0.35, 0.425])
+    assert dl.inner_points(0.5, 0.2, 1) == pytest.approx([0.35])
+    with pytest.raises(ValueError):
+        dl.inner_points(0.5, 0.2, 0)

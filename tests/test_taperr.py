@@ -128,3 +128,63 @@ def test_bad_period_and_shapes_fail():
         taperr.peak([])
     with pytest.raises(taperr.TapError):
         taperr.peak([0.1, np.nan])
+
+
+# ------------------------------------------------------------------------------------------------
+# a short run read against a reference run (offsets_against)
+
+def started_alike(n, offsets, settle, r=0.4, k_scale=1.0):
+    return taperr.follow_taps(line_edges(n, offsets, settle=settle * k_scale, r=r), T)
+
+
+def test_a_short_run_reads_its_own_offsets_through_its_reference():
+    ref_off = np.arange(9) * T / 8
+    ref_off[5] -= 0.7e-12
+    idx_r, t_r = started_alike(8, ref_off, 3e-12)
+    info = {}
+    settled = taperr.settled_offsets(idx_r, t_r, info=info)
+    assert settled == pytest.approx(ref_off, abs=1e-16)
+    # the short run: every offset 1.3 ps longer in proportion (another control voltage), P3 0.2 ps on,
+    # the same start-up tail
+    off = ref_off * (1 + 1.3e-12 / T)
+    off[3] += 0.2e-12
+    idx, t = started_alike(5, off, 3e-12)
+    got = taperr.offsets_against(idx, t, idx_r, t_r, settled, info["ratio"], info=(i2 := {}))
+    assert got == pytest.approx(off, abs=1e-16)
+    assert i2["edges"].tolist() == [2, 3, 4]
+    assert i2["delay_diffs"] == pytest.approx(np.full(3, 1.3e-12))
+
+
+def test_a_tail_that_differs_with_the_same_ratio_is_fitted_out():
+    ref_off = np.arange(9) * T / 8
+    idx_r, t_r = started_alike(8, ref_off, 3e-12)
+    idx, t = started_alike(5, ref_off + 1e-12 * np.arange(9) / 8, 3e-12, k_scale=1.05)
+    got = taperr.offsets_against(idx, t, idx_r, t_r, ref_off, 0.4)
+    assert got[-1] == pytest.approx(T + 1e-12, abs=1e-16)
+
+
+def test_tails_that_do_not_cancel_are_refused():
+    ref_off = np.arange(9) * T / 8
+    idx_r, t_r = started_alike(8, ref_off, 3e-12)
+    idx, t = started_alike(5, ref_off, 3e-12, k_scale=4.0)    # a start-up four times as deep
+    with pytest.raises(taperr.TapError, match="did not follow"):
+        taperr.offsets_against(idx, t, idx_r, t_r, ref_off, 0.4)
+
+
+def test_against_needs_two_common_edges_and_sane_input():
+    ref_off = np.arange(9) * T / 8
+    idx_r, t_r = started_alike(8, ref_off, 3e-12)
+    idx, t = started_alike(3, ref_off, 3e-12)                # edges 0..2: one from edge 2 on
+    with pytest.raises(taperr.TapError, match="two needed"):
+        taperr.offsets_against(idx, t, idx_r, t_r, ref_off, 0.4)
+    idx, t = started_alike(5, ref_off, 3e-12)
+    with pytest.raises(taperr.TapError, match="ratio"):
+        taperr.offsets_against(idx, t, idx_r, t_r, ref_off, 1.2)
+    with pytest.raises(taperr.TapError, match="finite"):
+        taperr.offsets_against(idx, t, idx_r, t_r, ref_off[:8], 0.4)
+    with pytest.raises(taperr.TapError, match="reference"):
+        taperr.offsets_against(idx, t, idx_r, t_r[:, :8], ref_off, 0.4)
+    bad = ref_off.copy()
+    bad[2] = np.nan
+    with pytest.raises(taperr.TapError, match="finite"):
+        taperr.offsets_against(idx, t, idx_r, t_r, bad, 0.4)

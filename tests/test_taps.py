@@ -189,12 +189,86 @@ def test_product_deck_mismatch_on_receiver_line_and_bias_only(tmp_path, monkeypa
     n = {c: sum(e.kind == "N" for e in lb[c].elements) for c in ("rx", "vcdl_stage", "tapbuf", "bias")}
     assert len(mis) == n["rx"] + 10 * n["vcdl_stage"] + 9 * n["tapbuf"] + n["bias"]
     assert {d.name.split("_")[0] for d in mis} == {"Nxrx", "Nxline", "Nxbias"}
-    # every tap P0..P7 carries six selector inputs, P8 the dummy's six
+    # every tap P0..P7 carries six selector inputs, P8 the dummy's six, and one tap buffer of the rotator's
+    # level (the registers' clock buffer on P4, its dummies on the others, P8's in pohtap.spice)
     for k in range(9):
         tap = f"p{k}"
         assert loads["passed"].get(tap, 0) + loads["idle"].get(tap, 0) == 6
+        assert loads["buffers"][tap] == 1
+    # the eight registers on that buffer's output, not on a tap
     assert sum(loads["registers"].values()) == 8
+    assert {clk for clk, _ in loads["registers"]} == {"rot_rck"}
     assert len(flat.devices) < taps.whole_level_devices(lb)
+    text = taps.deck_lines(flat)
+    # the line on a supply of its own; nothing else on it
+    line_supply = [t for t in text.splitlines() if " vdd_line " in f" {t} "]
+    assert line_supply and all(t.startswith(("Nxline_", "Cxline_")) for t in line_supply)
+    assert all(d.mismatched for d in flat.devices if d.name.startswith("Nxline_"))
+
+
+def product_library(tmp_path, monkeypatch, spice=None):
+    assert len(NETLISTS) >= 13, "leaf netlists not built: run make netlists"
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f'.include "{p}"\n' for p in NETLISTS))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    if spice is not None:
+        monkeypatch.setattr(taps, "SPICE", spice)
+    return taps.load_library()
+
+
+def test_every_tap_carries_the_same_load_in_the_product(tmp_path, monkeypatch):
+    # design review G1, G2: P0..P8 alike, down to the leaves' pins
+    fan = taps.tap_fanout(product_library(tmp_path, monkeypatch))
+    assert set(fan) == set(taps.TAPS)
+    want = fan["p0"]
+    for tap, got in fan.items():
+        assert got == want, f"{tap} carries {sorted(got.items())}, p0 {sorted(want.items())}"
+    assert want[("tapbuf", "out")] == 1                      # one driver, its own tap buffer
+    assert want[("detector", "input")] == 1 and want[("sel8", "input")] == 6
+    assert want[("tapff", "clk")] == 1 and want[("tapff", "d")] == 1 and want[("tapbuf", "in")] == 2
+
+
+def test_a_planted_unequal_load_is_seen(tmp_path, monkeypatch):
+    import shutil
+    import subprocess
+    root = tmp_path / "tree"
+    shutil.copytree(ROOT / "spice", root / "spice")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(root), "-i", str(CASES / "taps_unequal_load.patch")],
+                   check=True)
+    fan = taps.tap_fanout(product_library(tmp_path, monkeypatch, root / "spice"))
+    assert fan["p3"][("tapbuf", "in")] == 1
+    assert all(fan[t] == fan["p0"] for t in taps.TAPS if t != "p3")
+    assert fan["p3"] != fan["p0"]
+
+
+def test_fanout_refuses_a_device_on_a_tap_in_a_level(tmp_path):
+    p = tmp_path / "lvl.spice"
+    p.write_text(".subckt pohtap p0 p8 vdd vss\nN1 p0 p0 vss vss nmos_lvt l=21n nfin=1\n.ends\n")
+    with pytest.raises(taps.DeckError, match="device on a tap"):
+        taps.tap_fanout(taps.read_library([p]))
+
+
+def test_deck_body_arms_the_detector_and_splits_the_line_supply():
+    class C:
+        name, vdd, fin = "tt", 0.7, 2.5e9
+        T = 1 / 2.5e9
+        step = T / 200
+    flat = flat_top()
+    body, tstop = taps.deck_body(C(), flat, 3, 0.4, 5, None, "t")
+    assert tstop == pytest.approx(5 * C.T)
+    assert "Varm arm 0 pwl(0 0 2e-11 0 4e-11 0.7)" in body
+    assert "Vdd_line vdd_line 0 {vdd}" in body and "Vdd vdd 0 {vdd}" in body
+    assert "Vb0 b0 0 0.7" in body and "Vb1 b1 0 0.7" in body and "Vb2 b2 0 0\n" in body
+    assert "Vctrl vctrl 0 0.4" in body and ".tran 2e-12 2e-09" in body
+
+
+def test_nearest_reference_within_its_reach():
+    pts = [taps.Point(v, 0.0, np.zeros(9), np.arange(3), np.zeros((3, 9)), 0.4, 8, {})
+           for v in (0.40, 0.41)]
+    assert taps.nearest(pts, 0.4035).v == 0.40
+    assert taps.nearest(pts, 0.4070).v == 0.41
+    assert taps.nearest(pts, 0.42) is None                     # beyond REF_DV of both
+    assert taps.nearest([], 0.4) is None
 
 
 # ------------------------------------------------------------------------------------------------
