@@ -1,21 +1,23 @@
 """The delay-line bench: the line's tuning on its product loads, its deterministic tap error and power.
 
-    python3 -m pohtap.delay_line        (signoff's `delay_line` bench; every leaf in its `cell`)
+    python3 -m pohtap.delay_line            (signoff's `delay_line` bench; every leaf in its `cell`)
+    python3 -m pohtap.delay_line --tuning   the same and TUNING_INNER more points in every band (make tuning)
 
 Everything runs at this corner in its own folder ($SIGNOFF_DIR), sharing nothing with another bench, at
 most fit.WORKERS ngspice runs at a time, each with one thread:
 1. compliance: the pump's up and down currents over vctrl, its reference from the bias cell's own ibn
    (pohtap.fit.sim_pump); the compliance range is where both stay within 10% of their mid-range values
    (fit.compliance). Its ends are printed (compliance_lo_v, compliance_hi_v).
-2. the line on its product loads: each point is the pohtap level (spice/pohtap.spice: receiver, line,
-   bias, detector, pump, samplers, divider, and the rotator with its lane load), instantiated as it is,
-   held open: pump off (cp_en, ffast, fslow low), detector disarmed (arm low), vctrl driven by an ideal
-   source at the point's voltage, the rotator at a fixed position (pohtap.loop.POSITION, trim
-   loop.TRIM). Every tap then carries the loads it has in the product. A point starts from its
-   operating point (the rotator's supply rises in the first 300 ps, as in the loop bench) and runs a
-   count of input cycles at T/200; each P0 edge is followed through the taps (pohtap.taperr), and the
-   line's delay D = t(P8) - t(P0) is read at its settled value, the final value of its edges' geometric
-   settling from the static start, shown by the last edge lying within taperr.SETTLED_PS of it.
+2. the line on its product loads: each point is the taps bench's deck without mismatch
+   (pohtap.taps.tap_deck: the receiver, the line and its tap buffers, the bias, and every load the product
+   puts on the taps, from spice/dll.spice, spice/rotator.spice and spice/pohtap.spice, the rotator at
+   pohtap.loop.POSITION), held open: vctrl from an ideal source, no pump, the detector armed before P0's
+   first edge (its inputs then load P0 and P8 as in lock). Its tap offsets agree with the whole pohtap
+   level's within 0.06 ps (python3 -m pohtap.taps --compare; pohtap/taps.py says where run). A point starts
+   from its operating point (the rotator's supply rises in the first 300 ps) and runs a count of input
+   cycles at T/200; each P0 edge is followed through the taps (pohtap.taperr), and D = t(P8) - t(P0) is
+   read at its settled value, the final value of its edges' geometric settling from the static start
+   (pohtap.taps.measure_point), shown by the last edge lying within taperr.SETTLED_PS of it.
    - at 2.5 GHz, each band at both compliance ends: the tuning ends d_b<k>_fast_ps, d_b<k>_slow_ps;
      which end is fast is read from these (every band must agree);
    - KD of every band over the compliance range, the chord -(D_slow - D_fast) / (V_slow - V_fast) of
@@ -25,18 +27,29 @@ most fit.WORKERS ngspice runs at a time, each with one thread:
    - delay_min_ps: 3.0 GHz, band 0, the fast end; delay_max_ps: 2.0 GHz, band 7, the slow end;
    - band_overlap_pct: the least over adjacent bands i, i+1 of 100 (Dmax(i) - Dmin(i+1)) / Dmin(i+1), at
      2.5 GHz, Dmax the slow end and Dmin the fast end;
+   - with --tuning, TUNING_INNER points evenly inside the compliance range in every band besides its ends.
 3. lock point: at 2.5 GHz, the band that holds T between the compliance ends (of two, the one whose
-   lock point lies nearer mid-range), vctrl searched until D = T within LOCK_TOL_PS; there the
-   deterministic tap error e_k = t(Pk) - t(P0) - k T/8 (pohtap.taperr: tap_e<k>_ps, tap_error_det_ps,
-   design review F8, a design figure against 0.3 ps) and the power of the DLL's supply: in the pohtap
-   level vdd feeds the DLL (receiver, line and tap buffers, bias, detector and pump, divider, samplers) and
-   vddr the rotator; dll_power_uw is vdd times the mean current of vdd alone over the run's last
-   POWER_CYCLES cycles (design review F9 budgets the line within 400 uW; the pump is off here).
+   lock point lies nearer mid-range), vctrl searched until D = T within LOCK_TOL_PS (pohtap.taps.search: a
+   reference run, then short runs read against it). There:
+   - every tap's deterministic error e_k = t(Pk) - t(P0) - k T/8 (tap_e<k>_ps) and the worst
+     (tap_error_det_ps; design review F8, G1, G2: a design figure against 0.3 ps); a run of its own at the
+     lock point (POWER_RUN_CYCLES, its own settling fit) reads the same point again, and the log gives the
+     two readings' largest difference;
+   - the line's power (line_power_uw): in this deck the line, its dummy stages and its tap buffers have a
+     supply of their own (vdd_line); vdd times its mean current over that run's last POWER_CYCLES whole
+     cycles (design review F9 budgets them within 400 uW). The rest of the deck's DLL supply (receiver,
+     bias, detector, samplers and the dummies; no pump, no divider) is given in the log;
+   - the line alone at the same band and vctrl (spice/vcdl.spice with the receiver and the bias, every tap
+     on its wire only): its e_k against its own D (tap_error_det_line_ps), the share of the line's own
+     switching (its bias ripple) in tap_error_det_ps, the rest being the loads'.
 Every tuning point (corner, fin, band, vctrl, D) goes to tuning.csv in the run's folder, which
 `python3 -m pohtap.plots tuning` draws. A figure is printed only when measured: a row or a design figure
 that cannot be measured here (the line carries no edge at the point: it eats the pulses) is said in the log
 and on stderr, and signoff, finding no value for that row, fails it while it reads the others. The bench
 exits non-zero when a simulation fails. Units: SI unless a name says ps, uW.
+
+Cost: the log's last line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
+DLCOST
 """
 from __future__ import annotations
 
