@@ -278,9 +278,9 @@ def settled_delay(r: dict, name: str) -> tuple[float, np.ndarray]:
 
 def _end(c, flat, band, v, name, ncyc):
     """D at one point of the taps deck, settled (pohtap.taps.measure_point: a point whose edges do not
-    show it settled in ncyc cycles runs again for its LONG_CYCLES; NoEdge where no edge passes)."""
+    show it settled in ncyc cycles runs again for LONG_CYCLES; NoEdge where no edge passes)."""
     from . import taps
-    return taps.measure_point(c, flat, band, v, name, ncyc=ncyc).d
+    return taps.measure_point(c, flat, band, v, name, ncyc=ncyc, long=LONG_CYCLES).d
 
 
 def _kd_edges(c, flat, band, v, name):

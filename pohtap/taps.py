@@ -98,8 +98,13 @@ SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
 SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
                             # settling fit
-SHORT_CYCLES = 5            # cycles of a run read against its reference: edges 2 and 3 reach P8
-REF_DV = 0.005              # V, a run is read against a reference run at most this far in control voltage
+SHORT_CYCLES = 6            # cycles of a run read against its reference: edges 2..4 reach P8. Read so against
+                            # a reference 5 to 187 mV away in the same band (the 30 pairs of reference runs of
+                            # seeds 2 to 30 in `signoff sim signoff/pohtap.toml taps --corner tt`, commit
+                            # 2cfbb2a, the second run's first 6 cycles read against the first), D came within
+                            # 0.041 ps of the second run's own settling fit wherever the last difference lay
+                            # within AGAINST_PS of its final value (23 pairs), and within 0.092 ps in the other
+                            # 7; e_k within 0.066 ps. With 5 cycles (edges 2, 3) D missed by up to 0.19 ps.
 LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
@@ -421,6 +426,18 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
         if e.kind != "X" and e.kind != "C":
             raise DeckError(f"{e.where}: the bench does not read {e.kind} elements in dll")
         nodes = [m_dll.get(n, n) for n in e.nodes]
+        if e.kind == "X" and e.ref.lower() == "pfd":
+            # the detector: each of its two inputs as the dummy that P1..P7 carry (spice/pfd_in.spice, read
+            # within 0.007 ps of the detector's own input in lock), 24 transistors for the detector's 66
+            ports = _level(lib, "pfd").ports
+            for pin in ("ref", "fb"):
+                tap = nodes[ports.index(pin)]
+                if tap not in TAPS:
+                    raise DeckError(f"{e.where}: the detector's {pin} is not on a tap")
+                deck.elements.append(Element("X", f"{e.name}_{pin}", [tap, nodes[ports.index("vdd")],
+                                                                      nodes[ports.index("vss")]], "pfd_in",
+                                             {}, e.where))
+            continue
         if e.kind == "X" and e.name.lower() == LINE:
             # the line on a supply of its own, so that its power is read apart (design review F9)
             ports = _level(lib, e.ref.lower()).ports
@@ -658,20 +675,21 @@ def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
     return Point(v, float(off[-1]), off, run["idx"], run["times"], info["ratio"], ncyc, run)
 
 
-def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False) -> Point:
+def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False,
+                  long: int = LONG_CYCLES) -> Point:
     """A reference reading: a run of ncyc cycles, D and the offsets at their settled values (the settling
     fit over its own edges, taperr.settled_offsets); a run whose edges do not show it settled runs again
-    for LONG_CYCLES. A run through which no edge passes is not run again."""
+    for `long` cycles. A run through which no edge passes is not run again."""
     try:
         return _settled(c, run_taps(c, flat, band, v, name, delv, ncyc, supplies), name, v, ncyc)
     except delay_line.NoEdge:
         raise
     except delay_line.NotMeasured as exc:
-        if ncyc >= LONG_CYCLES:
+        if ncyc >= long:
             raise
-        print(f"taps: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
-        return _settled(c, run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES, supplies),
-                        f"{name}_long", v, LONG_CYCLES)
+        print(f"taps: {exc}; run again for {long} cycles", flush=True)
+        return _settled(c, run_taps(c, flat, band, v, f"{name}_long", delv, long, supplies),
+                        f"{name}_long", v, long)
 
 
 def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=False) -> Point:
@@ -694,25 +712,24 @@ def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=Fals
 
 
 def nearest(refs: list[Point], v: float) -> Point | None:
-    """The reference nearest in control voltage within REF_DV, or None."""
-    near = [p for p in refs if abs(p.v - v) <= REF_DV]
-    return min(near, key=lambda p: abs(p.v - v)) if near else None
+    """The reference nearest in control voltage, or None where there is none."""
+    return min(refs, key=lambda p: abs(p.v - v)) if refs else None
 
 
-def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None, shared: list[Point] | None = None):
+def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
     """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart, at most SEARCH_RUNS runs:
     the first step with the slope -kd, then the secant through the two points nearest T
-    (delay_line.next_vctrl), inside [vlo, vhi]. Each run is a short one read against the nearest reference
-    run of this search within REF_DV (a reference reading of its own where none is, or where the tails do
-    not cancel); `shared` are references of the same band from another deck (the nominal's, for a seed),
-    tried where this search has none of its own. Returns (the point at D = T, the points run as
-    (vctrl, D), this search's reference runs)."""
+    (delay_line.next_vctrl), inside [vlo, vhi]. The first run is a reference reading (SEARCH_CYCLES, its own
+    settling fit); each later one a short run read against the nearest reference run of this search, the
+    same deck in the same band (a reference reading of its own where their tails do not cancel: a reference
+    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). Returns (the point
+    at D = T, the points run as (vctrl, D), this search's reference runs)."""
     points: list[tuple[float, float]] = []
     own: list[Point] = []
     v = vstart
     for k in range(SEARCH_RUNS):
         name = f"{label}_r{k}"
-        ref = nearest(own, v) or nearest(shared or [], v)
+        ref = nearest(own, v)
         try:
             p = (measure_point(c, flat, band, v, name, delv) if ref is None
                  else measure_against(c, flat, band, v, name, ref, delv))
@@ -895,7 +912,7 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    p, pts, refs = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
     v, d, off = p.v, p.d, p.off
     model.load = float(d - model.delay(band, v, grid, r))
     kd = slope(pts, c.T, kd0)
@@ -906,8 +923,7 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: KD at the nominal lock point {kd * 1e9:.4f} ps/mV against the model's {kd0 * 1e9:.4f}: the "
           "seeds' first steps take the model's KD scaled by their ratio", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
-            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r,
-            "refs": refs}
+            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r}
 
 
 def confirm_none(c, flat, nom, seed, delv, grid, r, why):
@@ -971,8 +987,7 @@ def one_seed(c, lib, flat, nom, seed):
     runs = 0
     while True:
         try:
-            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv,
-                               nom["refs"] if band == nom["band"] else None)
+            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv)
             break
         except OutOfBand as ob:
             runs += len(ob.points)

@@ -262,12 +262,13 @@ def test_deck_body_arms_the_detector_and_splits_the_line_supply():
     assert "Vctrl vctrl 0 0.4" in body and ".tran 2e-12 2e-09" in body
 
 
-def test_nearest_reference_within_its_reach():
+def test_nearest_reference():
     pts = [taps.Point(v, 0.0, np.zeros(9), np.arange(3), np.zeros((3, 9)), 0.4, 8, {})
            for v in (0.40, 0.41)]
     assert taps.nearest(pts, 0.4035).v == 0.40
     assert taps.nearest(pts, 0.4070).v == 0.41
-    assert taps.nearest(pts, 0.42) is None                     # beyond REF_DV of both
+    assert taps.nearest(pts, 0.52).v == 0.41
+    assert taps.nearest(pts[::-1], 0.3).v == 0.40
     assert taps.nearest([], 0.4) is None
 
 
@@ -350,3 +351,25 @@ def test_band_lock_refuses_a_band_the_model_cannot_read():
     a[7] = np.nan
     with pytest.raises(Exception):
         taps.band_lock(taps.LineModel(a, k), 7, grid, r, 400e-12, 0.55, 0.2)
+
+
+def test_detector_input_dummy_copies_the_detector(tmp_path, monkeypatch):
+    # spice/pfd_in.spice: every device the pfd device of the same name, sizes unchanged; its input where the
+    # pfd has ref
+    lb = product_library(tmp_path, monkeypatch)
+    pfd = {e.name: e for e in lb["pfd"].elements if e.kind == "N"}
+    dummy = [e for e in lb["pfd_in"].elements if e.kind == "N"]
+    assert len(dummy) == 12
+    for e in dummy:
+        real = pfd[e.name]
+        assert e.ref == real.ref and e.params == real.params, e.name
+        # gates as in the pfd: ref -> in; the reset net8 -> net5 (the dummy's self-reset, Nu1 and Nu3)
+        want = {"ref": "in", "net8": "net5"}.get(real.nodes[1], real.nodes[1])
+        assert e.nodes[1] == want, e.name
+    on_input = sorted(e.name for e in dummy if e.nodes[1] == "in")
+    assert on_input == sorted(e.name for e in pfd.values() if e.nodes[1] == "ref")
+    # the taps deck stands the detector's two inputs for it
+    flat, _ = taps.build(lb)
+    names = {d.name for d in flat.devices}
+    assert "Nxpfd_ref_Nu5" in names and "Nxpfd_fb_Nu5" in names
+    assert not any(n.startswith("Nxpfd_N") for n in names)
