@@ -8,26 +8,33 @@ the control searched until t(P8) - t(P0) = T within 0.1 ps; e_k = t(Pk) - t(P0) 
 peak = max_k |e_k|. Figure: mean + 3 sigma of the 30 peaks (tap_error_3sigma_ps); the worst sample's peak
 is printed beside it (tap_error_max_ps). Sigma is the sample standard deviation (ddof = 1) of the 30.
 
-The deck: the line on its product loads, built from the product's own levels so that it follows them.
+The deck (tap_deck): the line on its product loads, built from the product's own levels so that it follows
+them; the delay-line bench (pohtap/delay_line.py) runs the same deck without mismatch.
 - From spice/dll.spice every instance but the pump and the divider: the receiver, the line with its nine
-  tap buffers (spice/vcdl.spice), the bias, the detector (held disarmed: arm low), the samplers' clock
-  buffer on P4, the eight tap samplers, the pq sampler (P8 on P0) and the dummy sampler clock pin on P8,
-  with that level's wire load. The pump is off in the open line (vctrl from an ideal source, as in
-  pohtap/delay_line.py) and the divider hangs on the receiver's output ahead of the dummy stage, so
-  neither is on a tap.
+  tap buffers (spice/vcdl.spice, on a supply of its own, vdd_line, so that its power is read apart), the
+  bias, the samplers' clock buffer on P4 and the dummies of it on the other taps, the eight tap samplers, the
+  pq sampler (P8 on P0), the dummy sampler clock pins on P1..P8 and the detector-input dummies on P1..P7
+  (spice/pfd_in.spice), with that level's wire load. The detector's two inputs (P0 ref, P8 fb) are in the
+  deck as that same dummy, 24 transistors for the detector's 66: a scratch run read the dummy within 0.007
+  ps of the detector's own input in lock at tt, ss_cold and ff (spice/pfd_in.spice). The pump is left out
+  (vctrl comes from an ideal source, the line open) and the divider hangs on the receiver's output ahead of
+  the dummy stage, so neither is on a tap. The detector's arm (arm_source) rises before P0's first edge.
 - From spice/rotator.spice the loads it puts on the taps, in the state of the loop deck (position
   pohtap.loop.POSITION, enables from ideal sources): every selector input on a tap, as spice/sel8_pass.spice
   where its enable is on (the selector's bus and output inverter with it) and as spice/sel8_idle.spice
-  where it is off, the idle inputs of one tap merged (m = their count); the position registers' clock pins
-  on P4 as whole tapff cells, those holding the same d merged; the rotator level's wire load on the taps.
-  From spice/pohtap.spice the dummy selector on P8 the same way (its enables are tied in that file). The
-  rotator's supply rises in the first 300 ps, as in the loop and delay-line decks.
+  where it is off, the idle inputs of one tap merged (m = their count); every tap buffer on a tap (the
+  position registers' clock buffer on P4, its dummies on P0..P3, P5..P7), and on that buffer's output the
+  eight registers' clock pins, as tapff cells merged by the d they hold; the level's wire load on the nets
+  kept. From spice/pohtap.spice the same on P8 (the dummy selector, whose enables are tied in that file, the
+  dummy tap buffer, the wire). The rotator's supply rises in the first 300 ps, as in the loop deck.
   Any element of those levels on a tap that this list does not cover stops the bench (DeckError).
-  Against the whole pohtap level (pohtap/delay_line.py's open deck) at tt, band 2, 0.39313 V, no mismatch,
-  8 cycles each (python3 -m pohtap.taps --compare under signoff's tt header, on the deck of commit 4f8d883,
-  which later commits leave unchanged): the settled tap offsets agree within 0.059 ps (P1..P7 0.026 to 0.059 ps
-  early in this deck, P8 +0.004 ps), e_k -1.706 -1.518 -1.202 +4.741 -1.427 -1.084 -0.752 ps against -1.680
-  -1.476 -1.143 +4.782 -1.391 -1.035 -0.723 ps; 489 transistors against 1,209, a run 22 s against 74 s.
+- tap_fanout() lists what every tap carries through the whole pohtap level, pin by pin: since design
+  review G1 and G2 the nine taps carry the same (tests/test_taps.py).
+- Against the whole pohtap level (pohtap/delay_line.py's open deck, the real detector armed), no mismatch,
+  8 cycles each at the nominal lock point: `python3 -m pohtap.taps --compare` under signoff's headers
+  (a scratch configuration with this command as its bench, commit fcf7a5e): the settled tap offsets agree
+  within 0.035 ps at tt (band 2, 0.39353 V) and 0.023 ps at ss_cold (band 0, 0.33982 V); 676 transistors
+  against 1,438, a run of 8 cycles 19 to 21 s against 52 to 53 s.
 - The deck is flattened here (leaves from $SIGNOFF_NETLIST, levels from spice/), so that every transistor
   of the receiver, the line and its tap buffers, and the bias (the instances in MISMATCHED) gets its own
   BSIM-CMG instance parameter delvtrand: Gaussian, sigma 25 mV / sqrt(fins), fins = nfin x nf x m, drawn
@@ -35,12 +42,7 @@ The deck: the line on its product loads, built from the product's own levels so 
 
 Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
 each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
-own. In `signoff sim signoff/pohtap.toml taps --corner tt` on commit e1ca667 r (below) at the nominal lock
-point read 0.576 (seed 5) to 3.027 (seed 1) times its nominal value, the 27 seeds that locked did so in
-bands 0 to 6, and seeds 1, 15 and 29 in none (band 0 at the fast end gives D = 440.73 ps for seed 29 and
-T + 0.41 ps for seed 15). Scratch DC sweeps of the bias with one device's delvtrand at a time (bias_r at
-tt, 0.40 V) put most of it on the bias's pmos diode N4 (8 fins), its fixed-current mirror N2 (1 fin) and
-the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by +43%. So:
+own (design review H2; at tt r below reads 0.58 to 3.03 times its nominal value over the 30 seeds):
 - r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
   at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
   each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
@@ -48,7 +50,8 @@ the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by
 - a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
   latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end; an end that passes no
   edge, band 7's slow end near D = 2 T, filled from the bands beside it by pohtap.fit.fill_bands); load is
-  set by the nominal lock point, searched on this deck without mismatch from the model's prediction.
+  set by the nominal lock point, searched on this deck without mismatch from the model's prediction, and
+  the model's KD is scaled by the nominal search's measured KD over the model's there.
 - For each seed the model on its own r gives the band holding T (pohtap.delay_line.holding_band on its
   predicted ends) and the lock point in it, with the model's KD there. The search on the deck with the
   seed's mismatch starts there: a step with that KD, then the secant through its own points nearest T
@@ -57,21 +60,21 @@ the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by
   band from the model's point in it; past band 0 or 7 the sample cannot lock and the seed fails. Where the
   model finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow
   end): a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
-Each run starts static at its operating point and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES
-where its edges do not show it settled); D and the tap offsets are read at their settled values
-(pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with pohtap.taperr. A seed
-whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other seeds
-still run, and the log gives their statistic as a line that is not the row's figure.
+- Runs: a search's first run in a band is a reference reading: it starts static at its operating point
+  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled); D
+  and the tap offsets are read at their settled values (taperr.settled_offsets: the geometric settling fit
+  over the edges). Each later run of the search is a short one (SHORT_CYCLES) read against the nearest
+  reference of the same deck and band (taperr.offsets_against: both start alike, so their start-up tails
+  cancel edge by edge, and the difference settles with the reference's ratio); where the last difference
+  lies more than taperr.AGAINST_PS from its final value, the point is run again as a reference. e_k with
+  pohtap.taperr from the reading at D = T.
+A seed whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other
+seeds still run, and the log gives their statistic as a line that is not the row's figure. The log's last
+line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
 
-Runs (signoff sim signoff/pohtap.toml taps --corner C -j 1 while the bench had its entry there; now
-`make taps CORNER=C`; two ngspice runs at a time on a machine that ran
-eight ngspice processes on eight cores): tt on commit 802a773, 23.3 minutes, about three runs a seed: seeds
-1, 15 and 29 lock in no band (band 0 at the fast end reads D = 661 to 679 ps unsettled, T + 0.41 ps, and
-440.73 ps), so no figure; over the 27 that locked the peaks' mean + 3 sigma is 14.11 ps and the worst 12.47 ps
-(seed 9, P4), per-tap sigma 2.33 to 3.49 ps, P4's mean +6.17 ps. ss_cold on commit e95e7f3, 24.1 minutes:
-seeds 1, 2, 6, 10, 15 and 29 lock in no band (band 0 is the nominal band there), seeds 5 and 18 failed in
-the bench (band 7's unread slow end, mended in 802a773 and not rerun there); over the 22 that locked
-16.05 ps and 13.71 ps.
+Runs: the bench has not yet been run in full on this deck (equal tap loads, design review G1 and G2). The
+figures of the deck before it (P4 loaded alone, 489 transistors: `signoff sim signoff/pohtap.toml taps` at tt
+on commit 802a773 and at ss_cold on commit e95e7f3) are in signoff/pending (pohtap:spec:tap_error).
 """
 from __future__ import annotations
 
