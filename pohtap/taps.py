@@ -530,12 +530,16 @@ LEVELS = ("pohtap", "dll", "rotator", "vcdl")     # the hand-written levels; the
 DETECTOR_INPUTS = {("pfd", "ref"), ("pfd", "fb"), ("pfd_in", "in")}
 
 
-def tap_fanout(lib: dict[str, Subckt]) -> dict[str, Counter]:
-    """What every tap P0..P8 carries in the whole pohtap level, down through its levels (LEVELS) to the
-    leaves' pins: a Counter per tap of (cell, pin) for each leaf pin on it, the detector's ref and fb and
-    the dummy pfd_in's input counted alike as ("detector", "input"), every selector input as ("sel8",
-    "input"), and ("wire", "C") for each capacitor; the tap buffer that drives the tap as ("tapbuf", "out").
-    Equal loads (design review G1, G2) mean nine equal Counters."""
+SELECTOR_INPUTS = {("sel8_pass", "p"), ("sel8_idle", "p")} | {("sel8", f"p{k}") for k in range(8)}
+
+
+def tap_fanout(lib: dict[str, Subckt], top: Subckt | None = None) -> dict[str, Counter]:
+    """What every tap P0..P8 carries in the whole pohtap level (or in `top`, whose nets p0..p8 are the
+    taps: the taps deck's top, tap_deck), down through its levels (LEVELS) to the leaves' pins: a Counter
+    per tap of (cell, pin) for each leaf pin on it, the detector's ref and fb and the dummy pfd_in's input
+    counted alike as ("detector", "input"), every selector input (sel8's, or the deck's sel8_pass and
+    sel8_idle, m of them) as ("sel8", "input"), and ("wire", "C") for each capacitor; the tap buffer that
+    drives the tap as ("tapbuf", "out"). Equal loads (design review G1, G2) mean nine equal Counters."""
     out = {t: Counter() for t in TAPS}
 
     def walk(sub: Subckt, nets: dict[str, str], depth: int) -> None:
@@ -561,10 +565,10 @@ def tap_fanout(lib: dict[str, Subckt]) -> dict[str, Counter]:
             for i, t in taps_here:
                 pin = cell.ports[i]
                 key = ("detector", "input") if (cell.name, pin) in DETECTOR_INPUTS else \
-                    ("sel8", "input") if cell.name == "sel8" and re.fullmatch(r"p[0-7]", pin) else (cell.name, pin)
+                    ("sel8", "input") if (cell.name, pin) in SELECTOR_INPUTS else (cell.name, pin)
                 out[t][key] += m
 
-    walk(_level(lib, "pohtap"), {t: t for t in TAPS}, 0)
+    walk(top if top is not None else _level(lib, "pohtap"), {t: t for t in TAPS}, 0)
     return out
 
 

@@ -98,17 +98,56 @@ def test_lost_pulse_drops_that_edge_only():
         taperr.settled_offsets(*taperr.follow_taps(taps, T))
 
 
-@pytest.mark.parametrize("bad", [
-    lambda t: t[:8],                                        # a tap missing
-    lambda t: [t[0]] + [np.array([])] * 8,                  # no edge reaches P8
-    lambda t: [np.array([])] + t[1:],                       # P0 never switches
-    lambda t: [t[0], t[1][::-1]] + t[2:],                   # times backwards
-    lambda t: [t[0], np.where(np.arange(t[1].size) == 3, np.nan, t[1])] + t[2:],   # not finite
-    lambda t: [t[0].reshape(2, -1)] + t[1:],                # not 1-D
+@pytest.mark.parametrize("bad, match", [
+    (lambda t: t[:8], "8 taps given, 9 needed"),                                  # a tap missing
+    (lambda t: t + [t[8]], "10 taps given, 9 needed"),                            # one too many
+    (lambda t: [t[0]] + [np.array([])] * 8, "no P0 edge reaches P8"),             # the line passes nothing
+    (lambda t: t[:8] + [np.array([])], "no P0 edge reaches P8"),                  # P8 never switches
+    (lambda t: [np.array([])] + t[1:], "tap P0 has no edge"),                     # P0 never switches
+    (lambda t: [t[0], t[1][::-1]] + t[2:], "tap P1: .*not strictly increasing"),  # times backwards
+    (lambda t: t[:4] + [np.repeat(t[4], 2)] + t[5:], "tap P4: .*not strictly"),   # an edge twice
+    (lambda t: [t[0], np.where(np.arange(t[1].size) == 3, np.nan, t[1])] + t[2:],
+     "tap P1: .*not finite"),                                                     # not a number
+    (lambda t: t[:7] + [np.where(np.arange(t[7].size) == 0, np.inf, t[7])] + t[8:],
+     "tap P7: .*not finite"),
+    (lambda t: [t[0].reshape(2, -1)] + t[1:], "tap P0: .*1-D"),                   # not 1-D
 ])
-def test_garbled_input_fails_clearly(bad):
-    with pytest.raises(taperr.TapError):
+def test_garbled_input_fails_clearly(bad, match):
+    with pytest.raises(taperr.TapError, match=match):
         taperr.follow_taps(bad(line_edges(10)), T)
+
+
+def test_a_stray_early_edge_on_a_tap_is_passed_over():
+    # ordering: a tap's edge is the first of that tap after the previous tap's edge, so an edge of P5 that
+    # comes before P4's (a glitch at the static start) is not taken for P5's
+    off = np.arange(9) * T / 8
+    taps = line_edges(10, off)
+    taps[5] = np.sort(np.append(taps[5], taps[4][6] - 5e-12))
+    idx, times = taperr.follow_taps(taps, T)
+    assert idx.tolist() == list(range(10))
+    assert np.allclose(times[:, 5] - times[:, 0], off[5])
+
+
+@pytest.mark.parametrize("k, value", [(1, +0.9e-12), (1, -0.9e-12), (7, +1.1e-12), (7, -1.1e-12)])
+def test_known_offset_at_either_end_of_the_line(k, value):
+    off = np.arange(9) * T / 8
+    off[k] += value
+    idx, times = taperr.follow_taps(line_edges(9, off, settle=4e-12, r=0.35), T)
+    e = taperr.tap_errors(taperr.settled_offsets(idx, times), T)
+    assert e[k - 1] == pytest.approx(value, abs=2e-15)
+    assert np.allclose(np.delete(e, k - 1), 0, atol=2e-15)
+    assert taperr.peak(e) == (pytest.approx(abs(value), abs=2e-15), k)
+
+
+def test_settled_delay_names_the_run_that_could_not_be_read():
+    from pohtap import delay_line
+    taps = line_edges(10, settle=20e-12, r=0.9)
+    idx, times = taperr.follow_taps(taps, T)
+    with pytest.raises(delay_line.NotMeasured, match="band 3 at 0.412 V: the line has not settled"):
+        delay_line.settled_delay({"idx": idx, "times": times}, "band 3 at 0.412 V")
+    idx, times = taperr.follow_taps(line_edges(10), T)
+    d, off = delay_line.settled_delay({"idx": idx, "times": times}, "ideal")
+    assert d == pytest.approx(T) and off == pytest.approx(np.arange(9) * T / 8)
 
 
 def test_too_few_edges_fail():

@@ -1,5 +1,6 @@
 """The taps bench's pure parts (pohtap.taps): the netlist reader, flattening, the mismatch drawing, the
 statistic. Netlists from tests/cases/taps_lib.spice (and the product's own levels where built)."""
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -160,6 +161,22 @@ def test_statistic_known_values():
     assert st["sigma"][6] == pytest.approx(np.std([0, 0, 3, 0], ddof=1))
 
 
+def test_statistic_picks_the_worst_in_both_orders():
+    # two samples whose peaks differ (and within a sample two taps of unequal |e|, signs opposed), given in
+    # both orders: the worst is the larger wherever it stands
+    a = np.zeros(7)
+    a[1], a[5] = 1.5e-12, -1.8e-12
+    b = np.zeros(7)
+    b[0], b[6] = -2.5e-12, 2.4e-12
+    for rows, taps_want in (([a, b], [6, 1]), ([b, a], [1, 6])):
+        st = taps.tap_statistics(np.array(rows))
+        assert st["max"] == pytest.approx(2.5e-12)
+        assert list(st["peak_tap"]) == taps_want
+        assert sorted(st["peaks"]) == pytest.approx([1.8e-12, 2.5e-12])
+    for e, k in ((a, 6), (a[::-1], 2), (b, 1), (b[::-1], 7)):
+        assert taps.tap_statistics(np.array([e, np.zeros(7)]))["peak_tap"][0] == k
+
+
 def test_statistic_refuses_what_it_cannot_use():
     with pytest.raises(ValueError, match="samples"):
         taps.tap_statistics(np.zeros((30, 8)))
@@ -228,6 +245,73 @@ def test_every_tap_carries_the_same_load_in_the_product(tmp_path, monkeypatch):
     assert want[("tapff", "clk")] == 1 and want[("tapff", "d")] == 1 and want[("tapbuf", "in")] == 2
 
 
+def tap_terminals(flat):
+    """What each tap carries in a flat deck, terminal by terminal: per tap a Counter of fins by (model,
+    "gate") and (model, "diffusion") for the transistors with a gate, drain or source on it, and of
+    capacitors and resistors by their value, ("C", value) and ("R", value)."""
+    out = {t: Counter() for t in taps.TAPS}
+    for text, _ in flat.lines:
+        tok = text.split()
+        prm = dict(x.split("=", 1) for x in tok if "=" in x)
+        if tok[0].startswith("N"):
+            d, g, s = tok[1:4]
+            fins = float(prm["nfin"]) * float(prm.get("nf", "1")) * float(prm["m"])
+            for t in set(tok[1:4]) & set(taps.TAPS):
+                if g == t:
+                    out[t][(tok[5], "gate")] += fins
+                if t in (d, s):
+                    out[t][(tok[5], "diffusion")] += fins
+        elif tok[0][0] in "CR":
+            for t in set(tok[1:3]) & set(taps.TAPS):
+                out[t][(tok[0][0], tok[3])] += float(prm.get("m", "1"))
+        else:
+            raise AssertionError(f"the flat deck holds an element the test does not read: {text}")
+    return out
+
+
+def test_the_deck_carries_the_products_fanout_on_every_tap(tmp_path, monkeypatch):
+    # design review G1, G2: the bench's deck (tap_deck) carries on each tap what the whole pohtap level
+    # carries, leaf pin by leaf pin: one sampler data pin, one sampler clock pin, one detector input, two
+    # tap-buffer inputs, six selector inputs (as sel8_pass and sel8_idle), the tap's own driver and wire
+    lb = product_library(tmp_path, monkeypatch)
+    deck, _ = taps.tap_deck(lb)
+    in_deck, in_product = taps.tap_fanout(lb, deck), taps.tap_fanout(lb)
+    want = Counter({("tapff", "d"): 1, ("tapff", "clk"): 1, ("detector", "input"): 1, ("tapbuf", "in"): 2,
+                    ("sel8", "input"): 6, ("tapbuf", "out"): 1})
+    for tap in taps.TAPS:
+        assert in_deck[tap] == in_product[tap], f"{tap}: deck {sorted(in_deck[tap].items())}, product " \
+                                                f"{sorted(in_product[tap].items())}"
+        got = Counter({k: v for k, v in in_deck[tap].items() if k != ("wire", "C")})
+        assert got == want, f"{tap} carries {sorted(got.items())}"
+        assert in_deck[tap][("wire", "C")] == in_deck["p0"][("wire", "C")] >= 1
+
+
+def test_the_flat_deck_loads_every_tap_with_the_same_transistors(tmp_path, monkeypatch):
+    # the loads are the leaves' and spice/'s transistors and their {cwire} wire, not a lumped capacitor:
+    # every tap carries the same gate and diffusion fins of each model, and its capacitors are wire only
+    flat, _ = taps.build(product_library(tmp_path, monkeypatch))
+    term = tap_terminals(flat)
+    p0 = term["p0"]
+    for tap in taps.TAPS:
+        assert term[tap] == p0, f"{tap}: {sorted(term[tap].items())} against p0 {sorted(p0.items())}"
+    assert p0[("nmos_lvt", "gate")] > 0 and p0[("pmos_lvt", "gate")] > 0
+    assert {k for k in p0 if k[0] in "CR"} == {("C", "{cwire}")}
+
+
+def test_tap_terminals_sees_a_lumped_capacitor_and_a_missing_gate():
+    flat = taps.Flat()
+    for t in taps.TAPS:
+        flat.lines.append((f"N{t}_a {t}_o {t} 0 0 nmos_lvt l=21n nfin=2 nf=1 m=1", f"N{t}_a"))
+        flat.lines.append((f"C{t}_w {t} 0 {{cwire}} m=1", None))
+    base = tap_terminals(flat)
+    assert all(base[t] == base["p0"] for t in taps.TAPS)
+    flat.lines.append(("Clump p5 0 1.2f m=1", None))
+    flat.lines = [x for x in flat.lines if not x[0].startswith("Np2_a")]
+    term = tap_terminals(flat)
+    assert term["p5"][("C", "1.2f")] == 1 and term["p2"][("nmos_lvt", "gate")] == 0
+    assert term["p5"] != term["p0"] and term["p2"] != term["p0"]
+
+
 def test_a_planted_unequal_load_is_seen(tmp_path, monkeypatch):
     import shutil
     import subprocess
@@ -235,10 +319,17 @@ def test_a_planted_unequal_load_is_seen(tmp_path, monkeypatch):
     shutil.copytree(ROOT / "spice", root / "spice")
     subprocess.run(["patch", "-s", "-p1", "-d", str(root), "-i", str(CASES / "taps_unequal_load.patch")],
                    check=True)
-    fan = taps.tap_fanout(product_library(tmp_path, monkeypatch, root / "spice"))
+    lb = product_library(tmp_path, monkeypatch, root / "spice")
+    fan = taps.tap_fanout(lb)
     assert fan["p3"][("tapbuf", "in")] == 1
     assert all(fan[t] == fan["p0"] for t in taps.TAPS if t != "p3")
     assert fan["p3"] != fan["p0"]
+    # the deck built from the patched level carries it too, down to the transistors
+    deck, _ = taps.tap_deck(lb)
+    assert taps.tap_fanout(lb, deck)["p3"][("tapbuf", "in")] == 1
+    term = tap_terminals(taps.flatten(lb, deck, set()))
+    assert term["p3"] != term["p0"]
+    assert all(term[t] == term["p0"] for t in taps.TAPS if t != "p3")
 
 
 def test_fanout_refuses_a_device_on_a_tap_in_a_level(tmp_path):
