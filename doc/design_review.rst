@@ -78,8 +78,8 @@ Design review, first round (F1 to F11)
      - ``cells/vcdl_stage.sch``: starve devices are stacks of two l=42n devices (2×20 fins n, 2×30 fins p); inverters of 8 fins.
      - ``benches/vcdl.sp`` prints the line's power at tt: at most 400 µW with the tap error met.
      - Power met: 140.3 µW at tt (``signoff sim vcdl``). The tap error under mismatch misses: the taps bench
-       (``make taps``, not in ``make test``: 23 to 24 minutes a corner) reads a per-tap sigma of 2.3 to 3.5 ps
-       at tt against the 0.45 ps stage budget, most of it from the bias generator's mirrors (pending
+       (on the deck before the equal tap loads of G1: 23 to 24 minutes a corner) read a per-tap sigma of 2.3
+       to 3.5 ps at tt against the 0.45 ps stage budget, most of it from the bias generator's mirrors (pending
        ``bias-mismatch``, ``doc/failures.md``, taps bench).
    * - F10
      - major
@@ -194,25 +194,30 @@ unless a figure names another run.
      - Status
    * - G1
      - major
-     - Not built: the samplers and the position registers still take their clock from P4.
+     - ``spice/dll.spice``, ``spice/rotator.spice``, ``spice/pohtap.spice``: the samplers' clock buffer and the
+       position registers' own tap buffer (``xrck``) stay on P4, and every other tap carries a dummy of each;
+       ``tests/test_taps.py`` checks that the nine taps carry the same fan-out, in the whole level and in the
+       taps bench's deck down to its transistors.
      - Taps and delay-line benches with every tap on its real fan-out print each tap's deterministic error:
        at most 0.3 ps.
-     - Open (pending ``G1``). The delay-line bench, every tap on its product load, reads P4 +4.778 ps (tt)
+     - Built, not yet measured (pending ``G1``): the delay-line, taps and loop benches are not yet rerun on
+       the equal loads. Before them: the delay-line bench, every tap on its product load, read P4 +4.778 ps (tt)
        and +5.256 ps (ss_cold) at the lock point (``signoff sim signoff/pohtap.toml delay_line``, commit
        cd9b160). Equal loads by dummies on every other tap were tried (taps within -0.48 to +0.28 ps at tt; the
        trial's commits are not kept in this repository) and held back: they raise the transistors' loop gain at tt to 0.109
        and step_error_pct to 21.21%, the model's detector being fitted with ideal edges
-       (``doc/failures.md``, every tap on the same load). The rotator bench reads P4 7.1 ps late inside the
+       (``doc/failures.md``, every tap on the same load). The rotator bench read P4 7.1 ps late inside the
        rotator level (+6.23 LSB at the 127/128 boundary, tt) and the taps bench P4's mean +6.17 ps over its
-       samples at tt (``make rotator``, ``make taps``; ``doc/failures.md``).
+       samples at tt (``make rotator``, and the taps bench on the deck before the equal loads;
+       ``doc/failures.md``).
    * - G2
      - major
      - The detector's pair only: P8 carries what P0 drives beyond the detector, as dummies of the real inputs
        (the clock pin of a dummy sampler in ``spice/dll.spice``, a dummy selector's six inputs on the
-       rotator's supply in ``spice/pohtap.spice``). P1 to P7 still lack the detector-input and clock-pin
-       dummies.
+       rotator's supply in ``spice/pohtap.spice``). With G1, P1 to P7 carry a dummy of the detector's input (``spice/pfd_in.spice``) and a
+       dummy sampler clock pin.
      - As G1; the rotator bench's 255→0 boundary DNL; the loop's static phase error (the detector's inputs).
-     - Open (pending ``G2``). Before: P0's buffer 17.1 ps and P8's 12.5 ps at tt, 1.3 to 2.0 ps of the static
+     - Built, not yet measured (pending ``G2``). Before: P0's buffer 17.1 ps and P8's 12.5 ps at tt, 1.3 to 2.0 ps of the static
        error (``doc/failures.md``).
    * - G3
      - critical

@@ -140,7 +140,7 @@ make          # netlists the leaves, runs the model bench at tt (block fits, the
               # with the logic through d_cosim at 2.0, 2.5 and 3.0 GHz), draws doc/cold_start.png: minutes
 make loop     # the whole transistor loop at tt (the loop bench, about half an hour), draws the lock transient
 make test     # the logic's lint and Icarus reset test, pytest, signoff run signoff/pohtap.toml, signoff/pending
-make taps     # the taps bench (30 mismatch seeds) at CORNER (tt unless given): not in make test yet (signoff/pending)
+signoff sim signoff/pohtap.toml taps --corner tt -j 1   # the taps bench (30 mismatch seeds) alone at one corner
 make rotator  # the rotator bench (trim, 256 positions) at CORNER: not in make test yet (signoff/pending)
 ```
 

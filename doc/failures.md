@@ -380,6 +380,10 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   detector's near-lock gain; the model's detector is fitted with ideal 20 ps edges, and the DLL step deck has
   no rotator loads on its taps. Fix, open: the detector fitted with edges through tap buffers that carry the
   product's tap load, and the step deck with that load, before the equal loads are merged.
+- Merged since (commit bfb7632), with the registers clocked through a tap buffer of their own on P4 and its
+  dummies on the other taps; tests/test_taps.py checks the nine taps alike. The detector's fit through loaded
+  tap buffers is not built (pohtap/fit.py), and the loop bench is not yet rerun on the equal loads: its
+  step_error_pct stays at risk (signoff/pending, G1).
 
 ## Logic through d_cosim (rtl/, model/loop.cir)
 - A d_cosim port wider than 32 bits: ngspice 45 holds each port's value in one 32-bit word (its Icarus and
@@ -562,7 +566,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   tt on commit 802a773, at ss_cold on e95e7f3). Not mended.
 - Cost: about three runs a seed on a 489-transistor deck (a 12-cycle run again where 8 cycles do not show
   D settled): 23.3 minutes at tt and 24.1 at ss_cold with eight ngspice runs on the machine, against 15.
-  The bench stays outside signoff/pohtap.toml (`make taps`) until it is cheaper.
+  Fix in the bench (commit fcf7a5e): a search's later runs are six cycles read against the band's reference
+  run (pohtap.taperr.offsets_against); the bench is in signoff/pohtap.toml, not yet timed on the deck with
+  every tap on the same load (signoff/pending, bench-taps).
 
 ## Rotator bench (pohtap/rotator.py)
 - The gain trim cannot converge: rtl/trim.sv asks for position 32 k (code 0) with dcal, while the DTC's dcal
