@@ -270,7 +270,8 @@ class TapLoads:
     lines: list[str] = field(default_factory=list)
     passed: Counter = field(default_factory=Counter)     # selector inputs that pass the tap
     idle: Counter = field(default_factory=Counter)       # selector inputs that do not
-    registers: Counter = field(default_factory=Counter)  # (tap, d bit): register clock pins
+    registers: Counter = field(default_factory=Counter)  # (clock net, d bit): register clock pins
+    buffers: Counter = field(default_factory=Counter)    # tap: tap buffers of the rotator and pohtap levels
     cells: dict = field(default_factory=dict)            # tap: [instances of the DLL level on it]
 
 
@@ -288,9 +289,11 @@ def tap_loads(nets: dict[str, str], levels: dict[str, Level] | None = None, *, d
     - the rotator level's loads on them (through spice/pohtap.spice's xrot), at `position` (the enables
       e0..e7 of the shared decode pass input gray(position >> 5) of every selector): a selector input that
       passes its tap as spice/sel8_pass.spice (the selector's bus and output inverter with it), one that
-      does not as spice/sel8_idle.spice (merged per tap, m = their count), a position register's clock
-      pin as the tapff cell with its d at the position's bit, the level's capacitors on the taps;
-    - the pohtap level's own loads on them (a selector with tied enables, capacitors).
+      does not as spice/sel8_idle.spice (merged per tap, m = their count), a tap buffer on a tap (the
+      position registers' clock buffer, its dummies) with what its output drives: the registers' clock
+      pins as tapff cells with d at the position's bit (merged by d), the level's capacitors on it; the
+      level's capacitors on the taps;
+    - the pohtap level's own loads on them (a selector with tied enables, a tap buffer, capacitors).
     The rotator's loads are on vddr. Anything else on a named tap is refused (LevelError): a load the
     reader has no rule for must not be dropped."""
     levels = levels or product_levels()
@@ -341,28 +344,58 @@ def tap_loads(nets: dict[str, str], levels: dict[str, Level] | None = None, *, d
     g = (position >> 5) & 7
     code = g ^ (g >> 1)                                  # the phase's select code (Gray): enable e<code>
     regs = Counter()
+    side: dict[str, str] = {}                            # level's net (its prefix) -> the deck's net
+
+    def buffers(elements, mapping, lev):
+        """Tap buffers of a level on a named tap: instanced, their outputs kept as nets of the deck."""
+        for e in elements:
+            nodes = [mapping.get(n, n) for n in e.nodes]
+            if e.kind == "X" and e.ref == "tapbuf" and nodes[0] in want:
+                o = f"{prefix}_{lev}_{e.nodes[1]}"
+                side[f"{lev}_{e.nodes[1]}"] = o
+                out.buffers[nodes[0]] += 1
+                out.lines.append(f"x{prefix}_{lev}_{e.name} {want[nodes[0]]} {o} {vddr} 0 tapbuf")
+
+    def on_side(e, lev):
+        """A capacitor on a kept buffer output, or a register clocked by one: True when taken."""
+        kept = [f"{lev}_{n}" for n in e.nodes if f"{lev}_{n}" in side]
+        if not kept:
+            return False
+        if e.kind == "C":
+            out.lines.append(f"C{prefix}_{lev}_{e.name} {side[kept[0]]} 0 {e.ref}")
+            return True
+        if e.kind == "X" and e.ref == "tapff" and f"{lev}_{e.nodes[1]}" in side:
+            if not re.fullmatch(r"pos[0-7]", e.nodes[0]):
+                raise LevelError(f"{e.where}: register {e.name}'s d is not a position bit")
+            regs[(f"{lev}_{e.nodes[1]}", (position >> int(e.nodes[0][3:])) & 1)] += 1
+            return True
+        return False
+
+    buffers(rot.elements, m_rot, "rot")
     for e in rot.elements:
         nodes = [m_rot.get(n, n) for n in e.nodes]
         on = [n for n in nodes if n in want]
+        if e.kind == "X" and e.ref == "tapbuf" and nodes[0] in TAPS or on_side(e, "rot"):
+            continue
         if e.kind == "X" and e.ref == "sel8":
             if e.nodes[8:16] != [f"e{k}" for k in range(8)]:
                 raise LevelError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
             for i, n in enumerate(nodes[:8]):
                 if n in want:
                     (out.passed if i == code else out.idle)[n] += 1
-        elif e.kind == "X" and e.ref == "tapff" and nodes[1] in want:
-            if not re.fullmatch(r"pos[0-7]", e.nodes[0]):
-                raise LevelError(f"{e.where}: register {e.name}'s d is not a position bit")
-            regs[(nodes[1], (position >> int(e.nodes[0][3:])) & 1)] += 1
+        elif e.kind == "X" and e.ref == "tapff" and nodes[1] in TAPS:
+            raise LevelError(f"{e.where}: register {e.name} is clocked by the tap {nodes[1]} itself")
         elif e.kind == "C" and on:
             out.lines.append(f"C{prefix}_rot_{e.name} {want[on[0]]} 0 {e.ref}")
         elif on:
             raise LevelError(f"{e.where}: {e.name} is on {on[0]} and the reader has no rule for it")
-    for e in top.elements:
-        if e.name in ("xdll", "xrot"):
-            continue
+    tops = [e for e in top.elements if e.name not in ("xdll", "xrot")]
+    buffers(tops, dll_of, "top")
+    for e in tops:
         nodes = [dll_of.get(n, n) for n in e.nodes]
         on = [n for n in nodes if n in want]
+        if e.kind == "X" and e.ref == "tapbuf" and nodes[0] in TAPS or on_side(e, "top"):
+            continue
         if e.kind == "X" and e.ref == "sel8":
             en, enb = e.nodes[8:16], e.nodes[16:24]
             passed = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
@@ -384,7 +417,7 @@ def tap_loads(nets: dict[str, str], levels: dict[str, Level] | None = None, *, d
         k = out.idle[n]
         out.lines.append(f"x{prefix}_idle_{n} {want[n]} {vddr} 0 sel8_idle" + (f" m={k}" if k != 1 else ""))
     for (n, bit), k in sorted(regs.items()):
-        out.lines.append(f"x{prefix}_reg_{n}_{bit} {'vdd' if bit else '0'} {want[n]} {prefix}_rq_{n}_{bit} "
+        out.lines.append(f"x{prefix}_reg_{n}_{bit} {vddr if bit else '0'} {side[n]} {prefix}_rq_{n}_{bit} "
                          f"{vddr} 0 tapff" + (f" m={k}" if k != 1 else ""))
     out.registers = regs
     return out

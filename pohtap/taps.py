@@ -8,26 +8,33 @@ the control searched until t(P8) - t(P0) = T within 0.1 ps; e_k = t(Pk) - t(P0) 
 peak = max_k |e_k|. Figure: mean + 3 sigma of the 30 peaks (tap_error_3sigma_ps); the worst sample's peak
 is printed beside it (tap_error_max_ps). Sigma is the sample standard deviation (ddof = 1) of the 30.
 
-The deck: the line on its product loads, built from the product's own levels so that it follows them.
+The deck (tap_deck): the line on its product loads, built from the product's own levels so that it follows
+them; the delay-line bench (pohtap/delay_line.py) runs the same deck without mismatch.
 - From spice/dll.spice every instance but the pump and the divider: the receiver, the line with its nine
-  tap buffers (spice/vcdl.spice), the bias, the detector (held disarmed: arm low), the samplers' clock
-  buffer on P4, the eight tap samplers, the pq sampler (P8 on P0) and the dummy sampler clock pin on P8,
-  with that level's wire load. The pump is off in the open line (vctrl from an ideal source, as in
-  pohtap/delay_line.py) and the divider hangs on the receiver's output ahead of the dummy stage, so
-  neither is on a tap.
+  tap buffers (spice/vcdl.spice, on a supply of its own, vdd_line, so that its power is read apart), the
+  bias, the samplers' clock buffer on P4 and the dummies of it on the other taps, the eight tap samplers, the
+  pq sampler (P8 on P0), the dummy sampler clock pins on P1..P8 and the detector-input dummies on P1..P7
+  (spice/pfd_in.spice), with that level's wire load. The detector's two inputs (P0 ref, P8 fb) are in the
+  deck as that same dummy, 24 transistors for the detector's 66: a scratch run read the dummy within 0.007
+  ps of the detector's own input in lock at tt, ss_cold and ff (spice/pfd_in.spice). The pump is left out
+  (vctrl comes from an ideal source, the line open) and the divider hangs on the receiver's output ahead of
+  the dummy stage, so neither is on a tap. The detector's arm (arm_source) rises before P0's first edge.
 - From spice/rotator.spice the loads it puts on the taps, in the state of the loop deck (position
   pohtap.loop.POSITION, enables from ideal sources): every selector input on a tap, as spice/sel8_pass.spice
   where its enable is on (the selector's bus and output inverter with it) and as spice/sel8_idle.spice
-  where it is off, the idle inputs of one tap merged (m = their count); the position registers' clock pins
-  on P4 as whole tapff cells, those holding the same d merged; the rotator level's wire load on the taps.
-  From spice/pohtap.spice the dummy selector on P8 the same way (its enables are tied in that file). The
-  rotator's supply rises in the first 300 ps, as in the loop and delay-line decks.
+  where it is off, the idle inputs of one tap merged (m = their count); every tap buffer on a tap (the
+  position registers' clock buffer on P4, its dummies on P0..P3, P5..P7), and on that buffer's output the
+  eight registers' clock pins, as tapff cells merged by the d they hold; the level's wire load on the nets
+  kept. From spice/pohtap.spice the same on P8 (the dummy selector, whose enables are tied in that file, the
+  dummy tap buffer, the wire). The rotator's supply rises in the first 300 ps, as in the loop deck.
   Any element of those levels on a tap that this list does not cover stops the bench (DeckError).
-  Against the whole pohtap level (pohtap/delay_line.py's open deck) at tt, band 2, 0.39313 V, no mismatch,
-  8 cycles each (python3 -m pohtap.taps --compare under signoff's tt header, on the deck of commit 4f8d883,
-  which later commits leave unchanged): the settled tap offsets agree within 0.059 ps (P1..P7 0.026 to 0.059 ps
-  early in this deck, P8 +0.004 ps), e_k -1.706 -1.518 -1.202 +4.741 -1.427 -1.084 -0.752 ps against -1.680
-  -1.476 -1.143 +4.782 -1.391 -1.035 -0.723 ps; 489 transistors against 1,209, a run 22 s against 74 s.
+- tap_fanout() lists what every tap carries through the whole pohtap level, pin by pin: since design
+  review G1 and G2 the nine taps carry the same (tests/test_taps.py).
+- Against the whole pohtap level (pohtap/delay_line.py's open deck, the real detector armed), no mismatch,
+  8 cycles each at the nominal lock point: `python3 -m pohtap.taps --compare` under signoff's headers
+  (a scratch configuration with this command as its bench, commit fcf7a5e): the settled tap offsets agree
+  within 0.035 ps at tt (band 2, 0.39353 V) and 0.023 ps at ss_cold (band 0, 0.33982 V); 676 transistors
+  against 1,438, a run of 8 cycles 19 to 21 s against 52 to 53 s.
 - The deck is flattened here (leaves from $SIGNOFF_NETLIST, levels from spice/), so that every transistor
   of the receiver, the line and its tap buffers, and the bias (the instances in MISMATCHED) gets its own
   BSIM-CMG instance parameter delvtrand: Gaussian, sigma 25 mV / sqrt(fins), fins = nfin x nf x m, drawn
@@ -35,12 +42,7 @@ The deck: the line on its product loads, built from the product's own levels so 
 
 Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
 each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
-own. In `signoff sim signoff/pohtap.toml taps --corner tt` on commit e1ca667 r (below) at the nominal lock
-point read 0.576 (seed 5) to 3.027 (seed 1) times its nominal value, the 27 seeds that locked did so in
-bands 0 to 6, and seeds 1, 15 and 29 in none (band 0 at the fast end gives D = 440.73 ps for seed 29 and
-T + 0.41 ps for seed 15). Scratch DC sweeps of the bias with one device's delvtrand at a time (bias_r at
-tt, 0.40 V) put most of it on the bias's pmos diode N4 (8 fins), its fixed-current mirror N2 (1 fin) and
-the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by +43%. So:
+own (design review H2; at tt r below reads 0.58 to 3.03 times its nominal value over the 30 seeds):
 - r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
   at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
   each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
@@ -48,7 +50,8 @@ the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by
 - a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
   latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end; an end that passes no
   edge, band 7's slow end near D = 2 T, filled from the bands beside it by pohtap.fit.fill_bands); load is
-  set by the nominal lock point, searched on this deck without mismatch from the model's prediction.
+  set by the nominal lock point, searched on this deck without mismatch from the model's prediction, and
+  the model's KD is scaled by the nominal search's measured KD over the model's there.
 - For each seed the model on its own r gives the band holding T (pohtap.delay_line.holding_band on its
   predicted ends) and the lock point in it, with the model's KD there. The search on the deck with the
   seed's mismatch starts there: a step with that KD, then the secant through its own points nearest T
@@ -57,27 +60,28 @@ the vbp mirror N9, N10 (9 and 12 fins): seed 1's N4 at +17.9 mV alone moves r by
   band from the model's point in it; past band 0 or 7 the sample cannot lock and the seed fails. Where the
   model finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow
   end): a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
-Each run starts static at its operating point and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES
-where its edges do not show it settled); D and the tap offsets are read at their settled values
-(pohtap.delay_line.settled_delay: the geometric settling fit over the edges), e_k with pohtap.taperr. A seed
-whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other seeds
-still run, and the log gives their statistic as a line that is not the row's figure.
+- Runs: a search's first run in a band is a reference reading: it starts static at its operating point
+  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled); D
+  and the tap offsets are read at their settled values (taperr.settled_offsets: the geometric settling fit
+  over the edges). Each later run of the search is a short one (SHORT_CYCLES) read against the nearest
+  reference of the same deck and band (taperr.offsets_against: both start alike, so their start-up tails
+  cancel edge by edge, and the difference settles with the reference's ratio); where the last difference
+  lies more than taperr.AGAINST_PS from its final value, the point is run again as a reference. e_k with
+  pohtap.taperr from the reading at D = T.
+A seed whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other
+seeds still run, and the log gives their statistic as a line that is not the row's figure. The log's last
+line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
 
-Runs (signoff sim signoff/pohtap.toml taps --corner C -j 1 while the bench had its entry there; now
-`make taps CORNER=C`; two ngspice runs at a time on a machine that ran
-eight ngspice processes on eight cores): tt on commit 802a773, 23.3 minutes, about three runs a seed: seeds
-1, 15 and 29 lock in no band (band 0 at the fast end reads D = 661 to 679 ps unsettled, T + 0.41 ps, and
-440.73 ps), so no figure; over the 27 that locked the peaks' mean + 3 sigma is 14.11 ps and the worst 12.47 ps
-(seed 9, P4), per-tap sigma 2.33 to 3.49 ps, P4's mean +6.17 ps. ss_cold on commit e95e7f3, 24.1 minutes:
-seeds 1, 2, 6, 10, 15 and 29 lock in no band (band 0 is the nominal band there), seeds 5 and 18 failed in
-the bench (band 7's unread slow end, mended in 802a773 and not rerun there); over the 22 that locked
-16.05 ps and 13.71 ps.
+Runs: the bench has not yet been run in full on this deck (equal tap loads, design review G1 and G2). The
+figures of the deck before it (P4 loaded alone, 489 transistors: `signoff sim signoff/pohtap.toml taps` at tt
+on commit 802a773 and at ss_cold on commit e95e7f3) are in signoff/pending (pohtap:spec:tap_error).
 """
 from __future__ import annotations
 
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from collections import Counter
@@ -95,8 +99,16 @@ SPICE = ROOT / "spice"
 FIN = 2.5e9                 # the row's input frequency
 SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
-SEARCH_CYCLES = 8           # cycles a run: P0 edges 2..6 reach P8 (D near T), five for the settling fit
-LONG_CYCLES = 12            # a run whose edges did not show it settled runs again this long
+SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
+                            # settling fit
+SHORT_CYCLES = 6            # cycles of a run read against its reference: edges 2..4 reach P8. Read so against
+                            # a reference 5 to 187 mV away in the same band (the 30 pairs of reference runs of
+                            # seeds 2 to 30 in `signoff sim signoff/pohtap.toml taps --corner tt`, commit
+                            # 2cfbb2a, the second run's first 6 cycles read against the first), D came within
+                            # 0.041 ps of the second run's own settling fit wherever the last difference lay
+                            # within AGAINST_PS of its final value (23 pairs), and within 0.092 ps in the other
+                            # 7; e_k within 0.066 ps. With 5 cycles (edges 2, 3) D missed by up to 0.19 ps.
+LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
 BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read lies beyond T by this fraction
@@ -106,6 +118,7 @@ BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read li
 LOCK_TOL_PS = delay_line.LOCK_TOL_PS     # D = T within this (specification, row tap_error)
 TAPS = tuple(f"p{k}" for k in range(taperr.NTAPS))
 MISMATCHED = {"xrx": "rx", "xline": "vcdl", "xbias": "bias"}   # dll.spice instances under mismatch
+LINE = "xline"                                                 # the line (on its own supply in the deck)
 DLL_LEFT_OUT = {"xcp": "cp", "xdiv": "div8"}                   # dll.spice instances not in the deck
 
 
@@ -415,8 +428,26 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
             continue
         if e.kind != "X" and e.kind != "C":
             raise DeckError(f"{e.where}: the bench does not read {e.kind} elements in dll")
-        deck.elements.append(Element(e.kind, e.name, [m_dll.get(n, n) for n in e.nodes], e.ref,
-                                     dict(e.params), e.where))
+        nodes = [m_dll.get(n, n) for n in e.nodes]
+        if e.kind == "X" and e.ref.lower() == "pfd":
+            # the detector: each of its two inputs as the dummy that P1..P7 carry (spice/pfd_in.spice, read
+            # within 0.007 ps of the detector's own input in lock), 24 transistors for the detector's 66
+            ports = _level(lib, "pfd").ports
+            for pin in ("ref", "fb"):
+                tap = nodes[ports.index(pin)]
+                if tap not in TAPS:
+                    raise DeckError(f"{e.where}: the detector's {pin} is not on a tap")
+                deck.elements.append(Element("X", f"{e.name}_{pin}", [tap, nodes[ports.index("vdd")],
+                                                                      nodes[ports.index("vss")]], "pfd_in",
+                                             {}, e.where))
+            continue
+        if e.kind == "X" and e.name.lower() == LINE:
+            # the line on a supply of its own, so that its power is read apart (design review F9)
+            ports = _level(lib, e.ref.lower()).ports
+            if "vdd" not in ports:
+                raise DeckError(f"{e.where}: the line's cell {e.ref} has no vdd port")
+            nodes[ports.index("vdd")] = "vdd_line"
+        deck.elements.append(Element(e.kind, e.name, nodes, e.ref, dict(e.params), e.where))
     for name, cell in MISMATCHED.items():
         if _instance(dll, name).ref.lower() != cell:
             raise DeckError(f"{dll.where}: {name} is not a {cell}")
@@ -426,50 +457,119 @@ def tap_deck(lib: dict[str, Subckt], position: int = loop.POSITION) -> tuple[Sub
         if port in TAPS and net != port:
             raise DeckError(f"{xdll.where}: pohtap joins dll's {port} to {net}")
     m_rot = dict(zip(rot.ports, xrot.nodes))
-    passed, idle, regs = Counter(), Counter(), Counter()
+    passed, idle, regs, bufs = Counter(), Counter(), Counter(), Counter()
     g = (position >> 5) & 7
     code = g ^ (g >> 1)                  # the select code of the phase (Gray), one enable line e<code>
-    for e in rot.elements:
-        nodes = [m_rot.get(n, n) for n in e.nodes]
-        on_tap = [n for n in nodes if n in TAPS]
-        if e.kind == "X" and e.ref.lower() == "sel8":
-            en = e.nodes[8:16]
-            if en != [f"e{k}" for k in range(8)]:
-                raise DeckError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
-            _selector_loads(e, {code}, m_rot, passed, idle)
-        elif e.kind == "X" and e.ref.lower() == "tapff" and nodes[1] in TAPS:
-            if nodes[0] not in {f"pos{k}" for k in range(8)}:
-                raise DeckError(f"{e.where}: register {e.name}'s d is not a position bit")
-            bit = (position >> int(nodes[0][3:])) & 1
-            regs[(nodes[1], bit)] += 1
-        elif e.kind == "C" and on_tap:
-            deck.elements.append(Element("C", f"Crot_{e.name}", [n if n in TAPS else "0" for n in nodes],
-                                         e.ref, dict(e.params), e.where))
-        elif on_tap:
-            raise DeckError(f"{e.where}: {e.name} is on {on_tap[0]} and the bench has no load for it")
-    for e in top.elements:
-        if e.name.lower() in ("xdll", "xrot"):
-            continue
-        if e.kind == "X" and e.ref.lower() == "sel8":
-            en, enb = e.nodes[8:16], e.nodes[16:24]
-            on = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
-            off = {i for i in range(8) if en[i] == "vss" and enb[i] == "vddr"}
-            if len(on) + len(off) != 8:
-                raise DeckError(f"{e.where}: {e.name}'s enables are not tied to the rotator's rails")
-            _selector_loads(e, on, {}, passed, idle)
-        elif set(e.nodes) & set(TAPS):
-            raise DeckError(f"{e.where}: {e.name} is on a tap and the bench has no load for it")
+
+    def level_loads(sub: Subckt, mapping: dict[str, str], prefix: str, enables_tied: bool) -> None:
+        """The loads a level (rotator or pohtap) puts on the taps: selector inputs (by enable state), tap
+        buffers on a tap with the register clock pins they drive (registers merged by their d), and the
+        level's wire on the nets kept. Anything else on a tap stops the bench."""
+        def net(n):
+            n = mapping.get(n, n)
+            if n in TAPS or n in ("vdd", "vddr"):
+                return "vddr" if n == "vdd" and prefix == "rot" else n
+            return "0" if n in ("vss", "0", "gnd") else f"{prefix}_{n}"
+        kept: set[str] = set()
+        for e in sub.elements:           # tap buffers on a tap, and their outputs
+            nodes = [net(n) for n in e.nodes]
+            if e.kind == "X" and e.ref.lower() == "tapbuf" and nodes[0] in TAPS:
+                if nodes[2:] != ["vddr", "0"]:
+                    raise DeckError(f"{e.where}: tap buffer {e.name} is not on the rotator's supply")
+                bufs[nodes[0]] += 1
+                kept.add(nodes[1])
+                deck.elements.append(Element("X", f"x{prefix}_{e.name}", nodes, e.ref, dict(e.params), e.where))
+        for e in sub.elements:
+            nodes = [net(n) for n in e.nodes]
+            on_tap = [n for n in nodes if n in TAPS]
+            if e.kind == "X" and e.ref.lower() == "sel8":
+                if enables_tied:
+                    en, enb = e.nodes[8:16], e.nodes[16:24]
+                    on = {i for i in range(8) if en[i] == "vddr" and enb[i] == "vss"}
+                    off = {i for i in range(8) if en[i] == "vss" and enb[i] == "vddr"}
+                    if len(on) + len(off) != 8:
+                        raise DeckError(f"{e.where}: {e.name}'s enables are not tied to the rotator's rails")
+                else:
+                    if e.nodes[8:16] != [f"e{k}" for k in range(8)]:
+                        raise DeckError(f"{e.where}: {e.name}'s enables are not e0..e7 in order")
+                    on = {code}
+                _selector_loads(e, on, mapping, passed, idle)
+            elif e.kind == "X" and e.ref.lower() == "tapbuf" and nodes[0] in TAPS:
+                continue
+            elif e.kind == "X" and e.ref.lower() == "tapff" and (nodes[1] in kept or nodes[1] in TAPS):
+                if nodes[1] in TAPS:
+                    raise DeckError(f"{e.where}: register {e.name} is clocked by the tap {nodes[1]} itself")
+                if e.nodes[0] not in {f"pos{k}" for k in range(8)}:
+                    raise DeckError(f"{e.where}: register {e.name}'s d is not a position bit")
+                bit = (position >> int(e.nodes[0][3:])) & 1
+                regs[(nodes[1], bit)] += 1
+            elif e.kind == "C" and (on_tap or set(nodes) & kept):
+                deck.elements.append(Element("C", f"C{prefix}_{e.name}", [n if n in TAPS or n in kept else "0"
+                                                                           for n in nodes], e.ref,
+                                             dict(e.params), e.where))
+            elif on_tap:
+                raise DeckError(f"{e.where}: {e.name} is on {on_tap[0]} and the bench has no load for it")
+
+    level_loads(rot, m_rot, "rot", False)
+    level_loads(Subckt(top.name, top.ports, [e for e in top.elements if e.name.lower() not in ("xdll", "xrot")],
+                       top.where), {}, "top", True)
     for tap, n in sorted(passed.items()):
         deck.elements.append(_elem("X", f"xpass_{tap}", [tap, f"sout_{tap}", "vddr", "0"], "sel8_pass", n))
     for tap, n in sorted(idle.items()):
         deck.elements.append(_elem("X", f"xidle_{tap}", [tap, "vddr", "0"], "sel8_idle", n))
-    for (tap, bit), n in sorted(regs.items()):
-        d = "vdd" if bit else "0"
-        deck.elements.append(_elem("X", f"xreg_{tap}_{bit}", [d, tap, f"rq_{tap}_{bit}", "vddr", "0"], "tapff", n))
+    for (clk, bit), n in sorted(regs.items()):
+        d = "vddr" if bit else "0"
+        deck.elements.append(_elem("X", f"xreg_{clk}_{bit}", [d, clk, f"rq_{clk}_{bit}", "vddr", "0"], "tapff", n))
     # wire caps on nets no kept element uses (the pump's and divider's) are left out
     used = {n for e in deck.elements if e.kind != "C" for n in e.nodes}
     deck.elements = [e for e in deck.elements if e.kind != "C" or any(n in used for n in e.nodes if n != "0")]
-    return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs)}
+    return deck, {"passed": dict(passed), "idle": dict(idle), "registers": dict(regs), "buffers": dict(bufs)}
+
+
+LEVELS = ("pohtap", "dll", "rotator", "vcdl")     # the hand-written levels; the rest are leaves or load cells
+DETECTOR_INPUTS = {("pfd", "ref"), ("pfd", "fb"), ("pfd_in", "in")}
+
+
+SELECTOR_INPUTS = {("sel8_pass", "p"), ("sel8_idle", "p")} | {("sel8", f"p{k}") for k in range(8)}
+
+
+def tap_fanout(lib: dict[str, Subckt], top: Subckt | None = None) -> dict[str, Counter]:
+    """What every tap P0..P8 carries in the whole pohtap level (or in `top`, whose nets p0..p8 are the
+    taps: the taps deck's top, tap_deck), down through its levels (LEVELS) to the leaves' pins: a Counter
+    per tap of (cell, pin) for each leaf pin on it, the detector's ref and fb and the dummy pfd_in's input
+    counted alike as ("detector", "input"), every selector input (sel8's, or the deck's sel8_pass and
+    sel8_idle, m of them) as ("sel8", "input"), and ("wire", "C") for each capacitor; the tap buffer that
+    drives the tap as ("tapbuf", "out"). Equal loads (design review G1, G2) mean nine equal Counters."""
+    out = {t: Counter() for t in TAPS}
+
+    def walk(sub: Subckt, nets: dict[str, str], depth: int) -> None:
+        if depth > 10:
+            raise DeckError(f"{sub.where}: levels nested too deep")
+        for e in sub.elements:
+            taps_here = [(i, nets[n]) for i, n in enumerate(e.nodes) if n in nets]
+            if not taps_here:
+                continue
+            m = int(spice_value(e.params.get("m", "1"), e.where, "m"))
+            if e.kind == "C":
+                for _, t in taps_here:
+                    out[t][("wire", "C")] += m
+                continue
+            if e.kind != "X":
+                raise DeckError(f"{e.where}: {e.name} is a device on a tap in a level")
+            cell = lib.get(e.ref.lower())
+            if cell is None:
+                raise DeckError(f"{e.where}: subcircuit {e.ref!r} is not defined")
+            if cell.name in LEVELS:
+                walk(cell, {cell.ports[i]: t for i, t in taps_here}, depth + 1)
+                continue
+            for i, t in taps_here:
+                pin = cell.ports[i]
+                key = ("detector", "input") if (cell.name, pin) in DETECTOR_INPUTS else \
+                    ("sel8", "input") if (cell.name, pin) in SELECTOR_INPUTS else (cell.name, pin)
+                out[t][key] += m
+
+    walk(top if top is not None else _level(lib, "pohtap"), {t: t for t in TAPS}, 0)
+    return out
 
 
 def load_library() -> dict[str, Subckt]:
@@ -496,15 +596,40 @@ def whole_level_devices(lib: dict[str, Subckt]) -> int:
 # ------------------------------------------------------------------------------------------------
 # runs
 
+ARM_AT = 20e-12             # the detector's arm rises from here, 20 ps long: before P0's first edge (the input's
+                            # first edge crosses at T/4 + 15 ps, and the receiver, the dummy stage and P0's
+                            # buffer follow), so that it is armed on that edge and compares from the next
+
+
+def cost(start: float) -> str:
+    """The bench's time so far: wall minutes since start, and CPU-minutes of this process and the ngspice
+    runs it has waited for (each on one thread)."""
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+    return f"{(time.monotonic() - start) / 60:.1f} minutes, {cpu / 60:.1f} CPU-minutes"
+
+
+def arm_source(c: loop.Corner) -> str:
+    """The detector's arm: low while the operating point is found (the detector starts reset: it has no
+    operating point armed), high from ARM_AT on, before the first reference edge, which arms it; it compares
+    from the next. Its inputs on P0 and P8 then load them from P0's second edge on as in lock, as the dummies
+    of them do P1..P7 (spice/pfd_in.spice, always armed). With the pump left out (or off) its outputs move
+    nothing."""
+    return f"pwl(0 0 {ARM_AT:.6g} 0 {ARM_AT + 20e-12:.6g} {c.vdd})"
+
+
 def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: int,
               delv: dict[str, float] | None, title: str) -> tuple[str, float]:
     tstop = ncyc * c.T
     body = f"""* taps deck: {title}; band {band}, vctrl {vctrl:.6f} V, {c.fin / 1e9:g} GHz
 Vdd vdd 0 {{vdd}}
+* the line (its stages, dummy stages and tap buffers) on a supply of its own, at vdd
+Vdd_line vdd_line 0 {{vdd}}
 * the rotator's loads on their own supply, rising after the operating point (as the loop and open decks)
 Vdd_rot vddr 0 pwl(0 0 100p 0 300p {{vdd}})
-{loop._input_sources(c)}* detector disarmed, the line open: vctrl from an ideal source
-Varm arm 0 0
+{loop._input_sources(c)}* the line open, vctrl from an ideal source; the detector armed after the first cycle, so that its
+* inputs on P0 and P8 load them as in lock, as the dummies of them do on P1..P7 (spice/pfd_in.spice)
+Varm arm 0 {arm_source(c)}
 {loop._bits('b', band, 3, c.vdd)}Vctrl vctrl 0 {vctrl:.6g}
 {deck_lines(flat, delv)}* rshunt: 10 Gohm from each node to ground, for nodes only leakage defines at -40 C (as the open deck)
 .option method=trap klu rshunt=1e10
@@ -513,55 +638,115 @@ Varm arm 0 0
     return body, tstop
 
 
-def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES) -> dict:
-    """One run of the taps deck: the followed edges (index, times[n, 9])."""
+def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES, supplies: bool = False) -> dict:
+    """One run of the taps deck: the followed edges (index, times[n, 9]); with supplies, the run's supply
+    currents (vdd_line: the line, its dummy stages and tap buffers; vdd: the rest of the DLL's part)."""
     body, tstop = deck_body(c, flat, band, vctrl, ncyc, delv, name)
     t0 = time.monotonic()
-    v = runner.run(runner.build_deck(body), c.folder / name, vectors=[f"v({p})" for p in TAPS], tstop=tstop)
+    vecs = [f"v({p})" for p in TAPS] + (["i(vdd_line)", "i(vdd)"] if supplies else [])
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=vecs, tstop=tstop)
     cost = time.monotonic() - t0
     taps = [edges.crossings(v["time"], v[f"v({p})"], c.vdd / 2) for p in TAPS]
     try:
         idx, times = taperr.follow_taps(taps, c.T)
     except taperr.TapError as exc:
         raise delay_line.NoEdge(f"{name}: {exc}") from exc
-    print(f"taps: {name}: vctrl {vctrl:.5f} V, {ncyc} cycles, {len(v['time'])} time points, {cost:.0f} s",
-          flush=True)
-    return {"idx": idx, "times": times, "cost": cost}
+    print(f"taps: {name}: band {band}, vctrl {vctrl:.5f} V, {ncyc} cycles, {len(v['time'])} time points, "
+          f"{cost:.0f} s", flush=True)
+    return {"idx": idx, "times": times, "cost": cost, "tstop": tstop, "v": v if supplies else None}
 
 
-def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES) -> tuple[float, np.ndarray, int]:
-    """Settled D and tap offsets at one point, and the cycles that showed it; a run whose edges do not show
-    it settled in ncyc cycles runs again for LONG_CYCLES (in signoff sim taps at tt on commit e1ca667 seed
-    3's runs settled by 0.52 an edge, the nominal deck's by 0.38, and its third run ended 0.302 ps short of
-    its final value). A run through which no edge passes is not run again."""
+@dataclass
+class Point:
+    """A run's settled reading: control, D, the settled offsets t(Pk) - t(P0), k = 0..8, and what a later
+    run reads against it (its edges and its settling ratio); ncyc its length."""
+    v: float
+    d: float
+    off: np.ndarray
+    idx: np.ndarray
+    times: np.ndarray
+    ratio: float
+    ncyc: int
+    run: dict
+
+
+def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
+    info: dict = {}
     try:
-        return (*delay_line.settled_delay(run_taps(c, flat, band, v, name, delv, ncyc), name), ncyc)
+        off = taperr.settled_offsets(run["idx"], run["times"], info=info)
+    except taperr.TapError as exc:
+        raise delay_line.NotMeasured(f"{name}: {exc}") from exc
+    print(f"taps: {name}: D by edge {', '.join(f'{x * 1e12:.2f}' for x in info['delays'])} ps (edges "
+          f"{info['edges'][0]}..{info['edges'][-1]}); settles by {info['ratio']:.3f} an edge to "
+          f"{off[-1] * 1e12:.3f} ps (last edge {info['last_gap'] * 1e12:+.3f} ps from it)", flush=True)
+    return Point(v, float(off[-1]), off, run["idx"], run["times"], info["ratio"], ncyc, run)
+
+
+def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False,
+                  long: int = LONG_CYCLES) -> Point:
+    """A reference reading: a run of ncyc cycles, D and the offsets at their settled values (the settling
+    fit over its own edges, taperr.settled_offsets); a run whose edges do not show it settled runs again
+    for `long` cycles. A run through which no edge passes is not run again."""
+    try:
+        return _settled(c, run_taps(c, flat, band, v, name, delv, ncyc, supplies), name, v, ncyc)
     except delay_line.NoEdge:
         raise
     except delay_line.NotMeasured as exc:
-        if ncyc >= LONG_CYCLES:
+        if ncyc >= long:
             raise
-        print(f"taps: {exc}; run again for {LONG_CYCLES} cycles", flush=True)
-        return (*delay_line.settled_delay(run_taps(c, flat, band, v, f"{name}_long", delv, LONG_CYCLES),
-                                          f"{name}_long"), LONG_CYCLES)
+        print(f"taps: {exc}; run again for {long} cycles", flush=True)
+        return _settled(c, run_taps(c, flat, band, v, f"{name}_long", delv, long, supplies),
+                        f"{name}_long", v, long)
+
+
+def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=False) -> Point:
+    """A short run (SHORT_CYCLES) read against a reference run of the same deck and band
+    (taperr.offsets_against: the two start alike, so their start-up tails cancel edge by edge and the
+    difference settles with the reference's ratio); where they do not cancel, a reference reading of its
+    own at this point (measure_point)."""
+    run = run_taps(c, flat, band, v, name, delv, SHORT_CYCLES, supplies)
+    info: dict = {}
+    try:
+        off = taperr.offsets_against(run["idx"], run["times"], ref.idx, ref.times, ref.off, ref.ratio,
+                                     info=info)
+    except taperr.TapError as exc:
+        print(f"taps: {name}: not read against its reference ({exc}); a reference run of its own", flush=True)
+        return measure_point(c, flat, band, v, f"{name}_ref", delv, SEARCH_CYCLES, supplies)
+    print(f"taps: {name}: D against the reference at {ref.v:.5f} V, by edge "
+          f"{', '.join(f'{x * 1e12:+.3f}' for x in info['delay_diffs'])} ps (edges {info['edges'][0]}.."
+          f"{info['edges'][-1]}): D = {off[-1] * 1e12:.3f} ps", flush=True)
+    return Point(v, float(off[-1]), off, run["idx"], run["times"], ref.ratio, SHORT_CYCLES, run)
+
+
+def nearest(refs: list[Point], v: float) -> Point | None:
+    """The reference nearest in control voltage, or None where there is none."""
+    return min(refs, key=lambda p: abs(p.v - v)) if refs else None
 
 
 def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
-    """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart: the first step with the
-    slope -kd, then the secant through the two points nearest T (delay_line.next_vctrl), inside
-    [vlo, vhi]. Returns (vctrl, D, settled offsets, the points run)."""
+    """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart, at most SEARCH_RUNS runs:
+    the first step with the slope -kd, then the secant through the two points nearest T
+    (delay_line.next_vctrl), inside [vlo, vhi]. The first run is a reference reading (SEARCH_CYCLES, its own
+    settling fit); each later one a short run read against the nearest reference run of this search, the
+    same deck in the same band (a reference reading of its own where their tails do not cancel: a reference
+    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). Returns (the point
+    at D = T, the points run as (vctrl, D), this search's reference runs)."""
     points: list[tuple[float, float]] = []
+    own: list[Point] = []
     v = vstart
-    ncyc = SEARCH_CYCLES          # once a run needed LONG_CYCLES to settle, the search's next runs take them
     for k in range(SEARCH_RUNS):
         name = f"{label}_r{k}"
+        ref = nearest(own, v)
         try:
-            d, off, ncyc = measure_point(c, flat, band, v, name, delv, ncyc)
+            p = (measure_point(c, flat, band, v, name, delv) if ref is None
+                 else measure_against(c, flat, band, v, name, ref, delv))
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
-        points.append((v, d))
-        if abs(d - c.T) <= LOCK_TOL_PS * 1e-12:
-            return v, d, off, points
+        if p.ncyc != SHORT_CYCLES:
+            own.append(p)
+        points.append((v, p.d))
+        if abs(p.d - c.T) <= LOCK_TOL_PS * 1e-12:
+            return p, points, own
         v = float(np.clip(delay_line.next_vctrl(points, c.T, kd), vlo, vhi))
         if not np.isfinite(v):
             raise SearchFailed(f"{label}: no next control voltage from {points} with KD {kd}")
@@ -734,15 +919,18 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    v, d, off, pts = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    v, d, off = p.v, p.d, p.off
     model.load = float(d - model.delay(band, v, grid, r))
+    kd = slope(pts, c.T, kd0)
     e = taperr.tap_errors(off, c.T)
     print(f"taps: nominal lock point band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps after {len(pts)} runs "
           f"(the model of the bare line read {(d - model.load) * 1e12:.3f} ps there); e_k without mismatch "
           + " ".join(f"{x * 1e12:+.3f}" for x in e) + " ps", flush=True)
+    print(f"taps: KD at the nominal lock point {kd * 1e9:.4f} ps/mV against the model's {kd0 * 1e9:.4f}: the "
+          "seeds' first steps take the model's KD scaled by their ratio", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
-            "kd": slope(pts, c.T, kd0),
-            "model": model, "bflat": bflat, "grid": grid, "r": r}
+            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r}
 
 
 def confirm_none(c, flat, nom, seed, delv, grid, r, why):
@@ -755,7 +943,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
     name = f"seed{seed}_bound"
     try:
-        d, _, _ = measure_point(c, flat, band, v, name, delv)
+        d = measure_point(c, flat, band, v, name, delv).d
     except delay_line.NoEdge as exc:
         if slow:
             raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
@@ -796,6 +984,7 @@ def one_seed(c, lib, flat, nom, seed):
     ratio = float(np.interp(nom["v"], grid, r) / np.interp(nom["v"], nom["grid"], nom["r"]))
     try:
         band, vstart, kd = predict(nom["model"], grid, r, c.T, nom["vfast"], nom["vslow"])
+        kd *= nom["kd_scale"]
         print(f"taps: seed {seed}: r at the nominal lock point {ratio:.3f} times nominal; the model puts its "
               f"lock in band {band} at {vstart:.5f} V", flush=True)
     except delay_line.NotMeasured as exc:
@@ -805,8 +994,7 @@ def one_seed(c, lib, flat, nom, seed):
     runs = 0
     while True:
         try:
-            v, d, off, pts = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}",
-                                    delv)
+            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv)
             break
         except OutOfBand as ob:
             runs += len(ob.points)
@@ -818,7 +1006,9 @@ def one_seed(c, lib, flat, nom, seed):
             print(f"taps: seed {seed}: {ob}: on to band {nb}", flush=True)
             band = nb
             vstart, kd = band_lock(nom["model"], band, grid, r, c.T, nom["vfast"], nom["vslow"])
+            kd *= nom["kd_scale"]
     runs += len(pts)
+    v, d, off = p.v, p.d, p.off
     e = taperr.tap_errors(off, c.T)
     pk, k = taperr.peak(e)
     print(f"taps: seed {seed}: band {band}, vctrl {v:.5f} V, D = {d * 1e12:.3f} ps "
@@ -852,14 +1042,13 @@ def bench(c: loop.Corner) -> int:
             except (SearchFailed, delay_line.NotMeasured, taperr.TapError, runner.RunError) as exc:
                 failed.append(s)
                 print(f"taps: seed {s} failed: {exc}", flush=True)
-    minutes = (time.monotonic() - start) / 60
     if failed:
         if len(errs) >= 2:
             st = tap_statistics(np.array(errs))
             print_taps(st, f"the {len(errs)} seeds that locked")
             print(f"taps: over the {len(errs)} seeds that locked (not the row): mean + 3 sigma of the peaks "
                   f"{st['three_sigma'] * 1e12:.4f} ps, worst peak {st['max'] * 1e12:.4f} ps")
-        print(f"taps: seeds {failed} failed, so no figure is printed; bench time {minutes:.1f} minutes",
+        print(f"taps: seeds {failed} failed, so no figure is printed; bench time {cost(start)}",
               file=sys.stderr)
         return 1
     st = tap_statistics(np.array(errs))
@@ -868,7 +1057,7 @@ def bench(c: loop.Corner) -> int:
           f"worst seed {SEEDS[int(np.argmax(st['peaks']))]}")
     print(f"tap_error_3sigma_ps = {st['three_sigma'] * 1e12:.4f}")
     print(f"tap_error_max_ps = {st['max'] * 1e12:.4f}")
-    print(f"taps: bench time {minutes:.1f} minutes", flush=True)
+    print(f"taps: bench time {cost(start)}", flush=True)
     return 0
 
 
@@ -912,4 +1101,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the module's own copy (pohtap.taps), the one pohtap.delay_line imports, so that one set of
+    # exceptions is raised and caught
+    from pohtap import taps as _taps
+    sys.exit(_taps.main())

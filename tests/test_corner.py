@@ -68,8 +68,11 @@ xsp p8 p0 pq vdd
 xs4 p4 cks tq4 vdd vss tapff
 .ends dll
 .subckt rotator p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 vdd vss
-xr0 pos0 p4 d0 vdd vss tapff
-xr5 pos5 p4 s0 vdd vss tapff
+xrck p4 rck vdd vss tapbuf
+xrb0 p0 rb0 vdd vss tapbuf
+xr0 pos0 rck d0 vdd vss tapff
+xr5 pos5 rck s0 vdd vss tapff
+cw_rck rck 0 {cwire}
 xsl  p0 p1 p3 p2 p7 p6 p4 p5 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 lin vdd vss sel8
 xslp p5 p6 p0 p7 p4 p3 p1 p2 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 lpre vdd vss sel8
 cw_p0 p0 0 {cwire}
@@ -127,16 +130,21 @@ def test_tap_loads_of_the_detector_s_taps(levels):
     assert ld.passed == {"p0": 1, "p8": 1} and ld.idle == {"p0": 1, "p8": 1}
     assert "xld_pass_p0 tref ld_sout_p0 vdd 0 sel8_pass" in text
     assert "Cld_rot_cw_p0 tref 0 {cwire}" in text
-    assert not ld.registers                                            # the registers are on P4
+    # P0 carries the dummy of the registers' clock buffer, its output on the deck's own net
+    assert "xld_rot_xrb0 tref ld_rot_rb0 vdd 0 tapbuf" in text and ld.buffers == {"p0": 1}
+    assert not ld.registers                                            # the registers are behind P4's buffer
 
 
 def test_tap_loads_follow_the_position(levels):
     # position 32 x 3: phase 3, Gray code 2: input 2 of every selector: P3 in xsl, P0 in xslp
     ld = corner.tap_loads({f"p{k}": f"p{k}" for k in range(9)}, levels, dll=False, position=96)
     assert ld.passed == {"p3": 1, "p0": 1, "p8": 1}
-    assert ld.registers == {("p4", 0): 1, ("p4", 1): 1}                 # pos0 = 0, pos5 = 1
+    assert ld.registers == {("rot_rck", 0): 1, ("rot_rck", 1): 1}       # pos0 = 0, pos5 = 1
+    assert ld.buffers == {"p0": 1, "p4": 1}
     text = "\n".join(ld.lines)
-    assert "xld_reg_p4_1 vdd p4 ld_rq_p4_1 vddr 0 tapff" in text
+    assert "xld_rot_xrck p4 ld_rot_rck vddr 0 tapbuf" in text
+    assert "xld_reg_rot_rck_1 vddr ld_rot_rck ld_rq_rot_rck_1 vddr 0 tapff" in text
+    assert "Cld_rot_cw_rck ld_rot_rck 0 {cwire}" in text
     assert not any(ln.startswith("xld_xs") for ln in ld.lines)          # the DLL's own are not added
 
 
@@ -145,6 +153,11 @@ def test_tap_loads_refuse_what_they_have_no_rule_for(levels):
         corner.tap_loads({"ck": "x"}, levels)
     with pytest.raises(corner.LevelError, match="does not hold"):
         corner.tap_loads({"p8": "tfb"}, levels, skip=("xline", "xpfd"))  # xsp also joins P0
+    clocked = corner.Element("xrq", ["pos1", "p2", "q", "vdd", "vss"], "tapff", {}, "t")
+    levels["rotator"].elements.append(clocked)
+    with pytest.raises(corner.LevelError, match="clocked by the tap p2 itself"):
+        corner.tap_loads({"p2": "p2"}, levels, dll=False)
+    levels["rotator"].elements.remove(clocked)
     levels["rotator"].elements.append(corner.Element("xarb", ["p1", "p2", "q", "vdd", "vss"], "arb", {}, "t"))
     with pytest.raises(corner.LevelError, match="no rule"):
         corner.tap_loads({"p1": "p1"}, levels, dll=False)
@@ -154,12 +167,17 @@ def test_tap_loads_of_the_product_agree_with_the_taps_bench():
     """The product's levels: every tap's selector inputs and register clock pins as pohtap.taps.tap_deck
     finds them (the taps bench's deck), and the detector's two taps with the same count of selector
     inputs."""
-    lib = taps.read_library([corner.SPICE / f for f in ("pohtap.spice", "sel8_pass.spice", "sel8_idle.spice")])
+    # the taps bench's deck reads the leaves too (the detector's ports): `make test` builds their netlists
+    leaves = sorted((corner.SPICE.parent / "build" / "netlist").glob("*.spice"))
+    assert len(leaves) >= 13, "leaf netlists not built: run make netlists"
+    lib = taps.read_library(leaves + [corner.SPICE / f for f in ("pohtap.spice", "sel8_pass.spice",
+                                                                 "sel8_idle.spice")])
     _, theirs = taps.tap_deck(lib)
     ours = corner.tap_loads({t: t for t in corner.TAPS}, dll=False)
     assert dict(ours.passed) == theirs["passed"]
     assert dict(ours.idle) == theirs["idle"]
     assert dict(ours.registers) == theirs["registers"]
+    assert dict(ours.buffers) == theirs["buffers"]
     det = corner.tap_loads({"p0": "tref", "p8": "tfb"}, skip=("xline", "xpfd"))
     assert det.passed["p0"] + det.idle["p0"] == det.passed["p8"] + det.idle["p8"]
 
