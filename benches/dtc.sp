@@ -1,21 +1,25 @@
-* dtc bench: the constant-slope C-DAC DTC at fin with the line's bias at lock; nineteen instances side by side
+* dtc bench: the constant-slope C-DAC DTC at fin with the line's bias at its lock point; nineteen instances
+* side by side, and a twentieth for the comparator's trip
 * Thirteen at the lock band and trim 32 (codes 0 1 2 3 7 8 15 16 23 24 30 31, and 31 with dcal); four for the
 * trim ends (trim 0 and trim 63, codes 0 and 31 with dcal); two at band 111 (codes 0 and 15), the band ratio.
 * Phases of an ideal fin clock, each through two inverters: tpre = P(s+5), tsh = P(s+6), in = P(s); P(s+5) and
 * P(s+6) rise 5T/8 and 6T/8 after the preceding edge of in (F1: the DTC is timed by rising edges only).
-* vbn comes from the bias cell with its vctrl at the line's lock point for this corner and fin: the band that
-* holds T with T nearest its centre, and the vctrl where the line's D = T within 0.1 ps, both found by the
-* search of benches/vcdl.sp (band table at the working range's ends, 0.45 and 0.25 V, then regula falsi on vctrl
-* with D read at edge 10). The table in .control holds them at 2.0, 2.5 and 3.0 GHz at each corner, from that
-* deck run on the bias cell (as redrawn) and vcdl_stage of 2026-12-20; `signoff sim signoff/pohtap.toml vcdl
-* --corner C --at fin=F` prints the same lock_band and lock_vctrl_v (tt 2.0 GHz: band 3, 0.313739 V; ss 2.5 GHz:
-* band 1, 0.374195 V). When the line or the bias changes, the table is read again from that bench. A corner or
-* fin not in the table prints no figure.
-* Prints each delay (in rising to out rising at vdd/2, second ramp), the lock point used, LSB (endpoint line
-* through codes 0 and 31), INL and DNL in LSB (endpoint fit over the codes run), the dcal step, full scale
-* (code 0 to code 31 + dcal) at trims 32, 0 and 63 against the gap T/8 and their ratios to it, the residue
-* at trim 32 and the trim's margin (how far inside [FS(63), FS(0)] the gap lies, in % of the gap), the LSB at
-* band 111 (codes 0 to 15) against the lock band's, and the power of one DTC (code 16) over one period.
+* The deck is two circuits (.if on srch; .control runs the first, then alterparam srch = 0 and reset):
+* 1. srch = 1: the line's lock point at this corner and fin, found here on every run (no table): the bias cell
+*    and the whole line (spice/vcdl.spice, each tap on 4 fF x cscale, `in` through two inverters), as
+*    benches/vcdl.sp searches it: D = t(P8) - t(P0) of each band at the working range's ends, 0.45 and 0.25 V
+*    (first rising edge; an end near 2T, whose fin pulses die in the line, on a single edge), the band that
+*    holds T with T nearest its centre, then regula falsi on vctrl until D = T within 0.1 ps at edge 10.
+*    Prints lock_band, lock_vctrl_v, lock_delay_ps; without a lock point, no other figure.
+* 2. srch = 0: the DTCs on the bias cell at that band and vctrl (vbn feeds every DTC's bias copy).
+* Prints each delay (in rising to out rising at vdd/2, second ramp), LSB (endpoint line through codes 0 and
+* 31), INL and DNL in LSB (endpoint fit over the codes run), the dcal step, full scale (code 0 to code 31 +
+* dcal) at trims 32, 0 and 63 against the gap T/8 and their ratios to it, the residue at trim 32 and the
+* trim's margin (how far inside [FS(63), FS(0)] the gap lies, in % of the gap), the LSB at band 111 (codes
+* 0 to 15) against the lock band's, the power of one DTC (code 16) over one period, and the comparator's
+* margin: its trip (the inverter's own switching point, v(cmp) = v(ramp), from a DC sweep of the twentieth
+* instance's ramp node), each code-0 instance's ramp start (v(ramp) as the second ramp's edge rises, after
+* the share) and the lowest of them less the trip (comparator_margin_mv).
 .option method=trap rshunt=1e9
 * rshunt: 1 GOhm from each node to ground only lets the operating point converge at ff, -40 C (the ramp node
 * and the trim sources float between share and ramp); 0.5 nA against a 50 uA ramp.
@@ -23,14 +27,11 @@
 .csparam tper='1/fin'
 .csparam vddv='vdd'
 .param tper='1/fin'
+* srch = 1: the lock search's circuit; .control sets 0 (and resets) for the DTCs'
+.param srch=1
+.include spice/vcdl.spice
 Vdd vdd 0 {vdd}
-Vdut vddu 0 {vdd}
 Vhi hi 0 {vdd}
-* time origin at P(s+5) rising, so the operating point sits in a preset (TG on, ramp at vdd): P(s+5) rises at 0, T;
-* P(s+6) at T/8, 9T/8; the selected phase P(s) at 3T/8 and 11T/8 (the second ramp, at 11T/8, is the one measured)
-Vp5 p5 0 PULSE({vdd} 0 {tper/2} 10p 10p {tper/2-10p} {tper})
-Vp6 p6 0 PULSE(0 {vdd} {tper/8} 10p 10p {tper/2-10p} {tper})
-Vp0 p0 0 PULSE(0 {vdd} {3*tper/8} 10p 10p {tper/2-10p} {tper})
 .subckt bdrv a y vdd vss
 * bench driver for in: two inverters, the second about a selector's output stage
 N1 m a vss vss nmos_lvt l=21n nfin=2 nf=1
@@ -39,19 +40,15 @@ N3 y m vss vss nmos_lvt l=21n nfin=4 nf=1
 N4 y m vdd vdd pmos_lvt l=21n nfin=4 nf=1
 .ends
 .subckt bdrvx a y vdd vss
-* shared driver for tpre and tsh of all nineteen instances
+* shared driver for tpre and tsh of all the instances
 N1 m a vss vss nmos_lvt l=21n nfin=6 nf=1
 N2 m a vdd vdd pmos_lvt l=21n nfin=6 nf=1
 N3 y m vss vss nmos_lvt l=21n nfin=24 nf=1
 N4 y m vdd vdd pmos_lvt l=21n nfin=24 nf=1
 .ends
-Xdp5 p5 tpre vdd 0 bdrvx
-Xdp6 p6 tsh vdd 0 bdrvx
-Cw_tpre tpre 0 {cwire}
-Cw_tsh tsh 0 {cwire}
-* the line's bias: the bias cell at the lock point (vctrl and band set in .control from the table), its ibn
-* loaded by the pump's reference mirror as in the vcdl bench; vbn feeds every DTC's bias copy
-Vctl vctrl 0 0.35
+* the line's bias (both circuits): the bias cell, its ibn loaded by the pump's reference mirror as in the vcdl
+* bench; band and vctrl from .control
+Vctl vctrl 0 0.45
 Vbb0 bb0 0 0
 Vbb1 bb1 0 0
 Vbb2 bb2 0 0
@@ -60,10 +57,40 @@ Nib dib ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
 Vib dib 0 {vdd/2}
 Cw_vctrl vctrl 0 {cwire}
 Cw_vbn vbn 0 {cwire}
-* the run's temperature as a node voltage (the lock table is by corner)
-Btk tk 0 V=temper
-Rtk tk 0 1k
-
+Cw_ibn ibn 0 {cwire}
+.if (srch == 1)
+* ---- 1. the line, as benches/vcdl.sp: `in` from two inverters (receiver-like edges); the input starts high, so
+* band capacitors that are off start at their steady charge
+Vddl vddl 0 {vdd}
+Vck ck 0 pulse({vdd} 0 20p 15p 15p '0.5/fin-15p' '1/fin')
+Nd1n ckb ck 0 0 nmos_lvt l=21n nfin=4 nf=1
+Nd1p ckb ck vdd vdd pmos_lvt l=21n nfin=4 nf=1
+Nd2n lin ckb 0 0 nmos_lvt l=21n nfin=4 nf=1
+Nd2p lin ckb vdd vdd pmos_lvt l=21n nfin=4 nf=1
+Xl lin vbn vbp bb0 bb1 bb2 p0 p1 p2 p3 p4 p5 p6 p7 p8 vddl 0 vcdl
+Cl0 p0 0 {4f*cscale}
+Cl1 p1 0 {4f*cscale}
+Cl2 p2 0 {4f*cscale}
+Cl3 p3 0 {4f*cscale}
+Cl4 p4 0 {4f*cscale}
+Cl5 p5 0 {4f*cscale}
+Cl6 p6 0 {4f*cscale}
+Cl7 p7 0 {4f*cscale}
+Cl8 p8 0 {4f*cscale}
+Cw_ck ck 0 {cwire}
+Cw_ckb ckb 0 {cwire}
+.else
+* ---- 2. the DTCs
+Vdut vddu 0 {vdd}
+* time origin at P(s+5) rising, so the operating point sits in a preset (TG on, ramp at vdd): P(s+5) rises at 0, T;
+* P(s+6) at T/8, 9T/8; the selected phase P(s) at 3T/8 and 11T/8 (the second ramp, at 11T/8, is the one measured)
+Vp5 p5 0 PULSE({vdd} 0 {tper/2} 10p 10p {tper/2-10p} {tper})
+Vp6 p6 0 PULSE(0 {vdd} {tper/8} 10p 10p {tper/2-10p} {tper})
+Vp0 p0 0 PULSE(0 {vdd} {3*tper/8} 10p 10p {tper/2-10p} {tper})
+Xdp5 p5 tpre vdd 0 bdrvx
+Xdp6 p6 tsh vdd 0 bdrvx
+Cw_tpre tpre 0 {cwire}
+Cw_tsh tsh 0 {cwire}
 * c0: code 0, trim 32, lock band
 Xdic0 p0 inc0 vdd 0 bdrv
 Cw_inc0 inc0 0 {cwire}
@@ -216,81 +243,168 @@ Cw_outb7c15 outb7c15 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpb7c15 ldb7c15 outb7c15 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnb7c15 ldb7c15 outb7c15 0 0 nmos_lvt l=21n nfin=2 nf=1
-
+* trip: the comparator's switching point. Held with in, tpre and tsh low (TG off, no ramp current, plates
+* static), its ramp node is driven by Vtrip (a source on the instance's inner net): at vdd in the transient,
+* swept in the DC analysis that reads v(xtrip.cmp) = v(xtrip.ramp)
+Xtrip 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outtrip vdd 0 dtc
+Vtrip xtrip.ramp 0 {vdd}
+Cw_outtrip outtrip 0 {cwire}
+Nlptrip ldtrip outtrip vdd vdd pmos_lvt l=21n nfin=2 nf=1
+Nlntrip ldtrip outtrip 0 0 nmos_lvt l=21n nfin=2 nf=1
+.endif
 .control
 let tp = $&tper
 let tps = tp*1e12
 let vdv = $&vddv
-let fq = 1e-9/tp
-* --- the lock point of this corner and fin: lk[0] = vctrl (V), lk[1] = band (the line's tuning, see the header)
-* lk is made before any analysis, as it is read after the transient (each analysis starts a new plot)
-let lk = vector(2)*0 - 1
-op
-let tc = v(tk)
-let ctt = (abs(vdv - 0.7) lt 1e-3) & (abs(tc - 25) lt 1)
-let css = (abs(vdv - 0.665) lt 1e-3) & (abs(tc - 125) lt 1)
-let csc = (abs(vdv - 0.665) lt 1e-3) & (abs(tc + 40) lt 1)
-let cff = (abs(vdv - 0.735) lt 1e-3) & (abs(tc + 40) lt 1)
-let f20 = abs(fq - 2.0) lt 1e-3
-let f25 = abs(fq - 2.5) lt 1e-3
-let f30 = abs(fq - 3.0) lt 1e-3
-* lock points (band, vctrl at D = T): tt 0.7 V 25 C; ss 0.665 V 125 C; ss_cold 0.665 V -40 C; ff 0.735 V -40 C.
-* ss_cold at 3.0 GHz locks at 0.458 V, above the working range's fast end (0.45 V, where D = 337.3 ps at edge
-* 10), so the vcdl bench prints no lock there: the same regula falsi bracketed at 0.45 and 0.50 V found it,
-* inside the pump's compliance (0.175..0.535 V at ss_cold); design review G3.
-if ctt & f20
-  let lk[0] = 0.3137
-  let lk[1] = 3
+let vhh = $&vh
+let pwn = tp/2 - 15e-12
+* vectors made before any analysis live in the constants plot, which every later plot and the reset keep:
+* lk = the lock point (vctrl, band, D in ps)
+let lk = vector(3)*0 - 1
+* vtrip = the comparator's trip (V), from the DC analysis, read after the transient
+let vtrip = vector(2)*0 - 1
+let lbv = vector(2)*0 - 1
+let dfast = vector(8)*0
+let dslow = vector(8)*0
+let nend = vector(8)*0
+let dprev = vector(2)*0 + 300e-12
+let st = vector(8)*0
+let sg = vector(2)*0
+* --- 1. the line's lock point (benches/vcdl.sp's search): D at the working range's ends, band by band; each
+* run stops shortly after P8's second edge (stop time from the previous figure)
+foreach band 0 1 2 3 4 5 6 7
+  let bb = $band
+  let v0 = vdv*(bb%2)
+  let v1 = vdv*(floor(bb/2)%2)
+  let v2 = vdv*(floor(bb/4)%2)
+  alter vbb0 dc = $&v0
+  alter vbb1 dc = $&v1
+  alter vbb2 dc = $&v2
+  foreach vc 45 25
+    let vcv = $vc/100
+    alter vctl dc = $&vcv
+    let tstop = tp/2 + 150e-12 + 1.7*dprev[0]
+    * a slow end expected beyond 1.85 T (fast end x the previous band's slow/fast ratio) would swallow the
+    * fin pulses (the low pulse dies in the line): there the slow end is read on a single rising edge 0.8 ns
+    * after the falling one
+    let sg[0] = 0
+    if ($vc = 25) & ($band > 0)
+      let bp = $band - 1
+      if dfast[bp] > 0
+        if dfast[$band]*dslow[bp]/dfast[bp] > 1.85*tps
+          let sg[0] = 1
+        end
+      end
+    end
+    * an end whose P8 never rises on fin pulses is run again on the single edge (the test reads P8's vector,
+    * so no measure fails)
+    let sg[1] = 1
+    while sg[1] > 0
+      let sg[1] = 0
+      if sg[0] = 1
+        alter @vck[pulse] = [ $&vdv 0 20p 15p 15p 800p 3n ]
+        let tstop = 0.85e-9 + 150e-12 + 1.7*dprev[0]
+      end
+      tran 0.5p $&tstop 0 1p
+      if sg[0] = 1
+        alter @vck[pulse] = [ $&vdv 0 20p 15p 15p $&pwn $&tp ]
+      else
+        let hi8 = v(p8) gt vhh
+        let nt = length(hi8)
+        let up8 = hi8[1,nt-1] - hi8[0,nt-2]
+        if vecmax(up8) < 0.5
+          let sg[0] = 1
+          let sg[1] = 1
+        end
+      end
+    end
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(p0)=$&vhh rise=1
+    meas tran tb when v(p8)=$&vhh rise=1
+    if (ta > 0) & (tb > ta)
+      let d = (tb - ta)*1e12
+      let dprev[0] = d*1e-12
+      if $vc = 45
+        let dfast[$band] = d
+      else
+        let dslow[$band] = d
+      end
+      let nend[$band] = nend[$band] + 1
+    end
+  end
 end
-if ctt & f25
-  let lk[0] = 0.3933
-  let lk[1] = 2
+* the band whose range holds T with T nearest its centre, then regula falsi on vctrl; each run reads edge 10,
+* after the bias has settled from the line's switching
+let best = 1e9
+foreach band 0 1 2 3 4 5 6 7
+  if nend[$band] = 2
+    if (dfast[$band] <= tps) & (dslow[$band] >= tps)
+      let dist = abs(tps - (dfast[$band] + dslow[$band])/2)
+      if dist < best
+        let best = dist
+        let lbv[0] = $band
+      end
+    end
+  end
 end
-if ctt & f30
-  let lk[0] = 0.3198
-  let lk[1] = 0
-end
-if css & f20
-  let lk[0] = 0.3324
-  let lk[1] = 2
-end
-if css & f25
-  let lk[0] = 0.3742
-  let lk[1] = 1
-end
-if css & f30
-  let lk[0] = 0.3910
-  let lk[1] = 0
-end
-if csc & f20
-  let lk[0] = 0.3118
-  let lk[1] = 1
-end
-if csc & f25
-  let lk[0] = 0.3397
-  let lk[1] = 0
-end
-if csc & f30
-  let lk[0] = 0.4582
-  let lk[1] = 0
-end
-if cff & f20
-  let lk[0] = 0.3788
-  let lk[1] = 6
-end
-if cff & f25
-  let lk[0] = 0.3418
-  let lk[1] = 3
-end
-if cff & f30
-  let lk[0] = 0.3213
-  let lk[1] = 1
+let lb = lbv[0]
+if lb >= 0
+  let v0 = vdv*(lb%2)
+  let v1 = vdv*(floor(lb/2)%2)
+  let v2 = vdv*(floor(lb/4)%2)
+  alter vbb0 dc = $&v0
+  alter vbb1 dc = $&v1
+  alter vbb2 dc = $&v2
+  let st[0] = 0.45
+  let st[1] = dfast[lb]
+  let st[2] = 0.25
+  let st[3] = dslow[lb]
+  let st[4] = 1e9
+  let st[5] = 0
+  while (abs(st[4]) > 0.1) & (st[5] < 8)
+    let st[6] = st[0] + (tps - st[1])*(st[2] - st[0])/(st[3] - st[1])
+    let vx = st[6]
+    alter vctl dc = $&vx
+    let tstop = 9.5*tp + 1.35*tps*1e-12 + 100e-12
+    tran 0.5p $&tstop 0 1p
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(p0)=$&vhh rise=10
+    meas tran tb when v(p8)=$&vhh rise=10
+    if (ta > 0) & (tb > ta)
+      let st[7] = (tb - ta)*1e12
+      let st[4] = st[7] - tps
+      if st[4] < 0
+        let st[0] = st[6]
+        let st[1] = st[7]
+      else
+        let st[2] = st[6]
+        let st[3] = st[7]
+      end
+    else
+      let st[5] = 99
+    end
+    let st[5] = st[5] + 1
+  end
+  if abs(st[4]) <= 0.1
+    let lk[0] = st[6]
+    let lk[1] = lbv[0]
+    let lk[2] = st[7]
+  end
 end
 if lk[1] lt 0
-  echo "no lock point for this corner and fin in the table: no figure"
+  echo "the line holds T in no band, or its search did not reach 0.1 ps: no lock point, no figure"
 else
   let vlk = lk[0]
   let lb = lk[1]
+  let dlk = lk[2]
+  echo "lock_band = $&lb"
+  echo "lock_vctrl_v = $&vlk"
+  echo "lock_delay_ps = $&dlk"
+  * --- 2. the DTCs at that lock point
+  alterparam srch = 0
+  reset
   let v0 = vdv*(lb%2)
   let v1 = vdv*(floor(lb/2)%2)
   let v2 = vdv*(floor(lb/4)%2)
@@ -298,8 +412,11 @@ else
   alter vbb0 dc = $&v0
   alter vbb1 dc = $&v1
   alter vbb2 dc = $&v2
-  echo "lock_band = $&lb"
-  echo "lock_vctrl_v = $&vlk"
+  * the comparator's trip: its own switching point, v(cmp) = v(ramp), swept from 0.1 to 0.6 V
+  dc vtrip 0.1 0.6 1m
+  let vtr = -1
+  meas dc vtr when v(xtrip.cmp)=v(xtrip.ramp)
+  let vtrip[0] = vtr
   let tstop = 11*tp/8 + tp/2
   tran 0.5p $&tstop
   let vbnl = v(vbn)[length(time) - 1]
@@ -587,6 +704,34 @@ else
   if iavg < 0
     let pw = -iavg*vdv*1e6
     echo power_uw = $&pw
+  end
+  * the ramp's start at code 0 (the lowest: every other code starts higher) in each instance at code 0, as its
+  * second ramp's edge rises (11T/8, 100 ps after the share), and the comparator's margin below the lowest
+  let tst = 11*tp/8
+  let vs = vector(4)*0 - 1
+  let vsc0 = -1
+  let vst0 = -1
+  let vst63 = -1
+  let vsb7 = -1
+  meas tran vsc0 find v(xc0.ramp) at=$&tst
+  let vs[0] = vsc0
+  meas tran vst0 find v(xt0c0.ramp) at=$&tst
+  let vs[1] = vst0
+  meas tran vst63 find v(xt63c0.ramp) at=$&tst
+  let vs[2] = vst63
+  meas tran vsb7 find v(xb7c0.ramp) at=$&tst
+  let vs[3] = vsb7
+  echo "ramp_start_c0_v = $&vsc0"
+  echo "ramp_start_t0c0_v = $&vst0"
+  echo "ramp_start_t63c0_v = $&vst63"
+  echo "ramp_start_b7c0_v = $&vsb7"
+  let vsmin = vecmin(vs)
+  echo "ramp_start_min_v = $&vsmin"
+  let vtr = vtrip[0]
+  if vtr > 0
+    echo "comparator_trip_v = $&vtr"
+    let mgn = (vsmin - vtr)*1e3
+    echo "comparator_margin_mv = $&mgn"
   end
 end
 .endc

@@ -190,7 +190,8 @@ N 1380 480 1380 340 {}
 N 1380 340 6420 340 {}
 T {minimum: static, a band change waits for lock} 940 580 0 0 0.12 0.12 {}
 N 1020 0 7980 0 {}
-T {ramp} 1200 -20 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 0 0 0 {name=l400 lab=ramp}
+T {ramp: the array's top plate and the comparator's input} 1060 -20 0 0 0.12 0.12 {}
 T {--- capacitor DAC on the ramp rail: each bit's capacitor (bottom plate bp_k) and its three band sub-capacitors (x0.18, x0.36, x0.72 of its value, b0..b2); plate driver below} 1600 -300 0 0 0.2 0.2 {}
 T {caps ideal, x cscale as the line's band capacitors; Cu = 0.128 fF (C1), LSB = vdd Cu / Iramp with Iramp a fixed share of the line's current (bias copy), so the LSB follows T/256; the line's node capacitance is mostly devices, so cscale moves the LSB against T by about +-10% over the corners: the trim covers it} 1600 -270 0 0 0.15 0.15 {}
 T {band sub-cell: TG (nmos b_j, pmos bb_j) from bp_k to the sub-capacitor's bottom, fins ~ sub-capacitor units so its lag matches the bit's; tie nmos (bb_j) holds the bottom at the ramp while b_j is off (no charge)} 1600 -250 0 0 0.15 0.15 {}
@@ -821,6 +822,7 @@ C {lab_pin.sym} 8020 40 0 1 {name=l338 lab=vss}
 N 7980 -40 7980 40 {}
 N 8020 -10 8020 10 {}
 N 8020 0 8180 0 {}
+C {lab_pin.sym} 8180 0 0 0 {name=l401 lab=cmp}
 T {comparator, 2 fins: equal fins put the threshold near vdd/2; small gate, little nonlinear load on the ramp} 7900 100 0 0 0.12 0.12 {}
 C {asap7/pfet_lvt.sym} 8200 -40 2 1 {name=N75 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 8220 -70 0 1 {name=l339 lab=vdd}
