@@ -65,6 +65,8 @@ TRIM_SV = ROOT / "rtl" / "trim.sv"
 HOLD = 4               # cycles a position is held in the sweep: two to take effect, two read (schedule)
 START_CYCLES = 6       # cycles of the run's first position before the second's bits change
 CAL_SAMPLES = 4        # calq decisions read a pair (rtl/trim.sv CALQ_N, checked against it: calq_n())
+CAL_CODE = 31          # the lane's code in calibration, with dcal (rtl/trim.sv CAL_CODE, checked: cal_code()):
+                       # the DTC's dcal is one unit, so 31 + 1 = 32 units span one phase gap
 CAL_HOLD = 2 + CAL_SAMPLES   # cycles a calibration pair is held: two to take effect, then the samples
 CAL_START = 6          # cycles of a calibration run's first pair before the second's bits change
 PHASE_SLOPE_EDGE = 10e-12   # the ideal phases cross vdd/2 with the slope of a 10 ps ramp from 0 to vdd
@@ -187,6 +189,22 @@ def calq_n(text: str | None = None) -> int:
     if not m:
         raise ValueError("rtl/trim.sv: no CALQ_N parameter found")
     return int(m.group(1))
+
+
+def cal_code(text: str | None = None) -> int:
+    """CAL_CODE of rtl/trim.sv (the lane's DTC code in calibration, with dcal), read from its source."""
+    text = TRIM_SV.read_text() if text is None else text
+    m = re.search(r"localparam\s+logic\s*\[4:0\]\s*CAL_CODE\s*=\s*5'd(\d+)\s*;", text)
+    if not m:
+        raise ValueError("rtl/trim.sv: no CAL_CODE localparam found")
+    return int(m.group(1))
+
+
+def cal_position(k: int, code: int = CAL_CODE) -> int:
+    """The rotator position rtl/trim.sv asks for at phase pair k: 32 k + CAL_CODE (pos_req)."""
+    if not 0 <= k < PAIRS:
+        raise ValueError(f"phase pair must be 0..{PAIRS - 1} (got {k})")
+    return rotmeas.CODES * k + code
 
 
 class TrimSearch:
@@ -356,16 +374,17 @@ def calq_decisions(t, calq, lane, rdum, cycles, T: float, vdd: float, p0, phase:
     return out
 
 
-def read_step_log(text: str) -> tuple[list[tuple[int, int, int, int]], tuple[int, int, int, int]]:
-    """The step log of tests/rtl/tb_trim_steps.sv: "S chop trial k calq" a calq sample, then
-    "D code0 code1 trim cal_fail". ValueError naming the line for one that can't be read, and for a log
-    with no D line."""
+def read_step_log(text: str) -> tuple[list[tuple[int, int, int, int, int]], tuple[int, int, int, int]]:
+    """The step log of tests/rtl/tb_trim_steps.sv: "S chop trial k code calq" a calq sample (code: the
+    lane's DTC code in the position asked), then "D code0 code1 trim cal_fail". ValueError naming the line
+    for one that can't be read, and for a log with no D line."""
     steps, end = [], None
     for i, ln in enumerate(text.splitlines(), start=1):
         w = ln.split()
         if not w:
             continue
-        if w[0] not in ("S", "D") or len(w) != 5 or not all(x.isdigit() for x in w[1:]):
+        want = {"S": 6, "D": 5}.get(w[0])
+        if want is None or len(w) != want or not all(x.isdigit() for x in w[1:]):
             raise ValueError(f"trim step log, line {i}: can't read {ln!r}")
         if end is not None:
             raise ValueError(f"trim step log, line {i}: {ln!r} after the D line")

@@ -1,11 +1,13 @@
 `timescale 1ps/1ps
 // DTC gain trim by chopped calibration (architecture, section Loop, gain trim; design review F3,
-// F4; second review of the plan, case 4).
-// For each of the eight phase pairs k the lane runs phase k at code 0 with dcal (one extra DTC
-// unit, code 32) and the replica runs phase k+1 at code 0: the position is 32k. calq = 1 when the
-// dcal path is first: 32 LSB are shorter than the gap, the LSB is too small, so the trim must go
-// lower (higher trim = more ramp current = smaller LSB). A decision is the majority of the eight
-// pairs (each pair the majority of CALQ_N samples), ties toward the lower code.
+// F4, H3; second review of the plan, case 4).
+// For each of the eight phase pairs k the lane runs phase k at code 31 with dcal and the replica runs
+// phase k+1 at code 0: the position is 32k + 31. The DTC's dcal is one unit capacitor (cells/dtc.sch),
+// so code 31 plus dcal is K = 32 units, one phase gap: the lane's edge then lands 32 LSB after phase k,
+// against the replica's phase k+1 one gap after it. calq = 1 when the dcal path is first: 32 LSB are
+// shorter than the gap, the LSB is too small, so the trim must go lower (higher trim = more ramp
+// current = smaller LSB). A decision is the majority of the eight pairs (each pair the majority of
+// CALQ_N samples), ties toward the lower code.
 // A full binary search of the 6-bit trim runs in chop state 0 and another in chop state 1 (roles
 // and arbiter inputs swapped in the circuit; calq keeps its meaning). Each ends on its flip code,
 // the highest code that reads "raise" (the next code up reads "lower"); the trim is the mean of
@@ -25,7 +27,7 @@ module trim #(
   input  logic [5:0] man_trim,
   input  logic       calq,         // synchronised arbiter decision
   input  logic       pos_done,     // the rotator position reached pos_req and settled
-  output logic [7:0] pos_req,      // 32k while calibrating
+  output logic [7:0] pos_req,      // 32k + CAL_CODE while calibrating
   output logic       cal_en,
   output logic       dcal,
   output logic       chop,
@@ -35,6 +37,8 @@ module trim #(
   output logic [5:0] code0,        // flip code of the search in chop state 0 (status)
   output logic [5:0] code1         // flip code of the search in chop state 1 (status)
 );
+  // the lane's code in calibration: with dcal's one unit, 31 + 1 = 32 units span one phase gap
+  localparam logic [4:0] CAL_CODE = 5'd31;
   localparam logic [2:0] T_IDLE = 3'd0, T_MOVE = 3'd1, T_SETTLE = 3'd2, T_SAMPLE = 3'd3,
                          T_DECIDE = 3'd4, T_DONE = 3'd5;
   localparam int unsigned QW = $clog2(CALQ_N + 1);
@@ -65,7 +69,7 @@ module trim #(
   assign lower = pcnt >= 4'd4;                    // 4 of 8 pairs: ties toward the lower code
   assign codev = lower ? code : trial;            // the trial bit stays where it reads "raise"
   assign csum  = {1'b0, code0} + {1'b0, codev} + 7'd1;
-  assign pos_req = {k, 5'd0};
+  assign pos_req = {k, CAL_CODE};
   assign done  = tst == T_DONE;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -95,6 +95,17 @@ def test_calq_n_is_read_from_trim_sv():
         rot.calq_n("module trim; endmodule")
 
 
+def test_cal_code_is_read_from_trim_sv_and_spans_the_gap_with_dcal():
+    # the DTC's dcal is one unit (cells/dtc.sch): code 31 plus dcal is 32 units, one phase gap
+    assert rot.cal_code() == rot.CAL_CODE == rotmeas.CODES - 1
+    assert rot.cal_code("localparam logic [4:0] CAL_CODE = 5'd7;") == 7
+    with pytest.raises(ValueError):
+        rot.cal_code("module trim; endmodule")
+    assert [rot.cal_position(k) for k in range(8)] == [32 * k + 31 for k in range(8)]
+    with pytest.raises(ValueError):
+        rot.cal_position(8)
+
+
 def _table(flip, offset):
     """calq for (chop, trial, k): 1 (lower) when the trial is above pair k's flip, moved by the decision's
     offset, the other way in chop state 1."""
@@ -109,7 +120,7 @@ def _python_steps(calq, n=rot.CAL_SAMPLES):
     while (req := ts.next_trial()) is not None:
         chop, trial = req
         samples = [[calq(chop, trial, k)] * n for k in range(8)]
-        steps += [(chop, trial, k, samples[k][0]) for k in range(8) for _ in range(n)]
+        steps += [(chop, trial, k, rot.CAL_CODE, samples[k][0]) for k in range(8) for _ in range(n)]
         ts.feed(samples)
     return steps, ts
 
@@ -201,11 +212,12 @@ def test_calq_decisions_refuse_a_missing_edge():
 
 
 def test_step_log_reads_and_refuses_what_it_cannot_read():
-    steps, end = rot.read_step_log("S 0 32 0 1\nS 0 32 1 0\n\nD 20 21 21 0\n")
-    assert steps == [(0, 32, 0, 1), (0, 32, 1, 0)] and end == (20, 21, 21, 0)
-    for bad, what in (("S 0 32 0\nD 1 1 1 0\n", "line 1"), ("S 0 x 0 1\nD 1 1 1 0\n", "line 1"),
-                      ("S 0 32 0 1\nwarning: y\nD 1 1 1 0\n", "line 2"),
-                      ("D 1 1 1 0\nS 0 32 0 1\n", "after the D line"), ("S 0 32 0 1\n", "no D line")):
+    steps, end = rot.read_step_log("S 0 32 0 31 1\nS 0 32 1 31 0\n\nD 20 21 21 0\n")
+    assert steps == [(0, 32, 0, 31, 1), (0, 32, 1, 31, 0)] and end == (20, 21, 21, 0)
+    for bad, what in (("S 0 32 0 1\nD 1 1 1 0\n", "line 1"), ("S 0 x 0 31 1\nD 1 1 1 0\n", "line 1"),
+                      ("S 0 32 0 31 1\nwarning: y\nD 1 1 1 0\n", "line 2"),
+                      ("S 0 32 0 31 1\nD 1 1 1\n", "line 2"),
+                      ("D 1 1 1 0\nS 0 32 0 31 1\n", "after the D line"), ("S 0 32 0 31 1\n", "no D line")):
         with pytest.raises(ValueError, match=what):
             rot.read_step_log(bad)
 

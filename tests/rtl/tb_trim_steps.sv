@@ -2,8 +2,8 @@
 // Step log of rtl/trim.sv for tests/test_rotator.py (Icarus, iverilog -g2012): the calibration run with
 // calq from a table the test writes (calq.hex, read with $readmemh: entry chop*512 + trial*8 + k is calq
 // for that chop state, trial code and phase pair), pos_done held high. Prints one line a calq sample,
-// "S chop trial k calq", and at the end "D code0 code1 trim cal_fail"; ends with an error after MAXCYC
-// cycles without done.
+// "S chop trial k code calq" (code: the lane's DTC code in the position asked, pos_req[4:0]), and at the
+// end "D code0 code1 trim cal_fail"; ends with an error after MAXCYC cycles without done.
 module tb_trim_steps;
   localparam int unsigned MAXCYC = 20000;
 
@@ -30,7 +30,7 @@ module tb_trim_steps;
     #100 rst_n = 1'b1;
     for (int n = 0; n < MAXCYC; n++) begin
       @(posedge clk);
-      if (dut.tst == 3'd3) $display("S %0d %0d %0d %0d", chop, dut.trial, pos_req[7:5], calq);
+      if (dut.tst == 3'd3) $display("S %0d %0d %0d %0d %0d", chop, dut.trial, pos_req[7:5], pos_req[4:0], calq);
       if (done) begin
         $display("D %0d %0d %0d %0d", code0, code1, dut.trim_q, cal_fail);
         $finish(0);
