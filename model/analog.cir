@@ -4,8 +4,9 @@
 * in the logic's place). Every {name} is a .param line of params.inc, written by pohtap/model.py with
 * the fits of this corner and fin (pohtap/fit.py); units in model/*.va.
 *
-* Nodes driven from outside: the logic's settings ffast fslow arm cp_en b0 b1 b2 t0..t5 chop (0 or vdd),
-* the pairing kh kr (0 or vdd), the stimulus's error estim (ps).
+* Nodes driven from outside: the logic's settings ffast fslow arm cp_en b0 b1 b2 t0..t5 dcal chop and the
+* lane's DTC code code0..code4 (pos<4:0>) (0 or vdd), the pairing kh kr (0 or vdd), the stimulus's error
+* estim (ps).
 * Nodes out: vctrl (V), d = D (ps), tq0..tq7 pq vlo vhi calq (0 or vdd), fs = DTC full scale (ps).
 
 * line: D(vctrl, band) through the bias's pole
@@ -31,7 +32,8 @@ Cloop vctrl 0 {cloop}
 Nobs d vctrl tq0 tq1 tq2 tq3 tq4 tq5 tq6 tq7 pq vlo vhi mobs
 .model mobs pohtap_observe vdd={vdd} tper={tper} tsoff={tsoff} vcl={vcl} vch={vch} pqmode={pqmode}
 
-* DTC full scale against trim and the arbiter's decision in calibration
-Ndtc t0 t1 t2 t3 t4 t5 chop d calq fs mdtc
+* DTC full scale against trim and the arbiter's decision in calibration: the lane at code0..code4 with dcal
+* against the replica at code 0 (model/dtc.va)
+Ndtc t0 t1 t2 t3 t4 t5 code0 code1 code2 code3 code4 dcal chop d calq fs mdtc
 .model mdtc pohtap_dtc vdd={vdd} c0={dtc_c0} c1={dtc_c1} c2={dtc_c2} lsb_scale={dtc_lsb_scale}
 + oarb={oarb}

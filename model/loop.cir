@@ -43,6 +43,8 @@ Aout [ffast_d fslow_d arm_d cpen_d b0_d b1_d b2_d t0_d t1_d t2_d t3_d t4_d t5_d 
 + locked_d harm_d calfail_d st0_d st1_d st2_d st3_d rd0_d rd1_d rd2_d rd3_d rd4_d rd5_d rd6_d rd7_d]
 + [ffast fslow arm cp_en b0 b1 b2 t0 t1 t2 t3 t4 t5 dcal cal_en chop locked harmonic cal_fail st0 st1
 + st2 st3 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7] mdac
+* the lane's DTC code pos<4:0> to the DTC's decision (model/dtc.va: code 31 with dcal in calibration)
+Acode [pos4_d pos3_d pos2_d pos1_d pos0_d] [code4 code3 code2 code1 code0] mdac
 .model mdac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=10e-12
 + t_fall=10e-12)
 

@@ -360,12 +360,13 @@ def cold_start(p: dict, c, stim: Stimulus | None = None, folder: Path | None = N
 def open_run(p: dict, c, band: int, vctrl0: float, tstop: float, stim: Stimulus,
              folder: Path, centre: bool = False) -> dict:
     """The analog model alone (model/open.cir), the logic's settings held: armed, pump on, the
-    given band, trim 32, no force; vctrl from vctrl0."""
+    given band, trim 32, the lane at code 0 without dcal, no force; vctrl from vctrl0."""
     vdd = p["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
     osdi = compile_va(folder)
     src = ["* the logic's settings, held", f"Varm arm 0 {vdd:.6g}", f"Vcpen cp_en 0 {vdd:.6g}",
-           "Vffast ffast 0 0", "Vfslow fslow 0 0", "Vchop chop 0 0"]
+           "Vffast ffast 0 0", "Vfslow fslow 0 0", "Vchop chop 0 0", "Vdcal dcal 0 0"]
+    src += [f"Vcode{k} code{k} 0 0" for k in range(5)]
     src += [f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0:.6g}" for k in range(3)]
     src += [f"Vt{k} t{k} 0 {vdd if (32 >> k) & 1 else 0:.6g}" for k in range(6)]
     src += [f"Vkh kh 0 {vdd if stim.harmonics else 0:.6g}", f"Vkr kr 0 {vdd if stim.runts else 0:.6g}"]

@@ -9,7 +9,7 @@ to block simulations of the transistor cells by `pohtap/fit.py`, and closed arou
 | `line.va` | delay line and bias | vb + tau_b dvb/dt = vctrl; D = sum_j w_j(band) D_j(vb), D_j a polynomial in vb per band (tangent beyond the fitted range): a cubic through four even points over the forced range (V_slow to V_fast) in a band that can hold T at this fin, the straight line through the forced ends in the others (all the band search reads of them) |
 | `pump.va` | detector and pump, averaged over a cycle | e = D - T(1 + k) + e_stim; x = e - e_off, clipped at one period; I = arm cp_en Icp(vctrl, sign x) h(x)/T, h = kpd x + (kpdn - kpd) min(max(x, -e_knee), e_knee): the near-lock gain kpdn within the knee (the loop's tail), kpd beyond (a large error's kick), both fitted to the detector and pump's charge a cycle at twelve skews from -20 to 20 ps; Iup, Idn as measured (50 mV table); force switches to V_fast, V_slow through r_sw |
 | `observe.va` | samplers and comparators | tq[k] = [((4 - k) D/8 + T/16 + tsoff) mod T < T/2], pq = [(tsoff - D) mod T < T/2], vlo, vhi at the pump's compliance ends |
-| `dtc.va` | DTC gain and calibration decision | FS(trim) = 32 LSB = lsb_scale / (c0 + c1 trim + c2 trim^2), fitted in the band the logic keeps (rtl/seq.sv's bisection on the fitted forced ends) at its lock point; calq = [FS + o_arb (chop ? -1 : 1) < D/8] |
+| `dtc.va` | DTC gain and calibration decision | FS(trim) = 32 LSB = lsb_scale / (c0 + c1 trim + c2 trim^2), fitted in the band the logic keeps (rtl/seq.sv's bisection on the fitted forced ends) at its lock point; calq = [K FS/32 + o_arb (chop ? -1 : 1) < D/8], K = code + dcal the lane's units (the logic's calibration position, code 31 with dcal, gives K = 32) |
 | `analog.cir` | the four joined, with the loop capacitor (the cp cell's Cloop x cscale) | |
 | `loop.cir` | the loop with the logic (d_cosim, Icarus Verilog, outputs 10 ps after their ckl edge), the logic clock (ckl = fin/8), bridges, the pairing k (XSPICE flip-flops) | |
 | `open.cir` | the analog part with the logic's settings held by sources (step response) | |
