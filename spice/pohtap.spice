@@ -3,6 +3,8 @@
 * Supplies: vdd feeds the DLL, vddr the rotator, so that a deck can split the power (tie both to one
 * source where the split is not wanted).
 * pos<7:0>: pos<4:0> the DTC code, pos<7:5> the phase in Gray code (see spice/rotator.spice).
+* cal_en (the logic's, high while it calibrates) idles the rotator's replica DTC, its buffer and the arbiter
+* outside calibration (spice/rotator.spice, spice/dtcgate.spice).
 .include dll.spice
 .include rotator.spice
 

@@ -19,11 +19,18 @@
 * dcal low. arb (a = lane, b = replica) gives calq = 1 when the lane's edge comes first.
 * Position registers: eight tapff clocked by the fixed tap P4 load pos<7:0> every cycle (the loop bench holds
 * the position constant by ideal sources).
+* cal_en (the logic's, high while it calibrates) idles the replica outside calibration: its three selected
+* edges reach its DTC through a dtcgate (spice/dtcgate.spice) enabled by cal_en, so with cal_en low the
+* replica's DTC holds its preset, draws no ramp current and switches nothing, and its buffer and the arbiter
+* see no edge. The gates sit after the selectors: every selector and its inputs run as before, so every tap
+* carries the same load whatever cal_en is (the replica's selectors can't be idled: their enables are the
+* shared decode's, and an input whose enable is off loads its tap less than one that passes it). The lane's
+* DTC has the same gates with en at vdd, so both paths keep the same delay from the taps.
 * Not yet built: the ld handshake of F2 (ld is a port and unused: select loaded only while the old and new
 * inputs are at the same level, position as bundled data synchronised in the tap domain); the chop swap (chop is
-* a port and unused: roles and arbiter inputs swapped, dcal on the replica); cal_en (unused: the replica's
-* selectors and DTC run every cycle, not idle outside calibration).
+* a port and unused: roles and arbiter inputs swapped, dcal on the replica).
 * Every net of this level carries {cwire} to ground.
+.include dtcgate.spice
 .subckt rotator p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
 + cal_en chop vbn b0 b1 b2 lane calq vdd vss
 * position registers (tapff: d clk q vdd vss), clocked by the fixed tap P4
@@ -45,9 +52,13 @@ xsls p6 p7 p1 p0 p5 p4 p2 p3 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6
 xsr  p1 p2 p4 p3 p0 p7 p5 p6 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rin   vdd vss sel8
 xsrp p6 p7 p1 p0 p5 p4 p2 p3 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rpre  vdd vss sel8
 xsrs p7 p0 p2 p1 p6 p5 p3 p4 e0 e1 e2 e3 e4 e5 e6 e7 eb0 eb1 eb2 eb3 eb4 eb5 eb6 eb7 rsh   vdd vss sel8
+* enables between the selectors and the DTCs (dtcgate: sin ssh spre en in tsh tpre vdd vss): the lane's always
+* on, the replica's on cal_en
+xgl lin lsh lpre vdd lgin lgsh lgpre vdd vss dtcgate
+xgr rin rsh rpre cal_en rgin rgsh rgpre vdd vss dtcgate
 * DTCs (dtc: in tpre tsh d0 d1 d2 d3 d4 dcal t0..t5 vbn b0 b1 b2 out vdd vss)
-xdl lin lpre lsh d0 d1 d2 d3 d4 dcal t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 lout vdd vss dtc
-xdr rin rpre rsh vss vss vss vss vss vss t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 rout vdd vss dtc
+xdl lgin lgpre lgsh d0 d1 d2 d3 d4 dcal t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 lout vdd vss dtc
+xdr rgin rgpre rgsh vss vss vss vss vss vss t0 t1 t2 t3 t4 t5 vbn b0 b1 b2 rout vdd vss dtc
 * lane buffers (obuf: in out vdd vss) and their 20 fF loads
 xbl lout lane vdd vss obuf
 xbr rout rdum vdd vss obuf
@@ -118,6 +129,12 @@ cw_lsh lsh 0 {cwire}
 cw_rin rin 0 {cwire}
 cw_rpre rpre 0 {cwire}
 cw_rsh rsh 0 {cwire}
+cw_lgin lgin 0 {cwire}
+cw_lgpre lgpre 0 {cwire}
+cw_lgsh lgsh 0 {cwire}
+cw_rgin rgin 0 {cwire}
+cw_rgpre rgpre 0 {cwire}
+cw_rgsh rgsh 0 {cwire}
 cw_lout lout 0 {cwire}
 cw_rout rout 0 {cwire}
 cw_rdum rdum 0 {cwire}
