@@ -2,8 +2,10 @@
 * side by side, and a twentieth for the comparator's trip
 * Thirteen at the lock band and trim 32 (codes 0 1 2 3 7 8 15 16 23 24 30 31, and 31 with dcal); four for the
 * trim ends (trim 0 and trim 63, codes 0 and 31 with dcal); two at band 111 (codes 0 and 15), the band ratio.
-* Phases of an ideal fin clock, each through two inverters: tpre = P(s+5), tsh = P(s+6), in = P(s); P(s+5) and
-* P(s+6) rise 5T/8 and 6T/8 after the preceding edge of in (F1: the DTC is timed by rising edges only).
+* Phases of an ideal fin clock, each through two inverters for each instance: tpre = P(s+5), tsh = P(s+6),
+* in = P(s); P(s+5) and P(s+6) rise 5T/8 and 6T/8 after the preceding edge of in (F1: the DTC is timed by
+* rising edges only). Each second inverter is as strong as the stage that drives that input in the product
+* (spice/dtcgate.spice: in 4 / 6 fins, tsh 6 / 8, tpre a 2-fin NAND).
 * The deck is two circuits (.if on srch; .control runs the first, then alterparam srch = 0 and reset):
 * 1. srch = 1: the line's lock point at this corner and fin, found here on every run (no table): the bias cell
 *    and the whole line (spice/vcdl.spice, each tap on 4 fF x cscale, `in` through two inverters), as
@@ -12,14 +14,16 @@
 *    holds T with T nearest its centre, then regula falsi on vctrl until D = T within 0.1 ps at edge 10.
 *    Prints lock_band, lock_vctrl_v, lock_delay_ps; without a lock point, no other figure.
 * 2. srch = 0: the DTCs on the bias cell at that band and vctrl (vbn feeds every DTC's bias copy).
-* Prints each delay (in rising to out rising at vdd/2, second ramp), LSB (endpoint line through codes 0 and
-* 31), INL and DNL in LSB (endpoint fit over the codes run), the dcal step, full scale (code 0 to code 31 +
-* dcal) at trims 32, 0 and 63 against the gap T/8 and their ratios to it, the residue at trim 32 and the
-* trim's margin (how far inside [FS(63), FS(0)] the gap lies, in % of the gap), the LSB at band 111 (codes
-* 0 to 15) against the lock band's, the power of one DTC (code 16) over one period, and the comparator's
-* margin: its trip (the inverter's own switching point, v(cmp) = v(ramp), from a DC sweep of the twentieth
-* instance's ramp node), each code-0 instance's ramp start (v(ramp) as the second ramp's edge rises, after
-* the share) and the lowest of them less the trip (comparator_margin_mv).
+* Prints each delay (in rising to out rising at vdd/2, second ramp; an instance whose output has not risen
+* by the end of the run, just before the next preset, is named and no figure that needs it is printed),
+* LSB (endpoint line through codes 0 and 31), INL and DNL in LSB (endpoint fit over the codes run), the
+* dcal step, full scale (code 0 to code 31 + dcal) at trims 32, 0 and 63 against the gap T/8 and their
+* ratios to it, the residue at trim 32 and the trim's margin (how far inside [FS(63), FS(0)] the gap lies,
+* in % of the gap), the LSB at band 111 (codes 0 to 15) against the lock band's, the power of one DTC
+* (code 16) over one period, and the comparator's margin: its trip (the inverter's own switching point,
+* v(cmp) = v(ramp), from a DC sweep of the twentieth instance's ramp node), each code-0 instance's ramp
+* start (v(ramp) as the second ramp's edge rises, after the share) and the lowest of them less the trip
+* (comparator_margin_mv).
 .option method=trap rshunt=1e9
 * rshunt: 1 GOhm from each node to ground only lets the operating point converge at ff, -40 C (the ramp node
 * and the trim sources float between share and ramp); 0.5 nA against a 50 uA ramp.
@@ -33,18 +37,25 @@
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 .subckt bdrv a y vdd vss
-* bench driver for in: two inverters, the second about a selector's output stage
+* bench driver for in: two inverters, the second as dtcgate's in driver
 N1 m a vss vss nmos_lvt l=21n nfin=2 nf=1
 N2 m a vdd vdd pmos_lvt l=21n nfin=2 nf=1
 N3 y m vss vss nmos_lvt l=21n nfin=4 nf=1
-N4 y m vdd vdd pmos_lvt l=21n nfin=4 nf=1
+N4 y m vdd vdd pmos_lvt l=21n nfin=6 nf=1
 .ends
-.subckt bdrvx a y vdd vss
-* shared driver for tpre and tsh of all the instances
-N1 m a vss vss nmos_lvt l=21n nfin=6 nf=1
-N2 m a vdd vdd pmos_lvt l=21n nfin=6 nf=1
-N3 y m vss vss nmos_lvt l=21n nfin=24 nf=1
-N4 y m vdd vdd pmos_lvt l=21n nfin=24 nf=1
+.subckt bdrvs a y vdd vss
+* bench driver for tsh: two inverters, the second as dtcgate's tsh driver
+N1 m a vss vss nmos_lvt l=21n nfin=2 nf=1
+N2 m a vdd vdd pmos_lvt l=21n nfin=2 nf=1
+N3 y m vss vss nmos_lvt l=21n nfin=6 nf=1
+N4 y m vdd vdd pmos_lvt l=21n nfin=8 nf=1
+.ends
+.subckt bdrvp a y vdd vss
+* bench driver for tpre: two inverters, the second about dtcgate's 2-fin NAND
+N1 m a vss vss nmos_lvt l=21n nfin=2 nf=1
+N2 m a vdd vdd pmos_lvt l=21n nfin=2 nf=1
+N3 y m vss vss nmos_lvt l=21n nfin=2 nf=1
+N4 y m vdd vdd pmos_lvt l=21n nfin=2 nf=1
 .ends
 * the line's bias (both circuits): the bias cell, its ibn loaded by the pump's reference mirror as in the vcdl
 * bench; band and vctrl from .control
@@ -87,158 +98,230 @@ Vdut vddu 0 {vdd}
 Vp5 p5 0 PULSE({vdd} 0 {tper/2} 10p 10p {tper/2-10p} {tper})
 Vp6 p6 0 PULSE(0 {vdd} {tper/8} 10p 10p {tper/2-10p} {tper})
 Vp0 p0 0 PULSE(0 {vdd} {3*tper/8} 10p 10p {tper/2-10p} {tper})
-Xdp5 p5 tpre vdd 0 bdrvx
-Xdp6 p6 tsh vdd 0 bdrvx
-Cw_tpre tpre 0 {cwire}
-Cw_tsh tsh 0 {cwire}
 * c0: code 0, trim 32, lock band
 Xdic0 p0 inc0 vdd 0 bdrv
+Xdpc0 p5 tpc0 vdd 0 bdrvp
+Xdsc0 p6 tsc0 vdd 0 bdrvs
+Cw_tpc0 tpc0 0 {cwire}
+Cw_tsc0 tsc0 0 {cwire}
 Cw_inc0 inc0 0 {cwire}
-Xc0 inc0 tpre tsh 0 0 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc0 vdd 0 dtc
+Xc0 inc0 tpc0 tsc0 0 0 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc0 vdd 0 dtc
 Cw_outc0 outc0 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc0 ldc0 outc0 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc0 ldc0 outc0 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c1: code 1, trim 32, lock band
 Xdic1 p0 inc1 vdd 0 bdrv
+Xdpc1 p5 tpc1 vdd 0 bdrvp
+Xdsc1 p6 tsc1 vdd 0 bdrvs
+Cw_tpc1 tpc1 0 {cwire}
+Cw_tsc1 tsc1 0 {cwire}
 Cw_inc1 inc1 0 {cwire}
-Xc1 inc1 tpre tsh hi 0 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc1 vdd 0 dtc
+Xc1 inc1 tpc1 tsc1 hi 0 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc1 vdd 0 dtc
 Cw_outc1 outc1 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc1 ldc1 outc1 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc1 ldc1 outc1 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c2: code 2, trim 32, lock band
 Xdic2 p0 inc2 vdd 0 bdrv
+Xdpc2 p5 tpc2 vdd 0 bdrvp
+Xdsc2 p6 tsc2 vdd 0 bdrvs
+Cw_tpc2 tpc2 0 {cwire}
+Cw_tsc2 tsc2 0 {cwire}
 Cw_inc2 inc2 0 {cwire}
-Xc2 inc2 tpre tsh 0 hi 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc2 vdd 0 dtc
+Xc2 inc2 tpc2 tsc2 0 hi 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc2 vdd 0 dtc
 Cw_outc2 outc2 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc2 ldc2 outc2 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc2 ldc2 outc2 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c3: code 3, trim 32, lock band
 Xdic3 p0 inc3 vdd 0 bdrv
+Xdpc3 p5 tpc3 vdd 0 bdrvp
+Xdsc3 p6 tsc3 vdd 0 bdrvs
+Cw_tpc3 tpc3 0 {cwire}
+Cw_tsc3 tsc3 0 {cwire}
 Cw_inc3 inc3 0 {cwire}
-Xc3 inc3 tpre tsh hi hi 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc3 vdd 0 dtc
+Xc3 inc3 tpc3 tsc3 hi hi 0 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc3 vdd 0 dtc
 Cw_outc3 outc3 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc3 ldc3 outc3 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc3 ldc3 outc3 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c7: code 7, trim 32, lock band
 Xdic7 p0 inc7 vdd 0 bdrv
+Xdpc7 p5 tpc7 vdd 0 bdrvp
+Xdsc7 p6 tsc7 vdd 0 bdrvs
+Cw_tpc7 tpc7 0 {cwire}
+Cw_tsc7 tsc7 0 {cwire}
 Cw_inc7 inc7 0 {cwire}
-Xc7 inc7 tpre tsh hi hi hi 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc7 vdd 0 dtc
+Xc7 inc7 tpc7 tsc7 hi hi hi 0 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc7 vdd 0 dtc
 Cw_outc7 outc7 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc7 ldc7 outc7 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc7 ldc7 outc7 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c8: code 8, trim 32, lock band
 Xdic8 p0 inc8 vdd 0 bdrv
+Xdpc8 p5 tpc8 vdd 0 bdrvp
+Xdsc8 p6 tsc8 vdd 0 bdrvs
+Cw_tpc8 tpc8 0 {cwire}
+Cw_tsc8 tsc8 0 {cwire}
 Cw_inc8 inc8 0 {cwire}
-Xc8 inc8 tpre tsh 0 0 0 hi 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc8 vdd 0 dtc
+Xc8 inc8 tpc8 tsc8 0 0 0 hi 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc8 vdd 0 dtc
 Cw_outc8 outc8 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc8 ldc8 outc8 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc8 ldc8 outc8 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c15: code 15, trim 32, lock band
 Xdic15 p0 inc15 vdd 0 bdrv
+Xdpc15 p5 tpc15 vdd 0 bdrvp
+Xdsc15 p6 tsc15 vdd 0 bdrvs
+Cw_tpc15 tpc15 0 {cwire}
+Cw_tsc15 tsc15 0 {cwire}
 Cw_inc15 inc15 0 {cwire}
-Xc15 inc15 tpre tsh hi hi hi hi 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc15 vdd 0 dtc
+Xc15 inc15 tpc15 tsc15 hi hi hi hi 0 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc15 vdd 0 dtc
 Cw_outc15 outc15 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc15 ldc15 outc15 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc15 ldc15 outc15 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c16: code 16, trim 32, lock band
 Xdic16 p0 inc16 vdd 0 bdrv
+Xdpc16 p5 tpc16 vdd 0 bdrvp
+Xdsc16 p6 tsc16 vdd 0 bdrvs
+Cw_tpc16 tpc16 0 {cwire}
+Cw_tsc16 tsc16 0 {cwire}
 Cw_inc16 inc16 0 {cwire}
-Xc16 inc16 tpre tsh 0 0 0 0 hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc16 vddu 0 dtc
+Xc16 inc16 tpc16 tsc16 0 0 0 0 hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc16 vddu 0 dtc
 Cw_outc16 outc16 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc16 ldc16 outc16 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc16 ldc16 outc16 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c23: code 23, trim 32, lock band
 Xdic23 p0 inc23 vdd 0 bdrv
+Xdpc23 p5 tpc23 vdd 0 bdrvp
+Xdsc23 p6 tsc23 vdd 0 bdrvs
+Cw_tpc23 tpc23 0 {cwire}
+Cw_tsc23 tsc23 0 {cwire}
 Cw_inc23 inc23 0 {cwire}
-Xc23 inc23 tpre tsh hi hi hi 0 hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc23 vdd 0 dtc
+Xc23 inc23 tpc23 tsc23 hi hi hi 0 hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc23 vdd 0 dtc
 Cw_outc23 outc23 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc23 ldc23 outc23 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc23 ldc23 outc23 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c24: code 24, trim 32, lock band
 Xdic24 p0 inc24 vdd 0 bdrv
+Xdpc24 p5 tpc24 vdd 0 bdrvp
+Xdsc24 p6 tsc24 vdd 0 bdrvs
+Cw_tpc24 tpc24 0 {cwire}
+Cw_tsc24 tsc24 0 {cwire}
 Cw_inc24 inc24 0 {cwire}
-Xc24 inc24 tpre tsh 0 0 0 hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc24 vdd 0 dtc
+Xc24 inc24 tpc24 tsc24 0 0 0 hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc24 vdd 0 dtc
 Cw_outc24 outc24 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc24 ldc24 outc24 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc24 ldc24 outc24 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c30: code 30, trim 32, lock band
 Xdic30 p0 inc30 vdd 0 bdrv
+Xdpc30 p5 tpc30 vdd 0 bdrvp
+Xdsc30 p6 tsc30 vdd 0 bdrvs
+Cw_tpc30 tpc30 0 {cwire}
+Cw_tsc30 tsc30 0 {cwire}
 Cw_inc30 inc30 0 {cwire}
-Xc30 inc30 tpre tsh 0 hi hi hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc30 vdd 0 dtc
+Xc30 inc30 tpc30 tsc30 0 hi hi hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc30 vdd 0 dtc
 Cw_outc30 outc30 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc30 ldc30 outc30 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc30 ldc30 outc30 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c31: code 31, trim 32, lock band
 Xdic31 p0 inc31 vdd 0 bdrv
+Xdpc31 p5 tpc31 vdd 0 bdrvp
+Xdsc31 p6 tsc31 vdd 0 bdrvs
+Cw_tpc31 tpc31 0 {cwire}
+Cw_tsc31 tsc31 0 {cwire}
 Cw_inc31 inc31 0 {cwire}
-Xc31 inc31 tpre tsh hi hi hi hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc31 vdd 0 dtc
+Xc31 inc31 tpc31 tsc31 hi hi hi hi hi 0 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc31 vdd 0 dtc
 Cw_outc31 outc31 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc31 ldc31 outc31 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc31 ldc31 outc31 0 0 nmos_lvt l=21n nfin=2 nf=1
 * c32: code 31 with dcal, trim 32, lock band
 Xdic32 p0 inc32 vdd 0 bdrv
+Xdpc32 p5 tpc32 vdd 0 bdrvp
+Xdsc32 p6 tsc32 vdd 0 bdrvs
+Cw_tpc32 tpc32 0 {cwire}
+Cw_tsc32 tsc32 0 {cwire}
 Cw_inc32 inc32 0 {cwire}
-Xc32 inc32 tpre tsh hi hi hi hi hi hi 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc32 vdd 0 dtc
+Xc32 inc32 tpc32 tsc32 hi hi hi hi hi hi 0 0 0 0 0 hi vbn bb0 bb1 bb2 outc32 vdd 0 dtc
 Cw_outc32 outc32 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpc32 ldc32 outc32 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnc32 ldc32 outc32 0 0 nmos_lvt l=21n nfin=2 nf=1
 * t0c0: code 0, trim 0, lock band
 Xdit0c0 p0 int0c0 vdd 0 bdrv
+Xdpt0c0 p5 tpt0c0 vdd 0 bdrvp
+Xdst0c0 p6 tst0c0 vdd 0 bdrvs
+Cw_tpt0c0 tpt0c0 0 {cwire}
+Cw_tst0c0 tst0c0 0 {cwire}
 Cw_int0c0 int0c0 0 {cwire}
-Xt0c0 int0c0 tpre tsh 0 0 0 0 0 0 0 0 0 0 0 0 vbn bb0 bb1 bb2 outt0c0 vdd 0 dtc
+Xt0c0 int0c0 tpt0c0 tst0c0 0 0 0 0 0 0 0 0 0 0 0 0 vbn bb0 bb1 bb2 outt0c0 vdd 0 dtc
 Cw_outt0c0 outt0c0 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpt0c0 ldt0c0 outt0c0 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnt0c0 ldt0c0 outt0c0 0 0 nmos_lvt l=21n nfin=2 nf=1
 * t0cal: code 31 with dcal, trim 0, lock band
 Xdit0cal p0 int0cal vdd 0 bdrv
+Xdpt0cal p5 tpt0cal vdd 0 bdrvp
+Xdst0cal p6 tst0cal vdd 0 bdrvs
+Cw_tpt0cal tpt0cal 0 {cwire}
+Cw_tst0cal tst0cal 0 {cwire}
 Cw_int0cal int0cal 0 {cwire}
-Xt0cal int0cal tpre tsh hi hi hi hi hi hi 0 0 0 0 0 0 vbn bb0 bb1 bb2 outt0cal vdd 0 dtc
+Xt0cal int0cal tpt0cal tst0cal hi hi hi hi hi hi 0 0 0 0 0 0 vbn bb0 bb1 bb2 outt0cal vdd 0 dtc
 Cw_outt0cal outt0cal 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpt0cal ldt0cal outt0cal vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnt0cal ldt0cal outt0cal 0 0 nmos_lvt l=21n nfin=2 nf=1
 * t63c0: code 0, trim 63, lock band
 Xdit63c0 p0 int63c0 vdd 0 bdrv
+Xdpt63c0 p5 tpt63c0 vdd 0 bdrvp
+Xdst63c0 p6 tst63c0 vdd 0 bdrvs
+Cw_tpt63c0 tpt63c0 0 {cwire}
+Cw_tst63c0 tst63c0 0 {cwire}
 Cw_int63c0 int63c0 0 {cwire}
-Xt63c0 int63c0 tpre tsh 0 0 0 0 0 0 hi hi hi hi hi hi vbn bb0 bb1 bb2 outt63c0 vdd 0 dtc
+Xt63c0 int63c0 tpt63c0 tst63c0 0 0 0 0 0 0 hi hi hi hi hi hi vbn bb0 bb1 bb2 outt63c0 vdd 0 dtc
 Cw_outt63c0 outt63c0 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpt63c0 ldt63c0 outt63c0 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnt63c0 ldt63c0 outt63c0 0 0 nmos_lvt l=21n nfin=2 nf=1
 * t63cal: code 31 with dcal, trim 63, lock band
 Xdit63cal p0 int63cal vdd 0 bdrv
+Xdpt63cal p5 tpt63cal vdd 0 bdrvp
+Xdst63cal p6 tst63cal vdd 0 bdrvs
+Cw_tpt63cal tpt63cal 0 {cwire}
+Cw_tst63cal tst63cal 0 {cwire}
 Cw_int63cal int63cal 0 {cwire}
-Xt63cal int63cal tpre tsh hi hi hi hi hi hi hi hi hi hi hi hi vbn bb0 bb1 bb2 outt63cal vdd 0 dtc
+Xt63cal int63cal tpt63cal tst63cal hi hi hi hi hi hi hi hi hi hi hi hi vbn bb0 bb1 bb2 outt63cal vdd 0 dtc
 Cw_outt63cal outt63cal 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpt63cal ldt63cal outt63cal vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnt63cal ldt63cal outt63cal 0 0 nmos_lvt l=21n nfin=2 nf=1
 * b7c0: code 0, trim 32, band 111
 Xdib7c0 p0 inb7c0 vdd 0 bdrv
+Xdpb7c0 p5 tpb7c0 vdd 0 bdrvp
+Xdsb7c0 p6 tsb7c0 vdd 0 bdrvs
+Cw_tpb7c0 tpb7c0 0 {cwire}
+Cw_tsb7c0 tsb7c0 0 {cwire}
 Cw_inb7c0 inb7c0 0 {cwire}
-Xb7c0 inb7c0 tpre tsh 0 0 0 0 0 0 0 0 0 0 0 hi vbn hi hi hi outb7c0 vdd 0 dtc
+Xb7c0 inb7c0 tpb7c0 tsb7c0 0 0 0 0 0 0 0 0 0 0 0 hi vbn hi hi hi outb7c0 vdd 0 dtc
 Cw_outb7c0 outb7c0 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpb7c0 ldb7c0 outb7c0 vdd vdd pmos_lvt l=21n nfin=2 nf=1
 Nlnb7c0 ldb7c0 outb7c0 0 0 nmos_lvt l=21n nfin=2 nf=1
 * b7c15: code 15, trim 32, band 111
 Xdib7c15 p0 inb7c15 vdd 0 bdrv
+Xdpb7c15 p5 tpb7c15 vdd 0 bdrvp
+Xdsb7c15 p6 tsb7c15 vdd 0 bdrvs
+Cw_tpb7c15 tpb7c15 0 {cwire}
+Cw_tsb7c15 tsb7c15 0 {cwire}
 Cw_inb7c15 inb7c15 0 {cwire}
-Xb7c15 inb7c15 tpre tsh hi hi hi hi 0 0 0 0 0 0 0 hi vbn hi hi hi outb7c15 vdd 0 dtc
+Xb7c15 inb7c15 tpb7c15 tsb7c15 hi hi hi hi 0 0 0 0 0 0 0 hi vbn hi hi hi outb7c15 vdd 0 dtc
 Cw_outb7c15 outb7c15 0 {cwire}
 * load: the obuf input (a 2-fin inverter)
 Nlpb7c15 ldb7c15 outb7c15 vdd vdd pmos_lvt l=21n nfin=2 nf=1
@@ -417,7 +500,8 @@ else
   let vtr = -1
   meas dc vtr when v(xtrip.cmp)=v(xtrip.ramp)
   let vtrip[0] = vtr
-  let tstop = 11*tp/8 + tp/2
+  * to just before the next preset (P(s+5) at 2T): an output that has not risen by then never does
+  let tstop = 2*tp - 10e-12
   tran 0.5p $&tstop
   let vbnl = v(vbn)[length(time) - 1]
   echo "vbn_v = $&vbnl"
@@ -426,7 +510,12 @@ else
   meas tran iavg avg i(vdut) from='3*$&tper/8' to='11*$&tper/8'
   let ok = 1
   let dc0 = -1
-  meas tran dc0 trig v(inc0) val=$&vh rise=1 td=$&tper targ v(outc0) val=$&vh rise=1 td=$&tper
+  let vend = v(outc0)[length(time) - 1]
+  if vend > vh
+    meas tran dc0 trig v(inc0) val=$&vh rise=1 td=$&tper targ v(outc0) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c0 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc0 > 0
     let dps = dc0*1e12
     echo delay_c0_ps = $&dps
@@ -434,7 +523,12 @@ else
     let ok = 0
   end
   let dc1 = -1
-  meas tran dc1 trig v(inc1) val=$&vh rise=1 td=$&tper targ v(outc1) val=$&vh rise=1 td=$&tper
+  let vend = v(outc1)[length(time) - 1]
+  if vend > vh
+    meas tran dc1 trig v(inc1) val=$&vh rise=1 td=$&tper targ v(outc1) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c1 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc1 > 0
     let dps = dc1*1e12
     echo delay_c1_ps = $&dps
@@ -442,7 +536,12 @@ else
     let ok = 0
   end
   let dc2 = -1
-  meas tran dc2 trig v(inc2) val=$&vh rise=1 td=$&tper targ v(outc2) val=$&vh rise=1 td=$&tper
+  let vend = v(outc2)[length(time) - 1]
+  if vend > vh
+    meas tran dc2 trig v(inc2) val=$&vh rise=1 td=$&tper targ v(outc2) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c2 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc2 > 0
     let dps = dc2*1e12
     echo delay_c2_ps = $&dps
@@ -450,7 +549,12 @@ else
     let ok = 0
   end
   let dc3 = -1
-  meas tran dc3 trig v(inc3) val=$&vh rise=1 td=$&tper targ v(outc3) val=$&vh rise=1 td=$&tper
+  let vend = v(outc3)[length(time) - 1]
+  if vend > vh
+    meas tran dc3 trig v(inc3) val=$&vh rise=1 td=$&tper targ v(outc3) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c3 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc3 > 0
     let dps = dc3*1e12
     echo delay_c3_ps = $&dps
@@ -458,7 +562,12 @@ else
     let ok = 0
   end
   let dc7 = -1
-  meas tran dc7 trig v(inc7) val=$&vh rise=1 td=$&tper targ v(outc7) val=$&vh rise=1 td=$&tper
+  let vend = v(outc7)[length(time) - 1]
+  if vend > vh
+    meas tran dc7 trig v(inc7) val=$&vh rise=1 td=$&tper targ v(outc7) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c7 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc7 > 0
     let dps = dc7*1e12
     echo delay_c7_ps = $&dps
@@ -466,7 +575,12 @@ else
     let ok = 0
   end
   let dc8 = -1
-  meas tran dc8 trig v(inc8) val=$&vh rise=1 td=$&tper targ v(outc8) val=$&vh rise=1 td=$&tper
+  let vend = v(outc8)[length(time) - 1]
+  if vend > vh
+    meas tran dc8 trig v(inc8) val=$&vh rise=1 td=$&tper targ v(outc8) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c8 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc8 > 0
     let dps = dc8*1e12
     echo delay_c8_ps = $&dps
@@ -474,7 +588,12 @@ else
     let ok = 0
   end
   let dc15 = -1
-  meas tran dc15 trig v(inc15) val=$&vh rise=1 td=$&tper targ v(outc15) val=$&vh rise=1 td=$&tper
+  let vend = v(outc15)[length(time) - 1]
+  if vend > vh
+    meas tran dc15 trig v(inc15) val=$&vh rise=1 td=$&tper targ v(outc15) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c15 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc15 > 0
     let dps = dc15*1e12
     echo delay_c15_ps = $&dps
@@ -482,7 +601,12 @@ else
     let ok = 0
   end
   let dc16 = -1
-  meas tran dc16 trig v(inc16) val=$&vh rise=1 td=$&tper targ v(outc16) val=$&vh rise=1 td=$&tper
+  let vend = v(outc16)[length(time) - 1]
+  if vend > vh
+    meas tran dc16 trig v(inc16) val=$&vh rise=1 td=$&tper targ v(outc16) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c16 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc16 > 0
     let dps = dc16*1e12
     echo delay_c16_ps = $&dps
@@ -490,7 +614,12 @@ else
     let ok = 0
   end
   let dc23 = -1
-  meas tran dc23 trig v(inc23) val=$&vh rise=1 td=$&tper targ v(outc23) val=$&vh rise=1 td=$&tper
+  let vend = v(outc23)[length(time) - 1]
+  if vend > vh
+    meas tran dc23 trig v(inc23) val=$&vh rise=1 td=$&tper targ v(outc23) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c23 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc23 > 0
     let dps = dc23*1e12
     echo delay_c23_ps = $&dps
@@ -498,7 +627,12 @@ else
     let ok = 0
   end
   let dc24 = -1
-  meas tran dc24 trig v(inc24) val=$&vh rise=1 td=$&tper targ v(outc24) val=$&vh rise=1 td=$&tper
+  let vend = v(outc24)[length(time) - 1]
+  if vend > vh
+    meas tran dc24 trig v(inc24) val=$&vh rise=1 td=$&tper targ v(outc24) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c24 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc24 > 0
     let dps = dc24*1e12
     echo delay_c24_ps = $&dps
@@ -506,7 +640,12 @@ else
     let ok = 0
   end
   let dc30 = -1
-  meas tran dc30 trig v(inc30) val=$&vh rise=1 td=$&tper targ v(outc30) val=$&vh rise=1 td=$&tper
+  let vend = v(outc30)[length(time) - 1]
+  if vend > vh
+    meas tran dc30 trig v(inc30) val=$&vh rise=1 td=$&tper targ v(outc30) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c30 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc30 > 0
     let dps = dc30*1e12
     echo delay_c30_ps = $&dps
@@ -514,7 +653,12 @@ else
     let ok = 0
   end
   let dc31 = -1
-  meas tran dc31 trig v(inc31) val=$&vh rise=1 td=$&tper targ v(outc31) val=$&vh rise=1 td=$&tper
+  let vend = v(outc31)[length(time) - 1]
+  if vend > vh
+    meas tran dc31 trig v(inc31) val=$&vh rise=1 td=$&tper targ v(outc31) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c31 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc31 > 0
     let dps = dc31*1e12
     echo delay_c31_ps = $&dps
@@ -522,7 +666,12 @@ else
     let ok = 0
   end
   let dc32 = -1
-  meas tran dc32 trig v(inc32) val=$&vh rise=1 td=$&tper targ v(outc32) val=$&vh rise=1 td=$&tper
+  let vend = v(outc32)[length(time) - 1]
+  if vend > vh
+    meas tran dc32 trig v(inc32) val=$&vh rise=1 td=$&tper targ v(outc32) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from c32 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dc32 > 0
     let dps = dc32*1e12
     echo delay_c32_ps = $&dps
@@ -530,7 +679,12 @@ else
     let ok = 0
   end
   let dt0c0 = -1
-  meas tran dt0c0 trig v(int0c0) val=$&vh rise=1 td=$&tper targ v(outt0c0) val=$&vh rise=1 td=$&tper
+  let vend = v(outt0c0)[length(time) - 1]
+  if vend > vh
+    meas tran dt0c0 trig v(int0c0) val=$&vh rise=1 td=$&tper targ v(outt0c0) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from t0c0 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dt0c0 > 0
     let dps = dt0c0*1e12
     echo delay_t0c0_ps = $&dps
@@ -538,7 +692,12 @@ else
     let ok = 0
   end
   let dt0cal = -1
-  meas tran dt0cal trig v(int0cal) val=$&vh rise=1 td=$&tper targ v(outt0cal) val=$&vh rise=1 td=$&tper
+  let vend = v(outt0cal)[length(time) - 1]
+  if vend > vh
+    meas tran dt0cal trig v(int0cal) val=$&vh rise=1 td=$&tper targ v(outt0cal) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from t0cal in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dt0cal > 0
     let dps = dt0cal*1e12
     echo delay_t0cal_ps = $&dps
@@ -546,7 +705,12 @@ else
     let ok = 0
   end
   let dt63c0 = -1
-  meas tran dt63c0 trig v(int63c0) val=$&vh rise=1 td=$&tper targ v(outt63c0) val=$&vh rise=1 td=$&tper
+  let vend = v(outt63c0)[length(time) - 1]
+  if vend > vh
+    meas tran dt63c0 trig v(int63c0) val=$&vh rise=1 td=$&tper targ v(outt63c0) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from t63c0 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dt63c0 > 0
     let dps = dt63c0*1e12
     echo delay_t63c0_ps = $&dps
@@ -554,7 +718,12 @@ else
     let ok = 0
   end
   let dt63cal = -1
-  meas tran dt63cal trig v(int63cal) val=$&vh rise=1 td=$&tper targ v(outt63cal) val=$&vh rise=1 td=$&tper
+  let vend = v(outt63cal)[length(time) - 1]
+  if vend > vh
+    meas tran dt63cal trig v(int63cal) val=$&vh rise=1 td=$&tper targ v(outt63cal) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from t63cal in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if dt63cal > 0
     let dps = dt63cal*1e12
     echo delay_t63cal_ps = $&dps
@@ -562,7 +731,12 @@ else
     let ok = 0
   end
   let db7c0 = -1
-  meas tran db7c0 trig v(inb7c0) val=$&vh rise=1 td=$&tper targ v(outb7c0) val=$&vh rise=1 td=$&tper
+  let vend = v(outb7c0)[length(time) - 1]
+  if vend > vh
+    meas tran db7c0 trig v(inb7c0) val=$&vh rise=1 td=$&tper targ v(outb7c0) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from b7c0 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if db7c0 > 0
     let dps = db7c0*1e12
     echo delay_b7c0_ps = $&dps
@@ -570,7 +744,12 @@ else
     let ok = 0
   end
   let db7c15 = -1
-  meas tran db7c15 trig v(inb7c15) val=$&vh rise=1 td=$&tper targ v(outb7c15) val=$&vh rise=1 td=$&tper
+  let vend = v(outb7c15)[length(time) - 1]
+  if vend > vh
+    meas tran db7c15 trig v(inb7c15) val=$&vh rise=1 td=$&tper targ v(outb7c15) val=$&vh rise=1 td=$&tper
+  else
+    echo "no output edge from b7c15 in the second cycle: its ramp did not reach the trip while in was high"
+  end
   if db7c15 > 0
     let dps = db7c15*1e12
     echo delay_b7c15_ps = $&dps

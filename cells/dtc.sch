@@ -10,7 +10,7 @@ T {V_st = vdd*(C0 + K*Cu)/(C0 + Ca), Ca = 32 Cu; LSB = vdd*Cu/Iramp: a capacitor
 T {left to right: preset window and TG (top), share window and plate drivers (bottom); the capacitor DAC on the ramp rail with each bit's band sub-capacitors; C0; the ramp current (bias copy, mirror, trim); the comparator} 0 -670 0 0 0.25 0.25 {}
 T {timing (F1, rising edges only): pre = tpre & !tsh opens on P(s+5) rising and closes on P(s+6) rising; w = !in & !tshd from the tap falling (T/2) to just after the share edge; bp_k = w & !d_k} 0 -650 0 0 0.25 0.25 {}
 T {band: every ramp capacitor (C0 and each DAC bit) has sub-capacitors a*2^j of its value (a = 0.18) switched in by b_j, so every time of the DTC (LSB, offset, full scale) scales by (1 + a*b) as the line's stage delay does} 0 -630 0 0 0.25 0.25 {}
-T {(stage bench, ff: band 7 / band 0 = 2.25 = 1 + 7a); C0's band parts keep C0/Ca = 1.5 (V_st,min) in every band; with a band bit off a sub-capacitor's bottom is tied to the ramp (no charge)} 0 -610 0 0 0.25 0.25 {}
+T {(stage bench, ff: band 7 / band 0 = 2.25 = 1 + 7a); C0's band parts keep C0/Ca = 2.33 (V_st,min = 0.70 vdd at tt) in every band; with a band bit off a sub-capacitor's bottom is tied to the ramp (no charge)} 0 -610 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=tpre}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=tsh}
@@ -34,47 +34,47 @@ C {opin.sym} -400 560 0 0 {name=p20 lab=out}
 C {iopin.sym} -400 600 0 0 {name=p21 lab=vdd}
 C {iopin.sym} -400 640 0 0 {name=p22 lab=vss}
 T {--- preset window pre = tpre & !tsh and the TG that holds the ramp at vdd} 0 -400 0 0 0.2 0.2 {}
-C {asap7/pfet_lvt.sym} 100 -240 2 1 {name=N2 l=21n nfin=1 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 100 -240 2 1 {name=N2 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 120 -270 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 -240 0 1 {name=l2 lab=vdd}
-C {asap7/nfet_lvt.sym} 100 -160 0 0 {name=N1 l=21n nfin=1 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 100 -160 0 0 {name=N1 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 120 -130 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 -160 0 1 {name=l4 lab=vss}
 N 80 -240 80 -160 {}
 N 40 -200 80 -200 {}
 C {lab_pin.sym} 40 -200 0 0 {name=l5 lab=tpre}
 N 120 -210 120 -190 {}
-T {tpre inverter, minimum: it feeds one NOR input} 20 -110 0 0 0.12 0.12 {}
+T {tpre inverter, 2 fins: it feeds the NOR's 12-fin pmos and 4-fin nmos} 20 -110 0 0 0.12 0.12 {}
 N 120 -200 260 -200 {}
 N 260 -300 280 -300 {}
 N 260 -300 260 -160 {}
 N 260 -160 280 -160 {}
-C {asap7/pfet_lvt.sym} 300 -300 2 1 {name=N5 l=21n nfin=6 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 300 -300 2 1 {name=N5 l=21n nfin=12 nf=1 m=1}
 C {lab_pin.sym} 320 -330 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 320 -300 0 1 {name=l7 lab=vdd}
-C {asap7/pfet_lvt.sym} 300 -240 2 1 {name=N6 l=21n nfin=6 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 300 -240 2 1 {name=N6 l=21n nfin=12 nf=1 m=1}
 C {lab_pin.sym} 320 -240 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 280 -240 0 0 {name=l9 lab=tsh}
-C {asap7/nfet_lvt.sym} 300 -160 0 0 {name=N3 l=21n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 300 -160 0 0 {name=N3 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 320 -130 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 320 -160 0 1 {name=l11 lab=vss}
-C {asap7/nfet_lvt.sym} 400 -160 0 0 {name=N4 l=21n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 400 -160 0 0 {name=N4 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 420 -130 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 420 -160 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 380 -160 0 0 {name=l14 lab=tsh}
 N 320 -210 320 -190 {}
 N 320 -200 580 -200 {}
 N 420 -200 420 -190 {}
-T {NOR(tpreb, tsh): 6-fin pmos stack, pre drives the 6-fin TG nmos and preb; N4 (tsh) sets the closing edge} 260 -370 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 600 -240 2 1 {name=N8 l=21n nfin=6 nf=1 m=1}
+T {NOR(tpreb, tsh): 12-fin pmos stack, 4-fin nmos; pre drives the 12-fin TG nmos and preb; N4 (tsh) sets the closing edge} 260 -370 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 600 -240 2 1 {name=N8 l=21n nfin=12 nf=1 m=1}
 C {lab_pin.sym} 620 -270 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -240 0 1 {name=l16 lab=vdd}
-C {asap7/nfet_lvt.sym} 600 -160 0 0 {name=N7 l=21n nfin=6 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 600 -160 0 0 {name=N7 l=21n nfin=12 nf=1 m=1}
 C {lab_pin.sym} 620 -130 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 620 -160 0 1 {name=l18 lab=vss}
 N 580 -240 580 -160 {}
 N 620 -210 620 -190 {}
-T {preb inverter, 6 fins: drives the 24-fin TG pmos gate} 560 -300 0 0 0.12 0.12 {}
+T {preb inverter, 12 fins: drives the 48-fin TG pmos gate} 560 -300 0 0 0.12 0.12 {}
 N 620 -200 960 -200 {}
 N 960 -200 960 -60 {}
 N 960 -60 980 -60 {}
@@ -82,14 +82,14 @@ N 500 -200 500 -110 {}
 N 500 -110 1100 -110 {}
 N 1100 -110 1100 -60 {}
 N 1100 -60 1120 -60 {}
-C {asap7/pfet_lvt.sym} 1000 -60 2 1 {name=N10 l=21n nfin=24 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 1000 -60 2 1 {name=N10 l=21n nfin=48 nf=1 m=1}
 C {lab_pin.sym} 1020 -90 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 -60 0 1 {name=l20 lab=vdd}
-T {TG pmos, 24 fins: ~11 fF from 0.2 V to vdd, settled to ~1 mV in the ~40 ps window} 900 -260 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 1140 -60 2 1 {name=N9 l=21n nfin=6 nf=1 m=1}
+T {TG pmos, 48 fins: the ramp (15 to 35 fF with C0 and the band) from near 0 V to vdd inside the 42 to 50 ps window at ss, 125 C (24 fins left band 3 and up at 0.60 to 0.63 V there)} 900 -260 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 1140 -60 2 1 {name=N9 l=21n nfin=12 nf=1 m=1}
 C {lab_pin.sym} 1160 -90 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1160 -60 0 1 {name=l22 lab=vss}
-T {TG nmos, 6 fins: helps the first half of the swing (passes vdd - Vt only)} 1060 -160 0 0 0.12 0.12 {}
+T {TG nmos, 12 fins: helps the first half of the swing (passes vdd - Vt only)} 1060 -160 0 0 0.12 0.12 {}
 N 1020 -30 1020 0 {}
 N 1160 -30 1160 0 {}
 T {--- share window w = !in & !tshd (tsh delayed by two inverters) and wb, which every plate driver sees} 0 400 0 0 0.2 0.2 {}
@@ -659,11 +659,11 @@ N 5200 500 5200 720 {}
 N 5200 640 5220 640 {}
 T {bit c driver: minimum (1 unit), as bit 0} 5180 690 0 0 0.1 0.1 {}
 T {--- C0 and its band parts} 5800 -60 0 0 0.2 0.2 {}
-C {capa.sym} 5800 50 0 0 {name=C7 value='0.95f*cscale' m=1}
+C {capa.sym} 5800 50 0 0 {name=C7 value='4.23f*cscale' m=1}
 N 5800 0 5800 20 {}
 C {lab_pin.sym} 5800 80 0 0 {name=l242 lab=vss}
-T {C0: with ~2 fF of devices and the ~3 fF of the band-off sub-capacitor nodes, C0 = 1.5 Ca: V_st,min ~ 0.6 vdd, ~0.13 V above the comparator's trip point} 5780 -40 0 0 0.1 0.1 {}
-C {capa.sym} 5880 50 0 0 {name=C134 value='2.14f*cscale' m=1}
+T {C0: with some 6 fF of devices and band-off nodes on the ramp (read from V_st at two C7 values), C0 = 2.33 Ca: V_st,min = 0.70 vdd at tt in every band, and at least 130 mV above the comparator's trip at every corner (benches/dtc.sp); 0.95 fF (1.5 Ca) left 21 mV at ss} 5780 -40 0 0 0.1 0.1 {}
+C {capa.sym} 5880 50 0 0 {name=C134 value='3.14f*cscale' m=1}
 N 5880 0 5880 20 {}
 N 5880 80 5880 140 {}
 N 5880 140 6020 140 {}
@@ -675,8 +675,8 @@ C {asap7/nfet_lvt.sym} 6000 110 2 1 {name=N218 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 6020 110 0 1 {name=l246 lab=vss}
 N 6020 0 6020 80 {}
 N 5980 110 5980 300 {}
-T {1.5 x a x Ca + ~1 fF (bit-0 band-off nodes); grounded by b0 (1 fin, static)} 5840 210 0 0 0.1 0.1 {}
-C {capa.sym} 6100 50 0 0 {name=C136 value='3.24f*cscale' m=1}
+T {2.33 x a x Ca + the band-off nodes bit 0 takes off the ramp (fitted: 3.14 fF); grounded by b0 (1 fin, static)} 5840 210 0 0 0.1 0.1 {}
+C {capa.sym} 6100 50 0 0 {name=C136 value='5.20f*cscale' m=1}
 N 6100 0 6100 20 {}
 N 6100 80 6100 140 {}
 N 6100 140 6240 140 {}
@@ -688,8 +688,8 @@ C {asap7/nfet_lvt.sym} 6220 110 2 1 {name=N219 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 6240 110 0 1 {name=l250 lab=vss}
 N 6240 0 6240 80 {}
 N 6200 110 6200 320 {}
-T {1.5 x 2a x Ca + ~1 fF; 2 fins} 6060 210 0 0 0.1 0.1 {}
-C {capa.sym} 6320 50 0 0 {name=C138 value='5.46f*cscale' m=1}
+T {2.33 x 2a x Ca + its nodes (5.20 fF); 2 fins} 6060 210 0 0 0.1 0.1 {}
+C {capa.sym} 6320 50 0 0 {name=C138 value='9.40f*cscale' m=1}
 N 6320 0 6320 20 {}
 N 6320 80 6320 140 {}
 N 6320 140 6460 140 {}
@@ -701,7 +701,7 @@ C {asap7/nfet_lvt.sym} 6440 110 2 1 {name=N220 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 6460 110 0 1 {name=l254 lab=vss}
 N 6460 0 6460 80 {}
 N 6420 110 6420 340 {}
-T {1.5 x 4a x Ca + ~1 fF; 4 fins} 6280 210 0 0 0.1 0.1 {}
+T {2.33 x 4a x Ca + its nodes (9.40 fF); 4 fins} 6280 210 0 0 0.1 0.1 {}
 T {--- ramp current: mirrored from vbl (local copy of the line's vbn); gain trim t5..t0 adds binary-weighted currents; the selected edge (in) switches it on} 6700 -300 0 0 0.2 0.2 {}
 C {asap7/nfet_lvt.sym} 6800 200 0 0 {name=N45 l=84n nfin=16 nf=1 m=1}
 C {lab_pin.sym} 6820 200 0 1 {name=l300 lab=vss}
@@ -812,18 +812,18 @@ T {pmos mirror N303, 24:12 = 2: the ramp's share of the line's current, set so t
 C {capa.sym} 7060 760 0 0 {name=C8 value='1p*cscale' m=1}
 C {lab_pin.sym} 7060 790 0 1 {name=l334 lab=vss}
 T {1 pF on vbl: the mirror's Cgd (~60 fins) would move vbl with the ramp (current, so INL); the twin's 1/gm and 1 pF track vbn in some 10 ns} 7100 740 0 0 0.12 0.12 {}
-T {--- comparator (plain inverter, threshold ~vdd/2 below V_st,min) and output inverters (ramp falling -> out rising)} 7900 -200 0 0 0.2 0.2 {}
-C {asap7/pfet_lvt.sym} 8000 -40 2 1 {name=N73 l=21n nfin=2 nf=1 m=1}
+T {--- comparator (plain inverter, its trip at least 130 mV below V_st,min at every corner) and output inverters (ramp falling -> out rising)} 7900 -200 0 0 0.2 0.2 {}
+C {asap7/pfet_lvt.sym} 8000 -40 2 1 {name=N73 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 8020 -70 0 1 {name=l335 lab=vdd}
 C {lab_pin.sym} 8020 -40 0 1 {name=l336 lab=vdd}
-C {asap7/nfet_lvt.sym} 8000 40 0 0 {name=N72 l=21n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 8000 40 0 0 {name=N72 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 8020 70 0 1 {name=l337 lab=vss}
 C {lab_pin.sym} 8020 40 0 1 {name=l338 lab=vss}
 N 7980 -40 7980 40 {}
 N 8020 -10 8020 10 {}
 N 8020 0 8180 0 {}
 C {lab_pin.sym} 8180 0 0 0 {name=l401 lab=cmp}
-T {comparator, 2 fins: equal fins put the threshold near vdd/2; small gate, little nonlinear load on the ramp} 7900 100 0 0 0.12 0.12 {}
+T {comparator, n 4 / p 1 fins: trip 0.29 V at tt, 0.27 to 0.31 V over the corners (equal 2-fin devices: 0.32 to 0.35 V, 21 to 103 mV below the lowest ramp start); small gate, little nonlinear load on the ramp} 7900 100 0 0 0.12 0.12 {}
 C {asap7/pfet_lvt.sym} 8200 -40 2 1 {name=N75 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 8220 -70 0 1 {name=l339 lab=vdd}
 C {lab_pin.sym} 8220 -40 0 1 {name=l340 lab=vdd}
