@@ -117,6 +117,18 @@ $(OUTSIDE): netlists
 	  'minutes = 100' > build/$@/pohtap.toml
 	signoff sim build/$@/pohtap.toml $@ --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
 
+# The rotator bench to its trim only (pohtap/rotator.py --trim-only): the lock point, the trim search and,
+# in place of the 256-position sweep, one run of codes 0 and 31 of each phase for the calibration residue;
+# its run in build/rotator-trim/CORNER.
+.PHONY: rotator-trim
+rotator-trim: netlists
+	@mkdir -p build/$@
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "rotator"' \
+	  'command = "python3 -m pohtap.rotator --trim-only"' \
+	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
+	  'minutes = 100' > build/$@/pohtap.toml
+	signoff sim build/$@/pohtap.toml rotator --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
+
 # Crossings (doc/crossings.md), outside `make test`: the leaf benches once at each combination of the
 # specification's ranges that the locked corners do not hold, and at the locked corners nearest them.
 # signoff sim takes no vdd in --at (it asks for a schematic) and refuses a parameter that the deck's own text

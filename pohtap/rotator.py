@@ -1,51 +1,52 @@
 """The rotator bench: INL and DNL of one lane's rotator over its 256 positions after the gain trim.
 
-    python3 -m pohtap.rotator           (signoff's `rotator` bench; every leaf in its `cell`)
+    python3 -m pohtap.rotator               (signoff's `rotator` bench; every leaf in its `cell`)
+    python3 -m pohtap.rotator --trim-only   (the same to the trim, then the residue run in place of the sweep)
 
 Rows rotator_inl and rotator_dnl (specification, "How each row is measured"). Everything runs at this
-corner in its own folder ($SIGNOFF_DIR), at most fit.WORKERS ngspice runs at a time, each with one thread:
+corner in its own folder ($SIGNOFF_DIR), one ngspice run at a time (RUNS_AT_ONCE), each with one thread:
 1. the line's lock point, for the ramp's bias: the loop bench's own steps (pohtap.loop: the pump's forced
    points, the band search on the transistor line, the preset where the open line's D = T + 0.7 ps, the
    delay at which the whole deck starts and within about 0.5 ps of where it settles); the bias cell at that
    vctrl gives vbn, loaded by the pump's reference mirror as in benches/dtc.sp.
 2. the rotator level (spice/rotator.spice, as instantiated in the product: six selectors on one select
-   decode, the lane DTC and its replica with their precharge timing, the position registers on P4, both
-   output buffers, the lane load 20 fF x cscale and its dummy, the arbiter) driven by eight ideal phases
-   k T/8 apart, each through a tap buffer (two real inverters, cells/tapbuf.sch). Positions load through
-   the position registers on P4's rising edge: each is held HOLD cycles (pohtap.rotator.schedule says which
-   cycles are clean).
+   decode, the lane DTC and its replica behind their enables (dtcgate) with their precharge timing, the
+   position registers on P4, both output buffers, the lane load 20 fF x cscale and its dummy, the arbiter)
+   driven by eight ideal phases k T/8 apart, each through a tap buffer (two real inverters,
+   cells/tapbuf.sch). Positions load through the position registers on P4's rising edge (schedule says which
+   cycles are clean). Calibration runs with dcal and cal_en high, as the logic drives them; the sweep in run
+   mode, both low (the replica's DTC idles).
 3. the gain trim as the logic sets it: rtl/trim.sv's steps, run in Python (TrimSearch) against the
-   arbiter's decisions read from the deck: for each trial code, the lane at position 32 k with dcal and the
-   replica at phase k + 1, k = 0..7, CALQ_N decisions of calq each (consecutive cycles: the circuit is
-   deterministic, the logic's samples a ckl apart differ only by settling), the majority of each pair, the
-   majority of the pairs (ties toward the lower code), bit by bit from the top, then the extra trial of
-   code 0 where the search ends there. The chop swap is not built in spice/rotator.spice (its chop port
-   drives nothing: signoff/pending, rotator-ld and F3), so a trial in chop state 1 is the same deck as in
-   chop state 0 and reads the same decisions: the bench runs each trial code once and the second search
-   follows the first; the trim is the mean of the two flip codes as rtl/trim.sv rounds it. The decision's
-   offset is therefore not cancelled here as the architecture plans. rtl/trim.sv asks for position 32 k,
-   code 0, with dcal, while the cell's dcal is one unit that takes code 31 to 32 (cells/dtc.sch): as the
-   logic drives it, the lane runs 1 LSB after phase k against the replica at phase k + 1, every pair reads
-   "lower" and the search ends in cal_fail with the trim at its reset value (the run at tt named in
-   doc/failures.md, rotator bench).
-4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs side by side (positions 0..127 and
-   128..255, each stepping its positions every HOLD cycles in one transient); t_p, INL and DNL by
-   pohtap.rotmeas from the lane's edges after the phase-0 edges (the rotator's p0 input), mean of the two
-   clean cycles of each position.
+   arbiter's decisions read from the deck: for each trial code one run of the eight pairs, the lane at
+   position 32 k + 31 with dcal (rtl/trim.sv's CAL_CODE: 31 codes and the one-unit dcal are 32 units, one
+   gap) and the replica at phase k + 1, code 0, k = 0..7, CALQ_N decisions of calq each (consecutive cycles:
+   the circuit is deterministic, the logic's samples a ckl apart differ only by settling), the majority of
+   each pair, the majority of the pairs (ties toward the lower code), bit by bit from the top, then the
+   extra trial of code 0 where the search ends there. The chop swap is not built in spice/rotator.spice (its
+   chop port drives nothing: signoff/pending, rotator-ld and F3), so a trial in chop state 1 is the same deck
+   as in chop state 0 and reads the same decisions: the bench runs each trial code once and the second
+   search follows the first; the trim is the mean of the two flip codes as rtl/trim.sv rounds it. The
+   decision's offset is therefore not cancelled here as the architecture plans.
+4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs (positions 0..127 and 128..255, each
+   stepping its positions in one transient; a step of the code alone within a phase is held three cycles,
+   a step of the phase four: sweep_holds); t_p, INL and DNL by pohtap.rotmeas from the lane's edges after
+   the phase-0 edges (the rotator's p0 input), mean of the two clean cycles of each position. With
+   --trim-only, a run of codes 0 and 31 of each phase (residue_run) in its place, for the residue alone.
 Prints inl_lsb, dnl_boundary_lsb (the rows), dnl_lsb, lsb_ps, trim_code, trim_code0 and trim_code1, and the
 calibration residue residue_pct = 100 (32 LSB / (T/8) - 1), LSB the DTC's mean step within a phase
-(residue_pct; design review F3 asks at most 0.5%), each worst with its position. Not built here: the runs at 2.0 and 3.0 GHz (design review F4),
-at 45% and 55% input duty (F1), and the run stepping every boundary (F2); the F2 select loading is not in
-the circuit either, so the edges a position change makes in its own cycle are counted and reported, not
-judged (the sweep reads each position in its clean cycles only).
+(residue_pct; design review F3 asks at most 0.5%), each worst with its position. Not built here: the runs at
+2.0 and 3.0 GHz (design review F4), at 45% and 55% input duty (F1), and the run stepping every boundary (F2);
+the F2 select loading is not in the circuit either, so the edges a position change makes in its own cycle
+are counted and reported, not judged (the sweep reads each position in its clean cycles only).
 A figure is printed only when measured; a run that fails or a sweep that can't be read exits non-zero.
 `python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM` measures a run's saved sweep edges again
 (no simulation).
 
-Cost (`signoff sim` of this bench at tt, -j 1, commit 7cd46b8, this shared machine; now `make rotator`): 61
-minutes, of which the lock point 1.5, the seven trial codes 19 (two runs of 25 cycles each) and the sweep 41
-(two runs of 515 cycles, 4.8 s a cycle, 200 time points a cycle); the specification's budget is 20 minutes a
-corner. A position needs four cycles (two to take effect, two read: schedule), 1,024 in all.
+Cost: about 5 s of one core a cycle of the rotator level at 200 time points a cycle (4.8 to 5.6 s at tt,
+commit 7cd46b8); the lock point about 1.5 minutes; each trial code one run of 50 cycles (the eight pairs,
+two cycles to take effect and CALQ_N read a pair), six or seven of them; the sweep 784 cycles (two runs of
+392), where the first form held every position four cycles (1,030). The specification's budget is 20
+minutes a corner; the runs of this form and their times: doc/failures.md, rotator bench.
 """
 from __future__ import annotations
 
@@ -72,7 +73,8 @@ CAL_START = 6          # cycles of a calibration run's first pair before the sec
 PHASE_SLOPE_EDGE = 10e-12   # the ideal phases cross vdd/2 with the slope of a 10 ps ramp from 0 to vdd
 BIT_EDGE = 20e-12      # rise and fall of the position bits
 PAIRS = 8
-SWEEP_RUNS = 2         # the sweep's runs side by side, each a contiguous half of the positions
+SWEEP_RUNS = 2         # the sweep's runs, each a contiguous half of the positions
+RUNS_AT_ONCE = 1       # ngspice runs at a time (one thread each): the bench's cost is its CPU time
 
 
 class NotMeasured(RuntimeError):
@@ -111,40 +113,77 @@ def phase_t0(T: float) -> float:
     return T
 
 
-def schedule(positions, hold: int = HOLD, start: int = START_CYCLES, nread: int = rotmeas.MEAN_CYCLES
-             ) -> list[dict]:
+def schedule(positions, hold=HOLD, start: int = START_CYCLES, nread: int = rotmeas.MEAN_CYCLES,
+             take=None) -> list[dict]:
     """Cycle plan of a run that steps through `positions` (p values in run order, the first held from
     t = 0). Cycle n is counted from phase 0's ideal edge n; the position registers load on P4's rising
     edge, half a cycle after phase 0's. Position j >= 1 has its bits changed at phase 0's edge n_j = start +
-    hold (j - 1) (mid-way between two P4 edges) and loads on P4's edge of that cycle, at (n_j + 1/2) T; the first
-    position is there from t = 0 (n_0 = 0).
+    hold_1 + ... + hold_(j-1) (mid-way between two P4 edges) and loads on P4's edge of that cycle, at
+    (n_j + 1/2) T; the first position is there from t = 0 (n_0 = 0). hold and take are a number for every
+    position or a sequence with one entry a position (entry 0, the first position's, is not used);
+    take defaults to TAKE_EFFECT.
 
     Clean cycles (the lane edge launched by the main phase's edge of cycle n, at (n + s/8) T): from
-    n_j + TAKE_EFFECT to the cycle before the next position's bits change, n_(j+1) - 1 (for the last
-    position, n_j + hold - 1; the run goes on two cycles past it). Measured on this deck at tt (two scratch
+    n_j + take_j to the cycle before the next position's bits change, n_(j+1) - 1 (for the last
+    position, n_j + hold_j - 1; the run goes on two cycles past it). Measured on this deck at tt (two scratch
     runs holding each position five cycles, code and phase jumps between 0, 31, 32, 63, 64, 224 and 255):
     the edge of cycle n_j + 1 stands 0.07 to 0.15 ps off its settled value at phases 0, 1 and 7 (the
     load's own cycle is torn at phases 5 to 7 and its DTC state carries over), up to 1.7 ps at phase 0 after
     phase 7; from n_j + 2 on the edges agree within 0.01 ps (a start-up drift of 0.005 ps a cycle aside);
-    the cycle in which the next bits change stands 0.01 to 0.075 ps off at phases 0 to 2. Returns, for each
-    position, {p, n_load, cycles: the last nread clean cycles}. ValueError where fewer than nread are clean
-    (hold too short)."""
-    out = []
+    the cycle in which the next bits change stands 0.01 to 0.075 ps off at phases 0 to 2 (take 2: a step
+    that changes the phase; a step of the code alone within a phase: sweep_holds). Returns, for each
+    position, {p, n_load, cycles: the last nread clean cycles, n_next}. ValueError where fewer than nread
+    are clean (hold too short)."""
     positions = list(positions)
+
+    def per(x, what):
+        if isinstance(x, (int, np.integer)):
+            return [int(x)] * len(positions)
+        x = [int(v) for v in x]
+        if len(x) != len(positions):
+            raise ValueError(f"{what}: one entry a position ({len(positions)}), got {len(x)}")
+        return x
+
+    holds = per(hold, "hold")
+    takes = per(TAKE_EFFECT if take is None else take, "take")
+    loads = [0] + [start + sum(holds[1:j]) for j in range(1, len(positions))]
+    out = []
     for j, p in enumerate(positions):
         position_bits(p)
-        n_load = 0 if j == 0 else start + hold * (j - 1)
-        n_next = start + hold * j if j < len(positions) - 1 else n_load + hold
-        first = FIRST_CLEAN if j == 0 else n_load + TAKE_EFFECT
+        n_load = loads[j]
+        if j < len(positions) - 1:
+            n_next = loads[j + 1]
+        else:
+            n_next = n_load + holds[j]
+        first = FIRST_CLEAN if j == 0 else n_load + takes[j]
         clean = list(range(first, n_next))
         if len(clean) < nread:
             raise ValueError(f"position {p} (run index {j}): {len(clean)} clean cycle(s) with a hold of "
-                             f"{hold}: {nread} needed")
+                             f"{holds[j]}: {nread} needed")
         out.append({"p": int(p), "n_load": n_load, "cycles": clean[-nread:], "n_next": n_next})
     return out
 
 
-TAKE_EFFECT = 2        # cycles from a position's load to its first clean cycle (schedule)
+def sweep_holds(positions) -> tuple[list[int], list[int]]:
+    """Hold and take-effect cycles for each position of a sweep run: a step that changes the phase (the
+    selectors switch, and the preset selector's select can settle inside its own window, F2) takes
+    TAKE_EFFECT cycles and is held HOLD; a step of the code alone takes CODE_TAKE and is held
+    CODE_TAKE + MEAN_CYCLES (the code bits settle before the earliest preset that the next lane edge
+    uses: doc/failures.md, rotator bench, cost)."""
+    positions = list(positions)
+    holds, takes = [HOLD], [TAKE_EFFECT]
+    for a, b in zip(positions, positions[1:]):
+        if a // rotmeas.CODES == b // rotmeas.CODES:
+            holds.append(CODE_TAKE + rotmeas.MEAN_CYCLES)
+            takes.append(CODE_TAKE)
+        else:
+            holds.append(HOLD)
+            takes.append(TAKE_EFFECT)
+    return holds, takes
+
+
+TAKE_EFFECT = 2        # cycles from a position's load to its first clean cycle after a phase step (schedule)
+CODE_TAKE = 1          # the same after a step of the code alone within a phase (sweep_holds)
 FIRST_CLEAN = 2        # the run's first clean cycle (from the operating point the edges agree within 0.01 ps
                        # from cycle 2 on, then drift by 0.005 ps a cycle: the DTCs' 1 pF bias copies)
 
@@ -178,8 +217,37 @@ def residue_pct(t, T: float) -> float:
     if t.shape != (rotmeas.POSITIONS,):
         raise ValueError(f"position times must be {rotmeas.POSITIONS} (got shape {t.shape})")
     k = np.arange(rotmeas.PHASES) * rotmeas.CODES
-    lsb = np.mean((t[k + rotmeas.CODES - 1] - t[k]) / (rotmeas.CODES - 1))
+    return residue_from_ends(t[k], t[k + rotmeas.CODES - 1], T)
+
+
+def residue_from_ends(t_first, t_last, T: float) -> float:
+    """residue_pct from the times of codes 0 and 31 of each phase (eight each, s; each known modulo T: the
+    step between them is taken modulo T, within (-T/2, T/2])."""
+    a, b = (np.asarray(x, dtype=float) for x in (t_first, t_last))
+    if a.shape != (rotmeas.PHASES,) or b.shape != (rotmeas.PHASES,):
+        raise ValueError(f"residue: {rotmeas.PHASES} times of code 0 and of code 31 needed "
+                         f"(got shapes {a.shape}, {b.shape})")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("residue: a time is not finite")
+    d = b - a
+    d -= T * np.round(d / T)
+    lsb = np.mean(d / (rotmeas.CODES - 1))
     return float(100 * (rotmeas.CODES * lsb / (T / rotmeas.PHASES) - 1))
+
+
+RESIDUE_POSITIONS = [rotmeas.CODES * k + c for k in range(rotmeas.PHASES) for c in (0, rotmeas.CODES - 1)]
+
+
+def residue_run(c: loop.Corner, band: int, vctrl: float, trim: int) -> float:
+    """residue_pct at a trim without the sweep: one run mode run (dcal and cal_en low) of codes 0 and 31 at
+    each phase, each position's time as the sweep reads it (rotmeas.position_time, its two clean cycles);
+    every step here jumps the code by 31 or changes the phase, so each takes TAKE_EFFECT cycles."""
+    plan = schedule(RESIDUE_POSITIONS)
+    r = run_deck(c, band, vctrl, plan, trim, 0, "residue")
+    e = position_edges(r, plan, c.T)
+    t = {p: rotmeas.position_time(ref, out, c.fin, [1, 2], what=f"position {p}") for p, (ref, out) in e.items()}
+    k = np.arange(rotmeas.PHASES) * rotmeas.CODES
+    return residue_from_ends([t[p] for p in k], [t[p + rotmeas.CODES - 1] for p in k], c.T)
 
 
 def calq_n(text: str | None = None) -> int:
@@ -271,10 +339,12 @@ class TrimSearch:
 # ------------------------------------------------------------------------------------------------
 # the deck
 
-def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, dcal: int,
-                 hold: int) -> tuple[str, float]:
+def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, cal: int
+                 ) -> tuple[str, float]:
     """The rotator level driven by eight ideal phases through tap buffers, its positions stepped as `plan`
-    (schedule()), trim and dcal held. Runs to the end of the last position's hold."""
+    (schedule()), trim held; cal = 1 is calibration as the logic drives it (dcal and cal_en high: the
+    replica runs), cal = 0 the run mode of the sweep (both low: the replica's DTC idles). Runs to the end
+    of the last position's hold."""
     T, vdd = c.T, c.vdd
     t0 = phase_t0(T)
     last = plan[-1]["cycles"][-1]
@@ -287,7 +357,7 @@ def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim
                    f"Cw_ph{k} ph{k} 0 {{cwire}}"]
     values = [position_bits(x["p"]) for x in plan]
     times = [0.0] + [t0 + x["n_load"] * T for x in plan[1:]]
-    body = f"""* rotator level on eight ideal phases, {len(plan)} position(s), trim {trim}, dcal {dcal}
+    body = f"""* rotator level on eight ideal phases, {len(plan)} position(s), trim {trim}, dcal and cal_en {cal}
 .include {SPICE / 'rotator.spice'}
 Vdd vdd 0 {{vdd}}
 * the rotator's own supply, at vdd from the operating point on: the DTCs' bias copies (1 pF) start where they
@@ -303,9 +373,9 @@ Nib dib ibn 0 0 nmos_lvt l=42n nfin=4 nf=1
 Vib dib 0 {{vdd/2}}
 Cw_vctrl vctrl 0 {{cwire}}
 {loop._bits('b', band, 3, vdd)}* positions: pos<4:0> the code, pos<7:5> the phase in Gray code, each loaded on P4's rising edge
-{pwl_bits('pos', values, times, 8, vdd)}{loop._bits('t', trim, 6, vdd)}Vdcal dcal 0 {vdd if dcal else 0}
+{pwl_bits('pos', values, times, 8, vdd)}{loop._bits('t', trim, 6, vdd)}Vdcal dcal 0 {vdd if cal else 0}
 Vld ld 0 0
-Vcalen cal_en 0 0
+Vcalen cal_en 0 {vdd if cal else 0}
 Vchop chop 0 0
 xr p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t3 t4 t5 dcal
 + cal_en chop vbn b0 b1 b2 lane calq vddr 0 rotator
@@ -319,10 +389,10 @@ xr p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t
 VECTORS = ["v(p0)", "v(lane)", "v(calq)", "v(xr.rdum)"]
 
 
-def run_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, dcal: int, hold: int,
-             name: str, progress: bool = False) -> dict:
+def run_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, cal: int, name: str,
+             progress: bool = False) -> dict:
     """One run: the edges of p0, the lane and the replica's dummy load, and the run's cost."""
-    body, tstop = rotator_deck(c, band, vctrl, plan, trim, dcal, hold)
+    body, tstop = rotator_deck(c, band, vctrl, plan, trim, cal)
     t_start = time.monotonic()
     v = runner.run(runner.build_deck(body), c.folder / name, vectors=VECTORS, tstop=tstop,
                    progress=f"rotator: {name}" if progress else None)
@@ -422,26 +492,33 @@ def position_edges(r: dict, plan: list[dict], T: float) -> dict[int, tuple[np.nd
 # the bench
 
 def cal_trial(c: loop.Corner, band: int, vctrl: float, trial: int, tag: str) -> list[list[int]]:
-    """calq samples of the eight phase pairs at one trial code: two runs side by side (pairs 0..3 and
-    4..7), each stepping its pairs' positions 32 k with dcal and trim = trial."""
-    groups = [list(range(0, 4)), list(range(4, 8))]
-    plans = [schedule([32 * k for k in g], hold=CAL_HOLD, start=CAL_START, nread=CAL_SAMPLES) for g in groups]
-    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trial, 1, CAL_HOLD, f"cal_{tag}_{i}"))
-                         for i, plan in enumerate(plans)])
-    samples = []
-    for plan, r in zip(plans, runs):
-        for x in plan:
-            samples.append(calq_decisions(r["t"], r["calq"], r["lane"], r["rdum"], x["cycles"], c.T, c.vdd,
-                                          r["p0"], phase=x["p"] // rotmeas.CODES))
-    return samples
+    """calq samples of the eight phase pairs at one trial code: one run stepping the positions rtl/trim.sv
+    asks for, 32 k + CAL_CODE, k = 0..7, with dcal and cal_en high and trim = trial."""
+    plan = schedule([cal_position(k) for k in range(PAIRS)], hold=CAL_HOLD, start=CAL_START,
+                    nread=CAL_SAMPLES)
+    r = run_deck(c, band, vctrl, plan, trial, 1, f"cal_{tag}")
+    return [calq_decisions(r["t"], r["calq"], r["lane"], r["rdum"], x["cycles"], c.T, c.vdd, r["p0"],
+                           phase=x["p"] // rotmeas.CODES) for x in plan]
+
+
+def sweep_plans() -> list[list[dict]]:
+    """The sweep's runs: SWEEP_RUNS contiguous parts of the 256 positions, in order, each position held as
+    sweep_holds says."""
+    n = rotmeas.POSITIONS // SWEEP_RUNS
+    plans = []
+    for i in range(SWEEP_RUNS):
+        pos = list(range(i * n, (i + 1) * n))
+        holds, takes = sweep_holds(pos)
+        plans.append(schedule(pos, hold=holds, take=takes))
+    return plans
 
 
 def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, tuple]:
-    """The 256 positions in SWEEP_RUNS runs side by side; each position's edges (position_edges)."""
-    n = rotmeas.POSITIONS // SWEEP_RUNS
-    plans = [schedule(range(i * n, (i + 1) * n)) for i in range(SWEEP_RUNS)]
-    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, HOLD, f"sweep{i}", True))
-                         for i, plan in enumerate(plans)])
+    """The 256 positions in SWEEP_RUNS runs, run mode (dcal and cal_en low); each position's edges
+    (position_edges)."""
+    plans = sweep_plans()
+    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, f"sweep{i}", True))
+                         for i, plan in enumerate(plans)], workers=RUNS_AT_ONCE)
     # the edges each run read, kept beside its log (small: edge times only, no waveforms)
     np.savez(c.folder / "rotator_edges.npz", **{f"{k}{i}": r[k] for i, r in enumerate(runs)
                                                 for k in ("p0", "lane", "rdum")})
@@ -450,10 +527,10 @@ def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, 
 
 def sweep_edges(runs: list[dict], T: float) -> dict[int, tuple]:
     """Each position's edges (position_edges) from the sweep's runs (their p0 and lane edges)."""
-    n = rotmeas.POSITIONS // len(runs)
+    if len(runs) != SWEEP_RUNS:
+        raise NotMeasured(f"the sweep has {SWEEP_RUNS} runs, {len(runs)} given")
     out = {}
-    for i, r in enumerate(runs):
-        plan = schedule(range(i * n, (i + 1) * n))
+    for i, (r, plan) in enumerate(zip(runs, sweep_plans())):
         first = plan[0]["cycles"][0]
         n_p0 = int(np.sum(r["p0"] > r["p0"][first]))
         n_lane = int(np.sum(r["lane"] > r["p0"][first]))
@@ -463,11 +540,13 @@ def sweep_edges(runs: list[dict], T: float) -> dict[int, tuple]:
     return out
 
 
-def bench(c: loop.Corner) -> int:
+def bench(c: loop.Corner, sweep: bool = True) -> int:
     t_start = time.monotonic()
     nq = calq_n()
     if nq != CAL_SAMPLES:
         raise NotMeasured(f"rtl/trim.sv samples calq {nq} times a pair, the bench {CAL_SAMPLES}")
+    if cal_code() != CAL_CODE:
+        raise NotMeasured(f"rtl/trim.sv calibrates at code {cal_code()}, the bench at {CAL_CODE}")
     fp = loop.forced_points(c)
     band, vlock, table = loop.band_search(c, fp)
     vpre, dpre = loop.preset_point(c, band, fp, *table[band])
@@ -497,10 +576,15 @@ def bench(c: loop.Corner) -> int:
         print(f"trim_code0 = {ts.code0}")
         print(f"trim_code1 = {ts.code1}")
     print(f"trim_code = {ts.trim}")
-    # the sweep at that trim
-    report_sweep(sweep_runs(c, band, vpre, ts.trim), c.fin, c.name, ts.trim, c.folder)
+    if sweep:
+        # the sweep at that trim
+        report_sweep(sweep_runs(c, band, vpre, ts.trim), c.fin, c.name, ts.trim, c.folder)
+    else:
+        # the trim alone: the residue from codes 0 and 31 of each phase, read as the sweep reads them
+        print(f"residue_pct = {residue_run(c, band, vpre, ts.trim):+.4f}")
     print(f"rotator: bench time {(time.monotonic() - t_start) / 60:.1f} minutes (trim "
-          f"{(t_trim - t_start) / 60:.1f}, sweep {(time.monotonic() - t_trim) / 60:.1f})", flush=True)
+          f"{(t_trim - t_start) / 60:.1f}, {'sweep' if sweep else 'residue run'} "
+          f"{(time.monotonic() - t_trim) / 60:.1f})", flush=True)
     return 0
 
 
@@ -538,9 +622,11 @@ def main(argv=None) -> int:
         if len(argv) != 4:
             raise SystemExit("usage: python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM")
         return remeasure(argv[1], float(argv[2]), int(argv[3]))
+    if argv not in ([], ["--trim-only"]):
+        raise SystemExit("usage: python3 -m pohtap.rotator [--trim-only]  |  --edges RUN/rotator_edges.npz FIN TRIM")
     c = loop.Corner()
     try:
-        return bench(c)
+        return bench(c, sweep=argv != ["--trim-only"])
     except (runner.RunError, fit.FitError, NotMeasured, rotmeas.SweepError) as exc:
         what = "simulation failed" if isinstance(exc, (runner.RunError, fit.FitError)) else "not measured"
         print(f"rotator: {what} at {c.name}: {exc}", file=sys.stderr)

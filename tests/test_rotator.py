@@ -77,6 +77,23 @@ def test_schedule_known_cycles():
     assert [x["cycles"] for x in cal] == [[2, 3, 4, 5], [8, 9, 10, 11], [14, 15, 16, 17], [20, 21, 22, 23]]
 
 
+def test_schedule_with_a_hold_and_take_for_each_position():
+    holds, takes = rot.sweep_holds([30, 31, 32, 33, 63, 64])
+    # a step within a phase (31, 33, 63 after 30, 32, 33) is held CODE_TAKE + 2; a step of phase HOLD
+    assert holds[1:] == [3, 4, 3, 3, 4] and takes[1:] == [1, 2, 1, 1, 2]
+    plan = rot.schedule([30, 31, 32, 33, 63, 64], hold=holds, start=6, take=takes)
+    assert [x["n_load"] for x in plan] == [0, 6, 9, 13, 16, 19]
+    assert [x["cycles"] for x in plan] == [[4, 5], [7, 8], [11, 12], [14, 15], [17, 18], [21, 22]]
+    # the whole sweep in one run: 248 steps of the code at 3 cycles, 7 of the phase at 4
+    h, k = rot.sweep_holds(range(256))
+    assert sum(x == 3 for x in h[1:]) == 248 and sum(x == 4 for x in h[1:]) == 7
+    plan = rot.schedule(range(256), hold=h, take=k)
+    assert all(x["cycles"][0] >= x["n_load"] + (k[j] if j else 2) for j, x in enumerate(plan))
+    assert all(x["cycles"][-1] < y["n_load"] for x, y in zip(plan, plan[1:]))
+    with pytest.raises(ValueError, match="one entry a position"):
+        rot.schedule([0, 1, 2], hold=[4, 3])
+
+
 def test_schedule_refuses_a_hold_too_short():
     with pytest.raises(ValueError, match="clean cycle"):
         rot.schedule([0, 40, 80], hold=3)
@@ -256,6 +273,18 @@ def test_position_edges_give_the_sweep_its_inl():
     assert sw.lsb == pytest.approx(T / 256, rel=1e-3)
 
 
+def test_sweep_plans_and_edges_give_the_sweep_its_inl():
+    T = 400e-12
+    plans = rot.sweep_plans()
+    assert [x["p"] for plan in plans for x in plan] == list(range(256))
+    runs = [_run_edges(plan, T, 83e-12, bow=-0.3) for plan in plans]
+    sw = rotmeas.rotator_sweep(rot.sweep_edges(runs, T), 1 / T, [1, 2])
+    assert sw.inl_lsb == pytest.approx(0.3, abs=2e-3) and sw.inl_signed_lsb < 0
+    assert sw.dnl_boundary_lsb < 0.02
+    with pytest.raises(rot.NotMeasured):
+        rot.sweep_edges(runs[:1], T)
+
+
 def test_position_edges_flag_an_edge_in_a_clean_window():
     T = 400e-12
     plan = rot.schedule(range(0, 8))
@@ -285,3 +314,20 @@ def test_residue_from_the_code_steps_not_the_endpoint_line():
     assert rot.residue_pct(p * T / 256, T) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
         rot.residue_pct(t[:255], T)
+
+
+def test_residue_from_the_ends_of_each_phase_modulo_the_period():
+    T = 400e-12
+    k = np.arange(8)
+    first = (k * T / 8 + 83e-12) % T
+    last = first + 31 * 1.02 * T / 256            # every step 2% long
+    assert rot.residue_from_ends(first, last % T, T) == pytest.approx(2.0, abs=1e-9)
+    # wrapped in either order: code 31 read a period early or late changes nothing
+    assert rot.residue_from_ends(first, last - T, T) == pytest.approx(2.0, abs=1e-9)
+    assert rot.residue_from_ends(first + T, last, T) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        rot.residue_from_ends(first[:7], last[:7], T)
+    with pytest.raises(ValueError):
+        rot.residue_from_ends(np.append(first[:7], np.nan), last, T)
+    # the residue run's positions: codes 0 and 31 of each phase
+    assert rot.RESIDUE_POSITIONS[:4] == [0, 31, 32, 63] and len(rot.RESIDUE_POSITIONS) == 16
