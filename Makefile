@@ -119,15 +119,16 @@ $(OUTSIDE): netlists
 
 # The rotator bench to its trim only (pohtap/rotator.py --trim-only): the lock point, the trim search and,
 # in place of the 256-position sweep, one run of codes 0 and 31 of each phase for the calibration residue;
-# its run in build/rotator-trim/CORNER.
+# its run in build/rotator-trim/CORNER. The bench is named rotator_trim, so that no row (rotator_inl, rotator_dnl)
+# waits for figures that it does not print.
 .PHONY: rotator-trim
 rotator-trim: netlists
 	@mkdir -p build/$@
-	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "rotator"' \
+	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "rotator_trim"' \
 	  'command = "python3 -m pohtap.rotator --trim-only"' \
 	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
 	  'minutes = 100' > build/$@/pohtap.toml
-	signoff sim build/$@/pohtap.toml rotator --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
+	signoff sim build/$@/pohtap.toml rotator_trim --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
 
 # Crossings (doc/crossings.md), outside `make test`: the leaf benches once at each combination of the
 # specification's ranges that the locked corners do not hold, and at the locked corners nearest them.

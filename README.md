@@ -30,6 +30,7 @@ from: Results below. What is not met or not built yet is listed, with its reason
    P(s+1) ─[sel8]─►[dtc]─►[obuf]─► 20 fF dummy          P(s+6), P(s+7) ─[sel8 ×2]─► replica preset, share
    pos<7:0> ─►[tapff ×8] on P4 ─ s<2:0> ─►[seldec]─ e<7:0>, eb<7:0> ─► all six sel8 (one decode)
    vbn ─► each dtc's own bias copy (vbl, 1 pF);   lane vs replica ─►[arb]─ calq
+   each dtc takes its three edges through a gate (dtcgate): the lane's always on, the replica's on cal_en
  logic (rtl/, clock ckl): reset ─► force fast ─► band search ─► pump on ─► arm ─► lock (the word's dwell)
    ─► chopped gain trim ─► run (the word watched: re-acquire, harmonic restart); registers; position walk
 ```
@@ -142,6 +143,7 @@ make loop     # the whole transistor loop at tt (the loop bench, about half an h
 make test     # the logic's lint and Icarus reset test, pytest, signoff run signoff/pohtap.toml, signoff/pending
 make taps     # the taps bench (30 mismatch seeds) at CORNER (tt unless given): not in make test yet (signoff/pending)
 make rotator  # the rotator bench (trim, 256 positions) at CORNER: not in make test yet (signoff/pending)
+make rotator-trim  # the same to the trim only, with a run of codes 0 and 31 for the residue
 ```
 
 Each prints its progress as it runs (the fits, the logic's state changes, each tenth of a long transient).
