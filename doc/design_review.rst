@@ -32,12 +32,13 @@ Design review, first round (F1 to F11)
      - Open.
    * - F3
      - critical
-     - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, dtc, obuf, 20 fF × cscale dummy, same trim); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). ``rtl/trim.sv``: a full search of the trim in each chop state, each decision a vote over the eight phase pairs, the two flip codes averaged. The chop swap in the rotator is not built.
+     - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, the same ``dtcgate`` as the lane's, dtc, obuf, 20 fF × cscale dummy, same trim), idle outside calibration (``cal_en`` low holds its DTC in preset); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). ``rtl/trim.sv``: a full search of the trim in each chop state, each decision a vote over the eight phase pairs, the two flip codes averaged. The chop swap in the rotator is not built.
      - Rotator bench prints the calibration residue at each corner: at most 0.5%.
-     - Open: the chop swap in the circuit is not built; the rotator bench (``make rotator``) runs
-       ``rtl/trim.sv``'s search against the arbiter and at tt ends in cal_fail (the logic asks for code 0 with
-       dcal where the DTC's dcal takes code 31 to 32: pending ``trim-dcal``), with a residue of −5.65%
-       (``signoff sim`` of the bench at tt, commit 7cd46b8, ``doc/failures.md``, rotator bench).
+     - Open: the chop swap in the circuit is not built; the rotator bench runs ``rtl/trim.sv``'s search
+       against the arbiter, which now asks for code 31 with dcal (K = 32), and at tt ends at trim 18 with a
+       residue of +2.43% (``make rotator-trim`` at tt on d1e2eed): the decision's own offset, which the chop swap is to cancel
+       (``doc/failures.md``, rotator bench; pending ``F3``). Before, at code 0 with dcal, it ended in cal_fail
+       with a residue of −5.65% (``signoff sim`` of the bench at tt, commit 7cd46b8).
    * - F4
      - major
      - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn`` through the DTC's own bias copy (its pmos mirror 2:1, so that 32 LSB reach T/8 with the bias cell's real vbn); band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay; 6-bit trim of the ramp current. ``benches/dtc.sp`` takes vbn from the bias cell at the line's lock point.

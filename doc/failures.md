@@ -156,6 +156,16 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Floating band-off sub-capacitors were pumped through junctions: their bottoms tied to the ramp, C0
   rebalanced.
 - Trim range only +-11 to 13% with l=84n units: t3..t5 at l=42n, now -13 / +16%.
+- Comparator margin (design review H3): the comparator inverter (equal 2-fin devices) tripped at 0.326 V at ss
+  against a lowest code-0 ramp start of 0.347 V (band 111), 21 mV where the sheet claimed 130 mV
+  (`signoff sim signoff/pohtap.toml dtc --corner ss -j 1` on 557a2eb). Cause: equal fins trip near vdd/2, and
+  C0 = 1.5 Ca (0.95 fF) left V_st,min near 0.5 vdd once the ramp node's own devices and band-off nodes were
+  counted. Fix (cells/dtc.sch): comparator n 4 / p 1 fins; C0 and its band parts at 2.33 Ca; the preset's
+  NOR, preb inverter and TG doubled (48-fin pmos) to charge the larger ramp in its window. Margin, trip and
+  lowest ramp start (same command at each corner on 82aa073): tt 195.7 mV (0.289 / 0.485 V), ss 134.1 mV
+  (0.267 / 0.401 V), ss_cold 155.6 mV (0.290 / 0.446 V), ff 239.8 mV (0.305 / 0.545 V); band 111 starts
+  lowest at every corner. The same runs at 2.5 GHz: LSB 1.452 / 1.695 / 1.837 / 1.274 ps, trim margin 27.8 /
+  17.4 / 8.6 / 11.3% of T/8, INL at most 0.135 LSB, DNL at most 0.053 LSB, 44 to 79 uW a DTC.
 
 ## Loop bench (pohtap/loop.py)
 - Tuning run of all sixteen band ends in one deck took 11 minutes (3200 devices) and failed with a 4 ps step
@@ -435,6 +445,13 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   that the row has no value and fails. `signoff sim signoff/pohtap.toml model --corner tt -j 3` on a copy of
   commit 2727778 with tests/cases/fault_cp_sink.patch applied: net charge 723.9 to 2153.9 aC, positive from
   -20 to +20 ps at 2.0, 2.5 and 3.0 GHz, no lock_ns at any of the three, and the run ends at the fit.
+- The DTC's decision given the lane's code and dcal (model/dtc.va, commit 557a2eb) with model/analog.cir still
+  wiring its old ten nodes: every model deck stopped at its first time point ("timestep too small";
+  tests/test_model.py's step tests failed on 557a2eb and passed on d52af3a). Fix: analog.cir wires code0..code4
+  and dcal, model/loop.cir bridges the logic's pos<4:0> to code0..code4, the open-loop deck holds code 0
+  without dcal (1a84c23); pohtap.model.cold_start with the logic on tests/test_model.py's synthetic fit
+  (FS = T/8 at trim 40) then calibrates with its first decision the right way (trial 32: raise). The model
+  and logic benches have not been run again since.
 
 ## Detector gain near lock and the step comparison (pohtap/fit.py, model/pump.va)
 - The fitted model missed model_agreement at ss_cold and ff (sign-off run of 96201d0: step_error_pct
@@ -569,8 +586,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   (cells/dtc.sch) is one unit that takes code 31 to 32; so the lane runs 1 LSB after phase k against the
   replica at phase k + 1, every pair of the search reads "lower" (trial codes 32, 16, 8, 4, 2, 1, 0) and it
   ends in cal_fail with the trim at 32 (`signoff sim` of the bench at tt, commit 7cd46b8). model/dtc.va takes
-  dcal as code 32, so the model bench does not show it. Not mended (signoff/pending, trim-dcal): position
-  {k, 31} with dcal in the logic, or a 32-unit dcal, and the model with it.
+  dcal as code 32, so the model bench does not show it. Fix: the logic asks for code 31 with dcal (K = 32;
+  557a2eb) and the model's dcal is one unit (557a2eb, 1a84c23). The search at tt then ends inside the
+  trim's range, at trim 18 (flip codes 18 and 18; `make rotator-trim` at tt on d1e2eed).
 - P4 arrives 7.1 ps late inside the rotator level: its buffer also clocks the eight position registers (G1).
   The 127/128 boundary reads +6.23 LSB (INL 6.01 LSB at p = 128) and the phases whose share or preset is P4
   move too (phase 6 +0.86 ps, phase 7 -1.17 ps). Fix: G1's, not built.
@@ -582,6 +600,27 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
 - Cost: 61 minutes at tt (lock point 1.5, the seven trial codes 19, the sweep 41: 1,024 cycles of the
   rotator level at 4.8 to 5.6 s a cycle, four cycles a position), three times the 20 minutes asked; the bench
   stays outside signoff/pohtap.toml (`make rotator`) until it is cheaper (signoff/pending, bench-rotator).
+
+- The replica ran every cycle in run mode: cal_en drove nothing in spice/rotator.spice, so its DTC, buffer and
+  the arbiter switched at 2.5 GHz and the loop bench's supply figure carried them (one DTC alone: 64.2 uW at tt,
+  benches/dtc.sp on 82aa073). Fix (f8ffd82): a dtcgate between each DTC and its three selectors; cal_en low
+  holds the replica's DTC in preset with no ramp current. The lane's DTC has the same gates on vdd, so both
+  paths stay identical. The replica's selectors still switch: idling them through their enables would change
+  the taps' loads between calibration and run (sel8's data devices sit at the rails).
+- Calibration residue +2.43% at trim 18 (tt, `make rotator-trim` at tt on d1e2eed; the lane's mean step within a phase from codes 0 and 31
+  of each phase, in run mode), against 0.5% (design review F3). Cause: the pairs free of P4 (k = 0, 1, 2) flip
+  together between trims 18 and 19, where the lane's own 32 steps read 1.2 ps over T/8: by this reading the
+  offset of the lane path against the replica path and the arbiter. The chop swap is to cancel it and is not built in the
+  circuit (both of the search's chop states read one deck). The pairs that use P4 vote apart (3 and 7 always
+  lower, 4 and 6 always raise, trials 16 to 32): P4's late edge (G1). Not mended (signoff/pending, F3).
+- `make rotator-trim` first ran its bench under the name rotator: signoff then waited for the rows
+  rotator_inl and rotator_dnl, which the trim alone does not print, and exited 2 after a complete run (same
+  trim 18 and residue). Fix: the bench is named rotator_trim in that target.
+- Cost of the form of 806acb9: one run a trial code (the eight pairs, 50 cycles) at 2.5 to 3.3 s a cycle, one
+  ngspice run at a time: lock point and six trial codes 13.2 minutes, the residue run (68 cycles) 2.6 minutes,
+  15.9 in all at tt (`make rotator-trim` at tt on d1e2eed; 16.9 in the first run). The sweep of this form (784 cycles: a step of the code alone held three cycles, since the
+  registers load on P4, T/8 before the earliest preset that the next lane edge uses) was not run: that hold is
+  argued from the timing, not yet shown by a run.
 
 ## Length of the sign-off run (make test)
 - The sign-off run of 806e59c took 135 minutes on this machine (`bash .ci/run`, clean clone), and the
