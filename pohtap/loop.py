@@ -214,12 +214,10 @@ def loop_deck(c: Corner, band: int, vpre: float) -> tuple[str, float]:
 * (benches/lockdet_cosim.sv, built by Icarus in this folder), clocked by the divider's ckl
 .model mlda adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)
 .model mldd dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)
-.model mldz d_pulldown(load=0)
 .model mldc d_cosim simulation="ivlng" sim_args=["lockdet"] delay=10e-12
-Aldin [ckl rstb arm tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0] [ld_ckl ld_rstb ld_en ld_tq7 ld_tq6 ld_tq5 ld_tq4
-+ ld_tq3 ld_tq2 ld_tq1 ld_tq0] mlda
-Aldz ld_vout mldz
-Ald [ld_vout ld_tq7 ld_tq6 ld_tq5 ld_tq4 ld_tq3 ld_tq2 ld_tq1 ld_tq0 ld_en ld_rstb ld_ckl]
+Aldin [ckl rstb arm tq7 tq6 tq5 tq4 tq3 tq2 tq1 tq0 vlo vhi] [ld_ckl ld_rstb ld_en ld_tq7 ld_tq6 ld_tq5 ld_tq4
++ ld_tq3 ld_tq2 ld_tq1 ld_tq0 ld_vlo ld_vhi] mlda
+Ald [ld_vhi ld_vlo ld_tq7 ld_tq6 ld_tq5 ld_tq4 ld_tq3 ld_tq2 ld_tq1 ld_tq0 ld_en ld_rstb ld_ckl]
 + [ld_c4 ld_c3 ld_c2 ld_c1 ld_c0 ld_harm ld_lost ld_lock ld_inwin] mldc
 Aldo [ld_c4 ld_c3 ld_c2 ld_c1 ld_c0 ld_lock ld_inwin] [ldc4 ldc3 ldc2 ldc1 ldc0 ldlock ldinwin] mldd
 * the preset: held while the operating point is found, then free on the loop capacitor
@@ -302,7 +300,7 @@ def lock_run(c: Corner, band: int, vpre: float, done: dict | None = None) -> dic
     body, tstop = loop_deck(c, band, vpre)
     build_lockdet(c.folder / "loop")
     vecs = ["v(ckp)", "v(p0)", "v(p8)", "v(vctrl)", "i(vdd_dll)", "i(vdd_rot)", "v(ldlock)", "v(ldinwin)",
-            "v(ldc4)", "v(ldc3)", "v(ldc2)", "v(ldc1)", "v(ldc0)"]
+            "v(ldc4)", "v(ldc3)", "v(ldc2)", "v(ldc1)", "v(ldc0)", "v(vlo)", "v(vhi)"]
     v = runner.run(runner.build_deck(body), c.folder / "loop", vectors=vecs, tstop=tstop,
                    progress=f"loop: {c.name}: whole deck")
     if done is not None:
@@ -350,6 +348,13 @@ def report_lockdet(c: Corner, v: dict, tstop: float):
                  f"allows a dwell of {allow} ckl")
     else:
         reads = "its count never rose"
+    # the pump cell's comparators, which the detector reads (vctrl outside the pump's compliance range)
+    t_arm = arm_time(c)
+    after = np.asarray(v["time"]) >= t_arm
+    outside = {k: bool(np.any(np.asarray(v[f"v({k})"])[after] > 0.5 * c.vdd)) for k in ("vlo", "vhi")}
+    print(f"loop: the pump's comparators after arming: vlo {'set at times' if outside['vlo'] else 'never set'}, "
+          f"vhi {'set at times' if outside['vhi'] else 'never set'} (vctrl ends at "
+          f"{float(v['v(vctrl)'][-1]):.4f} V)")
     print(f"loop: logic (lock detector through d_cosim) as the run ends: locked = {int(last['ldlock'] > 0.5)}, "
           f"word in its window = {int(last['ldinwin'] > 0.5)}, dwell count {count} of "
           f"{lockdet_dwell()} ckl (rtl/lockdet.sv); the word first read in its window at "
