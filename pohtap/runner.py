@@ -200,11 +200,34 @@ def _run_with_progress(sp: Path, log: Path, folder: Path, env: dict, tstop: floa
 # (doc/failures.md: operating points of a line deck at ss_cold and of the detector decks at ff, a line and
 # a DTC deck at ff stopped in their runs). Each solved with one of these, tried in turn, one at a time:
 # a tighter tolerance; the operating point by gmin stepping from the start (noopiter); a tighter one
-# still; a 100 Mohm shunt on every node (7 nA at vdd). No one of them solved all four, and two together
-# can fail where each alone solves. Each retry says so in the bench's log, each failed log is kept
-# beside the run's as <name>.log.retry<k>, and a run that fails them all fails as any other.
+# still; a 100 Mohm shunt on every node (7 nA at vdd); last, the transient's largest step cut by
+# FINER (the delay-line bench's band 7 at its slow end, ff, 2.0 GHz, stopped at the receiver's node after
+# the four options above and ran at a 1 ps step in place of 2.5 ps; doc/failures.md). No one of them
+# solved all, and two together can fail where each alone solves. Each retry says so in the bench's log,
+# each failed log is kept beside the run's as <name>.log.retry<k>, and a run that fails them all fails as
+# any other.
 STUCK = re.compile(r"timestep too small", re.I)
-RETRY_OPTIONS = (".option reltol=1e-4", ".option noopiter", ".option reltol=1e-5", ".option rshunt=1e8")
+FINER = 2.5
+RETRY_OPTIONS = (".option reltol=1e-4", ".option noopiter", ".option reltol=1e-5", ".option rshunt=1e8",
+                 "finer step")
+def finer_step(body: str) -> str:
+    """The deck with its .tran's print step and largest step cut by FINER (a deck that gives no largest
+    step gets its print step, cut); RunError if the deck has no .tran line with plain numbers there."""
+    lines = body.split("\n")
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if not words or words[0].lower() != ".tran":
+            continue
+        nums = [spice_number(w) for w in words[1:5]]
+        step = nums[0] if nums else None
+        if step is None or len(nums) < 2 or nums[1] is None or any(x is None for x in nums[2:]):
+            break
+        start = words[3] if len(words) > 3 else "0"
+        tmax = nums[3] if len(nums) > 3 else step
+        lines[i] = " ".join([words[0], f"{step / FINER:.6g}", words[2], start, f"{tmax / FINER:.6g}",
+                             *words[5:]])
+        return "\n".join(lines)
+    raise RunError("no .tran line with plain numbers for its steps to cut")
 
 
 def _ngspice(sp: Path, log: Path, folder: Path, env: dict, tstop: float, progress: str | None):
@@ -246,12 +269,18 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
     env = dict(os.environ, OMP_NUM_THREADS="1")
     body = _strip_deck(deck)
     for k, extra in enumerate(("",) + RETRY_OPTIONS):
+        if extra == "finer step":
+            try:
+                finer = finer_step(body)
+            except RunError:
+                break                  # no step to cut: the run fails as it stands
         if extra:
             log.replace(folder / f"{log.name}.retry{k}")
             raw.unlink(missing_ok=True)
             print(f"runner: {sp}: timestep too small (log kept as {log.name}.retry{k}); run again with "
                   f"{extra}", flush=True)
-            sp.write_text(f"{body}\n{extra}" + control_block(raw.name, vectors))
+            again = finer if extra == "finer step" else f"{body}\n{extra}"
+            sp.write_text(again + control_block(raw.name, vectors))
         rc, out = _ngspice(sp, log, folder, env, tstop, progress)
         text = log.read_text(errors="replace") if log.is_file() else ""
         if not STUCK.search(text):

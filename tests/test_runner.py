@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from pohtap import runner
-from pohtap.runner import (RunError, build_deck, check_log, check_tstop, log_errors, run,
+from pohtap.runner import (RunError, build_deck, check_log, check_tstop, finer_step, log_errors, run,
                            spice_number, spiceinit, tran_stop)
 
 # A clean ngspice 45 log of an ASAP7 run (warnings on model parameters are not errors).
@@ -285,13 +285,33 @@ def test_run_stuck_then_tighter(models, fake_ngspice, tmp_path, capsys):
     assert ".option reltol=1e-5" in said and ".option rshunt=1e8" in said
 
 
+def test_run_stuck_then_finer_step(models, fake_ngspice, tmp_path, capsys):
+    # the last retry cuts the transient's print and largest steps by FINER, the other options dropped
+    configure, record = fake_ngspice
+    configure(raw=good_raw(), need=".tran 4e-13 2n 0 4e-13", fail_log=NO_OP_LOG)
+    folder = tmp_path / "op"
+    run(build_deck(BODY.replace(".tran 1p 2n", ".tran 1p 2n 0 1p")), folder, vectors=["V(XP.P8)"], tstop=2e-9)
+    sp = json.loads(record.read_text())["sp"].splitlines()
+    assert ".tran 4e-13 2n 0 4e-13" in sp and not any(ln.startswith(".option rshunt=1e8") for ln in sp)
+    assert all((folder / f"run.log.retry{k}").is_file() for k in (1, 2, 3, 4, 5))
+    assert "finer step" in capsys.readouterr().out
+
+
+def test_finer_step_needs_a_largest_step():
+    assert finer_step("t\n.tran 2.5e-12 5e-09 0 2.5e-12\n") == "t\n.tran 1e-12 5e-09 0 1e-12\n"
+    assert finer_step("t\n.tran 1p 2n\n") == "t\n.tran 4e-13 2n 0 4e-13\n"
+    assert finer_step(".tran 1p 20p 0 1p uic") == ".tran 4e-13 20p 0 4e-13 uic"
+    with pytest.raises(RunError, match="plain numbers"):
+        finer_step("t\n.tran {step} 2n\n")
+
+
 def test_run_stuck_at_every_retry_fails(models, fake_ngspice, tmp_path):
     configure, _ = fake_ngspice
     configure(raw=good_raw(), need="a line no deck holds", fail_log=NO_OP_LOG)
     folder = tmp_path / "op"
     with pytest.raises(RunError, match="exited 1"):
         run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9)
-    assert all((folder / f"run.log.retry{k}").is_file() for k in (1, 2, 3, 4))
+    assert all((folder / f"run.log.retry{k}").is_file() for k in (1, 2, 3, 4, 5))
     assert not (folder / "run.raw").exists()
 
 
