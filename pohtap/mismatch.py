@@ -55,7 +55,6 @@ TAIL = 4                    # a run ends this many band-end stage delays after t
 MAX_STAGE_T = 0.25          # a band end whose stage delay reaches this share of T is not read (D >= 2T)
 UNDER_TEST = "xs"           # the stage under test
 BIAS = "xbias"
-INNER = "x"                 # the stage's inner node (between its two inverters), held by the current probe
 
 
 class MismatchError(RuntimeError):
@@ -268,14 +267,27 @@ def lock_search(c, deck, band, v0, d_lo, d_hi, vlo, vhi) -> tuple[float, dict, l
                         + ", ".join(f"{pv:.5f} V {pd * 1e12:.3f} ps" for pv, pd in pts))
 
 
+def inner_node(stage: taps.Subckt) -> str:
+    """The stage's inner node: the one net other than the rails on the drains of the devices driven by the
+    stage's input (its first port), the node between its two inverters."""
+    src = stage.ports[0]
+    nets = {n for e in stage.elements if e.kind == "N" and e.nodes[1] == src
+            for n in (e.nodes[0], e.nodes[2])} - set(stage.ports)
+    gates = {e.nodes[1] for e in stage.elements if e.kind == "N"}
+    inner = sorted(nets & gates)
+    if len(inner) != 1:
+        raise taps.DeckError(f"{stage.where}: vcdl_stage has no single inner node for the current probe "
+                             f"(input-driven nets that gate a device: {inner})")
+    return inner[0]
+
+
 def probes(lib, c: loop.Corner, band: int, vctrl: float) -> dict:
     """vbn, vbp and the stage's starve currents at (band, vctrl): an operating point of the bias with two
     copies of the stage, their inner node held at vdd/2 (input high: the nmos path; input low: the pmos)."""
     E = taps.Element
     w = "probe deck"
     stage = lib["vcdl_stage"]
-    if not any(INNER in e.nodes for e in stage.elements):
-        raise taps.DeckError(f"{stage.where}: vcdl_stage has no inner node {INNER!r} for the current probe")
+    inner = inner_node(stage)
     bnd = ["b0", "b1", "b2"]
     top = taps.Subckt("probe_top", [], [
         E("X", BIAS, ["vctrl", "ibn", "vbn", "vbp", "vdd", "0"], "bias", {}, w),
@@ -285,7 +297,7 @@ def probes(lib, c: loop.Corner, band: int, vctrl: float) -> dict:
     bits = "".join(f"Vb{k} b{k} 0 {c.vdd if (band >> k) & 1 else 0}\n" for k in range(3))
     body = (f"* bias and the stage's starve currents at band {band}, vctrl {vctrl:.6f} V\n"
             f"Vdd vdd 0 {{vdd}}\nVctrl vctrl 0 {vctrl:.6f}\n{bits}"
-            f"Vpn xpn.{INNER} 0 {{vdd/2}}\nVpp xpp.{INNER} 0 {{vdd/2}}\n"
+            f"Vpn xpn.{inner} 0 {{vdd/2}}\nVpp xpp.{inner} 0 {{vdd/2}}\n"
             + "\n".join(t for t, _ in flat.lines) + f"\n.option rshunt=1e10\n.dc Vctrl {vctrl:.6f} {vctrl:.6f} 0.001\n")
     r = fit.run_dc(runner.build_deck(body), c.folder / "probe", "run",
                    ["v(vbn)", "v(vbp)", "i(vpn)", "i(vpp)", "i(vdd)"])
