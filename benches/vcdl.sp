@@ -4,6 +4,9 @@
 * and printed as delay_b<k>_fast_single_ps or delay_b<k>_slow_single_ps), KD per band at mid range, the least
 * band overlap, the deterministic tap error at lock (band and vctrl searched so that D = T within 0.1 ps) and
 * the line's power at lock.
+* D is read tap by tap (each tap's next rising edge after the tap before), from P0's fourth rising edge in the
+* table and its tenth at lock: the degenerated stage's first pulses out of the rested line may die in it, so
+* P8's own edge count need not match P0's.
 * `in` is fed through two bench inverters (receiver-like edges); each tap drives 4 fF x cscale + cwire.
 .include spice/vcdl.spice
 .option method=trap
@@ -54,6 +57,7 @@ let dslow = vector(8)*0
 let ok = vector(8)*0
 let dprev = vector(2)*0 + 300e-12
 let st = vector(8)*0
+let tt = vector(9)*0 - 1
 let sg = vector(2)*0
 * st: 0 va, 1 da, 2 vb, 3 db, 4 err, 5 it, 6 vx, 7 dx
 * --- tuning table, first rising edge through the line (after one falling edge through it);
@@ -69,7 +73,7 @@ foreach band 0 1 2 3 4 5 6 7
   foreach vc 45 25
     let vcv = $vc/100
     alter vctl dc = $&vcv
-    let tstop = tp/2 + 150e-12 + 1.7*dprev[0]
+    let tstop = 3.5*tp + 150e-12 + 1.7*dprev[0]
     * a slow end expected beyond 1.85 T (fast end x the previous band's slow/fast ratio) would swallow the
     * fin pulses (the low pulse dies in the line): there the slow end is read on a single rising edge 0.8 ns
     * after the falling one and printed as delay_b<k>_slow_single_ps
@@ -105,10 +109,24 @@ foreach band 0 1 2 3 4 5 6 7
         end
       end
     end
+    * D is read tap by tap (each tap's next rising edge after the one before), on P0's fourth rising edge
+    * with fin pulses (the first pulses leave the rested line and may die in it) and on the single edge
     let ta = -1
     let tb = -1
-    meas tran ta when v(p0)=$&vhh rise=1
-    meas tran tb when v(p8)=$&vhh rise=1
+    if sg[0] = 1
+      meas tran ta when v(p0)=$&vhh rise=1
+    else
+      meas tran ta when v(p0)=$&vhh rise=4
+    end
+    let tq = ta
+    foreach k 1 2 3 4 5 6 7 8
+      if tq > 0
+        let tn = -1
+        meas tran tn when v(p$k)=$&vhh rise=1 td=$&tq
+        let tq = tn
+      end
+    end
+    let tb = tq
     if (ta > 0) & (tb > ta)
       let d = (tb - ta)*1e12
       let dprev[0] = d*1e-12
@@ -190,7 +208,17 @@ if lb >= 0
     let ta = -1
     let tb = -1
     meas tran ta when v(p0)=$&vhh rise=10
-    meas tran tb when v(p8)=$&vhh rise=10
+    * tap by tap from P0's tenth rising edge (P8's own count may lack the first pulse)
+    let tq = ta
+    foreach k 1 2 3 4 5 6 7 8
+      if tq > 0
+        let tn = -1
+        meas tran tn when v(p$k)=$&vhh rise=1 td=$&tq
+        let tq = tn
+        let tt[$k] = tn
+      end
+    end
+    let tb = tq
     if (ta > 0) & (tb > ta)
       let st[7] = (tb - ta)*1e12
       let st[4] = st[7] - tps
@@ -216,8 +244,7 @@ if lb >= 0
     let emax = 0
     let eok = 1
     foreach k 1 2 3 4 5 6 7
-      let tk = -1
-      meas tran tk when v(p$k)=$&vhh rise=10
+      let tk = tt[$k]
       if tk > ta
         let ek = (tk - ta)*1e12 - $k*tps/8
         echo "tap_e{$k}_ps = $&ek"
@@ -234,13 +261,21 @@ if lb >= 0
     let t86 = -1
     let ta6 = -1
     meas tran ta6 when v(p0)=$&vhh rise=8
-    meas tran t86 when v(p8)=$&vhh rise=8
+    let tq = ta6
+    foreach k 1 2 3 4 5 6 7 8
+      if tq > 0
+        let tn = -1
+        meas tran tn when v(p$k)=$&vhh rise=1 td=$&tq
+        let tq = tn
+      end
+    end
+    let t86 = tq
     if (ta6 > 0) & (t86 > ta6)
       let dset = (tb - ta)*1e12 - (t86 - ta6)*1e12
       echo "lock_settle_ps = $&dset"
     end
-    let t81 = -1
-    meas tran t81 when v(p8)=$&vhh rise=9
+    * one period of P8 ending at the lock edge
+    let t81 = tb - tp
     if (t81 > 0) & (tb > t81)
       meas tran il avg i(vddl) from=$&t81 to=$&tb
       let pw = -il*vdv*1e6
