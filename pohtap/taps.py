@@ -761,21 +761,42 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
 # where each sample locks: the bias's own currents and the line's band ends
 
 def stage_probe(lib: dict[str, Subckt]) -> str:
-    """Copies of a line stage's two starve stacks (vcdl_stage N2, N3 on vbn and N5, N6 on vbp), drains held
-    at vdd/2 by Vprn and Vprp: the currents the bias sets in every stage."""
+    """Copies of a line stage's two starve stacks, each the chain from the first inverter's switch (the
+    device gated by the stage's input) to its rail: the starve devices on vbn (vbp) and their source
+    resistors, found by the nets that join them, the switch's side held at vdd/2 by Vprn (Vprp): the
+    currents the bias sets in every stage."""
     stage = _level(lib, "vcdl_stage")
-    want = {"N2": "vbn", "N3": "vbn", "N5": "vbp", "N6": "vbp"}
-    ren = {"sn1": "prn_d", "tn1": "prn_t", "sp1": "prp_d", "tp1": "prp_t", "vss": "0", "vdd": "vdd",
-           "vbn": "vbn", "vbp": "vbp"}
+    els = stage.elements
+
+    def ends(e):
+        return (e.nodes[0], e.nodes[2]) if e.kind == "N" else (e.nodes[0], e.nodes[1])
+
     out = []
-    for e in stage.elements:
-        if e.kind == "N" and e.name in want:
-            if e.nodes[1] != want[e.name] or any(n not in ren for n in e.nodes):
-                raise DeckError(f"{e.where}: vcdl_stage {e.name} is not the starve device the probe copies")
-            out.append(" ".join([f"Nprb_{e.name}", *(ren[n] for n in e.nodes), e.ref]
-                                + [f"{k}={v}" for k, v in e.params.items()]))
-    if len(out) != 4:
-        raise DeckError(f"{stage.where}: vcdl_stage lacks starve devices {sorted(want)}")
+    for tag, gate, rail in (("n", "vbn", "vss"), ("p", "vbp", "vdd")):
+        sw = [e for e in els if e.kind == "N" and e.nodes[1] == "in" and rail in (e.nodes[3],)]
+        if len(sw) != 1:
+            raise DeckError(f"{stage.where}: vcdl_stage has {len(sw)} input switches on {rail}, one expected")
+        net, used, names = sw[0].nodes[2], {sw[0].name}, {}
+        names[net] = f"pr{tag}_d"
+        while net != rail:
+            nxt = [e for e in els if e.name not in used and net in ends(e)
+                   and ((e.kind == "N" and e.nodes[1] == gate) or e.kind == "R")]
+            if len(nxt) != 1:
+                raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack does not run from the input "
+                                f"switch {sw[0].name} to {rail} as one chain (at {net})")
+            e = nxt[0]
+            used.add(e.name)
+            a, b = ends(e)
+            net = b if a == net else a
+            if net != rail:
+                names[net] = f"pr{tag}_{len(names)}"
+            nodes = [names.get(n, {"vss": "0", "vdd": "vdd"}.get(n, n)) for n in e.nodes]
+            if e.kind == "N":
+                out.append(" ".join([f"Nprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
+            else:
+                out.append(" ".join([f"Rprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
+        if len(used) < 2:
+            raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack holds no starve device")
     return "\n".join(out + ["Vprn prn_d 0 {vdd/2}", "Vprp prp_d 0 {vdd/2}"]) + "\n"
 
 

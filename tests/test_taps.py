@@ -219,7 +219,7 @@ def test_product_deck_mismatch_on_receiver_line_and_bias_only(tmp_path, monkeypa
     text = taps.deck_lines(flat)
     # the line on a supply of its own; nothing else on it
     line_supply = [t for t in text.splitlines() if " vdd_line " in f" {t} "]
-    assert line_supply and all(t.startswith(("Nxline_", "Cxline_")) for t in line_supply)
+    assert line_supply and all(t.startswith(("Nxline_", "Cxline_", "Rxline_")) for t in line_supply)
     assert all(d.mismatched for d in flat.devices if d.name.startswith("Nxline_"))
 
 
@@ -464,3 +464,29 @@ def test_detector_input_dummy_copies_the_detector(tmp_path, monkeypatch):
     names = {d.name for d in flat.devices}
     assert "Nxpfd_ref_Nu5" in names and "Nxpfd_fb_Nu5" in names
     assert not any(n.startswith("Nxpfd_N") for n in names)
+
+
+def test_stage_probe_copies_each_starve_chain_with_its_resistor():
+    # the leaves as `make netlists` builds them: the stage's two chains from the input switch to the rail
+    assert len(NETLISTS) >= 13, "leaf netlists not built: run make netlists"
+    lib = taps.read_library(NETLISTS)
+    text = taps.stage_probe(lib)
+    lines = text.splitlines()
+    n = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prn" in ln)]
+    p = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prp" in ln)]
+    # each chain starts at the held node and ends on its rail, every device on its own bias gate
+    assert n[0].split()[1] == "prn_d" and n[-1].split()[2] == "0"
+    assert p[0].split()[1] == "prp_d" and p[-1].split()[1] == "vdd"
+    assert all(ln.split()[2] == "vbn" for ln in n if ln.startswith("Nprb"))
+    assert all(ln.split()[2] == "vbp" for ln in p if ln.startswith("Nprb"))
+    assert "Vprn prn_d 0 {vdd/2}" in lines and "Vprp prp_d 0 {vdd/2}" in lines
+
+
+def test_stage_probe_refuses_a_stack_it_cannot_follow():
+    lib = taps.read_library(NETLISTS)
+    st = lib["vcdl_stage"]
+    # a branch on the nmos chain: two elements continue from one net
+    first = next(e for e in st.elements if e.kind == "N" and e.nodes[1] == "vbn")
+    st.elements.append(taps.Element("R", "Rx", [first.nodes[2], "vss"], "1k", {}, "test"))
+    with pytest.raises(taps.DeckError, match="one chain"):
+        taps.stage_probe(lib)
