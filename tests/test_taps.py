@@ -466,8 +466,9 @@ def test_detector_input_dummy_copies_the_detector(tmp_path, monkeypatch):
     assert not any(n.startswith("Nxpfd_N") for n in names)
 
 
-def test_stage_probe_copies_each_starve_chain_with_its_resistor():
+def test_stage_probe_copies_each_starve_chain():
     # the leaves as `make netlists` builds them: the stage's two chains from the input switch to the rail
+    # (a device's channel is its first and third node, a resistor's its two nodes)
     assert len(NETLISTS) >= 13, "leaf netlists not built: run make netlists"
     lib = taps.read_library(NETLISTS)
     text = taps.stage_probe(lib)
@@ -475,8 +476,11 @@ def test_stage_probe_copies_each_starve_chain_with_its_resistor():
     n = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prn" in ln)]
     p = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prp" in ln)]
     # each chain starts at the held node and ends on its rail, every device on its own bias gate
-    assert n[0].split()[1] == "prn_d" and n[-1].split()[2] == "0"
-    assert p[0].split()[1] == "prp_d" and p[-1].split()[1] == "vdd"
+    def channel(ln):
+        f = ln.split()
+        return {f[1], f[3]} if f[0].startswith("N") else {f[1], f[2]}
+    assert n[0].split()[1] == "prn_d" and "0" in channel(n[-1])
+    assert p[0].split()[1] == "prp_d" and "vdd" in channel(p[-1])
     assert all(ln.split()[2] == "vbn" for ln in n if ln.startswith("Nprb"))
     assert all(ln.split()[2] == "vbp" for ln in p if ln.startswith("Nprb"))
     assert "Vprn prn_d 0 {vdd/2}" in lines and "Vprp prp_d 0 {vdd/2}" in lines
