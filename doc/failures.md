@@ -365,6 +365,8 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   it, and the DTC's band sub-capacitors (0.18 / 0.36 / 0.72 of a unit) follow the old line's law
   (1 + 0.18 b) where the new one reads 1, 1.098, 1.236, 1.344, 1.597, 1.698, 1.829, 1.939 at tt (about 10%
   more DTC full scale against T/8; benches/dtc.sp's lock table too).
+- Taken on f12d29d with the bias sized for mismatch (section "Bias sized for mismatch; the slowest band
+  bounded"): delay_max met at tt, ss and ss_cold; band_overlap still without a value at ss_cold.
 
 ## Every tap on the same load (spice/dll.spice, spice/rotator.spice; design review G1, G2)
 - In the whole deck held open at the lock point (tt, band 2, pump off, D = T within 0.011 ps) P4 stood
@@ -744,3 +746,57 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
 - Fix: the step run at T/400 (1 ps at 2.5 GHz; the specification asks at least 200 steps a cycle). It costs
   about 1.6 times the T/200 run.
 
+## Bias sized for mismatch; the slowest band bounded (bias, vcdl_stage; design review H2, H4)
+- What failed: the mismatch bench (`signoff sim signoff/pohtap.toml mismatch --corner C -j 1`) read the bias
+  at 27.8% (tt) and 35.8% (ss_cold) of line delay a sigma against 5%; the delay-line bench read no delay_max
+  and no band_overlap at ss and ss_cold (section "The slowest band's slow end").
+- Bias, first cut (08ab298): the degenerated, widened mirrors of the stage trial (section "A trial of a
+  degenerated delay stage") on the present stage's replicas (N6 6, N7/N8 18 + 18; N12 6, N13/N14 27 + 27 fins,
+  no resistors), the sum mirror over about 140 mV and N10/N11 over about 120 mV (vbn 0.35 V and vbp 0.30 to
+  0.35 V at lock leave more room than the trial's 0.50 and 0.22 V): 4.82% at tt, 5.50% at ss_cold. Cause:
+  the replicas' own starve devices, which the bias cannot degenerate without copying a resistor the stage
+  lacks, take 4.1% (tt) and 4.4% (ss_cold) alone (N7 3.4 / 3.0%, N13 1.3 / 2.3%, N8 1.9 / 1.7%).
+- Fix (d810612): the mirrors carry the rest within the budget: N1 / N2 512 / 128 fins over about 195 mV
+  (R6 9.75 k, R7 39 k put N1's gate where it was, so R1's current is unchanged), N3 16 fins, the sum mirror
+  over about 190 mV (R8 28 k), N10 / N11 96 / 384 fins over about 150 mV. Mismatch bench on f12d29d (with the
+  bands below): bias 4.40% (tt) and 4.67% (ss_cold) of line delay a sigma; stage 1.99 and 1.94 ps
+  (F9's 0.7 ps still open). At all four corners, tt / ss / ss_cold / ff: bias 4.40 / 2.92 / 4.67 / 5.65%,
+  stage 1.99 / 1.51 / 1.94 / 2.53 ps; lock band 2 / 2 / 0 / 3 at 0.317 / 0.352 / 0.316 / 0.321 V; vbn 0.347 /
+  0.353 / 0.355 / 0.345 V, vbp 0.350 / 0.322 / 0.303 / 0.373 V. Open at ff: 5.65%, the replica's N7 4.11% and
+  N8 2.29% (N13 2.14%); the replicas copy undegenerated stacks, so a threshold of theirs moves vbn or vbp
+  directly: a replica of more fins (and more current) is the next step.
+- Bands (f12d29d): Cu 0.5 fF; b0 Cu and b1 2 Cu on x; b2 1.65 Cu on x and 3.6 Cu on out with a 4-fin switch;
+  switches about one fin a Cu. Delay-line bench (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`
+  on f12d29d), tt / ss / ss_cold / ff: delay_min 262.4 / 293.8 / 314.8 / 242.3 ps (met), delay_max 753.5 /
+  797.5 / 1094.0 / - ps, band_overlap 23.48 / 5.41 / - / 35.36% (ss: pair 3/4, the b2 step), lock band 2 /
+  2 / 0 / 3 at 0.3232 / 0.3593 / 0.3219 / - V, tap_error_det 0.442 / 0.304 / 0.325 / - ps (P1 the worst;
+  the line alone 0.383 / 0.341 / 0.310 ps), line power 154.5 / 135.5 / 110.7 / - uW.
+- Open: band_overlap at ss_cold: the slow ends of bands 4 to 7 lie beyond 2T at 2.5 GHz (band 4 fast end
+  558.8 ps, Dslow / Dfast about 1.55 there): bands 4 to 6 do not settle within the bench's cycles and band 7
+  passes no edge, so the row has no value (pair 4/5 at least 18.67% by the bench's bound, against 27.23% the
+  least pair read). Not mendable by Cu alone: ff's delay_max of 500 ps puts band 7's slow end at ss_cold near
+  1.8 x 500 ps, beyond 2T. ff's delay_max run (band 7, 0.2167 V, 2.0 GHz) stopped on a time step too small
+  at the receiver's node a, 1.08 ns in, after all four retries of the runner; the same deck with
+  method=gear (a scratch run, the one attempt) stopped at 0.75 ns. The bench then stops, so ff has no lock
+  point, tap error or power either. Open.
+- DTC: the band law these capacitors give at tt, D of each band at the lock point's vctrl (0.3232 V, read
+  between each band's two ends of the run above) against band 0: 1, 1.098, 1.231, 1.338, 1.606, 1.704,
+  1.834, 1.935, near 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 (band 3 1.329, band 7 1.935); cells/dtc.sch's band
+  sub-capacitors (0.18 / 0.36 / 0.72 of a unit, the old law 1 + 0.18 b) do not follow it yet.
+
+## A trial of a degenerated delay stage (vcdl_stage; design review H1)
+- A trial on a branch, its commits not kept in this repository: an ideal 5 k source resistor at each starve
+  stack's rail (about 160 mV at tt), switches 16 fins, nmos stack 20 + 20, pmos 60 + 60 fins, the bias's
+  replicas with the same drop (5.5 k at 1/1.1).
+- What it read: the mismatch bench's stage sigma 2.07 -> 1.26 ps at tt (1.42 ss, 1.23 ss_cold, 1.34 ff;
+  target 0.7 ps); the rest is the switches (0.4 to 0.7 ps each) and N2's charge sharing with x, not the
+  starve current. But the delay-line bench's deterministic tap error at lock rose from 0.47 to 3.18 ps at tt
+  (1.13 ss, 7.60 ps ss_cold), a bow peaking at P4/P5; band 7's slow end at ff read 472.2 ps (delay_max, under
+  500), and at ss the slow ends of bands 6 and 7 (ss_cold 7) lost the 2.0 GHz pulse: the rising delay
+  exceeded the falling one by 100 to 155 ps there.
+- Cause (likely, not shown): the node between each stack and its resistor (about 5 k and 20 fF, near 100 ps)
+  recovers between edges, so a stage's delay depends on the pulse width it saw, which changes along the
+  line. 300 fF on vbn and vbp read the same 3.15 ps (not the bias's ripple); 200 fF across each resistor held
+  the node but made the stage about twice as fast and no band held T.
+- Not kept: the tap error and delay_max it costs outweigh its sigma; the stage stays undegenerated (F9 open)
+  and its bias work is taken on the present stage (section above).
