@@ -777,8 +777,9 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
   least pair read). Not mendable by Cu alone: ff's delay_max of 500 ps puts band 7's slow end at ss_cold near
   1.8 x 500 ps, beyond 2T. ff's delay_max run (band 7, 0.2167 V, 2.0 GHz) stopped on a time step too small
   at the receiver's node a, 1.08 ns in, after all four retries of the runner; the same deck with
-  method=gear (a scratch run, the one attempt) stopped at 0.75 ns. The bench then stops, so ff has no lock
-  point, tap error or power either. Open.
+  method=gear (a scratch run, the one attempt) stopped at 0.75 ns, and so did the deck with the first cut's
+  bias values (08ab298) in place of d810612's: not the mirrors' resizing. The bench then stops, so ff has no
+  lock point, tap error or power either. Open.
 - DTC: the band law these capacitors give at tt, D of each band at the lock point's vctrl (0.3232 V, read
   between each band's two ends of the run above) against band 0: 1, 1.098, 1.231, 1.338, 1.606, 1.704,
   1.834, 1.935, near 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 (band 3 1.329, band 7 1.935); cells/dtc.sch's band
