@@ -765,6 +765,14 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
   0.353 / 0.355 / 0.345 V, vbp 0.350 / 0.322 / 0.303 / 0.373 V. Open at ff: 5.65%, the replica's N7 4.11% and
   N8 2.29% (N13 2.14%); the replicas copy undegenerated stacks, so a threshold of theirs moves vbn or vbp
   directly: a replica of more fins (and more current) is the next step.
+- Not kept (4e2bfaa takes cells/bias.sch back to its sheet before d810612): the loop bench at tt on the merge of
+  these commits (`signoff sim signoff/pohtap.toml loop --corner tt -j 1`, commit 89271f9) read the fit's bias
+  pole tau_b 6.198 ns against 0.477 ns before (the mirrors' gates carry 16 times the fins, and the
+  resistors cut their transconductance), g from the fit 0.106, and the model's step response (peak 0.921 ps
+  at cycle 15, tau 17.4 cycles) far slower than the transistors' (1.609 ps at cycle 5, tau 9.1 cycles):
+  model_agreement 92.36% against 20%. A bias pole at the loop's own bandwidth is a design fault, not the
+  model's. Next: degenerate the mirrors by resistors at their present fins (the resistors alone add no
+  gate capacitance), or the same degeneration at more current; bias-mismatch stays open.
 - Bands (f12d29d): Cu 0.5 fF; b0 Cu and b1 2 Cu on x; b2 1.65 Cu on x and 3.6 Cu on out with a 4-fin switch;
   switches about one fin a Cu. Delay-line bench (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`
   on f12d29d), tt / ss / ss_cold / ff: delay_min 262.4 / 293.8 / 314.8 / 242.3 ps (met), delay_max 753.5 /
@@ -779,7 +787,11 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
   at the receiver's node a, 1.08 ns in, after all four retries of the runner; the same deck with
   method=gear (a scratch run, the one attempt) stopped at 0.75 ns, and so did the deck with the first cut's
   bias values (08ab298) in place of d810612's: not the mirrors' resizing. The bench then stops, so ff has no
-  lock point, tap error or power either. Open.
+  lock point, tap error or power either. Fix: the same deck ran at a 1 ps largest step (a scratch copy); the
+  runner now tries that last (pohtap/runner.py, the transient's steps cut by 2.5). The delay-line bench at ff
+  on 89271f9 (`signoff sim signoff/pohtap.toml delay_line --corner ff -j 1`): delay_min 242.3 ps, delay_max
+  662.3 ps, band_overlap 35.36%, lock band 3 at 0.3273 V, tap_error_det 0.610 ps (P1; the line alone
+  0.509 ps), line power 191.2 uW; 6.8 minutes, 11.4 CPU-minutes.
 - DTC: the band law these capacitors give at tt, D of each band at the lock point's vctrl (0.3232 V, read
   between each band's two ends of the run above) against band 0: 1, 1.098, 1.231, 1.338, 1.606, 1.704,
   1.834, 1.935, near 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 (band 3 1.329, band 7 1.935); cells/dtc.sch's band
