@@ -306,3 +306,72 @@ unless a figure names another run.
        deterministic jitter 0.20, 0.43, 0.39, 0.23 ps; the step response peaks 3 to 5 cycles after the step
        and then decays as one exponential (the bias's pole, 0.5 ns, stays in the model); the step
        comparison is met at every corner (step_error_pct 4.22, 8.12, 18.95, 12.89).
+
+Review after the logic and the model (H1 to H5)
+-----------------------------------------------
+
+One reviewer read the cells, the levels, the logic's trim and the benches after the logic and the fitted
+model were built, and ran the delay stage and the bias with one device's threshold moved by one sigma at a
+time. Each case and the state of its fix; figures name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Fix in the design
+     - Test or run that shows it
+     - Status
+   * - H1
+     - critical
+     - The delay stage's own mismatch (``cells/vcdl_stage.sch``). A trial degenerated each starve stack with
+       an ideal 5 k source resistor (switches 16 fins, pmos 60 + 60): stage sigma 2.07 → 1.26 ps at tt, but
+       the deterministic tap error at lock rose from 0.47 to 3.18 ps (tt) and 7.60 ps (ss_cold), band 7's
+       slow end at ff fell to 472 ps and ss's slow bands lost the 2.0 GHz pulse: not kept
+       (``doc/failures.md``, a trial of a degenerated delay stage).
+     - The mismatch bench (``pohtap/mismatch.py``, ``signoff sim signoff/pohtap.toml mismatch --corner C``):
+       each stage device's one-sigma shift of the rising stage delay and their root-sum-square, at most
+       0.7 ps; the taps bench (tap_error at most 3 ps).
+     - Open (pending ``H1``): the present stage reads 2.07 ps at tt and 2.06 ps at ss_cold (commit d3536cb's
+       tree; 1.99 / 1.51 / 1.94 / 2.53 ps at tt / ss / ss_cold / ff with the band capacitors of H4 on
+       f12d29d).
+   * - H2
+     - critical
+     - The bias's mirrors (``cells/bias.sch``). A trial degenerated them by ideal resistors (150 to 195 mV)
+       and widened them 8 to 16 times: 4.40 / 2.92 / 4.67 / 5.65% of line delay a sigma (tt / ss / ss_cold /
+       ff), but its pole moved to 6.2 ns, at the loop's bandwidth, and the loop bench at tt missed
+       model_agreement (92.36%, commit 89271f9): not kept (``doc/failures.md``, bias sized for mismatch).
+     - The mismatch bench's bias part (each bias device's shift in % of line delay), below 5%; every
+       taps-bench seed locks in a band.
+     - Open (pending ``bias-mismatch``): 27.8% at tt, 35.8% at ss_cold on the present bias.
+   * - H3
+     - major
+     - ``rtl/trim.sv`` asks for code 31 with ``dcal`` (K = 32), ``model/dtc.va``'s ``dcal`` is one unit; the
+       DTC's comparator (n 4 / p 1 fins) trips 134 to 240 mV below the lowest ramp start; ``cal_en`` idles
+       the replica's DTC, buffer and arbiter (``spice/dtcgate.spice``); equal tap loads (G1).
+     - The DTC deck prints the comparator's margin at every corner; the rotator bench's trim at tt.
+     - Trim fixed: the rotator bench's search ends inside its range at tt (trim 18; ``make rotator-trim`` on
+       d1e2eed, before the equal tap loads and the band capacitors of H4); comparator margin 195.7 / 134.1 /
+       155.6 / 239.8 mV (tt / ss / ss_cold / ff, ``signoff sim signoff/pohtap.toml dtc --corner C -j 1`` on
+       82aa073). Open (pending ``F3``): the calibration residue (+2.43% against 0.5%; the chop swap in the
+       circuit is not built) and the other corners.
+   * - H4
+     - major
+     - ``cells/vcdl_stage.sch``: Cu 0.5 fF; b0 Cu and b1 2 Cu on x; b2 1.65 Cu on x and 3.6 Cu on out, each
+       with its own switch, so that band 7's slow end carries 2.0 GHz at every corner.
+     - The delay-line bench prints delay_max and band_overlap at every corner.
+     - delay_max met at all four corners (753.5 / 797.5 / 1094.0 ps at tt / ss / ss_cold on f12d29d, 662.3 ps
+       at ff on 89271f9); band_overlap met at tt, ss (5.41%, pair 3/4) and ff, no value at ss_cold
+       (pending ``pohtap:spec:band_overlap``).
+   * - H5
+     - major
+     - Each bench fits its own corner and fin in its own folder (``pohtap/fit.py``, ``pohtap/corner.py``; the
+       fit imports no bench and runs only the bands the logic's search visits and their neighbours); the taps
+       bench in ``signoff/pohtap.toml``; the lock detector's dwell 10 words (``rtl/lockdet.sv``).
+     - ``signoff run`` prints every row; no bench reads another's folder; the loop bench prints the logic's
+       ``locked`` = 1.
+     - Fixed: the loop bench at tt prints locked = 1 with the dwell of 10 (commit b164de4 and its merge
+       89271f9, ``signoff sim signoff/pohtap.toml loop --corner tt -j 1``); the fit took 2.35 to 2.88
+       CPU-minutes at tt. Each bench's CPU time against its budget: ``doc/failures.md``, cost of the
+       sign-off run.
