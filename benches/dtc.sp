@@ -872,12 +872,16 @@ else
       let dnl = e
     end
     echo dnl_lsb = $&dnl
-    * band 111 against the lock band b: the line's stage delay scales as (1 + 7a)/(1 + a b), a = 0.18
+    * band 111 against the lock band b: the line's stage delay (and the DTC's band law) scales as
+    * 1.935/(1 + 0.098 b0 + 0.231 b1 + 0.606 b2) at tt
     let lb7 = (db7c15 - db7c0)/15*1e12
     echo lsb_band7_ps = $&lb7
     let br = lb7/lsbps
     echo band7_lsb_ratio = $&br
-    let bre = (1 + 7*0.18)/(1 + 0.18*lk[1])
+    let kb2 = floor(lk[1]/4)
+    let kb1 = floor((lk[1] - 4*kb2)/2)
+    let kb0 = lk[1] - 4*kb2 - 2*kb1
+    let bre = 1.935/(1 + 0.098*kb0 + 0.231*kb1 + 0.606*kb2)
     echo band7_lsb_ratio_nominal = $&bre
   end
   if iavg < 0

@@ -9,8 +9,8 @@ T {after Chen et al., "A 15-uW, 103-fs step, 5-bit capacitor-DAC-based constant-
 T {V_st = vdd*(C0 + K*Cu)/(C0 + Ca), Ca = 32 Cu; LSB = vdd*Cu/Iramp: a capacitor added on the ramp alone would not move the LSB, so the band scales Cu and C0 together and the trim scales Iramp} 0 -690 0 0 0.25 0.25 {}
 T {left to right: preset window and TG (top), share window and plate drivers (bottom); the capacitor DAC on the ramp rail with each bit's band sub-capacitors; C0; the ramp current (bias copy, mirror, trim); the comparator} 0 -670 0 0 0.25 0.25 {}
 T {timing (F1, rising edges only): pre = tpre & !tsh opens on P(s+5) rising and closes on P(s+6) rising; w = !in & !tshd from the tap falling (T/2) to just after the share edge; bp_k = w & !d_k} 0 -650 0 0 0.25 0.25 {}
-T {band: every ramp capacitor (C0 and each DAC bit) has sub-capacitors a*2^j of its value (a = 0.18) switched in by b_j, so every time of the DTC (LSB, offset, full scale) scales by (1 + a*b) as the line's stage delay does} 0 -630 0 0 0.25 0.25 {}
-T {(stage bench, ff: band 7 / band 0 = 2.25 = 1 + 7a); C0's band parts keep C0/Ca = 2.33 (V_st,min = 0.70 vdd at tt) in every band; with a band bit off a sub-capacitor's bottom is tied to the ramp (no charge)} 0 -610 0 0 0.25 0.25 {}
+T {band: every ramp capacitor (C0 and each DAC bit) has sub-capacitors a_j of its value switched in by b_j (a = 0.098, 0.231, 0.606), so every time of the DTC (LSB, offset, full scale) scales by 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 as the line's stage delay does} 0 -630 0 0 0.25 0.25 {}
+T {(the line's law at tt, D at the lock point's vctrl against band 0: 1, 1.098, 1.231, 1.338, 1.606, 1.704, 1.834, 1.935); C0's band parts keep V_st within 11 mV of band 0's in every band at tt and ss; with a band bit off a sub-capacitor's bottom is tied to the ramp (no charge)} 0 -610 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=tpre}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=tsh}
@@ -192,9 +192,9 @@ T {minimum: static, a band change waits for lock} 940 580 0 0 0.12 0.12 {}
 N 1020 0 7980 0 {}
 C {lab_pin.sym} 1020 0 0 0 {name=l400 lab=ramp}
 T {ramp: the array's top plate and the comparator's input} 1060 -20 0 0 0.12 0.12 {}
-T {--- capacitor DAC on the ramp rail: each bit's capacitor (bottom plate bp_k) and its three band sub-capacitors (x0.18, x0.36, x0.72 of its value, b0..b2); plate driver below} 1600 -300 0 0 0.2 0.2 {}
+T {--- capacitor DAC on the ramp rail: each bit's capacitor (bottom plate bp_k) and its three band sub-capacitors (x0.098, x0.231, x0.606 of its value, b0..b2); plate driver below} 1600 -300 0 0 0.2 0.2 {}
 T {caps ideal, x cscale as the line's band capacitors; Cu = 0.128 fF (C1), LSB = vdd Cu / Iramp with Iramp a fixed share of the line's current (bias copy), so the LSB follows T/256; the line's node capacitance is mostly devices, so cscale moves the LSB against T by about +-10% over the corners: the trim covers it} 1600 -270 0 0 0.15 0.15 {}
-T {band sub-cell: TG (nmos b_j, pmos bb_j) from bp_k to the sub-capacitor's bottom, fins ~ sub-capacitor units so its lag matches the bit's; tie nmos (bb_j) holds the bottom at the ramp while b_j is off (no charge)} 1600 -250 0 0 0.15 0.15 {}
+T {band sub-cell: TG (nmos b_j, pmos bb_j) from bp_k to the sub-capacitor's bottom, fins ~ sub-capacitor units (at least 1) so its lag matches the bit's; tie nmos (bb_j) holds the bottom at the ramp while b_j is off (no charge)} 1600 -250 0 0 0.15 0.15 {}
 T {plate drivers NOR(wb, d_k): unselected plates sit at vdd while the top plate is preset, all at 0 from the share on; pull-up fins = units of the plate, so every plate lags the top plate's last movement by the same voltage (a gain error the trim removes, not INL/DNL)} 1600 -230 0 0 0.15 0.15 {}
 T {--- bit 0 (1 Cu, d0)} 1600 -60 0 0 0.2 0.2 {}
 C {capa.sym} 1600 50 0 0 {name=C1 value='0.1281f*cscale' m=1}
@@ -202,7 +202,7 @@ N 1600 0 1600 20 {}
 N 1600 80 1600 260 {}
 N 1600 260 2120 260 {}
 T {Cu} 1560 40 0 0 0.12 0.12 {}
-C {capa.sym} 1680 50 0 0 {name=C80 value='0.02306f*cscale' m=1}
+C {capa.sym} 1680 50 0 0 {name=C80 value='0.01255f*cscale' m=1}
 N 1680 0 1680 20 {}
 N 1680 80 1680 140 {}
 N 1680 140 1820 140 {}
@@ -218,8 +218,8 @@ C {asap7/nfet_lvt.sym} 1800 110 2 1 {name=N200 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 1820 110 0 1 {name=l103 lab=vss}
 N 1820 0 1820 80 {}
 N 1780 110 1780 300 {}
-T {Cu x 0.18; 1 fin} 1640 210 0 0 0.1 0.1 {}
-C {capa.sym} 1900 50 0 0 {name=C83 value='0.04611f*cscale' m=1}
+T {Cu x 0.098; 1 fin} 1640 210 0 0 0.1 0.1 {}
+C {capa.sym} 1900 50 0 0 {name=C83 value='0.02959f*cscale' m=1}
 N 1900 0 1900 20 {}
 N 1900 80 1900 140 {}
 N 1900 140 2040 140 {}
@@ -235,8 +235,8 @@ C {asap7/nfet_lvt.sym} 2020 110 2 1 {name=N201 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 2040 110 0 1 {name=l107 lab=vss}
 N 2040 0 2040 80 {}
 N 2000 110 2000 320 {}
-T {Cu x 0.36; 1 fin} 1860 210 0 0 0.1 0.1 {}
-C {capa.sym} 2120 50 0 0 {name=C86 value='0.09223f*cscale' m=1}
+T {Cu x 0.231; 1 fin} 1860 210 0 0 0.1 0.1 {}
+C {capa.sym} 2120 50 0 0 {name=C86 value='0.07763f*cscale' m=1}
 N 2120 0 2120 20 {}
 N 2120 80 2120 140 {}
 N 2120 140 2260 140 {}
@@ -252,7 +252,7 @@ C {asap7/nfet_lvt.sym} 2240 110 2 1 {name=N202 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 2260 110 0 1 {name=l111 lab=vss}
 N 2260 0 2260 80 {}
 N 2220 110 2220 340 {}
-T {Cu x 0.72; 1 fin} 2080 210 0 0 0.1 0.1 {}
+T {Cu x 0.606; 1 fin} 2080 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 1740 500 2 1 {name=N23 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 1760 470 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 1760 500 0 1 {name=l113 lab=vdd}
@@ -279,7 +279,7 @@ N 2300 0 2300 20 {}
 N 2300 80 2300 260 {}
 N 2300 260 2820 260 {}
 T {2 Cu} 2250 40 0 0 0.12 0.12 {}
-C {capa.sym} 2380 50 0 0 {name=C89 value='0.04611f*cscale' m=1}
+C {capa.sym} 2380 50 0 0 {name=C89 value='0.02511f*cscale' m=1}
 N 2380 0 2380 20 {}
 N 2380 80 2380 140 {}
 N 2380 140 2520 140 {}
@@ -295,8 +295,8 @@ C {asap7/nfet_lvt.sym} 2500 110 2 1 {name=N203 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 2520 110 0 1 {name=l124 lab=vss}
 N 2520 0 2520 80 {}
 N 2480 110 2480 300 {}
-T {2 Cu x 0.18; 1 fin} 2340 210 0 0 0.1 0.1 {}
-C {capa.sym} 2600 50 0 0 {name=C92 value='0.09223f*cscale' m=1}
+T {2 Cu x 0.098; 1 fin} 2340 210 0 0 0.1 0.1 {}
+C {capa.sym} 2600 50 0 0 {name=C92 value='0.05918f*cscale' m=1}
 N 2600 0 2600 20 {}
 N 2600 80 2600 140 {}
 N 2600 140 2740 140 {}
@@ -312,8 +312,8 @@ C {asap7/nfet_lvt.sym} 2720 110 2 1 {name=N204 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 2740 110 0 1 {name=l128 lab=vss}
 N 2740 0 2740 80 {}
 N 2700 110 2700 320 {}
-T {2 Cu x 0.36; 1 fin} 2560 210 0 0 0.1 0.1 {}
-C {capa.sym} 2820 50 0 0 {name=C95 value='0.1844f*cscale' m=1}
+T {2 Cu x 0.231; 1 fin} 2560 210 0 0 0.1 0.1 {}
+C {capa.sym} 2820 50 0 0 {name=C95 value='0.1553f*cscale' m=1}
 N 2820 0 2820 20 {}
 N 2820 80 2820 140 {}
 N 2820 140 2960 140 {}
@@ -329,7 +329,7 @@ C {asap7/nfet_lvt.sym} 2940 110 2 1 {name=N205 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 2960 110 0 1 {name=l132 lab=vss}
 N 2960 0 2960 80 {}
 N 2920 110 2920 340 {}
-T {2 Cu x 0.72; 1 fin} 2780 210 0 0 0.1 0.1 {}
+T {2 Cu x 0.606; 1 fin} 2780 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 2440 500 2 1 {name=N27 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 2460 470 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 2460 500 0 1 {name=l134 lab=vdd}
@@ -356,7 +356,7 @@ N 3000 0 3000 20 {}
 N 3000 80 3000 260 {}
 N 3000 260 3520 260 {}
 T {4 Cu} 2950 40 0 0 0.12 0.12 {}
-C {capa.sym} 3080 50 0 0 {name=C98 value='0.09223f*cscale' m=1}
+C {capa.sym} 3080 50 0 0 {name=C98 value='0.05022f*cscale' m=1}
 N 3080 0 3080 20 {}
 N 3080 80 3080 140 {}
 N 3080 140 3220 140 {}
@@ -372,8 +372,8 @@ C {asap7/nfet_lvt.sym} 3200 110 2 1 {name=N206 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 3220 110 0 1 {name=l153 lab=vss}
 N 3220 0 3220 80 {}
 N 3180 110 3180 300 {}
-T {4 Cu x 0.18; 1 fin} 3040 210 0 0 0.1 0.1 {}
-C {capa.sym} 3300 50 0 0 {name=C101 value='0.1844f*cscale' m=1}
+T {4 Cu x 0.098; 1 fin} 3040 210 0 0 0.1 0.1 {}
+C {capa.sym} 3300 50 0 0 {name=C101 value='0.1184f*cscale' m=1}
 N 3300 0 3300 20 {}
 N 3300 80 3300 140 {}
 N 3300 140 3440 140 {}
@@ -389,24 +389,24 @@ C {asap7/nfet_lvt.sym} 3420 110 2 1 {name=N207 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 3440 110 0 1 {name=l157 lab=vss}
 N 3440 0 3440 80 {}
 N 3400 110 3400 320 {}
-T {4 Cu x 0.36; 1 fin} 3260 210 0 0 0.1 0.1 {}
-C {capa.sym} 3520 50 0 0 {name=C104 value='0.369f*cscale' m=1}
+T {4 Cu x 0.231; 1 fin} 3260 210 0 0 0.1 0.1 {}
+C {capa.sym} 3520 50 0 0 {name=C104 value='0.3105f*cscale' m=1}
 N 3520 0 3520 20 {}
 N 3520 80 3520 140 {}
 N 3520 140 3660 140 {}
-C {asap7/nfet_lvt.sym} 3500 170 2 1 {name=N105 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 3500 170 2 1 {name=N105 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 3480 170 0 0 {name=l158 lab=b2}
 C {lab_pin.sym} 3520 170 0 1 {name=l159 lab=vss}
-C {asap7/pfet_lvt.sym} 3580 170 2 0 {name=N106 l=21n nfin=3 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 3580 170 2 0 {name=N106 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 3560 170 0 1 {name=l160 lab=vdd}
 N 3520 200 3560 200 {}
 N 3520 200 3520 260 {}
 N 3600 170 3620 170 {}
-C {asap7/nfet_lvt.sym} 3640 110 2 1 {name=N208 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 3640 110 2 1 {name=N208 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 3660 110 0 1 {name=l161 lab=vss}
 N 3660 0 3660 80 {}
 N 3620 110 3620 340 {}
-T {4 Cu x 0.72; 3 fins} 3480 210 0 0 0.1 0.1 {}
+T {4 Cu x 0.606; 2 fins} 3480 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 3140 500 2 1 {name=N31 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 3160 470 0 1 {name=l162 lab=vdd}
 C {lab_pin.sym} 3160 500 0 1 {name=l163 lab=vdd}
@@ -433,7 +433,7 @@ N 3700 0 3700 20 {}
 N 3700 80 3700 260 {}
 N 3700 260 4220 260 {}
 T {8 Cu} 3650 40 0 0 0.12 0.12 {}
-C {capa.sym} 3780 50 0 0 {name=C107 value='0.1844f*cscale' m=1}
+C {capa.sym} 3780 50 0 0 {name=C107 value='0.1004f*cscale' m=1}
 N 3780 0 3780 20 {}
 N 3780 80 3780 140 {}
 N 3780 140 3920 140 {}
@@ -449,41 +449,41 @@ C {asap7/nfet_lvt.sym} 3900 110 2 1 {name=N209 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 3920 110 0 1 {name=l174 lab=vss}
 N 3920 0 3920 80 {}
 N 3880 110 3880 300 {}
-T {8 Cu x 0.18; 1 fin} 3740 210 0 0 0.1 0.1 {}
-C {capa.sym} 4000 50 0 0 {name=C110 value='0.369f*cscale' m=1}
+T {8 Cu x 0.098; 1 fin} 3740 210 0 0 0.1 0.1 {}
+C {capa.sym} 4000 50 0 0 {name=C110 value='0.2367f*cscale' m=1}
 N 4000 0 4000 20 {}
 N 4000 80 4000 140 {}
 N 4000 140 4140 140 {}
-C {asap7/nfet_lvt.sym} 3980 170 2 1 {name=N111 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 3980 170 2 1 {name=N111 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 3960 170 0 0 {name=l175 lab=b1}
 C {lab_pin.sym} 4000 170 0 1 {name=l176 lab=vss}
-C {asap7/pfet_lvt.sym} 4060 170 2 0 {name=N112 l=21n nfin=3 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 4060 170 2 0 {name=N112 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 4040 170 0 1 {name=l177 lab=vdd}
 N 4000 200 4040 200 {}
 N 4000 200 4000 260 {}
 N 4080 170 4100 170 {}
-C {asap7/nfet_lvt.sym} 4120 110 2 1 {name=N210 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4120 110 2 1 {name=N210 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 4140 110 0 1 {name=l178 lab=vss}
 N 4140 0 4140 80 {}
 N 4100 110 4100 320 {}
-T {8 Cu x 0.36; 3 fins} 3960 210 0 0 0.1 0.1 {}
-C {capa.sym} 4220 50 0 0 {name=C113 value='0.7378f*cscale' m=1}
+T {8 Cu x 0.231; 2 fins} 3960 210 0 0 0.1 0.1 {}
+C {capa.sym} 4220 50 0 0 {name=C113 value='0.621f*cscale' m=1}
 N 4220 0 4220 20 {}
 N 4220 80 4220 140 {}
 N 4220 140 4360 140 {}
-C {asap7/nfet_lvt.sym} 4200 170 2 1 {name=N114 l=21n nfin=6 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4200 170 2 1 {name=N114 l=21n nfin=5 nf=1 m=1}
 C {lab_pin.sym} 4180 170 0 0 {name=l179 lab=b2}
 C {lab_pin.sym} 4220 170 0 1 {name=l180 lab=vss}
-C {asap7/pfet_lvt.sym} 4280 170 2 0 {name=N115 l=21n nfin=6 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 4280 170 2 0 {name=N115 l=21n nfin=5 nf=1 m=1}
 C {lab_pin.sym} 4260 170 0 1 {name=l181 lab=vdd}
 N 4220 200 4260 200 {}
 N 4220 200 4220 260 {}
 N 4300 170 4320 170 {}
-C {asap7/nfet_lvt.sym} 4340 110 2 1 {name=N211 l=21n nfin=6 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4340 110 2 1 {name=N211 l=21n nfin=5 nf=1 m=1}
 C {lab_pin.sym} 4360 110 0 1 {name=l182 lab=vss}
 N 4360 0 4360 80 {}
 N 4320 110 4320 340 {}
-T {8 Cu x 0.72; 6 fins} 4180 210 0 0 0.1 0.1 {}
+T {8 Cu x 0.606; 5 fins} 4180 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 3840 500 2 1 {name=N35 l=21n nfin=8 nf=1 m=1}
 C {lab_pin.sym} 3860 470 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 3860 500 0 1 {name=l184 lab=vdd}
@@ -510,57 +510,57 @@ N 4400 0 4400 20 {}
 N 4400 80 4400 260 {}
 N 4400 260 4920 260 {}
 T {16 Cu} 4345 40 0 0 0.12 0.12 {}
-C {capa.sym} 4480 50 0 0 {name=C116 value='0.369f*cscale' m=1}
+C {capa.sym} 4480 50 0 0 {name=C116 value='0.2009f*cscale' m=1}
 N 4480 0 4480 20 {}
 N 4480 80 4480 140 {}
 N 4480 140 4620 140 {}
-C {asap7/nfet_lvt.sym} 4460 170 2 1 {name=N117 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4460 170 2 1 {name=N117 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 4440 170 0 0 {name=l200 lab=b0}
 C {lab_pin.sym} 4480 170 0 1 {name=l201 lab=vss}
-C {asap7/pfet_lvt.sym} 4540 170 2 0 {name=N118 l=21n nfin=3 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 4540 170 2 0 {name=N118 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 4520 170 0 1 {name=l202 lab=vdd}
 N 4480 200 4520 200 {}
 N 4480 200 4480 260 {}
 N 4560 170 4580 170 {}
-C {asap7/nfet_lvt.sym} 4600 110 2 1 {name=N212 l=21n nfin=3 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4600 110 2 1 {name=N212 l=21n nfin=2 nf=1 m=1}
 C {lab_pin.sym} 4620 110 0 1 {name=l203 lab=vss}
 N 4620 0 4620 80 {}
 N 4580 110 4580 300 {}
-T {16 Cu x 0.18; 3 fins} 4440 210 0 0 0.1 0.1 {}
-C {capa.sym} 4700 50 0 0 {name=C119 value='0.7378f*cscale' m=1}
+T {16 Cu x 0.098; 2 fins} 4440 210 0 0 0.1 0.1 {}
+C {capa.sym} 4700 50 0 0 {name=C119 value='0.4735f*cscale' m=1}
 N 4700 0 4700 20 {}
 N 4700 80 4700 140 {}
 N 4700 140 4840 140 {}
-C {asap7/nfet_lvt.sym} 4680 170 2 1 {name=N120 l=21n nfin=6 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4680 170 2 1 {name=N120 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 4660 170 0 0 {name=l204 lab=b1}
 C {lab_pin.sym} 4700 170 0 1 {name=l205 lab=vss}
-C {asap7/pfet_lvt.sym} 4760 170 2 0 {name=N121 l=21n nfin=6 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 4760 170 2 0 {name=N121 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 4740 170 0 1 {name=l206 lab=vdd}
 N 4700 200 4740 200 {}
 N 4700 200 4700 260 {}
 N 4780 170 4800 170 {}
-C {asap7/nfet_lvt.sym} 4820 110 2 1 {name=N213 l=21n nfin=6 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4820 110 2 1 {name=N213 l=21n nfin=4 nf=1 m=1}
 C {lab_pin.sym} 4840 110 0 1 {name=l207 lab=vss}
 N 4840 0 4840 80 {}
 N 4800 110 4800 320 {}
-T {16 Cu x 0.36; 6 fins} 4660 210 0 0 0.1 0.1 {}
-C {capa.sym} 4920 50 0 0 {name=C122 value='1.475f*cscale' m=1}
+T {16 Cu x 0.231; 4 fins} 4660 210 0 0 0.1 0.1 {}
+C {capa.sym} 4920 50 0 0 {name=C122 value='1.242f*cscale' m=1}
 N 4920 0 4920 20 {}
 N 4920 80 4920 140 {}
 N 4920 140 5060 140 {}
-C {asap7/nfet_lvt.sym} 4900 170 2 1 {name=N123 l=21n nfin=12 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 4900 170 2 1 {name=N123 l=21n nfin=10 nf=1 m=1}
 C {lab_pin.sym} 4880 170 0 0 {name=l208 lab=b2}
 C {lab_pin.sym} 4920 170 0 1 {name=l209 lab=vss}
-C {asap7/pfet_lvt.sym} 4980 170 2 0 {name=N124 l=21n nfin=12 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 4980 170 2 0 {name=N124 l=21n nfin=10 nf=1 m=1}
 C {lab_pin.sym} 4960 170 0 1 {name=l210 lab=vdd}
 N 4920 200 4960 200 {}
 N 4920 200 4920 260 {}
 N 5000 170 5020 170 {}
-C {asap7/nfet_lvt.sym} 5040 110 2 1 {name=N214 l=21n nfin=12 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 5040 110 2 1 {name=N214 l=21n nfin=10 nf=1 m=1}
 C {lab_pin.sym} 5060 110 0 1 {name=l211 lab=vss}
 N 5060 0 5060 80 {}
 N 5020 110 5020 340 {}
-T {16 Cu x 0.72; 12 fins} 4880 210 0 0 0.1 0.1 {}
+T {16 Cu x 0.606; 10 fins} 4880 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 4540 500 2 1 {name=N39 l=21n nfin=16 nf=1 m=1}
 C {lab_pin.sym} 4560 470 0 1 {name=l212 lab=vdd}
 C {lab_pin.sym} 4560 500 0 1 {name=l213 lab=vdd}
@@ -587,7 +587,7 @@ N 5100 0 5100 20 {}
 N 5100 80 5100 260 {}
 N 5100 260 5620 260 {}
 T {Cu} 5060 40 0 0 0.12 0.12 {}
-C {capa.sym} 5180 50 0 0 {name=C125 value='0.02306f*cscale' m=1}
+C {capa.sym} 5180 50 0 0 {name=C125 value='0.01255f*cscale' m=1}
 N 5180 0 5180 20 {}
 N 5180 80 5180 140 {}
 N 5180 140 5320 140 {}
@@ -603,8 +603,8 @@ C {asap7/nfet_lvt.sym} 5300 110 2 1 {name=N215 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 5320 110 0 1 {name=l224 lab=vss}
 N 5320 0 5320 80 {}
 N 5280 110 5280 300 {}
-T {Cu x 0.18; 1 fin} 5140 210 0 0 0.1 0.1 {}
-C {capa.sym} 5400 50 0 0 {name=C128 value='0.04611f*cscale' m=1}
+T {Cu x 0.098; 1 fin} 5140 210 0 0 0.1 0.1 {}
+C {capa.sym} 5400 50 0 0 {name=C128 value='0.02959f*cscale' m=1}
 N 5400 0 5400 20 {}
 N 5400 80 5400 140 {}
 N 5400 140 5540 140 {}
@@ -620,8 +620,8 @@ C {asap7/nfet_lvt.sym} 5520 110 2 1 {name=N216 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 5540 110 0 1 {name=l228 lab=vss}
 N 5540 0 5540 80 {}
 N 5500 110 5500 320 {}
-T {Cu x 0.36; 1 fin} 5360 210 0 0 0.1 0.1 {}
-C {capa.sym} 5620 50 0 0 {name=C131 value='0.09223f*cscale' m=1}
+T {Cu x 0.231; 1 fin} 5360 210 0 0 0.1 0.1 {}
+C {capa.sym} 5620 50 0 0 {name=C131 value='0.07763f*cscale' m=1}
 N 5620 0 5620 20 {}
 N 5620 80 5620 140 {}
 N 5620 140 5760 140 {}
@@ -637,7 +637,7 @@ C {asap7/nfet_lvt.sym} 5740 110 2 1 {name=N217 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 5760 110 0 1 {name=l232 lab=vss}
 N 5760 0 5760 80 {}
 N 5720 110 5720 340 {}
-T {Cu x 0.72; 1 fin} 5580 210 0 0 0.1 0.1 {}
+T {Cu x 0.606; 1 fin} 5580 210 0 0 0.1 0.1 {}
 C {asap7/pfet_lvt.sym} 5240 500 2 1 {name=N43 l=21n nfin=1 nf=1 m=1}
 C {lab_pin.sym} 5260 470 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 5260 500 0 1 {name=l234 lab=vdd}
@@ -663,45 +663,45 @@ C {capa.sym} 5800 50 0 0 {name=C7 value='4.23f*cscale' m=1}
 N 5800 0 5800 20 {}
 C {lab_pin.sym} 5800 80 0 0 {name=l242 lab=vss}
 T {C0: with some 6 fF of devices and band-off nodes on the ramp (read from V_st at two C7 values), C0 = 2.33 Ca: V_st,min = 0.70 vdd at tt in every band, and at least 130 mV above the comparator's trip at every corner (benches/dtc.sp); 0.95 fF (1.5 Ca) left 21 mV at ss} 5780 -40 0 0 0.1 0.1 {}
-C {capa.sym} 5880 50 0 0 {name=C134 value='3.14f*cscale' m=1}
+C {capa.sym} 5880 50 0 0 {name=C134 value='1.6f*cscale' m=1}
 N 5880 0 5880 20 {}
 N 5880 80 5880 140 {}
 N 5880 140 6020 140 {}
-C {asap7/nfet_lvt.sym} 5860 170 0 0 {name=N135 l=21n nfin=1 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 5860 170 0 0 {name=N135 l=21n nfin=3 nf=1 m=1}
 C {lab_pin.sym} 5840 170 0 0 {name=l243 lab=b0}
 C {lab_pin.sym} 5880 170 0 1 {name=l244 lab=vss}
 C {lab_pin.sym} 5880 200 0 1 {name=l245 lab=vss}
-C {asap7/nfet_lvt.sym} 6000 110 2 1 {name=N218 l=21n nfin=1 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 6000 110 2 1 {name=N218 l=21n nfin=3 nf=1 m=1}
 C {lab_pin.sym} 6020 110 0 1 {name=l246 lab=vss}
 N 6020 0 6020 80 {}
 N 5980 110 5980 300 {}
-T {2.33 x a x Ca + the band-off nodes bit 0 takes off the ramp (fitted: 3.14 fF); grounded by b0 (1 fin, static)} 5840 210 0 0 0.1 0.1 {}
-C {capa.sym} 6100 50 0 0 {name=C136 value='5.20f*cscale' m=1}
+T {2.33 x 0.098 x Ca + the nodes bit 0 moves (fitted: 1.6 fF, V_st of band 1 = band 0's at tt and ss); grounded by b0, 3 fins: its bottom, kicked below ground by the share, recovers before the ramp (1 fin lost 60 mV of V_st at ss)} 5840 210 0 0 0.1 0.1 {}
+C {capa.sym} 6100 50 0 0 {name=C136 value='3.4f*cscale' m=1}
 N 6100 0 6100 20 {}
 N 6100 80 6100 140 {}
 N 6100 140 6240 140 {}
-C {asap7/nfet_lvt.sym} 6080 170 0 0 {name=N137 l=21n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 6080 170 0 0 {name=N137 l=21n nfin=3 nf=1 m=1}
 C {lab_pin.sym} 6060 170 0 0 {name=l247 lab=b1}
 C {lab_pin.sym} 6100 170 0 1 {name=l248 lab=vss}
 C {lab_pin.sym} 6100 200 0 1 {name=l249 lab=vss}
-C {asap7/nfet_lvt.sym} 6220 110 2 1 {name=N219 l=21n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 6220 110 2 1 {name=N219 l=21n nfin=3 nf=1 m=1}
 C {lab_pin.sym} 6240 110 0 1 {name=l250 lab=vss}
 N 6240 0 6240 80 {}
 N 6200 110 6200 320 {}
-T {2.33 x 2a x Ca + its nodes (5.20 fF); 2 fins} 6060 210 0 0 0.1 0.1 {}
-C {capa.sym} 6320 50 0 0 {name=C138 value='9.40f*cscale' m=1}
+T {2.33 x 0.231 x Ca + its nodes (fitted: 3.4 fF); 3 fins, as C134} 6060 210 0 0 0.1 0.1 {}
+C {capa.sym} 6320 50 0 0 {name=C138 value='8.5f*cscale' m=1}
 N 6320 0 6320 20 {}
 N 6320 80 6320 140 {}
 N 6320 140 6460 140 {}
-C {asap7/nfet_lvt.sym} 6300 170 0 0 {name=N139 l=21n nfin=4 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 6300 170 0 0 {name=N139 l=21n nfin=8 nf=1 m=1}
 C {lab_pin.sym} 6280 170 0 0 {name=l251 lab=b2}
 C {lab_pin.sym} 6320 170 0 1 {name=l252 lab=vss}
 C {lab_pin.sym} 6320 200 0 1 {name=l253 lab=vss}
-C {asap7/nfet_lvt.sym} 6440 110 2 1 {name=N220 l=21n nfin=4 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 6440 110 2 1 {name=N220 l=21n nfin=8 nf=1 m=1}
 C {lab_pin.sym} 6460 110 0 1 {name=l254 lab=vss}
 N 6460 0 6460 80 {}
 N 6420 110 6420 340 {}
-T {2.33 x 4a x Ca + its nodes (9.40 fF); 4 fins} 6280 210 0 0 0.1 0.1 {}
+T {2.33 x 0.606 x Ca + its nodes (fitted: 8.5 fF); 8 fins, as C134} 6280 210 0 0 0.1 0.1 {}
 T {--- ramp current: mirrored from vbl (local copy of the line's vbn); gain trim t5..t0 adds binary-weighted currents; the selected edge (in) switches it on} 6700 -300 0 0 0.2 0.2 {}
 C {asap7/nfet_lvt.sym} 6800 200 0 0 {name=N45 l=84n nfin=16 nf=1 m=1}
 C {lab_pin.sym} 6820 200 0 1 {name=l300 lab=vss}
