@@ -675,7 +675,7 @@ C {asap7/nfet_lvt.sym} 6000 110 2 1 {name=N218 l=21n nfin=3 nf=1 m=1}
 C {lab_pin.sym} 6020 110 0 1 {name=l246 lab=vss}
 N 6020 0 6020 80 {}
 N 5980 110 5980 300 {}
-T {2.33 x 0.098 x Ca + the nodes bit 0 moves (fitted: 1.6 fF, V_st of band 1 = band 0's at tt and ss); grounded by b0, 3 fins: its bottom, kicked below ground by the share, recovers before the ramp (1 fin lost 60 mV of V_st at ss)} 5840 210 0 0 0.1 0.1 {}
+T {2.33 x 0.098 x Ca + the nodes bit 0 moves (fitted: 1.6 fF, V_st of band 1 = band 0's at tt and ss); grounded by b0, 3 fins: its bottom, kicked below ground by the share, recovers before the ramp (1 fin lost up to 80 mV of V_st at ss)} 5840 210 0 0 0.1 0.1 {}
 C {capa.sym} 6100 50 0 0 {name=C136 value='3.4f*cscale' m=1}
 N 6100 0 6100 20 {}
 N 6100 80 6100 140 {}
@@ -792,7 +792,7 @@ C {lab_pin.sym} 6780 820 0 0 {name=l326 lab=vbn}
 C {lab_pin.sym} 6820 820 0 1 {name=l327 lab=vss}
 C {lab_pin.sym} 6820 850 0 1 {name=l328 lab=vss}
 T {copy stack: the line's starve stack (2 x l=42n) at a quarter of a stage's 20 fins, about 6 uA; pmos diode 12 fins (low density: its drain near the twin's)} 6540 880 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 6960 660 2 1 {name=N303 l=42n nfin=24 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 6960 660 2 1 {name=N303 l=42n nfin=23 nf=1 m=1}
 C {lab_pin.sym} 6980 630 0 1 {name=l329 lab=vdd}
 C {lab_pin.sym} 6980 660 0 1 {name=l330 lab=vdd}
 N 6980 690 6980 730 {}
@@ -808,7 +808,7 @@ C {lab_pin.sym} 6980 760 0 1 {name=l331 lab=vss}
 C {asap7/nfet_lvt.sym} 6960 820 0 0 {name=N305 l=42n nfin=5 nf=1 m=1}
 C {lab_pin.sym} 6980 820 0 1 {name=l332 lab=vss}
 C {lab_pin.sym} 6980 850 0 1 {name=l333 lab=vss}
-T {pmos mirror N303, 24:12 = 2: the ramp's share of the line's current, set so that the full scale at code 32 sits mid-way in the trim's reach over the corners and fins with the bias cell's vbn at lock (1:1 gave 1.7 T/8 at tt); the twin stack N304/N305 (twin of the copy stack, as diode) takes the 2x current and sets vbl} 6900 900 0 0 0.12 0.12 {}
+T {pmos mirror N303, 23:12: the ramp's share of the line's current, set so that the full scale at code 32 sits mid-way in the trim's reach over the corners with the bias cell's vbn at lock (1:1 gave 1.7 T/8 at tt; 24:12 left ff 0.7% inside the reach once the band law fell to 1.329 in ff's lock band 3); the twin stack N304/N305 (twin of the copy stack, as diode) takes the mirrored current and sets vbl} 6900 900 0 0 0.12 0.12 {}
 C {capa.sym} 7060 760 0 0 {name=C8 value='1p*cscale' m=1}
 C {lab_pin.sym} 7060 790 0 1 {name=l334 lab=vss}
 T {1 pF on vbl: the mirror's Cgd (~60 fins) would move vbl with the ramp (current, so INL); the twin's 1/gm and 1 pF track vbn in some 10 ns} 7100 740 0 0 0.12 0.12 {}
