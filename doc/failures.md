@@ -783,7 +783,8 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
 - DTC: the band law these capacitors give at tt, D of each band at the lock point's vctrl (0.3232 V, read
   between each band's two ends of the run above) against band 0: 1, 1.098, 1.231, 1.338, 1.606, 1.704,
   1.834, 1.935, near 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 (band 3 1.329, band 7 1.935); cells/dtc.sch's band
-  sub-capacitors (0.18 / 0.36 / 0.72 of a unit, the old law 1 + 0.18 b) do not follow it yet.
+  sub-capacitors (0.18 / 0.36 / 0.72 of a unit, the old law 1 + 0.18 b) did not follow it; they do since cd72d02
+  (section "DTC band law after the line's new band capacitors").
 
 ## A trial of a degenerated delay stage (vcdl_stage; design review H1)
 - A trial on a branch, its commits not kept in this repository: an ideal 5 k source resistor at each starve
@@ -801,3 +802,31 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
   the node but made the stage about twice as fast and no band held T.
 - Not kept: the tap error and delay_max it costs outweigh its sigma; the stage stays undegenerated (F9 open)
   and its bias work is taken on the present stage (section above).
+
+## DTC band law after the line's new band capacitors (dtc; design review F4)
+- What failed: the line's bands now follow 1 + 0.098 b0 + 0.231 b1 + 0.606 b2 at tt (section "Bias sized for
+  mismatch; the slowest band bounded"), while cells/dtc.sch's band sub-capacitors followed 1 + 0.18 b.
+- Fix (cd72d02): every DAC bit's sub-capacitors at 0.098 / 0.231 / 0.606 of its value, switches about one fin
+  a sub-capacitor unit (at least one); benches/dtc.sp's nominal band-111 ratio on the new law.
+- C0's band parts: at 2.33 a Ca on one-fin switches (a first try, not committed) the ramp start of band 7 read
+  0.378 V against band 0's 0.458 V at ss, and grew smaller, not larger, as a part grew (scratch deck of the
+  cell at code 0 under signoff's ss header, vbn 0.40 V, ideal preset and share edges). Cause: the share kicks
+  a part's grounded bottom below ground; while one fin pulls it back, the tie beside it (gate at 0 V) conducts
+  and the ramp loses charge, more when hot. Fix: switches 3 / 3 / 8 fins, parts re-fitted on that deck for
+  the ramp start of bands 1, 2 and 4 against band 0's: 1.6 / 3.4 / 8.5 fF; bands 0..7 then start at 0.506 to
+  0.511 V (tt) and 0.450 to 0.463 V (ss).
+- Full scale at ff: on cd72d02 (mirror 24:12) `signoff sim signoff/pohtap.toml dtc --corner C -j 1` read the
+  trim's margin at 23.1 / 19.5 / 10.8 / 0.7% of T/8 (tt / ss / ss_cold / ff; full scale at trim 32 0.904 /
+  1.023 / 1.142 / 0.742 T/8; ff's trim 0 reached 1.007 T/8). Cause: tt and ff lock in band 3, whose DTC factor
+  fell from 1.54 to 1.329, ss in band 2 and ss_cold in band 0, so the corners' full scales spread 1.54:1
+  against a trim reach of +36 / -21%. Fix (86eb24e): ramp mirror 23:12, every DTC time +3.5%.
+- Runs on 86eb24e (`signoff sim signoff/pohtap.toml dtc --corner C -j 1`, 2.5 GHz), tt / ss / ss_cold / ff:
+  lock band 3 / 2 / 0 / 3; full scale at trims 0 / 32 / 63 against 50 ps: tt 64.02 / 46.76 / 36.88 ps,
+  ss 72.52 / 52.89 / 41.51 ps, ss_cold 82.54 / 59.18 / 46.05 ps, ff 52.38 / 38.41 / 30.33 ps; trim margin
+  26.2 / 17.0 / 7.9 / 4.8% of T/8;
+  comparator margin below the lowest ramp start 221.7 / 190.6 / 174.8 / 246.7 mV; INL 0.096 / 0.105 / 0.145 /
+  0.110 LSB, DNL 0.037 / 0.081 / 0.054 / 0.024 LSB; band 111's LSB against the lock band's 1.474 (tt, nominal
+  1.456). At 2.0 GHz, tt, on cd72d02 (`--at fin=2e9`): lock band 4, full scale 0.907 T/8 at trim 32, margin
+  23.7%. Open: 2.0 and 3.0 GHz at ff and 3.0 GHz at tt not run on 86eb24e; from the spread of the runs of
+  82aa073 (ff 3.0 GHz 6% below ff 2.5 GHz) ff at 3.0 GHz may fall just outside the trim's reach: a wider trim
+  (a seventh bit) is the fix if it does.
