@@ -192,8 +192,10 @@ until the part and the test that shows it are built.
        is tried at all four and kept if it brackets T there, else the first. The logic bench's cases
        two_bands (T = 395 ps, band 3 from 360 to 420 ps, band 4 from 390 to 450 ps: band 4 found first, band 3
        kept) and two_bands_slow (the other side: band 5 kept over band 4): met in the run named under case 1.
-       Open (pending ``review2-6``): the fit's copy of the search (``pohtap.fit.logic_band``) and the loop
-       bench's band search keep their own rules.
+       The fit's copy of the search (``pohtap.fit.logic_search``, which picks the band the detector and the
+       DTC are fitted in and the loop bench's band) follows the same rule on the forced ends' straight line
+       (``tests/test_fit.py``); the loop bench locks at every corner in the band it picks (bands 2 / 1 / 0 / 5
+       at tt / ss / ss_cold / ff in the sign-off run named in ``README.md``). Fixed.
 
 Design review, first loop (G1 to G7)
 ------------------------------------
@@ -361,8 +363,9 @@ time. Each case and the state of its fix; figures name their runs.
      - ``cells/vcdl_stage.sch``: Cu 0.5 fF; b0 Cu and b1 2 Cu on x; b2 1.65 Cu on x and 3.6 Cu on out, each
        with its own switch, so that band 7's slow end carries 2.0 GHz at every corner.
      - The delay-line bench prints delay_max and band_overlap at every corner.
-     - delay_max met at all four corners (753.5 / 797.5 / 1094.0 ps at tt / ss / ss_cold on f12d29d, 662.3 ps
-       at ff on 89271f9); band_overlap met at tt, ss (5.41%, pair 3/4) and ff, no value at ss_cold
+     - delay_max met at all four corners (758.5 / 899.2 / 1064.8 / 597.0 ps at tt / ss / ss_cold / ff) and
+       band_overlap at tt, ss and ff (29.63 / 10.70 / 45.01%) in the sign-off run named in ``README.md``; no
+       band_overlap at ss_cold, where the slow ends of bands 4 and 6 do not settle within the bench's cycles
        (pending ``pohtap:spec:band_overlap``).
    * - H5
      - major
@@ -371,7 +374,8 @@ time. Each case and the state of its fix; figures name their runs.
        bench in ``signoff/pohtap.toml``; the lock detector's dwell 10 words (``rtl/lockdet.sv``).
      - ``signoff run`` prints every row; no bench reads another's folder; the loop bench prints the logic's
        ``locked`` = 1.
-     - Fixed: the loop bench at tt prints locked = 1 with the dwell of 10 (commit b164de4 and its merge
-       89271f9, ``signoff sim signoff/pohtap.toml loop --corner tt -j 1``); the fit took 2.35 to 2.88
-       CPU-minutes at tt. Each bench's CPU time against its budget: ``doc/failures.md``, cost of the
+     - Fixed in the benches: the loop bench prints locked = 1 at every corner (dwell 10 of 10), its detector
+       reading the pump cell's comparators, and each fit took 2.2 to 4.6 CPU-minutes (the sign-off run named
+       in ``README.md``). Open: the loop bench (35.8 to 40.8 CPU-minutes, pending ``G5``) and the taps
+       bench (27.0 to 31.5, pending ``bench-taps``) over their budgets: ``doc/failures.md``, cost of the
        sign-off run.

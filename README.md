@@ -51,24 +51,25 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 ## Results
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 5203140, 2026-12-21: 81 minutes in all, ending SIGNOFF OPEN (every failing item is
-on `signoff/pending`; the commits after it change docs, the texts of pending rows and comments in
-`signoff/pohtap.toml` only). Signoff's table
-`build/signoff/pohtap/spec/table.md` of that run, copied as it was written:
+in a clean clone of commit 367166d, 2026-12-22: 64.5 minutes in all, exit 0, ending SIGNOFF OPEN (every
+failing item is on `signoff/pending`); pytest 489 passed, the reset test PASS, the spec stage 2,964 s, the
+three planted faults caught (868 s). The commits after it change README.md, doc/ and
+`signoff/pending` (rows met in it taken off, texts to its figures) only. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
+written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 | 311.73 | ps | ss | 204.57 | 311.73 | met |
-| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 |  | ps |  |  |  | not measured |
+| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 | 317.1 | ps | ss | 206.51 | 317.1 | met |
+| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 | 596.97 | ps | ff | 596.97 | 1064.8 | met |
 | Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
 | Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
 | Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
 | Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.1931 | ps | ss | 0.0993 | 1.1931 | met |
-| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.4269 | ps | ss | 0.2007 | 0.4269 | met |
-| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5532 | mW | tt | 0.5532 | 0.5532 | met |
-| Model against transistors: response to a 20 ps input phase step | at most 20 | 18.95 | % | ss_cold | 4.22 | 18.95 | met |
-| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 | 184.82 | ns | ff fin=2000000000.0 | 81.87 | 184.82 | met |
+| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.3143 | ps | ss | 0.1878 | 1.3143 | met |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.2754 | ps | ss_cold | 0.1216 | 0.2754 | met |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5933 | mW | tt | 0.5933 | 0.5933 | met |
+| Model against transistors: response to a 20 ps input phase step | at most 20 | 11.98 | % | ss | 6.28 | 11.98 | met |
+| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 | 321.42 | ns | ss fin=2000000000.0 | 122.91 | 321.42 | met |
 | Failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
 | Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
@@ -77,44 +78,49 @@ on `signoff/pending`; the commits after it change docs, the texts of pending row
 | Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
 
-The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; g fitted to the
-tail of each step response, transistors on the DLL deck and the model fitted at that corner, and the model's
-own Icp·KD/Cloop; the lock detector is the logic's, through d_cosim in the whole deck; the bench's time from
-the file times of its command and its log, the four corners side by side with the delay-line bench's four and
-the model's runs, eight benches at a time on eight cores, so each took longer than it does alone):
+The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; the whole
+transistor deck in lock; g fitted to the tail of each step response, transistors on the DLL deck and the model
+fitted at that corner; the lock detector is the logic's, through d_cosim in the whole deck, reading the
+samplers and the pump cell's two comparators; CPU-minutes as the bench prints them):
 
-| Corner | Band | First e after arming | Window means (first / last 32) | Static phase error | DJ pp | Power | step_error_pct | g: transistors / model (tail) / model (fit) | Lock detector at the end | Bench time (min) |
+| Corner | Band, lock vctrl | Window means (first / last 32) | Static phase error (ps) | DJ pp (ps) | Power (mW) | step_error_pct | g: transistors / model (tail) / model (fit) | Comparators after arming | Lock detector at the end | CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | +0.04 ps | +0.555 / +0.532 ps | 0.5384 | 0.2007 | 0.5532 | 4.22 | 0.0848 / 0.0862 / 0.0826 | locked 0, count 15 | 46.9 |
-| ss | 1 | -2.34 ps | +1.258 / +1.169 ps | 1.1931 | 0.4269 | 0.4830 (not a row) | 8.12 | 0.0752 / 0.0708 / 0.0670 | locked 0, count 15 | 45.1 |
-| ss_cold | 0 | -2.33 ps | +0.533 / +0.425 ps | 0.4562 | 0.3887 | 0.3679 (not a row) | 18.95 | 0.0675 / 0.0532 / 0.0527 | locked 0, count 15 | 48.9 |
-| ff | 4 | +0.25 ps | +0.124 / +0.091 ps | 0.0993 | 0.2338 | 0.6797 (not a row) | 12.89 | 0.0739 / 0.0944 / 0.0928 | locked 0, count 15 | 51.6 |
+| tt | 2, 0.3523 V | +0.538 / +0.510 ps | 0.5171 | 0.2300 | 0.5933 | 6.94 | 0.0971 / 0.0875 / 0.0839 | never set | locked 1, count 10 of 10 | 37.86 |
+| ss | 1, 0.3497 V | +1.318 / +1.314 ps | 1.3143 | 0.1867 | not a row | 11.98 | 0.0803 / 0.0738 / 0.0697 | never set | locked 1, count 10 of 10 | 35.81 |
+| ss_cold | 0, 0.3517 V | +0.417 / +0.354 ps | 0.3720 | 0.2754 | not a row | 6.28 | 0.0612 / 0.0554 / 0.0532 | never set | locked 1, count 10 of 10 | 37.35 |
+| ff | 5, 0.4285 V | +0.196 / +0.185 ps | 0.1878 | 0.1216 | not a row | 10.10 | 0.1042 / 0.0957 / 0.0940 | never set | locked 1, count 10 of 10 | 40.78 |
 
-The model bench of that run (`model.lock_ns`, cold start with the logic from reset; each run's time in
-brackets; at 2.5 GHz the fit is the one the loop bench made at that corner, shared in the run):
+The model bench of that run (`model.lock_ns`, cold start with the logic from reset through its band search with
+the inner forced points; each run fits its own corner and fin; the fit's CPU-minutes in brackets):
 
 | Corner | 2.0 GHz | 2.5 GHz | 3.0 GHz |
 |---|---|---|---|
-| tt | 127.29 ns (9.7 min) | 126.80 ns (0.6 min shared fit) | 125.23 ns (7.2 min) |
-| ss | 154.86 ns (9.9 min) | 145.20 ns (0.1 min shared fit) | 138.96 ns (8.6 min) |
-| ss_cold | 162.44 ns (10.1 min) | 153.16 ns (0.1 min shared fit) | 147.54 ns (8.2 min) |
-| ff | 184.82 ns (13.2 min) | 104.59 ns (0.1 min shared fit) | 81.87 ns (10.1 min) |
+| tt | 184.05 ns (2.98) | 172.59 ns (2.78) | 200.37 ns (2.51) |
+| ss | 321.42 ns (2.49) | 191.92 ns (2.44) | 155.11 ns (2.22) |
+| ss_cold | 220.67 ns (2.85) | 199.59 ns (2.75) | 183.49 ns (2.56) |
+| ff | 243.46 ns (4.63) | 149.95 ns (4.13) | 122.91 ns (3.22) |
 
-The delay-line bench of that run (its logs: `build/signoff/pohtap/spec/delay_line/<corner>/command.log`;
-every tap on its product load, the pohtap level held open; a figure it could not measure is marked so, and
-signoff then finds no value for that row at that corner):
+The delay-line bench of that run (`build/signoff/pohtap/spec/delay_line/<corner>/command.log`; the taps
+bench's deck, every tap on its product load, no mismatch; a figure it could not measure is marked so):
 
-| corner | compliance (V) | delay_min_ps | delay_max_ps | band_overlap_pct | lock band, vctrl | kd_lock_band_ps_per_v | tap_error_det_ps (worst tap) | DLL supply (uW) | bench time (min) |
+| corner | compliance (V) | delay_min_ps | delay_max_ps | band_overlap_pct | lock band, vctrl | kd_lock_band_ps_per_v | tap_error_det_ps (worst tap; the line alone) | line / rest of the DLL (uW) | CPU-min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1984 to 0.5357 | 250.525 | 844.072 | 31.883 | 2, 0.39322 V | 584.6 | 4.7784 (P4) | 285.41 | 36.8 |
-| ss | 0.2168 to 0.4459 | 311.732 | not measured | not measured | 1, 0.37383 V | 552.2 | 6.6730 (P4) | 245.97 | 42.4 |
-| ss_cold | 0.1727 to 0.5376 | 300.101 | not measured | not measured | 0, 0.33954 V | 612.0 | 5.2560 (P4) | 195.39 | 43.0 |
-| ff | 0.1715 to 0.6115 | 204.574 | 658.077 | 47.108 | 4, 0.42607 V | 593.4 | 3.4962 (P4) | 366.64 | 36.5 |
+| tt | 0.1983 to 0.5360 | 254.052 | 758.472 | 29.633 | 2, 0.35256 V | 562.3 | 0.4430 (P1; 0.3927) | 154.5 / 173.4 | 10.37 |
+| ss | 0.2167 to 0.4461 | 317.102 | 899.215 | 10.700 | 1, 0.34994 V | 546.6 | 0.3225 (P1; 0.3162) | 130.0 / 155.2 | 15.81 |
+| ss_cold | 0.1726 to 0.5378 | 305.678 | 1064.777 | not measured (bands 4 and 6 not settled at their slow ends) | 0, 0.35150 V | 629.3 | 0.3187 (P1; 0.3111) | 110.7 / 123.5 | 14.94 |
+| ff | 0.1714 to 0.6117 | 206.513 | 596.973 | 45.011 | 4, 0.39163 V | 586.7 | 0.6264 (P1; 0.5309) | 206.1 / 214.5 | 11.60 |
 
-The logic bench of that run (`build/signoff/pohtap/spec/logic/*/command.log`): 83 checks,
-0 failures. Both planted faults were caught (lockdet_dwell by the logic bench, cp_sink_quarter
-by lock_time: the patched pump's detector and pump do not balance within the fit's skews, and no lock_ns is
-printed).
+The taps bench of that run (`build/signoff/pohtap/spec/taps/<corner>/command.log`; 30 seeds of delvtrand on the
+receiver, the line with its tap buffers and the bias, every tap on its product load): no figure at any corner,
+since some seeds lock in no band (the bias's mismatch, signoff/pending bias-mismatch): seeds 7, 13, 24, 30 (tt),
+4, 7, 13, 23, 28 (ss), 4, 7, 13, 23, 28, 30 (ss_cold), 3, 8, 24, 30 (ff). Over the seeds that locked (not the
+row) the peaks' mean + 3 sigma reads 10.13 / 8.13 / 10.36 / 12.36 ps (tt / ss / ss_cold / ff) against 3 ps;
+27.0 / 31.5 / 29.2 / 29.7 CPU-minutes.
+
+The logic bench of that run: 122 checks, 0 failures. The three planted faults were caught: lockdet_dwell and
+logic_vhi_ignored by the logic bench, cp_sink_quarter by lock_time (the patched pump's detector and pump do not
+balance within the fit's skews, and no lock_ns is printed). Each bench's cost against its budget:
+`doc/failures.md`, cost of the sign-off run.
 
 ## Where the figures come from
 
@@ -122,9 +128,9 @@ printed).
   the leaf decks serve design and run with `signoff sim`).
 - Leaf figures (`benches/*.sp`): `signoff sim signoff/pohtap.toml BENCH --corner C` prints them; the figures
   quoted in `doc/failures.md` and `signoff/pending` name the runs that made them.
-- Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` (`make tuning`) from the `delay_line`
-  bench's `tuning.csv` of `signoff sim signoff/pohtap.toml delay_line --corner C` at tt and ss_cold on commit
-  cd9b160 (every tap on its product load, each band over the pump's compliance range).
+- Tuning curves: `doc/tuning.png`, drawn by `pohtap/plots.py tuning` from `make tuning` (the `delay_line`
+  bench's tuning mode, five points a band over the pump's compliance range, every tap on its product load) at
+  tt and ss_cold on tree 4e2bfaa, the run named under each panel.
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make loop` draws it anew from its own loop run.
 - Rotator INL and DNL: `doc/rotator_inl.png`, drawn by `pohtap/plots.py rotator` from the rotator bench's
@@ -141,14 +147,16 @@ make          # netlists the leaves, runs the model bench at tt (block fits, the
               # with the logic through d_cosim at 2.0, 2.5 and 3.0 GHz), draws doc/cold_start.png: minutes
 make loop     # the whole transistor loop at tt (the loop bench, about half an hour), draws the lock transient
 make test     # the logic's lint and Icarus reset test, pytest, signoff run signoff/pohtap.toml, signoff/pending
+make tuning   # doc/tuning.png from the delay-line bench's tuning mode at tt and ss_cold (about 50 CPU-minutes)
 signoff sim signoff/pohtap.toml taps --corner tt -j 1   # the taps bench (30 mismatch seeds) alone at one corner
 make rotator  # the rotator bench (trim, 256 positions) at CORNER: not in make test yet (signoff/pending)
 make rotator-trim  # the same to the trim only, with a run of codes 0 and 31 for the residue
 ```
 
 Each prints its progress as it runs (the fits, the logic's state changes, each tenth of a long transient).
-`.ci/run` installs what the project uses (Debian's make and g++, and numpy, scipy, matplotlib and pytest in a
-venv of its own), checks that the machine's tools are there, and calls `make test`.
+`make` and `make test` make the project's own Python venv first (`build/venv`, from `pyproject.toml`: numpy,
+scipy, matplotlib, pytest) and put it first on PATH for the benches. `.ci/run` installs Debian's make and g++,
+checks that the machine's tools are there, and calls `make test`.
 
 ## Tools the project needs
 

@@ -568,7 +568,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   179 cycles in place of 229.
 - The logic's lock detector in the whole deck (through d_cosim) reads the word from 10.2 ns, after its
   reset and word synchronisers, and needs 19 ckl of it: 71 ns, where the run ends at 63.6 ns. It ends every
-  corner with the word in its window and a dwell count of 16 (signoff/pending, loop-logic-lock).
+  corner with the word in its window and a dwell count of 16. Fixed by the dwell of 10 words sized from the
+  word's window and the slowest loop (rtl/lockdet.sv; section "Lock detector's dwell against the transistor
+  loop"): locked = 1 at every corner in the sign-off run named in README.md.
 
 ## Taps bench (pohtap/taps.py)
 - The per-sample search from the nominal lock point failed at once (samples lost edges, read 252 ps, or did
@@ -842,3 +844,25 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
   23.7%. Open: 2.0 and 3.0 GHz at ff and 3.0 GHz at tt not run on 86eb24e; from the spread of the runs of
   82aa073 (ff 3.0 GHz 6% below ff 2.5 GHz) ff at 3.0 GHz may fall just outside the trim's reach: a wider trim
   (a seventh bit) is the fix if it does.
+
+## Cost of the sign-off run (make test)
+CPU-minutes of each bench's run as the bench's own log shows them, in the sign-off run named in README.md
+(`bash .ci/run` in a clean clone of 367166d with an empty HOME: 64.5 minutes in all, exit 0, SIGNOFF OPEN;
+eight benches at a time on eight cores). The loop, delay-line and taps benches print their simulators'
+CPU-minutes; the model and logic benches print their fit's CPU-minutes and, beside each line, the seconds
+since they began (wall, one thread after the fit), given here as the run's wall time. Budgets: the design
+review's H5 (loop 30, delay line 15, taps 15, rotator 20, model 5 a frequency, logic 10).
+
+| Bench | Budget (CPU-min a run) | tt | ss | ss_cold | ff | Status |
+|---|---|---|---|---|---|---|
+| loop | 30 | 37.86 | 35.81 | 37.35 | 40.78 | over (G5): the whole deck, 149 cycles at T/200, and the step run at T/400 beside it |
+| delay_line | 15 | 10.37 | 15.81 | 14.94 | 11.60 | within, but ss 0.8 over |
+| taps | 15 | 27.0 | 31.5 | 29.2 | 29.7 | over: about 3 runs a seed (a reference run and two short runs) at 13 to 17 s each |
+| model, 2.0 / 2.5 / 3.0 GHz, fit CPU (wall) | 5 a frequency | 2.98 (3.9) / 2.78 (3.4) / 2.51 (3.3) | 2.49 (3.1) / 2.44 (3.4) / 2.22 (3.1) | 2.85 (3.5) / 2.75 (3.9) / 2.56 (3.4) | 4.63 (5.3) / 4.13 (4.7) / 3.22 (3.5) | within; ff at 2.0 GHz near it |
+| logic (tt) | 10 | fit 2.55 (4.0 wall) | | | | within |
+| rotator | 20 | not in the run (signoff/pending, bench-rotator) | | | | |
+
+Planted faults (each rerun of its row, four cores a fault's run): lockdet_dwell, the logic bench, 3.4 CPU-minutes
+of fit, 3 minutes; logic_vhi_ignored, the logic bench, 3.1 CPU-minutes of fit, 2 minutes; cp_sink_quarter, the
+model bench's twelve points (lock_time), 27 minutes of wall summed over its runs (each stops after the
+detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
