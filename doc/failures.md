@@ -866,3 +866,45 @@ Planted faults (each rerun of its row, four cores a fault's run): lockdet_dwell,
 of fit, 3 minutes; logic_vhi_ignored, the logic bench, 3.1 CPU-minutes of fit, 2 minutes; cp_sink_quarter, the
 model bench's twelve points (lock_time), 27 minutes of wall summed over its runs (each stops after the
 detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
+
+## The bias's mirrors degenerated at their present fins (bias; design review H2), a trial
+- A trial whose commits (b298379, f1271f3, 3edc067) are not yet on the main line: the sheet in this tree is
+  the bias before it. To be taken with the next sign-off run.
+- What failed: the bias moves the line's delay by 30.12% a sigma at tt and 36.10% at ss_cold (mismatch
+  bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`, on db491e1); the earlier fix (section "Bias
+  sized for mismatch") widened the mirrors 8 to 16 times and put the bias pole tau_b at 6.2 ns.
+- Trial 1 (b298379): ideal source resistors (times rscale) at the present fins: N1/N2 over 0.10 V (R1 + R6 =
+  16 k, so the reference's current and its Vgs sensitivity are as before), N4/N5/N9 over 0.11 V, N10/N11 over
+  0.12 V; R7, R9, R10, R12 trimmed 3 to 7% below the fin ratio for the drains' different voltages, so vbn, vbp
+  and ibn read as before (0.3456 / 0.3481 / 0.398 V at tt, vctrl 0.35 V). The start-up's N22, whose gate
+  is nm, gets R13 = 12 R11 (without it, nm 0.12 V higher would run its 0.64 uA at gm/Id 27 /V far past
+  N21's 3.1 uA).
+  Mismatch bench: 11.42% (tt), 13.22% (ss_cold); N2 (1 fin) 8.15 / 9.30% and N4 (8 fins) 5.03 / 5.92% lead.
+  Model bench (`signoff sim signoff/pohtap.toml model --corner tt -j 1 --at fin=2.5e9`): tau_b 0.525 ns
+  against 0.479 ns on db491e1. The mismatch bench's KD at lock 568.2 against 587.7 ps/V
+  (tt, -3.3%).
+- Trial 2 (f1271f3): N1/N2 at 16/4 fins over 0.18 V (their gate carries no vctrl signal, so its load sets
+  no loop pole) and the sum mirror at 16/72/18 fins over 0.14 V: 7.24% (tt), 8.41% (ss_cold), tau_b 0.622 ns.
+- Trial 3 (3edc067, the branch's sheet): trial 2's N1/N2 with the sum mirror back at 8/36/9 fins over
+  0.11 V: 8.42% (tt), 9.89% (ss_cold), tau_b 0.537 ns; lock vctrl 0.347 V (tt), 0.328 V (ss_cold, 0.345 V on
+  db491e1); vbn / vbp 0.3456 / 0.3481 V (tt), 0.3542 / 0.3025 V (ss_cold). Bias bench and bias_load bench
+  (`signoff sim signoff/pohtap.toml bias --corner tt`, and bias_load) against db491e1: vbn, vbp, ibn within
+  0.6 mV; the line's starve current over vctrl 0.25..0.45 V 9.65 against 10.02 uA (n), 9.67 against 10.22 uA
+  (p); bias power 90.9 against 91.1 uW; vbp after a line step at 0.4 ns 49.3 against 53.5% settled.
+- Mirror nodes alone (a scratch .ac deck of the bias cell at tt, vctrl 0.35 V, no line load; group delay from
+  vctrl at low frequency): pm 28 / 37 / 67 ps, nm 46 / 72 / 107 ps, vbn 251 / 265 / 298 ps, vbp 292 / 325 / 359 ps
+  (db491e1 / b298379 / f1271f3): the 100 fF holding capacitors C1, C2 still set the bias pole.
+- Cause of the rest: what is left undegenerated, the replicas' starve devices (N7, N8, N13, N14) and the vctrl
+  device N3, reads 4.80% (tt) and 4.99% (ss_cold) by itself on 3edc067: below 5% is out of reach by the
+  mirrors alone, whatever their degeneration. Headroom bounds the mirrors: pm must hold N2's and N3's
+  drains (pm 0.30 V at tt: N2 keeps 0.13 V across it on 3edc067, 0.11 V at ss_cold against a Vdsat
+  near 0.1 V, in a scratch operating point); vbp 0.30 V at ss_cold leaves N11 0.18 V above R12's 0.12 V.
+- Loop bench at tt on b298379 (`signoff sim signoff/pohtap.toml loop --corner tt -j 1`, 19.4 minutes):
+  the fit's tau_b 0.525 ns; locked = 1; step_error_pct 5.21 (transistors: peak 1.313 ps at cycle 3, tau 11.6
+  cycles, fitted g 0.0938; the model: 1.249 ps, 12.2 cycles, g 0.0858); static phase error 0.510 ps, dj_pp
+  0.171 ps, power 0.593 mW: all met.
+- Worth taking: yes, as a step and not as the fix. The resistors at the present fins cut the bias's share
+  to about a third (30.1 to 11.4% at tt, 36.1 to 13.2% at ss_cold) and the loop bench at tt met every row on them; N1/N2 widened
+  on their off-path node (3edc067) cut it to 8.4 / 9.9% for 0.01 ns of tau_b. The 5% target stays open
+  (bias-mismatch): the replicas' starve devices and N3 hold 4.8 to 5.0% by themselves; next, a replica
+  of more fins at more current, or the stage's own starve devices degenerated so the replica may copy them.
