@@ -346,7 +346,7 @@ time. Each case and the state of its fix; figures name their runs.
        model_agreement (92.36%, commit 89271f9): not kept (``doc/failures.md``, bias sized for mismatch).
      - The mismatch bench's bias part (each bias device's shift in % of line delay), below 5%; every
        taps-bench seed locks in a band.
-     - Open (pending ``bias-mismatch``): 27.8% at tt, 35.8% at ss_cold on the present bias. A second trial,
+     - Open (pending ``bias-mismatch``): 30.12% at tt, 36.10% at ss_cold on the present bias (db491e1). A second trial,
        resistors at the present fins, read 8.42% (tt) and 9.89% (ss_cold) with the bias's pole at 0.54 ns,
        and the loop bench at tt met every row on its first step; not yet on the main line
        (``doc/failures.md``, the bias's mirrors degenerated at their present fins).
