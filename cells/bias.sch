@@ -16,9 +16,9 @@ C {opin.sym} 1240 110 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -100 -300 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -100 -260 0 0 {name=p6 lab=vss}
 T {--- the line's reference and the vctrl current, summed into pm} 0 -300 0 0 0.2 0.2 {}
-C {res.sym} 40 -240 0 0 {name=R1 value='16k*rscale' m=1}
+C {res.sym} 40 -240 0 0 {name=R1 value='11.1k*rscale' m=1}
 C {lab_pin.sym} 40 -270 0 1 {name=l1 lab=vdd}
-T {20 uA at tt: (0.7 - 0.38 V) / 16 k; the line's fixed current (its bands' centres) as before} 50 -250 0 0 0.12 0.12 {}
+T {20 uA at tt: (0.7 - 0.37 V) / (R1 + R6), 16 k as before: N1's Vgs moves it as much as it did} 50 -250 0 0 0.12 0.12 {}
 N 40 -210 40 40 {}
 N 40 40 40 70 {}
 N 0 40 40 40 {}
@@ -26,14 +26,20 @@ N 0 40 0 100 {}
 N 40 40 140 40 {}
 N 140 40 140 100 {}
 N 140 100 160 100 {}
-C {asap7/nfet_lvt.sym} 20 100 0 0 {name=N1 l=42n nfin=4 nf=1 m=1}
-C {lab_pin.sym} 40 130 0 1 {name=l2 lab=vss}
+C {asap7/nfet_lvt.sym} 20 100 0 0 {name=N1 l=42n nfin=16 nf=1 m=1}
+N 40 130 40 150 {}
+C {res.sym} 40 180 0 0 {name=R6 value='8.9k*rscale' m=1}
+C {lab_pin.sym} 40 210 0 1 {name=l2 lab=vss}
+T {degenerates N1: 0.18 V at 20 uA puts its gate where 4 fins over 0.10 V put it (N2 keeps 0.13 V across it at tt, 0.11 V at ss_cold against a Vdsat near 0.1 V)} -120 220 0 0 0.12 0.12 {}
 C {lab_pin.sym} 40 100 0 1 {name=l3 lab=vss}
-T {line reference diode, 4 fins at 20 uA} -60 150 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 180 100 0 0 {name=N2 l=42n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 200 130 0 1 {name=l4 lab=vss}
+T {line reference diode, 16 fins at 20 uA (4 before): its gate carries no vctrl signal, so its load sets no loop pole} -130 150 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 180 100 0 0 {name=N2 l=42n nfin=4 nf=1 m=1}
+N 200 130 200 150 {}
+C {res.sym} 200 180 0 0 {name=R7 value='34.1k*rscale' m=1}
+C {lab_pin.sym} 200 210 0 1 {name=l4 lab=vss}
+T {near 4 R6 at 1/4 of its current (the mirror copies I R, not the thresholds); 3.8 R6: N2's drain sits 0.2 V below N1's} 100 240 0 0 0.12 0.12 {}
 C {lab_pin.sym} 200 100 0 1 {name=l5 lab=vss}
-T {fixed part, 1/4 of the reference (5 uA): the band's centre} 120 150 0 0 0.12 0.12 {}
+T {fixed part, 1/4 of the reference (5 uA): the band's centre; 4 fins (1 before: 8.2% of line delay a sigma over 0.10 V)} 210 140 0 0 0.12 0.12 {}
 N 340 100 380 100 {}
 N 420 130 420 160 {}
 C {asap7/nfet_lvt.sym} 400 100 0 0 {name=N3 l=42n nfin=2 nf=1 m=1}
@@ -50,17 +56,23 @@ N 420 -60 420 70 {}
 N 300 -60 300 -90 {}
 N 260 -60 260 -120 {}
 C {asap7/pfet_lvt.sym} 280 -120 2 1 {name=N4 l=42n nfin=8 nf=1 m=1}
-C {lab_pin.sym} 300 -150 0 1 {name=l8 lab=vdd}
+N 300 -170 300 -150 {}
+C {res.sym} 300 -200 0 0 {name=R8 value='17k*rscale' m=1}
+C {lab_pin.sym} 300 -230 0 1 {name=l8 lab=vdd}
+T {degenerates the sum diode: 0.11 V at 6.5 uA (pm near 0.31 V: N2, N3 keep their drains)} 320 -250 0 0 0.12 0.12 {}
 C {lab_pin.sym} 300 -120 0 1 {name=l9 lab=vdd}
-T {summing diode at low density (pm near 0.4 V: headroom for N2, N3 at ss); N5 copies x4.5, N9 x1.125} 160 -190 0 0 0.12 0.12 {}
+T {summing diode, 8 fins: pm carries vctrl's signal, so its gate load stays (16 fins over 0.14 V read 3.2% a sigma against 5.1% but moved the bias pole from 0.54 to 0.62 ns); N5 copies x4.5, N9 x1.125} 100 -150 0 0 0.12 0.12 {}
 T {--- nmos replica: vbn} 560 -300 0 0 0.2 0.2 {}
 N 420 -60 540 -60 {}
 N 540 -60 540 -200 {}
 N 540 -200 580 -200 {}
-N 540 -200 540 -260 {}
-N 540 -260 860 -260 {}
+N 540 -200 540 -340 {}
+N 540 -340 860 -340 {}
 C {asap7/pfet_lvt.sym} 600 -200 2 1 {name=N5 l=42n nfin=36 nf=1 m=1}
-C {lab_pin.sym} 620 -230 0 1 {name=l10 lab=vdd}
+N 620 -250 620 -230 {}
+C {res.sym} 620 -280 0 0 {name=R9 value='3.65k*rscale' m=1}
+C {lab_pin.sym} 620 -310 0 1 {name=l10 lab=vdd}
+T {R8 x 8/36, less 4%: N5's drain sits lower than N4's} 640 -300 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 -200 0 1 {name=l11 lab=vdd}
 T {x4.5 copy of the sum (about 31 uA at tt): three times the first cut, so 1/gm at vbn is a third and vbn settles in about a cycle} 640 -230 0 0 0.12 0.12 {}
 N 620 -170 620 -130 {}
@@ -90,10 +102,13 @@ C {capa.sym} 720 -70 0 0 {name=C2 value='100f*cscale' m=1}
 C {lab_pin.sym} 720 -40 0 1 {name=l17 lab=vss}
 T {holds vbn against the line's switching ripple (tap error); pole well above the 25 MHz loop} 730 -10 0 0 0.12 0.12 {}
 T {--- pmos replica: vbp} 880 -300 0 0 0.2 0.2 {}
-N 860 -260 860 -200 {}
+N 860 -340 860 -200 {}
 N 860 -200 880 -200 {}
 C {asap7/pfet_lvt.sym} 900 -200 2 1 {name=N9 l=42n nfin=9 nf=1 m=1}
-C {lab_pin.sym} 920 -230 0 1 {name=l18 lab=vdd}
+N 920 -250 920 -230 {}
+C {res.sym} 920 -280 0 0 {name=R10 value='14.15k*rscale' m=1}
+C {lab_pin.sym} 920 -310 0 1 {name=l18 lab=vdd}
+T {R8 x 8/9, less 6%: N9's current as before (7.5 uA)} 940 -300 0 0 0.12 0.12 {}
 C {lab_pin.sym} 920 -200 0 1 {name=l19 lab=vdd}
 T {second copy of the sum (x1.125, about 8 uA) for the pmos side; N11 multiplies it by 4} 760 -300 0 0 0.12 0.12 {}
 N 920 -170 920 100 {}
@@ -103,14 +118,20 @@ N 880 100 880 180 {}
 N 920 100 1000 100 {}
 N 1000 100 1000 180 {}
 N 1000 180 1040 180 {}
-N 1000 180 1000 300 {}
-N 1000 300 1780 300 {}
+N 1000 180 1000 340 {}
+N 1000 340 1780 340 {}
 C {asap7/nfet_lvt.sym} 900 180 0 0 {name=N10 l=42n nfin=12 nf=1 m=1}
-C {lab_pin.sym} 920 210 0 1 {name=l20 lab=vss}
+N 920 210 920 230 {}
+C {res.sym} 920 260 0 0 {name=R11 value='16k*rscale' m=1}
+C {lab_pin.sym} 920 290 0 1 {name=l20 lab=vss}
+T {0.12 V at 7.5 uA (vbp near 0.35 V at lock, 0.30 V at ss_cold, leaves N11 room)} 780 310 0 0 0.12 0.12 {}
 C {lab_pin.sym} 920 180 0 1 {name=l21 lab=vss}
-T {low-density diode (Vdsat about 50 mV)} 800 230 0 0 0.12 0.12 {}
+T {low-density diode, 12 fins (kept: nm's gate load stays)} 760 230 0 0 0.12 0.12 {}
 C {asap7/nfet_lvt.sym} 1060 180 0 0 {name=N11 l=42n nfin=48 nf=1 m=1}
-C {lab_pin.sym} 1080 210 0 1 {name=l22 lab=vss}
+N 1080 210 1080 230 {}
+C {res.sym} 1080 260 0 0 {name=R12 value='3.88k*rscale' m=1}
+C {lab_pin.sym} 1080 290 0 1 {name=l22 lab=vss}
+T {R11 / 4, less 3%: vbp as before} 1100 270 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1080 180 0 1 {name=l23 lab=vss}
 T {x4 of N10: sinks the sum (x4.5) from the pmos replica; saturated with vbp near 0.3 V at ss_cold} 1100 200 0 0 0.12 0.12 {}
 N 1080 -170 1080 -110 {}
@@ -195,10 +216,13 @@ C {lab_pin.sym} 1840 -200 0 1 {name=l41 lab=vdd}
 T {copy of the core current (3.1 uA) pulls sb high when the core runs} 1850 -180 0 0 0.12 0.12 {}
 N 1840 -170 1840 -40 {}
 N 1840 -40 1840 30 {}
-N 1780 300 1780 60 {}
+N 1780 340 1780 60 {}
 N 1780 60 1800 60 {}
 C {asap7/nfet_lvt.sym} 1820 60 0 0 {name=N22 l=42n nfin=1 nf=1 m=1}
-C {lab_pin.sym} 1840 90 0 1 {name=l42 lab=vss}
+N 1840 90 1840 110 {}
+C {res.sym} 1840 140 0 0 {name=R13 value='192k*rscale' m=1}
+C {lab_pin.sym} 1840 170 0 1 {name=l42 lab=vss}
+T {12 R11: N22 sees N10's Vgs, so its current stays 1/12 of N10's} 1850 150 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1840 60 0 1 {name=l43 lab=vss}
 T {1 fin on nm (about 0.7 uA): holds sb low while the core is off} 1850 100 0 0 0.12 0.12 {}
 N 1920 -260 1920 -200 {}

@@ -868,8 +868,6 @@ model bench's twelve points (lock_time), 27 minutes of wall summed over its runs
 detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
 
 ## The bias's mirrors degenerated at their present fins (bias; design review H2), a trial
-- A trial whose commits (b298379, f1271f3, 3edc067) are not yet on the main line: the sheet in this tree is
-  the bias before it. To be taken with the next sign-off run.
 - What failed: the bias moves the line's delay by 30.12% a sigma at tt and 36.10% at ss_cold (mismatch
   bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`, on db491e1); the earlier fix (section "Bias
   sized for mismatch") widened the mirrors 8 to 16 times and put the bias pole tau_b at 6.2 ns.
@@ -902,7 +900,9 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
 - Loop bench at tt on b298379 (`signoff sim signoff/pohtap.toml loop --corner tt -j 1`, 19.4 minutes):
   the fit's tau_b 0.525 ns; locked = 1; step_error_pct 5.21 (transistors: peak 1.313 ps at cycle 3, tau 11.6
   cycles, fitted g 0.0938; the model: 1.249 ps, 12.2 cycles, g 0.0858); static phase error 0.510 ps, dj_pp
-  0.171 ps, power 0.593 mW: all met.
+  0.171 ps, power 0.593 mW: all met. On 3edc067 (the same command, 20.0 minutes): tau_b 0.537 ns; locked = 1;
+  step_error_pct 4.80 (g 0.0942 against the model's 0.0869); static phase error 0.510 ps, dj_pp 0.138 ps,
+  power 0.593 mW: all met.
 - Worth taking: yes, as a step and not as the fix. The resistors at the present fins cut the bias's share
   to about a third (30.1 to 11.4% at tt, 36.1 to 13.2% at ss_cold) and the loop bench at tt met every row on them; N1/N2 widened
   on their off-path node (3edc067) cut it to 8.4 / 9.9% for 0.01 ns of tau_b. The 5% target stays open
