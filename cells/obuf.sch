@@ -4,33 +4,35 @@ K {}
 V {}
 S {}
 E {}
-T {obuf: drafted from its SPICE description by tools/draft_sch.py; this sheet is the cell's source} 0 -260 0 0 0.4 0.4 {}
-T {lane clock buffer: two inverters, non-inverting; a light input for the DTC comparator, 20/16 fins into the 20 fF lane load} 0 -220 0 0 0.25 0.25 {}
-C {ipin.sym} -200 -164 0 0 {name=p1 lab=in}
-C {opin.sym} -200 -124 0 0 {name=p2 lab=out}
-C {iopin.sym} -200 -84 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -200 -44 0 0 {name=p4 lab=vss}
-C {asap7/nfet_lvt.sym} 0 -104 0 0 {name=N1 l=21n nfin=3 nf=1}
-C {lab_pin.sym} 20 -134 0 0 {name=l_N1_20_-30 lab=mid}
-C {lab_pin.sym} -20 -104 0 1 {name=l_N1_-20_0 lab=in}
-C {lab_pin.sym} 20 -74 0 0 {name=l_N1_20_30 lab=vss}
-C {lab_pin.sym} 20 -104 0 0 {name=l_N1_20_0 lab=vss}
-T {3+4 fins: a light load on the comparator inverter} -20 -62 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 360 -104 0 0 {name=N2 l=21n nfin=4 nf=1}
-C {lab_pin.sym} 380 -134 0 0 {name=l_N2_20_-30 lab=mid}
-C {lab_pin.sym} 340 -104 0 1 {name=l_N2_-20_0 lab=in}
-C {lab_pin.sym} 380 -74 0 0 {name=l_N2_20_30 lab=vdd}
-C {lab_pin.sym} 380 -104 0 0 {name=l_N2_20_0 lab=vdd}
-T {p 4/3 of n: threshold near vdd/2} 340 -62 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 720 -104 0 0 {name=N3 l=21n nfin=8 nf=2}
-C {lab_pin.sym} 740 -134 0 0 {name=l_N3_20_-30 lab=out}
-C {lab_pin.sym} 700 -104 0 1 {name=l_N3_-20_0 lab=mid}
-C {lab_pin.sym} 740 -74 0 0 {name=l_N3_20_30 lab=vss}
-C {lab_pin.sym} 740 -104 0 0 {name=l_N3_20_0 lab=vss}
-T {16 fins: 20 fF x 1.15 edges under 30 ps (20-80%) at ss; fan-out 5 from mid} 700 -62 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1080 -104 0 0 {name=N4 l=21n nfin=10 nf=2}
-C {lab_pin.sym} 1100 -134 0 0 {name=l_N4_20_-30 lab=out}
-C {lab_pin.sym} 1060 -104 0 1 {name=l_N4_-20_0 lab=mid}
-C {lab_pin.sym} 1100 -74 0 0 {name=l_N4_20_30 lab=vdd}
-C {lab_pin.sym} 1100 -104 0 0 {name=l_N4_20_0 lab=vdd}
-T {20 fins: rise equal to fall into 20 fF} 1060 -62 0 0 0.18 0.18 {}
+T {obuf: lane clock buffer, two inverters, non-inverting; a light input for the DTC comparator, 16/20 fins into the 20 fF lane load} -120 -330 0 0 0.3 0.3 {}
+C {ipin.sym} -60 -105 0 0 {name=p1 lab=in}
+C {opin.sym} 500 -105 0 0 {name=p2 lab=out}
+C {iopin.sym} -100 -260 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -100 -230 0 0 {name=p4 lab=vss}
+N -60 -105 60 -105 {}
+N 60 -150 60 -60 {}
+N 60 -150 80 -150 {}
+N 60 -60 80 -60 {}
+C {asap7/nfet_lvt.sym} 100 -60 0 0 {name=N1 l=21n nfin=3 nf=1 m=1}
+C {lab_pin.sym} 120 -60 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 120 -30 0 1 {name=l4 lab=vss}
+T {3 + 4 fins: a light load on the comparator inverter} 140 -20 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 100 -150 2 1 {name=N2 l=21n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 120 -180 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 120 -150 0 1 {name=l2 lab=vdd}
+T {p 4/3 of n: threshold near vdd/2} 140 -200 0 0 0.15 0.15 {}
+N 120 -120 120 -90 {}
+N 120 -105 280 -105 {}
+N 280 -150 280 -60 {}
+N 280 -150 300 -150 {}
+N 280 -60 300 -60 {}
+C {asap7/nfet_lvt.sym} 320 -60 0 0 {name=N3 l=21n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 340 -60 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 340 -30 0 1 {name=l8 lab=vss}
+T {16 fins: 20 fF x 1.15 edges under 30 ps (20-80%) at ss; fan-out 5 from mid} 360 -20 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 320 -150 2 1 {name=N4 l=21n nfin=10 nf=2 m=1}
+C {lab_pin.sym} 340 -180 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 340 -150 0 1 {name=l6 lab=vdd}
+T {20 fins: rise equal to fall into 20 fF} 360 -200 0 0 0.15 0.15 {}
+N 340 -120 340 -90 {}
+N 340 -105 500 -105 {}

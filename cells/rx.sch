@@ -4,83 +4,104 @@ K {}
 V {}
 S {}
 E {}
-T {rx: drafted from its SPICE description by tools/draft_sch.py; this sheet is the cell's source} 0 -260 0 0 0.4 0.4 {}
-T {self-biased CMOS input receiver (Bazes): complementary pairs whose tails are gated by their own drain node a, then two inverters to full swing; ck follows ckp} 0 -220 0 0 0.25 0.25 {}
-T {pairs sized for delay (20 ps at tt keeps the delay's supply sensitivity under 0.05 ps/mV); static power is small because a wide input swing starves one side of each pair} 0 -204 0 0 0.25 0.25 {}
-C {ipin.sym} -200 -148 0 0 {name=p1 lab=ckp}
-C {ipin.sym} -200 -108 0 0 {name=p2 lab=ckn}
-C {opin.sym} -200 -68 0 0 {name=p3 lab=ck}
-C {iopin.sym} -200 -28 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -200 12 0 0 {name=p5 lab=vss}
-C {asap7/nfet_lvt.sym} 0 -88 0 0 {name=N1 l=21n nfin=8 nf=2}
-C {lab_pin.sym} 20 -118 0 0 {name=l_N1_20_-30 lab=a}
-C {lab_pin.sym} -20 -88 0 1 {name=l_N1_-20_0 lab=ckp}
-C {lab_pin.sym} 20 -58 0 0 {name=l_N1_20_30 lab=tn}
-C {lab_pin.sym} 20 -88 0 0 {name=l_N1_20_0 lab=vss}
-T {n pair, 16 fins: b settles in 9 ps for +-0.3 V in; input load is the ideal source} -20 -46 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 360 -88 0 0 {name=N2 l=21n nfin=8 nf=2}
-C {lab_pin.sym} 380 -118 0 0 {name=l_N2_20_-30 lab=b}
-C {lab_pin.sym} 340 -88 0 1 {name=l_N2_-20_0 lab=ckn}
-C {lab_pin.sym} 380 -58 0 0 {name=l_N2_20_30 lab=tn}
-C {lab_pin.sym} 380 -88 0 0 {name=l_N2_20_0 lab=vss}
-T {n pair, matched to N1} 340 -46 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 720 -88 0 0 {name=N3 l=21n nfin=8 nf=2}
-C {lab_pin.sym} 740 -118 0 0 {name=l_N3_20_-30 lab=a}
-C {lab_pin.sym} 700 -88 0 1 {name=l_N3_-20_0 lab=ckp}
-C {lab_pin.sym} 740 -58 0 0 {name=l_N3_20_30 lab=tp}
-C {lab_pin.sym} 740 -88 0 0 {name=l_N3_20_0 lab=vdd}
-T {p pair, 16 fins: pull equal to the n pair at the vdd/2 common mode} 700 -46 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1080 -88 0 0 {name=N4 l=21n nfin=8 nf=2}
-C {lab_pin.sym} 1100 -118 0 0 {name=l_N4_20_-30 lab=b}
-C {lab_pin.sym} 1060 -88 0 1 {name=l_N4_-20_0 lab=ckn}
-C {lab_pin.sym} 1100 -58 0 0 {name=l_N4_20_30 lab=tp}
-C {lab_pin.sym} 1100 -88 0 0 {name=l_N4_20_0 lab=vdd}
-T {p pair, matched to N3} 1060 -46 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 1440 -88 0 0 {name=N5 l=21n nfin=10 nf=2}
-C {lab_pin.sym} 1460 -118 0 0 {name=l_N5_20_-30 lab=tn}
-C {lab_pin.sym} 1420 -88 0 1 {name=l_N5_-20_0 lab=a}
-C {lab_pin.sym} 1460 -58 0 0 {name=l_N5_20_30 lab=vss}
-C {lab_pin.sym} 1460 -88 0 0 {name=l_N5_20_0 lab=vss}
-T {n tail gated by a (self bias), 20 fins: about 70 mV across it at balance (triode)} 1420 -46 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1800 -88 0 0 {name=N6 l=21n nfin=10 nf=2}
-C {lab_pin.sym} 1820 -118 0 0 {name=l_N6_20_-30 lab=tp}
-C {lab_pin.sym} 1780 -88 0 1 {name=l_N6_-20_0 lab=a}
-C {lab_pin.sym} 1820 -58 0 0 {name=l_N6_20_30 lab=vdd}
-C {lab_pin.sym} 1820 -88 0 0 {name=l_N6_20_0 lab=vdd}
-T {p tail gated by a: feedback holds a near the switching point over corners} 1780 -46 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 0 92 0 0 {name=N7 l=21n nfin=4 nf=1}
-C {lab_pin.sym} 20 62 0 0 {name=l_N7_20_-30 lab=x}
-C {lab_pin.sym} -20 92 0 1 {name=l_N7_-20_0 lab=b}
-C {lab_pin.sym} 20 122 0 0 {name=l_N7_20_30 lab=vss}
-C {lab_pin.sym} 20 92 0 0 {name=l_N7_20_0 lab=vss}
-T {first inverter restores b to full swing; 4/4 fins: ck duty 49.7-50% over corners} -20 134 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 360 92 0 0 {name=N8 l=21n nfin=4 nf=1}
-C {lab_pin.sym} 380 62 0 0 {name=l_N8_20_-30 lab=x}
-C {lab_pin.sym} 340 92 0 1 {name=l_N8_-20_0 lab=b}
-C {lab_pin.sym} 380 122 0 0 {name=l_N8_20_30 lab=vdd}
-C {lab_pin.sym} 380 92 0 0 {name=l_N8_20_0 lab=vdd}
-T {equal p and n fins put its threshold at b's mid-swing} 340 134 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 720 92 0 0 {name=N9 l=21n nfin=4 nf=1}
-C {lab_pin.sym} 740 62 0 0 {name=l_N9_20_-30 lab=xd}
-C {lab_pin.sym} 700 92 0 1 {name=l_N9_-20_0 lab=a}
-C {lab_pin.sym} 740 122 0 0 {name=l_N9_20_30 lab=vss}
-C {lab_pin.sym} 740 92 0 0 {name=l_N9_20_0 lab=vss}
-T {dummy inverter on a: the same load as on b keeps the pair symmetric (duty)} 700 134 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1080 92 0 0 {name=N10 l=21n nfin=4 nf=1}
-C {lab_pin.sym} 1100 62 0 0 {name=l_N10_20_-30 lab=xd}
-C {lab_pin.sym} 1060 92 0 1 {name=l_N10_-20_0 lab=a}
-C {lab_pin.sym} 1100 122 0 0 {name=l_N10_20_30 lab=vdd}
-C {lab_pin.sym} 1100 92 0 0 {name=l_N10_20_0 lab=vdd}
-T {dummy, as N8} 1060 134 0 0 0.18 0.18 {}
-C {asap7/nfet_lvt.sym} 1440 92 0 0 {name=N11 l=21n nfin=8 nf=1}
-C {lab_pin.sym} 1460 62 0 0 {name=l_N11_20_-30 lab=ck}
-C {lab_pin.sym} 1420 92 0 1 {name=l_N11_-20_0 lab=x}
-C {lab_pin.sym} 1460 122 0 0 {name=l_N11_20_30 lab=vss}
-C {lab_pin.sym} 1460 92 0 0 {name=l_N11_20_0 lab=vss}
-T {output inverter, 8 fins: 3 fF (dummy stage + TSPC stage) in 6-7 ps (20-80%)} 1420 134 0 0 0.18 0.18 {}
-C {asap7/pfet_lvt.sym} 1800 92 0 0 {name=N12 l=21n nfin=8 nf=1}
-C {lab_pin.sym} 1820 62 0 0 {name=l_N12_20_-30 lab=ck}
-C {lab_pin.sym} 1780 92 0 1 {name=l_N12_-20_0 lab=x}
-C {lab_pin.sym} 1820 122 0 0 {name=l_N12_20_30 lab=vdd}
-C {lab_pin.sym} 1820 92 0 0 {name=l_N12_20_0 lab=vdd}
-T {as N11} 1780 134 0 0 0.18 0.18 {}
+T {rx: self-biased CMOS input receiver (Bazes): complementary pairs whose tails are gated by their own drain node a, then two inverters to full swing; ck follows ckp} 0 -480 0 0 0.3 0.3 {}
+T {pairs sized for delay (20 ps at tt keeps the delay's supply sensitivity under 0.05 ps/mV); static power is small because a wide input swing starves one side of each pair} 0 -450 0 0 0.2 0.2 {}
+C {ipin.sym} 100 -150 0 0 {name=p1 lab=ckp}
+C {ipin.sym} 100 80 0 0 {name=p2 lab=ckn}
+C {opin.sym} 960 -150 0 0 {name=p3 lab=ck}
+C {iopin.sym} 0 -400 0 0 {name=p4 lab=vdd}
+C {iopin.sym} 0 -370 0 0 {name=p5 lab=vss}
+C {asap7/nfet_lvt.sym} 200 -100 0 0 {name=N1 l=21n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 220 -100 0 1 {name=l1 lab=vss}
+T {n pair, 16 fins: b settles in 9 ps for +-0.3 V in; input load is the ideal source} -40 -60 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 440 -100 0 1 {name=N2 l=21n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 420 -100 0 0 {name=l2 lab=vss}
+T {n pair, matched to N1} 440 -70 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 200 -200 2 1 {name=N3 l=21n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 220 -200 0 1 {name=l3 lab=vdd}
+T {p pair, 16 fins: pull equal to the n pair at the vdd/2 common mode} -40 -230 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 440 -200 2 0 {name=N4 l=21n nfin=8 nf=2 m=1}
+C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=vdd}
+T {p pair, matched to N3} 440 -230 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 300 0 0 0 {name=N5 l=21n nfin=10 nf=2 m=1}
+C {lab_pin.sym} 320 0 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
+T {n tail gated by a (self bias), 20 fins: about 70 mV across it at balance (triode)} 340 20 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 300 -300 2 1 {name=N6 l=21n nfin=10 nf=2 m=1}
+C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
+T {p tail gated by a: feedback holds a near the switching point over corners} 340 -350 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 600 -100 0 0 {name=N7 l=21n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 620 -100 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 620 -70 0 1 {name=l10 lab=vss}
+T {first inverter restores b to full swing; 4/4 fins: ck duty 49.7-50% over corners} 560 -40 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 600 -200 2 1 {name=N8 l=21n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 620 -230 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 620 -200 0 1 {name=l12 lab=vdd}
+T {equal p and n fins put its threshold at b's mid-swing} 560 -270 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 600 250 0 0 {name=N9 l=21n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 620 250 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 620 280 0 1 {name=l14 lab=vss}
+T {dummy inverter on a: the same load as on b keeps the pair symmetric (duty)} 660 240 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 600 150 2 1 {name=N10 l=21n nfin=4 nf=1 m=1}
+C {lab_pin.sym} 620 120 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 620 150 0 1 {name=l16 lab=vdd}
+T {dummy, as N8} 660 140 0 0 0.15 0.15 {}
+C {asap7/nfet_lvt.sym} 800 -100 0 0 {name=N11 l=21n nfin=8 nf=1 m=1}
+C {lab_pin.sym} 820 -100 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 820 -70 0 1 {name=l18 lab=vss}
+T {output inverter, 8 fins: 3 fF (dummy stage + TSPC stage) in 6-7 ps (20-80%)} 760 -40 0 0 0.15 0.15 {}
+C {asap7/pfet_lvt.sym} 800 -200 2 1 {name=N12 l=21n nfin=8 nf=1 m=1}
+C {lab_pin.sym} 820 -230 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 820 -200 0 1 {name=l20 lab=vdd}
+T {as N11} 840 -250 0 0 0.15 0.15 {}
+N 320 -270 320 -250 {}
+N 220 -250 320 -250 {}
+N 320 -250 420 -250 {}
+N 220 -250 220 -230 {}
+N 420 -250 420 -230 {}
+N 220 -170 220 -150 {}
+N 220 -150 220 -130 {}
+N 420 -170 420 -150 {}
+N 420 -150 420 -130 {}
+N 220 -70 220 -50 {}
+N 420 -70 420 -50 {}
+N 220 -50 320 -50 {}
+N 320 -50 420 -50 {}
+N 320 -50 320 -30 {}
+N 100 -150 160 -150 {}
+N 160 -200 160 -150 {}
+N 160 -150 160 -100 {}
+N 160 -200 180 -200 {}
+N 160 -100 180 -100 {}
+N 100 80 480 80 {}
+N 480 -200 480 -100 {}
+N 480 -100 480 80 {}
+N 460 -200 480 -200 {}
+N 460 -100 480 -100 {}
+N 220 -150 260 -150 {}
+N 260 -300 260 -150 {}
+N 260 -150 260 0 {}
+N 260 -300 280 -300 {}
+N 260 0 280 0 {}
+N 260 0 260 150 {}
+N 260 150 560 150 {}
+N 560 150 560 250 {}
+N 560 150 580 150 {}
+N 560 250 580 250 {}
+N 620 180 620 220 {}
+N 420 -150 560 -150 {}
+N 560 -200 560 -150 {}
+N 560 -150 560 -100 {}
+N 560 -200 580 -200 {}
+N 560 -100 580 -100 {}
+N 620 -170 620 -150 {}
+N 620 -150 620 -130 {}
+N 620 -150 760 -150 {}
+N 760 -200 760 -150 {}
+N 760 -150 760 -100 {}
+N 760 -200 780 -200 {}
+N 760 -100 780 -100 {}
+N 820 -170 820 -150 {}
+N 820 -150 820 -130 {}
+N 820 -150 960 -150 {}
