@@ -908,3 +908,29 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   on their off-path node (3edc067) cut it to 8.4 / 9.9% for 0.01 ns of tau_b. The 5% target stays open
   (bias-mismatch): the replicas' starve devices and N3 hold 4.8 to 5.0% by themselves; next, a replica
   of more fins at more current, or the stage's own starve devices degenerated so the replica may copy them.
+
+## The delay stage sized for mismatch, attempts 2 and 3 (vcdl_stage, bias replicas; design review H1)
+- What fails: the stage's one-sigma rising delay, 2.03 ps at tt and 1.96 ps at ss_cold on ae9522e (mismatch
+  bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`), against the 0.7 ps budget. There the
+  x node's nmos stack leads (N2 1.57, N3 0.80 ps at tt, band 2), then the second inverter's pmos stack
+  (N11 0.61 ps; 0.98 ps at ss_cold, band 0) and the four switches (0.3 to 0.6 ps each: an offset over the
+  slope of its input node). The bias's pole (pohtap.fit.sim_reference at 0.35 V, tt, a scratch command bench
+  of signoff/pohtap.toml's cells) reads tau_b 0.58 ns and a start-up settling of 0.42 an edge.
+- Hand analysis: a stack's current moves by (gm/Id) x its offset; at a fixed W/L (so fixed vbn) four in series
+  at twice the fins halve it, and a fixed-current DC sweep (a stack with x at vdd/2, each device at one sigma)
+  reads 6.13% (2 x 20 fins, 33 uA) against 3.24% (4 x 20, vbn 0.40 V) and 1.97% (4 x 60 at 91 uA). The switches'
+  part falls only as their fins and the stage's current rise together (their input's slope is fixed by the
+  stage delay). But the replica's current is the bias's (N5, N11 are not the replica's), so vbn's pole goes as
+  (C2 + the stage's gate load) / (gm/Id x replica current): every cut of gm/Id or rise of fins slows it.
+- Attempt 2 (62d9adf): the stage x3 (switches 24 fins, band capacitors and their switches x3), each starve
+  stack four deep at 3 x 20 (nmos) and 3 x 30 (pmos) fins; replicas four deep at 1/3 (N7, N7b, N8b, N8 at
+  20 fins, N13, N13b, N14b, N14 at 30, N6 and N12 8). Mismatch bench on 62d9adf's sheets: stage 0.83 ps (tt,
+  band 4) and 1.19 ps (ss_cold, band 2; N2 0.93 ps), bias 7.80 / 9.43%; stage supply 34.3 uA (10.4 before),
+  vbn 0.39 V at lock at both corners. tau_b 1.87 ns and 0.80 an edge (the scratch bench, tt). Delay-line bench
+  (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`) at tt and ff: nothing measured, band 0's
+  slow end had not settled after 14 cycles (1.53 ps tt, 1.09 ps ff from its final delay against 0.3 ps).
+  The line also got faster where the fixed loads (tap buffer, wires) weigh (band 0 at tt 157..227 ps against
+  261..384 ps), so lock moved to heavier bands. A scratch variant at half the starve fins (4 x 30 / 4 x 45,
+  vbn 0.46 V) read 0.88 / 1.00 ps with tau_b 2.67 ns: the lower gm/Id slows the replica as much as it helps.
+- Not kept: the bias's pole three times slower and a line that the benches cannot read settled (the taps
+  bench's searches settle within 12 cycles too); the sheets go back.
