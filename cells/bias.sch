@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: the line's bias (vbn, vbp from vctrl) and the charge pump's reference (ibn)} 0 -460 0 0 0.4 0.4 {}
 T {left to right: the line's reference and the vctrl current summed at pm; the nmos replica (vbn); the pmos replica (vbp); the pump's reference (ibn)} 0 -410 0 0 0.25 0.25 {}
-T {replicas: one line half-stage at 1/3 of the line's fins (the stage x3 for mismatch, design review H1), so vbn and vbp follow vctrl with a time constant under a cycle or two and the loop sees one pole} 0 -390 0 0 0.25 0.25 {}
+T {replicas: one line half-stage at 1/1.1 of the line's fins (x3 of the first cut), so vbn and vbp follow vctrl with a time constant under a cycle or two and the loop sees one pole} 0 -390 0 0 0.25 0.25 {}
 T {ibn: a self-biased PTAT reference (n Vt ln 8 / R3), not vdd over a resistor: the pump current rises hot and falls with R, against the loop capacitor and KD, so g = Icp KD / Cloop stays near mid-window} 0 -370 0 0 0.25 0.25 {}
 T {the line's fixed current still comes from R1 (its tuning is as before); the pump's enable no longer draws on the line's bias} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 340 100 0 0 {name=p1 lab=vctrl}
@@ -79,34 +79,22 @@ N 620 -170 620 -130 {}
 N 620 -130 620 -90 {}
 N 620 -30 620 30 {}
 N 620 90 620 150 {}
-N 620 210 620 270 {}
-N 620 330 620 390 {}
 N 620 -130 560 -130 {}
 N 560 -130 560 60 {}
 N 560 60 580 60 {}
 N 560 60 560 180 {}
 N 560 180 580 180 {}
-N 560 180 560 300 {}
-N 560 300 580 300 {}
-N 560 300 560 420 {}
-N 560 420 580 420 {}
-C {asap7/nfet_lvt.sym} 600 -60 0 0 {name=N6 l=21n nfin=8 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 600 -60 0 0 {name=N6 l=21n nfin=6 nf=1 m=1}
 C {lab_pin.sym} 580 -60 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 620 -60 0 1 {name=l13 lab=vss}
-T {replica of the line's on nmos switch (24 fins / 3)} 640 -70 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 600 60 0 0 {name=N7 l=42n nfin=20 nf=1 m=1}
+T {replica of the line's on nmos switch (8 fins / 1.1, rounded)} 640 -70 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 600 60 0 0 {name=N7 l=42n nfin=18 nf=1 m=1}
 C {lab_pin.sym} 620 60 0 1 {name=l14 lab=vss}
-T {replica of the line's nmos starve stack of four, first (60 fins / 3: the stage draws three times the replica's current at its vbn)} 640 50 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 600 180 0 0 {name=N7b l=42n nfin=20 nf=1 m=1}
-C {lab_pin.sym} 620 180 0 1 {name=lr1 lab=vss}
-T {replica stack, second} 640 170 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 600 300 0 0 {name=N8b l=42n nfin=20 nf=1 m=1}
-C {lab_pin.sym} 620 300 0 1 {name=lr2 lab=vss}
-T {replica stack, third} 640 290 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 600 420 0 0 {name=N8 l=42n nfin=20 nf=1 m=1}
-C {lab_pin.sym} 620 450 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 620 420 0 1 {name=l16 lab=vss}
-T {replica stack, fourth (at the rail); the diode through N6 and the stack gives vbn} 640 410 0 0 0.12 0.12 {}
+T {replica of the line's nmos starve stack, upper (20 fins / 1.1)} 640 50 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 600 180 0 0 {name=N8 l=42n nfin=18 nf=1 m=1}
+C {lab_pin.sym} 620 210 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 620 180 0 1 {name=l16 lab=vss}
+T {replica stack, lower; diode through N6 and N7 gives vbn} 640 170 0 0 0.12 0.12 {}
 N 620 -130 720 -130 {}
 N 720 -130 720 -100 {}
 N 720 -130 800 -130 {}
@@ -146,35 +134,23 @@ C {lab_pin.sym} 1080 290 0 1 {name=l22 lab=vss}
 T {R11 / 4, less 3%: vbp as before} 1100 270 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1080 180 0 1 {name=l23 lab=vss}
 T {x4 of N10: sinks the sum (x4.5) from the pmos replica; saturated with vbp near 0.3 V at ss_cold} 1100 200 0 0 0.12 0.12 {}
-N 1080 -240 1080 -230 {}
-N 1080 -170 1080 -160 {}
-N 1080 -100 1080 -90 {}
-N 1080 -30 1080 10 {}
+N 1080 -170 1080 -110 {}
+N 1080 -50 1080 10 {}
 N 1080 70 1080 110 {}
 N 1080 110 1080 150 {}
 N 1080 110 1020 110 {}
-N 1020 110 1020 -60 {}
-N 1020 -60 1040 -60 {}
-N 1020 -60 1020 -130 {}
-N 1020 -130 1040 -130 {}
-N 1020 -130 1020 -200 {}
+N 1020 110 1020 -80 {}
+N 1020 -80 1040 -80 {}
+N 1020 -80 1020 -200 {}
 N 1020 -200 1040 -200 {}
-N 1020 -200 1020 -270 {}
-N 1020 -270 1040 -270 {}
-C {asap7/pfet_lvt.sym} 1060 -270 2 1 {name=N14 l=42n nfin=30 nf=1 m=1}
-C {lab_pin.sym} 1080 -300 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 1080 -270 0 1 {name=l25 lab=vdd}
-T {replica of the line's pmos starve stack of four, at the rail (90 fins / 3)} 1100 -290 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 1060 -200 2 1 {name=N14b l=42n nfin=30 nf=1 m=1}
-C {lab_pin.sym} 1080 -200 0 1 {name=lr3 lab=vdd}
-T {replica stack, third} 1100 -220 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 1060 -130 2 1 {name=N13b l=42n nfin=30 nf=1 m=1}
-C {lab_pin.sym} 1080 -130 0 1 {name=lr4 lab=vdd}
-T {replica stack, second} 1100 -150 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 1060 -60 2 1 {name=N13 l=42n nfin=30 nf=1 m=1}
-C {lab_pin.sym} 1080 -60 0 1 {name=l26 lab=vdd}
-T {replica stack, first (at the switch); the diode through N12 and the stack gives vbp} 1100 -80 0 0 0.12 0.12 {}
-C {asap7/pfet_lvt.sym} 1060 40 2 1 {name=N12 l=21n nfin=8 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 1060 -200 2 1 {name=N14 l=42n nfin=27 nf=1 m=1}
+C {lab_pin.sym} 1080 -230 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 1080 -200 0 1 {name=l25 lab=vdd}
+T {replica of the line's pmos starve stack, upper (30 fins / 1.1)} 1100 -220 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 1060 -80 2 1 {name=N13 l=42n nfin=27 nf=1 m=1}
+C {lab_pin.sym} 1080 -80 0 1 {name=l26 lab=vdd}
+T {replica stack, lower; diode through N12 gives vbp} 1100 -100 0 0 0.12 0.12 {}
+C {asap7/pfet_lvt.sym} 1060 40 2 1 {name=N12 l=21n nfin=6 nf=1 m=1}
 C {lab_pin.sym} 1040 40 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1080 40 0 1 {name=l28 lab=vdd}
 T {replica of the line's on pmos switch} 1100 30 0 0 0.12 0.12 {}
