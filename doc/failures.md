@@ -934,3 +934,24 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   vbn 0.46 V) read 0.88 / 1.00 ps with tau_b 2.67 ns: the lower gm/Id slows the replica as much as it helps.
 - Not kept: the bias's pole three times slower and a line that the benches cannot read settled (the taps
   bench's searches settle within 12 cycles too); the sheets go back.
+- Attempt 3 (e96d1e1): the whole stage x2 at the same overdrive (switches 16 fins, starve 40 + 40 / 60 + 60,
+  band capacitors and their switches x2), C5 0.15 fF on x and C6 0.65 fF on out doubling the wire and
+  tap-buffer loads so the band law stays; the replicas as on ae9522e (the stage at 2.2 times them). Mismatch
+  bench on e96d1e1: stage 1.54 ps (tt, band 3) and 1.55 ps (ss_cold, band 1), bias 8.26 / 9.33%; tau_b
+  0.80 ns, 0.58 an edge. Delay-line bench on e96d1e1, tt / ss_cold / ff: tap_error_det 0.703 / 0.504 /
+  0.838 ps (0.445 / 0.32 / 0.63 before; P1 the worst), delay_min 237.5 / 286.5 / 202.0 ps, delay_max 745.3 /
+  1032.8 / 598.0 ps, band_overlap 23.64 / - / 35.23% (ss_cold: bands 4 to 7's slow ends unsettled, as
+  before), lock band 3 / 1 / 4, line power 225.9 / 158.6 / 294.2 uW; at tt and ss_cold the lock point's own
+  run and the line alone did not settle within their cycles (0.38 / 0.47 ps and 0.32 / 0.52 ps against 0.3).
+- Not kept (the sheets are ae9522e's again; the mismatch bench at tt reads 2.03 ps and 8.42% on them once more): a sigma 24% lower for a deterministic tap error 1.3 to 1.6 times higher and a line the bench reads
+  settled only in part. Scratch runs on the way (netlists written for the run, not drawn): three starve
+  devices in series at the present fins, replicas three deep (vbn 0.37 V): 1.71 / 1.71 ps, tau_b 0.82 ns,
+  tap_error_det 0.583 ps at tt and band 7's slow end unsettled; four deep: 1.63 / 1.63 ps, tau_b 0.96 ns.
+- What it shows: on this bias every stage-side cut of the sigma (more fins, deeper stacks, lower gm/Id,
+  degeneration) slows the replicas' node by as much (tau_b goes as (C1 or C2 + the stage's gate load) over
+  (gm/Id x replica current)), and with it the line's start-up settling and the ripple behind F8. A scratch
+  run of attempt 2's stage with C5/C6-like fixed loads x3, replicas four deep at 1/1.1 (55 / 82 fins) and
+  the bias's N5 / N11 at three times their fins (R9, R12 a third: the replicas' current x3) read 0.76 ps
+  (tt, band 4) and 0.99 ps (ss_cold, band 2), tau_b 1.06 ns, 0.56 an edge: 0.7 ps at tt within the 400 uW
+  (about 340 uW) needs the bias's replica current to follow the stage, and ss_cold, where the lock falls in
+  a band with more of the load on x, needs more yet (a stage near x4).
