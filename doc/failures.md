@@ -914,8 +914,9 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`), against the 0.7 ps budget. There the
   x node's nmos stack leads (N2 1.57, N3 0.80 ps at tt, band 2), then the second inverter's pmos stack
   (N11 0.61 ps; 0.98 ps at ss_cold, band 0) and the four switches (0.3 to 0.6 ps each: an offset over the
-  slope of its input node). The bias's pole (pohtap.fit.sim_reference at 0.35 V, tt, a scratch command bench
-  of signoff/pohtap.toml's cells) reads tau_b 0.58 ns and a start-up settling of 0.42 an edge.
+  slope of its input node). The bias's pole (pohtap.fit.sim_reference at 0.35 V and tt, run by `signoff sim`
+  as a scratch command bench beside signoff/pohtap.toml, not kept) reads tau_b 0.58 ns on ae9522e, and the
+  line's start-up settles by 0.42 an edge.
 - Hand analysis: a stack's current moves by (gm/Id) x its offset; at a fixed W/L (so fixed vbn) four in series
   at twice the fins halve it, and a fixed-current DC sweep (a stack with x at vdd/2, each device at one sigma)
   reads 6.13% (2 x 20 fins, 33 uA) against 3.24% (4 x 20, vbn 0.40 V) and 1.97% (4 x 60 at 91 uA). The switches'
@@ -927,8 +928,8 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   20 fins, N13, N13b, N14b, N14 at 30, N6 and N12 8). Mismatch bench on 62d9adf's sheets: stage 0.83 ps (tt,
   band 4) and 1.19 ps (ss_cold, band 2; N2 0.93 ps), bias 7.80 / 9.43%; stage supply 34.3 uA (10.4 before),
   vbn 0.39 V at lock at both corners. tau_b 1.87 ns and 0.80 an edge (the scratch bench, tt). Delay-line bench
-  (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`) at tt and ff: nothing measured, band 0's
-  slow end had not settled after 14 cycles (1.53 ps tt, 1.09 ps ff from its final delay against 0.3 ps).
+  (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`) at tt, ss_cold and ff: nothing measured, band
+  0's slow end had not settled after 14 cycles (1.53 / 1.73 / 1.09 ps from its final delay against 0.3 ps).
   The line also got faster where the fixed loads (tap buffer, wires) weigh (band 0 at tt 157..227 ps against
   261..384 ps), so lock moved to heavier bands. A scratch variant at half the starve fins (4 x 30 / 4 x 45,
   vbn 0.46 V) read 0.88 / 1.00 ps with tau_b 2.67 ns: the lower gm/Id slows the replica as much as it helps.
@@ -943,8 +944,10 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   1032.8 / 598.0 ps, band_overlap 23.64 / - / 35.23% (ss_cold: bands 4 to 7's slow ends unsettled, as
   before), lock band 3 / 1 / 4, line power 225.9 / 158.6 / 294.2 uW; at tt and ss_cold the lock point's own
   run and the line alone did not settle within their cycles (0.38 / 0.47 ps and 0.32 / 0.52 ps against 0.3).
-- Not kept (the sheets are ae9522e's again; the mismatch bench at tt reads 2.03 ps and 8.42% on them once more): a sigma 24% lower for a deterministic tap error 1.3 to 1.6 times higher and a line the bench reads
-  settled only in part. Scratch runs on the way (netlists written for the run, not drawn): three starve
+- Not kept (de8234c: the sheets are ae9522e's again, and the mismatch bench at tt reads 2.03 ps and 8.42% on
+  them once more): a sigma 24% lower for a deterministic tap error 1.3 to 1.6 times higher and a line the
+  bench reads settled only in part. Scratch runs on the way (the mismatch bench and the scratch pole bench on
+  netlists written for the run over 62d9adf's tree, not drawn): three starve
   devices in series at the present fins, replicas three deep (vbn 0.37 V): 1.71 / 1.71 ps, tau_b 0.82 ns,
   tap_error_det 0.583 ps at tt and band 7's slow end unsettled; four deep: 1.63 / 1.63 ps, tau_b 0.96 ns.
 - What it shows: on this bias every stage-side cut of the sigma (more fins, deeper stacks, lower gm/Id,
@@ -952,6 +955,6 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   (gm/Id x replica current)), and with it the line's start-up settling and the ripple behind F8. A scratch
   run of attempt 2's stage with C5/C6-like fixed loads x3, replicas four deep at 1/1.1 (55 / 82 fins) and
   the bias's N5 / N11 at three times their fins (R9, R12 a third: the replicas' current x3) read 0.76 ps
-  (tt, band 4) and 0.99 ps (ss_cold, band 2), tau_b 1.06 ns, 0.56 an edge: 0.7 ps at tt within the 400 uW
-  (about 340 uW) needs the bias's replica current to follow the stage, and ss_cold, where the lock falls in
+  (tt, band 4) and 0.99 ps (ss_cold, band 2), tau_b 1.06 ns, 0.56 an edge (stage supply 37.0 uA at tt, so a
+  line near 340 uW by the stage's share): 0.7 ps at tt within the 400 uW needs the bias's replica current to follow the stage, and ss_cold, where the lock falls in
   a band with more of the load on x, needs more yet (a stage near x4).
