@@ -911,50 +911,59 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
 
 ## The delay stage sized for mismatch, attempts 2 and 3 (vcdl_stage, bias replicas; design review H1)
 - What fails: the stage's one-sigma rising delay, 2.03 ps at tt and 1.96 ps at ss_cold on ae9522e (mismatch
-  bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`), against the 0.7 ps budget. There the
-  x node's nmos stack leads (N2 1.57, N3 0.80 ps at tt, band 2), then the second inverter's pmos stack
-  (N11 0.61 ps; 0.98 ps at ss_cold, band 0) and the four switches (0.3 to 0.6 ps each: an offset over the
-  slope of its input node). The bias's pole (pohtap.fit.sim_reference at 0.35 V and tt, run by `signoff sim`
-  as a scratch command bench beside signoff/pohtap.toml, not kept) reads tau_b 0.58 ns on ae9522e, and the
-  line's start-up settles by 0.42 an edge.
+  bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`), against the 0.7 ps budget. There the x
+  node's nmos stack leads (N2 1.57, N3 0.80 ps at tt, band 2), then the second inverter's pmos stack (N11 0.61
+  ps; 0.98 ps at ss_cold, band 0) and the four switches (0.3 to 0.6 ps each: an offset over the slope of its
+  input node). The bias's pole (pohtap.fit.sim_reference at 0.35 V and tt, run by `signoff sim` as a scratch
+  command bench beside signoff/pohtap.toml, not kept) reads tau_b 0.58 ns on ae9522e, and the line's start-up
+  settles by 0.42 an edge.
 - Hand analysis: a stack's current moves by (gm/Id) x its offset; at a fixed W/L (so fixed vbn) four in series
   at twice the fins halve it, and a fixed-current DC sweep (a stack with x at vdd/2, each device at one sigma)
   reads 6.13% (2 x 20 fins, 33 uA) against 3.24% (4 x 20, vbn 0.40 V) and 1.97% (4 x 60 at 91 uA). The switches'
-  part falls only as their fins and the stage's current rise together (their input's slope is fixed by the
-  stage delay). But the replica's current is the bias's (N5, N11 are not the replica's), so vbn's pole goes as
-  (C2 + the stage's gate load) / (gm/Id x replica current): every cut of gm/Id or rise of fins slows it.
-- Attempt 2 (62d9adf): the stage x3 (switches 24 fins, band capacitors and their switches x3), each starve
-  stack four deep at 3 x 20 (nmos) and 3 x 30 (pmos) fins; replicas four deep at 1/3 (N7, N7b, N8b, N8 at
-  20 fins, N13, N13b, N14b, N14 at 30, N6 and N12 8). Mismatch bench on 62d9adf's sheets: stage 0.83 ps (tt,
-  band 4) and 1.19 ps (ss_cold, band 2; N2 0.93 ps), bias 7.80 / 9.43%; stage supply 34.3 uA (10.4 before),
-  vbn 0.39 V at lock at both corners. tau_b 1.87 ns and 0.80 an edge (the scratch bench, tt). Delay-line bench
-  (`signoff sim signoff/pohtap.toml delay_line --corner C -j 1`) at tt, ss_cold and ff: nothing measured, band
-  0's slow end had not settled after 14 cycles (1.53 / 1.73 / 1.09 ps from its final delay against 0.3 ps).
-  The line also got faster where the fixed loads (tap buffer, wires) weigh (band 0 at tt 157..227 ps against
-  261..384 ps), so lock moved to heavier bands. A scratch variant at half the starve fins (4 x 30 / 4 x 45,
-  vbn 0.46 V) read 0.88 / 1.00 ps with tau_b 2.67 ns: the lower gm/Id slows the replica as much as it helps.
-- Not kept: the bias's pole three times slower and a line that the benches cannot read settled (the taps
-  bench's searches settle within 12 cycles too); the sheets go back.
+  part falls only as their fins and the stage's current rise together (their input's slope is fixed by the stage
+  delay). But the replica's current is the bias's (N5, N11 are not the replica's), so vbn's pole goes as (C2 +
+  the stage's gate load) / (gm/Id x replica current): every cut of gm/Id or rise of fins slows it.
+- Attempt 2 (62d9adf): the stage x3 (switches 24 fins, band capacitors and their switches x3), each starve stack
+  four deep at 3 x 20 (nmos) and 3 x 30 (pmos) fins; replicas four deep at 1/3 (N7, N7b, N8b, N8 at 20 fins,
+  N13, N13b, N14b, N14 at 30, N6 and N12 8). Mismatch bench on 62d9adf's sheets: stage 0.83 ps (tt, band 4) and
+  1.19 ps (ss_cold, band 2; N2 0.93 ps), bias 7.80 / 9.43%; stage supply 34.3 uA (10.4 before), vbn 0.39 V at
+  lock at both corners. tau_b 1.87 ns and 0.80 an edge (the scratch bench, tt). Delay-line bench (`signoff sim
+  signoff/pohtap.toml delay_line --corner C -j 1`) at tt, ss_cold and ff: nothing measured, band 0's slow end
+  had not settled after 14 cycles (1.53 / 1.73 / 1.09 ps from its final delay against 0.3 ps). The line also got
+  faster where the fixed loads (tap buffer, wires) weigh (band 0 at tt 157..227 ps against 261..384 ps), so lock
+  moved to heavier bands. A scratch variant at half the starve fins (4 x 30 / 4 x 45, vbn 0.46 V) read 0.88 /
+  1.00 ps with tau_b 2.67 ns: the lower gm/Id slows the replica as much as it helps.
+- Not kept: the bias's pole three times slower and a line that the benches cannot read settled (the taps bench's
+  searches settle within 12 cycles too); the sheets go back.
 - Attempt 3 (e96d1e1): the whole stage x2 at the same overdrive (switches 16 fins, starve 40 + 40 / 60 + 60,
-  band capacitors and their switches x2), C5 0.15 fF on x and C6 0.65 fF on out doubling the wire and
-  tap-buffer loads so the band law stays; the replicas as on ae9522e (the stage at 2.2 times them). Mismatch
-  bench on e96d1e1: stage 1.54 ps (tt, band 3) and 1.55 ps (ss_cold, band 1), bias 8.26 / 9.33%; tau_b
-  0.80 ns, 0.58 an edge. Delay-line bench on e96d1e1, tt / ss_cold / ff: tap_error_det 0.703 / 0.504 /
-  0.838 ps (0.445 / 0.32 / 0.63 before; P1 the worst), delay_min 237.5 / 286.5 / 202.0 ps, delay_max 745.3 /
-  1032.8 / 598.0 ps, band_overlap 23.64 / - / 35.23% (ss_cold: bands 4 to 7's slow ends unsettled, as
-  before), lock band 3 / 1 / 4, line power 225.9 / 158.6 / 294.2 uW; at tt and ss_cold the lock point's own
-  run and the line alone did not settle within their cycles (0.38 / 0.47 ps and 0.32 / 0.52 ps against 0.3).
+  band capacitors and their switches x2), C5 0.15 fF on x and C6 0.65 fF on out doubling the wire and tap-buffer
+  loads so the band law stays; the replicas as on ae9522e (the stage at 2.2 times them). Mismatch bench on
+  e96d1e1: stage 1.54 ps (tt, band 3) and 1.55 ps (ss_cold, band 1), bias 8.26 / 9.33%; tau_b 0.80 ns, 0.58 an
+  edge. Delay-line bench on e96d1e1, tt / ss_cold / ff: tap_error_det 0.703 / 0.504 / 0.838 ps (0.445 / 0.32 /
+  0.63 before; P1 the worst), delay_min 237.5 / 286.5 / 202.0 ps, delay_max 745.3 / 1032.8 / 598.0 ps,
+  band_overlap 23.64 / - / 35.23% (ss_cold: bands 4 to 7's slow ends unsettled, as before), lock band 3 / 1 / 4,
+  line power 225.9 / 158.6 / 294.2 uW; at tt and ss_cold the lock point's own run and the line alone did not
+  settle within their cycles (0.38 / 0.47 ps and 0.32 / 0.52 ps against 0.3).
 - Not kept (de8234c: the sheets are ae9522e's again, and the mismatch bench at tt reads 2.03 ps and 8.42% on
-  them once more): a sigma 24% lower for a deterministic tap error 1.3 to 1.6 times higher and a line the
-  bench reads settled only in part. Scratch runs on the way (the mismatch bench and the scratch pole bench on
-  netlists written for the run over 62d9adf's tree, not drawn): three starve
-  devices in series at the present fins, replicas three deep (vbn 0.37 V): 1.71 / 1.71 ps, tau_b 0.82 ns,
-  tap_error_det 0.583 ps at tt and band 7's slow end unsettled; four deep: 1.63 / 1.63 ps, tau_b 0.96 ns.
+  them once more): a sigma 24% lower for a deterministic tap error 1.3 to 1.6 times higher and a line the bench
+  reads settled only in part. Scratch runs on the way (the mismatch bench and the scratch pole bench on netlists
+  written for the run over 62d9adf's tree, not drawn): three starve devices in series at the present fins,
+  replicas three deep (vbn 0.37 V): 1.71 / 1.71 ps, tau_b 0.82 ns, tap_error_det 0.583 ps at tt and band 7's
+  slow end unsettled; four deep: 1.63 / 1.63 ps, tau_b 0.96 ns.
 - What it shows: on this bias every stage-side cut of the sigma (more fins, deeper stacks, lower gm/Id,
   degeneration) slows the replicas' node by as much (tau_b goes as (C1 or C2 + the stage's gate load) over
-  (gm/Id x replica current)), and with it the line's start-up settling and the ripple behind F8. A scratch
-  run of attempt 2's stage with C5/C6-like fixed loads x3, replicas four deep at 1/1.1 (55 / 82 fins) and
-  the bias's N5 / N11 at three times their fins (R9, R12 a third: the replicas' current x3) read 0.76 ps
-  (tt, band 4) and 0.99 ps (ss_cold, band 2), tau_b 1.06 ns, 0.56 an edge (stage supply 37.0 uA at tt, so a
-  line near 340 uW by the stage's share): 0.7 ps at tt within the 400 uW needs the bias's replica current to follow the stage, and ss_cold, where the lock falls in
-  a band with more of the load on x, needs more yet (a stage near x4).
+  (gm/Id x replica current)), and with it the line's start-up settling and the ripple behind F8. Scratch runs
+  (the same benches on netlists written for the run over c7d3bb2, not drawn) of attempt 2's stage with
+  C5/C6-like fixed loads x3, replicas four deep at 1/1.1 (55 / 82 fins) and the bias's N5 / N11 at three times
+  their fins (R9, R12 a third: the replicas' current x3) read 0.76 ps (tt, band 4) and 0.99 ps (ss_cold, band
+  2), tau_b 1.06 ns, 0.56 an edge; the delay-line bench (tt / ff): tap_error_det 1.356 / 0.970 ps, line power
+  297.0 / 418.5 uW, delay_max 699.5 / 543.3 ps, band_overlap - / 39.20% (at tt the slow ends of bands 4 to 7
+  unsettled after 14 cycles), the rest of the DLL 249.2 uW at tt (173.3 before).
+- Judgement: 0.7 ps is not reached by the stage and its replicas on this bias; the stage's own sigma comes down
+  only with more gate area and current on vbn and vbp, and on this bias each step of it costs the bias's pole,
+  the line's settling and F8's ripple (a larger stage couples more of its switching into vbn and vbp) in
+  proportion. At tt about 0.75 ps fits the 400 uW (297 uW) with the bias's replica current x3, but F8 then reads
+  three times its present value (1.36 against 0.445 ps) and ss_cold stays near 1 ps: the line's bias must also
+  hold vbn and vbp at a low impedance at the line's ripple without a slower pole (a driven bias node, or the
+  holding capacitance and the replica current raised together), which is the bias's sheet (design review H2)
+  before it is the stage's.
