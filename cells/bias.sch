@@ -5,76 +5,48 @@ V {}
 S {}
 E {}
 T {bias: the line's bias (vbn, vbp from vctrl) and the charge pump's reference (ibn)} 0 -460 0 0 0.4 0.4 {}
-T {left to right: the line's reference and the vctrl current summed at pm; the nmos replica (vbn); the pmos replica (vbp); the pump's reference (ibn)} 0 -410 0 0 0.25 0.25 {}
+T {left to right: the vctrl current of the n side (N3) copied once (N4, N5) into the nmos replica (vbn); the pmos replica (vbp) and its vctrl current (N9); the pump's reference (ibn)} 0 -410 0 0 0.25 0.25 {}
 T {replicas: one line half-stage at 1/1.1 of the line's fins (x3 of the first cut), so vbn and vbp follow vctrl with a time constant under a cycle or two and the loop sees one pole} 0 -390 0 0 0.25 0.25 {}
-T {ibn: a self-biased PTAT reference (n Vt ln 8 / R3), not vdd over a resistor: the pump current rises hot and falls with R, against the loop capacitor and KD, so g = Icp KD / Cloop stays near mid-window} 0 -370 0 0 0.25 0.25 {}
-T {the line's fixed current still comes from R1 (its tuning is as before); the pump's enable no longer draws on the line's bias} 0 -350 0 0 0.25 0.25 {}
+T {the fixed part of each replica's current comes from a resistor (R4 from vdd into vbn, R5 from vbp to vss): resistors carry no mismatch, so only the vctrl part passes devices, and a resistor's current falling as its replica's node rises takes about 15% off each replica's own threshold error} 0 -370 0 0 0.25 0.25 {}
+T {ibn: a self-biased PTAT reference (n Vt ln 8 / R3), not vdd over a resistor: the pump current rises hot and falls with R, against the loop capacitor and KD, so g = Icp KD / Cloop stays near mid-window} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 340 100 0 0 {name=p1 lab=vctrl}
 C {opin.sym} 2080 -20 0 0 {name=p2 lab=ibn}
 C {opin.sym} 800 -130 0 0 {name=p3 lab=vbn}
 C {opin.sym} 1240 110 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -100 -300 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -100 -260 0 0 {name=p6 lab=vss}
-T {--- the line's reference and the vctrl current, summed into pm} 0 -300 0 0 0.2 0.2 {}
-C {res.sym} 40 -240 0 0 {name=R1 value='11.1k*rscale' m=1}
-C {lab_pin.sym} 40 -270 0 1 {name=l1 lab=vdd}
-T {20 uA at tt: (0.7 - 0.37 V) / (R1 + R6), 16 k as before: N1's Vgs moves it as much as it did} 50 -250 0 0 0.12 0.12 {}
-N 40 -210 40 40 {}
-N 40 40 40 70 {}
-N 0 40 40 40 {}
-N 0 40 0 100 {}
-N 40 40 140 40 {}
-N 140 40 140 100 {}
-N 140 100 160 100 {}
-C {asap7/nfet_lvt.sym} 20 100 0 0 {name=N1 l=42n nfin=16 nf=1 m=1}
-N 40 130 40 150 {}
-C {res.sym} 40 180 0 0 {name=R6 value='8.9k*rscale' m=1}
-C {lab_pin.sym} 40 210 0 1 {name=l2 lab=vss}
-T {degenerates N1: 0.18 V at 20 uA puts its gate where 4 fins over 0.10 V put it (N2 keeps 0.13 V across it at tt, 0.11 V at ss_cold against a Vdsat near 0.1 V)} -120 220 0 0 0.12 0.12 {}
-C {lab_pin.sym} 40 100 0 1 {name=l3 lab=vss}
-T {line reference diode, 16 fins at 20 uA (4 before): its gate carries no vctrl signal, so its load sets no loop pole} -130 150 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 180 100 0 0 {name=N2 l=42n nfin=4 nf=1 m=1}
-N 200 130 200 150 {}
-C {res.sym} 200 180 0 0 {name=R7 value='34.1k*rscale' m=1}
-C {lab_pin.sym} 200 210 0 1 {name=l4 lab=vss}
-T {near 4 R6 at 1/4 of its current (the mirror copies I R, not the thresholds); 3.8 R6: N2's drain sits 0.2 V below N1's} 100 240 0 0 0.12 0.12 {}
-C {lab_pin.sym} 200 100 0 1 {name=l5 lab=vss}
-T {fixed part, 1/4 of the reference (5 uA): the band's centre; 4 fins (1 before: 8.2% of line delay a sigma over 0.10 V)} 210 140 0 0 0.12 0.12 {}
+T {--- the n side's vctrl current, copied once into the nmos replica} 0 -300 0 0 0.2 0.2 {}
 N 340 100 380 100 {}
 N 420 130 420 160 {}
-C {asap7/nfet_lvt.sym} 400 100 0 0 {name=N3 l=42n nfin=2 nf=1 m=1}
+C {asap7/nfet_lvt.sym} 400 100 0 0 {name=N3 l=42n nfin=11 nf=1 m=1}
 C {lab_pin.sym} 420 100 0 1 {name=l6 lab=vss}
-T {vctrl part (0.4..1.9 uA over 0.25..0.45 V): sets KD; vctrl sees only this gate} 330 60 0 0 0.12 0.12 {}
-C {res.sym} 420 190 0 0 {name=R2 value='65k*rscale' m=1}
+T {vctrl part of the n side (about 6 uA at lock, 11 uA at the fast end): sets KD with N9; 11 fins (2 before): its threshold is a vctrl offset, KD x 25 mV / sqrt(fins), 0.7% of line delay a sigma; vctrl sees only this gate and N9's} 250 20 0 0 0.12 0.12 {}
+C {res.sym} 420 190 0 0 {name=R2 value='13.6k*rscale' m=1}
 C {lab_pin.sym} 420 220 0 1 {name=l7 lab=vss}
-T {degenerates N3: current near linear in vctrl, Dslow / Dfast near 1.3} 430 200 0 0 0.12 0.12 {}
-N 200 70 200 -60 {}
-N 200 -60 260 -60 {}
+T {degenerates N3: current near linear in vctrl, Dslow / Dfast near 1.3 (the law of 2 fins over 65 k, 5.5 times)} 430 200 0 0 0.12 0.12 {}
+N 420 70 420 -60 {}
 N 260 -60 300 -60 {}
 N 300 -60 420 -60 {}
-N 420 -60 420 70 {}
 N 300 -60 300 -90 {}
 N 260 -60 260 -120 {}
-C {asap7/pfet_lvt.sym} 280 -120 2 1 {name=N4 l=42n nfin=8 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 280 -120 2 1 {name=N4 l=42n nfin=48 nf=1 m=1}
 N 300 -170 300 -150 {}
-C {res.sym} 300 -200 0 0 {name=R8 value='17k*rscale' m=1}
+C {res.sym} 300 -200 0 0 {name=R8 value='9k*rscale' m=1}
 C {lab_pin.sym} 300 -230 0 1 {name=l8 lab=vdd}
-T {degenerates the sum diode: 0.11 V at 6.5 uA (pm near 0.31 V: N2, N3 keep their drains)} 320 -250 0 0 0.12 0.12 {}
+T {55 mV at lock, 0.1 V at the fast end: pm keeps N3's drain 50 mV above its source there at ss_cold} 320 -250 0 0 0.12 0.12 {}
 C {lab_pin.sym} 300 -120 0 1 {name=l9 lab=vdd}
-T {summing diode, 8 fins: pm carries vctrl's signal, so its gate load stays (16 fins over 0.14 V read 3.2% a sigma against 5.1% but moved the bias pole from 0.54 to 0.62 ns); N5 copies x4.5, N9 x1.125} 100 -150 0 0 0.12 0.12 {}
+T {mirror diode, 48 fins at 6 uA: it carries only the vctrl part, so its error reaches a fifth of vbn's current (0.4% of line delay a sigma); pm's gates (96 fins) at this current keep pm's delay under vbn's} 80 -160 0 0 0.12 0.12 {}
 T {--- nmos replica: vbn} 560 -300 0 0 0.2 0.2 {}
 N 420 -60 540 -60 {}
 N 540 -60 540 -200 {}
 N 540 -200 580 -200 {}
-N 540 -200 540 -340 {}
-N 540 -340 860 -340 {}
-C {asap7/pfet_lvt.sym} 600 -200 2 1 {name=N5 l=42n nfin=36 nf=1 m=1}
+C {asap7/pfet_lvt.sym} 600 -200 2 1 {name=N5 l=42n nfin=48 nf=1 m=1}
 N 620 -250 620 -230 {}
-C {res.sym} 620 -280 0 0 {name=R9 value='3.65k*rscale' m=1}
+C {res.sym} 620 -280 0 0 {name=R9 value='9k*rscale' m=1}
 C {lab_pin.sym} 620 -310 0 1 {name=l10 lab=vdd}
-T {R8 x 8/36, less 4%: N5's drain sits lower than N4's} 640 -300 0 0 0.12 0.12 {}
+T {as R8: N5 copies N4 1:1} 640 -300 0 0 0.12 0.12 {}
 C {lab_pin.sym} 620 -200 0 1 {name=l11 lab=vdd}
-T {x4.5 copy of the sum (about 31 uA at tt): three times the first cut, so 1/gm at vbn is a third and vbn settles in about a cycle} 640 -230 0 0 0.12 0.12 {}
+T {1:1 copy of the vctrl part into vbn} 640 -230 0 0 0.12 0.12 {}
 N 620 -170 620 -130 {}
 N 620 -130 620 -90 {}
 N 620 -30 620 30 {}
@@ -96,44 +68,17 @@ C {lab_pin.sym} 620 210 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 180 0 1 {name=l16 lab=vss}
 T {replica stack, lower; diode through N6 and N7 gives vbn} 640 170 0 0 0.12 0.12 {}
 N 620 -130 720 -130 {}
+N 720 -130 760 -130 {}
+N 760 -130 800 -130 {}
 N 720 -130 720 -100 {}
-N 720 -130 800 -130 {}
 C {capa.sym} 720 -70 0 0 {name=C2 value='100f*cscale' m=1}
 C {lab_pin.sym} 720 -40 0 1 {name=l17 lab=vss}
 T {holds vbn against the line's switching ripple (tap error); pole well above the 25 MHz loop} 730 -10 0 0 0.12 0.12 {}
-T {--- pmos replica: vbp} 880 -300 0 0 0.2 0.2 {}
-N 860 -340 860 -200 {}
-N 860 -200 880 -200 {}
-C {asap7/pfet_lvt.sym} 900 -200 2 1 {name=N9 l=42n nfin=9 nf=1 m=1}
-N 920 -250 920 -230 {}
-C {res.sym} 920 -280 0 0 {name=R10 value='14.15k*rscale' m=1}
-C {lab_pin.sym} 920 -310 0 1 {name=l18 lab=vdd}
-T {R8 x 8/9, less 6%: N9's current as before (7.5 uA)} 940 -300 0 0 0.12 0.12 {}
-C {lab_pin.sym} 920 -200 0 1 {name=l19 lab=vdd}
-T {second copy of the sum (x1.125, about 8 uA) for the pmos side; N11 multiplies it by 4} 760 -300 0 0 0.12 0.12 {}
-N 920 -170 920 100 {}
-N 920 100 920 150 {}
-N 880 100 920 100 {}
-N 880 100 880 180 {}
-N 920 100 1000 100 {}
-N 1000 100 1000 180 {}
-N 1000 180 1040 180 {}
-N 1000 180 1000 340 {}
-N 1000 340 1780 340 {}
-C {asap7/nfet_lvt.sym} 900 180 0 0 {name=N10 l=42n nfin=12 nf=1 m=1}
-N 920 210 920 230 {}
-C {res.sym} 920 260 0 0 {name=R11 value='16k*rscale' m=1}
-C {lab_pin.sym} 920 290 0 1 {name=l20 lab=vss}
-T {0.12 V at 7.5 uA (vbp near 0.35 V at lock, 0.30 V at ss_cold, leaves N11 room)} 780 310 0 0 0.12 0.12 {}
-C {lab_pin.sym} 920 180 0 1 {name=l21 lab=vss}
-T {low-density diode, 12 fins (kept: nm's gate load stays)} 760 230 0 0 0.12 0.12 {}
-C {asap7/nfet_lvt.sym} 1060 180 0 0 {name=N11 l=42n nfin=48 nf=1 m=1}
-N 1080 210 1080 230 {}
-C {res.sym} 1080 260 0 0 {name=R12 value='3.88k*rscale' m=1}
-C {lab_pin.sym} 1080 290 0 1 {name=l22 lab=vss}
-T {R11 / 4, less 3%: vbp as before} 1100 270 0 0 0.12 0.12 {}
-C {lab_pin.sym} 1080 180 0 1 {name=l23 lab=vss}
-T {x4 of N10: sinks the sum (x4.5) from the pmos replica; saturated with vbp near 0.3 V at ss_cold} 1100 200 0 0 0.12 0.12 {}
+N 760 -170 760 -130 {}
+C {res.sym} 760 -200 0 0 {name=R4 value='15.4k*rscale' m=1}
+C {lab_pin.sym} 760 -230 0 1 {name=l18 lab=vdd}
+T {fixed part of vbn's current, about 23 uA of 31 at lock: no mismatch; (vdd - vbn) / R4 falls with vdd and R as the first cut's R1 current did} 700 -270 0 0 0.12 0.12 {}
+T {--- pmos replica: vbp, and the p side's vctrl current} 880 -300 0 0 0.2 0.2 {}
 N 1080 -170 1080 -110 {}
 N 1080 -50 1080 10 {}
 N 1080 70 1080 110 {}
@@ -154,12 +99,25 @@ C {asap7/pfet_lvt.sym} 1060 40 2 1 {name=N12 l=21n nfin=6 nf=1 m=1}
 C {lab_pin.sym} 1040 40 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1080 40 0 1 {name=l28 lab=vdd}
 T {replica of the line's on pmos switch} 1100 30 0 0 0.12 0.12 {}
+C {asap7/nfet_lvt.sym} 1060 180 0 0 {name=N9 l=42n nfin=11 nf=1 m=1}
+C {lab_pin.sym} 1040 180 0 0 {name=l20 lab=vctrl}
+C {lab_pin.sym} 1080 180 0 1 {name=l21 lab=vss}
+T {vctrl part of the p side, sunk straight from the replica: no mirror between vctrl and vbp; 11 fins, as N3} 880 230 0 0 0.12 0.12 {}
+N 1080 210 1080 230 {}
+C {res.sym} 1080 260 0 0 {name=R10 value='13.5k*rscale' m=1}
+C {lab_pin.sym} 1080 290 0 1 {name=l22 lab=vss}
+T {degenerates N9, as R2 does N3 (drain at vbp, 0.30 V at ss_cold)} 1100 270 0 0 0.12 0.12 {}
 N 1080 110 1160 110 {}
 N 1160 110 1160 0 {}
-N 1160 110 1240 110 {}
+N 1160 110 1200 110 {}
+N 1200 110 1240 110 {}
 C {capa.sym} 1160 -30 0 0 {name=C1 value='100f*cscale' m=1}
 C {lab_pin.sym} 1160 -60 0 1 {name=l29 lab=vdd}
 T {as C2, for vbp} 1170 -40 0 0 0.12 0.12 {}
+N 1200 110 1200 150 {}
+C {res.sym} 1200 180 0 0 {name=R5 value='14.45k*rscale' m=1}
+C {lab_pin.sym} 1200 210 0 1 {name=l23 lab=vss}
+T {fixed part of vbp's current, about 24 uA of 31 at lock: vbp / R5, no mismatch} 1210 190 0 0 0.12 0.12 {}
 T {--- the pump's reference: PTAT core (N15..N18, R3), start-up (N21..N23), copy into the ibn diode (N19, N20)} 1380 -330 0 0 0.2 0.2 {}
 N 1400 -260 1540 -260 {}
 N 1540 -260 1780 -260 {}
@@ -216,15 +174,14 @@ C {lab_pin.sym} 1840 -200 0 1 {name=l41 lab=vdd}
 T {copy of the core current (3.1 uA) pulls sb high when the core runs} 1850 -180 0 0 0.12 0.12 {}
 N 1840 -170 1840 -40 {}
 N 1840 -40 1840 30 {}
-N 1780 340 1780 60 {}
-N 1780 60 1800 60 {}
+C {lab_pin.sym} 1800 60 0 0 {name=l19 lab=vbn}
 C {asap7/nfet_lvt.sym} 1820 60 0 0 {name=N22 l=42n nfin=1 nf=1 m=1}
 N 1840 90 1840 110 {}
-C {res.sym} 1840 140 0 0 {name=R13 value='192k*rscale' m=1}
+C {res.sym} 1840 140 0 0 {name=R13 value='137k*rscale' m=1}
 C {lab_pin.sym} 1840 170 0 1 {name=l42 lab=vss}
-T {12 R11: N22 sees N10's Vgs, so its current stays 1/12 of N10's} 1850 150 0 0 0.12 0.12 {}
+T {85 mV at tt: 0.62 uA (0.45 uA at ss_cold), far below N21's 3.1 uA once the core runs} 1850 150 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1840 60 0 1 {name=l43 lab=vss}
-T {1 fin on nm (about 0.7 uA): holds sb low while the core is off} 1850 100 0 0 0.12 0.12 {}
+T {1 fin on vbn, which R4 raises whether the core runs or not: holds sb low while the core is off} 1850 100 0 0 0.12 0.12 {}
 N 1920 -260 1920 -200 {}
 N 1920 -200 1940 -200 {}
 C {asap7/pfet_lvt.sym} 1960 -200 2 1 {name=N19 l=42n nfin=16 nf=1 m=1}
