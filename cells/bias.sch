@@ -20,7 +20,7 @@ N 340 100 380 100 {}
 N 420 130 420 160 {}
 C {asap7/nfet_lvt.sym} 400 100 0 0 {name=N3 l=42n nfin=11 nf=1 m=1}
 C {lab_pin.sym} 420 100 0 1 {name=l6 lab=vss}
-T {vctrl part of the n side (about 6 uA at lock, 11 uA at the fast end): sets KD with N9; 11 fins (2 before): its threshold is a vctrl offset, KD x 25 mV / sqrt(fins), 0.7% of line delay a sigma; vctrl sees only this gate and N9's} 250 20 0 0 0.12 0.12 {}
+T {vctrl part of the n side (6.5 uA at lock, 16 uA at the fast end, tt): sets KD with N9; 11 fins (2 before): its threshold is a vctrl offset, KD x 25 mV / sqrt(fins), 0.7% of line delay a sigma; vctrl sees only this gate and N9's} 250 20 0 0 0.12 0.12 {}
 C {res.sym} 420 190 0 0 {name=R2 value='13.6k*rscale' m=1}
 C {lab_pin.sym} 420 220 0 1 {name=l7 lab=vss}
 T {degenerates N3: current near linear in vctrl, Dslow / Dfast near 1.3 (the law of 2 fins over 65 k, 5.5 times)} 430 200 0 0 0.12 0.12 {}
@@ -33,9 +33,9 @@ C {asap7/pfet_lvt.sym} 280 -120 2 1 {name=N4 l=42n nfin=48 nf=1 m=1}
 N 300 -170 300 -150 {}
 C {res.sym} 300 -200 0 0 {name=R8 value='9k*rscale' m=1}
 C {lab_pin.sym} 300 -230 0 1 {name=l8 lab=vdd}
-T {55 mV at lock, 0.1 V at the fast end: pm keeps N3's drain 50 mV above its source there at ss_cold} 320 -250 0 0 0.12 0.12 {}
+T {60 mV at lock, 0.15 V at the fast end (tt): pm keeps N3's drain 50 mV above its source there at ss_cold} 320 -250 0 0 0.12 0.12 {}
 C {lab_pin.sym} 300 -120 0 1 {name=l9 lab=vdd}
-T {mirror diode, 48 fins at 6 uA: it carries only the vctrl part, so its error reaches a fifth of vbn's current (0.4% of line delay a sigma); pm's gates (96 fins) at this current keep pm's delay under vbn's} 80 -160 0 0 0.12 0.12 {}
+T {mirror diode, 48 fins at 6.5 uA: it carries only the vctrl part, so its error reaches a fifth of vbn's current (0.4% of line delay a sigma); pm's gates (96 fins) at this current keep pm's delay under vbn's} 80 -160 0 0 0.12 0.12 {}
 T {--- nmos replica: vbn} 560 -300 0 0 0.2 0.2 {}
 N 420 -60 540 -60 {}
 N 540 -60 540 -200 {}
