@@ -908,3 +908,53 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   on their off-path node (3edc067) cut it to 8.4 / 9.9% for 0.01 ns of tau_b. The 5% target stays open
   (bias-mismatch): the replicas' starve devices and N3 hold 4.8 to 5.0% by themselves; next, a replica
   of more fins at more current, or the stage's own starve devices degenerated so the replica may copy them.
+
+## The bias below 5% of line delay (bias; design review H2), a third trial
+- What failed: on the second trial's sheet (ae9522e) the bias moves the line's delay 8.42% a sigma at tt and
+  9.89% at ss_cold (mismatch bench, `signoff sim signoff/pohtap.toml mismatch --corner C -j 1`, on ae9522e);
+  at tt N4 5.09, N2 3.52, N7 3.25, N3 2.48, N8 1.82, N9 1.75, N10 1.72, N13 1.51, N5 1.42%.
+- Cause: (1) N3's threshold is an offset of vctrl, so its share is KD x sigma / D whatever its
+  degeneration (571 ps/V x 17.7 mV / 400 ps = 2.5%): only its fins cut it. (2) The fixed part of the
+  current (about 77%) crossed three mirrors (N1/N2, then N4/N5, or N4/N9 and N10/N11), each held to 0.11
+  to 0.18 V of degeneration by the headroom at pm and nm. (3) A source resistor in a replica does not help:
+  the replica is a diode fed a forced current, so vbn = Vt + Vov(I) + I R moves by a threshold shift
+  whatever R is; the resistor would only lower the replica's current at the same vbn, and its drop would
+  then follow R's corner and not the stage's undegenerated stack (the replica would track the stage less
+  well across corners). Not used.
+- Fix (b10e6cc): the fixed part of each replica's current comes from a resistor, which carries no mismatch:
+  R4 15.4 k from vdd into vbn, R5 14.45 k from vbp to vss. Only the vctrl part passes devices: the n side's
+  N3 (11 fins over 13.6 k) into a 1:1 pmos mirror N4/N5 (48 fins over 9 k, 60 mV at lock) into vbn; the
+  p side's N9 (11 fins over 13.5 k) sinks straight from vbp. N1, N2, N10, N11 and their resistors are gone;
+  the start-up's N22 reads vbn (R13 137 k: 0.62 uA at tt, 0.45 uA at ss_cold, as before). A resistor's
+  current falls as its node rises, so vbn moves by g dVt / (g + 1/R4) for a replica threshold: about 15%
+  off the replicas' own share; the vctrl part is 5.5 times the old N3's to keep KD through that same
+  division. The replica devices' fins are unchanged.
+- Mismatch bench on b10e6cc: 3.71% at tt (N7 2.84, N8 1.59, N13 1.30, N14 0.74, N3 0.64, N5 0.43, N4 0.42,
+  N9 0.41%) and 3.75% at ss_cold (N7 2.36, N13 2.11, N8 1.32, N14 1.19, N9 0.60, N3 0.50%); the replicas'
+  starve devices hold 3.6% of it. Lock vctrl 0.3499 / 0.3256 V (0.3474 / 0.3276 on ae9522e), KD 558.5 /
+  583.0 ps/V (571.2 / 610.9), vbn 0.3457 / 0.3543 V, vbp 0.3482 / 0.3025 V (tt / ss_cold). At ss 2.61% and
+  at ff 4.06% (N13 2.55, N7 2.33, N14 1.47, N8 1.26%; ff locks in band 4 at 0.4052 V), the same bench on
+  b10e6cc.
+- Operating point: bias bench at tt (`signoff sim signoff/pohtap.toml bias --corner tt -j 1` on b10e6cc):
+  vbn 0.34571, vbp 0.34816, ibn 0.39835 V at vctrl 0.35 V; the line's starve current over vctrl 0.25..0.45 V
+  28.65..38.19 uA (n), 29.84..39.34 uA (p); bias power 71.2 uW. The same deck on ae9522e's netlist
+  (benches/bias.sp by ngspice, tt): 0.34586, 0.34777, 0.39835 V; 28.62..38.27 and 29.80..39.46 uA; 90.9 uW. In a scratch operating-point deck of the cell with
+  one line half-stage a side (benches/bias.sp's circuit) the starve currents over vctrl 0.15..0.50 V stay
+  within 2.8% of ae9522e's at tt, ss, ss_cold, ff and ff at 0.665 V, 125 C (the widest: ss, n -2.2% and p
+  +2.75% at the slow end); at 0.55 V, beyond compliance, where the old sheet's N3 left saturation first,
+  up to +2.6% (n) and +5.0% (p). Bias power 47.8 to 92.8 uW over those corners (61.9 to 114.2 before).
+  The starve current's supply sensitivity at tt is unchanged: +14.0% (n and p) for +10% of vdd, against
+  +14.0 / +14.5% (the same scratch deck at 0.665 and 0.735 V).
+- Pole: model bench at tt (`signoff sim signoff/pohtap.toml model --corner tt -j 1` on b10e6cc): tau_b
+  0.473 / 0.406 / 0.419 ns at 2.0 / 2.5 / 3.0 GHz (0.537 ns at 2.5 GHz on the second trial's sheet),
+  lock_ns 184.49 / 173.11 / 200.75; vbn and vbp no longer cross two mirrors. bias_load bench at tt:
+  vbp 61.5% settled 0.4 ns after a line step (49.3% on the second trial's sheet), vbn 69.7%.
+- Loop bench at tt (`signoff sim signoff/pohtap.toml loop --corner tt -j 1` on b10e6cc, 21.4 minutes): the
+  fit's tau_b 0.406 ns, KD 0.5418 ps/mV at 0.3572 V, g 0.0809; locked = 1; static phase error 0.505 ps,
+  dj_pp 0.129 ps, power 0.574 mW (0.593 before: the bias's 20 uW); step_error_pct 13.30 (transistors: peak
+  1.319 ps at cycle 3, tau 11.4 cycles, g 0.0915; the model: 1.251 ps at cycle 2, tau 12.9 cycles, g
+  0.0821): all met, but model_agreement reads 13.3% against 4.8% on the second trial's sheet: the
+  transistors' tail is as before (11.6 cycles there), the model's slower (12.2 there), its fitted KD about
+  3.6% lower (the mismatch bench's KD at lock fell 2.2%, 571.2 to 558.5 ps/V). At ss (the same command,
+  --corner ss): tau_b 0.633 ns, g 0.0628; locked = 1; static phase error 1.305 ps, dj_pp 0.232 ps,
+  step_error_pct 6.19 (11.98 in the sign-off run named in README.md): met.
