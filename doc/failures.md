@@ -957,4 +957,9 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   transistors' tail is as before (11.6 cycles there), the model's slower (12.2 there), its fitted KD about
   3.6% lower (the mismatch bench's KD at lock fell 2.2%, 571.2 to 558.5 ps/V). At ss (the same command,
   --corner ss): tau_b 0.633 ns, g 0.0628; locked = 1; static phase error 1.305 ps, dj_pp 0.232 ps,
-  step_error_pct 6.19 (11.98 in the sign-off run named in README.md): met.
+  step_error_pct 6.19 (11.98 in the sign-off run named in README.md): met. At ss_cold (--corner ss_cold):
+  tau_b 0.506 ns, band 1 at 0.4163 V, g 0.0516; locked = 1; static phase error 0.341 ps, dj_pp 0.233 ps,
+  step_error_pct 9.44 (6.28 in that run; transistors tau 18.1 cycles, g 0.0582; the model 19.8 cycles,
+  g 0.0531): met.
+- Start-up (a scratch transient of the cell, vdd ramped from 0 in 200 ns, vctrl at 0): ibn settles at
+  0.3984 / 0.3939 / 0.4358 / 0.3725 V (tt / ss_cold / ss / ff), as on ae9522e's netlist; N22 on vbn holds.
