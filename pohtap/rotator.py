@@ -4,7 +4,8 @@
     python3 -m pohtap.rotator --trim-only   (the same to the trim, then the residue run in place of the sweep)
 
 Rows rotator_inl and rotator_dnl (specification, "How each row is measured"). Everything runs at this
-corner in its own folder ($SIGNOFF_DIR), one ngspice run at a time (RUNS_AT_ONCE), each with one thread:
+corner in its own folder ($SIGNOFF_DIR), each ngspice run with one thread, one at a time but for the sweep's two
+halves, which run side by side (SWEEP_AT_ONCE):
 1. the line's lock point, for the ramp's bias: the loop bench's own steps (pohtap.loop: the pump's forced
    points, the band search on the transistor line, the preset where the open line's D = T + 0.7 ps, the
    delay at which the whole deck starts and within about 0.5 ps of where it settles); the bias cell at that
@@ -74,7 +75,7 @@ PHASE_SLOPE_EDGE = 10e-12   # the ideal phases cross vdd/2 with the slope of a 1
 BIT_EDGE = 20e-12      # rise and fall of the position bits
 PAIRS = 8
 SWEEP_RUNS = 2         # the sweep's runs, each a contiguous half of the positions
-RUNS_AT_ONCE = 1       # ngspice runs at a time (one thread each): the bench's cost is its CPU time
+SWEEP_AT_ONCE = 2      # the sweep's runs side by side (one thread each): the same CPU time, half the wall
 
 
 class NotMeasured(RuntimeError):
@@ -518,7 +519,7 @@ def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, 
     (position_edges)."""
     plans = sweep_plans()
     runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, f"sweep{i}", True))
-                         for i, plan in enumerate(plans)], workers=RUNS_AT_ONCE)
+                         for i, plan in enumerate(plans)], workers=SWEEP_AT_ONCE)
     # the edges each run read, kept beside its log (small: edge times only, no waveforms)
     np.savez(c.folder / "rotator_edges.npz", **{f"{k}{i}": r[k] for i, r in enumerate(runs)
                                                 for k in ("p0", "lane", "rdum")})
