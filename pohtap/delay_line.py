@@ -283,6 +283,27 @@ def _end(c, flat, band, v, name, ncyc):
     return taps.measure_point(c, flat, band, v, name, ncyc=ncyc, long=LONG_CYCLES).d
 
 
+def _point(c, flat, band, v, name, ncyc):
+    """As _end, the whole reading (pohtap.taps.Point: its ncyc says whether it ran again long)."""
+    from . import taps
+    return taps.measure_point(c, flat, band, v, name, ncyc=ncyc, long=LONG_CYCLES)
+
+
+def _ends_at(c, flat, v, tag, ncyc, bands):
+    """D at one compliance end in each of `bands`, in order: a band whose run had to run again for
+    LONG_CYCLES (its edges did not show it settled, or too few passed P8) starts the next bands at that end
+    at LONG_CYCLES, since slower bands settle no faster there and carry their edges later (the sign-off run
+    at ss ran bands 3 to 7 twice, at 8 or 10 cycles and again at 14). Returns a list of D or of the reason
+    a band was not read (printed), and the cycles the last band started with."""
+    out = []
+    for b in bands:
+        p = _attempt(_point, c, flat, b, v, f"b{b}_{tag}", ncyc)
+        out.append(p if isinstance(p, Exception) else p.d)
+        if isinstance(p, Exception) or p.ncyc >= LONG_CYCLES:
+            ncyc = LONG_CYCLES
+    return out, ncyc
+
+
 def _kd_edges(c, flat, band, v, name):
     from . import taps
     r = taps.run_taps(c, flat, band, v, name, ncyc=KD_CYCLES)
@@ -424,21 +445,22 @@ def bench(c: loop.Corner, tuning: bool = False) -> int:
     vm = 0.5 * (vcl + vch)
     # band 0 at both ends (as long as a slow end) tells which end is fast; the other slow ends then run
     # longer than the fast ones (their edges take up to 2 T to pass, and the line eats the first pulses)
-    first = fit.parallel([(_attempt, (_end, c25, flat, 0, v, f"b0_{s}", SLOW_CYCLES))
+    first = fit.parallel([(_attempt, (_point, c25, flat, 0, v, f"b0_{s}", SLOW_CYCLES))
                           for v, s in ((vcl, "lo"), (vch, "hi"))])
-    side = fast_end({0: tuple(np.nan if isinstance(x, Exception) else x for x in first)})
+    d0 = dict(zip(("lo", "hi"), (x if isinstance(x, Exception) else x.d for x in first)))
+    side = fast_end({0: tuple(np.nan if isinstance(x, Exception) else x for x in (d0["lo"], d0["hi"]))})
     vfast, vslow = (vch, vcl) if side == "hi" else (vcl, vch)
     sf, ss = ("hi", "lo") if side == "hi" else ("lo", "hi")
     print(f"delay_line: the line is fast at the compliance range's {'high' if side == 'hi' else 'low'} end "
           f"({vfast:.4f} V) in band 0")
-    jobs = []
-    for b in range(1, 8):
-        jobs += [(_attempt, (_end, c25, flat, b, vfast, f"b{b}_{sf}", END_CYCLES)),
-                 (_attempt, (_end, c25, flat, b, vslow, f"b{b}_{ss}", SLOW_CYCLES))]
-    res = fit.parallel(jobs)
-    d0 = dict(zip(("lo", "hi"), first))
-    dfast = np.array([d0[sf]] + res[0::2], dtype=object)
-    dslow = np.array([d0[ss]] + res[1::2], dtype=object)
+    # each end's bands 1..7 in order, one worker an end, a band starting long where the one before it at
+    # that end (band 0 included) had to run again long
+    long0 = {s: not isinstance(x, Exception) and x.ncyc >= LONG_CYCLES for s, x in zip(("lo", "hi"), first)}
+    (res_f, _), (res_s, slow_cyc) = fit.parallel([
+        (_ends_at, (c25, flat, vfast, sf, LONG_CYCLES if long0[sf] else END_CYCLES, range(1, 8))),
+        (_ends_at, (c25, flat, vslow, ss, LONG_CYCLES if long0[ss] else SLOW_CYCLES, range(1, 8)))])
+    dfast = np.array([d0[sf]] + res_f, dtype=object)
+    dslow = np.array([d0[ss]] + res_s, dtype=object)
     dfast = np.array([np.nan if isinstance(x, Exception) else x for x in dfast], dtype=float)
     dslow = np.array([np.nan if isinstance(x, Exception) else x for x in dslow], dtype=float)
     fast_end({b: ((dslow[b], dfast[b]) if side == "hi" else (dfast[b], dslow[b])) for b in range(8)})
@@ -478,7 +500,9 @@ def bench(c: loop.Corner, tuning: bool = False) -> int:
             lock = pool.submit(_attempt, _lock_job, c25, flat, band, vline, kdf, vfast, dfast[band], vslow,
                                dslow[band], vm, min(vcl, vch), max(vcl, vch))
         dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), flat, BAND_FAST, vfast, "delay_min", END_CYCLES)
-        dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), flat, BAND_SLOW, vslow, "delay_max", SLOW_CYCLES)
+        # delay_max starts long where band 7's slow end at 2.5 GHz had to (its cycles are longer, its edges
+        # later still)
+        dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), flat, BAND_SLOW, vslow, "delay_max", slow_cyc)
         tune = {(b, v): pool.submit(_attempt, _end, c25, flat, b, v, f"tune_b{b}_{j}", END_CYCLES)
                 for b in range(8) for j, v in enumerate(inner)}
         for name, fut, fin, b, v in (("delay_min", dmin, FIN_MIN, BAND_FAST, vfast),

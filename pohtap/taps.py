@@ -41,12 +41,15 @@ them; the delay-line bench (pohtap/delay_line.py) runs the same deck without mis
   with numpy's default_rng(seed) in the flat deck's order, seeds 1 to 30. The loads carry none.
 
 Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
-each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
-own (design review H2; at tt r below reads 0.58 to 3.03 times its nominal value over the 30 seeds):
-- r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
-  at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
-  each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
-  goes about as C V r / 2, so in band b D = a_b + k_b r + load.
+each sample locks, from the currents its bias and its line's own starve devices set (design review H2):
+- r(vctrl): over the eight stages between P0 and P8, the mean of 1/I_n + 1/I_p of the two starve stacks a
+  rising edge passes in each (the first inverter's nmos chain, the second's pmos chain: copies of the
+  stage's devices, drains at vdd/2; line_probe) on the bias's vbn and vbp, from a DC sweep of the bias
+  cell and these copies over vctrl: nominal, and for each seed with that seed's delvtrand on the bias
+  and on every copied device (the same names as in the deck). A starved stage's delay goes about as
+  C V r / 2, so in band b D = a_b + k_b r + load. (With one stage's stacks on the bias alone, the first
+  run of a seed missed T by 0.2 to 20.8 ps at tt, `signoff sim signoff/pohtap.toml taps --corner tt` on
+  commit ae9522e: the line's own starve devices were left out.)
 - a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
   latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end; an end that passes no
   edge, band 7's slow end near D = 2 T, filled from the bands beside it by pohtap.fit.fill_bands); load is
@@ -99,9 +102,14 @@ SPICE = ROOT / "spice"
 FIN = 2.5e9                 # the row's input frequency
 SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
-SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
-                            # settling fit
-SHORT_CYCLES = 6            # cycles of a run read against its reference: edges 2..4 reach P8. Read so against
+SEARCH_CYCLES = 7.7         # input cycles of a reference run: P0's edge n leaves at (n + 0.5) T, so edges 2..6
+                            # reach P8 by 7.7 T for D up to 1.15 T (a search starts within 6% of T), five for
+                            # the settling fit; a run's end after its last edge moves none before it (the
+                            # 8-cycle run it replaces reads the same edges: doc/failures.md, cost of the taps
+                            # bench)
+BOUND_CYCLES = 8            # the same at a band's bounding end, where D may lie 1.5 T away
+SHORT_CYCLES = 5.7          # input cycles of a run read against its reference: edges 2..4 reach P8 (D up to
+                            # 1.15 T). Read so against
                             # a reference 5 to 187 mV away in the same band (the 30 pairs of reference runs of
                             # seeds 2 to 30 in `signoff sim signoff/pohtap.toml taps --corner tt`, commit
                             # 2cfbb2a, the second run's first 6 cycles read against the first), D came within
@@ -618,7 +626,7 @@ def arm_source(c: loop.Corner) -> str:
     return f"pwl(0 0 {ARM_AT:.6g} 0 {ARM_AT + 20e-12:.6g} {c.vdd})"
 
 
-def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: int,
+def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: float,
               delv: dict[str, float] | None, title: str) -> tuple[str, float]:
     tstop = ncyc * c.T
     body = f"""* taps deck: {title}; band {band}, vctrl {vctrl:.6f} V, {c.fin / 1e9:g} GHz
@@ -638,7 +646,7 @@ Varm arm 0 {arm_source(c)}
     return body, tstop
 
 
-def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES, supplies: bool = False) -> dict:
+def run_taps(c, flat, band, vctrl, name, delv=None, ncyc: float = SEARCH_CYCLES, supplies: bool = False) -> dict:
     """One run of the taps deck: the followed edges (index, times[n, 9]); with supplies, the run's supply
     currents (vdd_line: the line, its dummy stages and tap buffers; vdd: the rest of the DLL's part)."""
     body, tstop = deck_body(c, flat, band, vctrl, ncyc, delv, name)
@@ -666,11 +674,11 @@ class Point:
     idx: np.ndarray
     times: np.ndarray
     ratio: float
-    ncyc: int
+    ncyc: float
     run: dict
 
 
-def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
+def _settled(c, run: dict, name: str, v: float, ncyc: float) -> Point:
     info: dict = {}
     try:
         off = taperr.settled_offsets(run["idx"], run["times"], info=info)
@@ -682,8 +690,8 @@ def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
     return Point(v, float(off[-1]), off, run["idx"], run["times"], info["ratio"], ncyc, run)
 
 
-def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False,
-                  long: int = LONG_CYCLES) -> Point:
+def measure_point(c, flat, band, v, name, delv=None, ncyc: float = SEARCH_CYCLES, supplies=False,
+                  long: float = LONG_CYCLES) -> Point:
     """A reference reading: a run of ncyc cycles, D and the offsets at their settled values (the settling
     fit over its own edges, taperr.settled_offsets); a run whose edges do not show it settled runs again
     for `long` cycles. A run through which no edge passes is not run again."""
@@ -760,44 +768,75 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
 # ------------------------------------------------------------------------------------------------
 # where each sample locks: the bias's own currents and the line's band ends
 
-def stage_probe(lib: dict[str, Subckt]) -> str:
-    """Copies of a line stage's two starve stacks, each the chain from the first inverter's switch (the
-    device gated by the stage's input) to its rail: the starve devices on vbn (vbp) and their source
-    resistors, found by the nets that join them, the switch's side held at vdd/2 by Vprn (Vprp): the
-    currents the bias sets in every stage."""
-    stage = _level(lib, "vcdl_stage")
+def _starve_chain(stage: Subckt, gate_in: str, tag: str, gate: str, rail: str) -> tuple[list[Element], dict, str]:
+    """The chain of one inverter of a line stage from its switch on `rail` (the device gated by `gate_in`)
+    to that rail: the starve devices on `gate` and their source resistors, found by the nets that join
+    them. Returns (the chain's elements, their nets renamed pr<tag>_*, the switch's drain net)."""
     els = stage.elements
 
     def ends(e):
         return (e.nodes[0], e.nodes[2]) if e.kind == "N" else (e.nodes[0], e.nodes[1])
 
+    sw = [e for e in els if e.kind == "N" and e.nodes[1] == gate_in and e.nodes[3] == rail]
+    if len(sw) != 1:
+        raise DeckError(f"{stage.where}: vcdl_stage has {len(sw)} switches on {gate_in} to {rail}, one expected")
+    net, used, names, chain = sw[0].nodes[2], {sw[0].name}, {}, []
+    names[net] = f"pr{tag}_d"
+    while net != rail:
+        nxt = [e for e in els if e.name not in used and net in ends(e)
+               and ((e.kind == "N" and e.nodes[1] == gate) or e.kind == "R")]
+        if len(nxt) != 1:
+            raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack does not run from the switch "
+                            f"{sw[0].name} to {rail} as one chain (at {net})")
+        e = nxt[0]
+        used.add(e.name)
+        chain.append(e)
+        a, b = ends(e)
+        net = b if a == net else a
+        if net != rail:
+            names[net] = f"pr{tag}_{len(names)}"
+    if not any(e.kind == "N" for e in chain):
+        raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack holds no starve device")
+    return chain, names, sw[0].nodes[0]
+
+
+def line_stages(lib: dict[str, Subckt]) -> list[str]:
+    """The line's stages between P0 and P8, in order: the instances of vcdl_stage whose outputs drive the
+    tap buffers of P1..P8 (spice/vcdl.spice)."""
+    line = _level(lib, "vcdl")
+    bufs = {e.nodes[1]: e.nodes[0] for e in line.elements if e.kind == "X" and e.ref.lower() == "tapbuf"}
+    stages = {e.nodes[1]: e.name.lower() for e in line.elements if e.kind == "X" and e.ref.lower() == "vcdl_stage"}
     out = []
-    for tag, gate, rail in (("n", "vbn", "vss"), ("p", "vbp", "vdd")):
-        sw = [e for e in els if e.kind == "N" and e.nodes[1] == "in" and rail in (e.nodes[3],)]
-        if len(sw) != 1:
-            raise DeckError(f"{stage.where}: vcdl_stage has {len(sw)} input switches on {rail}, one expected")
-        net, used, names = sw[0].nodes[2], {sw[0].name}, {}
-        names[net] = f"pr{tag}_d"
-        while net != rail:
-            nxt = [e for e in els if e.name not in used and net in ends(e)
-                   and ((e.kind == "N" and e.nodes[1] == gate) or e.kind == "R")]
-            if len(nxt) != 1:
-                raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack does not run from the input "
-                                f"switch {sw[0].name} to {rail} as one chain (at {net})")
-            e = nxt[0]
-            used.add(e.name)
-            a, b = ends(e)
-            net = b if a == net else a
-            if net != rail:
-                names[net] = f"pr{tag}_{len(names)}"
-            nodes = [names.get(n, {"vss": "0", "vdd": "vdd"}.get(n, n)) for n in e.nodes]
-            if e.kind == "N":
-                out.append(" ".join([f"Nprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
-            else:
-                out.append(" ".join([f"Rprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
-        if len(used) < 2:
-            raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack holds no starve device")
-    return "\n".join(out + ["Vprn prn_d 0 {vdd/2}", "Vprp prp_d 0 {vdd/2}"]) + "\n"
+    for k in range(1, taperr.NTAPS):
+        node = bufs.get(f"p{k}")
+        if node is None or node not in stages:
+            raise DeckError(f"{line.where}: no stage of the line drives P{k}'s tap buffer")
+        out.append(stages[node])
+    return out
+
+
+def line_probe(lib: dict[str, Subckt], delv: dict[str, float] | None = None) -> str:
+    """Copies of the starve stacks a rising edge passes through in each stage between P0 and P8: the
+    first inverter's nmos chain (its output falls) and the second's pmos chain (the stage's output rises),
+    the switch's side held at vdd/2 by Vprn<k> (Vprp<k>), each device with the delvtrand its original
+    carries in the taps deck (flat name N<line>_<stage>_<device>): the currents the bias and the stage's
+    own starve devices set in every stage of the line."""
+    stage = _level(lib, "vcdl_stage")
+    nchain, nnames, x = _starve_chain(stage, "in", "n", "vbn", "vss")
+    pchain, pnames, _ = _starve_chain(stage, x, "p", "vbp", "vdd")
+    delv = delv or {}
+    out = []
+    for k, inst in enumerate(line_stages(lib), start=1):
+        for chain, names in ((nchain, nnames), (pchain, pnames)):
+            for e in chain:
+                nodes = [f"{names[n]}{k}" if n in names else {"vss": "0", "vdd": "vdd"}.get(n, n) for n in e.nodes]
+                flat = f"{e.kind}{LINE}_{inst}_{e.name}"
+                params = [f"{p}={v}" for p, v in e.params.items()]
+                if e.kind == "N" and flat in delv:
+                    params.append(f"delvtrand={delv[flat]:.6e}")
+                out.append(" ".join([f"{e.kind}prb{k}_{e.name}", *nodes, e.ref, *params]))
+        out += [f"Vprn{k} prn_d{k} 0 {{vdd/2}}", f"Vprp{k} prp_d{k} 0 {{vdd/2}}"]
+    return "\n".join(out) + "\n"
 
 
 def bias_flat(lib: dict[str, Subckt]) -> Flat:
@@ -809,19 +848,23 @@ def bias_flat(lib: dict[str, Subckt]) -> Flat:
 
 
 def bias_r(c, lib, bflat: Flat, name: str, delv=None) -> tuple[np.ndarray, np.ndarray]:
-    """r(vctrl) = 1/I_n + 1/I_p of a line stage's starve stacks on the bias's vbn and vbp (a DC sweep of
-    vctrl over 0..vdd): a starved stage's delay goes about as C V r / 2, so D is nearly straight in r."""
-    body = f"""* the bias and a stage's starve stacks over vctrl ({name})
+    """r(vctrl): over the line's stages between P0 and P8, the mean of 1/I_n + 1/I_p of the starve stacks
+    a rising edge passes (line_probe) on the bias's vbn and vbp, each with its own delvtrand and the bias's
+    (a DC sweep of vctrl over 0..vdd): a starved stage's delay goes about as C V r / 2, so D is nearly
+    straight in r, and a sample's own starve devices move its D as their currents do."""
+    n = len(line_stages(lib))
+    body = f"""* the bias and the line's starve stacks over vctrl ({name})
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 0
-{deck_lines(bflat, delv)}{stage_probe(lib)}.option rshunt=1e10
+{deck_lines(bflat, delv)}{line_probe(lib, delv)}.option rshunt=1e10
 .dc Vctrl 0 {{vdd}} {BIAS_STEP}
 """
-    r = fit.run_dc(runner.build_deck(body), c.folder / name, "run", ["i(vprn)", "i(vprp)"])
-    i_n, i_p = np.abs(r["i(vprn)"]), np.abs(r["i(vprp)"])
-    if np.any(i_n <= 0) or np.any(i_p <= 0):
+    vecs = [f"i(vpr{t}{k})" for k in range(1, n + 1) for t in "np"]
+    r = fit.run_dc(runner.build_deck(body), c.folder / name, "run", vecs)
+    cur = np.abs(np.array([r[v] for v in vecs]))
+    if np.any(cur <= 0):
         raise runner.RunError(f"{name}: a starve stack carries no current")
-    return np.asarray(r["sweep"], dtype=float), 1.0 / i_n + 1.0 / i_p
+    return np.asarray(r["sweep"], dtype=float), np.mean(1.0 / cur[0::2] + 1.0 / cur[1::2], axis=0)
 
 
 @dataclass
@@ -964,7 +1007,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
     name = f"seed{seed}_bound"
     try:
-        d = measure_point(c, flat, band, v, name, delv).d
+        d = measure_point(c, flat, band, v, name, delv, BOUND_CYCLES).d
     except delay_line.NoEdge as exc:
         if slow:
             raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc

@@ -168,3 +168,26 @@ def test_inner_points_lie_evenly_inside_the_range_in_either_order():
     assert dl.inner_points(0.5, 0.2, 1) == pytest.approx([0.35])
     with pytest.raises(ValueError):
         dl.inner_points(0.5, 0.2, 0)
+
+
+def test_ends_at_one_end_start_long_after_a_band_ran_long(monkeypatch):
+    # each band at one end in order; once a band had to run again long (or was not read), the bands after
+    # it start at LONG_CYCLES, so no later point at that end runs twice
+    from types import SimpleNamespace
+    asked = []
+
+    def fake_point(c, flat, band, v, name, ncyc):
+        asked.append((band, ncyc))
+        if band == 5:
+            raise dl.NoEdge("eats the pulses")
+        went_long = band == 3 and ncyc < dl.LONG_CYCLES
+        return SimpleNamespace(d=100e-12 * band, ncyc=dl.LONG_CYCLES if went_long else ncyc)
+    monkeypatch.setattr(dl, "_point", fake_point)
+    out, last = dl._ends_at(None, None, 0.3, "lo", dl.SLOW_CYCLES, range(1, 7))
+    assert last == dl.LONG_CYCLES
+    assert asked == [(1, dl.SLOW_CYCLES), (2, dl.SLOW_CYCLES), (3, dl.SLOW_CYCLES), (4, dl.LONG_CYCLES),
+                     (5, dl.LONG_CYCLES), (6, dl.LONG_CYCLES)]
+    assert out[:4] == [100e-12, 200e-12, 300e-12, 400e-12] and isinstance(out[4], dl.NoEdge)
+    assert out[5] == 600e-12
+    # bands that all settle in their first run leave the next start as it was
+    assert dl._ends_at(None, None, 0.3, "lo", dl.SLOW_CYCLES, range(1, 3))[1] == dl.SLOW_CYCLES

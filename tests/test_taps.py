@@ -466,31 +466,56 @@ def test_detector_input_dummy_copies_the_detector(tmp_path, monkeypatch):
     assert not any(n.startswith("Nxpfd_N") for n in names)
 
 
-def test_stage_probe_copies_each_starve_chain():
-    # the leaves as `make netlists` builds them: the stage's two chains from the input switch to the rail
-    # (a device's channel is its first and third node, a resistor's its two nodes)
-    assert len(NETLISTS) >= 13, "leaf netlists not built: run make netlists"
-    lib = taps.read_library(NETLISTS)
-    text = taps.stage_probe(lib)
-    lines = text.splitlines()
-    n = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prn" in ln)]
-    p = [ln for ln in lines if ln.startswith(("Nprb", "Rprb")) and ("prp" in ln)]
-    # each chain starts at the held node and ends on its rail, every device on its own bias gate
+def test_line_probe_copies_each_stages_rising_chains(tmp_path, monkeypatch):
+    # the leaves as `make netlists` builds them: in each stage between P0 and P8 the first inverter's nmos
+    # chain and the second's pmos chain, from the switch to the rail (a device's channel is its first and
+    # third node, a resistor's its two nodes)
+    lib = product_library(tmp_path, monkeypatch)
+    stages = taps.line_stages(lib)
+    assert stages == [f"x{k}" for k in range(1, 9)]
+    lines = taps.line_probe(lib).splitlines()
+
     def channel(ln):
         f = ln.split()
         return {f[1], f[3]} if f[0].startswith("N") else {f[1], f[2]}
-    assert n[0].split()[1] == "prn_d" and "0" in channel(n[-1])
-    assert p[0].split()[1] == "prp_d" and "vdd" in channel(p[-1])
-    assert all(ln.split()[2] == "vbn" for ln in n if ln.startswith("Nprb"))
-    assert all(ln.split()[2] == "vbp" for ln in p if ln.startswith("Nprb"))
-    assert "Vprn prn_d 0 {vdd/2}" in lines and "Vprp prp_d 0 {vdd/2}" in lines
+    for k in range(1, 9):
+        n = [ln for ln in lines if ln.startswith((f"Nprb{k}_", f"Rprb{k}_")) and f"prn_" in ln + " "]
+        p = [ln for ln in lines if ln.startswith((f"Nprb{k}_", f"Rprb{k}_")) and f"prp_" in ln + " "]
+        assert n[0].split()[1] == f"prn_d{k}" and "0" in channel(n[-1])
+        assert p[0].split()[1] == f"prp_d{k}" and "vdd" in channel(p[-1])
+        assert all(ln.split()[2] == "vbn" for ln in n if ln.startswith("N"))
+        assert all(ln.split()[2] == "vbp" for ln in p if ln.startswith("N"))
+        assert f"Vprn{k} prn_d{k} 0 {{vdd/2}}" in lines and f"Vprp{k} prp_d{k} 0 {{vdd/2}}" in lines
+    # the pmos chain is the second inverter's: its switch is gated by the first inverter's output
+    st = lib["vcdl_stage"]
+    sw_n = next(e for e in st.elements if e.kind == "N" and e.nodes[1] == "in" and e.nodes[3] == "vss")
+    first_p = next(ln for ln in lines if ln.startswith("Nprb1_") and ln.split()[2] == "vbp").split()[0]
+    dev = next(e for e in st.elements if e.name == first_p.split("_", 1)[1])
+    sw_p = next(e for e in st.elements if e.kind == "N" and e.nodes[2] == dev.nodes[0] and e.nodes[3] == "vdd")
+    assert sw_p.nodes[1] == sw_n.nodes[0]
 
 
-def test_stage_probe_refuses_a_stack_it_cannot_follow():
+def test_line_probe_carries_each_stages_own_mismatch(tmp_path, monkeypatch):
+    # a seed's delvtrand reaches the probe's copy of every starve device by its flat name in the deck
+    lib = product_library(tmp_path, monkeypatch)
+    flat, _ = taps.build(lib)
+    delv = taps.draw_mismatch(flat.devices, 3)
+    lines = taps.line_probe(lib, delv).splitlines()
+    devs = [ln for ln in lines if ln.startswith("Nprb")]
+    assert devs and all("delvtrand=" in ln for ln in devs)
+    for ln in devs:
+        k, name = ln.split()[0][4:].split("_", 1)
+        want = delv[f"Nxline_x{k}_{name}"]
+        assert float(ln.split("delvtrand=")[1]) == pytest.approx(want, rel=1e-5)
+    # without mismatch the copies carry none
+    assert "delvtrand" not in taps.line_probe(lib)
+
+
+def test_line_probe_refuses_a_stack_it_cannot_follow():
     lib = taps.read_library(NETLISTS)
     st = lib["vcdl_stage"]
     # a branch on the nmos chain: two elements continue from one net
     first = next(e for e in st.elements if e.kind == "N" and e.nodes[1] == "vbn")
     st.elements.append(taps.Element("R", "Rx", [first.nodes[2], "vss"], "1k", {}, "test"))
     with pytest.raises(taps.DeckError, match="one chain"):
-        taps.stage_probe(lib)
+        taps.line_probe(lib)
