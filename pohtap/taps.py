@@ -88,6 +88,7 @@ import resource
 import sys
 import time
 from collections import Counter
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -116,7 +117,11 @@ SHORT_CYCLES = 5.7          # input cycles of a run read against its reference: 
                             # 0.041 ps of the second run's own settling fit wherever the last difference lay
                             # within AGAINST_PS of its final value (23 pairs), and within 0.092 ps in the other
                             # 7; e_k within 0.066 ps. With 5 cycles (edges 2, 3) D missed by up to 0.19 ps.
-LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
+LONG_CYCLES = 10.7          # a reference run whose edges did not show it settled runs again this long: edges 2..9
+                            # reach P8 (D up to 1.15 T). At ss, where 13 of 31 references of 7.7 cycles left
+                            # their last edge 0.30 to 0.50 ps from the final value (ratio 0.59 to 0.63 an
+                            # edge), edge 9 of their 12-cycle runs lay at most 0.124 ps from it (`signoff sim
+                            # signoff/pohtap.toml taps --corner ss` on aabd38c)
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
 BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read lies beyond T by this fraction
@@ -726,19 +731,43 @@ def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=Fals
     return Point(v, float(off[-1]), off, run["idx"], run["times"], ref.ratio, SHORT_CYCLES, run)
 
 
+class LongStarts:
+    """Per band, the reference runs of this bench and how many had to run again long (LONG_CYCLES): in a band
+    where at least two did, and at least half, the next reference runs that long at once rather than run
+    twice (at ss on aabd38c, 9 of 10 references in band 0 ran twice, 4 of 16 in band 1)."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.count: dict[int, list[int]] = {}
+
+    def first(self, band: int) -> float:
+        """The cycles a reference run in this band starts with."""
+        with self._lock:
+            refs, longs = self.count.get(band, [0, 0])
+        return LONG_CYCLES if longs >= 2 and 2 * longs >= refs else SEARCH_CYCLES
+
+    def note(self, band: int, ran_long: bool) -> None:
+        with self._lock:
+            c = self.count.setdefault(band, [0, 0])
+            c[0] += 1
+            c[1] += int(ran_long)
+
+
 def nearest(refs: list[Point], v: float) -> Point | None:
     """The reference nearest in control voltage, or None where there is none."""
     return min(refs, key=lambda p: abs(p.v - v)) if refs else None
 
 
-def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
+def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None, longs: LongStarts | None = None):
     """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart, at most SEARCH_RUNS runs:
     the first step with the slope -kd, then the secant through the two points nearest T
     (delay_line.next_vctrl), inside [vlo, vhi]. The first run is a reference reading (SEARCH_CYCLES, its own
     settling fit); each later one a short run read against the nearest reference run of this search, the
     same deck in the same band (a reference reading of its own where their tails do not cancel: a reference
-    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). Returns (the point
-    at D = T, the points run as (vctrl, D), this search's reference runs)."""
+    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). longs, where given,
+    sets the first run's cycles by the bench's references in this band so far and records this one
+    (LongStarts). Returns (the point at D = T, the points run as (vctrl, D), this
+    search's reference runs)."""
     points: list[tuple[float, float]] = []
     own: list[Point] = []
     v = vstart
@@ -746,8 +775,12 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
         name = f"{label}_r{k}"
         ref = nearest(own, v)
         try:
-            p = (measure_point(c, flat, band, v, name, delv) if ref is None
-                 else measure_against(c, flat, band, v, name, ref, delv))
+            if ref is None:
+                p = measure_point(c, flat, band, v, name, delv, longs.first(band) if longs else SEARCH_CYCLES)
+                if longs is not None:
+                    longs.note(band, p.ncyc >= LONG_CYCLES)
+            else:
+                p = measure_against(c, flat, band, v, name, ref, delv)
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
         if p.ncyc != SHORT_CYCLES:
@@ -983,7 +1016,8 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    longs = LongStarts()
+    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal", longs=longs)
     v, d, off = p.v, p.d, p.off
     model.load = float(d - model.delay(band, v, grid, r))
     kd = slope(pts, c.T, kd0)
@@ -994,7 +1028,7 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: KD at the nominal lock point {kd * 1e9:.4f} ps/mV against the model's {kd0 * 1e9:.4f}: the "
           "seeds' first steps take the model's KD scaled by their ratio", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
-            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r}
+            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r, "long": longs}
 
 
 def confirm_none(c, flat, nom, seed, delv, grid, r, why):
@@ -1058,7 +1092,8 @@ def one_seed(c, lib, flat, nom, seed):
     runs = 0
     while True:
         try:
-            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv)
+            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv,
+                               nom["long"])
             break
         except OutOfBand as ob:
             runs += len(ob.points)

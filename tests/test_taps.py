@@ -519,3 +519,26 @@ def test_line_probe_refuses_a_stack_it_cannot_follow():
     st.elements.append(taps.Element("R", "Rx", [first.nodes[2], "vss"], "1k", {}, "test"))
     with pytest.raises(taps.DeckError, match="one chain"):
         taps.line_probe(lib)
+
+
+def test_search_starts_long_in_a_band_whose_references_ran_long(monkeypatch):
+    # once two references in a band, and at least half of them, had to run again long, the next search's
+    # first run there runs long at once; a band where few did starts at SEARCH_CYCLES
+    asked = []
+    ran_long = {0: [True, True, True], 1: [True, False, False, False]}
+
+    def fake_point(c, flat, band, v, name, delv=None, ncyc=taps.SEARCH_CYCLES, supplies=False,
+                   long=taps.LONG_CYCLES):
+        asked.append((band, ncyc))
+        n = taps.LONG_CYCLES if ran_long[band].pop(0) else ncyc
+        return taps.Point(v, 400e-12, np.zeros(9), np.arange(3), np.zeros((3, 9)), 0.5, n, {})
+    monkeypatch.setattr(taps, "measure_point", fake_point)
+    from types import SimpleNamespace
+    c = SimpleNamespace(T=400e-12)
+    longs = taps.LongStarts()
+    for band in (0, 0, 0, 1, 1, 1, 1):
+        p, pts, _ = taps.search(c, None, band, 0.35, 5e-10, 0.2, 0.5, f"b{band}", longs=longs)
+        assert p.d == 400e-12 and len(pts) == 1
+    S, L = taps.SEARCH_CYCLES, taps.LONG_CYCLES
+    assert asked == [(0, S), (0, S), (0, L), (1, S), (1, S), (1, S), (1, S)]
+    assert longs.count == {0: [3, 3], 1: [4, 1]}
