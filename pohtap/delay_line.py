@@ -19,7 +19,10 @@ most fit.WORKERS ngspice runs at a time, each with one thread:
    read at its settled value, the final value of its edges' geometric settling from the static start
    (pohtap.taps.measure_point), shown by the last edge lying within taperr.SETTLED_PS of it.
    - at 2.5 GHz, each band at both compliance ends: the tuning ends d_b<k>_fast_ps, d_b<k>_slow_ps;
-     which end is fast is read from these (every band must agree);
+     which end is fast is read from these (every band must agree). Band 0 first at both ends, then each
+     end's bands 1..7 in order on a worker of its own: once a band at an end had to run again long
+     (LONG_CYCLES), the bands after it there start long (_ends_at), and so does delay_max where band 7's
+     slow end did;
    - KD of every band over the compliance range, the chord -(D_slow - D_fast) / (V_slow - V_fast) of
      its two ends (kd_b<k>_chord_ps_per_v); in the band that holds T, the local KD = -dD/dvctrl at
      mid-compliance +- KD_DV (kd_lock_band_ps_per_v), from the difference of two runs started alike
@@ -48,8 +51,9 @@ that cannot be measured here (the line carries no edge at the point: it eats the
 and on stderr, and signoff, finding no value for that row, fails it while it reads the others. The bench
 exits non-zero when a simulation fails. Units: SI unless a name says ps, uW.
 
-Cost: the log's last line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
-DLCOST
+Cost: the log's last line gives the bench's minutes and CPU-minutes (this process and its ngspice runs):
+11.9 at ss on 1428e5e, 26 runs of the taps deck (`signoff sim signoff/pohtap.toml delay_line --corner ss -j 1`;
+14.9 and 34 runs on ae9522e, whose figures it prints unchanged).
 """
 from __future__ import annotations
 

@@ -64,20 +64,23 @@ each sample locks, from the currents its bias and its line's own starve devices 
   model finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow
   end): a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
 - Runs: a search's first run in a band is a reference reading: it starts static at its operating point
-  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled); D
+  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled, and
+  from the start in a band where most of the bench's references so far had to: LongStarts); D
   and the tap offsets are read at their settled values (taperr.settled_offsets: the geometric settling fit
   over the edges). Each later run of the search is a short one (SHORT_CYCLES) read against the nearest
   reference of the same deck and band (taperr.offsets_against: both start alike, so their start-up tails
   cancel edge by edge, and the difference settles with the reference's ratio); where the last difference
   lies more than taperr.AGAINST_PS from its final value, the point is run again as a reference. e_k with
-  pohtap.taperr from the reading at D = T.
+  pohtap.taperr from the reading at D = T. A run ends just after the last edge it reads reaches P8 (a
+  fraction of a cycle); the time step stays T/200 (T/100 moved D by +0.64 ps at the nominal lock point).
 A seed whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other
 seeds still run, and the log gives their statistic as a line that is not the row's figure. The log's last
 line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
 
-Runs: the bench has not yet been run in full on this deck (equal tap loads, design review G1 and G2). The
-figures of the deck before it (P4 loaded alone, 489 transistors: `signoff sim signoff/pohtap.toml taps` at tt
-on commit 802a773 and at ss_cold on commit e95e7f3) are in signoff/pending (pohtap:spec:tap_error).
+Runs: `signoff sim signoff/pohtap.toml taps --corner C -j 1` on 1428e5e: at tt 9.4851 ps (worst peak 8.5561
+ps), 67 runs, 23.9 CPU-minutes; at ss 8.2711 ps (7.1646 ps), 75 runs, 23.8 CPU-minutes; every seed locks in a
+band at both. Cost against the 15 asked: signoff/pending, bench-taps; doc/failures.md, cost of the taps and
+delay-line benches.
 """
 from __future__ import annotations
 
@@ -86,9 +89,9 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from collections import Counter
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path

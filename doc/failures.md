@@ -908,3 +908,60 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   on their off-path node (3edc067) cut it to 8.4 / 9.9% for 0.01 ns of tau_b. The 5% target stays open
   (bias-mismatch): the replicas' starve devices and N3 hold 4.8 to 5.0% by themselves; next, a replica
   of more fins at more current, or the stage's own starve devices degenerated so the replica may copy them.
+
+## Cost of the taps and delay-line benches (pohtap/taps.py, pohtap/delay_line.py; design review H5)
+- What failed: the taps bench took 27.0 / 31.5 / 29.2 / 29.7 CPU-minutes (tt / ss / ss_cold / ff) and the
+  delay-line bench 15.81 at ss in the sign-off run of 367166d, against 15 a corner. On ae9522e
+  (`signoff sim signoff/pohtap.toml taps --corner tt -j 1`): 24.1 CPU-minutes, 75 runs of the 686-transistor
+  deck (31 references of 8 cycles, 44 short runs of 6; 13 seeds took three runs), 109,594 time points; the
+  delay-line bench at ss 14.9 (the same command with delay_line, ss), with bands 3 to 7 run twice at an end.
+- Where the time goes (a scratch copy of the nominal reference deck at tt with ngspice's rusage): 92% is the
+  devices' evaluation (matrix load 20.97 of 22.72 s), 3.7 Newton iterations a time point at the T/200
+  step, the operating point 0.8 s; 455 of the 686 transistors are the taps' product loads the row asks for.
+  So one seed's runs cost as their time points do: sharing seeds' first runs in one deck would save at most
+  the operating point (3.5% of a run), and was not done. Options: bypass=1 left the iterations as they were,
+  reltol=2e-3 cut them 2%; T/100 halved the points but moved D by +0.64 ps and the offsets by up to +0.75
+  ps (399.576 against 400.212 ps): the step stays T/200.
+- Cause: each seed needs a reference run of its own (the start-up tail is the seed's bias settling, 0.38 to
+  0.50 an edge at tt, 0.59 to 0.63 in band 0 at ss; its first two edges are left out and five more fitted)
+  and a run at D = T, read against it; a third where the second missed; at ss 13 of 31 references ran again
+  at 12 cycles.
+- Fix in the benches:
+  - Runs end just after the last edge they read reaches P8: 7.7 and 5.7 cycles for 8 and 6 (D up to 1.15 T).
+    The nominal reference's deck and its short run's, cut so in scratch runs, put every edge at the same time
+    to the last bit (edges 0..6 and 0..4); 3.9% and 5.1% fewer time points.
+  - A seed's first guess from its line's own starve currents too: r(vctrl) is the mean over the eight stages
+    between P0 and P8 of the rising edge's two starve stacks, each copied with its delvtrand (line_probe),
+    where one stage's stacks on the bias alone stood for all. First runs missed T by 4.41 ps rms (at most
+    11.70) against 8.05 (20.84); 6 seeds took three runs against 13, one took one. 67 runs, 94,884 time
+    points (-13%). The rest of the miss is the mismatch of the switches, the band capacitors' switches and
+    the tap buffers, which no DC sweep of the stacks sees.
+  - References start long (10.7 cycles, edges 2..9) in a band where two and at least half of the bench's
+    references so far had to run again, in place of running twice; the long run is 10.7 cycles for 12 (at ss
+    edge 9 of the 13 long references lay at most 0.124 ps from its final value).
+  - The delay-line bench runs each compliance end's bands in order on one worker an end, a band starting at
+    14 cycles once one before it at that end had to, and delay_max long where band 7's slow end was.
+- Tried and not kept: a reference of four edges (2..5, 6.7 cycles) read D within 0.024 ps and the offsets
+  within 0.026 ps of the five-edge fit over the 31 references at tt, but its last edge lies up to 0.5 ps
+  from the final value and every short run reads against it; edge 1 in the fit moved D by up to 0.30 ps (the
+  start-up's faster part); a short run of two edges (2, 3) read 0.03 to 0.08 ps off whatever its distance
+  from the reference (the crossings' scatter at T/200). The line alone (receiver, line, bias with the seed's
+  mismatch, no loads, 231 transistors) read D within 0.08 ps of the loaded deck at two points, but edge by
+  edge the two differ by 0.015 to 0.17 ps, so a loaded short run read against it was up to 0.077 ps off.
+- Runs of the kept form (1428e5e; `signoff sim signoff/pohtap.toml BENCH --corner C -j 1`): taps at tt 23.9
+  CPU-minutes (12.6 minutes; 67 runs, 94,884 time points; 9.4851 / 8.5561 ps), at ss 23.8 (12.5 minutes; 75
+  runs, 116,516 points, against 30.0 and 128,138 on aabd38c; 8.2711 / 7.1646 ps, every peak within 0.07 ps of
+  aabd38c's); the delay-line bench at ss 11.9 (26 runs of the deck, 56,198 points, against 14.9, 34 and 72,136
+  on ae9522e), every figure it prints as on ae9522e. CPU-seconds a time point moved by 10 to 15% between
+  these runs with the machine's other work (a reference of 7.7 cycles took 18.7 to 23.0 s): the time points
+  are the measure that holds.
+- What stands: the taps bench above its 15 CPU-minutes. A seed's reference and its run at D = T are 13.4
+  cycles of the loaded deck, about 39 CPU-seconds here: 30 seeds cost 19 to 20 minutes before the nominal
+  search (about 2), and one run a seed asks for a first guess within 0.1 ps. Next: a deck whose start-up
+  tail is shorter (the bias's pole, 0.54 ns, sets it), or a row whose samples share a reference.
+- Seeds that lock in no band: none at tt and none at ss on this tree (every run above): the bias's mismatch
+  at 8.4% (ae9522e) leaves every seed a band that holds T. Of 30 seeds 4 (1, 19, 22, 28 at tt) have two bands
+  that hold T and their chord lock points lie near the same distance from mid-range, so the model's
+  predicted ends pick the band (delay_line.holding_band); with the line's starve currents in the model they
+  moved band, and the figure with them (9.188 to 9.485 ps at tt, the seed-28 peak 7.61 to 8.56 ps); the
+  seeds that kept their band read their peaks within 0.08 ps of before.
