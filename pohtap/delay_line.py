@@ -21,8 +21,8 @@ most fit.WORKERS ngspice runs at a time, each with one thread:
    - at 2.5 GHz, each band at both compliance ends: the tuning ends d_b<k>_fast_ps, d_b<k>_slow_ps;
      which end is fast is read from these (every band must agree). Band 0 first at both ends, then each
      end's bands 1..7 in order on a worker of its own: once a band at an end had to run again long
-     (LONG_CYCLES), the bands after it there start long (_ends_at), and so does delay_max where band 7's
-     slow end did;
+     (LONG_CYCLES), the bands after it there start long (_ends_at), and so does delay_max where the slow
+     end's did;
    - KD of every band over the compliance range, the chord -(D_slow - D_fast) / (V_slow - V_fast) of
      its two ends (kd_b<k>_chord_ps_per_v); in the band that holds T, the local KD = -dD/dvctrl at
      mid-compliance +- KD_DV (kd_lock_band_ps_per_v), from the difference of two runs started alike
@@ -280,24 +280,25 @@ def settled_delay(r: dict, name: str) -> tuple[float, np.ndarray]:
 # ------------------------------------------------------------------------------------------------
 # the line on its product loads (the taps bench's deck, no mismatch)
 
-def _end(c, flat, band, v, name, ncyc):
-    """D at one point of the taps deck, settled (pohtap.taps.measure_point: a point whose edges do not
-    show it settled in ncyc cycles runs again for LONG_CYCLES; NoEdge where no edge passes)."""
-    from . import taps
-    return taps.measure_point(c, flat, band, v, name, ncyc=ncyc, long=LONG_CYCLES).d
-
-
 def _point(c, flat, band, v, name, ncyc):
-    """As _end, the whole reading (pohtap.taps.Point: its ncyc says whether it ran again long)."""
+    """D at one point of the taps deck, settled (pohtap.taps.measure_point: a point whose edges do not
+    show it settled in ncyc cycles runs again for LONG_CYCLES; NoEdge where no edge passes): the whole
+    reading (pohtap.taps.Point, whose ncyc says whether it ran again long)."""
     from . import taps
     return taps.measure_point(c, flat, band, v, name, ncyc=ncyc, long=LONG_CYCLES)
+
+
+def _end(c, flat, band, v, name, ncyc):
+    """D of _point."""
+    return _point(c, flat, band, v, name, ncyc).d
 
 
 def _ends_at(c, flat, v, tag, ncyc, bands):
     """D at one compliance end in each of `bands`, in order: a band whose run had to run again for
     LONG_CYCLES (its edges did not show it settled, or too few passed P8) starts the next bands at that end
-    at LONG_CYCLES, since slower bands settle no faster there and carry their edges later (the sign-off run
-    at ss ran bands 3 to 7 twice, at 8 or 10 cycles and again at 14). Returns a list of D or of the reason
+    at LONG_CYCLES, since slower bands settle no faster there and carry their edges later (`signoff sim
+    signoff/pohtap.toml delay_line --corner ss` on ae9522e ran bands 3 to 7 twice, at 8 or 10 cycles and
+    again at 14). Returns a list of D or of the reason
     a band was not read (printed), and the cycles the last band started with."""
     out = []
     for b in bands:
@@ -504,8 +505,8 @@ def bench(c: loop.Corner, tuning: bool = False) -> int:
             lock = pool.submit(_attempt, _lock_job, c25, flat, band, vline, kdf, vfast, dfast[band], vslow,
                                dslow[band], vm, min(vcl, vch), max(vcl, vch))
         dmin = pool.submit(_attempt, _end, at_fin(c, FIN_MIN), flat, BAND_FAST, vfast, "delay_min", END_CYCLES)
-        # delay_max starts long where band 7's slow end at 2.5 GHz had to (its cycles are longer, its edges
-        # later still)
+        # delay_max starts long where the slow end's bands ran long at 2.5 GHz (its cycles are longer, its
+        # edges later still)
         dmax = pool.submit(_attempt, _end, at_fin(c, FIN_MAX), flat, BAND_SLOW, vslow, "delay_max", slow_cyc)
         tune = {(b, v): pool.submit(_attempt, _end, c25, flat, b, v, f"tune_b{b}_{j}", END_CYCLES)
                 for b in range(8) for j, v in enumerate(inner)}

@@ -110,7 +110,7 @@ SEARCH_CYCLES = 7.7         # input cycles of a reference run: P0's edge n leave
                             # reach P8 by 7.7 T for D up to 1.15 T (a search starts within 6% of T), five for
                             # the settling fit; a run's end after its last edge moves none before it (the
                             # 8-cycle run it replaces reads the same edges: doc/failures.md, cost of the taps
-                            # bench)
+                            # and delay-line benches)
 BOUND_CYCLES = 8            # the same at a band's bounding end, where D may lie 1.5 T away
 SHORT_CYCLES = 5.7          # input cycles of a run read against its reference: edges 2..4 reach P8 (D up to
                             # 1.15 T). Read so against

@@ -942,8 +942,8 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   - The delay-line bench runs each compliance end's bands in order on one worker an end, a band starting at
     14 cycles once one before it at that end had to, and delay_max long where band 7's slow end was.
 - Tried and not kept: a reference of four edges (2..5, 6.7 cycles) read D within 0.024 ps and the offsets
-  within 0.026 ps of the five-edge fit over the 31 references at tt, but its last edge lies up to 0.5 ps
-  from the final value and every short run reads against it; edge 1 in the fit moved D by up to 0.30 ps (the
+  within 0.026 ps of the five-edge fit over the 31 references at tt, but its last edge (5) lies farther from
+  the final value than edge 6, which at ss lay up to 0.50 ps from it, and every short run reads against it; edge 1 in the fit moved D by up to 0.30 ps (the
   start-up's faster part); a short run of two edges (2, 3) read 0.03 to 0.08 ps off whatever its distance
   from the reference (the crossings' scatter at T/200). The line alone (receiver, line, bias with the seed's
   mismatch, no loads, 231 transistors) read D within 0.08 ps of the loaded deck at two points, but edge by
@@ -957,8 +957,9 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   are the measure that holds.
 - What stands: the taps bench above its 15 CPU-minutes. A seed's reference and its run at D = T are 13.4
   cycles of the loaded deck, about 39 CPU-seconds here: 30 seeds cost 19 to 20 minutes before the nominal
-  search (about 2), and one run a seed asks for a first guess within 0.1 ps. Next: a deck whose start-up
-  tail is shorter (the bias's pole, 0.54 ns, sets it), or a row whose samples share a reference.
+  search (about 2), and one run a seed asks for a first guess within 0.1 ps. Next: a shorter start-up tail
+  (the bias's pole, 0.54 ns, sets it, and with it the reference's edges 2..6), or this bench's budget under
+  design review H5 set again from these runs.
 - Seeds that lock in no band: none at tt and none at ss on this tree (every run above): the bias's mismatch
   at 8.4% (ae9522e) leaves every seed a band that holds T. Of 30 seeds 4 (1, 19, 22, 28 at tt) have two bands
   that hold T and their chord lock points lie near the same distance from mid-range, so the model's
