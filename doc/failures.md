@@ -952,9 +952,10 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   CPU-minutes (12.6 minutes; 67 runs, 94,884 time points; 9.4851 / 8.5561 ps), at ss 23.8 (12.5 minutes; 75
   runs, 116,516 points, against 30.0 and 128,138 on aabd38c; 8.2711 / 7.1646 ps, every peak within 0.07 ps of
   aabd38c's); the delay-line bench at ss 11.9 (26 runs of the deck, 56,198 points, against 14.9, 34 and 72,136
-  on ae9522e), every figure it prints as on ae9522e. CPU-seconds a time point moved by 10 to 15% between
+  on ae9522e), every figure it prints as on ae9522e. CPU-seconds a time point moved by 10 to 20% between
   these runs with the machine's other work (a reference of 7.7 cycles took 18.7 to 23.0 s): the time points
-  are the measure that holds.
+  are the measure that holds. Run back to back at tt (a scratch tree of ae9522e, then b9b35a0, the same
+  command): 28.0 against 25.5 CPU-minutes, the same figures as each tree's run above.
 - What stands: the taps bench above its 15 CPU-minutes. A seed's reference and its run at D = T are 13.4
   cycles of the loaded deck, about 39 CPU-seconds here: 30 seeds cost 19 to 20 minutes before the nominal
   search (about 2), and one run a seed asks for a first guess within 0.1 ps. Next: a shorter start-up tail
