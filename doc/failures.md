@@ -940,14 +940,15 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
     references so far had to run again, in place of running twice; the long run is 10.7 cycles for 12 (at ss
     edge 9 of the 13 long references lay at most 0.124 ps from its final value).
   - The delay-line bench runs each compliance end's bands in order on one worker an end, a band starting at
-    14 cycles once one before it at that end had to, and delay_max long where band 7's slow end was.
+    14 cycles once one before it at that end had to, and delay_max long where the slow end's bands were.
 - Tried and not kept: a reference of four edges (2..5, 6.7 cycles) read D within 0.024 ps and the offsets
   within 0.026 ps of the five-edge fit over the 31 references at tt, but its last edge (5) lies farther from
-  the final value than edge 6, which at ss lay up to 0.50 ps from it, and every short run reads against it; edge 1 in the fit moved D by up to 0.30 ps (the
-  start-up's faster part); a short run of two edges (2, 3) read 0.03 to 0.08 ps off whatever its distance
-  from the reference (the crossings' scatter at T/200). The line alone (receiver, line, bias with the seed's
-  mismatch, no loads, 231 transistors) read D within 0.08 ps of the loaded deck at two points, but edge by
-  edge the two differ by 0.015 to 0.17 ps, so a loaded short run read against it was up to 0.077 ps off.
+  the final value than edge 6, which at ss lay up to 0.50 ps from it, and every short run reads against it;
+  edge 1 in the fit moved D by up to 0.30 ps (the start-up's faster part); a short run of two edges (2, 3)
+  read 0.03 to 0.08 ps off whatever its distance from the reference (the crossings' scatter at T/200). The
+  line alone (receiver, line, bias with the seed's mismatch, no loads, 231 transistors) read D within 0.08
+  ps of the loaded deck at two points, but edge by edge the two differ by 0.015 to 0.17 ps, so a loaded
+  short run read against it was up to 0.077 ps off.
 - Runs of the kept form (1428e5e; `signoff sim signoff/pohtap.toml BENCH --corner C -j 1`): taps at tt 23.9
   CPU-minutes (12.6 minutes; 67 runs, 94,884 time points; 9.4851 / 8.5561 ps), at ss 23.8 (12.5 minutes; 75
   runs, 116,516 points, against 30.0 and 128,138 on aabd38c; 8.2711 / 7.1646 ps, every peak within 0.07 ps of
