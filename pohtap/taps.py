@@ -78,8 +78,8 @@ seeds still run, and the log gives their statistic as a line that is not the row
 line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
 
 Runs: `signoff sim signoff/pohtap.toml taps --corner C -j 1` on 1428e5e: at tt 9.4851 ps (worst peak 8.5561
-ps), 67 runs, 23.9 CPU-minutes; at ss 8.2711 ps (7.1646 ps), 75 runs, 23.8 CPU-minutes; every seed locks in a
-band at both. Cost against the 15 asked: signoff/pending, bench-taps; doc/failures.md, cost of the taps and
+ps), 67 runs, 23.9 CPU-minutes; at ss 8.2711 ps (7.1646 ps), 75 runs, 23.8 CPU-minutes; at ss_cold (on b9b35a0)
+11.5154 ps (9.4561 ps), 75 runs, 26.9 CPU-minutes; every seed locks in a band at all three. Cost against the 15 asked: signoff/pending, bench-taps; doc/failures.md, cost of the taps and
 delay-line benches.
 """
 from __future__ import annotations

@@ -956,13 +956,14 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   on ae9522e), every figure it prints as on ae9522e. CPU-seconds a time point moved by 10 to 20% between
   these runs with the machine's other work (a reference of 7.7 cycles took 18.7 to 23.0 s): the time points
   are the measure that holds. Run back to back at tt (a scratch tree of ae9522e, then b9b35a0, the same
-  command): 28.0 against 25.5 CPU-minutes, the same figures as each tree's run above.
+  command): 28.0 against 25.5 CPU-minutes, the same figures as each tree's run above. At ss_cold on b9b35a0: 26.9
+  CPU-minutes (75 runs, 104,644 points; 13 seeds took a third run), 11.5154 / 9.4561 ps.
 - What stands: the taps bench above its 15 CPU-minutes. A seed's reference and its run at D = T are 13.4
   cycles of the loaded deck, about 39 CPU-seconds here: 30 seeds cost 19 to 20 minutes before the nominal
   search (about 2), and one run a seed asks for a first guess within 0.1 ps. Next: a shorter start-up tail
   (the bias's pole, 0.54 ns, sets it, and with it the reference's edges 2..6), or this bench's budget under
   design review H5 set again from these runs.
-- Seeds that lock in no band: none at tt and none at ss on this tree (every run above): the bias's mismatch
+- Seeds that lock in no band: none at tt, ss or ss_cold on this tree (every run above): the bias's mismatch
   at 8.4% (ae9522e) leaves every seed a band that holds T. Of 30 seeds 4 (1, 19, 22, 28 at tt) have two bands
   that hold T and their chord lock points lie near the same distance from mid-range, so the model's
   predicted ends pick the band (delay_line.holding_band); with the line's starve currents in the model they
