@@ -41,12 +41,15 @@ them; the delay-line bench (pohtap/delay_line.py) runs the same deck without mis
   with numpy's default_rng(seed) in the flat deck's order, seeds 1 to 30. The loads carry none.
 
 Search: compliance ends from the pump's currents (pohtap.fit.sim_pump, compliance), then a model of where
-each sample locks, because the bias generator's mismatch moves the line's delay far more than the line's
-own (design review H2; at tt r below reads 0.58 to 3.03 times its nominal value over the 30 seeds):
-- r(vctrl) = 1/I_n + 1/I_p of a line stage's two starve stacks (copies of vcdl_stage N2, N3, N5, N6, drains
-  at vdd/2) on the bias's vbn and vbp, from a DC sweep of the bias cell alone over vctrl: nominal, and for
-  each seed with that seed's delvtrand on the bias (the same names as in the deck). A starved stage's delay
-  goes about as C V r / 2, so in band b D = a_b + k_b r + load.
+each sample locks, from the currents its bias and its line's own starve devices set (design review H2):
+- r(vctrl): over the eight stages between P0 and P8, the mean of 1/I_n + 1/I_p of the two starve stacks a
+  rising edge passes in each (the first inverter's nmos chain, the second's pmos chain: copies of the
+  stage's devices, drains at vdd/2; line_probe) on the bias's vbn and vbp, from a DC sweep of the bias
+  cell and these copies over vctrl: nominal, and for each seed with that seed's delvtrand on the bias
+  and on every copied device (the same names as in the deck). A starved stage's delay goes about as
+  C V r / 2, so in band b D = a_b + k_b r + load. (With one stage's stacks on the bias alone, the first
+  run of a seed missed T by 0.2 to 20.8 ps at tt, `signoff sim signoff/pohtap.toml taps --corner tt` on
+  commit ae9522e: the line's own starve devices were left out.)
 - a_b, k_b from the nominal bare line at both compliance ends of every band (pohtap.loop.line_delays, the
   latest edge of a six-cycle run; which end is fast by pohtap.delay_line.fast_end; an end that passes no
   edge, band 7's slow end near D = 2 T, filled from the bands beside it by pohtap.fit.fill_bands); load is
@@ -61,20 +64,23 @@ own (design review H2; at tt r below reads 0.58 to 3.03 times its nominal value 
   model finds no band, the deck is run at the bounding end (band 0 at the fast end, or band 7 at the slow
   end): a D there on the model's side of T shows that the sample cannot lock, and the seed fails.
 - Runs: a search's first run in a band is a reference reading: it starts static at its operating point
-  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled); D
+  and runs SEARCH_CYCLES input cycles at T/200 (LONG_CYCLES where its edges do not show it settled, and
+  from the start in a band where most of the bench's references so far had to: LongStarts); D
   and the tap offsets are read at their settled values (taperr.settled_offsets: the geometric settling fit
   over the edges). Each later run of the search is a short one (SHORT_CYCLES) read against the nearest
   reference of the same deck and band (taperr.offsets_against: both start alike, so their start-up tails
   cancel edge by edge, and the difference settles with the reference's ratio); where the last difference
   lies more than taperr.AGAINST_PS from its final value, the point is run again as a reference. e_k with
-  pohtap.taperr from the reading at D = T.
+  pohtap.taperr from the reading at D = T. A run ends just after the last edge it reads reaches P8 (a
+  fraction of a cycle); the time step stays T/200 (T/100 moved D by +0.64 ps at the nominal lock point).
 A seed whose search fails fails the bench (exit 1, no figure printed): a sample is never dropped. The other
 seeds still run, and the log gives their statistic as a line that is not the row's figure. The log's last
 line gives the bench's minutes and CPU-minutes (this process and its ngspice runs).
 
-Runs: the bench has not yet been run in full on this deck (equal tap loads, design review G1 and G2). The
-figures of the deck before it (P4 loaded alone, 489 transistors: `signoff sim signoff/pohtap.toml taps` at tt
-on commit 802a773 and at ss_cold on commit e95e7f3) are in signoff/pending (pohtap:spec:tap_error).
+Runs: `signoff sim signoff/pohtap.toml taps --corner C -j 1` on 1428e5e: at tt 9.4851 ps (worst peak 8.5561
+ps), 67 runs, 23.9 CPU-minutes; at ss 8.2711 ps (7.1646 ps), 75 runs, 23.8 CPU-minutes; at ss_cold (on b9b35a0)
+11.5154 ps (9.4561 ps), 75 runs, 26.9 CPU-minutes; every seed locks in a band at all three. Cost against the 15 asked: signoff/pending, bench-taps; doc/failures.md, cost of the taps and
+delay-line benches.
 """
 from __future__ import annotations
 
@@ -83,6 +89,7 @@ import os
 import re
 import resource
 import sys
+import threading
 import time
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -99,16 +106,25 @@ SPICE = ROOT / "spice"
 FIN = 2.5e9                 # the row's input frequency
 SEEDS = tuple(range(1, 31))  # the specification's 30 fixed seeds
 SIGMA_1FIN = 0.025          # V, delvtrand sigma of one fin (specification, conditions of every bench)
-SEARCH_CYCLES = 8           # cycles of a reference run: P0 edges 2..6 reach P8 (D near T), five for the
-                            # settling fit
-SHORT_CYCLES = 6            # cycles of a run read against its reference: edges 2..4 reach P8. Read so against
+SEARCH_CYCLES = 7.7         # input cycles of a reference run: P0's edge n leaves at (n + 0.5) T, so edges 2..6
+                            # reach P8 by 7.7 T for D up to 1.15 T (a search starts within 6% of T), five for
+                            # the settling fit; a run's end after its last edge moves none before it (the
+                            # 8-cycle run it replaces reads the same edges: doc/failures.md, cost of the taps
+                            # and delay-line benches)
+BOUND_CYCLES = 8            # the same at a band's bounding end, where D may lie 1.5 T away
+SHORT_CYCLES = 5.7          # input cycles of a run read against its reference: edges 2..4 reach P8 (D up to
+                            # 1.15 T). Read so against
                             # a reference 5 to 187 mV away in the same band (the 30 pairs of reference runs of
                             # seeds 2 to 30 in `signoff sim signoff/pohtap.toml taps --corner tt`, commit
                             # 2cfbb2a, the second run's first 6 cycles read against the first), D came within
                             # 0.041 ps of the second run's own settling fit wherever the last difference lay
                             # within AGAINST_PS of its final value (23 pairs), and within 0.092 ps in the other
                             # 7; e_k within 0.066 ps. With 5 cycles (edges 2, 3) D missed by up to 0.19 ps.
-LONG_CYCLES = 12            # a reference run whose edges did not show it settled runs again this long
+LONG_CYCLES = 10.7          # a reference run whose edges did not show it settled runs again this long: edges 2..9
+                            # reach P8 (D up to 1.15 T). At ss, where 13 of 31 references of 7.7 cycles left
+                            # their last edge 0.30 to 0.50 ps from the final value (ratio 0.59 to 0.63 an
+                            # edge), edge 9 of their 12-cycle runs lay at most 0.124 ps from it (`signoff sim
+                            # signoff/pohtap.toml taps --corner ss` on aabd38c)
 SEARCH_RUNS = 4             # runs a search at most (nominal and each seed)
 BIAS_STEP = 0.005           # V, the step of the bias's DC sweep
 BOUND_MARGIN = 0.05         # an unsettled run bounds D where every edge read lies beyond T by this fraction
@@ -618,7 +634,7 @@ def arm_source(c: loop.Corner) -> str:
     return f"pwl(0 0 {ARM_AT:.6g} 0 {ARM_AT + 20e-12:.6g} {c.vdd})"
 
 
-def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: int,
+def deck_body(c: loop.Corner, flat: Flat, band: int, vctrl: float, ncyc: float,
               delv: dict[str, float] | None, title: str) -> tuple[str, float]:
     tstop = ncyc * c.T
     body = f"""* taps deck: {title}; band {band}, vctrl {vctrl:.6f} V, {c.fin / 1e9:g} GHz
@@ -638,7 +654,7 @@ Varm arm 0 {arm_source(c)}
     return body, tstop
 
 
-def run_taps(c, flat, band, vctrl, name, delv=None, ncyc=SEARCH_CYCLES, supplies: bool = False) -> dict:
+def run_taps(c, flat, band, vctrl, name, delv=None, ncyc: float = SEARCH_CYCLES, supplies: bool = False) -> dict:
     """One run of the taps deck: the followed edges (index, times[n, 9]); with supplies, the run's supply
     currents (vdd_line: the line, its dummy stages and tap buffers; vdd: the rest of the DLL's part)."""
     body, tstop = deck_body(c, flat, band, vctrl, ncyc, delv, name)
@@ -666,11 +682,11 @@ class Point:
     idx: np.ndarray
     times: np.ndarray
     ratio: float
-    ncyc: int
+    ncyc: float
     run: dict
 
 
-def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
+def _settled(c, run: dict, name: str, v: float, ncyc: float) -> Point:
     info: dict = {}
     try:
         off = taperr.settled_offsets(run["idx"], run["times"], info=info)
@@ -682,8 +698,8 @@ def _settled(c, run: dict, name: str, v: float, ncyc: int) -> Point:
     return Point(v, float(off[-1]), off, run["idx"], run["times"], info["ratio"], ncyc, run)
 
 
-def measure_point(c, flat, band, v, name, delv=None, ncyc=SEARCH_CYCLES, supplies=False,
-                  long: int = LONG_CYCLES) -> Point:
+def measure_point(c, flat, band, v, name, delv=None, ncyc: float = SEARCH_CYCLES, supplies=False,
+                  long: float = LONG_CYCLES) -> Point:
     """A reference reading: a run of ncyc cycles, D and the offsets at their settled values (the settling
     fit over its own edges, taperr.settled_offsets); a run whose edges do not show it settled runs again
     for `long` cycles. A run through which no edge passes is not run again."""
@@ -718,19 +734,43 @@ def measure_against(c, flat, band, v, name, ref: Point, delv=None, supplies=Fals
     return Point(v, float(off[-1]), off, run["idx"], run["times"], ref.ratio, SHORT_CYCLES, run)
 
 
+class LongStarts:
+    """Per band, the reference runs of this bench and how many had to run again long (LONG_CYCLES): in a band
+    where at least two did, and at least half, the next reference runs that long at once rather than run
+    twice (at ss on aabd38c, 9 of 10 references in band 0 ran twice, 4 of 16 in band 1)."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.count: dict[int, list[int]] = {}
+
+    def first(self, band: int) -> float:
+        """The cycles a reference run in this band starts with."""
+        with self._lock:
+            refs, longs = self.count.get(band, [0, 0])
+        return LONG_CYCLES if longs >= 2 and 2 * longs >= refs else SEARCH_CYCLES
+
+    def note(self, band: int, ran_long: bool) -> None:
+        with self._lock:
+            c = self.count.setdefault(band, [0, 0])
+            c[0] += 1
+            c[1] += int(ran_long)
+
+
 def nearest(refs: list[Point], v: float) -> Point | None:
     """The reference nearest in control voltage, or None where there is none."""
     return min(refs, key=lambda p: abs(p.v - v)) if refs else None
 
 
-def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
+def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None, longs: LongStarts | None = None):
     """vctrl in `band` where the settled D = T within LOCK_TOL_PS, from vstart, at most SEARCH_RUNS runs:
     the first step with the slope -kd, then the secant through the two points nearest T
     (delay_line.next_vctrl), inside [vlo, vhi]. The first run is a reference reading (SEARCH_CYCLES, its own
     settling fit); each later one a short run read against the nearest reference run of this search, the
     same deck in the same band (a reference reading of its own where their tails do not cancel: a reference
-    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). Returns (the point
-    at D = T, the points run as (vctrl, D), this search's reference runs)."""
+    of another deck, the nominal's for a seed, read 0.6 ps off once, so none is shared). longs, where given,
+    sets the first run's cycles by the bench's references in this band so far and records this one
+    (LongStarts). Returns (the point at D = T, the points run as (vctrl, D), this
+    search's reference runs)."""
     points: list[tuple[float, float]] = []
     own: list[Point] = []
     v = vstart
@@ -738,8 +778,12 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
         name = f"{label}_r{k}"
         ref = nearest(own, v)
         try:
-            p = (measure_point(c, flat, band, v, name, delv) if ref is None
-                 else measure_against(c, flat, band, v, name, ref, delv))
+            if ref is None:
+                p = measure_point(c, flat, band, v, name, delv, longs.first(band) if longs else SEARCH_CYCLES)
+                if longs is not None:
+                    longs.note(band, p.ncyc >= LONG_CYCLES)
+            else:
+                p = measure_against(c, flat, band, v, name, ref, delv)
         except delay_line.NotMeasured as exc:
             raise SearchFailed(f"{label}: {exc}") from exc
         if p.ncyc != SHORT_CYCLES:
@@ -760,44 +804,75 @@ def search(c, flat, band, vstart, kd, vlo, vhi, label, delv=None):
 # ------------------------------------------------------------------------------------------------
 # where each sample locks: the bias's own currents and the line's band ends
 
-def stage_probe(lib: dict[str, Subckt]) -> str:
-    """Copies of a line stage's two starve stacks, each the chain from the first inverter's switch (the
-    device gated by the stage's input) to its rail: the starve devices on vbn (vbp) and their source
-    resistors, found by the nets that join them, the switch's side held at vdd/2 by Vprn (Vprp): the
-    currents the bias sets in every stage."""
-    stage = _level(lib, "vcdl_stage")
+def _starve_chain(stage: Subckt, gate_in: str, tag: str, gate: str, rail: str) -> tuple[list[Element], dict, str]:
+    """The chain of one inverter of a line stage from its switch on `rail` (the device gated by `gate_in`)
+    to that rail: the starve devices on `gate` and their source resistors, found by the nets that join
+    them. Returns (the chain's elements, their nets renamed pr<tag>_*, the switch's drain net)."""
     els = stage.elements
 
     def ends(e):
         return (e.nodes[0], e.nodes[2]) if e.kind == "N" else (e.nodes[0], e.nodes[1])
 
+    sw = [e for e in els if e.kind == "N" and e.nodes[1] == gate_in and e.nodes[3] == rail]
+    if len(sw) != 1:
+        raise DeckError(f"{stage.where}: vcdl_stage has {len(sw)} switches on {gate_in} to {rail}, one expected")
+    net, used, names, chain = sw[0].nodes[2], {sw[0].name}, {}, []
+    names[net] = f"pr{tag}_d"
+    while net != rail:
+        nxt = [e for e in els if e.name not in used and net in ends(e)
+               and ((e.kind == "N" and e.nodes[1] == gate) or e.kind == "R")]
+        if len(nxt) != 1:
+            raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack does not run from the switch "
+                            f"{sw[0].name} to {rail} as one chain (at {net})")
+        e = nxt[0]
+        used.add(e.name)
+        chain.append(e)
+        a, b = ends(e)
+        net = b if a == net else a
+        if net != rail:
+            names[net] = f"pr{tag}_{len(names)}"
+    if not any(e.kind == "N" for e in chain):
+        raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack holds no starve device")
+    return chain, names, sw[0].nodes[0]
+
+
+def line_stages(lib: dict[str, Subckt]) -> list[str]:
+    """The line's stages between P0 and P8, in order: the instances of vcdl_stage whose outputs drive the
+    tap buffers of P1..P8 (spice/vcdl.spice)."""
+    line = _level(lib, "vcdl")
+    bufs = {e.nodes[1]: e.nodes[0] for e in line.elements if e.kind == "X" and e.ref.lower() == "tapbuf"}
+    stages = {e.nodes[1]: e.name.lower() for e in line.elements if e.kind == "X" and e.ref.lower() == "vcdl_stage"}
     out = []
-    for tag, gate, rail in (("n", "vbn", "vss"), ("p", "vbp", "vdd")):
-        sw = [e for e in els if e.kind == "N" and e.nodes[1] == "in" and rail in (e.nodes[3],)]
-        if len(sw) != 1:
-            raise DeckError(f"{stage.where}: vcdl_stage has {len(sw)} input switches on {rail}, one expected")
-        net, used, names = sw[0].nodes[2], {sw[0].name}, {}
-        names[net] = f"pr{tag}_d"
-        while net != rail:
-            nxt = [e for e in els if e.name not in used and net in ends(e)
-                   and ((e.kind == "N" and e.nodes[1] == gate) or e.kind == "R")]
-            if len(nxt) != 1:
-                raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack does not run from the input "
-                                f"switch {sw[0].name} to {rail} as one chain (at {net})")
-            e = nxt[0]
-            used.add(e.name)
-            a, b = ends(e)
-            net = b if a == net else a
-            if net != rail:
-                names[net] = f"pr{tag}_{len(names)}"
-            nodes = [names.get(n, {"vss": "0", "vdd": "vdd"}.get(n, n)) for n in e.nodes]
-            if e.kind == "N":
-                out.append(" ".join([f"Nprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
-            else:
-                out.append(" ".join([f"Rprb_{e.name}", *nodes, e.ref] + [f"{k}={v}" for k, v in e.params.items()]))
-        if len(used) < 2:
-            raise DeckError(f"{stage.where}: vcdl_stage's {gate} stack holds no starve device")
-    return "\n".join(out + ["Vprn prn_d 0 {vdd/2}", "Vprp prp_d 0 {vdd/2}"]) + "\n"
+    for k in range(1, taperr.NTAPS):
+        node = bufs.get(f"p{k}")
+        if node is None or node not in stages:
+            raise DeckError(f"{line.where}: no stage of the line drives P{k}'s tap buffer")
+        out.append(stages[node])
+    return out
+
+
+def line_probe(lib: dict[str, Subckt], delv: dict[str, float] | None = None) -> str:
+    """Copies of the starve stacks a rising edge passes through in each stage between P0 and P8: the
+    first inverter's nmos chain (its output falls) and the second's pmos chain (the stage's output rises),
+    the switch's side held at vdd/2 by Vprn<k> (Vprp<k>), each device with the delvtrand its original
+    carries in the taps deck (flat name N<line>_<stage>_<device>): the currents the bias and the stage's
+    own starve devices set in every stage of the line."""
+    stage = _level(lib, "vcdl_stage")
+    nchain, nnames, x = _starve_chain(stage, "in", "n", "vbn", "vss")
+    pchain, pnames, _ = _starve_chain(stage, x, "p", "vbp", "vdd")
+    delv = delv or {}
+    out = []
+    for k, inst in enumerate(line_stages(lib), start=1):
+        for chain, names in ((nchain, nnames), (pchain, pnames)):
+            for e in chain:
+                nodes = [f"{names[n]}{k}" if n in names else {"vss": "0", "vdd": "vdd"}.get(n, n) for n in e.nodes]
+                flat = f"{e.kind}{LINE}_{inst}_{e.name}"
+                params = [f"{p}={v}" for p, v in e.params.items()]
+                if e.kind == "N" and flat in delv:
+                    params.append(f"delvtrand={delv[flat]:.6e}")
+                out.append(" ".join([f"{e.kind}prb{k}_{e.name}", *nodes, e.ref, *params]))
+        out += [f"Vprn{k} prn_d{k} 0 {{vdd/2}}", f"Vprp{k} prp_d{k} 0 {{vdd/2}}"]
+    return "\n".join(out) + "\n"
 
 
 def bias_flat(lib: dict[str, Subckt]) -> Flat:
@@ -809,19 +884,23 @@ def bias_flat(lib: dict[str, Subckt]) -> Flat:
 
 
 def bias_r(c, lib, bflat: Flat, name: str, delv=None) -> tuple[np.ndarray, np.ndarray]:
-    """r(vctrl) = 1/I_n + 1/I_p of a line stage's starve stacks on the bias's vbn and vbp (a DC sweep of
-    vctrl over 0..vdd): a starved stage's delay goes about as C V r / 2, so D is nearly straight in r."""
-    body = f"""* the bias and a stage's starve stacks over vctrl ({name})
+    """r(vctrl): over the line's stages between P0 and P8, the mean of 1/I_n + 1/I_p of the starve stacks
+    a rising edge passes (line_probe) on the bias's vbn and vbp, each with its own delvtrand and the bias's
+    (a DC sweep of vctrl over 0..vdd): a starved stage's delay goes about as C V r / 2, so D is nearly
+    straight in r, and a sample's own starve devices move its D as their currents do."""
+    n = len(line_stages(lib))
+    body = f"""* the bias and the line's starve stacks over vctrl ({name})
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 0
-{deck_lines(bflat, delv)}{stage_probe(lib)}.option rshunt=1e10
+{deck_lines(bflat, delv)}{line_probe(lib, delv)}.option rshunt=1e10
 .dc Vctrl 0 {{vdd}} {BIAS_STEP}
 """
-    r = fit.run_dc(runner.build_deck(body), c.folder / name, "run", ["i(vprn)", "i(vprp)"])
-    i_n, i_p = np.abs(r["i(vprn)"]), np.abs(r["i(vprp)"])
-    if np.any(i_n <= 0) or np.any(i_p <= 0):
+    vecs = [f"i(vpr{t}{k})" for k in range(1, n + 1) for t in "np"]
+    r = fit.run_dc(runner.build_deck(body), c.folder / name, "run", vecs)
+    cur = np.abs(np.array([r[v] for v in vecs]))
+    if np.any(cur <= 0):
         raise runner.RunError(f"{name}: a starve stack carries no current")
-    return np.asarray(r["sweep"], dtype=float), 1.0 / i_n + 1.0 / i_p
+    return np.asarray(r["sweep"], dtype=float), np.mean(1.0 / cur[0::2] + 1.0 / cur[1::2], axis=0)
 
 
 @dataclass
@@ -940,7 +1019,8 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: band {band} holds T = {c.T * 1e12:.2f} ps; nominal search from {vstart:.5f} V (the line "
           f"model, {kd0 * 1e9:.4f} ps/mV)", flush=True)
     vlo, vhi = min(vcl, vch), max(vcl, vch)
-    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal")
+    longs = LongStarts()
+    p, pts, _ = search(c, flat, band, vstart, kd0, vlo, vhi, "nominal", longs=longs)
     v, d, off = p.v, p.d, p.off
     model.load = float(d - model.delay(band, v, grid, r))
     kd = slope(pts, c.T, kd0)
@@ -951,7 +1031,7 @@ def nominal(c, lib, flat) -> dict:
     print(f"taps: KD at the nominal lock point {kd * 1e9:.4f} ps/mV against the model's {kd0 * 1e9:.4f}: the "
           "seeds' first steps take the model's KD scaled by their ratio", flush=True)
     return {"band": band, "v": v, "d": d, "off": off, "vlo": vlo, "vhi": vhi, "vfast": vfast, "vslow": vslow,
-            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r}
+            "kd": kd, "kd_scale": kd / kd0, "model": model, "bflat": bflat, "grid": grid, "r": r, "long": longs}
 
 
 def confirm_none(c, flat, nom, seed, delv, grid, r, why):
@@ -964,7 +1044,7 @@ def confirm_none(c, flat, nom, seed, delv, grid, r, why):
     band, v = (0, nom["vfast"]) if slow else (7, nom["vslow"])
     name = f"seed{seed}_bound"
     try:
-        d = measure_point(c, flat, band, v, name, delv).d
+        d = measure_point(c, flat, band, v, name, delv, BOUND_CYCLES).d
     except delay_line.NoEdge as exc:
         if slow:
             raise SearchFailed(f"seed{seed}: {why}; band {band} at {v:.4f} V passes no edge ({exc})") from exc
@@ -1015,7 +1095,8 @@ def one_seed(c, lib, flat, nom, seed):
     runs = 0
     while True:
         try:
-            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv)
+            p, pts, _ = search(c, flat, band, vstart, kd, nom["vlo"], nom["vhi"], f"seed{seed}_b{band}", delv,
+                               nom["long"])
             break
         except OutOfBand as ob:
             runs += len(ob.points)
