@@ -961,5 +961,17 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
   tau_b 0.506 ns, band 1 at 0.4163 V, g 0.0516; locked = 1; static phase error 0.341 ps, dj_pp 0.233 ps,
   step_error_pct 9.44 (6.28 in that run; transistors tau 18.1 cycles, g 0.0582; the model 19.8 cycles,
   g 0.0531): met.
+  At ff (--corner ff): tau_b 0.319 ns, band 4 at 0.4156 V, g 0.0951; locked = 1; static phase error
+  0.221 ps, dj_pp 0.184 ps, step_error_pct 12.43 (10.10 in that run; transistors g 0.1060, above the
+  window's 0.1 as before: G4): met.
+- Delay-line bench at tt (`signoff sim signoff/pohtap.toml delay_line --corner tt -j 1` on b10e6cc):
+  delay_min 259.77 ps, delay_max 756.92 ps, band_overlap 26.311%, KD at lock 539.0 ps/V, tap_error_det
+  0.4401 ps (the line alone 0.3963), line power 154.53 uW; the sign-off run named in README.md (an earlier
+  bias sheet) read 254.05, 758.47, 29.633%, 562.3, 0.4430 (0.3927), 154.5: all rows met.
 - Start-up (a scratch transient of the cell, vdd ramped from 0 in 200 ns, vctrl at 0): ibn settles at
   0.3984 / 0.3939 / 0.4358 / 0.3725 V (tt / ss_cold / ss / ff), as on ae9522e's netlist; N22 on vbn holds.
+- Kept: the bias's share falls below 5% at all four corners with the bias pole faster than before and
+  20 uW less power, and the loop bench meets its rows at all four. The price: model_agreement at tt rose
+  from 4.8 to 13.3% (limit 20), KD at lock about 2 to 4% lower, band_overlap at tt 26.3% against 29.6%.
+  What is left of the bias's share is the replicas' own starve devices (3.5 of 3.7% at tt), which only
+  more replica fins or degenerated stage stacks can cut.
