@@ -938,9 +938,9 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
 - Operating point: bias bench at tt (`signoff sim signoff/pohtap.toml bias --corner tt -j 1` on b10e6cc):
   vbn 0.34571, vbp 0.34816, ibn 0.39835 V at vctrl 0.35 V; the line's starve current over vctrl 0.25..0.45 V
   28.65..38.19 uA (n), 29.84..39.34 uA (p); bias power 71.2 uW. The same deck on ae9522e's netlist
-  (benches/bias.sp by ngspice, tt): 0.34586, 0.34777, 0.39835 V; 28.62..38.27 and 29.80..39.46 uA; 90.9 uW. In a scratch operating-point deck of the cell with
-  one line half-stage a side (benches/bias.sp's circuit) the starve currents over vctrl 0.15..0.50 V stay
-  within 2.8% of ae9522e's at tt, ss, ss_cold, ff and ff at 0.665 V, 125 C (the widest: ss, n -2.2% and p
+  (benches/bias.sp by ngspice, tt): 0.34586, 0.34777, 0.39835 V; 28.62..38.27 and 29.80..39.46 uA; 90.9 uW.
+  In a scratch operating-point deck of the cell with one line half-stage a side (benches/bias.sp's
+  circuit) the starve currents over vctrl 0.15..0.50 V stay within 2.8% of ae9522e's at tt, ss, ss_cold, ff and ff at 0.665 V, 125 C (the widest: ss, n -2.2% and p
   +2.75% at the slow end); at 0.55 V, beyond compliance, where the old sheet's N3 left saturation first,
   up to +2.6% (n) and +5.0% (p). Bias power 47.8 to 92.8 uW over those corners (61.9 to 114.2 before).
   The starve current's supply sensitivity at tt is unchanged: +14.0% (n and p) for +10% of vdd, against
@@ -967,11 +967,15 @@ detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
 - Delay-line bench at tt (`signoff sim signoff/pohtap.toml delay_line --corner tt -j 1` on b10e6cc):
   delay_min 259.77 ps, delay_max 756.92 ps, band_overlap 26.311%, KD at lock 539.0 ps/V, tap_error_det
   0.4401 ps (the line alone 0.3963), line power 154.53 uW; the sign-off run named in README.md (an earlier
-  bias sheet) read 254.05, 758.47, 29.633%, 562.3, 0.4430 (0.3927), 154.5: all rows met.
+  bias sheet) read 254.05, 758.47, 29.633%, 562.3, 0.4430 (0.3927), 154.5: all rows met. At ss (--corner
+  ss): delay_min 321.30 ps, delay_max 885.37 ps, band_overlap 7.680%, KD 493.0 ps/V, tap_error_det 0.3224 ps,
+  line 130.09 uW; the same command on ae9522e's sheet: 321.68, 883.24, 6.519%, 493.0, 0.3282, 130.05 (that
+  run 317.10, 899.22, 10.700%, 546.6, 0.3225): the second trial, not this one, took ss's overlap down.
 - Start-up (a scratch transient of the cell, vdd ramped from 0 in 200 ns, vctrl at 0): ibn settles at
   0.3984 / 0.3939 / 0.4358 / 0.3725 V (tt / ss_cold / ss / ff), as on ae9522e's netlist; N22 on vbn holds.
 - Kept: the bias's share falls below 5% at all four corners with the bias pole faster than before and
   20 uW less power, and the loop bench meets its rows at all four. The price: model_agreement at tt rose
-  from 4.8 to 13.3% (limit 20), KD at lock about 2 to 4% lower, band_overlap at tt 26.3% against 29.6%.
-  What is left of the bias's share is the replicas' own starve devices (3.5 of 3.7% at tt), which only
+  from 4.8 to 13.3% (limit 20) and KD at lock is 2 to 4% lower; band_overlap reads 26.3% at tt (29.6% in
+  the sign-off run, an earlier sheet) and 7.68% at ss (6.52% on ae9522e).
+  What is left of the bias's share is the replicas' own starve devices (3.6 of 3.7% at tt), which only
   more replica fins or degenerated stage stacks can cut.
