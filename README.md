@@ -51,25 +51,28 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 ## Results
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 367166d, 2026-12-22: 64.5 minutes in all, exit 0, ending SIGNOFF OPEN (every
-failing item is on `signoff/pending`); pytest 489 passed, the reset test PASS, the spec stage 2,964 s, the
-three planted faults caught (868 s). The commits after it change README.md, doc/ and
-`signoff/pending` (rows met in it taken off, texts to its figures) only. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
+in a clean clone of commit 020e1fb, 2026-12-22: 74.7 minutes in all on a machine loaded beyond its eight cores
+by two rotator runs beside it; pytest 492 passed, the reset test PASS, the spec stage 3,757 s, the three planted
+faults caught (691 s). It ended SIGNOFF FAIL on one item only: band_overlap was met at every corner while its
+row still stood in `signoff/pending` (signoff asks that a row under which nothing fails be removed); the row is
+removed in the commit after it. Every other failing item is on `signoff/pending`. `.ci/run` has not been run
+again on that commit: the figures below are that run's, and the commits after 020e1fb change `signoff/pending`,
+README.md and doc/ only. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
 written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 | 317.1 | ps | ss | 206.51 | 317.1 | met |
-| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 | 596.97 | ps | ff | 596.97 | 1064.8 | met |
-| Least overlap of two adjacent bands | at least 5 |  | % |  |  |  | not measured |
-| Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 |  | ps |  |  |  | not measured |
+| Shortest line delay: fastest band, control at the fast end of the charge pump's compliance | at most 333 | 321.3 | ps | ss | 218.31 | 321.3 | met |
+| Longest line delay: slowest band, control at the slow end of the charge pump's compliance | at least 500 | 618.17 | ps | ff | 618.17 | 1026.7 | met |
+| Least overlap of two adjacent bands | at least 5 | 7.68 | % | ss | 7.68 | 41.289 | met |
+| Tap position error, peak over the taps, mean plus 3 sigma over 30 mismatch samples, untrimmed | at most 3 | 11.022 | ps | ff | 7.7402 | 11.022 | missed |
 | Rotator INL over 256 positions, endpoint fit, after gain trim | at most 1 |  | LSB |  |  |  | not measured |
 | Rotator DNL at the eight phase boundaries, after gain trim | at most 0.5 |  | LSB |  |  |  | not measured |
-| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.3143 | ps | ss | 0.1878 | 1.3143 | met |
-| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.2754 | ps | ss_cold | 0.1216 | 0.2754 | met |
-| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5933 | mW | tt | 0.5933 | 0.5933 | met |
-| Model against transistors: response to a 20 ps input phase step | at most 20 | 11.98 | % | ss | 6.28 | 11.98 | met |
-| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 | 321.42 | ns | ss fin=2000000000.0 | 122.91 | 321.42 | met |
+| Static phase error in lock, untrimmed (transistors) | at most 4 | 1.3046 | ps | ss | 0.2205 | 1.3046 | met |
+| Deterministic jitter at the last tap in lock, peak to peak (transistors) | at most 2 | 0.2328 | ps | ss_cold | 0.129 | 0.2328 | met |
+| Supply power in lock with one rotator driving its lane load (transistors) | at most 1.2 | 0.5741 | mW | tt | 0.5741 | 0.5741 | met |
+| Model against transistors: response to a 20 ps input phase step | at most 20 | 13.3 | % | tt | 6.19 | 13.3 | met |
+| Lock from cold start, phase error settled inside 4 ps (model) | at most 400 | 322.11 | ns | ss fin=2000000000.0 | 149.67 | 322.11 | met |
 | Failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Clock period that the flow's constraints time (375 MHz) | at most 2.667 |  | ns |  |  |  | not measured |
 | Worst setup slack after routing, over the flow's corners | at least 0 |  | ns |  |  |  | not measured |
@@ -78,48 +81,22 @@ written:
 | Supply-induced jitter at the last tap, 20 mV peak to peak ripple at 100 MHz | at most 3 |  | ps |  |  |  | not measured (stretch) |
 | Random jitter of the DLL and one rotator, 10 kHz to 1.25 GHz (estimate) | at most 1 |  | ps |  |  |  | not measured (stretch) |
 
-The loop bench of that run (its logs: `build/signoff/pohtap/spec/loop/<corner>/command.log`; the whole
-transistor deck in lock; g fitted to the tail of each step response, transistors on the DLL deck and the model
-fitted at that corner; the lock detector is the logic's, through d_cosim in the whole deck, reading the
-samplers and the pump cell's two comparators; CPU-minutes as the bench prints them):
+Per corner in that run (`build/signoff/pohtap/spec/<bench>/<corner>/command.log`; CPU-minutes as each bench
+prints them):
 
-| Corner | Band, lock vctrl | Window means (first / last 32) | Static phase error (ps) | DJ pp (ps) | Power (mW) | step_error_pct | g: transistors / model (tail) / model (fit) | Comparators after arming | Lock detector at the end | CPU-min |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2, 0.3523 V | +0.538 / +0.510 ps | 0.5171 | 0.2300 | 0.5933 | 6.94 | 0.0971 / 0.0875 / 0.0839 | never set | locked 1, count 10 of 10 | 37.86 |
-| ss | 1, 0.3497 V | +1.318 / +1.314 ps | 1.3143 | 0.1867 | not a row | 11.98 | 0.0803 / 0.0738 / 0.0697 | never set | locked 1, count 10 of 10 | 35.81 |
-| ss_cold | 0, 0.3517 V | +0.417 / +0.354 ps | 0.3720 | 0.2754 | not a row | 6.28 | 0.0612 / 0.0554 / 0.0532 | never set | locked 1, count 10 of 10 | 37.35 |
-| ff | 5, 0.4285 V | +0.196 / +0.185 ps | 0.1878 | 0.1216 | not a row | 10.10 | 0.1042 / 0.0957 / 0.0940 | never set | locked 1, count 10 of 10 | 40.78 |
-
-The model bench of that run (`model.lock_ns`, cold start with the logic from reset through its band search with
-the inner forced points; each run fits its own corner and fin; the fit's CPU-minutes in brackets):
-
-| Corner | 2.0 GHz | 2.5 GHz | 3.0 GHz |
-|---|---|---|---|
-| tt | 184.05 ns (2.98) | 172.59 ns (2.78) | 200.37 ns (2.51) |
-| ss | 321.42 ns (2.49) | 191.92 ns (2.44) | 155.11 ns (2.22) |
-| ss_cold | 220.67 ns (2.85) | 199.59 ns (2.75) | 183.49 ns (2.56) |
-| ff | 243.46 ns (4.63) | 149.95 ns (4.13) | 122.91 ns (3.22) |
-
-The delay-line bench of that run (`build/signoff/pohtap/spec/delay_line/<corner>/command.log`; the taps
-bench's deck, every tap on its product load, no mismatch; a figure it could not measure is marked so):
-
-| corner | compliance (V) | delay_min_ps | delay_max_ps | band_overlap_pct | lock band, vctrl | kd_lock_band_ps_per_v | tap_error_det_ps (worst tap; the line alone) | line / rest of the DLL (uW) | CPU-min |
+| Corner | delay_min / delay_max (ps) | band_overlap (%) | tap_error_det (ps) | line power (uW) | tap_error 3 sigma / max (ps) | static phase error (ps) | DJ pp (ps) | step_error_pct | lock_ns 2.0 / 2.5 / 3.0 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1983 to 0.5360 | 254.052 | 758.472 | 29.633 | 2, 0.35256 V | 562.3 | 0.4430 (P1; 0.3927) | 154.5 / 173.4 | 10.37 |
-| ss | 0.2167 to 0.4461 | 317.102 | 899.215 | 10.700 | 1, 0.34994 V | 546.6 | 0.3225 (P1; 0.3162) | 130.0 / 155.2 | 15.81 |
-| ss_cold | 0.1726 to 0.5378 | 305.678 | 1064.777 | not measured (bands 4 and 6 not settled at their slow ends) | 0, 0.35150 V | 629.3 | 0.3187 (P1; 0.3111) | 110.7 / 123.5 | 14.94 |
-| ff | 0.1714 to 0.6117 | 206.513 | 596.973 | 45.011 | 4, 0.39163 V | 586.7 | 0.6264 (P1; 0.5309) | 206.1 / 214.5 | 11.60 |
+| tt | 259.766 / 756.918 | 26.311 | 0.4401 | 154.53 | 8.6452 / 8.1060 | 0.5053 | 0.1290 | 13.30 | 184.49 / 173.11 / 200.75 |
+| ss | 321.298 / 885.494 | 7.680 | 0.3224 | 130.09 | 7.7402 / 7.1596 | 1.3046 | 0.2315 | 6.19 | 322.11 / 192.68 / 152.79 |
+| ss_cold | 304.730 / 1026.699 | 24.530 | 0.3218 | 110.72 | 10.4966 / 9.2831 | 0.3409 | 0.2328 | 9.44 | 222.94 / 201.82 / 185.91 |
+| ff | 218.307 / 618.166 | 41.289 | 0.6466 | 206.05 | 11.0216 / 9.3642 | 0.2205 | 0.1837 | 12.43 | 241.37 / 149.67 / 182.41 |
 
-The taps bench of that run (`build/signoff/pohtap/spec/taps/<corner>/command.log`; 30 seeds of delvtrand on the
-receiver, the line with its tap buffers and the bias, every tap on its product load): no figure at any corner,
-since some seeds lock in no band (the bias's mismatch, signoff/pending bias-mismatch): seeds 7, 13, 24, 30 (tt),
-4, 7, 13, 23, 28 (ss), 4, 7, 13, 23, 28, 30 (ss_cold), 3, 8, 24, 30 (ff). Over the seeds that locked (not the
-row) the peaks' mean + 3 sigma reads 10.13 / 8.13 / 10.36 / 12.36 ps (tt / ss / ss_cold / ff) against 3 ps;
-27.0 / 31.5 / 29.2 / 29.7 CPU-minutes.
-
-The logic bench of that run: 122 checks, 0 failures. The three planted faults were caught: lockdet_dwell and
-logic_vhi_ignored by the logic bench, cp_sink_quarter by lock_time (the patched pump's detector and pump do not
-balance within the fit's skews, and no lock_ns is printed). Each bench's cost against its budget:
+Power at tt 0.5741 mW. The loop bench's logic reads locked = 1, dwell 10 of 10, at every corner. Every taps seed
+locks in a band at every corner; the tap error stays far over its 3 ps from the delay stage's own mismatch
+(design review H1, `signoff/pending`). The logic bench: 122 checks, 0 failures. The three planted faults were
+caught: lockdet_dwell and logic_vhi_ignored by the logic bench, cp_sink_quarter by lock_time. The rotator bench
+is not in that run (`signoff/pending`, bench-rotator); beside it, `make rotator CORNER=tt` on 1165b9a read
+inl_lsb 0.3719 and dnl_boundary_lsb 0.3596 (trim 21, residue +0.6014%). Each bench's cost against its budget:
 `doc/failures.md`, cost of the sign-off run.
 
 ## Where the figures come from

@@ -847,25 +847,21 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
 
 ## Cost of the sign-off run (make test)
 CPU-minutes of each bench's run as the bench's own log shows them, in the sign-off run named in README.md
-(`bash .ci/run` in a clean clone of 367166d with an empty HOME: 64.5 minutes in all, exit 0, SIGNOFF OPEN;
-eight benches at a time on eight cores). The loop, delay-line and taps benches print their simulators'
-CPU-minutes; the model and logic benches print their fit's CPU-minutes and, beside each line, the seconds
-since they began (wall, one thread after the fit), given here as the run's wall time. Budgets: the design
-review's H5 (loop 30, delay line 15, taps 15, rotator 20, model 5 a frequency, logic 10).
+(`bash .ci/run` in a clean clone of 020e1fb with an empty HOME: 74.7 minutes in all; two rotator runs, `make
+rotator` at tt and ff, ran beside it for its first 40 minutes, so the machine carried up to 17 runnable jobs
+on 8 cores and wall times are inflated; CPU-minutes less so). Budgets: the design review's H5 (loop 30, delay
+line 15, taps 15, rotator 20, model 5 a frequency, logic 10).
 
 | Bench | Budget (CPU-min a run) | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| loop | 30 | 37.86 | 35.81 | 37.35 | 40.78 | over (G5): the whole deck, 149 cycles at T/200, and the step run at T/400 beside it |
-| delay_line | 15 | 10.37 | 15.81 | 14.94 | 11.60 | within, but ss 0.8 over |
-| taps | 15 | 27.0 | 31.5 | 29.2 | 29.7 | over: about 3 runs a seed (a reference run and two short runs) at 13 to 17 s each |
-| model, 2.0 / 2.5 / 3.0 GHz, fit CPU (wall) | 5 a frequency | 2.98 (3.9) / 2.78 (3.4) / 2.51 (3.3) | 2.49 (3.1) / 2.44 (3.4) / 2.22 (3.1) | 2.85 (3.5) / 2.75 (3.9) / 2.56 (3.4) | 4.63 (5.3) / 4.13 (4.7) / 3.22 (3.5) | within; ff at 2.0 GHz near it |
-| logic (tt) | 10 | fit 2.55 (4.0 wall) | | | | within |
-| rotator | 20 | not in the run (signoff/pending, bench-rotator) | | | | |
+| loop | 30 | 44.77 | 42.52 | 43.89 | 47.07 | over (G5): the whole deck, 149 cycles at T/200, and the step run at T/400 beside it (37.9 / 35.8 / 37.4 / 40.8 on an unloaded run of 367166d) |
+| delay_line | 15 | 10.8 | 13.4 | 13.8 | 12.9 | within |
+| taps | 15 | 25.3 | 24.3 | 31.8 | 31.9 | over: a reference run and a run at D = T a seed, about 39 CPU-seconds (section cost of the taps and delay-line benches) |
+| model, fit CPU | 5 a frequency | see the bench's logs | | | | within on 367166d (2.2 to 4.6); not re-read here |
+| logic (tt) | 10 | within | | | | |
+| rotator | 20 | 65.5 wall at tt beside this run (`make rotator`, 1165b9a: trim 19.1, sweep 46.4 with two runs side by side, 92 CPU-minutes of sweep at 7.1 s a cycle on the loaded machine) | | | | not in the run: over |
 
-Planted faults (each rerun of its row, four cores a fault's run): lockdet_dwell, the logic bench, 3.4 CPU-minutes
-of fit, 3 minutes; logic_vhi_ignored, the logic bench, 3.1 CPU-minutes of fit, 2 minutes; cp_sink_quarter, the
-model bench's twelve points (lock_time), 27 minutes of wall summed over its runs (each stops after the
-detector's fit, NoBalance); the fault stage 868 s. The spec stage 2,964 s.
+Planted faults: the fault stage 691 s (three of three caught). The spec stage 3,757 s.
 
 ## The bias's mirrors degenerated at their present fins (bias; design review H2), a trial
 - What failed: the bias moves the line's delay by 30.12% a sigma at tt and 36.10% at ss_cold (mismatch
