@@ -335,9 +335,10 @@ time. Each case and the state of its fix; figures name their runs.
      - The mismatch bench (``pohtap/mismatch.py``, ``signoff sim signoff/pohtap.toml mismatch --corner C``):
        each stage device's one-sigma shift of the rising stage delay and their root-sum-square, at most
        0.7 ps; the taps bench (tap_error at most 3 ps).
-     - Open (pending ``H1``): the present stage reads 2.07 ps at tt and 2.06 ps at ss_cold (commit d3536cb's
-       tree; 1.99 / 1.51 / 1.94 / 2.53 ps at tt / ss / ss_cold / ff with the band capacitors of H4 on
-       f12d29d).
+     - Open (pending ``H1``), three attempts recorded (``doc/failures.md``, a trial of a degenerated delay
+       stage; the delay stage sized for mismatch, attempts 2 and 3): the kept stage reads 2.03 / 1.96 ps at
+       tt / ss_cold (ae9522e); the best attempt, 0.83 ps, slowed the bias's pole to 1.87 ns and was not kept.
+       tap_error in the sign-off run named in ``README.md``: 8.65 / 7.74 / 10.50 / 11.02 ps.
    * - H2
      - critical
      - The bias's mirrors (``cells/bias.sch``). A trial degenerated them by ideal resistors (150 to 195 mV)
@@ -346,10 +347,10 @@ time. Each case and the state of its fix; figures name their runs.
        model_agreement (92.36%, commit 89271f9): not kept (``doc/failures.md``, bias sized for mismatch).
      - The mismatch bench's bias part (each bias device's shift in % of line delay), below 5%; every
        taps-bench seed locks in a band.
-     - Open (pending ``bias-mismatch``): 30.12% at tt, 36.10% at ss_cold on the present bias (db491e1). A second trial,
-       resistors at the present fins, read 8.42% (tt) and 9.89% (ss_cold) with the bias's pole at 0.54 ns,
-       and the loop bench at tt met every row on its first step; not yet on the main line
-       (``doc/failures.md``, the bias's mirrors degenerated at their present fins).
+     - Fixed by a third trial (``doc/failures.md``, the bias below 5% of line delay, commit b10e6cc): each
+       replica's fixed current from an ideal resistor; 3.71 / 2.61 / 3.75 / 4.06% (tt / ss / ss_cold / ff,
+       mismatch bench), tau_b 0.406 ns; every taps seed locks in a band at every corner in the sign-off run
+       named in ``README.md``.
    * - H3
      - major
      - ``rtl/trim.sv`` asks for code 31 with ``dcal`` (K = 32), ``model/dtc.va``'s ``dcal`` is one unit; the
@@ -366,10 +367,8 @@ time. Each case and the state of its fix; figures name their runs.
      - ``cells/vcdl_stage.sch``: Cu 0.5 fF; b0 Cu and b1 2 Cu on x; b2 1.65 Cu on x and 3.6 Cu on out, each
        with its own switch, so that band 7's slow end carries 2.0 GHz at every corner.
      - The delay-line bench prints delay_max and band_overlap at every corner.
-     - delay_max met at all four corners (758.5 / 899.2 / 1064.8 / 597.0 ps at tt / ss / ss_cold / ff) and
-       band_overlap at tt, ss and ff (29.63 / 10.70 / 45.01%) in the sign-off run named in ``README.md``; no
-       band_overlap at ss_cold, where the slow ends of bands 4 and 6 do not settle within the bench's cycles
-       (pending ``pohtap:spec:band_overlap``).
+     - Fixed: delay_max and band_overlap met at all four corners in the sign-off run named in ``README.md``
+       (delay_max 618.2 ps worst at ff; band_overlap 7.68% worst at ss, 24.53% at ss_cold).
    * - H5
      - major
      - Each bench fits its own corner and fin in its own folder (``pohtap/fit.py``, ``pohtap/corner.py``; the
