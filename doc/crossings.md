@@ -239,8 +239,8 @@ and rotator benches do not run at the crossings); the loop gain is the estimate 
 ## Runs
 
 All runs are of commit e24768a (branch cross at main's HEAD; the crossings add no cell and change no deck), on this
-machine with two runs at a time and other work beside them, 2026-12-22, 19:49 to 20:39 UTC (the DTC copy after, to
-20:49):
+machine with two runs at a time and other work beside them, 2026-12-22, 19:49 to 20:39 UTC (the DTC copy from 20:38 to
+20:44):
 
 - `make crossings` as committed: it writes `build/crossings/pohtap.toml` (the three corners above over
   `signoff/pohtap.toml`) and runs, for each bench B of the fifteen and each corner C of ss_cold, ff_lowv_hot,
@@ -248,9 +248,9 @@ machine with two runs at a time and other work beside them, 2026-12-22, 19:49 to
   build/crossings/B.C`. Wall time 49.6 minutes (`time make crossings`: real 49m35s, user 98m02s) after `make
   netlists` (19 s).
 - The DTC at the vcdl bench's lock point at ff_rc_high: a copy of `benches/dtc.sp` with, before its test `if lk[1]
-  lt 0`, the lines `let lk[0] = 0.330703`, `let lk[1] = 0`, `let lk[2] = 400.056`, listed as bench
-  `dtclk_ff_rc_high` in a configuration that includes `build/crossings/pohtap.toml`, run as `signoff sim CONFIG
-  dtclk_ff_rc_high --corner ff_rc_high -j 1` (6.1 minutes).
+  lt 0`, the lines `let lk[0] = 0.330703`, `let lk[1] = 0`, `let lk[2] = 400.056` (in an `if 1` block), listed
+  as bench `dtclk_ff_rc_high` in a configuration that includes `build/crossings/pohtap.toml`, run as `signoff sim
+  CONFIG dtclk_ff_rc_high --corner ff_rc_high -j 1` (6.1 minutes).
 - Time of one run (seconds, least and most over the six points): tapbuf 1, bias 0 to 1, obuf 1 to 2, rx 7 to 8,
   vcdl_stage 12 to 14, bias_load 17 to 20, div8 20 to 22, pfd 21 to 23, tapff 35 to 37, pfdcp 60 to 69, arb 70 to
   80, cp 119 to 141, vcdl 127 to 165, sel8 138 to 155, dtc 242 to 352 (the DTC deck now runs the line's lock search
