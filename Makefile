@@ -113,11 +113,11 @@ rtl-reset: $(RTL) tests/rtl/tb_reset.sv
 	iverilog -g2012 -Wall -o build/rtl/tb_reset -s tb_reset tests/rtl/tb_reset.sv $(RTL)
 	vvp -n build/rtl/tb_reset
 
-# The rotator bench (pohtap/rotator.py), outside `make test`: it is not in signoff/pohtap.toml yet, since it
-# takes about an hour a corner (doc/failures.md) and CI's run must end within its time. `make rotator`
-# writes build/rotator/pohtap.toml (signoff/pohtap.toml and the bench's entry) and runs the bench at CORNER
-# (tt unless given), its run in build/rotator/CORNER. (The taps bench is in signoff/pohtap.toml: `signoff sim
-# signoff/pohtap.toml taps --corner C -j 1` runs it alone.)
+# The rotator bench (pohtap/rotator.py), outside `make test`: it is not in signoff/pohtap.toml yet, since its
+# four corners (about 43 minutes wall each, four at a time on this machine, doc/failures.md) would take CI's run
+# past its time. `make rotator` writes build/rotator/pohtap.toml (signoff/pohtap.toml and the bench's entry) and
+# runs the bench at CORNER (tt unless given), its run in build/rotator/CORNER. (The taps bench is in
+# signoff/pohtap.toml: `signoff sim signoff/pohtap.toml taps --corner C -j 1` runs it alone.)
 CORNER ?= tt
 OUTSIDE := rotator
 .PHONY: $(OUTSIDE)
@@ -126,7 +126,7 @@ $(OUTSIDE): netlists
 	@printf '%s\n' 'include = "signoff/pohtap.toml"' '[[bench]]' 'name = "$@"' \
 	  'command = "python3 -m pohtap.$@"' \
 	  'cell = ["rx", "pfd", "cp", "bias", "vcdl_stage", "tapbuf", "sel8", "seldec", "dtc", "arb", "tapff", "obuf", "div8"]' \
-	  'minutes = 100' > build/$@/pohtap.toml
+	  'minutes = 150' > build/$@/pohtap.toml
 	signoff sim build/$@/pohtap.toml $@ --corner $(CORNER) -j 1 --out build/$@/$(CORNER)
 
 # The rotator bench to its trim only (pohtap/rotator.py --trim-only): the lock point, the trim search and,

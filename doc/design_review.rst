@@ -73,15 +73,22 @@ Design review, first round (F1 to F11)
      - major
      - ``spice/vcdl.spice``: a dummy stage drives n0, a dummy stage loads n8, every tap buffer hangs on its node as a side branch.
      - ``benches/vcdl.sp`` prints the deterministic tap error (no mismatch) at lock: target at most 0.3 ps.
-     - Open: 0.474 ps tt, 0.322 ps ss, 0.666 ps ff (``signoff sim signoff/pohtap.toml vcdl --corner C`` on commit eef53b8's cells; at ss_cold 0.312 ps, same command on this tree); the error follows the ripple of vbn/vbp from the line's own switching (a T/2 pattern), and 100 fF of decoupling brought it from 0.84 ps.
+     - Open (pending ``F8``): the delay-line bench, every tap on its product load (the taps bench's deck,
+       design review G1), reads the deterministic error at the lock point 0.4401 / 0.3224 / 0.3218 /
+       0.6466 ps (tt / ss / ss_cold / ff), P1 the worst at every corner, against 0.3 ps, in the sign-off run
+       named in ``README.md``; the line alone at the same point 0.393 / 0.316 / 0.311 / 0.531 ps. The error
+       follows the ripple of vbn and vbp from the line's own switching (a T/2 pattern) and P1's stage driven by
+       the dummy stage; 100 fF of decoupling brought it from 0.84 ps (``benches/vcdl.sp``, earlier cells).
    * - F9
      - major
      - ``cells/vcdl_stage.sch``: starve devices are stacks of two l=42n devices (2×20 fins n, 2×30 fins p); inverters of 8 fins.
      - ``benches/vcdl.sp`` prints the line's power at tt: at most 400 µW with the tap error met.
-     - Power met: 140.3 µW at tt (``signoff sim vcdl``). The tap error under mismatch misses: the taps bench
-       (on the deck before the equal tap loads of G1: 23 to 24 minutes a corner) read a per-tap sigma of 2.3
-       to 3.5 ps at tt against the 0.45 ps stage budget, most of it from the bias generator's mirrors (pending
-       ``bias-mismatch``, ``doc/failures.md``, taps bench).
+     - Power met: the line on its product loads draws 154.5 / 130.1 / 110.7 / 206.1 µW (tt / ss / ss_cold /
+       ff) in the delay-line bench of the sign-off run named in ``README.md``, within 400 µW. The tap error
+       under mismatch it must hold with misses (pending ``F9``, ``H1``, ``pohtap:spec:tap_error``): the taps
+       bench reads mean plus 3 sigma 8.65 / 7.74 / 10.50 / 11.02 ps in the same run, from the delay stage's
+       own mismatch (a stage's rising sigma 2.03 ps at tt against 0.7 ps, design review H1); the bias's share
+       is now below 5% of line delay a sigma (H2).
    * - F10
      - major
      - ``cells/cp.sch``: current-steering pump with a replica amplifier setting the source and a source-drive clamp lowering the sink with it at the top of the range.
@@ -222,16 +229,14 @@ unless a figure names another run.
        taps bench's deck down to its transistors.
      - Taps and delay-line benches with every tap on its real fan-out print each tap's deterministic error:
        at most 0.3 ps.
-     - Built, not yet measured (pending ``G1``): the delay-line, taps and loop benches are not yet rerun on
-       the equal loads. Before them: the delay-line bench, every tap on its product load, read P4 +4.778 ps (tt)
-       and +5.256 ps (ss_cold) at the lock point (``signoff sim signoff/pohtap.toml delay_line``, commit
-       cd9b160). Equal loads by dummies on every other tap were tried (taps within -0.48 to +0.28 ps at tt; the
-       trial's commits are not kept in this repository) and held back: they raise the transistors' loop gain at tt to 0.109
-       and step_error_pct to 21.21%, the model's detector being fitted with ideal edges
-       (``doc/failures.md``, every tap on the same load). The rotator bench read P4 7.1 ps late inside the
-       rotator level (+6.23 LSB at the 127/128 boundary, tt) and the taps bench P4's mean +6.17 ps over its
-       samples at tt (``make rotator``, and the taps bench on the deck before the equal loads;
-       ``doc/failures.md``).
+     - Built and measured; the 0.3 ps is open (pending ``G1``, ``F8``). In the sign-off run named in
+       ``README.md`` P4 is no longer the worst tap: each tap's deterministic error reads at most 0.4401 /
+       0.3224 / 0.3218 / 0.6466 ps (tt / ss / ss_cold / ff, P1 the worst), and the loop's step comparison
+       holds (step_error_pct 13.30 / 6.19 / 9.44 / 12.43%, the model's detector fitted through loaded tap
+       buffers). Before the equal loads the delay-line bench read P4 +4.778 ps (tt) at the lock point
+       (commit cd9b160) and the rotator bench P4 7.1 ps late inside the rotator level (+6.23 LSB at the
+       127/128 boundary, tt); on the equal loads the rotator bench reads every phase pair alike
+       (``doc/failures.md``, rotator bench).
    * - G2
      - major
      - The detector's pair only: P8 carries what P0 drives beyond the detector, as dummies of the real inputs
@@ -239,8 +244,11 @@ unless a figure names another run.
        rotator's supply in ``spice/pohtap.spice``). With G1, P1 to P7 carry a dummy of the detector's input (``spice/pfd_in.spice``) and a
        dummy sampler clock pin.
      - As G1; the rotator bench's 255→0 boundary DNL; the loop's static phase error (the detector's inputs).
-     - Built, not yet measured (pending ``G2``). Before: P0's buffer 17.1 ps and P8's 12.5 ps at tt, 1.3 to 2.0 ps of the static
-       error (``doc/failures.md``).
+     - Built and measured (pending ``G2`` for the rotator's boundary): static phase error 0.5053 / 1.3046 /
+       0.3409 / 0.2205 ps (tt / ss / ss_cold / ff) in the sign-off run named in ``README.md``, within 4 ps.
+       Before: P0's buffer 17.1 ps and P8's 12.5 ps at tt, 1.3 to 2.0 ps of the static error
+       (``doc/failures.md``). The rotator's 255→0 boundary on these loads: F1 to F4 below and
+       ``signoff/pending``.
    * - G3
      - critical
      - ``ss_cold`` (ss, 0.665 V, −40 °C) is a locked corner: every bench runs there, and the leaf decks were
@@ -376,8 +384,11 @@ time. Each case and the state of its fix; figures name their runs.
        bench in ``signoff/pohtap.toml``; the lock detector's dwell 10 words (``rtl/lockdet.sv``).
      - ``signoff run`` prints every row; no bench reads another's folder; the loop bench prints the logic's
        ``locked`` = 1.
-     - Fixed in the benches: the loop bench prints locked = 1 at every corner (dwell 10 of 10), its detector
-       reading the pump cell's comparators, and each fit took 2.2 to 4.6 CPU-minutes (the sign-off run named
-       in ``README.md``). Open: the loop bench (35.8 to 40.8 CPU-minutes, pending ``G5``) and the taps
-       bench (27.0 to 31.5, pending ``bench-taps``) over their budgets: ``doc/failures.md``, cost of the
-       sign-off run.
+     - Fixed in the benches: no bench reads another's folder; the loop bench prints locked = 1 at every
+       corner (dwell 10 of 10), its detector reading the pump cell's comparators; each fit took 2.2 to 4.6
+       CPU-minutes (run of 367166d); the taps bench prints tap_error at all four corners (the sign-off run
+       named in ``README.md``, 74.7 minutes on a machine loaded beyond its eight cores; `.ci/run` on a clean
+       clone of e24768a, the same benches, passed in 3,053 s). Open after three recorded attempts each: the
+       loop bench (44.8 / 42.5 / 43.9 / 47.1 CPU-minutes in that run, 35.8 to 40.8 on an unloaded run of
+       367166d, against 30; pending ``G5``) and the taps bench (25.3 / 24.3 / 31.8 / 31.9 against 15;
+       pending ``bench-taps``): ``doc/failures.md``, cost of the sign-off run.

@@ -4,8 +4,11 @@
     python3 -m pohtap.rotator --trim-only   (the same to the trim, then the residue run in place of the sweep)
 
 Rows rotator_inl and rotator_dnl (specification, "How each row is measured"). Everything runs at this
-corner in its own folder ($SIGNOFF_DIR), each ngspice run with one thread, one at a time but for the sweep's two
-halves, which run side by side (SWEEP_AT_ONCE):
+corner in its own folder ($SIGNOFF_DIR), each ngspice run with one thread, one at a time but for the sweep's four
+quarters, which run side by side (SWEEP_AT_ONCE). Only the first run starts from the operating point: it holds
+the first trial's position SETTLE_FIRST cycles (the DTCs' 1 pF bias copies settle from there with a time
+constant of about 16 cycles, 0.7 ps of the lane's edge at ss_cold), and every later run starts from a settled
+state by .ic on every node (settle_run):
 1. the line's lock point, for the ramp's bias: the loop bench's own steps (pohtap.loop: the pump's forced
    points, the band search on the transistor line, the preset where the open line's D = T + 0.7 ps, the
    delay at which the whole deck starts and within about 0.5 ps of where it settles); the bias cell at that
@@ -28,7 +31,11 @@ halves, which run side by side (SWEEP_AT_ONCE):
    as in chop state 0 and reads the same decisions: the bench runs each trial code once and the second
    search follows the first; the trim is the mean of the two flip codes as rtl/trim.sv rounds it. The
    decision's offset is therefore not cancelled here as the architecture plans.
-4. the sweep at that trim: p = 32 sel + code, p = 0..255, in two runs (positions 0..127 and 128..255, each
+   Each trial starts from the first run's end (settled at the reset trim 32 where the search starts), so its
+   trim steps at its start as the logic steps it (from the trial before, in the logic).
+4. a run of SETTLE_TRIM cycles at the trim found, in run mode, from the first run's end; the sweep's runs
+   start from its end.
+5. the sweep at that trim: p = 32 sel + code, p = 0..255, in four runs (positions 0..63, 64..127, 128..191, 192..255, each
    stepping its positions in one transient; a step of the code alone within a phase is held three cycles,
    a step of the phase four: sweep_holds); t_p, INL and DNL by pohtap.rotmeas from the lane's edges after
    the phase-0 edges (the rotator's p0 input), mean of the two clean cycles of each position. With
@@ -43,11 +50,12 @@ A figure is printed only when measured; a run that fails or a sweep that can't b
 `python3 -m pohtap.rotator --edges RUN/rotator_edges.npz FIN TRIM` measures a run's saved sweep edges again
 (no simulation).
 
-Cost: about 5 s of one core a cycle of the rotator level at 200 time points a cycle (4.8 to 5.6 s at tt,
-commit 7cd46b8); the lock point about 1.5 minutes; each trial code one run of 50 cycles (the eight pairs,
-two cycles to take effect and CALQ_N read a pair), six or seven of them; the sweep 784 cycles (two runs of
-392), where the first form held every position four cycles (1,030). The specification's budget is 20
-minutes a corner; the runs of this form and their times: doc/failures.md, rotator bench.
+Cost: about 3 to 5 s of one core a cycle of the rotator level at 200 time points a cycle (3.3 s at ff on an
+idle machine, 7 s with twice as many jobs as cores); the lock point about 1.5 minutes; the first settling run
+67 cycles; each trial code one run of 50 cycles (the eight pairs, two cycles to take effect and CALQ_N read a
+pair), six or seven of them; the settling run at the trim 43 cycles; the sweep about 790 cycles (four runs of 196 to 198, side by side).
+The specification's budget is 20 minutes a corner; the runs of this form and their times: doc/failures.md,
+rotator bench, and the cost of the sign-off run.
 """
 from __future__ import annotations
 
@@ -74,8 +82,8 @@ CAL_START = 6          # cycles of a calibration run's first pair before the sec
 PHASE_SLOPE_EDGE = 10e-12   # the ideal phases cross vdd/2 with the slope of a 10 ps ramp from 0 to vdd
 BIT_EDGE = 20e-12      # rise and fall of the position bits
 PAIRS = 8
-SWEEP_RUNS = 2         # the sweep's runs, each a contiguous half of the positions
-SWEEP_AT_ONCE = 2      # the sweep's runs side by side (one thread each): the same CPU time, half the wall
+SWEEP_RUNS = 4         # the sweep's runs, each a contiguous quarter of the positions (each from the settled state)
+SWEEP_AT_ONCE = 4      # the sweep's runs side by side (one thread each): the same CPU time, a quarter of the wall
 
 
 class NotMeasured(RuntimeError):
@@ -110,8 +118,18 @@ def phase_expr(td: float, T: float, vdd: float, edge: float = PHASE_SLOPE_EDGE) 
 
 def phase_t0(T: float) -> float:
     """Ideal time of phase 0's edge 0; phase k's edge n lies at phase_t0 + n T + k T/8 (edge 0 a period
-    in: the phases start from wherever the smooth source stands at t = 0)."""
-    return T
+    in). The T/16 puts every phase T/16 from its nearest edge at t = 0, at a rail: with phase 0 and 4 at
+    vdd/2 there (edge 0 at T), the operating point had two tap buffers at their switching point and failed
+    on every retry at ss (doc/failures.md, rotator bench: start)."""
+    return T + T / 16
+
+
+def phase0_edges(p0, T: float) -> np.ndarray:
+    """The rotator's p0 edges counted as schedule() counts cycles: edge n near phase_t0 + n T. A run starts
+    T/16 after phase 0's edge -1 (phase_t0), so its tap buffer gives that edge too; it is dropped here
+    (counted in, it put every read one cycle early: doc/failures.md, rotator bench: start)."""
+    p0 = np.asarray(p0, dtype=float)
+    return p0[p0 > phase_t0(T) - T / 2]
 
 
 def schedule(positions, hold=HOLD, start: int = START_CYCLES, nread: int = rotmeas.MEAN_CYCLES,
@@ -185,8 +203,9 @@ def sweep_holds(positions) -> tuple[list[int], list[int]]:
 
 TAKE_EFFECT = 2        # cycles from a position's load to its first clean cycle after a phase step (schedule)
 CODE_TAKE = 1          # the same after a step of the code alone within a phase (sweep_holds)
-FIRST_CLEAN = 2        # the run's first clean cycle (from the operating point the edges agree within 0.01 ps
-                       # from cycle 2 on, then drift by 0.005 ps a cycle: the DTCs' 1 pF bias copies)
+FIRST_CLEAN = 2        # the run's first clean cycle (each run starts from a settled state, settle_run: from
+                       # the first settling run's end, a run at ss_cold read its edges within 0.013 ps of
+                       # their settled value from cycle 0 on)
 
 
 def pwl_bits(prefix: str, values: list[int], times: list[float], nbits: int, vdd: float,
@@ -239,12 +258,12 @@ def residue_from_ends(t_first, t_last, T: float) -> float:
 RESIDUE_POSITIONS = [rotmeas.CODES * k + c for k in range(rotmeas.PHASES) for c in (0, rotmeas.CODES - 1)]
 
 
-def residue_run(c: loop.Corner, band: int, vctrl: float, trim: int) -> float:
+def residue_run(c: loop.Corner, band: int, vctrl: float, trim: int, state: dict[str, float]) -> float:
     """residue_pct at a trim without the sweep: one run mode run (dcal and cal_en low) of codes 0 and 31 at
     each phase, each position's time as the sweep reads it (rotmeas.position_time, its two clean cycles);
     every step here jumps the code by 31 or changes the phase, so each takes TAKE_EFFECT cycles."""
     plan = schedule(RESIDUE_POSITIONS)
-    r = run_deck(c, band, vctrl, plan, trim, 0, "residue")
+    r = run_deck(c, band, vctrl, plan, trim, 0, "residue", state=state)
     e = position_edges(r, plan, c.T)
     t = {p: rotmeas.position_time(ref, out, c.fin, [1, 2], what=f"position {p}") for p, (ref, out) in e.items()}
     k = np.arange(rotmeas.PHASES) * rotmeas.CODES
@@ -340,17 +359,25 @@ class TrimSearch:
 # ------------------------------------------------------------------------------------------------
 # the deck
 
-def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, cal: int
-                 ) -> tuple[str, float]:
+def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, cal: int,
+                 state: dict[str, float] | None = None, tail: bool = False) -> tuple[str, float]:
     """The rotator level driven by eight ideal phases through tap buffers, its positions stepped as `plan`
     (schedule()), trim held; cal = 1 is calibration as the logic drives it (dcal and cal_en high: the
     replica runs), cal = 0 the run mode of the sweep (both low: the replica's DTC idles). Runs to the end
-    of the last position's hold."""
+    of the last position's hold, a whole number of periods (the phases stand at the end as at t = 0).
+    state: node voltages (settle_run) that the run starts from (.ic: its operating point is solved with
+    every node held there, then released); tail: the run keeps only its last two time points (a
+    settling run, whose end is the state a later run starts from)."""
     T, vdd = c.T, c.vdd
     t0 = phase_t0(T)
     last = plan[-1]["cycles"][-1]
     ncyc = last + 3        # the last position's edges may come in the cycle after its last clean one
-    tstop = t0 + ncyc * T
+    # a whole number of periods (t0 + ncyc T less T/16), so that a later run from its end state starts with the
+    # phases where they stood, and a twentieth of a step more: a stop on the step grid left ngspice a last step
+    # of 2.5e-24 s ("timestep too small" at the stop time, in most runs at 2.5 GHz; doc/failures.md, rotator
+    # bench: start); the phases are at their rails there, so the offset moves nothing
+    tstop = (ncyc + 1) * T + c.step / 20
+    tstart = tstop - 2 * c.step if tail else 0.0
     phases = []
     for k in range(8):
         phases += [f"Bph{k} ph{k} 0 V={phase_expr(t0 + k * T / 8, T, vdd)}",
@@ -361,8 +388,8 @@ def rotator_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim
     body = f"""* rotator level on eight ideal phases, {len(plan)} position(s), trim {trim}, dcal and cal_en {cal}
 .include {SPICE / 'rotator.spice'}
 Vdd vdd 0 {{vdd}}
-* the rotator's own supply, at vdd from the operating point on: the DTCs' bias copies (1 pF) start where they
-* run (a supply ramped after it, as the loop bench does, left them charging for some 35 cycles)
+* the rotator's own supply, at vdd from the operating point on (ramped after it, as the loop bench does, the
+* lane stayed low for 83 cycles at ss_cold: doc/failures.md, rotator bench: start)
 Vdd_rot vddr 0 {{vdd}}
 * eight ideal phases k T/8 apart, each through a tap buffer (two real inverters)
 {chr(10).join(phases)}
@@ -382,30 +409,82 @@ xr p0 p1 p2 p3 p4 p5 p6 p7 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 ld t0 t1 t2 t
 + cal_en chop vbn b0 b1 b2 lane calq vddr 0 rotator
 * rshunt: 10 Gohm from each node to ground, for nodes that only leakage defines at -40 C (as the loop bench)
 .option method=trap klu rshunt=1e10
-.tran {c.step:.4g} {tstop:.6g} 0 {c.step:.4g}
+.tran {c.step:.4g} {tstop:.6g} {tstart:.6g} {c.step:.4g}
 """
+    if state:
+        body += initial_conditions(state, body)
     return body, tstop
+
+
+def initial_conditions(state: dict[str, float], body: str) -> str:
+    """.ic lines holding every node of state (raw names v(node)) that no source of the deck drives (a
+    source's own node is left to it), eight a line. ValueError for a state with no node or a value that is
+    not finite."""
+    driven = set()
+    for ln in body.splitlines():
+        w = ln.split()
+        if len(w) > 2 and w[0][:1].lower() in ("v", "b"):
+            driven.add(w[1].lower())
+    items = []
+    for key, v in sorted(state.items()):
+        m = re.fullmatch(r"v\(([^()#\s]+)\)", key.lower())
+        if not m or m.group(1) in driven:
+            continue
+        if not np.isfinite(v):
+            raise ValueError(f"state: node {m.group(1)} is {v}")
+        items.append(f"v({m.group(1)})={v:.9g}")
+    if not items:
+        raise ValueError("state: no node to start from")
+    return "".join(".ic " + " ".join(items[i:i + 8]) + "\n" for i in range(0, len(items), 8))
 
 
 VECTORS = ["v(p0)", "v(lane)", "v(calq)", "v(xr.rdum)"]
 
 
+# A stuck run is tried again only with options that keep the circuit: not with the runner's shunt on every
+# node (1e8 moved the lane's edge by -1.86 ps at tt; doc/failures.md, rotator bench at ff).
+RETRIES = tuple(x for x in runner.RETRY_OPTIONS if "rshunt" not in x)
+SETTLE_FIRST = 64      # cycles of the first run, from the operating point, before the trim's trials start
+SETTLE_TRIM = 40       # cycles at the trim found, in run mode, before the sweep (or the residue run)
+
+
 def run_deck(c: loop.Corner, band: int, vctrl: float, plan: list[dict], trim: int, cal: int, name: str,
-             progress: bool = False) -> dict:
-    """One run: the edges of p0, the lane and the replica's dummy load, and the run's cost."""
-    body, tstop = rotator_deck(c, band, vctrl, plan, trim, cal)
+             progress: bool = False, state: dict[str, float] | None = None) -> dict:
+    """One run from state (settle_run; None: the operating point): the edges of p0, the lane and the
+    replica's dummy load, and the run's cost."""
+    body, tstop = rotator_deck(c, band, vctrl, plan, trim, cal, state)
     t_start = time.monotonic()
     v = runner.run(runner.build_deck(body), c.folder / name, vectors=VECTORS, tstop=tstop,
-                   progress=f"rotator: {name}" if progress else None)
+                   progress=f"rotator: {name}" if progress else None, retries=RETRIES)
     cost = time.monotonic() - t_start
     t = v["time"]
     half = c.vdd / 2
-    out = {"t": t, "calq": v["v(calq)"], "p0": edges.crossings(t, v["v(p0)"], half),
+    out = {"t": t, "calq": v["v(calq)"], "p0": phase0_edges(edges.crossings(t, v["v(p0)"], half), c.T),
            "lane": edges.crossings(t, v["v(lane)"], half), "rdum": edges.crossings(t, v["v(xr.rdum)"], half),
            "cost": cost, "tstop": tstop}
     ncyc = (tstop - phase_t0(c.T)) / c.T
     print(f"rotator: {name}: {len(plan)} position(s), {ncyc:.0f} cycles, {len(t)} time points, {cost:.0f} s "
           f"({cost / ncyc:.2f} s a cycle)", flush=True)
+    return out
+
+
+def settle_run(c: loop.Corner, band: int, vctrl: float, p: int, trim: int, cal: int, cycles: int, name: str,
+               state: dict[str, float] | None = None) -> dict[str, float]:
+    """One position p held `cycles` cycles from state (None: the operating point), trim and mode held;
+    returns the node voltages at its end (every node, read from its last time point), from which a later
+    run starts. The DTCs' bias copies (1 pF on each mirror's diode) settle from the operating point with a
+    time constant of about 16 cycles, 0.7 ps of the lane's edge at ss_cold (doc/failures.md, rotator bench:
+    start): a run started at the operating point read its first positions off by that much."""
+    plan = schedule([p], hold=cycles)
+    body, tstop = rotator_deck(c, band, vctrl, plan, trim, cal, state, tail=True)
+    t_start = time.monotonic()
+    v = runner.run(runner.build_deck(body), c.folder / name, vectors=["v(lane)"], tstop=tstop,
+                   retries=RETRIES, every=True)
+    cost = time.monotonic() - t_start
+    out = {k: float(np.asarray(x)[-1]) for k, x in v.items() if k.startswith("v(") and "#" not in k}
+    print(f"rotator: {name}: position {p} held {cycles} cycles at trim {trim}, "
+          f"{'calibration' if cal else 'run'} mode, {cost:.0f} s; its end ({len(out)} nodes) starts the "
+          "next runs", flush=True)
     return out
 
 
@@ -492,33 +571,46 @@ def position_edges(r: dict, plan: list[dict], T: float) -> dict[int, tuple[np.nd
 # ------------------------------------------------------------------------------------------------
 # the bench
 
-def cal_trial(c: loop.Corner, band: int, vctrl: float, trial: int, tag: str) -> list[list[int]]:
+def cal_trial(c: loop.Corner, band: int, vctrl: float, trial: int, tag: str,
+              state: dict[str, float]) -> list[list[int]]:
     """calq samples of the eight phase pairs at one trial code: one run stepping the positions rtl/trim.sv
-    asks for, 32 k + CAL_CODE, k = 0..7, with dcal and cal_en high and trim = trial."""
+    asks for, 32 k + CAL_CODE, k = 0..7, with dcal and cal_en high and trim = trial, from state (the
+    first settling run's end, at the reset trim: each trial starts as a trim step from there)."""
     plan = schedule([cal_position(k) for k in range(PAIRS)], hold=CAL_HOLD, start=CAL_START,
                     nread=CAL_SAMPLES)
-    r = run_deck(c, band, vctrl, plan, trial, 1, f"cal_{tag}")
+    r = run_deck(c, band, vctrl, plan, trial, 1, f"cal_{tag}", state=state)
     return [calq_decisions(r["t"], r["calq"], r["lane"], r["rdum"], x["cycles"], c.T, c.vdd, r["p0"],
                            phase=x["p"] // rotmeas.CODES) for x in plan]
 
 
 def sweep_plans() -> list[list[dict]]:
     """The sweep's runs: SWEEP_RUNS contiguous parts of the 256 positions, in order, each position held as
-    sweep_holds says."""
+    sweep_holds says. Every run but the first starts at the position before its part (a lead-in, marked
+    "lead" and not read), so that each position is entered from the one before it, as in one run (a first
+    load straight from the settled position 0 would step two or three select bits at once, a step the logic's
+    walk never makes)."""
     n = rotmeas.POSITIONS // SWEEP_RUNS
     plans = []
     for i in range(SWEEP_RUNS):
-        pos = list(range(i * n, (i + 1) * n))
+        pos = ([i * n - 1] if i else []) + list(range(i * n, (i + 1) * n))
         holds, takes = sweep_holds(pos)
-        plans.append(schedule(pos, hold=holds, take=takes))
+        plan = schedule(pos, hold=holds, take=takes)
+        if i:
+            plan[0]["lead"] = True
+        plans.append(plan)
     return plans
 
 
-def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int) -> dict[int, tuple]:
-    """The 256 positions in SWEEP_RUNS runs, run mode (dcal and cal_en low); each position's edges
-    (position_edges)."""
+def read_positions(plan: list[dict]) -> list[dict]:
+    """The positions of a run that are read (its lead-in left out)."""
+    return [x for x in plan if not x.get("lead")]
+
+
+def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int, state: dict[str, float]) -> dict[int, tuple]:
+    """The 256 positions in SWEEP_RUNS runs, run mode (dcal and cal_en low), each from state (settled at
+    this trim in run mode); each position's edges (position_edges)."""
     plans = sweep_plans()
-    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, f"sweep{i}", True))
+    runs = fit.parallel([(run_deck, (c, band, vctrl, plan, trim, 0, f"sweep{i}", True, state))
                          for i, plan in enumerate(plans)], workers=SWEEP_AT_ONCE)
     # the edges each run read, kept beside its log (small: edge times only, no waveforms)
     np.savez(c.folder / "rotator_edges.npz", **{f"{k}{i}": r[k] for i, r in enumerate(runs)
@@ -537,7 +629,7 @@ def sweep_edges(runs: list[dict], T: float) -> dict[int, tuple]:
         n_lane = int(np.sum(r["lane"] > r["p0"][first]))
         print(f"rotator: sweep{i}: {n_lane} lane edges after phase-0 edge {first} against {n_p0} phase-0 "
               "edges (position changes are not glitch-free: design review F2, not built)", flush=True)
-        out.update(position_edges(r, plan, T))
+        out.update(position_edges(r, read_positions(plan), T))
     return out
 
 
@@ -553,14 +645,16 @@ def bench(c: loop.Corner, sweep: bool = True) -> int:
     vpre, dpre = loop.preset_point(c, band, fp, *table[band])
     print(f"rotator: the line's lock point: band {band}, vctrl = {vpre:.4f} V (open line D = "
           f"{dpre * 1e12:.2f} ps, T = {c.T * 1e12:.2f} ps); the ramp's bias from it", flush=True)
-    # the gain trim, rtl/trim.sv's steps against the arbiter's decisions
+    # the gain trim, rtl/trim.sv's steps against the arbiter's decisions, each trial from the state of a
+    # first run settled at the reset trim where the search starts (the first pair's position)
     ts = TrimSearch(nq)
+    state0 = settle_run(c, band, vpre, cal_position(0), ts.TRIM_RESET, 1, SETTLE_FIRST, "settle")
     read: dict[int, list[list[int]]] = {}
     while (req := ts.next_trial()) is not None:
         chop, trial = req
         again = trial in read
         if not again:
-            read[trial] = cal_trial(c, band, vpre, trial, f"t{trial}")
+            read[trial] = cal_trial(c, band, vpre, trial, f"t{trial}", state0)
         lower = ts.feed(read[trial])
         votes = "".join(str(v) for v in ts.log[-1]["votes"])
         print(f"rotator: trim search, chop {chop}: trial {trial:2d}, pair votes (k = 0..7) {votes}: "
@@ -577,12 +671,14 @@ def bench(c: loop.Corner, sweep: bool = True) -> int:
         print(f"trim_code0 = {ts.code0}")
         print(f"trim_code1 = {ts.code1}")
     print(f"trim_code = {ts.trim}")
+    # settled at that trim in run mode, from where the trials started, at position 0
+    state1 = settle_run(c, band, vpre, 0, ts.trim, 0, SETTLE_TRIM, "settle_trim", state0)
     if sweep:
         # the sweep at that trim
-        report_sweep(sweep_runs(c, band, vpre, ts.trim), c.fin, c.name, ts.trim, c.folder)
+        report_sweep(sweep_runs(c, band, vpre, ts.trim, state1), c.fin, c.name, ts.trim, c.folder)
     else:
         # the trim alone: the residue from codes 0 and 31 of each phase, read as the sweep reads them
-        print(f"residue_pct = {residue_run(c, band, vpre, ts.trim):+.4f}")
+        print(f"residue_pct = {residue_run(c, band, vpre, ts.trim, state1):+.4f}")
     print(f"rotator: bench time {(time.monotonic() - t_start) / 60:.1f} minutes (trim "
           f"{(t_trim - t_start) / 60:.1f}, {'sweep' if sweep else 'residue run'} "
           f"{(time.monotonic() - t_trim) / 60:.1f})", flush=True)
@@ -611,7 +707,7 @@ def remeasure(path: str, fin: float, trim: int) -> int:
     """The sweep's figures again from a run's rotator_edges.npz (no simulation): for a run whose
     measurement stopped after its runs had ended. Writes rotator_sweep.npz beside it."""
     d = np.load(path)
-    runs = [{k: d[f"{k}{i}"] for k in ("p0", "lane")} for i in range(SWEEP_RUNS)]
+    runs = [{"p0": phase0_edges(d[f"p0{i}"], 1 / fin), "lane": d[f"lane{i}"]} for i in range(SWEEP_RUNS)]
     folder = Path(path).resolve().parent
     report_sweep(sweep_edges(runs, 1 / fin), fin, folder.name, trim, folder)
     return 0

@@ -243,11 +243,20 @@ def _ngspice(sp: Path, log: Path, folder: Path, env: dict, tstop: float, progres
 
 
 def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
-        tstop: float, progress: str | None = None) -> dict[str, np.ndarray]:
+        tstop: float, progress: str | None = None,
+        retries: tuple[str, ...] = RETRY_OPTIONS, every: bool = False) -> dict[str, np.ndarray]:
     """Simulate deck in folder; return {asked vector name: array} plus "time".
-    With progress (a label), each tenth of the transient reached is printed as it runs."""
+    With progress (a label), each tenth of the transient reached is printed as it runs. retries: the
+    entries of RETRY_OPTIONS that a stuck run may be tried again with, in their order (a bench whose
+    figure an option would move names the others: the rotator bench leaves out the shunt). every: keep
+    and return every vector of the run besides those asked (for a run that saves only its last few time
+    points, by its .tran's start time: a circuit's state, which a later run starts from)."""
     if not vectors:
         raise RunError("no vectors asked for")
+    retries = tuple(retries)
+    unknown = [x for x in retries if x not in RETRY_OPTIONS]
+    if unknown:
+        raise RunError(f"unknown retry option(s) {unknown}: the runner knows {list(RETRY_OPTIONS)}")
     if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
         raise RunError(f"run name {name!r} must be a plain file name")
     tstop = float(tstop)
@@ -258,7 +267,8 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
         raise RunError(f"tstop {tstop:.6e} s differs from the deck's .tran stop {stop:.6e} s")
     folder = Path(folder)
     sp, raw, log = (folder / f"{name}{ext}" for ext in (".sp", ".raw", ".log"))
-    text = _strip_deck(deck) + control_block(raw.name, vectors)
+    kept = ["all"] if every else vectors
+    text = _strip_deck(deck) + control_block(raw.name, kept)
     init = spiceinit()
     folder.mkdir(parents=True, exist_ok=True)
     for stale in (raw, log):       # no result of an earlier run may be read
@@ -268,7 +278,7 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
     body = _strip_deck(deck)
-    for k, extra in enumerate(("",) + RETRY_OPTIONS):
+    for k, extra in enumerate(("",) + retries):
         if extra == "finer step":
             try:
                 finer = finer_step(body)
@@ -280,7 +290,7 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
             print(f"runner: {sp}: timestep too small (log kept as {log.name}.retry{k}); run again with "
                   f"{extra}", flush=True)
             again = finer if extra == "finer step" else f"{body}\n{extra}"
-            sp.write_text(again + control_block(raw.name, vectors))
+            sp.write_text(again + control_block(raw.name, kept))
         rc, out = _ngspice(sp, log, folder, env, tstop, progress)
         text = log.read_text(errors="replace") if log.is_file() else ""
         if not STUCK.search(text):
@@ -299,7 +309,7 @@ def run(deck: str, folder: str | Path, name: str = "run", *, vectors: list[str],
         raise RunError(str(exc)) from exc
     if "time" not in data:
         raise RunError(f"{raw} has no time vector (not a transient)")
-    out = {"time": data["time"]}
+    out = dict(data) if every else {"time": data["time"]}
     for vec in vectors:
         key = vec.strip().lower()
         alias = re.sub(r"^(.*)#branch$", r"i(\1)", key)

@@ -276,7 +276,10 @@ def test_position_edges_give_the_sweep_its_inl():
 def test_sweep_plans_and_edges_give_the_sweep_its_inl():
     T = 400e-12
     plans = rot.sweep_plans()
-    assert [x["p"] for plan in plans for x in plan] == list(range(256))
+    assert [x["p"] for plan in plans for x in rot.read_positions(plan)] == list(range(256))
+    # every run but the first enters its first position from the one before it (a lead-in, not read)
+    assert [plan[0]["p"] for plan in plans] == [0, 63, 127, 191]
+    assert [bool(plan[0].get("lead")) for plan in plans] == [False, True, True, True]
     runs = [_run_edges(plan, T, 83e-12, bow=-0.3) for plan in plans]
     sw = rotmeas.rotator_sweep(rot.sweep_edges(runs, T), 1 / T, [1, 2])
     assert sw.inl_lsb == pytest.approx(0.3, abs=2e-3) and sw.inl_signed_lsb < 0
@@ -331,3 +334,28 @@ def test_residue_from_the_ends_of_each_phase_modulo_the_period():
         rot.residue_from_ends(np.append(first[:7], np.nan), last, T)
     # the residue run's positions: codes 0 and 31 of each phase
     assert rot.RESIDUE_POSITIONS[:4] == [0, 31, 32, 63] and len(rot.RESIDUE_POSITIONS) == 16
+
+
+def test_initial_conditions_hold_every_free_node():
+    body = "Vdd vdd 0 0.7\nBph0 ph0 0 V=1\nxr p0 lane vdd 0 rotator\n"
+    state = {"v(vdd)": 0.7, "v(ph0)": 0.1, "v(lane)": 0.0134, "v(xr.xdl.net38)": 0.406, "v(n.xr.n3#di)": 0.2,
+             "i(vdd)": -1e-4, "time": 1e-8}
+    lines = rot.initial_conditions(state, body)
+    assert lines == ".ic v(lane)=0.0134 v(xr.xdl.net38)=0.406\n"
+    many = {f"v(n{k})": 0.1 * k for k in range(10)}
+    assert [ln.count("v(") for ln in rot.initial_conditions(many, body).splitlines()] == [8, 2]
+
+
+def test_initial_conditions_refuse_an_empty_or_broken_state():
+    with pytest.raises(ValueError, match="no node"):
+        rot.initial_conditions({"v(vdd)": 0.7}, "Vdd vdd 0 0.7\n")
+    with pytest.raises(ValueError, match="lane is nan"):
+        rot.initial_conditions({"v(lane)": float("nan")}, "Vdd vdd 0 0.7\n")
+
+
+def test_phase0_edges_start_at_edge_zero():
+    # the run starts T/16 after phase 0's edge -1, whose buffered edge (at about 37 ps) is not cycle 0
+    T = 400e-12
+    p0 = np.array([36.9e-12, 436.9e-12, 836.9e-12, 1236.9e-12])
+    assert np.allclose(rot.phase0_edges(p0, T), p0[1:])
+    assert abs(rot.phase0_edges(p0, T)[0] - rot.phase_t0(T)) < T / 8

@@ -430,3 +430,35 @@ def test_split_progress_takes_reference_records_out_of_the_log():
     assert times == [2.56e-09, 5.1e-09]
     assert "Circuit: t" in lines and "No. of Data Rows : 12" in lines
     assert " Reference value : oops" in lines        # an unreadable record stays in the log
+
+
+def test_run_with_named_retries_only(models, fake_ngspice, tmp_path, capsys):
+    # a bench that names its retries is never run with the others: here no shunt, so a deck that solves only
+    # with the shunt fails after the retries it named
+    configure, record = fake_ngspice
+    configure(raw=good_raw(), need="rshunt=1e8", fail_log=NO_OP_LOG)
+    folder = tmp_path / "op"
+    with pytest.raises(RunError, match="exited 1"):
+        run(build_deck(BODY), folder, vectors=["V(XP.P8)"], tstop=2e-9,
+            retries=(".option reltol=1e-4", ".option noopiter"))
+    assert [p.name for p in sorted(folder.glob("run.log.retry*"))] == ["run.log.retry1", "run.log.retry2"]
+    said = capsys.readouterr().out
+    assert ".option noopiter" in said and "rshunt" not in said
+
+
+def test_run_refuses_unknown_retry(models, fake_ngspice, tmp_path):
+    configure, _ = fake_ngspice
+    configure(raw=good_raw())
+    with pytest.raises(RunError, match="unknown retry option"):
+        run(build_deck(BODY), tmp_path / "r", vectors=["v(ck)"], tstop=2e-9, retries=(".option gmin=1e-9",))
+
+
+def test_run_every_vector(models, fake_ngspice, tmp_path):
+    # every: the run keeps and returns all its vectors (a circuit's state for a later run), the asked ones too
+    configure, record = fake_ngspice
+    configure(raw=good_raw())
+    out = run(build_deck(BODY), tmp_path / "s", vectors=["v(ck)"], tstop=2e-9, every=True)
+    sp = json.loads(record.read_text())["sp"].splitlines()
+    assert "save all" in sp and "write run.raw all" in sp
+    assert {"time", "v(xp.p8)", "v(ck)", "i(vdd)"} <= set(out)
+    assert np.all(out["v(ck)"] == out["v(ck)"])

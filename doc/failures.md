@@ -632,6 +632,69 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   registers load on P4, T/8 before the earliest preset that the next lane edge uses) was not run: that hold is
   argued from the timing, not yet shown by a run.
 
+## The rotator bench's start (pohtap/rotator.py; rows rotator_inl, rotator_dnl)
+- What failed: the bench's figures at ff (`make rotator CORNER=ff` on 1165b9a: trim 5, boundary DNL 1.35 LSB
+  at 127→128) are not the circuit's. At −40 °C the rotator deck's operating point often ended in NaN; the
+  runner's retries then reached their 100 Mohm shunt on every node, which moves the lane's edge by −1.86 ps at
+  tt (a 1 Gohm shunt −0.16 ps; scratch runs of the deck), so that run mixed runs on two circuits.
+  Cause: at t = 0 phases 0 and 4 stood at vdd/2 (phase 0's edge 0 at T), two tap buffers at their switching
+  point; the operating point then depends on the solver's path. At ss (0.665 V, 125 °C) the first run of the
+  new form failed every retry ("trouble with node xpb0.net1", the tap buffer on phase 0).
+  Fix: the phases start T/16 later (`phase_t0`), every phase at a rail at t = 0; a stuck run is tried again
+  only with options that keep the circuit (`runner.run(..., retries=...)`, no shunt). The operating point then
+  solved at all four corners on the first try (the runs below).
+- What failed: each run started from the operating point, where the DTCs' 1 pF bias copies (C8 on the ramp
+  mirror's diode, cells/dtc.sch) stand where they do not run: switching moves them, and they settle with a time
+  constant of about 16 cycles. Scratch runs of the calibration deck at ss_cold, position 31 held (e24768a's
+  cells): the lane's edge moved 0.70 ps from cycle 0 to cycle 80, 0.013 ps left at cycle 60. The sweep read
+  its first positions from cycle 2 on (FIRST_CLEAN), so each of its runs started with that drift, and the
+  127/128 seam of the tt run (−0.351 LSB) carried part of it.
+  Tried: the rotator's supply ramped after the operating point (as the loop bench does): at ss_cold the lane gave
+  no edge from the ramp until cycle 83 of the 84-cycle run (at tt, earlier, it ran and its bias copies charged
+  for about 35 cycles; not examined further here: signoff/pending, rotator-startup). A run started by `uic` from every
+  node's voltage at a settled run's end: the internal nodes of the BSIM-CMG devices (drain and thermal nodes,
+  which `.ic` can't name) start at 0 V and the kick moved the lane's edge by +0.33 ps, settling as slowly.
+  `.ic` on the two bias copies alone: −0.98 ps at cycle 0 (the other nodes solved against them, then
+  released). Kept: `.ic` on every node (the operating point solved with all of them held, then released):
+  the lane's edge within 0.013 ps of the run it continues from cycle 0 on, as the reference run at the same
+  cycles.
+  Fix: the first run holds the first trial's position 64 cycles from the operating point (SETTLE_FIRST); every
+  trial starts from its end (a trim step at its start, as the logic steps the trim between trials); a run of
+  40 cycles at the trim found, in run mode, from the same end (SETTLE_TRIM); the sweep's four runs start from
+  its end. A trim step from 32 to 16 there leaves a 0.08 ps tail over the next 22 cycles, a step to run mode
+  at trim 20 and position 0 0.025 ps (scratch runs at ss_cold).
+- What failed: with the phases at their rails at the stop time (T/16 above), most trial runs at all four
+  corners ended in "timestep too small; time = 2.04e-08, timestep = 2.5e-24" at the stop time itself, after
+  every data row was written, and the runner ran them again up to three times (a trial's run took 711 s at tt
+  in place of about 180). Cause: a stop time on the 2 ps step grid, reached by a last step of float residue.
+  Fix: the stop time a twentieth of a step past the whole number of periods (the same deck with its stop 0.1 ps
+  later ran clean, a scratch copy of the tt trial deck).
+- What failed: the runs of this form read every position one cycle early. The phases start T/16 after phase
+  0's edge -1 (above), so the tap buffer on phase 0 gives that edge as well, and the bench counted it as
+  cycle 0. A code step's two read cycles were then the load's own cycle (the registers load on P4, half a
+  cycle after phase 0) and the next: phases 0 to 3 read the mean of the old and the new code (each code but 0
+  half an LSB behind, so each phase's 0-to-1 step read about 0.5 LSB short), and phase 6, whose share edge is
+  P4 itself, read each code by its lowest set bit (the bits loaded at the share's start), up to +1.6 LSB at
+  code 8. `make rotator` at each corner on this form, four corners side by side: inl_lsb 1.5760 / 1.4311 /
+  1.5828 / 1.4254 at position 216, dnl_boundary_lsb 0.3910 / 0.8750 / 0.5875 / 0.4662 (tt / ss / ss_cold /
+  ff). A first reading blamed the fourth sweep run's first load (position 0 to 192, two select bits at once)
+  and added a lead-in to each run (the position before its part, not read, so each position is entered from
+  the one before it as in one run): the same run with the lead-in read the same figures, so that was not the
+  cause; the lead-in is kept, since it is the walk's own order. Fix: the p0 edges before phase_t0 - T/2 are
+  dropped (`phase0_edges`). The sweep's edges of those runs, read again with the fix (`python3 -m
+  pohtap.rotator --edges RUN/rotator_edges.npz 2.5e9 TRIM`, no simulation): inl_lsb 0.1884 / 0.3831 /
+  0.1452 / 0.3214, dnl_boundary_lsb 0.1662 / 0.3245 / 0.0987 / 0.2318, residue +0.4423 / +0.9634 / +0.2926 /
+  +0.1005%, LSB 1.5634 / 1.5645 / 1.5631 / 1.5611 ps, at trims 21 / 40 / 51 / 8. The trim searches of those
+  runs read their calq samples one cycle early too (the first of the four a pair in the cycle after the
+  load); every pair voted alike at every trial (11111111 or 00000000), so the majority of four could not
+  turn on that sample, but a run of the whole fixed bench is not made yet.
+- Cost of this form: two settling runs (67 and 43 cycles) more, about 6 CPU-minutes a corner; the sweep in four
+  runs side by side, each from the settled state, so the bench's longest chain is the trials' (each run's
+  times in its log). The four corners side by side (`make rotator`, one corner a job): 41.1 to 43.8 minutes
+  wall each, trim 19.8 to 21.5 (one ngspice run at a time, 2.6 to 3.6 s a cycle), sweep 21.4 to 22.3 (four
+  runs of 198 cycles, 5.6 to 6.0 s a cycle with sixteen runs on eight cores), about 62 CPU-minutes a corner
+  against the 20 asked.
+
 ## Length of the sign-off run (make test)
 - The sign-off run of 806e59c took 135 minutes on this machine (`bash .ci/run`, clean clone), and the
   project's CI, which allows 7200 s, stopped it. Causes: the delay-line bench runs the whole pohtap level
