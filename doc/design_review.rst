@@ -23,28 +23,34 @@ Design review, first round (F1 to F11)
      - major
      - ``cells/dtc.sch``: the preset gate is on while ``tpre & !tsh``, so preset runs from P(s+5)↑ to P(s+6)↑ and sharing from P(s+6)↑; only rising edges time the DTC. ``spice/rotator.spice`` selects those edges.
      - Rotator bench at 2.5 and 3.0 GHz with 45% and 55% input duty: INL and DNL move by at most 0.1 LSB.
-     - Open: the rotator bench is built at 2.5 GHz and 50% duty only (``pohtap/rotator.py``, ``make rotator``, not in
-       ``make test``: 61 minutes at tt); the 45% and 55% runs are not built.
+     - Open: the rotator bench is built at 2.5 GHz and 50% duty only (``pohtap/rotator.py``, ``make rotator``,
+       not in ``make test``: about 62 CPU-minutes a corner); at 50% duty it reads INL 0.1884 / 0.3831 /
+       0.1452 / 0.3214 LSB and boundary DNL 0.1662 / 0.3245 / 0.0987 / 0.2318 LSB (tt / ss / ss_cold / ff;
+       the runs named in ``signoff/pending``, pohtap:spec:rotator_inl); the 45% and 55% runs are not built.
    * - F2
      - critical
      - Not built: ``ld`` is a port of ``spice/rotator.spice`` and unused; the position registers load every cycle on P4.
      - Rotator run stepping every boundary forward and backward and wrapping 255→0, ``ld`` at every ckl phase.
-     - Open.
+     - Open: the ld handshake and the stepping run are not built. The rotator bench's sweep counts the lane
+       edges a position change makes in its own cycle (one extra lane edge in two or three of its four runs at each
+       corner) and does not judge them; it reads each position in its clean cycles only.
    * - F3
      - critical
      - ``spice/rotator.spice``: the replica is an identical path (its own six-selector timing, the same ``dtcgate`` as the lane's, dtc, obuf, 20 fF × cscale dummy, same trim), idle outside calibration (``cal_en`` low holds its DTC in preset); ``cells/arb.sch`` is a symmetric arbiter (offset 0.008 ps nominal, ``signoff sim arb`` at tt/ss/ff). ``rtl/trim.sv``: a full search of the trim in each chop state, each decision a vote over the eight phase pairs, the two flip codes averaged. The chop swap in the rotator is not built.
      - Rotator bench prints the calibration residue at each corner: at most 0.5%.
-     - Open: the chop swap in the circuit is not built; the rotator bench runs ``rtl/trim.sv``'s search
-       against the arbiter, which now asks for code 31 with dcal (K = 32), and at tt ends at trim 18 with a
-       residue of +2.43% (``make rotator-trim`` at tt on d1e2eed): the decision's own offset, which the chop swap is to cancel
-       (``doc/failures.md``, rotator bench; pending ``F3``). Before, at code 0 with dcal, it ended in cal_fail
-       with a residue of −5.65% (``signoff sim`` of the bench at tt, commit 7cd46b8).
+     - Open: the rotator bench runs ``rtl/trim.sv``'s search against the arbiter (code 31 with dcal, K = 32) at
+       every corner: trims 21 / 40 / 51 / 8, calibration residue +0.4423 / +0.9634 / +0.2926 / +0.1005% (tt /
+       ss / ss_cold / ff; the runs named in ``signoff/pending``, pohtap:spec:rotator_inl): ss misses 0.5%.
+       The chop swap in the circuit is not built, so the decision's own offset is not cancelled (pending
+       ``F3``). Before the equal tap loads (G1) the search at tt ended at trim 18 with +2.43% (``make
+       rotator-trim`` on d1e2eed), and at code 0 with dcal in cal_fail (commit 7cd46b8).
    * - F4
      - major
      - ``cells/dtc.sch``: the ramp current is mirrored from the line's ``vbn`` through the DTC's own bias copy (its pmos mirror 2:1, so that 32 LSB reach T/8 with the bias cell's real vbn); band sub-capacitors on every DAC bit and on C0 scale the LSB with the stage delay; 6-bit trim of the ramp current. ``benches/dtc.sp`` takes vbn from the bias cell at the line's lock point.
      - Rotator bench at 2.0, 2.5 and 3.0 GHz at every corner: INL and boundary DNL after trim, trim code inside its range.
-     - Open: the rotator bench (``make rotator``) runs at 2.5 GHz only; at tt its INL reads 6.01 LSB and its
-       boundary DNL 6.23 LSB with the trim failed and P4 late (G1). The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
+     - Open: the rotator bench (``make rotator``) runs at 2.5 GHz only; there the trim ends inside its range at
+       every corner (21 / 40 / 51 / 8 of 0 to 63, tt / ss / ss_cold / ff; ss_cold nearest its end) and INL and
+       boundary DNL are met (F1). The runs at 2.0 and 3.0 GHz are not built. The DTC deck (copies under ``signoff sim``'s headers, one official run at tt): 32 LSB reaches T/8 inside the trim at every corner and fin, least margin 5.5% of T/8 (ff, 3.0 GHz); trim reach +37 / −21% of full scale, its step above 1% below code 16 (1.2% at code 0) against the plan's 1%.
    * - F5
      - critical
      - ``rtl/lockdet.sv``: lock after the word's dwell in its window (19 ckl words in a row); a word out of it
@@ -386,9 +392,9 @@ time. Each case and the state of its fix; figures name their runs.
        ``locked`` = 1.
      - Fixed in the benches: no bench reads another's folder; the loop bench prints locked = 1 at every
        corner (dwell 10 of 10), its detector reading the pump cell's comparators; each fit took 2.2 to 4.6
-       CPU-minutes (run of 367166d); the taps bench prints tap_error at all four corners (the sign-off run
-       named in ``README.md``, 74.7 minutes on a machine loaded beyond its eight cores; `.ci/run` on a clean
-       clone of e24768a, the same benches, passed in 3,053 s). Open after three recorded attempts each: the
-       loop bench (44.8 / 42.5 / 43.9 / 47.1 CPU-minutes in that run, 35.8 to 40.8 on an unloaded run of
-       367166d, against 30; pending ``G5``) and the taps bench (25.3 / 24.3 / 31.8 / 31.9 against 15;
+       CPU-minutes (run of 367166d); the taps bench prints tap_error at all four corners; ``.ci/run`` on a clean
+       clone passed in 3,053 s (e24768a) and in 53.2 minutes with a fourth planted fault (14dd427, the sign-off
+       run named in ``README.md``), within the 100 minutes asked.
+       Open after three recorded attempts each: the loop bench (34.3 / 31.9 / 33.5 / 36.2 CPU-minutes in the
+       run of 14dd427, against 30; pending ``G5``) and the taps bench (19.4 / 18.7 / 24.2 / 24.3 against 15;
        pending ``bench-taps``): ``doc/failures.md``, cost of the sign-off run.

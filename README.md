@@ -51,13 +51,11 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 ## Results
 
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
-in a clean clone of commit 020e1fb, 2026-12-22: 74.7 minutes in all on a machine loaded beyond its eight cores
-by two rotator runs beside it; pytest 492 passed, the reset test PASS, the spec stage 3,757 s, the three planted
-faults caught (691 s). It ended SIGNOFF FAIL on one item only: band_overlap was met at every corner while its
-row still stood in `signoff/pending` (signoff asks that a row under which nothing fails be removed); the row is
-removed in the commit after it. Every other failing item is on `signoff/pending`. `.ci/run` has not been run
-again on that commit: the figures below are that run's, and the commits after 020e1fb change `signoff/pending`,
-README.md and doc/ only. Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
+in a clean clone of commit 14dd427, 2026-12-22: 53.2 minutes in all on an otherwise idle machine; pytest 498
+passed, the reset test PASS, the spec stage 2,401 s, the four planted faults caught (764 s); it ended SIGNOFF
+OPEN, every failing item on `signoff/pending`. The commit after 14dd427 changes README.md, doc/ and
+signoff/pending only. Every row's figure equals that of the run of 020e1fb before it.
+Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
 written:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -93,10 +91,12 @@ prints them):
 
 Power at tt 0.5741 mW. The loop bench's logic reads locked = 1, dwell 10 of 10, at every corner. Every taps seed
 locks in a band at every corner; the tap error stays far over its 3 ps from the delay stage's own mismatch
-(design review H1, `signoff/pending`). The logic bench: 122 checks, 0 failures. The three planted faults were
-caught: lockdet_dwell and logic_vhi_ignored by the logic bench, cp_sink_quarter by lock_time. The rotator bench
-is not in that run (`signoff/pending`, bench-rotator); beside it, `make rotator CORNER=tt` on 1165b9a read
-inl_lsb 0.3719 and dnl_boundary_lsb 0.3596 (trim 21, residue +0.6014%). Each bench's cost against its budget:
+(design review H1, `signoff/pending`). The logic bench: 122 checks, 0 failures. The four planted faults were
+caught: lockdet_dwell and logic_vhi_ignored by the logic bench, cp_sink_quarter by lock_time, band_bits_swapped
+by band_overlap. The rotator bench is not in that run (`signoff/pending`, bench-rotator, for its cost); the
+sweep edges of `make rotator` at each corner, read again by the bench's `--edges` after its p0 count was mended,
+give inl_lsb 0.1884 / 0.3831 / 0.1452 / 0.3214 and dnl_boundary_lsb 0.1662 / 0.3245 / 0.0987 / 0.2318 (tt / ss /
+ss_cold / ff; trims 21 / 40 / 51 / 8; doc/failures.md, the rotator bench's start). Each bench's cost against its budget:
 `doc/failures.md`, cost of the sign-off run.
 
 ## Where the figures come from
@@ -111,9 +111,9 @@ inl_lsb 0.3719 and dnl_boundary_lsb 0.3596 (trim 21, residue +0.6014%). Each ben
 - Lock transient: `doc/lock_transient.png`, drawn by `pohtap/plots.py lock` from the tt trace
   (`loop_trace.npz`) of the run named under Results; `make loop` draws it anew from its own loop run.
 - Rotator INL and DNL: `doc/rotator_inl.png`, drawn by `pohtap/plots.py rotator` from the rotator bench's
-  sweep edges of its run at tt on commit 7cd46b8 (`signoff sim` of the bench, now `make rotator`), measured
-  again by the bench's `--edges` on commit c3fe91e: the trim had failed (signoff/pending, trim-dcal), INL
-  6.01 LSB, boundary DNL 6.23 LSB.
+  sweep edges of its run at tt (`make rotator CORNER=tt` on 14dd427's tree before its p0 count was mended),
+  read again by the bench's `--edges` on 14dd427: trim 21, INL 0.1884 LSB, boundary DNL 0.1662 LSB
+  (doc/failures.md, the rotator bench's start).
 - Cold start: `doc/cold_start.png`, drawn by `pohtap/plots.py cold` from the model bench's trace at tt,
   2.5 GHz (`model_trace.npz`) of the run named under Results; `make` draws it anew from its own run.
 

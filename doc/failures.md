@@ -910,21 +910,22 @@ pohtap.fit.compliance does) under the four corners' model headers, then from `si
 
 ## Cost of the sign-off run (make test)
 CPU-minutes of each bench's run as the bench's own log shows them, in the sign-off run named in README.md
-(`bash .ci/run` in a clean clone of 020e1fb with an empty HOME: 74.7 minutes in all; two rotator runs, `make
-rotator` at tt and ff, ran beside it for its first 40 minutes, so the machine carried up to 17 runnable jobs
-on 8 cores and wall times are inflated; CPU-minutes less so). Budgets: the design review's H5 (loop 30, delay
-line 15, taps 15, rotator 20, model 5 a frequency, logic 10).
+(`bash .ci/run` in a clean clone of 14dd427 with an empty HOME, nothing else running: 53.2 minutes in all, the
+spec stage 2,401 s, the faults 764 s). Budgets: the design review's H5 (loop 30, delay line 15, taps 15,
+rotator 20, model 5 a frequency, logic 10).
 
 | Bench | Budget (CPU-min a run) | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| loop | 30 | 44.77 | 42.52 | 43.89 | 47.07 | over (G5): the whole deck, 149 cycles at T/200, and the step run at T/400 beside it (37.9 / 35.8 / 37.4 / 40.8 on an unloaded run of 367166d) |
-| delay_line | 15 | 10.8 | 13.4 | 13.8 | 12.9 | within |
-| taps | 15 | 25.3 | 24.3 | 31.8 | 31.9 | over: a reference run and a run at D = T a seed, about 39 CPU-seconds (section cost of the taps and delay-line benches) |
-| model, fit CPU | 5 a frequency | see the bench's logs | | | | within on 367166d (2.2 to 4.6); not re-read here |
-| logic (tt) | 10 | within | | | | |
-| rotator | 20 | 65.5 wall at tt beside this run (`make rotator`, 1165b9a: trim 19.1, sweep 46.4 with two runs side by side, 92 CPU-minutes of sweep at 7.1 s a cycle on the loaded machine) | | | | not in the run: over |
+| loop | 30 | 34.29 | 31.86 | 33.46 | 36.19 | over (G5): the whole deck, 149 cycles at T/200, and the step run at T/400 beside it (44.8 / 42.5 / 43.9 / 47.1 in the run of 020e1fb on a machine loaded beyond its cores) |
+| delay_line | 15 | 8.4 | 10.6 | 10.8 | 10.0 | within |
+| taps | 15 | 19.4 | 18.7 | 24.2 | 24.3 | over: a reference run and a run at D = T a seed, about 39 CPU-seconds (section cost of the taps and delay-line benches) |
+| model, fit CPU | 5 a frequency | 2.06 to 3.21 over the twelve corner and fin runs | | | | within |
+| logic (tt) | 10 | not re-read in this run (within on 367166d) | | | | |
+| rotator | 20 | about 62 at each corner outside this run (`make rotator`, four corners side by side: 37.9 to 41.6 minutes wall; section the rotator bench's start) | | | | not in the run: over |
 
-Planted faults: the fault stage 691 s (three of three caught). The spec stage 3,757 s.
+Planted faults: 764 s for the four (three of them as before, 691 s in the run of 020e1fb; band_bits_swapped,
+the delay-line bench at four corners, stops once its band ends do not grow). With the rotator's four corners
+(about 250 CPU-minutes) the run would need about 30 minutes more on eight cores at best.
 
 ## The bias's mirrors degenerated at their present fins (bias; design review H2), a trial
 - What failed: the bias moves the line's delay by 30.12% a sigma at tt and 36.10% at ss_cold (mismatch
