@@ -687,7 +687,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   +0.1005%, LSB 1.5634 / 1.5645 / 1.5631 / 1.5611 ps, at trims 21 / 40 / 51 / 8. The trim searches of those
   runs read their calq samples one cycle early too (the first of the four a pair in the cycle after the
   load); every pair voted alike at every trial (11111111 or 00000000), so the majority of four could not
-  turn on that sample, but a run of the whole fixed bench is not made yet.
+  turn on that sample. The whole mended bench at tt (`make rotator CORNER=tt` on adffef4, 29.7 minutes wall
+  alone: trim 18.3, sweep 11.4) read the same: trim 21, inl_lsb 0.1884, dnl_boundary_lsb 0.1662, residue
+  +0.4423%.
 - Cost of this form: two settling runs (67 and 43 cycles) more, about 6 CPU-minutes a corner; the sweep in four
   runs side by side, each from the settled state, so the bench's longest chain is the trials' (each run's
   times in its log). The four corners side by side (`make rotator`, one corner a job): 41.1 to 43.8 minutes
