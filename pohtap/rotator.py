@@ -585,8 +585,8 @@ def cal_trial(c: loop.Corner, band: int, vctrl: float, trial: int, tag: str,
 
 def sweep_plans() -> list[list[dict]]:
     """The sweep's runs: SWEEP_RUNS contiguous parts of the 256 positions, in order, each position held as
-    sweep_holds says. Every run but the first starts at the position before its part (a lead-in, marked
-    "lead" and not read), so that each position is entered from the one before it, as in one run (a first
+    sweep_holds says. Every run but the first starts at the position before its part (an entry position, marked
+    "entry" and not read), so that each position is entered from the one before it, as in one run (a first
     load straight from the settled position 0 would step two or three select bits at once, a step the logic's
     walk never makes)."""
     n = rotmeas.POSITIONS // SWEEP_RUNS
@@ -596,14 +596,14 @@ def sweep_plans() -> list[list[dict]]:
         holds, takes = sweep_holds(pos)
         plan = schedule(pos, hold=holds, take=takes)
         if i:
-            plan[0]["lead"] = True
+            plan[0]["entry"] = True
         plans.append(plan)
     return plans
 
 
 def read_positions(plan: list[dict]) -> list[dict]:
-    """The positions of a run that are read (its lead-in left out)."""
-    return [x for x in plan if not x.get("lead")]
+    """The positions of a run that are read (its entry position left out)."""
+    return [x for x in plan if not x.get("entry")]
 
 
 def sweep_runs(c: loop.Corner, band: int, vctrl: float, trim: int, state: dict[str, float]) -> dict[int, tuple]:

@@ -277,9 +277,9 @@ def test_sweep_plans_and_edges_give_the_sweep_its_inl():
     T = 400e-12
     plans = rot.sweep_plans()
     assert [x["p"] for plan in plans for x in rot.read_positions(plan)] == list(range(256))
-    # every run but the first enters its first position from the one before it (a lead-in, not read)
+    # every run but the first enters its first position from the one before it (an entry position, not read)
     assert [plan[0]["p"] for plan in plans] == [0, 63, 127, 191]
-    assert [bool(plan[0].get("lead")) for plan in plans] == [False, True, True, True]
+    assert [bool(plan[0].get("entry")) for plan in plans] == [False, True, True, True]
     runs = [_run_edges(plan, T, 83e-12, bow=-0.3) for plan in plans]
     sw = rotmeas.rotator_sweep(rot.sweep_edges(runs, T), 1 / T, [1, 2])
     assert sw.inl_lsb == pytest.approx(0.3, abs=2e-3) and sw.inl_signed_lsb < 0

@@ -678,9 +678,9 @@ Each failure met while designing: what failed, its cause, its fix. Newest last.
   code 8. `make rotator` at each corner on this form, four corners side by side: inl_lsb 1.5760 / 1.4311 /
   1.5828 / 1.4254 at position 216, dnl_boundary_lsb 0.3910 / 0.8750 / 0.5875 / 0.4662 (tt / ss / ss_cold /
   ff). A first reading blamed the fourth sweep run's first load (position 0 to 192, two select bits at once)
-  and added a lead-in to each run (the position before its part, not read, so each position is entered from
-  the one before it as in one run): the same run with the lead-in read the same figures, so that was not the
-  cause; the lead-in is kept, since it is the walk's own order. Fix: the p0 edges before phase_t0 - T/2 are
+  and added an entry position to each run (the position before its part, not read, so each position is entered from
+  the one before it as in one run): the same run with the entry position read the same figures, so that was not the
+  cause; the entry position is kept, since it is the walk's own order. Fix: the p0 edges before phase_t0 - T/2 are
   dropped (`phase0_edges`). The sweep's edges of those runs, read again with the fix (`python3 -m
   pohtap.rotator --edges RUN/rotator_edges.npz 2.5e9 TRIM`, no simulation): inl_lsb 0.1884 / 0.3831 /
   0.1452 / 0.3214, dnl_boundary_lsb 0.1662 / 0.3245 / 0.0987 / 0.2318, residue +0.4423 / +0.9634 / +0.2926 /
