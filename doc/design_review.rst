@@ -27,11 +27,16 @@ Design review, first round (F1 to F11)
        not in ``make test``: about 62 CPU-minutes a corner); at 50% duty it reads INL 0.1884 / 0.3831 /
        0.1452 / 0.3214 LSB and boundary DNL 0.1662 / 0.3245 / 0.0987 / 0.2318 LSB (tt / ss / ss_cold / ff;
        the runs named in ``signoff/pending``, pohtap:spec:rotator_inl); the 45% and 55% runs are not built.
+       A 55% run would test the DTC's timing, not a supported input: the forwarded clock is specified at 50%
+       duty, as the samplers read P0 just after its fall at lock (``doc/failures.md``, lock detection at an
+       input duty above 50%).
    * - F2
      - critical
      - Not built: ``ld`` is a port of ``spice/rotator.spice`` and unused; the position registers load every cycle on P4.
      - Rotator run stepping every boundary forward and backward and wrapping 255→0, ``ld`` at every ckl phase.
-     - Open: the ld handshake and the stepping run are not built. The rotator bench's sweep counts the lane
+     - Open: the ld handshake and the stepping run are not built. As built, a position step can drop a lane
+       edge: down-steps across a phase boundary (for example 128 to 127, or 0 to 255) fail at tt
+       (``doc/failures.md``, position steps as built). The rotator bench's sweep counts the lane
        edges a position change makes in its own cycle (one extra lane edge in two or three of its four runs at each
        corner) and does not judge them; it reads each position in its clean cycles only.
    * - F3

@@ -5,10 +5,13 @@
 // words are its several-equal-samples rule, so one torn sample never declares or loses lock.
 module lockdet #(
   // DWELL: what the word can show of a loop still settling. The word is in its window for D from
-  // 0.875 T to 1.167 T, so at its first word in the window the error may still be 0.125 T (approach
-  // from the fast end, the only way the sequencer arms) or 0.167 T (from the slow side: a drift or a
-  // slip in run), and the samplers' offsets move those edges by their fitted skew, a few ps. The
-  // first-order loop takes that error down by exp(-g) a reference cycle, exp(-8 g) a word, so
+  // 0.875 T to 1.167 T at 50% duty with the samplers' instant T/16 after P4 (rtl/wordclass.sv), the case
+  // this sizing takes; the samplers as built sample nearer P4 at 2.5 GHz, which narrows its fast side and
+  // widens its slow side, and DWELL was not sized again for that. On those edges, at its first word in the
+  // window the error may still be 0.125 T (approach from the fast end, the only way the sequencer arms)
+  // or 0.167 T (from the slow side: a drift or a slip in run), and the samplers' offsets move those
+  // edges by their fitted skew, a few ps. The first-order loop takes that error down by exp(-g) a
+  // reference cycle, exp(-8 g) a word, so
   // DWELL words in the window guarantee |D - T| <= 4 ps (the lock limit of the specification) once
   // 8 g DWELL >= ln(e_edge / 4 ps). Slowest loop g = 0.04 (architecture, section Loop), 2.0 GHz:
   // e_edge = 0.167 x 500 + 5 = 88 ps, ln(22) / 0.32 = 9.7: 10 words (40 ns at 2.0 GHz, 26.7 ns at

@@ -1,9 +1,13 @@
 `timescale 1ps/1ps
-// Classifier of the sampled tap word tq[0..7] (architecture, section Loop; tq[k] = sample of Pk):
-//   in window   0 1 1 1 1 0 0 0      0.875 T < D < 1.167 T
-//   too fast    tq[0] = 1            D < 0.875 T
-//   too slow    tq[1] = 0            1.167 T < D < 2.5 T
+// Classifier of the sampled tap word tq[0..7] (architecture, section Loop; tq[k] = sample of Pk, taken t_clk
+// after P4 rises, the taps at duty d):
+//   in window   0 1 1 1 1 0 0 0      2dT - 2t_clk < D < (8/3)(dT - t_clk)
+//   too fast    tq[0] = 1            D < 2dT - 2t_clk                         (P0 not yet fallen)
+//   too slow    tq[1] = 0            (8/3)(dT - t_clk) < D < (8/3)(T - t_clk) (P1 fallen)
 //   harmonic    two runs of ones, counted round the ring (1 0 0 1 1 0 0 1 at D = 2T)
+// At d = 50% and t_clk = T/16 the window is 0.875 T to 1.167 T and the slow range ends at 2.5 T. The samplers
+// as built take t_clk under T/16 at 2.5 GHz, so at lock (D = T) they read P0 just after its fall: the
+// forwarded clock is specified at 50% duty (doc/failures.md, lock detection at an input duty above 50%).
 // The harmonic word has tq[0] = 1 and may have tq[1] = 0, so fast and slow exclude it.
 module wordclass (
   input  logic [7:0] tq,

@@ -4,6 +4,10 @@ A multiphase delay-locked clock for the receive side of a many-lane forwarded-cl
 2.5 GHz (2.0 to 3.0 GHz) on ASAP7 low-threshold FinFETs, 0.7 V ±5%, -40 to 125 °C, pre-layout on predictive
 models. The DLL hands eight phases 50 ps apart to a per-lane rotator: an 8:1 phase selector and a 5-bit
 constant-slope capacitor-DAC digital-to-time converter with a 1.5625 ps step (256 positions a period).
+The forwarded clock is specified at 50% duty. At lock the samplers read P0 just after its fall, so a duty a
+few percent above 50% stops the logic from declaring lock: a 53% input at ff, 2.5 GHz, fails (doc/failures.md,
+lock detection at an input duty above 50%). As built, a position step can drop a lane edge: down-steps across
+a phase boundary (for example 128 to 127, or 0 to 255) fail at tt (doc/failures.md, position steps as built).
 The requirement and its check: the pohtap specification and its locked limits, `signoff/pohtap.limits.toml`;
 the plan: the pohtap architecture; the faults found in it and in the first loop, with their tests:
 `doc/design_review.rst` (after the Design review of the plan).

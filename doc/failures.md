@@ -1161,3 +1161,29 @@ the delay-line bench at four corners, stops once its band ends do not grow). Wit
   predicted ends pick the band (delay_line.holding_band); with the line's starve currents in the model they
   moved band, and the figure with them (9.188 to 9.485 ps at tt, the seed-28 peak 7.61 to 8.56 ps); the
   seeds that kept their band read their peaks within 0.08 ps of before.
+
+## Lock detection at an input duty above 50% (the samplers on P4, rtl/wordclass.sv)
+- What failed: the whole transistor deck of 7aded27 at ff (0.735 V, -40 C), 2.5 GHz, band 4, driven by a 53%
+  forwarded clock (differential, each leg vdd/2 +- 0.15 V, 40 ps edges, 50 ohm a leg onto 20 fF; lane load
+  20 fF), locks (|mean(D - T)| = 0.02 ps; P0's duty at lock 53.3%), but its sampled word at lock reads
+  00011111 (tq0 = 1, too fast), not 00011110. The logic (rtl/) against the loop model with that P0 duty and
+  sampling delay never declares lock in 1.5 us, its sequencer changing state 39 times; at 50% it locks in
+  about 186 ns. Scratch runs, not a bench of the project: every bench drives the forwarded clock at 50%.
+- Cause: the tap samplers are clocked by the buffered P4, about 11 ps (ff) to 20 ps (ss) after P4 rises. At
+  lock P4 rises half a period after P0, where P0 falls at 50% duty, so the samplers read P0 just after its
+  fall: 10.0 / 16 / 22 ps after it at ff / tt / ss, 2.5 GHz, with a 50% input. The word's lower edge is P0's
+  fall, D = 2dT - 2t_clk for P0's duty d and the samplers' delay t_clk after P4; rtl/wordclass.sv's 0.875 T
+  takes d = 50% and t_clk = T/16. At 50% the word is in its window at lock at every corner, at 3.0 GHz
+  (ss_cold) and at 2.0 GHz (ff).
+- Not mended: the forwarded clock is specified at 50% duty (README.md); the design review's F1 run at 55%
+  tests the DTC's timing, not a supported input.
+
+## Position steps as built (spice/rotator.spice; design review F2)
+- What failed: the rotator level of 7aded27 driven by eight phases through tap buffers at tt, 2.5 GHz, band
+  2, trim 24, vbn from the bias cell at the loop's lock point, lane load 20 fF; each position changed 20 ps
+  after a P0 rise, so that the P4-clocked registers take it cleanly, and held three cycles. Four of 47 steps
+  lost one lane edge (a lane period of 750 to 802 ps): 144->112 and 128->127 (phase 4 down into phase 3),
+  16->240 and 0->255 (phase 0 down into phase 7). The up-steps and the other down-steps were clean. Scratch
+  runs, not a bench of the project: the rotator bench reads clean cycles only.
+- Cause: the position registers load on P4 whatever phase is selected (`ld` is unused; design review F2).
+- Not mended: the `ld` handshake (F2) is not built (signoff/pending, F2).
