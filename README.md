@@ -57,8 +57,13 @@ measurements (`taperr.py`, `rotmeas.py`) and the plots.
 Run: `bash .ci/run` (which calls `make test`, hence `signoff run -j 8 signoff/pohtap.toml`) with an empty HOME
 in a clean clone of commit 14dd427, 2026-12-22: 53.2 minutes in all on an otherwise idle machine; pytest 498
 passed, the reset test PASS, the spec stage 2,401 s, the four planted faults caught (764 s); it ended SIGNOFF
-OPEN, every failing item on `signoff/pending`. The commit after 14dd427 changes README.md, doc/ and
-signoff/pending only. Every row's figure equals that of the run of 020e1fb before it.
+OPEN, every failing item on `signoff/pending`. Every row's figure equals that of the run of 020e1fb before it.
+The commits after 14dd427 change docs, signoff/pending, comments in rtl/ and the rotator bench (outside
+`make test`) with its test. `.ci/run` on a clean clone of 2015d09, 2026-12-24, empty HOME, printed the same
+table (pytest 498 passed, the four faults caught, SIGNOFF OPEN) in 115.4 minutes: the spec stage 5,163 s and
+the faults 1,692 s. Every bench took about twice its CPU-minutes of the 14dd427 run on the same benches (taps
+39.3 to 49.8, loop 68.0 to 78.4 a corner; that machine's cores read 2.0 GHz), and the lock check was not
+made (no ../shared beside that clone).
 Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
 written:
 
