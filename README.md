@@ -61,9 +61,8 @@ OPEN, every failing item on `signoff/pending`. Every row's figure equals that of
 The commits after 14dd427 change docs, signoff/pending, comments in rtl/ and the rotator bench (outside
 `make test`) with its test. `.ci/run` on a clean clone of 2015d09, 2026-12-24, empty HOME, printed the same
 table (pytest 498 passed, the four faults caught, SIGNOFF OPEN) in 115.4 minutes: the spec stage 5,163 s and
-the faults 1,692 s. Every bench took about twice its CPU-minutes of the 14dd427 run on the same benches (taps
-39.3 to 49.8, loop 68.0 to 78.4 a corner; that machine's cores read 2.0 GHz), and the lock check was not
-made (no ../shared beside that clone).
+the faults 1,692 s, every bench at about twice its CPU-minutes of the 14dd427 run (doc/failures.md, cost of
+the sign-off run), and the lock check not made (no ../shared beside that clone).
 Signoff's table `build/signoff/pohtap/spec/table.md` of that run, copied as it was
 written:
 

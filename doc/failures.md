@@ -925,6 +925,13 @@ rotator 20, model 5 a frequency, logic 10).
 | logic (tt) | 10 | not re-read in this run (within on 367166d) | | | | |
 | rotator | 20 | about 62 at each corner outside this run (`make rotator`, four corners side by side: 37.9 to 41.6 minutes wall; section the rotator bench's start) | | | | not in the run: over |
 
+The run of 2015d09 (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-24, nothing else running: 115.4
+minutes in all, the spec stage 5,163 s, the faults 1,692 s) ran the same benches on the same circuits and read
+the same figures, at about twice the CPU-minutes (tt / ss / ss_cold / ff): loop 70.15 / 68.02 / 72.20 / 78.39,
+delay_line 17.0 / 20.5 / 20.9 / 19.8, taps 39.3 / 37.7 / 48.6 / 49.8; model fit 2.18 to 4.43 (4.53 to 7.04
+with the model's own runs), logic 5.23. That machine's cores read 2.0 GHz. On it every bench but the model
+and the logic is over its budget, and the run as a whole used 115 of CI's 120 minutes.
+
 Planted faults: 764 s for the four (three of them as before, 691 s in the run of 020e1fb; band_bits_swapped,
 the delay-line bench at four corners, stops once its band ends do not grow). With the rotator's four corners
 (about 250 CPU-minutes) the run would need about 30 minutes more on eight cores at best.
